@@ -1,0 +1,33 @@
+# Check: Magic DRC (full style) of a cell between taps and in an abutment array.
+# Alone: tclsh lib/check/drc.tcl DIR CELL [NEIGHBOUR ...]
+#   DIR holds CELL.mag; neighbours and taps come from the reference build.
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+
+proc ::hv::check_drc {dir cell neighbours} {
+    set widths [dict create]
+    foreach c [lsort -unique [concat hu_tap_1 $neighbours]] {
+        set rd [ensure_ref $c]
+        if {$c ne $cell} { file copy -force $rd/$c.mag $dir/$c.mag }
+        dict set widths $c [cell_width $dir/$c.mag]
+    }
+    dict set widths $cell [cell_width $dir/$cell.mag]
+    set result {}
+    dict for {name insts} [arrangements $cell $neighbours $widths] {
+        set top drc_${name}_$cell
+        spit $dir/$top.mag [arrangement_mag $insts $widths]
+        file delete $dir/$top.drc
+        magic [file join $::hv::root lib magic drc.tcl] $dir [list TOP $top]
+        if {![file exists $dir/$top.drc]} { fail "magic could not run DRC on $top" }
+        set errs [split [string trim [slurp $dir/$top.drc]] \n]
+        set errs [lsearch -all -inline -not $errs {}]
+        lappend result $name [llength $errs] [lrange $errs 0 4]
+    }
+    return $result
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv dir cell
+    foreach {name n errs} [::hv::check_drc [file normalize $dir] $cell [lrange $argv 2 end]] {
+        puts "$name: $n errors"; foreach e $errs { puts "  $e" }
+    }
+}

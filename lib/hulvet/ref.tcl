@@ -1,0 +1,33 @@
+# Reference cells built from their layout source into build/cells/CELL/.
+
+proc ::hv::cell_names {} {
+    lsort [lmap d [glob -nocomplain -type d [file join [cells_dir] hu_*]] { file tail $d }]
+}
+
+# Build CELL.mag, .gds and .lef from cells/CELL/layout.tcl when the source
+# (or the template, or the drawing procs) is newer than the build.
+proc ::hv::ensure_ref {cell} {
+    set src [file join [cells_dir] $cell layout.tcl]
+    if {![file exists $src]} { fail "no cell $cell in cells/ (hulvet list shows the labs)" }
+    set out [build_dir cells $cell]
+    set mag [file join $out $cell.mag]
+    set newest 0
+    foreach f [list $src [file join $::hv::root tech template.tcl] [file join $::hv::root lib magic draw.tcl]] {
+        set newest [expr {max($newest, [file mtime $f])}]
+    }
+    if {[file exists $mag] && [file exists $out/$cell.gds] && [file mtime $out/$cell.gds] >= $newest} { return $out }
+    file mkdir $out
+    set log [magic [file join $::hv::root lib magic gen.tcl] $out [list ROOT $::hv::root CELL $cell]]
+    if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $mag]} {
+        fail "cells/$cell/layout.tcl did not build: [expr {[info exists msg] ? $msg : {see magic output}}]"
+    }
+    views $out $cell
+    return $out
+}
+
+proc ::hv::views {dir cell} {
+    set log [magic [file join $::hv::root lib magic views.tcl] $dir [list CELL $cell]]
+    if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $dir/$cell.gds]} {
+        fail "$cell.mag does not load in magic: open it with magic and save it again"
+    }
+}

@@ -1,0 +1,51 @@
+# Small helpers every hulvet check shares: paths, tool lookup, running the tools.
+namespace eval ::hv {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable pdk  ""
+}
+source [file join $::hv::root tech template.tcl]
+
+# A failure the student can act on: one line, no traceback.
+proc ::hv::fail {msg} { return -code error -errorcode HULVET $msg }
+
+proc ::hv::pdk {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        fail "the sky130A kit is not found: set PDK_ROOT to the folder that holds sky130A"
+    }
+    return $::env(PDK_ROOT)/sky130A
+}
+
+proc ::hv::need {tool} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not installed or not on PATH: install it (see README, 'make setup')"
+    }
+}
+
+proc ::hv::slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc ::hv::spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# Run a tool, return its combined output; a non-zero exit is kept in ::hv::rc.
+proc ::hv::run {args} {
+    variable rc 0
+    if {[catch {exec {*}$args </dev/null 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] end]
+        if {![string is integer -strict $rc]} { set rc 1 }
+    }
+    return $out
+}
+
+# Magic in batch: script runs with HU_* variables from the dict `vars`.
+proc ::hv::magic {script dir vars} {
+    need magic
+    foreach {k v} $vars { set ::env(HU_$k) $v }
+    set here [pwd]; cd $dir
+    set out [run magic -dnull -noconsole -rcfile [pdk]/libs.tech/magic/sky130A.magicrc $script]
+    cd $here
+    return $out
+}
+
+proc ::hv::cells_dir {} { return [file join $::hv::root cells] }
+proc ::hv::build_dir {args} { return [file join $::hv::root build {*}$args] }

@@ -1,0 +1,152 @@
+# Shapes every hulvet cell shares: rails, bands, boundary, device rows, contacts
+# and pins. Cells call these with coordinates the designer chose; the procs only
+# save typing and keep the template numbers in one place (tech/template.tcl).
+source [file join [file dirname [info script]] .. .. tech template.tcl]
+
+namespace eval ::hu {
+    variable cur ""
+    variable width 0
+}
+
+proc ::hu::i {um} { expr {int(round($um / $::T::grid))} }
+
+proc ::hu::rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A square cut of type `layer` (ndc, pdc, pc, mcon, nsc, psc) centred on (x, y).
+proc ::hu::cut {layer x y} {
+    set h [expr {$::T::cut / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Poly contact: the cut plus its poly pad (0.05 each side, 0.08 along x: licon.8/8a).
+proc ::hu::pcon {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    cut pc $x $y
+}
+
+# li1-to-met1 via with its met1 pad (ct.4 surround 0.06 along one axis).
+proc ::hu::via1 {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.085}] [expr {$x + 0.145}] [expr {$y + 0.085}]
+    cut mcon $x $y
+}
+
+# A row of fingers on one diffusion strip. kind n|p, x1..x2 the strip,
+# W the finger width, gates a list of left x of each L-long gate.
+proc ::hu::fets {kind x1 x2 W gates {pfet_type scpfethvt}} {
+    if {$kind eq "n"} {
+        set y1 $::T::n_bot; set y2 [expr {$::T::n_bot + $W}]
+        set diff ndiff; set fet scnfet
+        if {$y2 > $::T::n_top_max + 1e-9} { error "nfet W=$W exceeds the template's single finger" }
+    } else {
+        set y2 $::T::p_top; set y1 [expr {$::T::p_top - $W}]
+        set diff pdiff; set fet $pfet_type
+        if {$y1 < $::T::p_bot_min - 1e-9} { error "pfet W=$W exceeds the template's single finger" }
+    }
+    rect $diff $x1 $y1 $x2 $y2
+    foreach g $gates {
+        rect $fet $g $y1 [expr {$g + $::T::L}] $y2
+    }
+    list $y1 $y2
+}
+
+# Vertical gate poly from below the nfet to above the pfet (poly.8 overhang 0.13).
+proc ::hu::gate {x {y1 ""} {y2 ""}} {
+    if {$y1 eq ""} { set y1 [expr {$::T::n_bot - 0.13}] }
+    if {$y2 eq ""} { set y2 [expr {$::T::p_top + 0.13}] }
+    rect poly $x $y1 [expr {$x + $::T::L}] $y2
+}
+
+proc ::hu::li {x1 y1 x2 y2} { rect locali $x1 $y1 $x2 $y2 }
+
+# A strap from a diffusion contact at (x, y) to the rail it sits nearest.
+proc ::hu::to_rail {x y} {
+    set h [expr {$::T::cut / 2.0}]
+    if {$y < $::T::row_h / 2.0} {
+        li [expr {$x - $h}] 0 [expr {$x + $h}] [expr {$y + $h + 0.08}]
+    } else {
+        li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] $::T::row_h
+    }
+}
+
+# Start a cell nsites wide: boundary, rails, wells, implant and marker bands.
+# kind logic|tap|fill decides how the implants are banded.
+proc ::hu::begin {name nsites {kind logic}} {
+    variable cur $name
+    variable width [expr {$nsites * $::T::site_w}]
+    set W $width; set H $::T::row_h
+    load $name -silent
+    select top cell
+    erase *
+    tech unlock *
+    units microns
+    # rails
+    set rl [expr {$::T::rail_li_w / 2.0}]; set rm [expr {$::T::rail_m1_w / 2.0}]
+    foreach {y net} [list 0 VGND $H VPWR] {
+        rect locali 0 [expr {$y - $rl}] $W [expr {$y + $rl}]
+        rect metal1 0 [expr {$y - $rm}] $W [expr {$y + $rm}]
+        for {set s 0} {$s < $nsites} {incr s} {
+            cut mcon [expr {($s + 0.5) * $::T::site_w}] $y
+        }
+        box values 0 [expr {$y - $rm}] $W [expr {$y + $rm}]
+        label $net c metal1
+        port make
+        port class inout
+        port use [expr {$net eq "VPWR" ? "power" : "ground"}]
+    }
+    rect nwell 0 [lindex $::T::nwell 0] $W [lindex $::T::nwell 1]
+    rect pwell 0 0 $W [lindex $::T::nwell 0]
+    # body ports, as the kit names them: the taps tie them to the rails in a row
+    foreach {net layer y1 y2} [list VPB nwell [lindex $::T::nwell 0] $H VNB pwell 0 [lindex $::T::nwell 0]] {
+        box values 0 $y1 $W $y2
+        label $net c $layer
+        port make
+        port class inout
+        port use [expr {$net eq "VPB" ? "power" : "ground"}]
+    }
+    if {$kind eq "tap"} {
+        set nb $::T::tap_nsdm; set pb $::T::tap_psdm
+    } else {
+        set nb $::T::nsdm; set pb $::T::psdm
+    }
+    # properties are read in internal units, whatever `units` says
+    units internal
+    property FIXED_BBOX "0 0 [i $W] [i $H]"
+    units microns
+    # Full-width implant and marker bands. Magic 8.3.629's `property` drops
+    # MASKHINTS_* values, so finish writes them into the saved .mag itself.
+    variable hints [list \
+        NSDM "0 [i [lindex $nb 0]] [i $W] [i [lindex $nb 1]]" \
+        PSDM "0 [i [lindex $pb 0]] [i $W] [i [lindex $pb 1]]" \
+        HVTP "0 [i [lindex $::T::hvtp 0]] [i $W] [i [lindex $::T::hvtp 1]]" \
+        STDCELL "0 0 [i $W] [i $H]"]
+}
+
+# A pin: li1 shape plus a port label. Direction input|output|inout.
+proc ::hu::pin {name dir x1 y1 x2 y2} {
+    li $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c locali
+    port make
+    port class $dir
+    port use signal
+}
+
+proc ::hu::finish {} {
+    variable cur
+    property LEFclass CORE
+    property LEFsite $::T::site
+    property LEFsymmetry "X Y"
+    select top cell
+    save $cur
+    variable hints
+    set f [open $cur.mag]; set text [read $f]; close $f
+    set props "<< properties >>\n"
+    foreach {layer rect} $hints { append props "string MASKHINTS_$layer $rect\n" }
+    set text [string map [list "<< properties >>\n" $props] $text]
+    set f [open $cur.mag w]; puts -nonewline $f $text; close $f
+    # reread so that what follows sees exactly what was written
+    flush $cur
+}

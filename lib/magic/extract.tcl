@@ -1,0 +1,23 @@
+# magic script: extract HU_CELL.mag in the current dir.
+#   HU_CELL.spice      devices only, for LVS
+#   HU_CELL_c.spice    devices + C (coupling and to ground), no R
+#   HU_CELL_rc.spice   devices + R and C (extresist)
+if {![file exists $env(HU_CELL).mag]} { puts "HU_ERROR no $env(HU_CELL).mag"; quit -noprompt }
+load $env(HU_CELL)
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o $env(HU_CELL).spice
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o $env(HU_CELL)_c.spice
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o $env(HU_CELL)_rc.spice
+quit -noprompt

@@ -1,0 +1,68 @@
+# hulvet template: the ONE place that fixes the row. Every cell, the tech LEF,
+# the OpenROAD tracks and the checks read these numbers (all in um).
+# Plain Tcl so tclsh, magic and openroad can all `source` it.
+namespace eval ::T {
+    variable lib       hulvet
+    variable site      hu_site          ;# own SITE: does not abut sky130_fd_sc_hd (2.72 um rows)
+    variable site_w    0.46
+    variable pitch     0.34
+    variable row_h     2.38             ;# 7 x pitch
+    variable grid      0.005            ;# manufacturing grid
+
+    # Power rails: met1 centred on the row edges, li1 under them, mcons at every
+    # site centre so that abutting or flipped neighbours' vias always coincide.
+    variable rail_m1_w 0.48
+    variable rail_li_w 0.17
+    variable cut       0.17             ;# licon / mcon size
+
+    # Pins: li1 shapes; each must contain a point of the cell-relative
+    # 0.34 um grid x = 0.17 + 0.34 i, y = 0.17 + 0.34 j (j = 1..5, off the rails).
+    variable pin_org   0.17
+    variable pin_rows  {0.51 0.85 1.19 1.53 1.87}
+
+    # Device bands. nfets grow up from n_bot, pfets grow down from p_top.
+    # Their limits keep poly.2 (0.21) across a flipped row seam:
+    # 0.235 - 0.13 (poly.8) = 0.105 = 0.21 / 2.
+    variable n_bot     0.235
+    variable n_top_max 0.755            ;# widest single nfet finger 0.52
+    variable p_top     2.145
+    variable p_bot_min 1.36             ;# widest single pfet finger 0.785
+    # Gate contacts sit in the gap: >= n_top_max + 0.19 (licon.14) and
+    # <= p_bot_min - 0.235 (licon.9 + psdm.5a), cut centre at gcon_y.
+    variable gcon_y    1.035
+    # Diffusion contacts: 0.06 diffusion overlap along y (licon.5c), 0.055 to the gate (licon.11).
+    variable ncon_y    0.38
+    variable pcon_y    2.0
+    variable con_gate  0.055
+
+    # Wells and implants (drawn as full-width bands in every cell).
+    # nwell bottom: >= n_top_max + 0.34 (diff/tap.9) and <= p_bot_min - 0.18 (diff/tap.8)
+    variable nwell     {1.14 2.57}
+    variable nsdm      {0.0 0.88}       ;# n_top_max + 0.125 (nsd.5)
+    variable psdm      {1.235 2.38}     ;# p_bot_min - 0.125
+    variable hvtp      {1.18 2.38}      ;# in EVERY cell, or hvtp corners touch between rows
+    variable tap_nsdm  {1.71 2.38}      ;# tap cell: implants swap over its taps
+    variable tap_psdm  {0.0 0.67}
+    variable tap_sites 2                ;# two sites so taps abut each other (diff/tap.3)
+
+    # Latch-up: LU.2 / LU.3 allow 15.0 um from any diffusion to its tap.
+    # Taps every 14 um (each point is within 7 um + one cell of a tap).
+    variable lu_max    15.0
+    variable tap_pitch 14.0
+
+    # Devices: nfet_01v8 and pfet_01v8_hvt by default, pfet_01v8 as the speed option.
+    variable nfet      sky130_fd_pr__nfet_01v8
+    variable pfet      sky130_fd_pr__pfet_01v8_hvt
+    variable pfet_fast sky130_fd_pr__pfet_01v8
+    variable L         0.15
+
+    # Routing tracks (offset pitch) per layer, for the tech LEF and OpenROAD.
+    variable tracks {
+        li1  {0.17 0.34  0.17 0.34}
+        met1 {0.17 0.34  0.17 0.34}
+        met2 {0.23 0.46  0.23 0.46}
+        met3 {0.34 0.68  0.34 0.68}
+        met4 {0.46 0.92  0.46 0.92}
+        met5 {1.70 3.40  1.70 3.40}
+    }
+}
