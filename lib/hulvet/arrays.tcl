@@ -10,6 +10,11 @@ proc ::hv::cell_width {mag} {
     expr {$w * $::T::grid}
 }
 
+proc ::hv::cell_area {mag} {
+    regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
+    expr {$w * $h * $::T::grid * $::T::grid}
+}
+
 # widths: dict cell -> width (um). Returns dict name -> instances.
 proc ::hv::arrangements {cell neighbours widths} {
     set tap hu_tap_1

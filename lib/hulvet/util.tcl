@@ -4,6 +4,7 @@ namespace eval ::hv {
     variable pdk  ""
 }
 source [file join $::hv::root tech template.tcl]
+source [file join $::hv::root tech corners.tcl]
 
 # A failure the student can act on: one line, no traceback.
 proc ::hv::fail {msg} { return -code error -errorcode HULVET $msg }
@@ -49,3 +50,5 @@ proc ::hv::magic {script dir vars} {
 
 proc ::hv::cells_dir {} { return [file join $::hv::root cells] }
 proc ::hv::build_dir {args} { return [file join $::hv::root build {*}$args] }
+
+proc ::hv::getdef {d k {def 0.0}} { expr {[dict exists $d $k] ? [dict get $d $k] : $def} }

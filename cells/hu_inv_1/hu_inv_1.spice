@@ -1,0 +1,5 @@
+* hu_inv_1 schematic, written by hand (not extracted). Y = !A
+.subckt hu_inv_1 A Y VPWR VGND VPB VNB
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.78 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+.ends

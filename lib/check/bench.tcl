@@ -1,0 +1,63 @@
+# One ngspice session per cell and corner: the models load once and every
+# fragment (function vectors, delay/energy arc, ...) runs in the same deck.
+# A fragment is a dict: netlist (text) meas (list of .meas lines) stop (ns).
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+
+# Port order of the .subckt CELL in a netlist file.
+proc ::hv::subckt_ports {file cell} {
+    foreach line [split [regsub -all {\n\+} [slurp $file] { }] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            return [lsearch -all -inline -not -regexp [split [string trim $ports]] {=|^$}]
+        }
+    }
+    fail "[file tail $file] has no subckt $cell"
+}
+
+# An instance line: connections by pin name through `map` (pin -> node).
+proc ::hv::instance {name netlist cell map} {
+    set nodes {}
+    foreach p [subckt_ports $netlist $cell] {
+        if {![dict exists $map $p]} { fail "$cell has a pin $p the bench does not know" }
+        lappend nodes [dict get $map $p]
+    }
+    return "X$name [join $nodes] $cell"
+}
+
+# Rails of an instance: its supply node and ground; the bodies follow the rails.
+proc ::hv::rails_map {prefix supply} {
+    dict create VPWR $supply VPB $supply VGND 0 VNB 0
+}
+
+proc ::hv::run_bench {dir tag corner netlists fragments} {
+    need ngspice
+    set c [dict get $::T::corners $corner]
+    set pdk [pdk]
+    set deck "* hulvet bench $tag $corner\n"
+    append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
+    foreach n $netlists { append deck ".include $n\n" }
+    append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
+    append deck ".param vdd=[dict get $c vdd]\n"
+    set stop 0; set meas {}
+    foreach f $fragments {
+        append deck [dict get $f netlist] \n
+        set stop [expr {max($stop, [dict get $f stop])}]
+        lappend meas {*}[dict get $f meas]
+    }
+    append deck ".tran 2p ${stop}n\n[join $meas \n]\n.end\n"
+    set deckf $dir/bench_${tag}_$corner.spice
+    spit $deckf $deck
+    file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit
+    set here [pwd]; cd $dir
+    set t0 [clock milliseconds]
+    set out [run ngspice -b $deckf]
+    cd $here
+    set res [dict create _wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} [string trim $line] -> k v]} { dict set res [string tolower $k] $v }
+    }
+    if {[dict size $res] == 1} {
+        spit $dir/bench_${tag}_$corner.log $out
+        fail "ngspice measured nothing for $tag at $corner (see $dir/bench_${tag}_$corner.log)"
+    }
+    return $res
+}

@@ -1,0 +1,83 @@
+# Check: Magic extraction of CELL.mag in DIR.
+#   CELL.spice      devices only (LVS)
+#   CELL_pex.spice  devices + R + C, ready for ngspice
+# Magic 8.3.629's extresist keeps the coupling capacitors of port nets and adds
+# them again as capacitance to the substrate (Magic issue #550). We keep its R
+# network and scale each net's substrate caps so that the net's total equals the
+# C-only extraction (ext2spice cthresh 0, no extresist) of the same layout.
+# Alone: tclsh lib/check/ext.tcl DIR CELL
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+
+proc ::hv::net_of {node} { regsub {(\.[tn][0-9]+)+$} $node {} }
+
+proc ::hv::cap_value {v} {
+    set mult {a 1e-18 f 1e-15 p 1e-12 n 1e-9}
+    if {[regexp {^([0-9.eE+-]+)([afpn]?)$} $v -> num unit]} {
+        return [expr {$num * ($unit eq "" ? 1.0 : [dict get $mult $unit])}]
+    }
+    fail "unreadable capacitance $v"
+}
+
+# per-net totals of the C-only netlist
+proc ::hv::cap_totals {text} {
+    set tot [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        set c [cap_value $v]
+        foreach n [list $a $b] { dict set tot $n [expr {[getdef $tot $n] + $c}] }
+    }
+    return $tot
+}
+
+proc ::hv::pex_correct {c_text rc_text ground} {
+    set target [cap_totals $c_text]
+    set coup [dict create]; set gnd [dict create]
+    foreach line [split $rc_text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        set na [net_of $a]; set nb [net_of $b]; set c [cap_value $v]
+        if {$nb eq $ground && $na ne $ground} {
+            dict set gnd $na [expr {[getdef $gnd $na] + $c}]
+        } elseif {$na eq $ground && $nb ne $ground} {
+            dict set gnd $nb [expr {[getdef $gnd $nb] + $c}]
+        } elseif {$na ne $nb} {
+            foreach n [list $na $nb] { dict set coup $n [expr {[getdef $coup $n] + $c}] }
+        }
+    }
+    set scale [dict create]
+    dict for {n g} $gnd {
+        if {![dict exists $target $n]} { dict set scale $n 1.0; continue }
+        set want [expr {[dict get $target $n] - [getdef $coup $n]}]
+        dict set scale $n [expr {$g > 0 ? max(0.0, $want) / $g : 1.0}]
+    }
+    set out {}
+    foreach line [split $rc_text \n] {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name a b v]} {
+            set na [net_of $a]; set nb [net_of $b]
+            set n [expr {$nb eq $ground ? $na : ($na eq $ground ? $nb : "")}]
+            if {$n ne "" && $n ne $ground} {
+                set line [format "%s %s %s %.6gf" $name $a $b [expr {[cap_value $v] * [dict get $scale $n] * 1e15}]]
+            }
+        }
+        lappend out $line
+    }
+    list [join $out \n] $scale
+}
+
+proc ::hv::check_ext {dir cell} {
+    foreach f [glob -nocomplain $dir/*.ext $dir/$cell.spice $dir/${cell}_pex.spice] { file delete $f }
+    set log [magic [file join $::hv::root lib magic extract.tcl] $dir [list CELL $cell]]
+    foreach f [list $cell.spice ${cell}_c.spice ${cell}_rc.spice] {
+        if {![file exists $dir/$f]} { fail "extraction of $cell.mag wrote no $f: open it in magic and check it loads" }
+    }
+    lassign [pex_correct [slurp $dir/${cell}_c.spice] [slurp $dir/${cell}_rc.spice] VNB] text scale
+    spit $dir/${cell}_pex.spice $text
+    set ndev [regexp -all -line {^X} [slurp $dir/$cell.spice]]
+    set nres [regexp -all -line {^R} $text]
+    set ncap [regexp -all -line {^C} $text]
+    dict create devices $ndev resistors $nres capacitors $ncap scale $scale
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv dir cell
+    puts [::hv::check_ext [file normalize $dir] $cell]
+}
