@@ -66,6 +66,11 @@ proc ::hv::pex_correct {c_text rc_text ground} {
 proc ::hv::check_ext {dir cell} {
     foreach f [glob -nocomplain $dir/*.ext $dir/$cell.spice $dir/${cell}_pex.spice] { file delete $f }
     set log [magic [file join $::hv::root lib magic extract.tcl] $dir [list CELL $cell]]
+    # extresist writes nothing for a cell with no device (tap, fill): R is moot there
+    if {![file exists $dir/${cell}_rc.spice] && [file exists $dir/${cell}_c.spice]
+        && ![regexp -line {^X} [slurp $dir/${cell}_c.spice]]} {
+        file copy -force $dir/${cell}_c.spice $dir/${cell}_rc.spice
+    }
     foreach f [list $cell.spice ${cell}_c.spice ${cell}_rc.spice] {
         if {![file exists $dir/$f]} { fail "extraction of $cell.mag wrote no $f: open it in magic and check it loads" }
     }

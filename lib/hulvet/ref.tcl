@@ -26,6 +26,8 @@ proc ::hv::ensure_ref {cell} {
 }
 
 proc ::hv::views {dir cell} {
+    set f [open $dir/$cell.mag]; set head [gets $f]; close $f
+    if {$head ne "magic"} { fail "$cell.mag does not load in magic: it is not a Magic layout file (save it from magic)" }
     set log [magic [file join $::hv::root lib magic views.tcl] $dir [list CELL $cell]]
     if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $dir/$cell.gds]} {
         fail "$cell.mag does not load in magic: open it with magic and save it again"

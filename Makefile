@@ -1,0 +1,21 @@
+# hulvet: make setup | make ref LAB=inv | make test | make report
+SHELL := /bin/bash
+LAB ?= inv
+HULVET := tclsh bin/hulvet
+
+.PHONY: setup ref test report clean
+setup:
+	@tclsh lib/hulvet/setup.tcl
+
+ref:
+	@$(HULVET) ref $(LAB)
+
+test:
+	@tclsh tests/run.tcl
+
+report:
+	@mkdir -p reports
+	@for lab in $$(ls labs); do $(HULVET) compare $$lab; done | tee reports/compare.txt
+
+clean:
+	rm -rf build

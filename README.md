@@ -1,0 +1,52 @@
+# hulvet
+
+Graded SKY130 layout labs on a dense 2.38 um standard-cell template, in Tcl over
+Magic, netgen, ngspice, KLayout and Icarus. The user's request is `../shared/SPEC.md`.
+
+## A fresh machine
+
+    make setup && bin/hulvet check inv     # the main job (fails until work/inv holds a cell: see below)
+    make test                              # the full check; CI (.ci/run) runs exactly this
+
+`make setup` downloads nothing: it checks that the tools and the kit are where the
+machine keeps them (`PDK_ROOT` must point at the folder holding `sky130A`) and prints
+their versions. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
+Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
+
+## The student's words
+
+| command | what it does |
+|---|---|
+| `hulvet list` | every lab, one line each, with your last grade |
+| `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
+| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`): pins on the li1 grid; Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; extraction with R and C; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. Prints PASS/FAIL per check, a grade out of 100, exits 0 only if all pass |
+| `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
+| `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists |
+| `make report` | regenerates `reports/compare.txt` |
+
+## Where things are
+
+- `tech/template.tcl`: the one file that fixes the template (row, site, rails, pin grid, device bands, wells, implants, tap spacing, devices, tracks). `tech/corners.tcl`: one line per corner.
+- `lib/magic/draw.tcl`: the shapes every cell shares (rails, bands, boundary, device rows, contacts, pins), as procs.
+- `cells/CELL/`: everything about one cell: `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
+- `labs/LAB/`: `lab.tcl` (what the lab is), `bench.tcl` (load, slew, budgets), `pins.txt` (pin plan).
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc`, `kdrc`, `ext`, `lvs`, `truth`, `sim`, `energy`, `pins`, `tapdc`.
+- `tests/cases/LAB/`: broken answers and what each must fail; `tests/run.tcl` is `make test`.
+- Everything built goes to `build/` (git-ignored); student work to `work/`.
+
+## The template (tech/template.tcl)
+
+2.38 um rows (7 x 0.34), 0.46 um site `hu_site`, met1 rails 0.48 um centred on the row
+edges with li1 under them and an mcon at every site centre, pins on li1 covering a point of
+the cell-relative 0.34 um grid (x = 0.17 + 0.34 i; y = 0.51 ... 1.87). Widest single
+fingers: nfet 0.52 um, pfet 0.785 um (poly.2 across a flipped row seam). Taps are separate
+two-site cells (`hu_tap_1`) every 14 um (LU.2/LU.3 allow 15 um). Devices: nfet_01v8 and
+pfet_01v8_hvt; pfet_01v8 is the speed option.
+
+## Known tool facts we work around
+
+- Magic 8.3.629 `property MASKHINTS_*` drops its value: `hu::finish` writes the implant
+  and areaid.standardc hints into the saved `.mag`.
+- Magic's `extresist` counts port nets' coupling capacitance twice (Magic issue #550):
+  `lib/check/ext.tcl` keeps its R network and scales each net's substrate capacitance so the
+  net's total equals a C-only extraction of the same layout.
