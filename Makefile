@@ -7,10 +7,10 @@ HULVET := tclsh bin/hulvet
 setup:
 	@tclsh lib/hulvet/setup.tcl
 
-ref:
+ref: tech
 	@$(HULVET) ref $(LAB)
 
-test:
+test: tech
 	@tclsh tests/run.tcl
 
 report:
@@ -19,3 +19,7 @@ report:
 
 clean:
 	rm -rf build
+
+.PHONY: tech
+tech:
+	@tclsh tech/views.tcl

@@ -16,6 +16,7 @@ proc hulvet {args} {
     if {[catch {exec tclsh $::hulvet {*}$args </dev/null 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 1 }
+        regsub {\n?child process exited abnormally$} $out {} out
     }
     list $rc $out
 }
@@ -95,10 +96,9 @@ foreach lab [::hv::lab_names] {
             test "$lab: broken $file fails ($must)" {
                 lassign [hulvet check $lab --file [file join $root tests cases $lab $file]] rc out
                 expect {$rc == 1} "graded as passing:\n$out"
-                foreach step [split [string map {" and " ,} $must] ,] {
+                foreach step [split $must ,] {
                     set step [string trim $step]
-                    set steps [dict get {LVS {LVS} function {{function tt}} {Magic} {{Magic DRC}} {KLayout DRC} {{KLayout DRC}}} $step]
-                    foreach s $steps { expect {[verdict $out $s] eq "FAIL"} "$s did not fail:\n$out" }
+                    expect {[verdict $out $step] eq "FAIL"} "$step did not fail:\n$out"
                 }
             }
         }

@@ -16,12 +16,16 @@ proc ::hv::ensure_ref {cell} {
         set newest [expr {max($newest, [file mtime $f])}]
     }
     if {[file exists $mag] && [file exists $out/$cell.gds] && [file mtime $out/$cell.gds] >= $newest} { return $out }
-    file mkdir $out
-    set log [magic [file join $::hv::root lib magic gen.tcl] $out [list ROOT $::hv::root CELL $cell]]
-    if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $mag]} {
+    # built aside and renamed into place, so parallel checks never see half a cell
+    set tmp $out.tmp[pid]
+    file delete -force $tmp; file mkdir $tmp
+    set log [magic [file join $::hv::root lib magic gen.tcl] $tmp [list ROOT $::hv::root CELL $cell]]
+    if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $tmp/$cell.mag]} {
         fail "cells/$cell/layout.tcl did not build: [expr {[info exists msg] ? $msg : {see magic output}}]"
     }
-    views $out $cell
+    views $tmp $cell
+    file delete -force $out
+    if {[catch {file rename $tmp $out}]} { file delete -force $tmp }
     return $out
 }
 
