@@ -1,25 +1,34 @@
-# hulvet: make setup | make ref LAB=inv | make test | make report
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make report
 SHELL := /bin/bash
-LAB ?= inv
+LAB   ?= inv
+CELLS := $(notdir $(wildcard cells/hu_*))
 HULVET := tclsh bin/hulvet
 
-.PHONY: setup ref test report clean
+.PHONY: setup tech ref test views check-views report clean
 setup:
 	@tclsh lib/hulvet/setup.tcl
+
+tech:
+	@tclsh tech/views.tcl
 
 ref: tech
 	@$(HULVET) ref $(LAB)
 
+# make test runs its jobs in parallel itself (one per core)
 test: tech
 	@tclsh tests/run.tcl
 
+# regenerate the committed LEF, Liberty and specify of every cell (run with -j)
+views: $(CELLS:%=views-%)
+views-%:
+	@tclsh lib/hulvet/views.tcl $*
+
+check-views: $(CELLS:%=check-views-%)
+check-views-%:
+	@tclsh lib/check/views.tcl $*
+
 report:
-	@mkdir -p reports
-	@for lab in $$(ls labs); do $(HULVET) compare $$lab; done | tee reports/compare.txt
+	@tclsh lib/hulvet/report.tcl
 
 clean:
 	rm -rf build
-
-.PHONY: tech
-tech:
-	@tclsh tech/views.tcl

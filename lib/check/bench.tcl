@@ -37,13 +37,15 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
     foreach n $netlists { append deck ".include $n\n" }
     append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
     append deck ".param vdd=[dict get $c vdd]\n"
-    set stop 0; set meas {}
+    set stop 0; set meas {}; set tmax ""
     foreach f $fragments {
         append deck [dict get $f netlist] \n
         set stop [expr {max($stop, [dict get $f stop])}]
         lappend meas {*}[dict get $f meas]
+        # a fragment may bound the time step (ns)
+        if {[dict exists $f tmax]} { set tmax [expr {$tmax eq "" ? [dict get $f tmax] : min($tmax, [dict get $f tmax])}] }
     }
-    append deck ".tran 2p ${stop}n\n[join $meas \n]\n.end\n"
+    append deck ".tran 2p ${stop}n[expr {$tmax eq "" ? "" : " 0 ${tmax}n"}]\n[join $meas \n]\n.end\n"
     set deckf $dir/bench_${tag}_$corner.spice
     spit $deckf $deck
     file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit

@@ -3,10 +3,11 @@
 proc ::hv::ref {name} {
     set lab [lab $name]
     foreach cell [dict get $lab cells] {
-        file delete -force [build_dir cells $cell]
-        set rd [ensure_ref $cell]
+        set rd [ensure_ref $cell 1]
         check_ext $rd $cell
-        say "$cell: [join [lmap f [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {set f}] {, }] in build/cells/$cell/"
+        set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $rd/views]
+        if {$::hv::rc} { fail "characterizing $cell failed: $log" }
+        say "$cell: views/ (LEF, Liberty per corner, Verilog with specify), [join [lmap f [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {set f}] {, }] in build/cells/$cell/"
     }
     set fig [ref_figures $lab]
     say [format "%s at tt: tpd %.1f ps, energy %.2f fJ, input cap %.2f fF" [dict get $lab cell] \

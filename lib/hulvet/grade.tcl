@@ -75,8 +75,10 @@ proc ::hv::ref_figures {lab} {
 proc ::hv::check_mag {lab mag} {
     set cell [dict get $lab cell]
     set b [dict get $lab bench]
+    foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
     if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
-    set dir [build_dir check [dict get $lab name]]
+    # one folder per run, so that several checks may run at once
+    set dir [build_dir check [dict get $lab name].[pid]]
     file delete -force $dir
     file mkdir $dir
     file copy $mag $dir/$cell.mag

@@ -6,7 +6,7 @@ proc ::hv::cell_names {} {
 
 # Build CELL.mag, .gds and .lef from cells/CELL/layout.tcl when the source
 # (or the template, or the drawing procs) is newer than the build.
-proc ::hv::ensure_ref {cell} {
+proc ::hv::ensure_ref {cell {force 0}} {
     set src [file join [cells_dir] $cell layout.tcl]
     if {![file exists $src]} { fail "no cell $cell in cells/ (hulvet list shows the labs)" }
     set out [build_dir cells $cell]
@@ -15,7 +15,7 @@ proc ::hv::ensure_ref {cell} {
     foreach f [list $src [file join $::hv::root tech template.tcl] [file join $::hv::root lib magic draw.tcl]] {
         set newest [expr {max($newest, [file mtime $f])}]
     }
-    if {[file exists $mag] && [file exists $out/$cell.gds] && [file mtime $out/$cell.gds] >= $newest} { return $out }
+    if {!$force && [file exists $mag] && [file exists $out/$cell.gds] && [file mtime $out/$cell.gds] >= $newest} { return $out }
     # built aside and renamed into place, so parallel checks never see half a cell
     set tmp $out.tmp[pid]
     file delete -force $tmp; file mkdir $tmp

@@ -1,0 +1,214 @@
+# Characterization: NLDM Liberty of one cell at one corner from its extracted
+# netlist with R and C, in ONE ngspice session (every arc x slew x load point is
+# its own instance with its own supply, so the models load once).
+#   delays 50%-50%, transitions 20%-80%, input ramps drawn so that their 20-80%
+#   time equals the table's input slew; internal power = energy from VDD over the
+#   edge minus C_load*VDD^2/2 (the switching share a tool adds back), as the kit does.
+# Alone: tclsh lib/check/lib.tcl DIR CELL VERILOG CORNER MAXCAP_PF
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+source [file join [file dirname [info script]] truth.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+
+namespace eval ::hv {
+    variable slews {0.01 0.023 0.053 0.1225 0.2823 0.6507 1.5}   ;# ns, as the kit's hd tables
+}
+
+proc ::hv::geometric {lo hi n} {
+    set r [expr {pow($hi / $lo, 1.0 / ($n - 1))}]
+    lmap i [lrange {0 1 2 3 4 5 6 7 8 9} 0 $n-1] { format %.5g [expr {$lo * pow($r, $i)}] }
+}
+
+# Arcs {in out sense k}: k = a vector (other inputs) that lets in toggle out.
+proc ::hv::arcs {truth} {
+    lassign $truth ins outs rows
+    set arcs {}
+    foreach in $ins {
+        set b [lsearch $ins $in]
+        foreach out $outs {
+            set senses {}; set first ""
+            foreach {k want} $rows {
+                if {($k >> $b) & 1} continue
+                set v0 [dict get $want $out]; set v1 [dict get [dict get $rows [expr {$k | (1 << $b)}]] $out]
+                if {$v0 eq $v1} continue
+                lappend senses [expr {$v1 eq "1" ? "positive_unate" : "negative_unate"}]
+                if {$first eq ""} { set first $k }
+            }
+            set senses [lsort -unique $senses]
+            if {![llength $senses]} continue
+            lappend arcs [list $in $out [expr {[llength $senses] > 1 ? "non_unate" : [lindex $senses 0]}] $first]
+        }
+    }
+    return $arcs
+}
+
+proc ::hv::char_fragment {netlist cell truth vdd loads} {
+    variable slews
+    lassign $truth ins outs rows
+    set W 8.0; set t1 0.1
+    set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
+    set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    set text ""; set meas {}
+    set a 0
+    foreach arc [arcs $truth] {
+        lassign $arc in out sense k
+        set b [lsearch $ins $in]
+        set up [expr {[dict get [dict get $rows [expr {$k | (1 << $b)}]] $out] eq "1"}]
+        foreach s $slews i {0 1 2 3 4 5 6} {
+            set r [expr {$s / 0.6}]
+            foreach c $loads j {0 1 2 3 4 5 6} {
+                set n c${a}_${i}_$j
+                set map [rails_map $n ${n}_vdd]
+                append text "V$n ${n}_vdd 0 $vdd\n"
+                foreach p $ins {
+                    dict set map $p ${n}_$p
+                    if {$p eq $in} {
+                        append text "V${n}_$p ${n}_$p 0 PWL(0 0 ${t1}n 0 [expr {$t1 + $r}]n $vdd ${t2}n $vdd [expr {$t2 + $r}]n 0)\n"
+                    } else {
+                        append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n"
+                    }
+                }
+                foreach o $outs {
+                    dict set map $o ${n}_$o
+                    append text "C${n}_$o ${n}_$o 0 [expr {$o eq $out ? "${c}p" : "0.5f"}]\n"
+                }
+                append text [instance $n $netlist $cell $map] \n
+                set v v(${n}_$out)
+                set e1 [expr {$up ? "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1" : "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1"}]
+                set e2 [expr {$up ? "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1" : "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1"}]
+                lappend meas \
+                    ".meas tran d1_$n TRIG v(${n}_$in) VAL=$h RISE=1 TARG $v VAL=$h CROSS=1" \
+                    ".meas tran d2_$n TRIG v(${n}_$in) VAL=$h FALL=1 TARG $v VAL=$h CROSS=2" \
+                    ".meas tran s1_$n TRIG $v $e1" \
+                    ".meas tran s2_$n TRIG $v $e2" \
+                    ".meas tran q1_$n INTEG i(v$n) FROM=${t1}n TO=${t2}n" \
+                    ".meas tran q2_$n INTEG i(v$n) FROM=${t2}n TO=${t3}n"
+                if {$i == 2 && $j == 0} {
+                    lappend meas \
+                        ".meas tran p1_$n INTEG i(v${n}_$in) FROM=${t1}n TO=[expr {$t1 + 1.0}]n" \
+                        ".meas tran p2_$n INTEG i(v${n}_$in) FROM=${t2}n TO=[expr {$t2 + 1.0}]n"
+                }
+            }
+        }
+        incr a
+    }
+    # leakage, one instance per input state
+    foreach {k want} $rows {
+        set n l$k
+        set map [rails_map $n ${n}_vdd]
+        append text "V$n ${n}_vdd 0 $vdd\n"
+        foreach p $ins { dict set map $p ${n}_$p; append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n" }
+        foreach o $outs { dict set map $o ${n}_$o }
+        append text [instance $n $netlist $cell $map] \n
+        lappend meas ".meas tran lk_$n FIND i(v$n) AT=[expr {$t3 - 0.1}]n"
+    }
+    dict create netlist $text meas $meas stop [expr {$t3 + 0.1}] tmax 0.02
+}
+
+# Sum of products of an output, from the truth table, in Liberty syntax.
+proc ::hv::lib_function {truth out} {
+    lassign $truth ins outs rows
+    set terms {}
+    foreach {k want} $rows {
+        if {[dict get $want $out] ne "1"} continue
+        lappend terms "([join [lmap p $ins {expr {(($k >> [lsearch $ins $p]) & 1) ? $p : "!$p"}}] &])"
+    }
+    if {![llength $terms]} { return "0" }
+    if {[llength $terms] == [llength $rows] / 2} { return "1" }
+    join $terms " | "
+}
+
+proc ::hv::lib_values {res key a vdd scale {offset {}}} {
+    set rows {}
+    foreach i {0 1 2 3 4 5 6} {
+        set row {}
+        foreach j {0 1 2 3 4 5 6} {
+            set m [string tolower ${key}_c${a}_${i}_$j]
+            if {![dict exists $res $m]} { fail "characterization lost $m: the arc did not switch in its window" }
+            set v [expr {[dict get $res $m] * $scale}]
+            if {$offset ne ""} { set v [expr {$v - [lindex $offset $j]}] }
+            lappend row [format %.6g $v]
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    return "values([join $rows ", \\\n                        "]);"
+}
+
+proc ::hv::characterize {dir cell vfile corner maxcap} {
+    variable slews
+    set truth [truth_table $vfile $cell $dir]
+    lassign $truth ins outs rows
+    set c [dict get $::T::corners $corner]
+    set vdd [dict get $c vdd]
+    set loads [geometric 0.0005 $maxcap 7]
+    set net $dir/${cell}_pex.spice
+    set res [run_bench $dir char_$cell $corner [list $net] [list [char_fragment $net $cell $truth $vdd $loads]]]
+    set idx1 "index_1(\"[join $slews {, }]\");"
+    set idx2 "index_2(\"[join $loads {, }]\");"
+    set half [lmap l $loads {expr {0.5 * $l * $vdd * $vdd}}]
+    set L "library (\"${cell}__$corner\") {\n"
+    append L "    /* generated by lib/check/lib.tcl from the extracted netlist with R and C; one ngspice session */\n"
+    append L "    delay_model : table_lookup;\n    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    current_unit : \"1mA\";\n"
+    append L "    leakage_power_unit : \"1nW\";\n    pulling_resistance_unit : \"1kohm\";\n    capacitive_load_unit (1, pf);\n"
+    foreach e {input_threshold_pct output_threshold_pct} { foreach d {rise fall} { append L "    ${e}_$d : 50;\n" } }
+    foreach d {rise fall} { append L "    slew_lower_threshold_pct_$d : 20;\n    slew_upper_threshold_pct_$d : 80;\n" }
+    append L "    slew_derate_from_library : 1;\n    nom_process : 1;\n    nom_voltage : $vdd;\n    nom_temperature : [dict get $c temp];\n"
+    append L "    operating_conditions (\"$corner\") {\n        process : 1;\n        voltage : $vdd;\n        temperature : [dict get $c temp];\n    }\n"
+    append L "    default_operating_conditions : \"$corner\";\n"
+    append L "    lu_table_template (\"del_7x7\") {\n        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;\n        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n        index_2(\"1, 2, 3, 4, 5, 6, 7\");\n    }\n"
+    append L "    power_lut_template (\"pwr_7x7\") {\n        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;\n        index_1(\"1, 2, 3, 4, 5, 6, 7\");\n        index_2(\"1, 2, 3, 4, 5, 6, 7\");\n    }\n"
+    append L "    cell (\"$cell\") {\n        area : [format %.4f [cell_area $dir/$cell.mag]];\n"
+    set leaks {}
+    foreach {k want} $rows {
+        set lk [expr {abs([dict get $res lk_l$k]) * $vdd * 1e9}]
+        lappend leaks $lk
+        append L "        leakage_power () {\n            value : [format %.6g $lk];\n            when : \"[join [lmap p $ins {expr {(($k >> [lsearch $ins $p]) & 1) ? $p : "!$p"}}] &]\";\n        }\n"
+    }
+    append L "        cell_leakage_power : [format %.6g [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]];\n"
+    foreach {pg type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+        append L "        pg_pin (\"$pg\") {\n            pg_type : $type;\n            voltage_name : \"$pg\";\n        }\n"
+    }
+    set arcs [arcs $truth]
+    foreach p $ins {
+        set a [lsearch -index 0 $arcs $p]
+        if {$a < 0} { set cr 0; set cf 0 } else {
+            set cr [expr {abs([dict get $res p1_c${a}_2_0]) / $vdd * 1e12}]
+            set cf [expr {abs([dict get $res p2_c${a}_2_0]) / $vdd * 1e12}]
+        }
+        append L "        pin (\"$p\") {\n            direction : input;\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
+        append L "            capacitance : [format %.6g [expr {($cr + $cf) / 2}]];\n            rise_capacitance : [format %.6g $cr];\n            fall_capacitance : [format %.6g $cf];\n            max_transition : 1.5;\n        }\n"
+    }
+    foreach o $outs {
+        append L "        pin (\"$o\") {\n            direction : output;\n            function : \"[lib_function $truth $o]\";\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n            max_capacitance : $maxcap;\n"
+        set a 0
+        foreach arc $arcs {
+            lassign $arc in out sense k
+            if {$out eq $o} {
+                set b [lsearch $ins $in]
+                set up [expr {[dict get [dict get $rows [expr {$k | (1 << $b)}]] $out] eq "1"}]
+                # measurement 1 follows the input's rise, 2 its fall
+                lassign [expr {$up ? {1 2} : {2 1}}] r f
+                append L "            timing () {\n                related_pin : \"$in\";\n                timing_sense : $sense;\n"
+                foreach {grp key} [list cell_rise d$r rise_transition s$r cell_fall d$f fall_transition s$f] {
+                    append L "                $grp (\"del_7x7\") {\n                    $idx1\n                    $idx2\n                    [lib_values $res $key $a $vdd 1e9]\n                }\n"
+                }
+                append L "            }\n            internal_power () {\n                related_pin : \"$in\";\n"
+                foreach {grp key} [list rise_power q$r fall_power q$f] {
+                    append L "                $grp (\"pwr_7x7\") {\n                    $idx1\n                    $idx2\n                    [lib_values $res $key $a $vdd [expr {-$vdd * 1e12}] $half]\n                }\n"
+                }
+                append L "            }\n"
+            }
+            incr a
+        }
+        append L "        }\n"
+    }
+    append L "    }\n}\n"
+    set file $dir/${cell}__$corner.lib
+    spit $file $L
+    list $file [dict get $res _wall_s]
+}
+
+if {[info script] eq $::argv0} {
+    lassign $argv dir cell vfile corner maxcap
+    lassign [::hv::characterize [file normalize $dir] $cell [file normalize $vfile] $corner $maxcap] file wall
+    puts "$file ([format %.1f $wall] s in ngspice)"
+}

@@ -1,0 +1,47 @@
+# Check: the committed views of a cell equal freshly regenerated ones.
+#   LEF and Verilog: identical text.  Liberty: identical structure, every number
+#   equal when both are rounded to 4 significant digits; and one arc (the first
+#   cell_rise at input slew 0.1225 ns, load index 4) re-simulated within 10% of the
+#   committed table, named on its own so a hand-edited delay is reported as such.
+# Alone: tclsh lib/check/views.tcl CELL
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+
+proc ::hv::round4 {text} {
+    regsub -all {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $text {[format %.4g &]} t
+    subst -nobackslashes -novariables $t
+}
+
+proc ::hv::first_arc_value {libtext} {
+    if {![regexp {cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $libtext -> vals]} { return "" }
+    set rows [regexp -all -inline {"[^"]*"} $vals]
+    lindex [split [string trim [lindex $rows 3] \"] ,] 3
+}
+
+proc ::hv::check_views {cell} {
+    set fresh [build_dir views $cell]
+    file delete -force $fresh; file mkdir $fresh
+    set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
+    if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
+    set src [file join [cells_dir] $cell]
+    set bad {}
+    foreach f [lsort [glob -nocomplain -tails -directory $fresh *.lef *.lib *.v]] {
+        if {![file exists $src/$f]} { lappend bad "$f is not committed (make views)"; continue }
+        set a [slurp $src/$f]; set b [slurp $fresh/$f]
+        if {[string match *.lib $f]} {
+            set ca [first_arc_value $a]; set cb [first_arc_value $b]
+            if {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
+                lappend bad "$f: the re-simulated arc gives $cb ns, the committed table says $ca ns (more than 10% apart)"
+            }
+            set a [round4 $a]; set b [round4 $b]
+        }
+        if {$a ne $b} { lappend bad "$f differs from a fresh regeneration (make views)" }
+    }
+    if {![llength [glob -nocomplain $fresh/*.lef]]} { lappend bad "no LEF was regenerated" }
+    return $bad
+}
+
+if {[info script] eq $::argv0} {
+    set bad [::hv::check_views [lindex $argv 0]]
+    puts [expr {[llength $bad] ? "FAIL [join $bad {; }]" : "PASS"}]
+    exit [expr {[llength $bad] > 0}]
+}

@@ -1,0 +1,183 @@
+# The test jobs of make test. run_job NAME runs one and prints its verdicts.
+
+proc hulvet {args} {
+    set rc 0
+    if {[catch {exec tclsh [file join $::root bin hulvet] {*}$args </dev/null 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] end]
+        if {![string is integer -strict $rc]} { set rc 1 }
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    list $rc $out
+}
+
+proc test {name script} {
+    set t0 [clock seconds]
+    if {[catch {uplevel 1 $script} err]} {
+        puts "FAIL $name: $err"
+        return 1
+    }
+    puts "ok   $name ([expr {[clock seconds] - $t0}] s)"
+    return 0
+}
+proc expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
+
+# the verdict (PASS/FAIL/none) of the line of `hulvet check` output that starts with `step`
+proc verdict {out step} {
+    foreach line [split $out \n] {
+        if {[string match "$step*" [string range $line 5 end]]} { return [string range $line 0 3] }
+    }
+    return none
+}
+
+# broken answers: tests/cases/LAB/README.md rows "| file.mag | damage | check, check |"
+proc broken_cases {lab} {
+    set readme [file join $::root tests cases $lab README.md]
+    if {![file exists $readme]} { return {} }
+    set rows {}
+    foreach {- file must} [regexp -all -inline -line {^\| (\S+\.mag) \|[^|]*\| ([^|]+) \|$} [::hv::slurp $readme]] {
+        lappend rows $file [lmap s [split $must ,] {string trim $s}]
+    }
+    return $rows
+}
+
+proc phase2_jobs {} {
+    set jobs {tap lvs-size pin-off bad-mag errors compare:inv}
+    foreach cell [::hv::cell_names] { lappend jobs views:$cell }
+    foreach lab [::hv::lab_names] {
+        lappend jobs flow:$lab
+        foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
+    }
+    return $jobs
+}
+
+proc run_job {job} {
+    set ::env(HULVET_WORK) [file join $::root build test-work]
+    lassign [split $job :] kind lab file
+    switch -- $kind {
+        ref {
+            return [test "make ref LAB=$lab builds every view" {
+                lassign [hulvet ref $lab] rc out
+                expect {$rc == 0} $out
+                foreach cell [dict get [::hv::lab $lab] cells] {
+                    foreach f [list $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice \
+                                   views/${cell}__tt_025C_1v80.lib views/${cell}__ss_100C_1v60.lib] {
+                        expect {[file exists [::hv::build_dir cells $cell $f]]} "no $f"
+                    }
+                }
+            }]
+        }
+        flow {
+            set cell [dict get [::hv::lab $lab] cell]
+            set wd [file join $::env(HULVET_WORK) $lab]
+            set bad 0
+            incr bad [test "$lab: start, refuse a second start, --force" {
+                lassign [hulvet start $lab] rc out
+                expect {$rc == 0} $out
+                foreach f [list $cell.mag pins.txt bench.tcl] { expect {[file exists $wd/$f]} "start wrote no $f" }
+                ::hv::spit $wd/mine.txt keep
+                lassign [hulvet start $lab] rc out
+                expect {$rc == 2 && [string match "*--force*" $out] && [file exists $wd/mine.txt]} "second start: $rc $out"
+                lassign [hulvet start $lab --force] rc out
+                expect {$rc == 0} $out
+            }]
+            incr bad [test "$lab: the empty skeleton is DRC-clean but fails LVS and function" {
+                lassign [hulvet check $lab] rc out
+                expect {$rc == 1} $out
+                expect {[verdict $out "Magic DRC"] eq "PASS" && [verdict $out "KLayout DRC"] eq "PASS"} $out
+                expect {[verdict $out "LVS"] eq "FAIL" && [verdict $out "function tt"] eq "FAIL"} $out
+            }]
+            incr bad [test "$lab: the reference gets full marks, and hulvet list shows it" {
+                file copy -force [::hv::build_dir cells $cell $cell.mag] $wd/$cell.mag
+                lassign [hulvet check $lab] rc out
+                expect {$rc == 0 && [string match "*grade: 100/100 PASS*" $out]} $out
+                lassign [hulvet list] rc out
+                expect {[regexp -line "^$lab .*last grade 100/100" $out]} $out
+            }]
+            return [expr {$bad > 0}]
+        }
+        case {
+            set must [dict get [broken_cases $lab] $file]
+            return [test "$lab: broken $file fails ([join $must {, }])" {
+                lassign [hulvet check $lab --file [file join $::root tests cases $lab $file]] rc out
+                expect {$rc == 1} "graded as passing:\n$out"
+                foreach step $must {
+                    expect {[verdict $out $step] eq "FAIL"} "'$step' did not fail:\n$out"
+                }
+            }]
+        }
+        tap {
+            return [test "hu_tap_1: no device, no leakage path (DC), abuts itself in flipped rows (Magic DRC 0)" {
+                set d [::hv::build_dir test tap]
+                file delete -force $d; file mkdir $d
+                file copy -force [::hv::ensure_ref hu_tap_1]/hu_tap_1.mag $d/hu_tap_1.mag
+                ::hv::check_ext $d hu_tap_1
+                lassign [::hv::check_tapdc $d hu_tap_1] ok devs i
+                expect {$ok} "tap: $devs devices, $i A"
+                set r [::hv::check_drc $d hu_tap_1 {}]
+                expect {[lindex $r 1] == 0 && [lindex $r 4] == 0} "tap DRC: $r"
+            }]
+        }
+        lvs-size {
+            return [test "LVS fails when a device size differs from the schematic" {
+                set d [::hv::build_dir test lvs]; file mkdir $d
+                set ref [::hv::build_dir cells hu_inv_1]
+                file copy -force $ref/hu_inv_1.spice $d/hu_inv_1.spice
+                ::hv::spit $d/schem.spice [string map {w=0.52 w=0.42} [::hv::slurp [file join $::root cells hu_inv_1 hu_inv_1.spice]]]
+                lassign [::hv::check_lvs $d hu_inv_1 $d/schem.spice] ok why
+                expect {!$ok && "device sizes differ" in $why} "LVS passed a wrong W: $why"
+            }]
+        }
+        pin-off {
+            return [test "a pin off its track is named in one line" {
+                set d [::hv::build_dir test pins]; file mkdir $d
+                set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
+                # move A's label 0.1 um left, off the x = 0.51 grid line
+                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 50 143 84 333 0 A} mag2
+                expect {$mag2 ne $mag} "the reference's A label moved: update this test"
+                ::hv::spit $d/hu_inv_1.mag $mag2
+                lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
+                expect {$rc == 1 && [string match "*pin A is not on its track*" $out]} $out
+            }]
+        }
+        bad-mag {
+            return [test "a .mag that does not load: one line, no traceback" {
+                set d [::hv::build_dir test bad]; file mkdir $d
+                ::hv::spit $d/hu_inv_1.mag "this is not a magic file\n"
+                lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
+                expect {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && ![string match "*while executing*" $out]} $out
+            }]
+        }
+        errors {
+            return [test "a missing lab and a missing tool: one line each" {
+                lassign [hulvet check nosuchlab] rc out
+                expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
+                set path $::env(PATH)
+                set ::env(PATH) [file dirname [auto_execok tclsh]]
+                lassign [hulvet check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]] rc out
+                set ::env(PATH) $path
+                expect {$rc == 2 && [string match "hulvet: * is not installed*" $out]} $out
+            }]
+        }
+        views {
+            set cell $lab
+            return [test "$cell: committed LEF, Liberty and specify equal a regeneration; OpenSTA reads the Liberty" {
+                source [file join $::root lib check views.tcl]
+                source [file join $::root lib check sta.tcl]
+                set bad [::hv::check_views $cell]
+                set libs [glob -nocomplain [file join $::root cells $cell *.lib]]
+                if {[llength $libs]} { lappend bad {*}[::hv::check_sta_read $libs] }
+                expect {![llength $bad]} [join $bad \n]
+            }]
+        }
+        compare {
+            return [test "hulvet compare $lab: reference and kit twin, same flow, one table" {
+                lassign [hulvet compare $lab] rc out
+                set kit [dict get [::hv::lab $lab] kit]
+                expect {$rc == 0 && [regexp -line "^$kit\\s+\[0-9.\]+" $out] && [regexp -line {^reference\s+[0-9.]+} $out]} $out
+                puts $out
+            }]
+        }
+    }
+    puts "FAIL unknown job $job"
+    return 1
+}
