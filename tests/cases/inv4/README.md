@@ -1,0 +1,7 @@
+Broken answers for lab inv4. Each must be graded FAIL, and each check named in the last
+column (a prefix of a line of `hulvet check`) must say FAIL: tests/run.tcl reads this table.
+
+| file | damage | must fail |
+|---|---|---|
+| floating_finger.mag | the poly bar that ties the gates to the gate contact stops after the third finger: the fourth finger's gate floats (DRC clean) | LVS, energy and delay |
+| li_spacing_cut.mag | the first drain column widened to 0.07 um from the A strip (li.3 asks 0.17) | Magic DRC, KLayout DRC |
