@@ -41,7 +41,10 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {tap lvs-size pin-off bad-mag errors compare:inv}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv}
+    foreach cell [::hv::cell_names] {
+        if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
+    }
     foreach cell [::hv::cell_names] { lappend jobs views:$cell }
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
@@ -105,16 +108,17 @@ proc run_job {job} {
                 }
             }]
         }
-        tap {
-            return [test "hu_tap_1: no device, no leakage path (DC), abuts itself in flipped rows (Magic DRC 0)" {
-                set d [::hv::build_dir test tap]
+        nologic {
+            set cell $lab
+            return [test "$cell: no device, no leakage path (DC test at 1.8 V), abuts itself in flipped rows (Magic DRC 0)" {
+                set d [::hv::build_dir test $cell]
                 file delete -force $d; file mkdir $d
-                file copy -force [::hv::ensure_ref hu_tap_1]/hu_tap_1.mag $d/hu_tap_1.mag
-                ::hv::check_ext $d hu_tap_1
-                lassign [::hv::check_tapdc $d hu_tap_1] ok devs i
-                expect {$ok} "tap: $devs devices, $i A"
-                set r [::hv::check_drc $d hu_tap_1 {}]
-                expect {[lindex $r 1] == 0 && [lindex $r 4] == 0} "tap DRC: $r"
+                file copy -force [::hv::ensure_ref $cell]/$cell.mag $d/$cell.mag
+                ::hv::check_ext $d $cell
+                lassign [::hv::check_tapdc $d $cell] ok devs i
+                expect {$ok} "$cell: $devs devices, $i A"
+                set r [::hv::check_drc $d $cell {}]
+                expect {[lindex $r 1] == 0 && [lindex $r 4] == 0} "$cell DRC: $r"
             }]
         }
         lvs-size {

@@ -11,46 +11,19 @@ source [file join $root lib hulvet grade.tcl]
 source [file join $root lib check tapdc.tcl]
 source [file join $root tests jobs.tcl]
 
-proc nproc {} {
-    if {[info exists ::env(HULVET_JOBS)]} { return $::env(HULVET_JOBS) }
-    if {[catch {exec nproc} n]} { return 2 }
-    return $n
-}
-
-# Run job names through a pool of subprocesses; returns {passed failed}.
+# Run test jobs through the pool; returns {passed failed}.
 proc pool {jobs} {
-    set ::running 0; set ::queue $jobs; set ::done {}
     set ::p 0; set ::f 0
-    proc launch {} {
-        while {$::running < [nproc] && [llength $::queue]} {
-            set ::queue [lassign $::queue job]
-            set ch [open |[list tclsh $::script --job $job </dev/null 2>@1] r]
-            fconfigure $ch -blocking 0
-            dict set ::out $ch ""
-            fileevent $ch readable [list collect $ch $job]
-            incr ::running
-        }
-        if {$::running == 0} { set ::finished 1 }
-    }
-    proc collect {ch job} {
-        dict append ::out $ch [read $ch]
-        if {![eof $ch]} return
-        fconfigure $ch -blocking 1
-        set clean [expr {![catch {close $ch}]}]
-        set text [dict get $::out $ch]
-        set lines [regexp -all -inline -line {^(?:ok  |FAIL) .*$} $text]
-        foreach l $lines { if {[string match ok* $l]} { incr ::p } else { incr ::f } }
-        if {![llength $lines] || (!$clean && ![regexp -line {^FAIL} $text])} {
-            incr ::f; append text "\nFAIL $job: the job ended without a verdict"
-        }
-        puts [string trimright $text]; flush stdout
-        incr ::running -1
-        launch
-    }
-    set ::out [dict create]
-    launch
-    if {$::running} { vwait ::finished }
+    ::hv::pool [lmap j $jobs {list tclsh $::script --job $j}] verdicts
     list $::p $::f
+}
+proc verdicts {cmd text clean} {
+    set lines [regexp -all -inline -line {^(?:ok  |FAIL) .*$} $text]
+    foreach l $lines { if {[string match ok* $l]} { incr ::p } else { incr ::f } }
+    if {![llength $lines] || (!$clean && ![regexp -line {^FAIL} $text])} {
+        incr ::f; append text "\nFAIL [lindex $cmd end]: the job ended without a verdict"
+    }
+    puts [string trimright $text]; flush stdout
 }
 
 if {[lindex $argv 0] eq "--job"} {
@@ -60,7 +33,7 @@ if {[lindex $argv 0] eq "--job"} {
 set t0 [clock seconds]
 set ::env(HULVET_WORK) [file join $root build test-work]
 file delete -force $::env(HULVET_WORK)
-puts "phase 1: references ([nproc] at once)"
+puts "phase 1: references ([::hv::nproc] at once)"
 lassign [pool [lmap l [::hv::lab_names] {string cat ref: $l}]] p1 f1
 set t1 [clock seconds]
 puts "phase 1 took [expr {$t1 - $t0}] s"

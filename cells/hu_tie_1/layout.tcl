@@ -22,10 +22,12 @@ hu::to_rail 1.365 $T::pcon_y
 # LO: nfet drain, across under HI to the pfet gate contact
 hu::cut ndc 0.905 $T::ncon_y
 hu::pin LO output 0.82 0.255 0.99 1.12
-hu::li 0.82 0.95 1.34 1.12
+hu::li 0.82 0.95 1.42 1.12
+hu::li 0.74 0.255 1.07 0.545
 # HI: pfet drain, down and across over LO to the nfet gate contact
 hu::cut pdc 0.935 $T::pcon_y
-hu::pin HI output 0.85 1.29 1.02 2.16
+hu::pin HI output 0.85 1.29 1.02 2.125
+hu::li 0.77 1.84 1.1 2.125
 hu::li 0.35 1.29 1.02 1.46
-hu::li 0.35 0.95 0.52 1.46
+hu::li 0.35 0.87 0.52 1.46
 hu::finish

@@ -32,8 +32,8 @@ proc ::hv::check_kdrc {dir cell neighbours} {
         if {![file exists $dir/$top.lyrdb]} { fail "the KLayout deck wrote no report for $top" }
         set rdb [slurp $dir/$top.lyrdb]
         set n [regexp -all {<item>} $rdb]
-        set cats [lsort -unique [regexp -all -inline {<category>'?([^<']+)'?</category>} $rdb]]
-        lappend result $name $n [lmap {a b} $cats {set b}]
+        set cats [lsort -unique [lmap {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} $rdb] {set c}]]
+        lappend result $name $n $cats
     }
     return $result
 }

@@ -40,12 +40,22 @@ proc ::hv::sim_fragment {netlist cell truth vdd opts} {
     }
     append text [instance f $netlist $cell $map] \n
     set meas {}
+    set stop [expr {$nvec * $P}]
     for {set k 0} {$k < $nvec} {incr k} {
         set t [expr {($k + 0.95) * $P}]
         foreach o $outs { lappend meas ".meas tran f_${o}_$k FIND v(f_$o) AT=${t}n" }
-        lappend meas ".meas tran f_leak_$k FIND i(vf) AT=${t}n"
+        # leakage: a copy held in state k from the operating point on, with its own supply
+        set lmap [rails_map fl$k fl${k}_vdd]
+        append text "Vfl$k fl${k}_vdd 0 $vdd\n"
+        foreach i $ins {
+            dict set lmap $i fl${k}_$i
+            append text "Vfl${k}_$i fl${k}_$i 0 [expr {(($k >> [lsearch $ins $i]) & 1) * $vdd}]\n"
+        }
+        foreach o $outs { dict set lmap $o fl${k}_$o }
+        append text [instance fl$k $netlist $cell $lmap] \n
+        lappend meas ".meas tran f_leak_$k FIND i(vfl$k) AT=[expr {0.99 * $stop}]n"
     }
-    dict create netlist $text meas $meas stop [expr {$nvec * $P}]
+    dict create netlist $text meas $meas stop $stop
 }
 
 # Compare measured settled outputs with the truth table. Returns
@@ -62,7 +72,8 @@ proc ::hv::sim_verdict {res truth vdd swing} {
             set ok [expr {$w eq "1" ? $v >= (1 - $swing) * $vdd : ($w eq "0" ? $v <= $swing * $vdd : 0)}]
             if {!$ok} {
                 set bits [join [lmap i $ins {expr {($k >> [lsearch $ins $i]) & 1}}] ""]
-                lappend bad [format "%s=%s: %s = %.3f V, want %s" [join $ins ""] [string reverse $bits] $o $v $w]
+                set at [expr {[llength $ins] ? "[join $ins ""]=[string reverse $bits]" : "no input"}]
+                lappend bad [format "%s: %s = %.3f V, want %s" $at $o $v $w]
             }
         }
         set key [string tolower f_leak_$k]

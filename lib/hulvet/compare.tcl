@@ -10,8 +10,12 @@ proc ::hv::ref {name} {
         say "$cell: views/ (LEF, Liberty per corner, Verilog with specify), [join [lmap f [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {set f}] {, }] in build/cells/$cell/"
     }
     set fig [ref_figures $lab]
-    say [format "%s at tt: tpd %.1f ps, energy %.2f fJ, input cap %.2f fF" [dict get $lab cell] \
-        [dict get $fig tpd_ps] [dict get $fig energy_fj] [dict get $fig cin_ff]]
+    if {[dict exists $fig tpd_ps]} {
+        say [format "%s at tt: tpd %.1f ps, energy %.2f fJ, input cap %.2f fF" [dict get $lab cell] \
+            [dict get $fig tpd_ps] [dict get $fig energy_fj] [dict get $fig cin_ff]]
+    } else {
+        say "[dict get $lab cell] at tt: outputs hold their values under the bench's load"
+    }
 }
 
 # The kit's twin, extracted by our own flow into build/kit/ (read, never copied into the repo).
@@ -27,32 +31,48 @@ proc ::hv::kit_dir {kit} {
     return $dir
 }
 
-proc ::hv::compare {name file} {
-    set lab [lab $name]
+# Rows {who area_um2 cin_ff tpd_ps energy_fj leak_pw} for the student's cell (if
+# any), the reference and the kit twin, all extracted and simulated alike (tt).
+proc ::hv::compare_rows {lab file} {
     set cell [dict get $lab cell]
-    set rows {}
-    if {$file eq ""} { set file [file join [work_dir $name] $cell.mag] }
-    if {[file exists $file]} {
-        set dir [build_dir compare $name]
+    set todo {}
+    if {$file ne "" && [file exists $file]} {
+        set dir [build_dir compare [dict get $lab name].[pid]]
         file delete -force $dir; file mkdir $dir
         file copy $file $dir/$cell.mag
         views $dir $cell
         check_ext $dir $cell
-        lappend rows student $dir $cell {}
-    } else {
-        say "(no student cell at $file: comparing the reference with the kit only)"
+        lappend todo student $dir $cell {}
     }
     set rd [ensure_ref $cell]
     if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
-    lappend rows reference $rd $cell {}
+    lappend todo reference $rd $cell {}
     set kit [dict get $lab kit]
-    lappend rows $kit [kit_dir $kit] $kit [dict get $lab kit_pins]
-    say [format "%-28s %9s %9s %9s %10s %10s" who "area um2" "Cin fF" "tpd ps" "energy fJ" "leak pW"]
-    foreach {who dir c pinmap} $rows {
-        set area [cell_area $dir/$c.mag]
+    lappend todo $kit [kit_dir $kit] $kit [dict get $lab kit_pins]
+    set rows {}
+    foreach {who dir c pinmap} $todo {
         set f [measure $lab $dir $c tt_025C_1v80 "" $pinmap]
-        say [format "%-28s %9.2f %9.2f %9.1f %10.2f %10.2f" $who $area [dict get $f cin_ff] [dict get $f tpd_ps] [dict get $f energy_fj] [dict get $f leak_pw]]
+        lappend rows [list $who [cell_area $dir/$c.mag] {*}[lmap k {cin_ff tpd_ps energy_fj leak_pw} {getdef $f $k -}]]
     }
+    return $rows
+}
+
+# numbers to 2 decimals (delay to 1), "-" where a cell has no such figure
+proc ::hv::fmt_row {r} {
+    lassign $r who a c t e l
+    list $who {*}[lmap v [list $a $c $t $e $l] f {%.2f %.2f %.1f %.2f %.2f} {expr {$v eq "-" ? "-" : [format $f $v]}}]
+}
+
+proc ::hv::compare_table {lab rows} {
+    set t [format "%-28s %9s %9s %9s %10s %10s\n" who "area um2" "Cin fF" "tpd ps" "energy fJ" "leak pW"]
+    foreach r $rows { append t [format "%-28s %9s %9s %9s %10s %10s\n" {*}[fmt_row $r]] }
     set b [dict get $lab bench]
-    say "tt_025C_1v80, arc [join [dict get $lab arc] ->], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns; all three extracted with R and C by the same Magic flow"
+    append t "tt_025C_1v80, arc [expr {[llength [dict get $lab arc]] ? [join [dict get $lab arc] ->] : "none"}], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns; all extracted with R and C by the same Magic flow"
+}
+
+proc ::hv::compare {name file} {
+    set lab [lab $name]
+    if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
+    if {![file exists $file]} { say "(no student cell at $file: comparing the reference with the kit only)" }
+    say [compare_table $lab [compare_rows $lab $file]]
 }

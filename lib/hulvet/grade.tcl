@@ -30,11 +30,14 @@ proc ::hv::measure {lab dir cell corner {vfile ""} {pinmap ""}} {
     if {$pinmap ne ""} { set truth [rename_truth $truth $pinmap] }
     set vdd [dict get $::T::corners $corner vdd]
     set net $dir/${cell}_pex.spice
-    lassign [dict get $lab arc] in out
-    if {$pinmap ne ""} { set in [dict get $pinmap $in]; set out [dict get $pinmap $out] }
-    set res [run_bench $dir $cell $corner [list $net] [list \
-        [sim_fragment $net $cell $truth $vdd $b] \
-        [energy_fragment $net $cell $truth $vdd $b $in $out]]]
+    set frags [list [sim_fragment $net $cell $truth $vdd $b]]
+    # a cell with no input (tie) has no arc: its function check is its DC test
+    if {[llength [dict get $lab arc]]} {
+        lassign [dict get $lab arc] in out
+        if {$pinmap ne ""} { set in [dict get $pinmap $in]; set out [dict get $pinmap $out] }
+        lappend frags [energy_fragment $net $cell $truth $vdd $b $in $out]
+    }
+    set res [run_bench $dir $cell $corner [list $net] $frags]
     lassign [sim_verdict $res $truth $vdd [dict get $b swing]] ok bad leak
     # a cell that never switches still gets its function verdict
     if {[catch {energy_figures $res $vdd} fig]} { set fig {} }
@@ -107,7 +110,8 @@ proc ::hv::check_mag {lab mag} {
     step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
     set ref [ref_figures $lab]
     set fig {}
-    foreach corner [dict keys $::T::corners] pts {15 10} {
+    set has_arc [llength [dict get $lab arc]]
+    foreach corner [dict keys $::T::corners] pts [expr {$has_arc ? {15 10} : {25 20}}] {
         if {[catch {measure $lab $dir $cell $corner} f]} {
             step "function $corner" $pts 0 $f; continue
         }
@@ -115,7 +119,9 @@ proc ::hv::check_mag {lab mag} {
             [expr {[dict get $f ok] ? "all vectors settle as the Verilog model says" : [join [lrange [dict get $f bad] 0 3] {; }]}]
         if {$corner eq "tt_025C_1v80"} { set fig $f }
     }
-    if {$fig ne "" && [dict exists $fig tpd_ps]} {
+    if {!$has_arc} {
+        # no input, no arc: the function lines above carry these points
+    } elseif {$fig ne "" && [dict exists $fig tpd_ps]} {
         set eb [expr {[dict get $ref energy_fj] * [dict get $b budget_energy]}]
         set tb [expr {[dict get $ref tpd_ps] * [dict get $b budget_tpd]}]
         set ok [expr {[dict get $fig energy_fj] <= $eb && [dict get $fig tpd_ps] <= $tb}]

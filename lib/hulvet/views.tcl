@@ -46,7 +46,7 @@ proc ::hv::write_views {cell into} {
     set lab [cell_lab $cell]
     set maxcap [expr {$lab ne "" && [dict exists $lab max_cap_pf] ? [dict get $lab max_cap_pf] : 0.1}]
     set vfile [file join [cells_dir] $cell $cell.v]
-    set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*input\s} [slurp $vfile]]}]
+    set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]
     if {!$has_logic} { return }
     if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
         check_ext $rd $cell

@@ -1,0 +1,42 @@
+# Run commands in parallel, one per core (HULVET_JOBS to change it).
+# pool CMDS ON_DONE: each CMD is a list for `open |`; ON_DONE is called with
+# the command and everything it printed, as each one ends (in end order).
+
+proc ::hv::nproc {} {
+    if {[info exists ::env(HULVET_JOBS)]} { return $::env(HULVET_JOBS) }
+    if {[catch {exec nproc} n]} { return 2 }
+    return $n
+}
+
+proc ::hv::pool {cmds on_done} {
+    variable pool_queue $cmds
+    variable pool_running 0
+    variable pool_done $on_done
+    variable pool_out [dict create]
+    pool_launch
+    if {$pool_running} { vwait ::hv::pool_finished }
+}
+
+proc ::hv::pool_launch {} {
+    variable pool_queue; variable pool_running
+    while {$pool_running < [nproc] && [llength $pool_queue]} {
+        set pool_queue [lassign $pool_queue cmd]
+        set ch [open |[concat $cmd [list </dev/null 2>@1]] r]
+        fconfigure $ch -blocking 0
+        dict set ::hv::pool_out $ch ""
+        fileevent $ch readable [list ::hv::pool_collect $ch $cmd]
+        incr pool_running
+    }
+    if {$pool_running == 0} { set ::hv::pool_finished 1 }
+}
+
+proc ::hv::pool_collect {ch cmd} {
+    variable pool_out; variable pool_running; variable pool_done
+    dict append pool_out $ch [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set clean [expr {![catch {close $ch}]}]
+    {*}$pool_done $cmd [dict get $pool_out $ch] $clean
+    incr pool_running -1
+    pool_launch
+}
