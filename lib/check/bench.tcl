@@ -63,3 +63,29 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
     }
     return $res
 }
+
+# The same session, driven by a .control script that prints "HU name value" lines.
+proc ::hv::run_control {dir tag corner netlists text ctl} {
+    need ngspice
+    set c [dict get $::T::corners $corner]
+    set pdk [pdk]
+    set deck "* hulvet $tag $corner\n.lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
+    foreach n $netlists { append deck ".include $n\n" }
+    append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n$text\n.control\n$ctl\nquit\n.endc\n.end\n"
+    set deckf $dir/${tag}_$corner.spice
+    spit $deckf $deck
+    file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit
+    set here [pwd]; cd $dir
+    set t0 [clock milliseconds]
+    set out [run ngspice -b $deckf]
+    cd $here
+    set res [dict create _wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    foreach {- k v} [regexp -all -inline -line {^HU (\S+) (\S+)} $out] {
+        if {[string is double -strict $v]} { dict set res [string tolower $k] $v }
+    }
+    if {[dict size $res] == 1} {
+        spit $dir/${tag}_$corner.log $out
+        fail "ngspice measured nothing for $tag at $corner (see $dir/${tag}_$corner.log)"
+    }
+    return $res
+}

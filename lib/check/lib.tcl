@@ -41,57 +41,57 @@ proc ::hv::arcs {truth} {
     return $arcs
 }
 
-proc ::hv::char_fragment {netlist cell truth vdd loads} {
+# One netlist: an instance per arc (its own supply, input ramp and load, all
+# driven by the parameters sl and cl) and one instance per input state for
+# leakage; a .control loop walks the 7 x 7 (slew, load) points with alterparam.
+proc ::hv::char_deck {netlist cell truth vdd loads} {
     variable slews
     lassign $truth ins outs rows
-    set W 8.0; set t1 0.1
-    set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
+    # each edge gets a window long enough for its ramp and the slowest output
+    # (the largest load at the weakest corner); the time step follows the window
+    set t1 0.1
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
-    set text ""; set meas {}
+    set text ".param sl=0.05 cl=1e-15 w=8\n"
+    set meas {}
     set a 0
     foreach arc [arcs $truth] {
         lassign $arc in out sense k
         set b [lsearch $ins $in]
         set up [expr {[dict get [dict get $rows [expr {$k | (1 << $b)}]] $out] eq "1"}]
-        foreach s $slews i {0 1 2 3 4 5 6} {
-            set r [expr {$s / 0.6}]
-            foreach c $loads j {0 1 2 3 4 5 6} {
-                set n c${a}_${i}_$j
-                set map [rails_map $n ${n}_vdd]
-                append text "V$n ${n}_vdd 0 $vdd\n"
-                foreach p $ins {
-                    dict set map $p ${n}_$p
-                    if {$p eq $in} {
-                        append text "V${n}_$p ${n}_$p 0 PWL(0 0 ${t1}n 0 [expr {$t1 + $r}]n $vdd ${t2}n $vdd [expr {$t2 + $r}]n 0)\n"
-                    } else {
-                        append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n"
-                    }
-                }
-                foreach o $outs {
-                    dict set map $o ${n}_$o
-                    append text "C${n}_$o ${n}_$o 0 [expr {$o eq $out ? "${c}p" : "0.5f"}]\n"
-                }
-                append text [instance $n $netlist $cell $map] \n
-                set v v(${n}_$out)
-                set e1 [expr {$up ? "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1" : "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1"}]
-                set e2 [expr {$up ? "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1" : "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1"}]
-                lappend meas \
-                    ".meas tran d1_$n TRIG v(${n}_$in) VAL=$h RISE=1 TARG $v VAL=$h CROSS=1" \
-                    ".meas tran d2_$n TRIG v(${n}_$in) VAL=$h FALL=1 TARG $v VAL=$h CROSS=2" \
-                    ".meas tran s1_$n TRIG $v $e1" \
-                    ".meas tran s2_$n TRIG $v $e2" \
-                    ".meas tran q1_$n INTEG i(v$n) FROM=${t1}n TO=${t2}n" \
-                    ".meas tran q2_$n INTEG i(v$n) FROM=${t2}n TO=${t3}n"
-                if {$i == 2 && $j == 0} {
-                    lappend meas \
-                        ".meas tran p1_$n INTEG i(v${n}_$in) FROM=${t1}n TO=[expr {$t1 + 1.0}]n" \
-                        ".meas tran p2_$n INTEG i(v${n}_$in) FROM=${t2}n TO=[expr {$t2 + 1.0}]n"
-                }
+        set n c$a
+        set map [rails_map $n ${n}_vdd]
+        append text "V$n ${n}_vdd 0 $vdd\n"
+        foreach p $ins {
+            dict set map $p ${n}_$p
+            if {$p eq $in} {
+                append text "V${n}_$p ${n}_$p 0 PWL(0 0 ${t1}n 0 '${t1}n+sl/0.6' $vdd '${t1}n+w*1n' $vdd '${t1}n+w*1n+sl/0.6' 0)\n"
+            } else {
+                append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n"
             }
         }
+        foreach o $outs {
+            dict set map $o ${n}_$o
+            append text "C${n}_$o ${n}_$o 0 [expr {$o eq $out ? "'cl'" : "0.5f"}]\n"
+        }
+        append text [instance $n $netlist $cell $map] \n
+        set v v(${n}_$out)
+        set e1 [expr {$up ? "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1" : "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1"}]
+        set e2 [expr {$up ? "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1" : "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1"}]
+        lappend meas \
+            "meas tran d1_$n TRIG v(${n}_$in) VAL=$h RISE=1 TARG $v VAL=$h CROSS=1" \
+            "meas tran d2_$n TRIG v(${n}_$in) VAL=$h FALL=1 TARG $v VAL=$h CROSS=2" \
+            "meas tran s1_$n TRIG $v $e1" \
+            "meas tran s2_$n TRIG $v $e2" \
+            "meas tran q1_$n INTEG i(v$n) FROM=${t1}n TO=@T2@n" \
+            "meas tran q2_$n INTEG i(v$n) FROM=@T2@n TO=@T3@n" \
+            "meas tran p1_$n INTEG i(v${n}_$in) FROM=${t1}n TO=@P1@n" \
+            "meas tran p2_$n INTEG i(v${n}_$in) FROM=@T2@n TO=@P2@n"
         incr a
     }
-    # leakage, one instance per input state
+    set names [lmap m $meas {lindex $m 2}]
+    set ctl "set noaskquit\n"
+    # leakage: one operating point of copies held in each input state
+    set lk {}
     foreach {k want} $rows {
         set n l$k
         set map [rails_map $n ${n}_vdd]
@@ -99,9 +99,26 @@ proc ::hv::char_fragment {netlist cell truth vdd loads} {
         foreach p $ins { dict set map $p ${n}_$p; append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n" }
         foreach o $outs { dict set map $o ${n}_$o }
         append text [instance $n $netlist $cell $map] \n
-        lappend meas ".meas tran lk_$n FIND i(v$n) AT=[expr {$t3 - 0.1}]n"
+        lappend lk "i(v$n)"
     }
-    dict create netlist $text meas $meas stop [expr {$t3 + 0.1}] tmax 0.02
+    append ctl "op\n"
+    foreach {k want} $rows { append ctl "echo HU lk_l$k \$&i(vl$k)\n" }
+    append ctl "destroy all\n"
+    foreach s $slews i {0 1 2 3 4 5 6} {
+        foreach c $loads j {0 1 2 3 4 5 6} {
+            set r [expr {$s / 0.6}]
+            set W [expr {1.0 + 2 * $r + 60.0 * $c * 1.8 / $vdd}]
+            set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
+            set map [list @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
+            append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nreset\n"
+            append ctl "tran 1p ${t3}n 0 [format %.4g [expr {min(0.02, $W / 150)}]]n\n"
+            foreach m $meas { append ctl "[string map $map $m]\n" }
+            foreach n $names { append ctl "echo HU ${n}_${i}_$j \$&$n\n" }
+            append ctl "destroy all\n"
+        }
+    }
+    # the leakage copies are DC: run them only at the operating point
+    list $text $ctl
 }
 
 # Sum of products of an output, from the truth table, in Liberty syntax.
@@ -141,7 +158,8 @@ proc ::hv::characterize {dir cell vfile corner maxcap} {
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    set res [run_bench $dir char_$cell $corner [list $net] [list [char_fragment $net $cell $truth $vdd $loads]]]
+    lassign [char_deck $net $cell $truth $vdd $loads] text ctl
+    set res [run_control $dir char_$cell $corner [list $net] $text $ctl]
     set idx1 "index_1(\"[join $slews {, }]\");"
     set idx2 "index_2(\"[join $loads {, }]\");"
     set half [lmap l $loads {expr {0.5 * $l * $vdd * $vdd}}]
