@@ -1,0 +1,128 @@
+# hu_mux2_tg_2 (CLA_MUX role): X = S ? A1 : A0, two transmission gates of two
+# fingers each (nfet 2 x 0.42, pfet 2 x 0.42: twice the CCS_MUX hu_mux2_tg_1) and
+# the minimum select inverter inside the cell; 10 sites.
+#
+# TG strip (same nets on both rows):  X -[a']- A0 -[a]- X -[b]- A1 -[b']- X
+#   columns a', a: nfet gate SB (bottom half), pfet gate S (top half)  -> TG0
+#   columns b, b': nfet gate S  (bottom half), pfet gate SB (top half) -> TG1
+# Paired halves are joined by poly arms under the A0 / A1 verticals, so each pair
+# needs one contact per net: a-pair SB by an arm to a contact beside the inverter
+# drain, a-pair S by a pad on a' (met1 S), b-pair SB by a pad on b' (met1 SB),
+# b-pair S by an arm to a contact beyond the strip (met1 S). The three X
+# verticals join on a low met1 track. The TG diffusion contacts sit at y 0.42 and
+# 1.96 (inside the 0.42 um devices) so that 0.17 um li strips enclose them by
+# 0.08 along y (li.5) and neighbours 0.43 um apart keep li.3.
+# The procs below are the same as in hu_mux2_tg_1/layout.tcl.
+
+# ---- procs that could move to lib/magic/draw.tcl --------------------------
+# Poly contact on a gate at (x, y): the cut, its poly pad (hu::pcon) and an li1
+# pad 0.17 x 0.33 (li.6 area) that holds the cut flush on three sides and runs
+# 0.16 on the fourth (dir up|down|left|right); li.5 is met on that axis only
+# together with whatever li it joins. With mcon 1 a met1 via is stacked on it.
+proc ::hu::gcon {x y dir {mcon 0}} {
+    hu::pcon $x $y
+    set h [expr {$::T::cut / 2.0}]
+    switch $dir {
+        up    { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
+        down  { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
+        left  { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
+        right { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
+    }
+    if {$mcon} { hu::mvia $x $y }
+}
+# mcon with a met1 pad 0.29 x 0.23: met1.4 (0.03 all round) and met1.5 (0.06
+# on one axis). lib's hu::via1 pad is 0.17 tall: 0 enclosure along y.
+proc ::hu::mvia {x y} {
+    hu::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    hu::cut mcon $x $y
+}
+# A met1 wire 0.14 wide between two points (horizontal or vertical).
+proc ::hu::m1 {x1 y1 x2 y2} {
+    set w 0.07
+    hu::rect metal1 [expr {min($x1,$x2) - $w}] [expr {min($y1,$y2) - $w}] \
+        [expr {max($x1,$x2) + $w}] [expr {max($y1,$y2) + $w}]
+}
+# A diffusion contact with a vertical li1 strip from y1 to y2: 0.33 wide over
+# the cut (li.5 along x, the strip cannot reach 0.08 below it: rail li) and
+# 0.17 wide elsewhere.
+proc ::hu::dcon {kind x y} {
+    hu::cut [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $y
+    hu::li [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
+}
+# ---------------------------------------------------------------------------
+set W 0.42
+set ylo 0.93                    ;# low gate-contact row (licon.14: 0.19 to ndiff)
+set yhi 1.405                   ;# high gate-contact row (licon.9 + psdm.5a: 0.235 to pdiff)
+set ymS $ylo                    ;# S met1 track
+set ymB 1.81                    ;# SB met1 track
+set ymX 0.50                    ;# X met1 track
+set ync 0.42; set ypc 1.96      ;# TG diffusion contact rows
+set py1 [expr {$T::n_bot - 0.13}]
+set py2 [expr {$T::p_top + 0.13}]
+
+hu::begin hu_mux2_tg_2 10
+
+# --- select inverter: S -> SB (as in hu_mux2_tg_1) ---------------------------
+hu::fets n 0.35 1.03 $W 0.615
+hu::fets p 0.35 1.03 $W 0.615
+hu::gate 0.615
+hu::pcon 0.435 $ylo
+hu::rect poly 0.435 [expr {$ylo - 0.135}] 0.765 [expr {$ylo + 0.135}]
+hu::mvia 0.435 $ylo
+hu::li 0.35 0.715 0.52 1.665
+hu::pin S input 0.35 1.015 0.52 1.665
+hu::cut ndc 0.475 $T::ncon_y
+hu::to_rail 0.475 $T::ncon_y
+hu::cut pdc 0.475 $T::pcon_y
+hu::to_rail 0.475 $T::pcon_y
+hu::dcon n 0.905 $T::ncon_y
+hu::dcon p 0.905 $T::pcon_y
+hu::li 0.82 0.255 0.99 2.125            ;# SB: inverter drains
+hu::mvia 0.905 $ymB
+hu::pcon 1.14 $ylo
+hu::li 0.82 [expr {$ylo - 0.165}] 1.225 [expr {$ylo + 0.165}]
+
+# --- transmission gates ------------------------------------------------------
+set c0 1.48; set c1 2.16; set c2 2.59; set c3 3.02; set c4 3.70
+set ga2 1.745; set ga 2.30; set gb 2.73; set gb2 3.285; set xr 4.12
+set L $T::L
+hu::fets n 1.355 3.825 $W [list $ga2 $ga $gb $gb2]
+hu::fets p 1.355 3.825 $W [list $ga2 $ga $gb $gb2]
+# a-pair: bottom halves SB, arm to the contact at 1.14
+foreach g [list $ga2 $ga] { hu::rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}] }
+hu::rect poly 1.14 [expr {$ylo - 0.075}] [expr {$ga + $L}] [expr {$ylo + 0.075}]
+# a-pair: top halves S, joined under A0, pad on a'
+foreach g [list $ga2 $ga] { hu::rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2 }
+hu::rect poly $ga2 [expr {$yhi - 0.075}] [expr {$ga + $L}] [expr {$yhi + 0.075}]
+hu::gcon [expr {$ga2 + 0.075}] $yhi up 1
+# b-pair: top halves SB, joined under A1, pad on b'
+foreach g [list $gb $gb2] { hu::rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2 }
+hu::rect poly $gb [expr {$yhi - 0.075}] [expr {$gb2 + $L}] [expr {$yhi + 0.075}]
+hu::gcon [expr {$gb2 + 0.075}] $yhi up 1
+# b-pair: bottom halves S, arm under A1 and the last X to a contact beyond the strip
+foreach g [list $gb $gb2] { hu::rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}] }
+hu::rect poly $gb [expr {$ylo - 0.075}] $xr [expr {$ylo + 0.075}]
+hu::gcon $xr $ylo right 1
+# diffusion contacts and the five verticals; X joined on met1
+foreach {x net} [list $c0 X $c1 A0 $c2 X $c3 A1 $c4 X] {
+    hu::cut ndc $x $ync
+    hu::cut pdc $x $ypc
+    if {$net eq "X"} { hu::mvia $x $ymX }
+    set lab [expr {$net ne "X" || $x == $c2}]
+    hu::li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
+    # the port label on the strip between the cuts (Magic clips a label at a cut);
+    # A1 is widened left to reach the grid point x = 2.89
+    set x1 [expr {$net eq "A1" ? 2.885 : $x - 0.085}]
+    if {$lab} {
+        hu::pin $net [expr {$net eq "X" ? "output" : "input"}] $x1 0.715 [expr {$x + 0.085}] 1.665
+    }
+}
+hu::m1 $c0 $ymX $c4 $ymX
+
+# --- met1: S low track (inverter gate -> a' pad, b-pair contact), SB high track
+hu::m1 0.435 $ymS $xr $ymS
+hu::m1 [expr {$ga2 + 0.075}] $ymS [expr {$ga2 + 0.075}] $yhi
+hu::m1 0.905 $ymB [expr {$gb2 + 0.075}] $ymB
+hu::m1 [expr {$gb2 + 0.075}] $yhi [expr {$gb2 + 0.075}] $ymB
+
+hu::finish
