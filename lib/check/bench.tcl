@@ -65,13 +65,18 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
 }
 
 # The same session, driven by a .control script that prints "HU name value" lines.
-proc ::hv::run_control {dir tag corner netlists text ctl} {
+# `second`, if given, is a second circuit the control script may `source @LEAK@`.
+proc ::hv::run_control {dir tag corner netlists text ctl {second ""}} {
     need ngspice
     set c [dict get $::T::corners $corner]
     set pdk [pdk]
-    set deck "* hulvet $tag $corner\n.lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
-    foreach n $netlists { append deck ".include $n\n" }
-    append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n$text\n.control\n$ctl\nquit\n.endc\n.end\n"
+    set head ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
+    foreach n $netlists { append head ".include $n\n" }
+    append head ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
+    set leakf $dir/${tag}_${corner}_2.spice
+    if {$second ne ""} { spit $leakf "* hulvet $tag $corner, second circuit\n$head$second\n.end\n" }
+    set ctl [string map [list @LEAK@ $leakf] $ctl]
+    set deck "* hulvet $tag $corner\n$head$text\n.control\n$ctl\nquit\n.endc\n.end\n"
     set deckf $dir/${tag}_$corner.spice
     spit $deckf $deck
     file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit

@@ -90,20 +90,20 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
     }
     set names [lmap m $meas {lindex $m 2}]
     set ctl "set noaskquit\n"
-    # leakage: one operating point of copies held in each input state
-    set lk {}
+    # leakage: copies held in each input state, a second circuit of the same
+    # session that only sees an operating point (in the transients they would
+    # multiply the matrix for nothing)
+    set leak ""
     foreach {k want} $rows {
         set n l$k
         set map [rails_map $n ${n}_vdd]
-        append text "V$n ${n}_vdd 0 $vdd\n"
-        foreach p $ins { dict set map $p ${n}_$p; append text "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n" }
+        append leak "V$n ${n}_vdd 0 $vdd\n"
+        foreach p $ins { dict set map $p ${n}_$p; append leak "V${n}_$p ${n}_$p 0 [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]\n" }
         foreach o $outs { dict set map $o ${n}_$o }
-        append text [instance $n $netlist $cell $map] \n
-        lappend lk "i(v$n)"
+        append leak [instance $n $netlist $cell $map] \n
     }
-    append ctl "op\n"
-    foreach {k want} $rows { append ctl "echo HU lk_l$k \$&i(vl$k)\n" }
-    append ctl "destroy all\n"
+    set post "source @LEAK@\nop\n"
+    foreach {k want} $rows { append post "echo HU lk_l$k \$&i(vl$k)\n" }
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
@@ -117,8 +117,8 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
             append ctl "destroy all\n"
         }
     }
-    # the leakage copies are DC: run them only at the operating point
-    list $text $ctl
+    append ctl $post
+    list $text $ctl $leak
 }
 
 # Sum of products of an output, from the truth table, in Liberty syntax.
@@ -158,8 +158,8 @@ proc ::hv::characterize {dir cell vfile corner maxcap} {
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [char_deck $net $cell $truth $vdd $loads] text ctl
-    set res [run_control $dir char_$cell $corner [list $net] $text $ctl]
+    lassign [char_deck $net $cell $truth $vdd $loads] text ctl leak
+    set res [run_control $dir char_$cell $corner [list $net] $text $ctl $leak]
     set idx1 "index_1(\"[join $slews {, }]\");"
     set idx2 "index_2(\"[join $loads {, }]\");"
     set half [lmap l $loads {expr {0.5 * $l * $vdd * $vdd}}]
