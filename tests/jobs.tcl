@@ -46,6 +46,16 @@ proc phase2_jobs {} {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
     foreach cell [::hv::cell_names] { lappend jobs views:$cell }
+    # damaged copies: kind, cell, arguments
+    foreach {kind cell args} {
+        spacing hu_inv_1 {}   spacing hu_nand2_1 {}   spacing hu_mux2_tg_1 {}   spacing hu_or2_1 {}
+        contact hu_nand2_1 {} contact hu_and2_1 {}    contact hu_mux2_tg_1 {}
+        swap hu_mux2_tg_1 {S A0}   swap hu_nand2_1 {A B}   swap hu_mux2_tg_2 {S A1}
+        cut hu_mux2_tg_1 0   cut hu_or2_1 2
+        lefpin hu_inv_1 A     lefpin hu_nand2_1 B     lefpin hu_mux2_tg_1 S
+    } {
+        if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
+    }
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
@@ -164,13 +174,61 @@ proc run_job {job} {
         }
         views {
             set cell $lab
-            return [test "$cell: committed LEF, Liberty and specify equal a regeneration; OpenSTA reads the Liberty" {
-                source [file join $::root lib check views.tcl]
-                source [file join $::root lib check sta.tcl]
+            source [file join $::root lib check views.tcl]
+            source [file join $::root lib check sta.tcl]
+            source [file join $::root lib check lefpins.tcl]
+            set bad [test "$cell: committed LEF, Liberty and specify equal a regeneration; LEF matches the layout; OpenSTA reads the Liberty" {
                 set bad [::hv::check_views $cell]
+                lappend bad {*}[::hv::check_lefpins [file join $::root cells $cell $cell.lef] [::hv::build_dir cells $cell $cell.mag]]
                 set libs [glob -nocomplain [file join $::root cells $cell *.lib]]
                 if {[llength $libs]} { lappend bad {*}[::hv::check_sta_read $libs] }
                 expect {![llength $bad]} [join $bad \n]
+            }]
+            set tt [file join $::root cells $cell ${cell}__tt_025C_1v80.lib]
+            if {[file exists $tt] && [regexp {cell_rise} [::hv::slurp $tt]]} {
+                incr bad [test "damage: $cell's Liberty with a delay halved is caught by the re-simulation" {
+                    source [file join $::root tests damage.tcl]
+                    set d [::hv::build_dir test damage libdelay $cell]
+                    file delete -force $d; file mkdir $d
+                    foreach f [glob -directory [file join $::root cells $cell] *.lef *.lib *.v] { file copy $f $d }
+                    ::hv::spit $d/[file tail $tt] [damage_libdelay [::hv::slurp $tt]]
+                    set why [::hv::compare_views $d [::hv::build_dir views $cell]]
+                    expect {[string match "*re-simulated arc*" $why]} "not caught: $why"
+                }]
+            }
+            return [expr {$bad > 0}]
+        }
+        damage {
+            source [file join $::root tests damage.tcl]
+            lassign [split $job :] - kind cell a b
+            set lab [dict get [::hv::cell_lab_of $cell] name]
+            set d [::hv::build_dir test damage $kind $cell]
+            file delete -force $d; file mkdir $d
+            set mag [::hv::slurp [::hv::build_dir cells $cell $cell.mag]]
+            set must [dict get {spacing {{Magic DRC} {KLayout DRC}} contact {LVS {function tt}} cut {LVS {function tt}} swap {} lefpin {}} $kind]
+            if {$kind eq "lefpin"} {
+                return [test "damage: $cell's LEF pin $a moved off its shape is caught by the LEF check" {
+                    source [file join $::root lib check lefpins.tcl]
+                    ::hv::spit $d/$cell.lef [damage_lefpin [::hv::slurp [file join $::root cells $cell $cell.lef]] $a]
+                    set why [::hv::check_lefpins $d/$cell.lef [::hv::build_dir cells $cell $cell.mag]]
+                    expect {[string match "*pin $a*off*" $why]} "not caught: $why"
+                }]
+            }
+            return [test "damage: $kind [concat $a $b] in $cell is caught ([expr {$kind eq "swap" ? "LVS or function" : [join $must {, }]}])" {
+                set damaged [switch $kind {
+                    spacing { damage_spacing $mag }
+                    contact { damage_contact $mag }
+                    cut     { damage_cut $mag $a }
+                    swap    { damage_swap $mag $a $b }
+                }]
+                expect {$damaged ne $mag} "the damage changed nothing"
+                ::hv::spit $d/$cell.mag $damaged
+                lassign [hulvet check $lab --file $d/$cell.mag] rc out
+                expect {$rc == 1} "graded as passing:\n$out"
+                if {$kind eq "swap"} {
+                    expect {[verdict $out LVS] eq "FAIL" || [verdict $out "function tt"] eq "FAIL"} "neither LVS nor function failed:\n$out"
+                }
+                foreach step $must { expect {[verdict $out $step] eq "FAIL"} "'$step' did not fail:\n$out" }
             }]
         }
         compare {

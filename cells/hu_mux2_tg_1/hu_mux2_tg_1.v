@@ -9,9 +9,9 @@ module hu_mux2_tg_1 (X, A0, A1, S);
     assign X = S ? A1 : A0;
     specify
         // BEGIN generated delays
-        (A0 => X) = (0.0, 0.0);
-        (A1 => X) = (0.0, 0.0);
-        (S => X) = (0.0, 0.0);
+        (A0 => X) = (0.0414, 0.0440);
+        (A1 => X) = (0.0471, 0.0412);
+        (S *> X) = (0.1133, 0.0472);
         // END generated delays
     endspecify
 endmodule

@@ -8,8 +8,8 @@ module hu_nor2_1 (Y, A, B);
     nor (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0, 0.0);
-        (B => Y) = (0.0, 0.0);
+        (A => Y) = (0.0965, 0.0582);
+        (B => Y) = (0.0783, 0.0483);
         // END generated delays
     endspecify
 endmodule

@@ -22,14 +22,20 @@ proc ::hv::check_views {cell} {
     file delete -force $fresh; file mkdir $fresh
     set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
     if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
-    set src [file join [cells_dir] $cell]
+    compare_views [file join [cells_dir] $cell] $fresh
+}
+
+# Committed views in src against fresh ones in fresh: a list of problems.
+proc ::hv::compare_views {src fresh} {
     set bad {}
     foreach f [lsort [glob -nocomplain -tails -directory $fresh *.lef *.lib *.v]] {
         if {![file exists $src/$f]} { lappend bad "$f is not committed (make views)"; continue }
         set a [slurp $src/$f]; set b [slurp $fresh/$f]
         if {[string match *.lib $f]} {
             set ca [first_arc_value $a]; set cb [first_arc_value $b]
-            if {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
+            if {$ca eq "" && $cb eq ""} {
+                # no timing arc (tie): nothing to re-simulate
+            } elseif {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
                 lappend bad "$f: the re-simulated arc gives $cb ns, the committed table says $ca ns (more than 10% apart)"
             }
             set a [round4 $a]; set b [round4 $b]

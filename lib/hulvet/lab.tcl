@@ -28,3 +28,16 @@ proc ::hv::last_grade {name} {
     set f [file join [work_dir $name] grade.txt]
     expr {[file exists $f] ? [string trim [slurp $f]] : ""}
 }
+
+# The lab whose graded cell (or one of whose cells) is CELL, or {} if none.
+proc ::hv::cell_lab_of {cell} {
+    foreach n [lab_names] {
+        set lab [lab $n]
+        if {$cell eq [dict get $lab cell]} { return $lab }
+    }
+    foreach n [lab_names] {
+        set lab [lab $n]
+        if {$cell in [dict get $lab cells]} { return $lab }
+    }
+    return {}
+}

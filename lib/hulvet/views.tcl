@@ -8,15 +8,6 @@ source [file join [file dirname [file normalize [info script]]] base.tcl]
 source [file join $::hv::root lib check ext.tcl]
 source [file join $::hv::root lib check lib.tcl]
 
-# The lab whose reference this cell is (for its max load), if any.
-proc ::hv::cell_lab {cell} {
-    foreach n [lab_names] {
-        set lab [lab $n]
-        if {$cell in [dict get $lab cells]} { return $lab }
-    }
-    return {}
-}
-
 # Specify delays (rise, fall) of each arc at a stated point of the tt table:
 # input slew 0.053 ns (index 3), load 0.0029 pF (index 3 of 7).
 proc ::hv::specify_from_lib {libfile} {
@@ -43,7 +34,7 @@ proc ::hv::specify_from_lib {libfile} {
 proc ::hv::write_views {cell into} {
     set rd [ensure_ref $cell]
     file copy -force $rd/$cell.lef $into/$cell.lef
-    set lab [cell_lab $cell]
+    set lab [cell_lab_of $cell]
     set maxcap [expr {$lab ne "" && [dict exists $lab max_cap_pf] ? [dict get $lab max_cap_pf] : 0.1}]
     set vfile [file join [cells_dir] $cell $cell.v]
     set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]

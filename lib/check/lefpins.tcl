@@ -1,0 +1,84 @@
+# Check: a cell's LEF against its layout. SIZE equals the cell's FIXED_BBOX; every
+# signal pin of the layout is a LEF PIN; every RECT of a pin lies on li1 of the
+# layout (li1 drawn alone or inside a contact) and touches that pin's port label.
+# Alone: tclsh lib/check/lefpins.tcl CELL.lef CELL.mag
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+source [file join [file dirname [info script]] pins.tcl]
+
+proc ::hv::lef_pins {lef} {
+    set pins {}; set pin ""; set layer ""; set size {}
+    foreach line [split [slurp $lef] \n] {
+        set line [string trim $line]
+        if {[regexp {^SIZE ([0-9.]+) BY ([0-9.]+)} $line -> w h]} { set size [list $w $h] }
+        if {[regexp {^PIN (\S+)} $line -> pin]} { dict set pins $pin {} }
+        if {[regexp {^END (\S+)} $line -> e] && $e eq $pin} { set pin "" }
+        if {[regexp {^LAYER (\S+)} $line -> layer]} {}
+        if {$pin ne "" && [regexp {^RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $line -> x1 y1 x2 y2]} {
+            dict lappend pins $pin [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    list $size $pins
+}
+
+# every rect (um) of the .mag's li1, alone or under a contact
+proc ::hv::mag_li_rects {mag} {
+    set rects {}; set on 0
+    foreach line [split [slurp $mag] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            set on [expr {$layer in {locali ndiffc pdiffc polycont viali psubdiffcont nsubdiffcont}}]
+        } elseif {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [lmap v [list $a $b $c $d] {expr {$v * $::T::grid}}]
+        }
+    }
+    return $rects
+}
+
+proc ::hv::covered {rect rects} {
+    lassign $rect x1 y1 x2 y2
+    set g $::T::grid
+    for {set x [expr {$x1 + $g / 2}]} {$x < $x2} {set x [expr {$x + $g}]} {
+        for {set y [expr {$y1 + $g / 2}]} {$y < $y2} {set y [expr {$y + $g}]} {
+            set in 0
+            foreach r $rects {
+                lassign $r a b c d
+                if {$x > $a && $x < $c && $y > $b && $y < $d} { set in 1; break }
+            }
+            if {!$in} { return [format "(%.3f, %.3f)" $x $y] }
+        }
+    }
+    return ""
+}
+
+proc ::hv::check_lefpins {lef mag} {
+    lassign [lef_pins $lef] size pins
+    set bad {}
+    regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
+    set want [list [format %.3f [expr {$w * $::T::grid}]] [format %.3f [expr {$h * $::T::grid}]]]
+    if {[lmap v $size {format %.3f $v}] ne $want} { lappend bad "LEF SIZE $size is not the cell's $want" }
+    set li [mag_li_rects $mag]
+    set ports [mag_ports $mag]
+    dict for {name shapes} $ports {
+        if {$name in {VPWR VGND VPB VNB}} continue
+        if {![dict exists $pins $name]} { lappend bad "pin $name is not in the LEF"; continue }
+        set labels [lmap s $shapes {lindex $s 1}]
+        foreach r [dict get $pins $name] {
+            lassign $r layer x1 y1 x2 y2
+            if {$layer ne "li1"} continue
+            set hole [covered [list $x1 $y1 $x2 $y2] $li]
+            if {$hole ne ""} { lappend bad "LEF pin $name rect $x1 $y1 $x2 $y2 is off the layout's li1 at $hole" }
+            set touch 0
+            foreach l $labels {
+                lassign $l a b c d
+                if {$x1 <= $c && $x2 >= $a && $y1 <= $d && $y2 >= $b} { set touch 1 }
+            }
+            if {!$touch} { lappend bad "LEF pin $name rect $x1 $y1 $x2 $y2 does not touch its port label" }
+        }
+    }
+    return $bad
+}
+
+if {[info script] eq $::argv0} {
+    set bad [::hv::check_lefpins {*}[lmap f $argv {file normalize $f}]]
+    puts [expr {[llength $bad] ? "FAIL [join $bad {; }]" : "PASS"}]
+    exit [expr {[llength $bad] > 0}]
+}
