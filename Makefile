@@ -28,7 +28,17 @@ check-views-%:
 	@tclsh lib/check/views.tcl $*
 
 report:
+	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/report.tcl
 
 clean:
 	rm -rf build
+
+# a PNG of every built cell, for the datasheets (build/pictures/, not committed)
+.PHONY: pictures
+pictures: $(CELLS:%=picture-%)
+picture-%:
+	@mkdir -p build/pictures
+	@tclsh lib/hulvet/build_cell.tcl $* >/dev/null
+	@klayout -b -r lib/klayout/picture.py -rd gds=build/cells/$*/$*.gds -rd png=build/pictures/$*.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp && echo build/pictures/$*.png

@@ -192,7 +192,7 @@ proc run_job {job} {
                     file delete -force $d; file mkdir $d
                     foreach f [glob -directory [file join $::root cells $cell] *.lef *.lib *.v] { file copy $f $d }
                     ::hv::spit $d/[file tail $tt] [damage_libdelay [::hv::slurp $tt]]
-                    set why [::hv::compare_views $d [::hv::build_dir views $cell]]
+                    set why [::hv::compare_views $d [::hv::build_dir cells $cell views]]
                     expect {[string match "*re-simulated arc*" $why]} "not caught: $why"
                 }]
             }

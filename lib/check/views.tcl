@@ -18,10 +18,15 @@ proc ::hv::first_arc_value {libtext} {
 }
 
 proc ::hv::check_views {cell} {
-    set fresh [build_dir views $cell]
-    file delete -force $fresh; file mkdir $fresh
-    set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
-    if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
+    # views regenerated from the current build of the cell (hulvet ref makes
+    # them too; a build older than its source is rebuilt first)
+    set rd [ensure_ref $cell]
+    set fresh $rd/views
+    if {![file exists $fresh/$cell.lef] || [file mtime $fresh/$cell.lef] < [file mtime $rd/$cell.gds]} {
+        file delete -force $fresh; file mkdir $fresh
+        set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
+        if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
+    }
     compare_views [file join [cells_dir] $cell] $fresh
 }
 

@@ -33,3 +33,4 @@ and every finger is used at full width. Minimum widths (0.42) are not used: wide
 cost no extra area here.
 
 <!-- figures -->
+73.733795| sky130_fd_sc_hd__inv_2 | 3.75 | 4.70 | 73.7 | 31.03 | 2.97 |

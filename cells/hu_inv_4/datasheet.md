@@ -34,3 +34,4 @@ and every finger is used at full width. Minimum widths (0.42) are not used: wide
 cost no extra area here.
 
 <!-- figures -->
+76.69681| sky130_fd_sc_hd__inv_4 | 6.26 | 9.60 | 76.7 | 60.91 | 10.05 |

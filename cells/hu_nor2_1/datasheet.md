@@ -35,3 +35,4 @@ The document rounds 1840 up to 1920 to fit its contacts; we keep exactly twice
 the inverter's pfet, which is what the two 0.78 fingers give.
 
 <!-- figures -->
+127.13058000000001| sky130_fd_sc_hd__nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 7588.67 |

@@ -1,0 +1,18 @@
+# hu_tie_1
+
+Constants through devices, never a bare rail: `HI = 1`, `LO = 0`. The pfet (source VPWR,
+gate LO) drives HI; the nfet (source VGND, gate HI) drives LO; each holds the other's
+gate.
+
+| pin | direction | li1 pin-grid point (um) |
+|---|---|---|
+| LO | output | (0.85, 0.51) |
+| HI | output | (0.85, 1.87) |
+
+Size: 4 sites, 1.84 x 2.38 um = 4.38 um2. Transistors: pfet_01v8_hvt W 0.42, nfet_01v8
+W 0.42 (SKY130's minimum: a tie only holds a level), L 0.15.
+
+DC test (lab tie, in make test): with 20 fF on each output, HI within 1% of VPWR and LO
+within 1% of VGND after extraction with R and C, at tt and ss.
+
+<!-- figures -->
