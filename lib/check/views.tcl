@@ -1,14 +1,20 @@
 # Check: the committed views of a cell equal freshly regenerated ones.
-#   LEF and Verilog: identical text.  Liberty: identical structure, every number
-#   equal when both are rounded to 4 significant digits; and one arc (the first
+#   LEF and Verilog: identical text.  Liberty: identical text apart from numbers,
+#   every number within 0.1% (or 1e-9 absolute) of the fresh one (ngspice's
+#   threaded sums move the 5th digit from run to run); and one arc (the first
 #   cell_rise at input slew 0.1225 ns, load index 4) re-simulated within 10% of the
 #   committed table, named on its own so a hand-edited delay is reported as such.
 # Alone: tclsh lib/check/views.tcl CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
-proc ::hv::round4 {text} {
-    regsub -all {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $text {[format %.4g &]} t
-    subst -nobackslashes -novariables $t
+# Liberty texts equal but for numbers, and those within 0.1% (1e-9 absolute).
+proc ::hv::same_numbers {a b} {
+    set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {[regsub -all $num $a # ] ne [regsub -all $num $b #]} { return 0 }
+    foreach x [regexp -all -inline $num $a] y [regexp -all -inline $num $b] {
+        if {abs($x - $y) > max(1e-9, 1e-3 * abs($y))} { return 0 }
+    }
+    return 1
 }
 
 proc ::hv::first_arc_value {libtext} {
@@ -43,9 +49,10 @@ proc ::hv::compare_views {src fresh} {
             } elseif {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
                 lappend bad "$f: the re-simulated arc gives $cb ns, the committed table says $ca ns (more than 10% apart)"
             }
-            set a [round4 $a]; set b [round4 $b]
+            if {![same_numbers $a $b]} { lappend bad "$f differs from a fresh regeneration by more than 0.1% (make views)" }
+        } elseif {$a ne $b} {
+            lappend bad "$f differs from a fresh regeneration (make views)"
         }
-        if {$a ne $b} { lappend bad "$f differs from a fresh regeneration (make views)" }
     }
     if {![llength [glob -nocomplain $fresh/*.lef]]} { lappend bad "no LEF was regenerated" }
     return $bad

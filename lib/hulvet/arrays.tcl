@@ -29,12 +29,23 @@ proc ::hv::arrangements {cell neighbours widths} {
     lappend seq $tap
     set abut {}
     foreach {y0 fy} [list 0 0 $H 1 [expr {-$H}] 1] {
-        set x 0
+        # taps as a placer puts them: a new one before any cell that would take
+        # the run between two taps past twice the tap pitch, so that every
+        # diffusion stays within tap_pitch (< LU.2/LU.3's 15 um) of a tap
+        set x 0; set run 0
         foreach item $seq {
             lassign $item c m
             set w [dict get $widths $c]
+            if {$c eq $tap} {
+                set run 0
+            } elseif {$run + $w > 2 * $::T::tap_pitch} {
+                lappend abut [list $tap $x $y0 0 $fy]
+                set x [expr {$x + [dict get $widths $tap]}]
+                set run 0
+            }
             lappend abut [list $c $x $y0 [expr {$m eq "my"}] $fy]
             set x [expr {$x + $w}]
+            if {$c ne $tap} { set run [expr {$run + $w}] }
         }
     }
     dict create between $between abut $abut

@@ -64,7 +64,10 @@ proc ::hv::ref_figures {lab} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
     set cache $rd/figures_tt.txt
-    if {[file exists $cache] && [file mtime $cache] >= [file mtime $rd/$cell.gds]} { return [slurp $cache] }
+    # measured again when the cell or its lab's bench changes
+    set newest [file mtime $rd/$cell.gds]
+    foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
+    if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
     if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
         check_ext $rd $cell
     }

@@ -27,9 +27,10 @@ proc ::hu::pcon {x y} {
     cut pc $x $y
 }
 
-# li1-to-met1 via with its met1 pad (ct.4 surround 0.06 along one axis).
+# li1-to-met1 via with its met1 pad: 0.06 over the cut along x, 0.03 along y
+# (ct.4 / met1.4 surround).
 proc ::hu::via1 {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.085}] [expr {$x + 0.145}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     cut mcon $x $y
 }
 

@@ -21,8 +21,17 @@ Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
 | `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
 | `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`): pins on the li1 grid; Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; extraction with R and C; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. Prints PASS/FAIL per check, a grade out of 100, exits 0 only if all pass |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
-| `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists |
-| `make report` | regenerates `reports/compare.txt` |
+| `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
+
+## For the library's engineers
+
+| command | what it does |
+|---|---|
+| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, 2.9 fF load) |
+| `make check-views` | the committed views equal a fresh regeneration (Liberty numbers at 4 significant digits), and the first arc re-simulates within 10% of its table |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive) and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow), and the measured section of every `datasheet.md` |
+| `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
+| `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 
 ## Where things are
 
@@ -30,8 +39,8 @@ Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
 - `lib/magic/draw.tcl`: the shapes every cell shares (rails, bands, boundary, device rows, contacts, pins), as procs.
 - `cells/CELL/`: everything about one cell: `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is), `bench.tcl` (load, slew, budgets), `pins.txt` (pin plan).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc`, `kdrc`, `ext`, `lvs`, `truth`, `sim`, `energy`, `pins`, `tapdc`.
-- `tests/cases/LAB/`: broken answers and what each must fail; `tests/run.tcl` is `make test`.
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
+- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
 ## The template (tech/template.tcl)
