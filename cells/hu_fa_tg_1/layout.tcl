@@ -13,28 +13,13 @@
 #   y 1.45  mux "Q" nets (B, A, Cn) inside each mux
 #   y 1.86  X from the XOR output to the COUT and SUM pads and the invX input
 #
-# Procs that could move to lib/magic/draw.tcl (all in ::hu, prefixed fa_ where
-# they are specific):
-#   hu::mvia      mcon with a 0.29 x 0.23 met1 pad (lib's hu::via1 pad is 0.17 high:
-#                 met1.4 asks 0.03 all round the mcon)
-#   hu::dcon      diffusion contact with a 0.33 x 0.25 li pad (li.5 along x)
+# Shared shapes come from lib/magic/draw.tcl (hu::via1, hu::dcon, hu::m1h); the
+# two below are this cell's own:
 #   hu::inv_unit  single-finger inverter, either orientation, input pad in the gap
 #   hu::tg_mux    straight-poly TG 2:1 mux with its two crossings wired in li1 + met1
 set WN 0.42
 set WP 0.78
 
-proc ::hu::mvia {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    cut mcon $x $y
-}
-proc ::hu::dcon {kind x y} {
-    cut [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $y
-    li [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
-}
-# met1 track 0.23 high from x1 to x2 at y
-proc ::hu::m1h {x1 x2 y} {
-    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}]
-}
 # met1 riser 0.17 wide from y1 to y2 at x
 proc ::hu::m1v {x y1 y2 {h 0.085}} {
     rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
@@ -96,17 +81,17 @@ proc ::hu::tg_mux {x wn wp {pvia_y 0.6}} {
     li [expr {$xM - 0.085}] 0.295 [expr {$xM + 0.085}] 2.085
     # P: n-left up to its via, met1 at 0.6, strip at xq, over to p-right
     li [expr {$xL - 0.085}] 0.295 [expr {$xL + 0.085}] 0.685
-    mvia $xL 0.6
+    via1 $xL 0.6
     m1h $xL $xq 0.6
     if {$pvia_y != 0.6} { m1v $xq 0.6 $pvia_y }
-    mvia $xq $pvia_y
+    via1 $xq $pvia_y
     li [expr {$xq - 0.085}] [expr {$pvia_y - 0.085}] [expr {$xq + 0.085}] 2.085
     li $xR 1.915 $xq 2.085
     # Q: p-left down to its via, met1 at 1.45, n-right up to its via
     li [expr {$xL - 0.085}] 1.365 [expr {$xL + 0.085}] 2.085
-    mvia $xL 1.45
+    via1 $xL 1.45
     m1h $xL $xR 1.45
-    mvia $xR 1.45
+    via1 $xR 1.45
     li [expr {$xR - 0.085}] 0.295 [expr {$xR + 0.085}] 1.535
     dict create xL $xL xM $xM xR $xR xq $xq xs $xs
 }
@@ -132,38 +117,38 @@ set gy $T::gcon_y
 # Bn: invB output to the XOR's n-left contact, along the n contact row
 hu::li $xoB 0.295 [dict get $X xL] 0.465
 # B: invB input to the XOR's Q met1
-hu::mvia $xinB 1.45
+hu::via1 $xinB 1.45
 hu::m1h $xinB [dict get $X xL] 1.45
 # A: XOR G1 pad to invA input (met1 in the gap), invA input to the COUT Q strip (li)
-hu::mvia [dict get $X xL] $gy
-hu::mvia $xinA $gy
+hu::via1 [dict get $X xL] $gy
+hu::via1 $xinA $gy
 hu::m1h [dict get $X xL] $xinA $gy
 hu::li $xinA 1.365 [dict get $C xL] 1.535
 # An: XOR G2 pad to invA output
 hu::li [dict get $X xs] 0.95 $xoA 1.12
 # Xn: COUT G2 pad to invX output; invX output to the SUM G1 pad (met1)
 hu::li [dict get $C xs] 0.95 $xoX 1.12
-hu::mvia $xoX $gy
-hu::mvia [dict get $S xL] $gy
+hu::via1 $xoX $gy
+hu::via1 [dict get $S xL] $gy
 hu::m1h $xoX [dict get $S xL] $gy
 # X: met1 at 1.86 from the XOR output to the COUT G1 pad, the invX input and the SUM G2 pad
 set yx 1.86
 set xX [dict get $X xM]
 set xd [expr {[dict get $C xL] - 0.4}]
 set xsS [dict get $S xs]
-hu::mvia $xX $yx
+hu::via1 $xX $yx
 hu::m1h $xX $xsS $yx
 hu::m1v $xd $gy $yx
-hu::mvia $xd $gy
+hu::via1 $xd $gy
 hu::li [expr {$xd - 0.085}] 0.95 [dict get $C xL] 1.12
-hu::mvia $xinX 1.58
+hu::via1 $xinX 1.58
 hu::m1v $xinX 1.58 $yx 0.145
-hu::mvia $xsS 1.115
+hu::via1 $xsS 1.115
 hu::m1v $xsS 1.115 $yx
 # CIN: COUT P met1 on to the SUM P met1 and the invC input
 hu::m1h [dict get $C xL] $xinC 0.6
 hu::m1v $xinC 0.6 0.80
-hu::mvia $xinC 0.80
+hu::via1 $xinC 0.80
 # Cn: invC output to the SUM's n-right contact, along the n contact row
 hu::li [dict get $S xR] 0.295 $xoC 0.465
 

@@ -11,42 +11,6 @@
 # inverter drain; S and SB reach the other gate halves on met1 (S track low,
 # SB track high), dropping on li1 pads boxed between the verticals.
 
-# ---- procs that could move to lib/magic/draw.tcl --------------------------
-# Poly contact on a gate at (x, y): the cut, its poly pad (hu::pcon) and an li1
-# pad 0.17 x 0.33 (li.6 area) that holds the cut flush on three sides and runs
-# 0.16 on the fourth (dir up|down|left|right); li.5 is met on that axis only
-# together with whatever li it joins. With mcon 1 a met1 via is stacked on it.
-proc ::hu::gcon {x y dir {mcon 0}} {
-    hu::pcon $x $y
-    set h [expr {$::T::cut / 2.0}]
-    switch $dir {
-        up    { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
-        down  { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
-        left  { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
-        right { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
-    }
-    if {$mcon} { hu::mvia $x $y }
-}
-# mcon with a met1 pad 0.29 x 0.23: met1.4 (0.03 all round) and met1.5 (0.06
-# on one axis). lib's hu::via1 pad is 0.17 tall: 0 enclosure along y.
-proc ::hu::mvia {x y} {
-    hu::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    hu::cut mcon $x $y
-}
-# A met1 wire 0.14 wide between two points (horizontal or vertical).
-proc ::hu::m1 {x1 y1 x2 y2} {
-    set w 0.07
-    hu::rect metal1 [expr {min($x1,$x2) - $w}] [expr {min($y1,$y2) - $w}] \
-        [expr {max($x1,$x2) + $w}] [expr {max($y1,$y2) + $w}]
-}
-# A diffusion contact with a vertical li1 strip from y1 to y2: 0.33 wide over
-# the cut (li.5 along x, the strip cannot reach 0.08 below it: rail li) and
-# 0.17 wide elsewhere.
-proc ::hu::dcon {kind x y} {
-    hu::cut [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $y
-    hu::li [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
-}
-# ---------------------------------------------------------------------------
 
 set W 0.42
 set ylo 0.93                    ;# low gate-contact row (licon.14: 0.19 to ndiff)
@@ -64,7 +28,7 @@ hu::fets p 0.35 1.03 $W 0.615
 hu::gate 0.615
 hu::pcon 0.435 $ylo
 hu::rect poly 0.435 [expr {$ylo - 0.135}] 0.765 [expr {$ylo + 0.135}]
-hu::mvia 0.435 $ylo
+hu::via1 0.435 $ylo
 # S strip over the gate contact; the port label goes above the cuts (Magic
 # clips a label to the li tile under it, and the cut splits the strip)
 hu::li 0.35 0.715 0.52 1.665
@@ -76,7 +40,7 @@ hu::to_rail 0.475 $T::pcon_y
 hu::dcon n 0.905 $T::ncon_y
 hu::dcon p 0.905 $T::pcon_y
 hu::li 0.82 0.255 0.99 2.125            ;# SB: inverter drains
-hu::mvia 0.905 $ymB                     ;# SB up to its met1 track
+hu::via1 0.905 $ymB                     ;# SB up to its met1 track
 # SB contact beside the drain, feeding column a's nfet half by a poly arm
 hu::pcon 1.14 $ylo
 hu::li 0.82 [expr {$ylo - 0.165}] 1.225 [expr {$ylo + 0.165}]

@@ -12,44 +12,7 @@
 # verticals join on a low met1 track. The TG diffusion contacts sit at y 0.42 and
 # 1.96 (inside the 0.42 um devices) so that 0.17 um li strips enclose them by
 # 0.08 along y (li.5) and neighbours 0.43 um apart keep li.3.
-# The procs below are the same as in hu_mux2_tg_1/layout.tcl.
 
-# ---- procs that could move to lib/magic/draw.tcl --------------------------
-# Poly contact on a gate at (x, y): the cut, its poly pad (hu::pcon) and an li1
-# pad 0.17 x 0.33 (li.6 area) that holds the cut flush on three sides and runs
-# 0.16 on the fourth (dir up|down|left|right); li.5 is met on that axis only
-# together with whatever li it joins. With mcon 1 a met1 via is stacked on it.
-proc ::hu::gcon {x y dir {mcon 0}} {
-    hu::pcon $x $y
-    set h [expr {$::T::cut / 2.0}]
-    switch $dir {
-        up    { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
-        down  { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
-        left  { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
-        right { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
-    }
-    if {$mcon} { hu::mvia $x $y }
-}
-# mcon with a met1 pad 0.29 x 0.23: met1.4 (0.03 all round) and met1.5 (0.06
-# on one axis). lib's hu::via1 pad is 0.17 tall: 0 enclosure along y.
-proc ::hu::mvia {x y} {
-    hu::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    hu::cut mcon $x $y
-}
-# A met1 wire 0.14 wide between two points (horizontal or vertical).
-proc ::hu::m1 {x1 y1 x2 y2} {
-    set w 0.07
-    hu::rect metal1 [expr {min($x1,$x2) - $w}] [expr {min($y1,$y2) - $w}] \
-        [expr {max($x1,$x2) + $w}] [expr {max($y1,$y2) + $w}]
-}
-# A diffusion contact with a vertical li1 strip from y1 to y2: 0.33 wide over
-# the cut (li.5 along x, the strip cannot reach 0.08 below it: rail li) and
-# 0.17 wide elsewhere.
-proc ::hu::dcon {kind x y} {
-    hu::cut [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $y
-    hu::li [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
-}
-# ---------------------------------------------------------------------------
 set W 0.42
 set ylo 0.93                    ;# low gate-contact row (licon.14: 0.19 to ndiff)
 set yhi 1.405                   ;# high gate-contact row (licon.9 + psdm.5a: 0.235 to pdiff)
@@ -68,7 +31,7 @@ hu::fets p 0.35 1.03 $W 0.615
 hu::gate 0.615
 hu::pcon 0.435 $ylo
 hu::rect poly 0.435 [expr {$ylo - 0.135}] 0.765 [expr {$ylo + 0.135}]
-hu::mvia 0.435 $ylo
+hu::via1 0.435 $ylo
 hu::li 0.35 0.715 0.52 1.665
 hu::pin S input 0.35 1.015 0.52 1.665
 hu::cut ndc 0.475 $T::ncon_y
@@ -78,7 +41,7 @@ hu::to_rail 0.475 $T::pcon_y
 hu::dcon n 0.905 $T::ncon_y
 hu::dcon p 0.905 $T::pcon_y
 hu::li 0.82 0.255 0.99 2.125            ;# SB: inverter drains
-hu::mvia 0.905 $ymB
+hu::via1 0.905 $ymB
 hu::pcon 1.14 $ylo
 hu::li 0.82 [expr {$ylo - 0.165}] 1.225 [expr {$ylo + 0.165}]
 
@@ -107,7 +70,7 @@ hu::gcon $xr $ylo right 1
 foreach {x net} [list $c0 X $c1 A0 $c2 X $c3 A1 $c4 X] {
     hu::cut ndc $x $ync
     hu::cut pdc $x $ypc
-    if {$net eq "X"} { hu::mvia $x $ymX }
+    if {$net eq "X"} { hu::via1 $x $ymX }
     set lab [expr {$net ne "X" || $x == $c2}]
     hu::li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
     # the port label on the strip between the cuts (Magic clips a label at a cut);

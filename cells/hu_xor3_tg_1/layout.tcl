@@ -39,11 +39,6 @@ proc ::hu::tg_pair {x0 d} {
     return $res
 }
 
-# A metal1 track from the via at x1 to the via at x2, 0.23 high so that each
-# via1 pad on it gets met1.4 (0.03) above and below its mcon.
-proc ::hu::m1 {x1 x2 y} {
-    ::hu::rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}]
-}
 
 set Wn 0.42             ;# SKY130 minimum (document: 0.22)
 set Wp 0.78             ;# ~2 x Wn as the document asks, the template's widest pfet finger
@@ -115,11 +110,11 @@ foreach {stage din sel} {0 B A 1 P C} {
     hu::li [expr {$pi - 0.085}] [expr {$yd - 0.085}] [expr {$pi + 0.085}] 1.2
     # metal1 tracks
     foreach x [list $pp1 $pn2 $ps] { hu::via1 $x $ys }
-    hu::m1 $pp1 $ps $ys
+    hu::m1h $pp1 $ps $ys
     foreach x [list $pn1 $pp2 $xe] { hu::via1 $x $ysb }
-    hu::m1 $pn1 $xe $ysb
+    hu::m1h $pn1 $xe $ysb
     foreach x [list $x0 $pi] { hu::via1 $x $yd }
-    hu::m1 $x0 $pi $yd
+    hu::m1h $x0 $pi $yd
     # select input pin: the contact strip of its inverter
     hu::pin $sel input [expr {$ps - 0.085}] 0.715 [expr {$ps + 0.085}] 1.665
 }
@@ -127,7 +122,7 @@ foreach {stage din sel} {0 B A 1 P C} {
 set pa $c2; set pb [expr {$c0 + $dx}]
 hu::via1 $pa $yp
 hu::via1 $pb $yp
-hu::m1 $pa $pb $yp
+hu::m1h $pa $pb $yp
 # pins on the straps: B the stage-1 data strap, X the stage-2 output strap
 hu::pin B input [expr {$c0 - 0.165}] 0.255 [expr {$c0 + 0.165}] 2.125
 set xx [expr {$c2 + $dx}]

@@ -151,3 +151,86 @@ proc ::hu::finish {} {
     # reread so that what follows sees exactly what was written
     flush $cur
 }
+
+# ---- shapes shared by several cells ----
+
+# Poly contact on a gate at (x, y): the cut, its poly pad (hu::pcon) and an li1
+# pad 0.17 x 0.33 (li.6 area) that holds the cut flush on three sides and runs
+# 0.16 on the fourth (dir up|down|left|right); li.5 is met on that axis only
+# together with whatever li it joins. With mcon 1 a met1 via is stacked on it.
+proc ::hu::gcon {x y dir {mcon 0}} {
+    hu::pcon $x $y
+    set h [expr {$::T::cut / 2.0}]
+    switch $dir {
+        up    { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
+        down  { hu::li [expr {$x - $h}] [expr {$y - $h - 0.08}] [expr {$x + $h}] [expr {$y + $h + 0.08}] }
+        left  { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
+        right { hu::li [expr {$x - $h - 0.08}] [expr {$y - $h}] [expr {$x + $h + 0.08}] [expr {$y + $h}] }
+    }
+    if {$mcon} { hu::via1 $x $y }
+}
+# A met1 wire 0.14 wide between two points (horizontal or vertical).
+proc ::hu::m1 {x1 y1 x2 y2} {
+    set w 0.07
+    hu::rect metal1 [expr {min($x1,$x2) - $w}] [expr {min($y1,$y2) - $w}] \
+        [expr {max($x1,$x2) + $w}] [expr {max($y1,$y2) + $w}]
+}
+# A diffusion contact with a vertical li1 strip from y1 to y2: 0.33 wide over
+# the cut (li.5 along x, the strip cannot reach 0.08 below it: rail li) and
+# 0.17 wide elsewhere.
+proc ::hu::dcon {kind x y} {
+    hu::cut [expr {$kind eq "n" ? "ndc" : "pdc"}] $x $y
+    hu::li [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
+}
+
+# A met1 track from the via at x1 to the via at x2 at height y, 0.23 high so
+# that each via1 pad on it keeps met1.4 (0.03) above and below its mcon.
+proc ::hu::m1h {x1 x2 y} {
+    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x2 + 0.145}] [expr {$y + 0.115}]
+}
+
+# NOR2 core on poly columns 0.615 (A), 1.045 (B), 1.475 (B), 1.905 (A), spanning
+# x 0.35 .. 2.4 of the cell. Draws devices, poly, contacts, rail straps, the B pad,
+# both A pads joined by met1 at y 1.45, and the output li (leg at x 0.74..1.07,
+# y 0.255..1.54). Returns nothing; pins are labelled by the caller:
+# A on li {0.35 0.715 0.52 1.665}, B on li {1.25 0.87 1.60 1.2}, output leg
+# {0.74 0.255 1.07 1.54}.
+proc ::hu::nor2_core {} {
+    set g {0.615 1.045 1.475 1.905}
+    # nfets A (0.615) and B (1.045) in parallel: GND | A | Y | B | GND
+    hu::fets n 0.35 1.46 0.52 [lrange $g 0 1]
+    # pfets: VPWR | A | m1 | B | Y | B | m2 | A | VPWR (m1, m2 uncontacted)
+    hu::fets p 0.35 2.32 0.78 $g
+    hu::gate 0.615
+    hu::gate 1.045
+    # the right B and A columns start in the gap, above the nfet strip
+    hu::gate 1.475 0.9
+    hu::gate 1.905 0.9
+    # A pads: left of column 1 and right of column 4
+    hu::pcon 0.435 $T::gcon_y
+    hu::rect poly 0.435 [expr {$T::gcon_y - 0.135}] 0.765 [expr {$T::gcon_y + 0.135}]
+    hu::pcon 2.235 $T::gcon_y
+    hu::rect poly 1.905 [expr {$T::gcon_y - 0.135}] 2.235 [expr {$T::gcon_y + 0.135}]
+    # B bar joining columns 2 and 3, its contact between them
+    hu::rect poly 1.045 [expr {$T::gcon_y - 0.135}] 1.625 [expr {$T::gcon_y + 0.135}]
+    hu::pcon 1.335 $T::gcon_y
+    # nfet sources to VGND, pfet sources to VPWR
+    foreach x {0.475 1.335} { hu::cut ndc $x $T::ncon_y; hu::to_rail $x $T::ncon_y }
+    foreach x {0.475 2.195} { hu::cut pdc $x $T::pcon_y; hu::to_rail $x $T::pcon_y }
+    # output: nfet drain (0.905) and pfet drain (1.335) joined on li
+    hu::cut ndc 0.905 $T::ncon_y
+    hu::cut pdc 1.335 $T::pcon_y
+    hu::cut pdc 1.335 1.58
+    hu::li 0.74 0.255 1.07 1.54
+    hu::li 0.74 1.37 1.50 1.54
+    hu::li 1.17 1.37 1.50 2.125
+    # right A pad on li, joined to the left A pad over met1
+    hu::li 2.15 0.715 2.32 1.665
+    hu::li 0.35 0.715 0.52 1.665
+    hu::via1 0.435 1.45
+    hu::via1 2.235 1.45
+    hu::rect metal1 0.29 1.335 2.38 1.565
+    # B pad on li
+    hu::li 1.25 0.87 1.60 1.2
+}
+
