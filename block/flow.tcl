@@ -1,0 +1,75 @@
+# Place and route block/$DESIGN.v (default adder8) on our own platform. From the repo root:
+#   DESIGN=adder8 openroad -exit block/flow.tcl
+source [file join [file dirname [info script]] platform.tcl]
+set out $::HV_ROOT/build/block
+set t0 [clock milliseconds]
+proc stamp {what} { puts "HV_TIME $what [expr {([clock milliseconds] - $::t0) / 1000.0}] s" }
+
+set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "adder8"}]
+read_verilog $::HV_ROOT/block/$design.v
+link_design $design
+
+# floorplan: 10 rows of hu_site, a margin for the pins and the power ring-less grid
+set rows 10
+set sites 80
+set m 4.6
+set cw [expr {$sites * $::T::site_w}]
+set ch [expr {$rows * $::T::row_h}]
+initialize_floorplan -site $::T::site \
+    -die_area  [list 0 0 [expr {$cw + 2*$m}] [expr {$ch + 2*$m}]] \
+    -core_area [list $m $m [expr {$m + $cw}] [expr {$m + $ch}]]
+hv_tracks
+place_pins -hor_layers met3 -ver_layers met2
+tapcell -distance $::T::tap_pitch -tapcell_master $::HV_TAP
+stamp floorplan
+
+# power: met1 rails on the row edges (the cells' own rails), met4 straps
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern .* -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins met4
+add_pdn_stripe -grid core -layer met1 -width $::T::rail_m1_w -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 14.72 -offset 5.52
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+stamp pdn
+
+global_placement -density 0.55
+detailed_placement
+filler_placement $::HV_FILL
+check_placement -verbose
+stamp place
+
+# li1 carries pin access: some pins (or2 B, mux2_tg_2 A0) sit under the cell's own met1
+set_routing_layers -signal li1-met5
+set_global_routing_layer_adjustment li1 0.8
+global_route -verbose
+stamp global_route
+if {[catch {detailed_route -output_drc $out/${design}_route_drc.rpt -verbose 1} e]} {
+    puts "HV_FAIL detailed_route: $e"
+    exit 1
+}
+stamp detailed_route
+
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set dbu [$block getDbUnitsPerMicron]
+set ca [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
+set ia 0.0
+foreach i [$block getInsts] {
+    set mm [$i getMaster]
+    if {[$mm getName] in $::HV_FILL} continue
+    set ia [expr {$ia + double([$mm getWidth]) * [$mm getHeight] / $dbu / $dbu}]
+}
+puts [format "HV_AREA core %.2f um2 (%.2f x %.2f), cells without fill %.2f um2, utilization %.1f %%" \
+    $ca [expr {[$core dx] / double($dbu)}] [expr {[$core dy] / double($dbu)}] $ia [expr {100 * $ia / $ca}]]
+report_design_area
+report_wire_length -net * -summary
+
+write_def     $out/${design}.def
+write_verilog $out/${design}_routed.v
+write_verilog -include_pwr_gnd $out/${design}_routed_pwr.v
+stamp done
