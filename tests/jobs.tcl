@@ -41,7 +41,7 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -129,6 +129,22 @@ proc run_job {job} {
                 expect {$ok} "$cell: $devs devices, $i A"
                 set r [::hv::check_drc $d $cell {}]
                 expect {[lindex $r 1] == 0 && [lindex $r 4] == 0} "$cell DRC: $r"
+            }]
+        }
+        kitxor {
+            source [file join $::root lib check kitxor.tcl]
+            return [test "no hu cell equals a kit cell (XOR of diff, poly, li1, met1 against every kit cell of its width); a kit copy would be caught" {
+                set gds [lmap c [::hv::cell_names] { string cat [::hv::ensure_ref $c] / $c.gds }]
+                lassign [::hv::check_kitxor $gds] bad rows
+                expect {![llength $bad]} [join $bad \n]
+                foreach r $rows { puts "     [join $r]" }
+                # control: the kit's own inv_1, copied into build/ only, must be flagged
+                set copy [::hv::build_dir test kitcopy.gds]
+                file mkdir [file dirname $copy]
+                ::hv::run klayout -b -r [file join $::root tests kitcopy.py] \
+                    -rd kit=[::hv::pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd cell=sky130_fd_sc_hd__inv_1 -rd out=$copy
+                lassign [::hv::check_kitxor $copy] bad rows
+                expect {[string match "*equals sky130_fd_sc_hd__inv_1*" $bad]} "a copy of the kit's inv_1 was not caught: $rows"
             }]
         }
         lvs-size {

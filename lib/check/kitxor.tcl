@@ -1,0 +1,31 @@
+# Check: no hu cell equals a kit cell. KLayout XOR of diffusion, poly, li1 and
+# met1 against every sky130_fd_sc_hd cell of the same width (read from the kit,
+# never copied); each cell's closest match must differ by some area.
+# Alone: tclsh lib/check/kitxor.tcl CELL ...   (built into build/cells/ first)
+if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
+
+# gds: our cells' GDS files. Rows {cell width closest n_compared differing_um2};
+# a zero difference fails.
+proc ::hv::check_kitxor {gds} {
+    need klayout
+    set out [build_dir kitxor.[pid].txt]
+    run klayout -b -r [file join $::hv::root lib klayout kitxor.py] -rd cells=[join $gds] \
+        -rd kit=[pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd out=$out
+    if {![file exists $out]} { fail "the kit XOR wrote no report" }
+    set rows [lmap l [split [string trim [slurp $out]] \n] {set l}]
+    file delete $out
+    set bad {}
+    foreach r $rows {
+        lassign $r c w kit n area
+        if {$n > 0 && $area <= 0} { lappend bad "$c equals $kit in diffusion, poly, li1 and met1" }
+    }
+    if {[llength $rows] != [llength $gds]} { lappend bad "the XOR reported [llength $rows] of [llength $gds] cells" }
+    list $bad $rows
+}
+
+if {[info script] eq $::argv0} {
+    lassign [::hv::check_kitxor [lmap c $argv { string cat [::hv::ensure_ref $c] / $c.gds }]] bad rows
+    foreach r $rows { puts $r }
+    puts [expr {[llength $bad] ? "FAIL [join $bad {; }]" : "PASS"}]
+    exit [expr {[llength $bad] > 0}]
+}

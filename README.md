@@ -33,6 +33,22 @@ Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 
+## The labs
+
+| lab | cell | what it is |
+|---|---|---|
+| inv, inv2, inv4 | hu_inv_1/2/4 | inverters, one, two and four fingers |
+| nand2, nor2 | hu_nand2_1, hu_nor2_1 | the document's NAND and NOR (doubled pull-up) |
+| and2, or2 | hu_and2_1, hu_or2_1 | NAND/NOR plus output inverter, as the document builds AND and OR |
+| tg_mux, tg_mux2 | hu_mux2_tg_1, hu_mux2_tg_2 | TG 2:1 muxes in the CCS_MUX and CLA_MUX roles, select inverter inside |
+| xor3 | hu_xor3_tg_1 | the TG three-input XOR, minimum nfets |
+| fa_tg | hu_fa_tg_1 | the 20-transistor TG full adder |
+| tie | hu_tie_1 | HI and LO through a cross-held pair (its function check is its DC test) |
+
+Cells with no lab: `hu_tap_1` (two-site well tap) and `hu_fill_1/2/4/8`; `make test` gives them a DC
+test (no device, no current between the rails) and abuts them in flipped rows. Each lab's
+`tests/cases/LAB/README.md` lists its broken answers and the checks each must fail.
+
 ## Where things are
 
 - `tech/template.tcl`: the one file that fixes the template (row, site, rails, pin grid, device bands, wells, implants, tap spacing, devices, tracks). `tech/corners.tcl`: one line per corner.
