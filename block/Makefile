@@ -1,0 +1,49 @@
+# The block proof, from the repo root:  make -f block/Makefile [DESIGN=adder8|adder8_reach]
+# Steps: cells' GDS -> detailed LEF (+ mcon cuts) -> merged LEF/Liberty -> OpenROAD
+# -> merged GDS -> Magic DRC, KLayout deck -> Magic extraction + netgen LVS.
+# Everything goes to build/block/ (git-ignored).
+SHELL  := /bin/bash
+DESIGN ?= adder8
+CELLS  := $(notdir $(wildcard cells/hu_*))
+B      := build/block
+RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC  := magic -dnull -noconsole -rcfile $(RC)
+ROOT   := $(CURDIR)
+
+.PHONY: all tech cells lef merge pnr gds drc kdrc lvs
+all: lvs drc kdrc
+
+tech:
+	@tclsh tech/views.tcl
+
+cells:
+	@mkdir -p $(B)/lef
+	@for c in $(CELLS); do tclsh lib/hulvet/build_cell.tcl $$c >/dev/null || exit 1; done
+
+lef: cells
+	@for c in $(CELLS); do (cd build/cells/$$c && HU_CELL=$$c HU_DIR=$(ROOT)/$(B)/lef \
+	    $(MAGIC) $(ROOT)/block/lef_detail.tcl </dev/null >/dev/null 2>&1) || exit 1; done
+	@klayout -b -r block/lef_cuts.py -rd root=$(ROOT) >/dev/null
+
+merge: tech lef
+	@tclsh block/merge.tcl
+
+pnr: merge
+	@DESIGN=$(DESIGN) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
+	  grep -E 'HV_|DRT-0073' $(B)/$(DESIGN).flow.log; exit $$rc
+
+gds: pnr
+	@klayout -b -r block/gds.py -rd design=$(DESIGN) -rd root=$(ROOT)
+
+drc: gds
+	@cd $(B) && HU_TOP=$(DESIGN) $(MAGIC) $(ROOT)/block/magic_drc.tcl </dev/null > $(DESIGN).magic_drc.log 2>&1; \
+	  grep HV_MAGIC_DRC $(DESIGN).magic_drc.log; cut -d'|' -f1 $(DESIGN).magic_drc | sort | uniq -c
+
+kdrc: gds
+	@klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+	    -rd input=$(ROOT)/$(B)/$(DESIGN).gds -rd topcell=$(DESIGN) -rd report=$(ROOT)/$(B)/$(DESIGN).lyrdb \
+	    -rd feol=1 -rd beol=1 -rd offgrid=1 > $(B)/$(DESIGN).kdrc.log 2>&1
+	@echo "HV_KLAYOUT_DRC $$(grep -c '<item>' $(B)/$(DESIGN).lyrdb)"
+
+lvs: gds
+	@tclsh block/lvs.tcl $(DESIGN)
