@@ -13,12 +13,12 @@ module hu_fa_tg_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         // BEGIN generated delays
-        (A => SUM) = (0.0, 0.0);
-        (B => SUM) = (0.0, 0.0);
-        (CIN => SUM) = (0.0, 0.0);
-        (A => COUT) = (0.0, 0.0);
-        (B => COUT) = (0.0, 0.0);
-        (CIN => COUT) = (0.0, 0.0);
+        (A *> SUM) = (0.3511, 0.2372);
+        (B *> SUM) = (0.2102, 0.1801);
+        (CIN *> SUM) = (0.0397, 0.0400);
+        (A => COUT) = (0.2081, 0.0389);
+        (B => COUT) = (0.2349, 0.3084);
+        (CIN => COUT) = (0.0388, 0.0399);
         // END generated delays
     endspecify
 endmodule

@@ -9,9 +9,9 @@ module hu_xor3_tg_1 (X, A, B, C);
     xor (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A => X) = (0.0, 0.0);
-        (B => X) = (0.0, 0.0);
-        (C => X) = (0.0, 0.0);
+        (A *> X) = (0.3003, 0.1863);
+        (B *> X) = (0.1529, 0.1131);
+        (C *> X) = (0.1025, 0.1162);
         // END generated delays
     endspecify
 endmodule

@@ -55,5 +55,15 @@ foreach l $labs {
         }
     }
 }
+append md "\n## Characterization wall time (ngspice, one session per cell and corner, last make views or ref on this machine)\n\n"
+append md "| cell | [join [dict keys $::T::corners] { s | }] s |\n|---|[string repeat ---| [dict size $::T::corners]]\n"
+foreach c [::hv::cell_names] {
+    set row {}
+    foreach corner [dict keys $::T::corners] {
+        set f [::hv::build_dir char_times $c.$corner]
+        lappend row [expr {[file exists $f] ? [format %.1f [::hv::slurp $f]] : "-"}]
+    }
+    if {[lsearch -not $row -] >= 0} { append md "| $c | [join $row { | }] |\n" }
+}
 ::hv::spit [file join $::hv::root reports cells.md] $md
 puts "reports/cells.md"

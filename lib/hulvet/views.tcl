@@ -46,6 +46,7 @@ proc ::hv::write_views {cell into} {
         lassign [characterize $rd $cell $vfile $corner $maxcap] file wall
         file copy -force $file $into/[file tail $file]
         puts [format "%-16s %-14s %5.1f s in ngspice" $cell $corner $wall]
+        spit [build_dir char_times $cell.$corner] $wall
     }
     set spec [specify_from_lib $into/${cell}__tt_025C_1v80.lib]
     set v [slurp $vfile]
