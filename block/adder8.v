@@ -1,7 +1,7 @@
 // adder8: first-cut OpenROAD proof of the hulvet row cells, hand-instantiated.
 // An 8-bit ripple adder of hu_fa_tg_1 plus glue that uses every other row cell
-// at least once. No clock. Power pins are connected by the flow (global_connect).
-//   sum, cout      a + b + cin
+// at least once (hu_buf_2 included). No clock. Power pins are connected by the flow (global_connect).
+//   sum, cout      a + b + cin (cout through hu_buf_2)
 //   par            a[0] ^ b[0] ^ cin           (hu_xor3_tg_1)
 //   flag           sel ? 1 : (sum[0]|sum[1]) & !(sum[2]&sum[3]) & !(sum[4]|sum[5])
 //   pick           sel ? a[7] : sum[7], buffered by inv_2 + inv_4 (hu_mux2_tg_1)
@@ -23,7 +23,7 @@ module adder8 (a, b, cin, sel, sum, cout, par, flag, pick, lo);
     hu_fa_tg_1 fa5 (.A(a[5]), .B(b[5]), .CIN(c[5]), .SUM(sum[5]), .COUT(c[6]));
     hu_fa_tg_1 fa6 (.A(a[6]), .B(b[6]), .CIN(c[6]), .SUM(sum[6]), .COUT(c[7]));
     hu_fa_tg_1 fa7 (.A(a[7]), .B(b[7]), .CIN(c[7]), .SUM(sum[7]), .COUT(c[8]));
-    assign cout = c[8];
+    hu_buf_2     cb   (.A(c[8]), .X(cout));
 
     hu_xor3_tg_1 px   (.A(a[0]), .B(b[0]), .C(cin), .X(par));
     hu_tie_1     tie  (.HI(hi), .LO(lo));

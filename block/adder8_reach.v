@@ -2,7 +2,7 @@
 // hu_or2_1 (pin B under its own met1) -> hu_nor2_1 + hu_inv_1; hu_mux2_tg_2 (pin A0) -> hu_mux2_tg_1.
 // An 8-bit ripple adder of hu_fa_tg_1 plus glue that uses every other row cell
 // at least once. No clock. Power pins are connected by the flow (global_connect).
-//   sum, cout      a + b + cin
+//   sum, cout      a + b + cin (cout through hu_buf_2)
 //   par            a[0] ^ b[0] ^ cin           (hu_xor3_tg_1)
 //   flag           sel ? 1 : (sum[0]|sum[1]) & !(sum[2]&sum[3]) & !(sum[4]|sum[5])
 //   pick           sel ? a[7] : sum[7], buffered by inv_2 + inv_4 (hu_mux2_tg_1)
@@ -24,7 +24,7 @@ module adder8_reach (a, b, cin, sel, sum, cout, par, flag, pick, lo);
     hu_fa_tg_1 fa5 (.A(a[5]), .B(b[5]), .CIN(c[5]), .SUM(sum[5]), .COUT(c[6]));
     hu_fa_tg_1 fa6 (.A(a[6]), .B(b[6]), .CIN(c[6]), .SUM(sum[6]), .COUT(c[7]));
     hu_fa_tg_1 fa7 (.A(a[7]), .B(b[7]), .CIN(c[7]), .SUM(sum[7]), .COUT(c[8]));
-    assign cout = c[8];
+    hu_buf_2     cb   (.A(c[8]), .X(cout));
 
     hu_xor3_tg_1 px   (.A(a[0]), .B(b[0]), .C(cin), .X(par));
     hu_tie_1     tie  (.HI(hi), .LO(lo));
