@@ -43,12 +43,11 @@ netgen against the netlist expanded with cells/*/CELL.spice).
 adder8_reach, from OpenROAD: core 36.80 x 21.42 um = 788.26 um2 (9 rows x 80 sites);
 cells without fill 351.43 um2, utilization 44.6 % (OpenROAD's `report_design_area` says
 "788 um^2 100%" because it counts the fill cells); detailed-route wirelength 948.6 um
-(met1 234.3, met2 614.1, met3 86.7, met4 13.6), 203 vias; global route 1117 um estimate
-on the earlier run.
+(met1 234.3, met2 614.1, met3 86.7, met4 13.6), 203 vias.
 
 Wall times (adder8_reach): whole `make all` 54 s; detailed_route 29 s (the rest of
 OpenROAD < 0.2 s); GDS merge 2 s; Magic DRC 1.3 s; Magic extraction 6.7 s; netgen 0.06 s;
-KLayout deck ~15 s.
+KLayout deck 5 s.
 
 ## What we found (for the library's owners; nothing here is waived)
 
