@@ -18,7 +18,7 @@ proc ::hv::check_lvs {dir cell schematic} {
     set r [slurp $report]
     set why {}
     if {![string match "*Circuits match uniquely*" $r]} { lappend why "circuits do not match uniquely" }
-    if {[string match "*Property errors were found*" $r]} { lappend why "device sizes differ" }
+    if {[regexp -nocase {property errors} $r]} { lappend why "device sizes differ" }
     if {[string match "*failed pin matching*" $r] || [string match "*Pins do not match*" $r]} { lappend why "pins do not match" }
     if {[string match "*Netlists do not match*" $r]} { lappend why "netlists do not match" }
     if {![string match "*Final result: Circuits match uniquely*" $r]} { lappend why "final result is not a unique match" }

@@ -66,3 +66,14 @@ the rule's answer; 2 fingers would be 1.3% faster, one site smaller and 12% lowe
 energy at this load. See sweep.md.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> X, load 15 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_buf_2 | 7.66 | 2.01 | 151.8 | 41.85 | 5.5 |
+| sky130_fd_sc_hd__buf_2 | 5.0 | 1.75 | 150.6 | 38.25 | 4.18 |
+
+Timing and power over 7 slews x 7 loads: hu_buf_2__tt_025C_1v80.lib and hu_buf_2__ss_100C_1v60.lib (make views).

@@ -33,4 +33,14 @@ and every finger is used at full width. Minimum widths (0.42) are not used: wide
 cost no extra area here.
 
 <!-- figures -->
-73.733795| sky130_fd_sc_hd__inv_2 | 3.75 | 4.70 | 73.7 | 31.03 | 2.97 |
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_inv_2 | 4.38 | 3.93 | 91.0 | 30.19 | 2.75 |
+| sky130_fd_sc_hd__inv_2 | 3.75 | 4.7 | 73.7 | 31.03 | 2.92 |
+
+Timing and power over 7 slews x 7 loads: hu_inv_2__tt_025C_1v80.lib and hu_inv_2__ss_100C_1v60.lib (make views).

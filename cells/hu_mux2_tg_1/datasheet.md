@@ -43,3 +43,14 @@ licon.14 and licon.9 + psdm.5a limits, poly.2 asks 0.21), so column b's S half i
 contacted beyond the strip, which sets the width at 8 sites.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc S -> X, load 4 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_mux2_tg_1 | 8.76 | 3.74 | 87.0 | 3.71 | 6.11 |
+| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.5 | 279.5 | 22.08 | 6.64 |
+
+Timing and power over 7 slews x 7 loads: hu_mux2_tg_1__tt_025C_1v80.lib and hu_mux2_tg_1__ss_100C_1v60.lib (make views).

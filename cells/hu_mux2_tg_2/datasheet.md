@@ -38,3 +38,14 @@ sit at y 0.42 / 1.96 rather than the template's 0.38 / 2.0 so that 0.17 um li st
 enclose them by 0.08 along y (li.5) where neighbouring strips are only 0.43 um apart.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc S -> X, load 6 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_mux2_tg_2 | 10.95 | 5.6 | 86.3 | 4.96 | 10.17 |
+| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
+
+Timing and power over 7 slews x 7 loads: hu_mux2_tg_2__tt_025C_1v80.lib and hu_mux2_tg_2__ss_100C_1v60.lib (make views).

@@ -42,3 +42,14 @@ Minimum widths in SKY130 are 0.42 um for both devices (diff/tap.2); every device
 here is a single finger, one device row each, as the 2.38 um template allows.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nand2_1 | 4.38 | 2.12 | 110.9 | 16.28 | 1.37 |
+| sky130_fd_sc_hd__nand2_1 | 3.75 | 2.48 | 89.8 | 16.99 | 1.45 |
+
+Timing and power over 7 slews x 7 loads: hu_nand2_1__tt_025C_1v80.lib and hu_nand2_1__ss_100C_1v60.lib (make views).

@@ -35,4 +35,14 @@ The document rounds 1840 up to 1920 to fit its contacts; we keep exactly twice
 the inverter's pfet, which is what the two 0.78 fingers give.
 
 <!-- figures -->
-127.13058000000001| sky130_fd_sc_hd__nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 7588.67 |
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nor2_1 | 6.57 | 3.56 | 110.9 | 19.88 | 2.76 |
+| sky130_fd_sc_hd__nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 1.49 |
+
+Timing and power over 7 slews x 7 loads: hu_nor2_1__tt_025C_1v80.lib and hu_nor2_1__ss_100C_1v60.lib (make views).

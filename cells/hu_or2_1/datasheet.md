@@ -41,3 +41,14 @@ device (twice hu_inv_1, Wp/Wn ratio 1.5 as in hu_inv_1); the document's full
 three-fold size belongs to a drive-2 or drive-4 variant (three or more fingers).
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_or2_1 | 9.85 | 3.51 | 145.0 | 29.65 | 4.25 |
+| sky130_fd_sc_hd__or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
+
+Timing and power over 7 slews x 7 loads: hu_or2_1__tt_025C_1v80.lib and hu_or2_1__ss_100C_1v60.lib (make views).

@@ -16,3 +16,14 @@ DC test (lab tie, in make test): with 20 fF on each output, HI within 1% of VPWR
 within 1% of VGND after extraction with R and C, at tt and ss.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc none, load 20 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_tie_1 | 4.38 | - | - | - | 0.0 |
+| sky130_fd_sc_hd__conb_1 | 3.75 | - | - | - | 0.0 |
+
+Timing and power over 7 slews x 7 loads: hu_tie_1__tt_025C_1v80.lib and hu_tie_1__ss_100C_1v60.lib (make views).
