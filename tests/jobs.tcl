@@ -41,7 +41,7 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8_reach}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -129,6 +129,25 @@ proc run_job {job} {
                 expect {$ok} "$cell: $devs devices, $i A"
                 set r [::hv::check_drc $d $cell {}]
                 expect {[lindex $r 1] == 0 && [lindex $r 4] == 0} "$cell DRC: $r"
+            }]
+        }
+        build {
+            set cell $lab
+            return [test "$cell builds from source" {
+                expect {[file exists [::hv::ensure_ref $cell]/$cell.gds]} "no GDS"
+            }]
+        }
+        block {
+            set design $lab
+            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics" {
+                set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
+                puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
+                set log [::hv::slurp [file join $::root build block $design.flow.log]]
+                set v [lindex [regexp -all -inline {Number of violations = (\d+)} $log] end]
+                expect {$v eq "0"} "detailed route ended with [expr {$v eq "" ? "no count of" : $v}] violations"
+                expect {[regexp -line {^HV_MAGIC_DRC 0$} $out]} "Magic DRC of the merged GDS is not 0:\n$out"
+                expect {[regexp -line {^HV_KLAYOUT_DRC 0$} $out]} "the KLayout deck on the merged GDS is not 0:\n$out"
+                expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
             }]
         }
         kitxor {

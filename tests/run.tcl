@@ -34,7 +34,10 @@ set t0 [clock seconds]
 set ::env(HULVET_WORK) [file join $root build test-work]
 file delete -force $::env(HULVET_WORK)
 puts "phase 1: references ([::hv::nproc] at once)"
-lassign [pool [lmap l [::hv::lab_names] {string cat ref: $l}]] p1 f1
+# every cell is built here, so the parallel jobs of phase 2 only read the builds
+set lab_cells [concat {*}[lmap l [::hv::lab_names] {dict get [::hv::lab $l] cells}]]
+set others [lmap c [::hv::cell_names] {expr {$c in $lab_cells ? [continue] : "build:$c"}}]
+lassign [pool [concat [lmap l [::hv::lab_names] {string cat ref: $l}] $others]] p1 f1
 set t1 [clock seconds]
 puts "phase 1 took [expr {$t1 - $t0}] s"
 lassign [pool [phase2_jobs]] p2 f2
