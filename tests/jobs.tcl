@@ -41,7 +41,7 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8_reach}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8_reach chain}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -148,6 +148,14 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_MAGIC_DRC 0$} $out]} "Magic DRC of the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_KLAYOUT_DRC 0$} $out]} "the KLayout deck on the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
+            }]
+        }
+        chain {
+            source [file join $::root lib check chain.tcl]
+            return [test "OpenSTA on our Liberty agrees within 10% with ngspice on the same extracted chain" {
+                lassign [::hv::check_chain] bad msg
+                puts "     $msg"
+                expect {![llength $bad]} [join $bad \n]
             }]
         }
         kitxor {
