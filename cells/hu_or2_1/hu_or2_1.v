@@ -8,8 +8,8 @@ module hu_or2_1 (X, A, B);
     or (X, A, B);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1112, 0.1414);
-        (B => X) = (0.0993, 0.1241);
+        (A => X) = (0.1114, 0.1419);
+        (B => X) = (0.0995, 0.1246);
         // END generated delays
     endspecify
 endmodule

@@ -22,10 +22,13 @@ foreach x {2.715 3.575} {
 hu::cut ndc 3.145 $T::ncon_y
 hu::cut pdc 3.145 $T::pcon_y
 hu::cut pdc 3.145 1.58
-# inner node: the NOR output leg to the inverter's gate pad over met1 at gcon_y
-hu::cut mcon 0.905 $T::gcon_y
-hu::cut mcon 2.775 $T::gcon_y
-hu::rect metal1 0.76 [expr {$T::gcon_y - 0.115}] 2.92 [expr {$T::gcon_y + 0.115}]
+# inner node: the NOR output leg to the inverter's gate pad over met1, on a low
+# track at y 0.60 (clear of the B pad, so B keeps a free via landing at gcon_y),
+# then up at x 2.775 to the gate pad's via at gcon_y
+hu::via1 0.905 0.60
+hu::via1 2.775 $T::gcon_y
+hu::rect metal1 0.76 0.485 2.92 0.715
+hu::rect metal1 2.63 0.485 2.92 [expr {$T::gcon_y + 0.115}]
 hu::pin A input 0.35 0.715 0.52 1.665
 hu::pin B input 1.25 0.87 1.60 1.2
 # X: li pads 0.08 past the cuts in x (li.5), a narrower spine past the gate pad

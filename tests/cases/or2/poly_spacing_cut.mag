@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797387651
+timestamp 1797391605
 << checkpaint >>
 rect -1260 -1308 2088 1784
 << nwell >>
@@ -172,15 +172,10 @@ rect 148 299 250 308
 rect 284 299 300 333
 rect 148 274 300 299
 rect 430 307 464 333
-rect 148 224 214 274
+rect 148 137 214 274
 rect 596 299 612 333
 rect 646 299 662 333
 rect 596 274 662 299
-rect 148 190 164 224
-rect 198 190 214 224
-rect 78 93 112 109
-rect 78 17 112 59
-rect 148 93 214 190
 rect 250 224 320 240
 rect 284 190 320 224
 rect 250 174 320 190
@@ -189,6 +184,11 @@ rect 430 143 464 190
 rect 538 224 572 240
 rect 538 174 572 190
 rect 612 140 652 274
+rect 78 93 112 109
+rect 78 17 112 59
+rect 148 103 164 137
+rect 198 103 214 137
+rect 148 93 214 103
 rect 148 59 164 93
 rect 198 59 214 93
 rect 148 51 214 59
@@ -224,8 +224,8 @@ rect 673 459 707 493
 rect 765 459 799 493
 rect 70 273 104 307
 rect 430 273 464 307
-rect 164 190 198 224
 rect 538 190 572 224
+rect 164 103 198 137
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -253,11 +253,14 @@ rect 58 273 70 307
 rect 104 273 430 307
 rect 464 273 476 307
 rect 58 267 476 273
-rect 152 224 584 230
-rect 152 190 164 224
-rect 198 190 538 224
+rect 526 224 584 230
+rect 526 190 538 224
 rect 572 190 584 224
-rect 152 184 584 190
+rect 526 143 584 190
+rect 152 137 584 143
+rect 152 103 164 137
+rect 198 103 584 137
+rect 152 97 584 103
 rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17

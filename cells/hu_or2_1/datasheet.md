@@ -17,8 +17,9 @@ Transistors (L 0.15 um everywhere):
 - NOR2 stage (the same drawing as hu_nor2_1): nfet_01v8 A and B in parallel, one
   0.52 um finger each; pfet_01v8_hvt A and B in series, two stacks of 0.78 um
   fingers (gates A B B A), i.e. 1.56 um per input. Its output n reaches the
-  inverter's gate pad over met1 at y 1.035; the two A columns are joined over
-  met1 at y 1.45.
+  inverter's gate pad over a met1 track at y 0.60 (up to the pad at y 1.035),
+  clear of the B pad so that B keeps a met1 via landing; the two A columns are
+  joined over met1 at y 1.45.
 - Output inverter: nfet_01v8 2 x 0.52 = 1.04 um, pfet_01v8_hvt 2 x 0.78 = 1.56 um,
   two fingers sharing the X contact.
 
