@@ -1,18 +1,20 @@
 # Check: the committed views of a cell equal freshly regenerated ones.
 #   LEF and Verilog: identical text.  Liberty: identical text apart from numbers,
-#   every number within 0.1% (or 1e-9 absolute) of the fresh one (ngspice's
-#   threaded sums move the 5th digit from run to run); and one arc (the first
+#   every number within 0.1% of the fresh one, or within 1e-6 of the library's
+#   units (1 fs, 1 aF, 1 aJ, 1 fW: below what the benches resolve; internal
+#   power near zero is a difference of two energies) - ngspice's threaded sums
+#   move the 5th digit from run to run; and one arc (the first
 #   cell_rise at input slew 0.1225 ns, load index 4) re-simulated within 10% of the
 #   committed table, named on its own so a hand-edited delay is reported as such.
 # Alone: tclsh lib/check/views.tcl CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
-# Liberty texts equal but for numbers, and those within 0.1% (1e-9 absolute).
+# Liberty texts equal but for numbers, and those within 0.1% or 1e-6 absolute.
 proc ::hv::same_numbers {a b} {
     set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     if {[regsub -all $num $a # ] ne [regsub -all $num $b #]} { return 0 }
     foreach x [regexp -all -inline $num $a] y [regexp -all -inline $num $b] {
-        if {abs($x - $y) > max(1e-9, 1e-3 * abs($y))} { return 0 }
+        if {abs($x - $y) > max(1e-6, 1e-3 * abs($y))} { return 0 }
     }
     return 1
 }

@@ -49,6 +49,14 @@ Cells with no lab: `hu_tap_1` (two-site well tap) and `hu_fill_1/2/4/8`; `make t
 test (no device, no current between the rails) and abuts them in flipped rows. Each lab's
 `tests/cases/LAB/README.md` lists its broken answers and the checks each must fail.
 
+## The block (OpenROAD)
+
+`make -f block/Makefile all DESIGN=adder8_reach` places and routes a small adder block on our own
+platform (our tech LEF, site and tracks from the template, our taps, fills and power rails),
+merges the GDS and checks it: Magic DRC, the kit's KLayout deck and netgen LVS. `make test` runs it.
+`block/README.md` has the details and what is still open (two cells whose pins the router cannot
+reach yet, so `adder8`, with every row cell, does not route yet).
+
 ## Where things are
 
 - `tech/template.tcl`: the one file that fixes the template (row, site, rails, pin grid, device bands, wells, implants, tap spacing, devices, tracks). `tech/corners.tcl`: one line per corner.
