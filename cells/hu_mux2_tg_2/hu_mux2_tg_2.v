@@ -9,9 +9,9 @@ module hu_mux2_tg_2 (X, A0, A1, S);
     assign X = S ? A1 : A0;
     specify
         // BEGIN generated delays
-        (A0 => X) = (0.0294, 0.0406);
-        (A1 => X) = (0.0404, 0.0359);
-        (S *> X) = (0.1005, 0.0439);
+        (A0 => X) = (0.0296, 0.0403);
+        (A1 => X) = (0.0404, 0.0358);
+        (S *> X) = (0.1010, 0.0438);
         // END generated delays
     endspecify
 endmodule

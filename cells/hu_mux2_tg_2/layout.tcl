@@ -15,7 +15,8 @@
 
 set W 0.42
 set ylo 0.93                    ;# low gate-contact row (licon.14: 0.19 to ndiff)
-set yhi 1.405                   ;# high gate-contact row (licon.9 + psdm.5a: 0.235 to pdiff)
+set yhi 1.405                   ;# high poly arms (top halves)
+set yhb 1.42                    ;# b-pair SB contact beyond the strip
 set ymS $ylo                    ;# S met1 track
 set ymB 1.81                    ;# SB met1 track
 set ymX 0.50                    ;# X met1 track
@@ -54,14 +55,15 @@ hu::fets p 1.355 3.825 $W [list $ga2 $ga $gb $gb2]
 # a-pair: bottom halves SB, arm to the contact at 1.14
 foreach g [list $ga2 $ga] { hu::rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}] }
 hu::rect poly 1.14 [expr {$ylo - 0.075}] [expr {$ga + $L}] [expr {$ylo + 0.075}]
-# a-pair: top halves S, joined under A0, pad on a'
+# a-pair: top halves S, joined under A0 and on poly to the inverter's gate
+# column (no contact or met1 beside A0: A0 keeps a free via landing)
 foreach g [list $ga2 $ga] { hu::rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2 }
-hu::rect poly $ga2 [expr {$yhi - 0.075}] [expr {$ga + $L}] [expr {$yhi + 0.075}]
-hu::gcon [expr {$ga2 + 0.075}] $yhi up 1
-# b-pair: top halves SB, joined under A1, pad on b'
+hu::rect poly 0.615 [expr {$yhi - 0.075}] [expr {$ga + $L}] [expr {$yhi + 0.075}]
+# b-pair: top halves SB, joined under A1 and the last X to a contact beyond the
+# strip (met1 SB), above the S contact there (poly.2 between their pads)
 foreach g [list $gb $gb2] { hu::rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2 }
-hu::rect poly $gb [expr {$yhi - 0.075}] [expr {$gb2 + $L}] [expr {$yhi + 0.075}]
-hu::gcon [expr {$gb2 + 0.075}] $yhi up 1
+hu::rect poly $gb [expr {$yhb - 0.075}] $xr [expr {$yhb + 0.075}]
+hu::gcon $xr $yhb up 1
 # b-pair: bottom halves S, arm under A1 and the last X to a contact beyond the strip
 foreach g [list $gb $gb2] { hu::rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}] }
 hu::rect poly $gb [expr {$ylo - 0.075}] $xr [expr {$ylo + 0.075}]
@@ -84,8 +86,7 @@ hu::m1 $c0 $ymX $c4 $ymX
 
 # --- met1: S low track (inverter gate -> a' pad, b-pair contact), SB high track
 hu::m1 0.435 $ymS $xr $ymS
-hu::m1 [expr {$ga2 + 0.075}] $ymS [expr {$ga2 + 0.075}] $yhi
-hu::m1 0.905 $ymB [expr {$gb2 + 0.075}] $ymB
-hu::m1 [expr {$gb2 + 0.075}] $yhi [expr {$gb2 + 0.075}] $ymB
+hu::m1 0.905 $ymB $xr $ymB
+hu::m1 $xr $yhb $xr $ymB
 
 hu::finish

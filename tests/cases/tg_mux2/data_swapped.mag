@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388764
+timestamp 1797391914
 << checkpaint >>
 rect -1260 -1308 2180 1784
 << nwell >>
@@ -100,23 +100,21 @@ rect 349 429 379 455
 rect 460 429 490 455
 rect 546 429 576 455
 rect 657 429 687 455
-rect 123 213 153 345
-rect 349 308 379 345
-rect 331 298 397 308
-rect 331 264 347 298
-rect 381 296 397 298
+rect 123 296 153 345
+rect 349 296 379 345
 rect 460 296 490 345
-rect 381 266 490 296
-rect 546 296 576 345
-rect 657 308 687 345
-rect 639 298 705 308
-rect 639 296 655 298
-rect 546 266 655 296
-rect 381 264 397 266
-rect 331 254 397 264
-rect 639 264 655 266
-rect 689 264 705 298
-rect 639 254 705 264
+rect 123 266 490 296
+rect 546 299 576 345
+rect 657 299 687 345
+rect 791 301 857 311
+rect 791 299 807 301
+rect 546 269 807 299
+rect 546 266 576 269
+rect 657 266 687 269
+rect 791 267 807 269
+rect 841 267 857 301
+rect 123 213 153 266
+rect 791 257 857 267
 rect 54 203 153 213
 rect 54 169 70 203
 rect 104 169 153 203
@@ -144,8 +142,7 @@ rect 460 21 490 47
 rect 546 21 576 47
 rect 657 21 687 47
 << polycont >>
-rect 347 264 381 298
-rect 655 264 689 298
+rect 807 267 841 301
 rect 70 169 104 203
 rect 211 169 245 203
 rect 807 169 841 203
@@ -179,15 +176,13 @@ rect 164 153 245 169
 rect 78 93 112 109
 rect 164 101 198 153
 rect 279 117 313 375
-rect 415 409 449 425
-rect 347 298 381 314
-rect 347 248 381 264
 rect 78 17 112 59
 rect 148 93 214 101
 rect 148 59 164 93
 rect 198 59 214 93
 rect 148 51 214 59
 rect 279 51 313 67
+rect 415 409 449 425
 rect 415 101 449 375
 rect 415 51 449 67
 rect 501 409 535 425
@@ -195,13 +190,13 @@ rect 501 117 535 375
 rect 587 409 621 425
 rect 587 333 621 375
 rect 577 143 621 333
-rect 723 409 757 425
-rect 655 298 689 314
-rect 655 248 689 264
 rect 501 51 535 67
 rect 587 101 621 143
 rect 587 51 621 67
+rect 723 409 757 425
 rect 723 117 757 375
+rect 807 301 841 317
+rect 807 251 841 267
 rect 791 169 807 203
 rect 841 169 857 203
 rect 723 51 757 67
@@ -229,12 +224,11 @@ rect 765 459 799 493
 rect 857 459 891 493
 rect 164 345 198 379
 rect 70 169 104 203
-rect 347 264 381 298
 rect 279 101 313 117
 rect 279 83 313 101
-rect 655 264 689 298
 rect 501 101 535 117
 rect 501 83 535 101
+rect 807 267 841 301
 rect 807 169 841 203
 rect 723 101 757 117
 rect 723 83 757 101
@@ -265,22 +259,17 @@ rect 0 428 920 459
 rect 152 379 210 385
 rect 152 345 164 379
 rect 198 376 210 379
-rect 198 348 686 376
+rect 198 348 838 376
 rect 198 345 210 348
 rect 152 339 210 345
-rect 658 304 686 348
-rect 335 298 393 304
-rect 335 264 347 298
-rect 381 264 393 298
-rect 335 258 393 264
-rect 643 298 701 304
-rect 643 264 655 298
-rect 689 264 701 298
-rect 643 258 701 264
+rect 810 307 838 348
+rect 795 301 853 307
+rect 795 267 807 301
+rect 841 267 853 301
+rect 795 261 853 267
 rect 58 203 116 209
 rect 58 169 70 203
 rect 104 200 116 203
-rect 350 200 378 258
 rect 795 203 853 209
 rect 795 200 807 203
 rect 104 172 807 200
@@ -331,11 +320,11 @@ rlabel pwell 0 0 920 228 0 VNB
 port 4 nsew ground bidirectional
 rlabel locali 70 203 104 333 0 S
 port 5 nsew signal input
-rlabel locali 415 143 449 333 0 A1
+rlabel locali 577 143 621 333 0 A0
 port 6 nsew signal input
 rlabel locali 501 143 535 333 0 X
 port 7 nsew signal output
-rlabel locali 577 143 621 333 0 A0
+rlabel locali 415 143 449 333 0 A1
 port 8 nsew signal input
 << properties >>
 string MASKHINTS_NSDM 0 0 920 176

@@ -32,8 +32,11 @@ A0, A1, S inputs; X output; VPWR, VGND, VPB, VNB.
 
 TG strip X -[a']- A0 -[a]- X -[b]- A1 -[b']- X with split gate columns (a', a: SB on
 the nfet row, S on the pfet row; b, b': the reverse). Paired halves are joined by poly
-arms under the A0 and A1 verticals; the three X verticals join on a met1 track; S and
-SB reach their contacts on met1 tracks as in hu_mux2_tg_1. The TG diffusion contacts
+arms under the A0 and A1 verticals; the three X verticals join on a met1 track. The
+a-pair's S halves run on poly straight to the inverter's gate column, and the b-pair's
+SB halves on poly to a contact beyond the strip (met1 SB track), so no met1 crosses A0
+or A1 between the S and SB tracks and each keeps a free via landing; the a-pair's SB
+halves and the b-pair's S halves reach their contacts on met1 tracks as in hu_mux2_tg_1. The TG diffusion contacts
 sit at y 0.42 / 1.96 rather than the template's 0.38 / 2.0 so that 0.17 um li strips
 enclose them by 0.08 along y (li.5) where neighbouring strips are only 0.43 um apart.
 
