@@ -51,11 +51,10 @@ test (no device, no current between the rails) and abuts them in flipped rows. E
 
 ## The block (OpenROAD)
 
-`make -f block/Makefile all DESIGN=adder8_reach` places and routes a small adder block on our own
-platform (our tech LEF, site and tracks from the template, our taps, fills and power rails),
-merges the GDS and checks it: Magic DRC, the kit's KLayout deck and netgen LVS. `make test` runs it.
-`block/README.md` has the details and what is still open (two cells whose pins the router cannot
-reach yet, so `adder8`, with every row cell, does not route yet).
+`make -f block/Makefile all DESIGN=adder8` places and routes a small adder block that uses every
+row cell, on our own platform (our tech LEF, site and tracks from the template, our taps, fills and
+power rails), merges the GDS and checks it: 0 routing violations, Magic DRC, the kit's KLayout deck
+and netgen LVS. `make test` runs it. `block/README.md` has the details and what is still open.
 
 ## Where things are
 

@@ -8,7 +8,7 @@ the cells are ours. Everything built goes to `build/block/` (git-ignored).
 ## Run (from the repo root)
 
     make -f block/Makefile all DESIGN=adder8_reach   # routes, merges, DRC, KLayout deck, LVS (~55 s)
-    make -f block/Makefile pnr DESIGN=adder8         # every row cell: FAILS at pin access (below)
+    make -f block/Makefile all DESIGN=adder8         # every row cell (make test runs this one)
 
 Steps (targets): `tech` (tech/views.tcl) -> `cells` (lib/hulvet/build_cell.tcl, every cell's
 GDS) -> `lef` (block/lef_detail.tcl: Magic `lef write` WITHOUT `-hide`, then block/lef_cuts.py
@@ -34,11 +34,11 @@ netgen against the netlist expanded with cells/*/CELL.spice).
 |---|---|---|
 | floorplan, tapcell (hu_tap_1, tap_pitch 14), pdngen (met1 rails followpins, met4 straps), global + detailed placement, fill (hu_fill_8/4/2/1) | ok | ok |
 | global route | ok | ok |
-| detailed route | **FAILS**: DRT-0073 no access point for `hu_or2_1/B` and one of `hu_mux2_tg_2/A0`/`A1` (which one depends on placement) | **0 violations** |
-| merged GDS (KLayout, our cells' GDS) | - | 25 cells, 0 errors |
-| Magic DRC, drc(full), `drc listall why` boxes | - | **0** |
-| kit KLayout deck sky130A_mr.drc (feol, beol, offgrid), `<item>` | - | **0** (236 rule categories ran) |
-| LVS (Magic extract vs adder8_reach.v + cells/*/CELL.spice, netgen) | - | **PASS** (23 instances, top and all 11 cell classes match uniquely, no property errors) |
+| detailed route | **0 violations** (after the pin fixes of hu_or2_1 and hu_mux2_tg_2, c548a42 and 238515b) | **0 violations** |
+| merged GDS (KLayout, our cells' GDS) | 26 cells, 0 errors | 25 cells, 0 errors |
+| Magic DRC, drc(full), `drc listall why` boxes | **0** | **0** |
+| kit KLayout deck sky130A_mr.drc (feol, beol, offgrid), `<item>` | **0** | **0** (236 rule categories ran) |
+| LVS (Magic extract vs the design's .v + cells/*/CELL.spice, netgen) | **PASS** (22 instances) | **PASS** (23 instances, top and all 11 cell classes match uniquely, no property errors) |
 
 adder8_reach, from OpenROAD: core 36.80 x 21.42 um = 788.26 um2 (9 rows x 80 sites);
 cells without fill 351.43 um2, utilization 44.6 % (OpenROAD's `report_design_area` says
@@ -59,7 +59,7 @@ KLayout deck 5 s.
 2. **Magic's LEF has no cut layers.** The router put its mcons beside (mcon.2) or half on
    (partial overlap between subcells, mcon.1) a cell's own mcons. block/lef_cuts.py adds
    the cells' mcon cuts (GDS 67/44) as OBS; with them Magic DRC is 0.
-3. **Unreachable pins (cell fix needed).** hu_or2_1 B (li1 1.25-1.60 x 0.87-1.20) lies
+3. **Unreachable pins (fixed in c548a42, 238515b).** hu_or2_1 B (li1 1.25-1.60 x 0.87-1.20) lies
    under the cell's met1 at y 0.92-1.15; hu_mux2_tg_2 A0 (x 2.075-2.245) and A1
    (x 2.885-3.105) are crossed by internal met1 so that no mcon + met1 pad fits met1
    spacing anywhere on the pin. li1 as a routing layer (set_routing_layers li1-met5)
@@ -72,13 +72,10 @@ KLayout deck 5 s.
    compare gives "Netlists match uniquely with property errors" and still "Final result:
    Circuits match uniquely", never "Property errors were found" (tested by changing one
    w in a copy of the schematic). block/lvs.tcl fails on any "property errors";
-   lib/check/lvs.tcl greps only "Property errors were found" - worth checking for the
-   flat per-cell case.
+   lib/check/lvs.tcl now fails on any "property errors" too.
 
 ## Left to do
 
-- Fix the pins of hu_or2_1 and hu_mux2_tg_2 (cells/, not ours), then route adder8.v
-  itself and run the same checks; then fold block/Makefile into `make test`.
 - The committed LEF views: write without `-hide` (or with a proper hide distance) and
   with cut layers, so that block/lef_detail.tcl and lef_cuts.py become unnecessary.
 - Timing: the tt/ss Liberty is merged and read, but no clock or STA yet; the spec's
