@@ -41,7 +41,7 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8 chain}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -148,6 +148,26 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_MAGIC_DRC 0$} $out]} "Magic DRC of the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_KLAYOUT_DRC 0$} $out]} "the KLayout deck on the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
+            }]
+        }
+        library {
+            source [file join $::root lib check kdrc.tcl]
+            return [test "the whole library abuts: every two cells side by side, upright, flipped and mirrored (Magic DRC 0, KLayout deck 0)" {
+                set d [::hv::build_dir test library]
+                file delete -force $d; file mkdir $d
+                set widths {}; set gds {}
+                foreach c [::hv::cell_names] {
+                    set rd [::hv::ensure_ref $c]
+                    file copy -force $rd/$c.mag $d/$c.mag
+                    dict set widths $c [::hv::cell_width $d/$c.mag]
+                    dict set gds $c $rd/$c.gds
+                }
+                set insts [::hv::library_arrangement [::hv::cell_names] $widths]
+                lassign [::hv::drc_arrangement $d library_drc $insts $widths] n errs
+                lassign [::hv::kdrc_arrangement $d library_kdrc $insts $widths $gds] k rules
+                puts "     [llength $insts] instances; Magic DRC $n, KLayout deck $k"
+                expect {$n == 0} "Magic DRC: $n errors: [join $errs \n]"
+                expect {$k == 0} "KLayout deck: $k errors: $rules"
             }]
         }
         chain {

@@ -13,16 +13,20 @@ proc ::hv::check_drc {dir cell neighbours} {
     dict set widths $cell [cell_width $dir/$cell.mag]
     set result {}
     dict for {name insts} [arrangements $cell $neighbours $widths] {
-        set top drc_${name}_$cell
-        spit $dir/$top.mag [arrangement_mag $insts $widths]
-        file delete $dir/$top.drc
-        magic [file join $::hv::root lib magic drc.tcl] $dir [list TOP $top]
-        if {![file exists $dir/$top.drc]} { fail "magic could not run DRC on $top" }
-        set errs [split [string trim [slurp $dir/$top.drc]] \n]
-        set errs [lsearch -all -inline -not $errs {}]
-        lappend result $name [llength $errs] [lrange $errs 0 4]
+        lappend result $name {*}[drc_arrangement $dir drc_${name}_$cell $insts $widths]
     }
     return $result
+}
+
+# Magic DRC of one arrangement (cells' .mag in dir): {count first-five}
+proc ::hv::drc_arrangement {dir top insts widths} {
+    spit $dir/$top.mag [arrangement_mag $insts $widths]
+    file delete $dir/$top.drc
+    magic [file join $::hv::root lib magic drc.tcl] $dir [list TOP $top]
+    if {![file exists $dir/$top.drc]} { fail "magic could not run DRC on $top" }
+    set errs [split [string trim [slurp $dir/$top.drc]] \n]
+    set errs [lsearch -all -inline -not $errs {}]
+    list [llength $errs] [lrange $errs 0 4]
 }
 
 if {[info script] eq $::argv0} {

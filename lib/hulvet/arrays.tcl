@@ -29,26 +29,70 @@ proc ::hv::arrangements {cell neighbours widths} {
     lappend seq $tap
     set abut {}
     foreach {y0 fy} [list 0 0 $H 1 [expr {-$H}] 1] {
-        # taps as a placer puts them: a new one before any cell that would take
-        # the run between two taps past twice the tap pitch, so that every
-        # diffusion stays within tap_pitch (< LU.2/LU.3's 15 um) of a tap
-        set x 0; set run 0
-        foreach item $seq {
-            lassign $item c m
-            set w [dict get $widths $c]
-            if {$c eq $tap} {
-                set run 0
-            } elseif {$run + $w > 2 * $::T::tap_pitch} {
-                lappend abut [list $tap $x $y0 0 $fy]
-                set x [expr {$x + [dict get $widths $tap]}]
-                set run 0
-            }
-            lappend abut [list $c $x $y0 [expr {$m eq "my"}] $fy]
-            set x [expr {$x + $w}]
-            if {$c ne $tap} { set run [expr {$run + $w}] }
-        }
+        lappend abut {*}[place_row $seq $y0 $fy $widths]
     }
     dict create between $between abut $abut
+}
+
+# One row of items {cell ?my?} from x = 0 at y0 (fy: flipped to share a rail),
+# with taps as a placer puts them: a new one before any cell that would take the
+# run between two taps past twice the tap pitch, so that every diffusion stays
+# within tap_pitch (< LU.2/LU.3's 15 um) of a tap.
+proc ::hv::place_row {seq y0 fy widths} {
+    set tap hu_tap_1
+    set row {}; set x 0; set run 0
+    foreach item $seq {
+        lassign $item c m
+        set w [dict get $widths $c]
+        if {$c eq $tap} {
+            set run 0
+        } elseif {$run + $w > 2 * $::T::tap_pitch} {
+            lappend row [list $tap $x $y0 0 $fy]
+            set x [expr {$x + [dict get $widths $tap]}]
+            set run 0
+        }
+        lappend row [list $c $x $y0 [expr {$m eq "my"}] $fy]
+        set x [expr {$x + $w}]
+        if {$c ne $tap} { set run [expr {$run + $w}] }
+    }
+    return $row
+}
+
+# The whole library in one array: a walk in which every two cells stand side by
+# side at least once (an Euler circuit of the complete graph of cells; with an
+# even count, a perfect matching is walked twice), in three rows: upright,
+# flipped above (the walk mirrored left-right) and flipped below.
+proc ::hv::library_arrangement {cells widths} {
+    set n [llength $cells]
+    set adj [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} { if {$i != $j} { dict lappend adj $i $j } }
+    }
+    if {$n % 2 == 0} {
+        for {set i 0} {$i < $n} {incr i 2} { dict lappend adj $i [expr {$i + 1}]; dict lappend adj [expr {$i + 1}] $i }
+    }
+    # Hierholzer
+    set stack {0}; set walk {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        set nb [dict get $adj $v]
+        if {[llength $nb]} {
+            set u [lindex $nb 0]
+            dict set adj $v [lrange $nb 1 end]
+            set k [lsearch -exact [dict get $adj $u] $v]
+            dict set adj $u [lreplace [dict get $adj $u] $k $k]
+            lappend stack $u
+        } else {
+            lappend walk $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    set seq [lmap i $walk {lindex $cells $i}]
+    set H $::T::row_h
+    set tap hu_tap_1
+    concat [place_row [concat $tap $seq $tap] 0 0 $widths] \
+        [place_row [concat $tap [lmap c [lreverse $seq] {list $c my}] $tap] $H 1 $widths] \
+        [place_row [concat $tap $seq $tap] [expr {-$H}] 1 $widths]
 }
 
 # Magic .mag text of an arrangement (internal units 0.005 um, magscale 1 2).
