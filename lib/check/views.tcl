@@ -1,19 +1,34 @@
 # Check: the committed views of a cell equal freshly regenerated ones.
 #   LEF and Verilog: identical text.  Liberty: identical text apart from numbers,
 #   every number within 0.1% of the fresh one, or within 1e-6 of the library's
-#   units (1 fs, 1 aF, 1 aJ, 1 fW: below what the benches resolve; internal
-#   power near zero is a difference of two energies) - ngspice's threaded sums
-#   move the 5th digit from run to run; and one arc (the first
+#   units (1 fs, 1 aF, 1 aJ, 1 fW: below what the benches resolve), and inside a
+#   table within 0.1% of the table's largest value (internal power near zero is
+#   a difference of two energies) - ngspice's threaded sums move the 5th digit
+#   from run to run; and one arc (the first
 #   cell_rise at input slew 0.1225 ns, load index 4) re-simulated within 10% of the
 #   committed table, named on its own so a hand-edited delay is reported as such.
 # Alone: tclsh lib/check/views.tcl CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
-# Liberty texts equal but for numbers, and those within 0.1% or 1e-6 absolute.
+# Liberty texts equal but for numbers; each number within 0.1% of the fresh one
+# or 1e-6 of the library's units, and inside a table within 0.1% of that table's
+# largest magnitude (an internal power near zero is a difference of two energies,
+# and carries their noise).
 proc ::hv::same_numbers {a b} {
     set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     if {[regsub -all $num $a # ] ne [regsub -all $num $b #]} { return 0 }
-    foreach x [regexp -all -inline $num $a] y [regexp -all -inline $num $b] {
+    set tables_a [regexp -all -inline {values\([^;]*\);} $a]
+    set tables_b [regexp -all -inline {values\([^;]*\);} $b]
+    foreach ta $tables_a tb $tables_b {
+        set ys [regexp -all -inline $num $tb]
+        set big [tcl::mathfunc::max 0 {*}[lmap y $ys {expr {abs($y)}}]]
+        foreach x [regexp -all -inline $num $ta] y $ys {
+            if {abs($x - $y) > max(1e-6, 1e-3 * abs($y), 1e-3 * $big)} { return 0 }
+        }
+    }
+    regsub -all {values\([^;]*\);} $a {} ra
+    regsub -all {values\([^;]*\);} $b {} rb
+    foreach x [regexp -all -inline $num $ra] y [regexp -all -inline $num $rb] {
         if {abs($x - $y) > max(1e-6, 1e-3 * abs($y))} { return 0 }
     }
     return 1
