@@ -55,7 +55,7 @@ foreach l $labs {
         }
     }
 }
-append md "\n## Characterization wall time (ngspice, one session per cell and corner, last make views or ref on this machine)\n\n"
+append md "\n## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine; inside make test eight run at once on 8 cores, so these are loaded times: hu_inv_1 alone takes about 6 s per corner)\n\n"
 append md "| cell | [join [dict keys $::T::corners] { s | }] s |\n|---|[string repeat ---| [dict size $::T::corners]]\n"
 foreach c [::hv::cell_names] {
     set row {}

@@ -5,13 +5,21 @@ Magic, netgen, ngspice, KLayout and Icarus. The user's request is `../shared/SPE
 
 ## A fresh machine
 
-    make setup && bin/hulvet check inv     # the main job (fails until work/inv holds a cell: see below)
+    make setup && make ref LAB=inv && bin/hulvet check inv --file build/cells/hu_inv_1/hu_inv_1.mag   # the main job: the reference, graded
     make test                              # the full check; CI (.ci/run) runs exactly this
+
+A student's round: `bin/hulvet start inv`, draw `work/inv/hu_inv_1.mag` in Magic, `bin/hulvet check inv`.
 
 `make setup` downloads nothing: it checks that the tools and the kit are where the
 machine keeps them (`PDK_ROOT` must point at the folder holding `sky130A`) and prints
 their versions. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
-Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
+Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
+one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
+with `N passed, N failed`. Measured on this 8-core machine from a clean clone: 13.6 minutes wall
+(phase 1, every cell rebuilt and characterized: 5.8 min; phase 2, 146 checks: 7.8 min), 91 CPU
+minutes. On 2 cores that is about 45-50 minutes if the work spread perfectly; a 2-core run
+(`taskset -c 0,1`, `HULVET_JOBS=2`) was stopped at 18 minutes still in phase 1, so the 2-core total
+is not yet measured and may pass 60 minutes: characterization is the cost (see issue notes).
 
 ## The student's words
 
@@ -29,7 +37,7 @@ Icarus Verilog 13.0, Tcl 8.6. `make test` takes about 3 minutes on this machine.
 |---|---|
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, 2.9 fF load) |
 | `make check-views` | the committed views equal a fresh regeneration (Liberty numbers at 4 significant digits), and the first arc re-simulates within 10% of its table |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive) and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow), and the measured section of every `datasheet.md` |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive) and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 

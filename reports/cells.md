@@ -12,14 +12,26 @@ Every figure: tt_025C_1v80, 1.8 V, each cell extracted with R and C by the same 
 | inv4 | hu_inv_4 | 6.57 | 7.65 | 92.5 | 58.66 | 5.5 | inv_4 | 6.26 | 9.6 | 76.7 | 60.91 | 5.83 |
 | nand2 | hu_nand2_1 | 4.38 | 2.12 | 110.9 | 16.28 | 1.37 | nand2_1 | 3.75 | 2.48 | 89.8 | 16.99 | 1.45 |
 | nor2 | hu_nor2_1 | 6.57 | 3.56 | 110.9 | 19.88 | 2.76 | nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 1.49 |
-| or2 | hu_or2_1 | 9.85 | 3.51 | 145.0 | 29.65 | 4.25 | or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
+| or2 | hu_or2_1 | 9.85 | 3.44 | 145.4 | 29.72 | 4.28 | or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
 | tg_mux | hu_mux2_tg_1 | 8.76 | 3.74 | 87.0 | 3.71 | 6.11 | mux2_1 | 11.26 | 3.5 | 279.5 | 22.08 | 6.64 |
-| tg_mux2 | hu_mux2_tg_2 | 10.95 | 5.6 | 86.3 | 4.96 | 10.17 | mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
+| tg_mux2 | hu_mux2_tg_2 | 10.95 | 5.59 | 86.5 | 5.31 | 10.17 | mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
 | tie | hu_tie_1 | 4.38 | - | - | - | 0.0 | conb_1 | 3.75 | - | - | - | 0.0 |
 | xor3 | hu_xor3_tg_1 | 25.18 | 3.88 | 332.1 | 41.68 | 10.73 | xor3_1 | 23.77 | 2.38 | 346.9 | 58.72 | 15.6 |
 
-## Characterization wall time (ngspice, one session per cell and corner, last make views or ref on this machine)
+## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine; inside make test eight run at once on 8 cores, so these are loaded times: hu_inv_1 alone takes about 6 s per corner)
 
 | cell | tt_025C_1v80 s | ss_100C_1v60 s |
 |---|---|---|
-| hu_buf_2 | 19.6 | 18.5 |
+| hu_and2_1 | 109.8 | 37.4 |
+| hu_buf_2 | 112.1 | 26.4 |
+| hu_fa_tg_1 | 197.8 | 87.7 |
+| hu_inv_1 | 101.3 | 17.8 |
+| hu_inv_2 | 109.5 | 19.9 |
+| hu_inv_4 | 102.1 | 24.6 |
+| hu_mux2_tg_1 | 31.1 | 22.4 |
+| hu_mux2_tg_2 | 37.6 | 22.1 |
+| hu_nand2_1 | 105.4 | 30.1 |
+| hu_nor2_1 | 110.1 | 30.0 |
+| hu_or2_1 | 37.8 | 24.1 |
+| hu_tie_1 | 16.3 | 13.4 |
+| hu_xor3_tg_1 | 34.6 | 25.8 |

@@ -48,7 +48,7 @@ tt_025C_1v80, extracted with R and C, arc S -> X, load 6 fF, input slew 0.05 ns.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_mux2_tg_2 | 10.95 | 5.6 | 86.3 | 4.96 | 10.17 |
+| hu_mux2_tg_2 | 10.95 | 5.59 | 86.5 | 5.31 | 10.17 |
 | sky130_fd_sc_hd__mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
 
 Timing and power over 7 slews x 7 loads: hu_mux2_tg_2__tt_025C_1v80.lib and hu_mux2_tg_2__ss_100C_1v60.lib (make views).
