@@ -74,7 +74,12 @@ proc ::hv::check_ext {dir cell} {
     foreach f [list $cell.spice ${cell}_c.spice ${cell}_rc.spice] {
         if {![file exists $dir/$f]} { fail "extraction of $cell.mag wrote no $f: open it in magic and check it loads" }
     }
-    lassign [pex_correct [slurp $dir/${cell}_c.spice] [slurp $dir/${cell}_rc.spice] VNB] text scale
+    # substrate caps go to VNB; a tapped block (hu_ccs4) has VNB joined to VGND and names it so
+    set ground VNB
+    if {[regexp -line {^\.subckt\s+\S+\s+(.*)$} [slurp $dir/${cell}_c.spice] -> ports] && "VNB" ni $ports && "VGND" in $ports} {
+        set ground VGND
+    }
+    lassign [pex_correct [slurp $dir/${cell}_c.spice] [slurp $dir/${cell}_rc.spice] $ground] text scale
     spit $dir/${cell}_pex.spice $text
     set ndev [regexp -all -line {^X} [slurp $dir/$cell.spice]]
     set nres [regexp -all -line {^R} $text]

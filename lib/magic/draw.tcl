@@ -234,3 +234,65 @@ proc ::hu::nor2_core {} {
     hu::li 1.25 0.87 1.60 1.2
 }
 
+
+# ---- wiring above the cells (blocks built from placed cells) ----
+
+# The cells a block layout places, so that tools find their .mag: ensure_ref
+# reads this call from the block's layout.tcl, builds those cells first and
+# copies their .mag beside the block's; here it only checks they are there.
+proc ::hu::subcells {cells} {
+    foreach c $cells {
+        if {![file exists $c.mag]} { error "subcell $c.mag is not beside the block (build it first)" }
+    }
+}
+
+# Pads and cuts of one via level centred on (x, y). Drawn sizes are Magic's
+# (cut plus its surround): mcon 0.17, via1 0.26, via2 0.28, via3 0.32. The metal
+# below and above gets the rule's extra surround on the two sides that face
+# along dir (h: x, v: y): met1/met2 0.32 x 0.26 on via1 (via.5a / met2 0.085),
+# met2 0.37 x 0.28 on via2 (via2.4a), met3/met4 0.40 square on via2/via3
+# (met3.4, via3.4/4a; 0.40 is also the met3/met4 wire width used with them).
+proc ::hu::pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+proc ::hu::vias {x y from to {dir h}} {
+    set levels {li metal1 metal2 metal3 metal4}
+    set i0 [lsearch -exact $levels $from]; set i1 [lsearch -exact $levels $to]
+    if {$i0 < 0 || $i1 <= $i0} { error "hu::vias: no stack from $from to $to" }
+    set sw [expr {$dir eq "h"}]
+    for {set i $i0} {$i < $i1} {incr i} {
+        switch [lindex $levels $i] {
+            li {
+                cut mcon $x $y
+                if {$sw} { pad metal1 $x $y 0.32 0.26 } else { pad metal1 $x $y 0.26 0.32 }
+            }
+            metal1 {
+                pad via1 $x $y 0.26 0.26
+                foreach m {metal1 metal2} {
+                    if {$sw} { pad $m $x $y 0.32 0.26 } else { pad $m $x $y 0.26 0.32 }
+                }
+            }
+            metal2 {
+                pad via2 $x $y 0.28 0.28
+                if {$sw} { pad metal2 $x $y 0.37 0.28 } else { pad metal2 $x $y 0.28 0.37 }
+                pad metal3 $x $y 0.40 0.40
+            }
+            metal3 {
+                pad via3 $x $y 0.32 0.32
+                pad metal3 $x $y 0.40 0.40
+                pad metal4 $x $y 0.40 0.40
+            }
+        }
+    }
+    # via2 and via3 stacked with no met3 wire: the pad alone must reach met3.6 (0.24 um2)
+    if {$i0 <= 2 && $i1 >= 4} { pad metal3 $x $y 0.50 0.50 }
+}
+
+# A straight wire of width w on layer from (x1, y1) to (x2, y2), running on past
+# each end point by w/2 so it covers a pad centred there.
+proc ::hu::wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 != $x2 && $y1 != $y2} { error "hu::wire: ($x1,$y1)-($x2,$y2) is not straight" }
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
+        [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+}
