@@ -7,6 +7,8 @@
 # 7.14) and their n-wells merge. Slice 33.58 x 9.52 um (4 x 2.38).
 # The same columns in every row (x of each cell's origin, um):
 #   tap 0 | XOR 0.92 | AND 11.50 | OR 14.72 | tap 18.86 | CLA0 19.78 | CLA1 24.38 | CCS 28.98 | tap 32.66
+# (the CLA1, CCS and right tap columns, the buffer and the row-0 fill follow the
+# mux cells' widths: the defaults give these numbers; lab ccs_sweep varies them)
 # Row 0 has no CLA muxes: fill 19.78-25.76 (8 + 4 + 1 sites), then the CIN
 # select buffer hu_buf_2 at 25.76, next to the CCS mux it starts the CINB line at.
 # Taps: 0, 18.86 and 32.66 keep every diffusion within 2 x tap_pitch runs (as
@@ -42,16 +44,67 @@
 # pins: the slice's own taps tie every n-well to VPWR and the p-well to VGND,
 # so they are the same nets (hu_ccs4.spice says so too).
 
-hu::subcells {hu_tap_1 hu_fill_1 hu_fill_4 hu_fill_8 hu_buf_2 hu_and2_1 hu_or2_1 hu_mux2_tg_2 hu_mux2_tg_1 hu_xor3_tg_1}
+hu::subcells {hu_tap_1 hu_fill_1 hu_fill_2 hu_fill_4 hu_fill_8 hu_buf_2 hu_and2_1 hu_or2_1 hu_mux2_tg_2 hu_mux2_tg_1 hu_xor3_tg_1}
 
-set name hu_ccs4
+# Parameters (lab ccs_sweep builds sizing variants of the slice from this
+# source; the defaults build hu_ccs4 itself):
+#   HU_SLICE_NAME    slice name                                    (hu_ccs4)
+#   HU_SLICE_CLA     CLA_MUX cell, drawn by cells/hu_mux2_tg_2/layout.tcl (hu_mux2_tg_2)
+#   HU_SLICE_CLA_NF  its fingers per TG (HU_MUX_NF it was built with)   (2)
+#   HU_SLICE_CCS     CCS_MUX cell                                  (hu_mux2_tg_1)
+#   HU_SLICE_CCS_NF  its fingers per TG when drawn by hu_mux2_tg_2/layout.tcl;
+#                    empty: the hu_mux2_tg_1 frame                 ("")
+# The mux columns follow from the cells' widths (their FIXED_BBOX); the pin
+# points from the mux frame (mux_pins below, the same arithmetic as the layout).
+proc sparam {name def} {
+    expr {[info exists ::env($name)] ? $::env($name) : $def}
+}
+set name   [sparam HU_SLICE_NAME hu_ccs4]
+set CLA    [sparam HU_SLICE_CLA hu_mux2_tg_2]
+set CLA_NF [sparam HU_SLICE_CLA_NF 2]
+set CCS    [sparam HU_SLICE_CCS hu_mux2_tg_1]
+set CCS_NF [sparam HU_SLICE_CCS_NF ""]
+if {$CLA_NF eq ""} { error "the CLA_MUX must be a hu_mux2_tg_2 frame (HU_SLICE_CLA_NF)" }
 set H $T::row_h
-set W 33.58
 set NR 4
 
-# columns (cell origin x)
-array set X {tap0 0.00 xor 0.92 and 11.50 or 14.72 tap1 18.86 cla0 19.78 cla1 24.38 ccs 28.98 tap2 32.66
-             fill8 19.78 fill4 23.46 fill1 25.30 buf 25.76}
+proc g5 {v} { expr {round($v / 0.005) * 0.005} }
+proc mag_width {cell} {
+    set f [open $cell.mag]; set t [read $f]; close $f
+    if {![regexp {FIXED_BBOX 0 0 (\d+) (\d+)} $t -> w h]} { error "$cell.mag has no FIXED_BBOX" }
+    expr {$w * $::T::grid}
+}
+# Pin points of a mux (x from its origin): S, A0, X, A1, and whether A0 / A1
+# are joined on met1 in the cell (more than one vertical: land with via1 only).
+# nf "": the hu_mux2_tg_1 frame; else the hu_mux2_tg_2 frame with nf fingers
+# (verticals from 1.48: outer gaps 0.68, inner 0.43; A0, X, A1 the middle three).
+proc mux_pins {nf} {
+    if {$nf eq ""} { return {S 0.435 A0 1.48 X 2.16 A1 2.84 join 0 frame tg1} }
+    set xs {}; set x 1.48; set last [expr {2 * $nf}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lappend xs [g5 $x]
+        set x [expr {$x + ($i == 0 || $i == $last - 1 ? 0.68 : 0.43)}]
+    }
+    dict create S 0.435 A0 [lindex $xs [expr {$nf - 1}]] X [lindex $xs $nf] \
+        A1 [lindex $xs [expr {$nf + 1}]] join [expr {$nf >= 3}] frame tg2
+}
+set PC [mux_pins $CLA_NF]
+set PS [mux_pins $CCS_NF]
+
+# columns (cell origin x): fixed up to the CLA muxes, then by the cells' widths
+array set X {tap0 0.00 xor 0.92 and 11.50 or 14.72 tap1 18.86 cla0 19.78}
+set X(cla1) [g5 [expr {$X(cla0) + [mag_width $CLA]}]]
+set X(ccs)  [g5 [expr {$X(cla1) + [mag_width $CLA]}]]
+set X(tap2) [g5 [expr {$X(ccs) + [mag_width $CCS]}]]
+set X(buf)  [g5 [expr {$X(ccs) - [mag_width hu_buf_2]}]]
+set W [g5 [expr {$X(tap2) + [mag_width hu_tap_1]}]]
+# row 0: fill from the CLA0 column to the buffer, widest first
+set fills {}
+set x $X(cla0)
+set nfill [expr {int(round(($X(buf) - $X(cla0)) / $T::site_w))}]
+foreach n {8 4 2 1} {
+    while {$nfill >= $n} { lappend fills hu_fill_$n $x; set x [g5 [expr {$x + $n * $T::site_w}]]; incr nfill -$n }
+}
 
 # y of a point at height ly in row r's own frame
 proc Y {r ly} {
@@ -80,15 +133,14 @@ for {set r 0} {$r < $NR} {incr r} {
     place hu_or2_1     XP$r       $X(or)   $r
     place hu_tap_1     XTAP${r}_1 $X(tap1) $r
     if {$r == 0} {
-        place hu_fill_8 XFILL0_0 $X(fill8) 0
-        place hu_fill_4 XFILL0_1 $X(fill4) 0
-        place hu_fill_1 XFILL0_2 $X(fill1) 0
+        set k 0
+        foreach {fc fx} $fills { place $fc XFILL0_$k $fx 0; incr k }
         place hu_buf_2  XBUF     $X(buf)   0
     } else {
-        place hu_mux2_tg_2 XCLA0$r $X(cla0) $r
-        place hu_mux2_tg_2 XCLA1$r $X(cla1) $r
+        place $CLA XCLA0$r $X(cla0) $r
+        place $CLA XCLA1$r $X(cla1) $r
     }
-    place hu_mux2_tg_1 XCCS$r     $X(ccs)  $r
+    place $CCS XCCS$r     $X(ccs)  $r
     place hu_tap_1     XTAP${r}_2 $X(tap2) $r
 }
 set f [open $name.mag w]
@@ -123,10 +175,26 @@ proc pinlabel {name layer x1 y1 x2 y2 dir {use signal}} {
 set xB   1.35;  set xA 5.525;  set xS 8.00;  set xC 10.655  ;# XOR B, A, X, C
 set aA  11.93;  set aB 12.88;  set aX 13.89                  ;# AND
 set oA  15.15;  set oB 16.14;  set oX 17.94                  ;# OR
-set c0S 20.21;  set c0A0 21.94; set c0X 22.37; set c0A1 22.80 ;# CLA0
-set c1S 24.81;  set c1A0 26.54; set c1X 26.97; set c1A1 27.40 ;# CLA1
-set sS 29.415;  set sA0 30.46;  set sX 31.14;  set sA1 31.82   ;# CCS
-set bA  26.19;  set bX  28.47                                  ;# BUF (row 0)
+# CLA0, CLA1, CCS, BUF: from the columns (default 20.21 21.94 22.37 22.80 |
+# 24.81 26.54 26.97 27.40 | 29.415 30.46 31.14 31.82 | 26.19 28.47). The CLA
+# select lands on its li strip at x 0.43, the CCS select on its met1 via at 0.435.
+foreach {v col k} {c0S cla0 S c0A0 cla0 A0 c0X cla0 X c0A1 cla0 A1
+                   c1S cla1 S c1A0 cla1 A0 c1X cla1 X c1A1 cla1 A1} {
+    set $v [g5 [expr {$X($col) + [dict get $PC $k] - ($k eq "S" ? 0.005 : 0)}]]
+}
+foreach {v k} {sS S sA0 A0 sX X sA1 A1} { set $v [g5 [expr {$X(ccs) + [dict get $PS $k]}]] }
+set bA [g5 [expr {$X(buf) + 0.43}]]; set bX [g5 [expr {$X(buf) + 2.71}]]
+# CCS data landings (row frame y): the hu_mux2_tg_1 frame below its S track
+# (A0, X at 0.55) and above its SB track end (A1 at 1.83); the hu_mux2_tg_2
+# frame between its S and SB tracks at 1.37 (A0, A1) and X on its met1 track
+if {[dict get $PS frame] eq "tg1"} {
+    set sA0y 0.55; set sA1y 1.83; set sXy 0.55; set sXfrom li
+    set sAfrom li
+} else {
+    set sA0y 1.37; set sA1y 1.37; set sXy 0.515; set sXfrom metal1
+    set sAfrom [expr {[dict get $PS join] ? "metal1" : "li"}]
+}
+set cAfrom [expr {[dict get $PC join] ? "metal1" : "li"}]
 # met4 height of the carry C_r in row r's frame: below the XOR.C landing in
 # upright rows, above it (towards the next row) in flipped ones
 proc m4y {r} { expr {$r % 2 ? 0.20 : 1.90} }
@@ -160,12 +228,15 @@ for {set r 0} {$r < $NR} {incr r} {
     }
     # -- CCS mux: select CINB (met3 column), data pads, output up to met3
     stk $r $sS 0.93 metal1 metal3
-    stk $r $sA0 0.55 li metal2
-    stk $r $sA1 1.83 li metal2 v
-    stk $r $sX 0.55 li metal3
+    stk $r $sA0 $sA0y $sAfrom metal2 [expr {$sA0y == 0.55 ? "h" : "v"}]
+    stk $r $sA1 $sA1y $sAfrom metal2 v
+    stk $r $sX $sXy $sXfrom metal3
+    # data wires arrive at 0.515 / 0.55 (A0) and 1.85 (A1): on to the landings
+    if {$sA0y != 0.55} { m2 $r $sA0 [expr {$r ? 0.515 : 0.55}] $sA0 $sA0y }
+    if {$sA1y != 1.83} { m2 $r $sA1 1.85 $sA1 $sA1y }
     # carry C_r: met3 to its met4 height, met4 to x 10.655, met3 up to XOR_{r+1}.C
     set y4 [Y $r [m4y $r]]
-    m3 $sX [Y $r 0.55] $sX $y4
+    m3 $sX [Y $r $sXy] $sX $y4
     hu::vias $sX $y4 metal3 metal4
     m4 $sX $y4 $xC $y4
     hu::vias $xC $y4 metal3 metal4
@@ -180,8 +251,8 @@ for {set r 0} {$r < $NR} {incr r} {
         # -- CLA muxes
         foreach {xs xa0 xa1} [list $c0S $c0A0 $c0A1 $c1S $c1A0 $c1A1] {
             stk $r $xs 1.40 li metal3
-            stk $r $xa0 1.37 li metal2 v
-            stk $r $xa1 1.37 li metal2 v
+            stk $r $xa0 1.37 $cAfrom metal2 v
+            stk $r $xa1 1.37 $cAfrom metal2 v
         }
         # G_r -> CLA A0 pins
         m2 $r $aX 1.85 $c1A0 1.85
@@ -233,16 +304,18 @@ m3 $c0S 1.85 $c0S [Y 1 1.40]
 m2 0 $oX 0.55 21.50 0.55
 m2 0 21.50 0.55 21.50 1.20
 hu::vias 21.50 1.20 metal2 metal3
-m3 21.50 1.20 23.50 1.20
-hu::vias 23.50 1.20 metal2 metal3
-m2 0 23.50 1.20 23.50 1.85
-m2 0 23.50 1.85 $sA1 1.85
+# (the bridge's right end stays 0.65 left of the CLA1 launch: met3.2 to its pad)
+set xb2 [g5 [expr {min(23.50, $c1S - 0.65)}]]
+m3 21.50 1.20 $xb2 1.20
+hu::vias $xb2 1.20 metal2 metal3
+m2 0 $xb2 1.20 $xb2 1.85
+m2 0 $xb2 1.85 $sA1 1.85
 hu::vias $c1S 1.85 metal2 metal3
 m3 $c1S 1.85 $c1S [Y 1 1.40]
 
 # ---- power: met2 straps over the right tap column, one via1 on each rail ----
 set top [expr {$NR * $H}]
-foreach {net xs} {VPWR 32.88 VGND 33.35} {
+foreach {net xs} [list VPWR [g5 [expr {$X(tap2) + 0.22}]] VGND [g5 [expr {$X(tap2) + 0.69}]]] {
     hu::rect metal2 [expr {$xs - 0.13}] -0.16 [expr {$xs + 0.13}] [expr {$top + 0.16}]
     for {set k 0} {$k <= $NR} {incr k} {
         if {($k % 2 == 1) == ($net eq "VPWR")} {
