@@ -1,7 +1,8 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make report
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report
 SHELL := /bin/bash
 LAB   ?= inv
-CELLS := $(notdir $(wildcard cells/hu_*))
+# row cells (a block's layout places other cells: hu::subcells)
+CELLS := $(notdir $(patsubst %/layout.tcl,%,$(shell grep -L 'hu::subcells' cells/hu_*/layout.tcl)))
 HULVET := tclsh bin/hulvet
 
 .PHONY: setup tech ref test views check-views report clean
@@ -26,6 +27,13 @@ views-%:
 check-views: $(CELLS:%=check-views-%)
 check-views-%:
 	@tclsh lib/check/views.tcl $*
+
+# Liberty at the extra corners of tech/corners.tcl (build/corners/, run with -j)
+.PHONY: corners
+corners: $(CELLS:%=corners-%)
+	@tclsh lib/hulvet/corners.tcl --merge
+corners-%:
+	@tclsh lib/hulvet/corners.tcl $*
 
 report:
 	@tclsh lib/hulvet/template_report.tcl

@@ -23,7 +23,8 @@ proc verdicts {cmd text clean} {
     if {![llength $lines] || (!$clean && ![regexp -line {^FAIL} $text])} {
         incr ::f; append text "\nFAIL [lindex $cmd end]: the job ended without a verdict"
     }
-    puts [string trimright $text]; flush stdout
+    puts [string trimright $text]
+    puts [format "     (%s: %.0f s)" [lindex $cmd end] $::hv::pool_last_s]; flush stdout
 }
 
 if {[lindex $argv 0] eq "--job"} {

@@ -8,8 +8,8 @@ module hu_and2_1 (X, A, B);
     and (X, A, B);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1176, 0.1214);
-        (B => X) = (0.1223, 0.1310);
+        (A => X) = (0.1308, 0.1295);
+        (B => X) = (0.1355, 0.1391);
         // END generated delays
     endspecify
 endmodule

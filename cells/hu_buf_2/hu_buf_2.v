@@ -8,7 +8,7 @@ module hu_buf_2 (X, A);
     buf (X, A);
     specify
         // BEGIN generated delays
-        (A => X) = (0.0985, 0.1368);
+        (A => X) = (0.1073, 0.1433);
         // END generated delays
     endspecify
 endmodule

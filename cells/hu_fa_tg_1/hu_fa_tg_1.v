@@ -13,12 +13,12 @@ module hu_fa_tg_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         // BEGIN generated delays
-        (A *> SUM) = (0.3511, 0.2372);
-        (B *> SUM) = (0.2102, 0.1801);
-        (CIN *> SUM) = (0.0397, 0.0400);
-        (A => COUT) = (0.2081, 0.0389);
-        (B => COUT) = (0.2349, 0.3084);
-        (CIN => COUT) = (0.0388, 0.0399);
+        (A *> SUM) = (0.3866, 0.2481);
+        (B *> SUM) = (0.2394, 0.1911);
+        (CIN *> SUM) = (0.0500, 0.0491);
+        (A => COUT) = (0.2333, 0.0485);
+        (B => COUT) = (0.2602, 0.3311);
+        (CIN => COUT) = (0.0490, 0.0490);
         // END generated delays
     endspecify
 endmodule

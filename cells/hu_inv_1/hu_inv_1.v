@@ -8,7 +8,7 @@ module hu_inv_1 (Y, A);
     not (Y, A);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0765, 0.0435);
+        (A => Y) = (0.0993, 0.0530);
         // END generated delays
     endspecify
 endmodule

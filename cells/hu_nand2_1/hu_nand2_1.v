@@ -8,8 +8,8 @@ module hu_nand2_1 (Y, A, B);
     nand (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0801, 0.0587);
-        (B => Y) = (0.0909, 0.0631);
+        (A => Y) = (0.1030, 0.0745);
+        (B => Y) = (0.1136, 0.0789);
         // END generated delays
     endspecify
 endmodule

@@ -8,8 +8,8 @@ module hu_nor2_1 (Y, A, B);
     nor (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0965, 0.0582);
-        (B => Y) = (0.0783, 0.0483);
+        (A => Y) = (0.1189, 0.0682);
+        (B => Y) = (0.1007, 0.0580);
         // END generated delays
     endspecify
 endmodule

@@ -8,8 +8,8 @@ module hu_or2_1 (X, A, B);
     or (X, A, B);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1114, 0.1419);
-        (B => X) = (0.0995, 0.1246);
+        (A => X) = (0.1239, 0.1506);
+        (B => X) = (0.1118, 0.1334);
         // END generated delays
     endspecify
 endmodule

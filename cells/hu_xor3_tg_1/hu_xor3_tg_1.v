@@ -9,9 +9,9 @@ module hu_xor3_tg_1 (X, A, B, C);
     xor (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A *> X) = (0.3003, 0.1863);
-        (B *> X) = (0.1529, 0.1131);
-        (C *> X) = (0.1025, 0.1162);
+        (A *> X) = (0.3708, 0.2166);
+        (B *> X) = (0.1989, 0.1437);
+        (C *> X) = (0.1440, 0.1412);
         // END generated delays
     endspecify
 endmodule

@@ -3,6 +3,18 @@
 # A fragment is a dict: netlist (text) meas (list of .meas lines) stop (ns).
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
+# A corner's {lib temp vdd}, graded or extra (tech/corners.tcl).
+proc ::hv::corner {name} {
+    foreach list [list $::T::corners $::T::extra_corners] {
+        if {[dict exists $list $name]} { return [dict get $list $name] }
+    }
+    fail "no corner $name in tech/corners.tcl"
+}
+
+# Jobs run in parallel one per core, so each ngspice runs one thread: its
+# OpenMP threads would otherwise outnumber the cores and spin against each other.
+if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
+
 # Port order of the .subckt CELL in a netlist file.
 proc ::hv::subckt_ports {file cell} {
     foreach line [split [regsub -all {\n\+} [slurp $file] { }] \n] {
@@ -30,7 +42,7 @@ proc ::hv::rails_map {prefix supply} {
 
 proc ::hv::run_bench {dir tag corner netlists fragments} {
     need ngspice
-    set c [dict get $::T::corners $corner]
+    set c [corner $corner]
     set pdk [pdk]
     set deck "* hulvet bench $tag $corner\n"
     append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
@@ -68,7 +80,7 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
 # `second`, if given, is a second circuit the control script may `source @LEAK@`.
 proc ::hv::run_control {dir tag corner netlists text ctl {second ""}} {
     need ngspice
-    set c [dict get $::T::corners $corner]
+    set c [corner $corner]
     set pdk [pdk]
     set head ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
     foreach n $netlists { append head ".include $n\n" }

@@ -11,6 +11,7 @@ source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::hv {
     variable slews {0.01 0.023 0.053 0.1225 0.2823 0.6507 1.5}   ;# ns, as the kit's hd tables
+    variable max_transition 1.5                                   ;# ns, the top slew
 }
 
 proc ::hv::geometric {lo hi n} {
@@ -107,7 +108,9 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.0 + 2 * $r + 60.0 * $c * 1.8 / $vdd}]
+            # the top load is chosen per drive (its 20-80% edge near 2 ns at
+            # tt): the output's share of the window scales with c / top
+            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
             set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nreset\n"
@@ -150,11 +153,46 @@ proc ::hv::lib_values {res key a vdd scale {offset {}}} {
     return "values([join $rows ", \\\n                        "]);"
 }
 
+# max_capacitance of an output: the load at which its slowest edge (any arc,
+# driven by the sharpest input slew, so the figure is the cell's own drive)
+# reaches max_transition, by linear interpolation in the
+# table. An output with no arc (tie), or whose edges stay faster at an extra
+# corner, keeps the table's top load.
+proc ::hv::measured_max_cap {res arcs out loads maxtr corner} {
+    set cap ""; set slowest 0.0
+    set a 0
+    foreach arc $arcs {
+        if {[lindex $arc 1] eq $out} {
+            foreach key {s1 s2} {
+                set prev_t 0.0; set prev_c 0.0
+                foreach c $loads j {0 1 2 3 4 5 6} {
+                    set t [expr {[dict get $res [string tolower ${key}_c${a}_0_$j]] * 1e9}]
+                    if {$t >= $maxtr} {
+                        set x [expr {$j == 0 ? $c : $prev_c + ($maxtr - $prev_t) / ($t - $prev_t) * ($c - $prev_c)}]
+                        set cap [expr {$cap eq "" ? $x : min($cap, $x)}]
+                        break
+                    }
+                    set prev_t $t; set prev_c $c
+                }
+                set slowest [expr {max($slowest, $t)}]
+            }
+        }
+        incr a
+    }
+    if {$cap ne "" || ![llength [lsearch -all -index 1 $arcs $out]]} {
+        return [expr {$cap eq "" ? [lindex $loads end] : $cap}]
+    }
+    # the index is chosen so the graded corners cross inside the table; a
+    # faster extra corner keeps the table's top (no extrapolation)
+    if {![dict exists $::T::corners $corner]} { return [lindex $loads end] }
+    fail "$out reaches only [format %.2f $slowest] ns at the top load [lindex $loads end] pF: raise the lab's top_load_pf so max_capacitance is inside the table"
+}
+
 proc ::hv::characterize {dir cell vfile corner maxcap} {
     variable slews
     set truth [truth_table $vfile $cell $dir]
     lassign $truth ins outs rows
-    set c [dict get $::T::corners $corner]
+    set c [corner $corner]
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
@@ -193,10 +231,10 @@ proc ::hv::characterize {dir cell vfile corner maxcap} {
             set cf [expr {abs([dict get $res p2_c${a}_2_0]) / $vdd * 1e12}]
         }
         append L "        pin (\"$p\") {\n            direction : input;\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-        append L "            capacitance : [format %.6g [expr {($cr + $cf) / 2}]];\n            rise_capacitance : [format %.6g $cr];\n            fall_capacitance : [format %.6g $cf];\n            max_transition : 1.5;\n        }\n"
+        append L "            capacitance : [format %.6g [expr {($cr + $cf) / 2}]];\n            rise_capacitance : [format %.6g $cr];\n            fall_capacitance : [format %.6g $cf];\n            max_transition : $::hv::max_transition;\n        }\n"
     }
     foreach o $outs {
-        append L "        pin (\"$o\") {\n            direction : output;\n            function : \"[lib_function $truth $o]\";\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n            max_capacitance : $maxcap;\n"
+        append L "        pin (\"$o\") {\n            direction : output;\n            function : \"[lib_function $truth $o]\";\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n            max_capacitance : [format %.5g [measured_max_cap $res $arcs $o $loads $::hv::max_transition $corner]];\n"
         set a 0
         foreach arc $arcs {
             lassign $arc in out sense k

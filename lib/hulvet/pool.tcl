@@ -4,7 +4,8 @@
 
 proc ::hv::nproc {} {
     if {[info exists ::env(HULVET_JOBS)]} { return $::env(HULVET_JOBS) }
-    if {[catch {exec nproc} n]} { return 2 }
+    # nproc obeys OMP_NUM_THREADS, which the benches set to 1 for ngspice
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} n]} { return 2 }
     return $n
 }
 
@@ -13,6 +14,7 @@ proc ::hv::pool {cmds on_done} {
     variable pool_running 0
     variable pool_done $on_done
     variable pool_out [dict create]
+    variable pool_t0 [dict create]
     pool_launch
     if {$pool_running} { vwait ::hv::pool_finished }
 }
@@ -24,6 +26,7 @@ proc ::hv::pool_launch {} {
         set ch [open |[concat $cmd [list </dev/null 2>@1]] r]
         fconfigure $ch -blocking 0
         dict set ::hv::pool_out $ch ""
+        dict set ::hv::pool_t0 $ch [clock milliseconds]
         fileevent $ch readable [list ::hv::pool_collect $ch $cmd]
         incr pool_running
     }
@@ -36,6 +39,8 @@ proc ::hv::pool_collect {ch cmd} {
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
     set clean [expr {![catch {close $ch}]}]
+    # the job's own wall time, for callers that report it
+    variable pool_last_s [expr {([clock milliseconds] - [dict get $::hv::pool_t0 $ch]) / 1000.0}]
     {*}$pool_done $cmd [dict get $pool_out $ch] $clean
     incr pool_running -1
     pool_launch

@@ -9,7 +9,16 @@ source [file join $::hv::root lib check ext.tcl]
 source [file join $::hv::root lib check lib.tcl]
 
 # Specify delays (rise, fall) of each arc at a stated point of the tt table:
-# input slew 0.053 ns (index 3), load 0.0029 pF (index 3 of 7).
+# input slew 0.053 ns (the third slew), load 5 fF (interpolated linearly
+# between the two loads of the cell's own index around it).
+namespace eval ::hv { variable specify_load_pf 0.005 }
+proc ::hv::at_load {loads vals} {
+    set c $::hv::specify_load_pf
+    foreach l0 [lrange $loads 0 end-1] l1 [lrange $loads 1 end] v0 [lrange $vals 0 end-1] v1 [lrange $vals 1 end] {
+        if {$c <= $l1} { return [expr {$v0 + ($c - $l0) / ($l1 - $l0) * ($v1 - $v0)}] }
+    }
+    lindex $vals end
+}
 proc ::hv::specify_from_lib {libfile} {
     set lines {}
     set out ""; set in ""; set sense ""; set group ""; set d {}
@@ -20,8 +29,9 @@ proc ::hv::specify_from_lib {libfile} {
         if {[regexp {^related_pin : "(\w+)";} $line -> in]} { set d {} }
         if {[regexp {^timing_sense : (\w+);} $line -> sense]} {}
         if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) } $line -> group]} { set row 0 }
+        if {[regexp {^index_2\("([^"]*)"\)} $line -> idx]} { set loads [split [string map {" " ""} $idx] ,] }
         if {[regexp {^(?:values\()?"([^"]*)"} $line -> vals] && $group in {cell_rise cell_fall}} {
-            if {[incr row] == 3} { lappend d [format %.4f [lindex [split $vals ,] 2]] }
+            if {[incr row] == 3} { lappend d [format %.4f [at_load $loads [split [string map {" " ""} $vals] ,]]] }
             if {[llength $d] == 2 && $group eq "cell_fall"} {
                 lappend lines "        ($in [expr {$sense eq "non_unate" ? "*>" : "=>"}] $out) = ([join $d {, }]);"
                 set d {}
@@ -31,17 +41,28 @@ proc ::hv::specify_from_lib {libfile} {
     join $lines \n
 }
 
-proc ::hv::write_views {cell into} {
+# What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
+# and up to date; {} for a cell with no logic (tap, fill).
+proc ::hv::char_inputs {cell} {
     set rd [ensure_ref $cell]
-    file copy -force $rd/$cell.lef $into/$cell.lef
     set lab [cell_lab_of $cell]
-    set maxcap [expr {$lab ne "" && [dict exists $lab max_cap_pf] ? [dict get $lab max_cap_pf] : 0.1}]
+    # top of the load index: the lab states it for the cell's drive
+    set maxcap [expr {$lab ne "" && [dict exists $lab top_load_pf] ? [dict get $lab top_load_pf] : 0.1}]
     set vfile [file join [cells_dir] $cell $cell.v]
     set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]
-    if {!$has_logic} { return }
+    if {!$has_logic} { return {} }
     if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
         check_ext $rd $cell
     }
+    list $rd $vfile $maxcap
+}
+
+proc ::hv::write_views {cell into} {
+    set rd [ensure_ref $cell]
+    file copy -force $rd/$cell.lef $into/$cell.lef
+    set in [char_inputs $cell]
+    if {![llength $in]} { return }
+    lassign $in rd vfile maxcap
     foreach corner [dict keys $::T::corners] {
         lassign [characterize $rd $cell $vfile $corner $maxcap] file wall
         file copy -force $file $into/[file tail $file]

@@ -14,8 +14,9 @@ Two TG XOR stages, 16 devices:
 has no driver of its own. It is driven through one TG from the inverter Pb, or
 through two TGs from the input B or the inverter Bb. Its lab (`xor3`) checks
 that X ends every one of the 8 vectors within 5% of the rails (bench `swing`
-0.05) at tt and ss, with a 3 ns vector period. Loads heavier than the lab's
-max_cap_pf (0.02 pF) need a buffer after X.
+0.05) at tt and ss, with a 3 ns vector period. Loads heavier than its measured
+max_capacitance (the Liberty: about 0.029 pF at tt, 0.017 pF at ss, where X's
+slowest edge reaches 1.5 ns) need a buffer after X.
 
 ## Pins
 
