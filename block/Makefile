@@ -1,10 +1,11 @@
-# The block proof, from the repo root:  make -f block/Makefile [DESIGN=adder8|adder8_reach]
+# The block proof, from the repo root:  make -f block/Makefile [DESIGN=ccs8]
 # Steps: cells' GDS -> detailed LEF (+ mcon cuts) -> merged LEF/Liberty -> OpenROAD
 # -> merged GDS -> Magic DRC, KLayout deck -> Magic extraction + netgen LVS.
 # Everything goes to build/block/ (git-ignored).
 SHELL  := /bin/bash
-DESIGN ?= adder8
-CELLS  := $(notdir $(wildcard cells/hu_*))
+DESIGN ?= ccs8
+# placeable cells: those with a committed LEF (row, tap, fill; not the hu_ccs4 slice block)
+CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/hu_*/hu_*.lef)))))
 B      := build/block
 RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)

@@ -1,17 +1,30 @@
-# Place and route block/$DESIGN.v (default adder8) on our own platform. From the repo root:
-#   DESIGN=adder8 openroad -exit block/flow.tcl
+# Place and route block/$DESIGN.v (default ccs8) on our own platform. From the repo root:
+#   DESIGN=ccs8 openroad -exit block/flow.tcl
 source [file join [file dirname [info script]] platform.tcl]
 set out $::HV_ROOT/build/block
 set t0 [clock milliseconds]
 proc stamp {what} { puts "HV_TIME $what [expr {([clock milliseconds] - $::t0) / 1000.0}] s" }
 
-set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "adder8"}]
+set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "ccs8"}]
 read_verilog $::HV_ROOT/block/$design.v
 link_design $design
 
-# floorplan: 10 rows of hu_site, a margin for the pins and the power ring-less grid
-set rows 10
-set sites 80
+# floorplan: rows of hu_site sized from the netlist's cell area (taps and fill come later):
+# core area = cell area / HV_UTIL (default 0.45), near square; at least 10 rows x 80 sites
+# (the first floorplan); a 4.6 um margin for the pins. HV_ROWS / HV_SITES override.
+set cell_area 0.0
+set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+foreach i [[ord::get_db_block] getInsts] {
+    set mm [$i getMaster]
+    set cell_area [expr {$cell_area + double([$mm getWidth]) * [$mm getHeight] / $dbu / $dbu}]
+}
+set util [expr {[info exists ::env(HV_UTIL)] ? $::env(HV_UTIL) : 0.45}]
+set side [expr {sqrt($cell_area / $util)}]
+set rows  [expr {max(10, int(ceil($side / $::T::row_h)))}]
+set sites [expr {max(80, int(ceil($cell_area / $util / ($rows * $::T::row_h) / $::T::site_w)))}]
+if {[info exists ::env(HV_ROWS)]}  { set rows  $::env(HV_ROWS) }
+if {[info exists ::env(HV_SITES)]} { set sites $::env(HV_SITES) }
+puts "HV_FLOORPLAN $rows rows x $sites sites (cell area before taps [format %.2f $cell_area] um2, target utilization $util)"
 set m 4.6
 set cw [expr {$sites * $::T::site_w}]
 set ch [expr {$rows * $::T::row_h}]

@@ -1,5 +1,5 @@
 # KLayout batch: merge a routed DEF with our cells' own GDS into one GDS.
-#   klayout -b -r block/gds.py -rd design=adder8 -rd root=/path/to/repo
+#   klayout -b -r block/gds.py -rd design=ccs8 -rd root=/path/to/repo
 # Reads build/block/$design.def with build/tech/hulvet.tlef + build/block/cells.lef
 # (the kit's KLayout tech and .map give the DEF layers), clears every LEF abstract
 # and reads build/cells/CELL/CELL.gds in its place. Writes build/block/$design.gds.

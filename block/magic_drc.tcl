@@ -1,6 +1,6 @@
 # magic script: read build/block/$HU_TOP.gds, full-style DRC of the whole block
 # (hierarchy expanded), one line per error box into $HU_TOP.magic_drc (rule|box).
-# Run in build/block:  HU_TOP=adder8 magic -dnull -noconsole -rcfile .../sky130A.magicrc block/magic_drc.tcl </dev/null
+# Run in build/block:  HU_TOP=ccs8 magic -dnull -noconsole -rcfile .../sky130A.magicrc block/magic_drc.tcl </dev/null
 units microns
 gds read $env(HU_TOP).gds
 load $env(HU_TOP)

@@ -11,7 +11,8 @@ set out  [file join $root build block]
 file mkdir $out
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
-set cells [lsort [lmap d [glob -directory $root/cells -type d hu_*] {file tail $d}]]
+# placeable cells: those with a committed LEF (row, tap, fill; blocks such as hu_ccs4 are not)
+set cells [lsort [lmap f [glob $root/cells/hu_*/hu_*.lef] {file rootname [file tail $f]}]]
 
 # LEF: header of the first, every MACRO ... END name, one END LIBRARY
 set src [expr {[lindex $argv 0] eq "committed" ? "committed" : "detailed"}]

@@ -41,7 +41,7 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:adder8 chain library}
+    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }

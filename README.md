@@ -59,7 +59,7 @@ test (no device, no current between the rails) and abuts them in flipped rows. E
 
 ## The block (OpenROAD)
 
-`make -f block/Makefile all DESIGN=adder8` places and routes a small adder block that uses every
+`make -f block/Makefile all DESIGN=ccs8` places and routes an 8-bit adder of two CCS slices plus glue that uses every
 row cell, on our own platform (our tech LEF, site and tracks from the template, our taps, fills and
 power rails), merges the GDS and checks it: 0 routing violations, Magic DRC, the kit's KLayout deck
 and netgen LVS. `make test` runs it. `block/README.md` has the details and what is still open.

@@ -7,8 +7,7 @@ the cells are ours. Everything built goes to `build/block/` (git-ignored).
 
 ## Run (from the repo root)
 
-    make -f block/Makefile all DESIGN=adder8_reach   # routes, merges, DRC, KLayout deck, LVS (~55 s)
-    make -f block/Makefile all DESIGN=adder8         # every row cell (make test runs this one)
+    make -f block/Makefile all            # DESIGN=ccs8 (the default; make test runs it)
 
 Steps (targets): `tech` (tech/views.tcl) -> `cells` (lib/hulvet/build_cell.tcl, every cell's
 GDS) -> `lef` (block/lef_detail.tcl: Magic `lef write` WITHOUT `-hide`, then block/lef_cuts.py
@@ -20,13 +19,20 @@ netgen against the netlist expanded with cells/*/CELL.spice).
 
 `tclsh block/merge.tcl committed` merges the committed cells/*/CELL.lef instead.
 
-## Designs
+## Design
 
-- `adder8.v`: 8-bit ripple adder of hu_fa_tg_1, cout through hu_buf_2, plus glue using
-  hu_xor3_tg_1, hu_tie_1, hu_or2_1, hu_nand2_1, hu_nor2_1, hu_and2_1 x2, hu_inv_1 x2,
-  hu_mux2_tg_2, hu_mux2_tg_1, hu_inv_2, hu_inv_4: every row cell.
-- `adder8_reach.v`: the same without the two cells whose pins cannot be reached (below):
-  hu_or2_1 -> hu_nor2_1 + hu_inv_1, hu_mux2_tg_2 -> hu_mux2_tg_1. Every other row cell.
+- `ccs8.v`: an 8-bit adder made of two hu_ccs4 slices' worth of our cells: the structure of
+  cells/hu_ccs4/hu_ccs4.spice (hu_buf_2, 4 hu_and2_1, 4 hu_or2_1, 6 hu_mux2_tg_2, 4 hu_mux2_tg_1,
+  4 hu_xor3_tg_1) written out flat twice (prefixes s0_, s1_; c[3], COUT of s0, is CIN of s1),
+  plus glue with its own ports so every row cell is used: hu_tie_1 (LO into a hu_fa_tg_1 half
+  adder of bit 0: ha_s, ha_c; HI into hu_nand2_1: cin_n), hu_nand2_1 / hu_nor2_1 of a[7], b[7]
+  (g7_n, p7_n), cout through hu_inv_1, hu_inv_2, hu_inv_4 (cout_n). 54 instances, flat (one
+  module, which block/lvs.tcl's netlist reader expects), no assigns, hand-instantiated.
+  Checked exhaustively (all 2^17 inputs) in Icarus against a + b + cin before routing.
+- The floorplan is sized from the netlist (flow.tcl: cell area / 0.45, near square, at least
+  10 rows x 80 sites; HV_UTIL, HV_ROWS, HV_SITES override): ccs8 gets 16 rows x 80 sites.
+- adder8.v / adder8_reach.v (the first cut: a hu_fa_tg_1 ripple adder) were dropped when ccs8
+  replaced adder8 in make test; their figures below are history (git log -- block/adder8.v).
 
 ## Results (measured on this machine, this commit)
 
