@@ -11,10 +11,16 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: all tech cells lef merge pnr gds drc kdrc lvs
-all: lvs drc kdrc
+.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta tools
+all: lvs drc kdrc sta
 
-tech:
+# every tool the block needs, named when missing (no Tcl traceback)
+tools:
+	@for t in tclsh magic netgen klayout openroad sta iverilog vvp; do \
+	  command -v $$t >/dev/null || { echo "block: '$$t' is not on PATH (see README.md, make setup)"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" -a -f "$(RC)" || { echo "block: PDK_ROOT is not set or has no sky130A (want $(RC))"; exit 1; }
+
+tech: tools
 	@tclsh tech/views.tcl
 
 cells:
@@ -48,3 +54,9 @@ kdrc: gds
 
 lvs: gds
 	@tclsh block/lvs.tcl $(DESIGN)
+
+# OpenSTA, tt and ss, on the routed netlist with its parasitics (block/sta.tcl)
+sta: pnr
+	@DESIGN=$(DESIGN) sta -no_init -exit block/sta.tcl > $(B)/$(DESIGN).sta.log 2>&1; rc=$$?; \
+	  grep '^HV_STA' $(B)/$(DESIGN).sta.log; exit $$rc
+

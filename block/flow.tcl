@@ -82,7 +82,16 @@ puts [format "HV_AREA core %.2f um2 (%.2f x %.2f), cells without fill %.2f um2, 
 report_design_area
 report_wire_length -net * -summary
 
+# parasitics of the routed nets for block/sta.tcl (RC per layer from the tech LEF)
+hv_set_rc
+estimate_parasitics -global_routing -spef_file $out/${design}.spef
+stamp parasitics
+
 write_def     $out/${design}.def
-write_verilog $out/${design}_routed.v
 write_verilog -include_pwr_gnd $out/${design}_routed_pwr.v
+# the logic netlist for OpenSTA and Icarus (block/netlist.tcl, from the DEF just written)
+if {[catch {exec [info nameofexecutable] -exit $::HV_ROOT/block/netlist.tcl 2>@1} e] || ![string match *HV_NETLIST* $e]} {
+    puts "HV_FAIL block/netlist.tcl: $e"
+    exit 1
+}
 stamp done

@@ -10,3 +10,27 @@ set ::HV_TAP     hu_tap_1
 set ::HV_FILL    {hu_fill_8 hu_fill_4 hu_fill_2 hu_fill_1}
 set ::HV_TIE     {hu_tie_1 HI LO}
 proc hv_tracks {} { source $::HV_ROOT/build/tech/tracks.tcl }
+# Wire and via RC for estimate_parasitics, from our tech LEF (build/tech/hulvet.tlef, the
+# kit's layer data): per routing layer at its minimum width w, r = RPERSQ / w and
+# c = CPERSQDIST * w + 2 * EDGECAPACITANCE (plate + both fringes, no coupling to
+# neighbours); per cut layer its RESISTANCE. Units: kohm/um, pF/um (the Liberty's).
+# OpenRCX (extract_parasitics) is not used: even with -lef_rc it wants a model file,
+# and the only ones at hand belong to $FLOW_HOME's platforms.
+proc hv_set_rc {} {
+    set dbu [[ord::get_db_block] getDbUnitsPerMicron]
+    foreach l [[ord::get_db_tech] getLayers] {
+        set n [$l getName]
+        switch [$l getType] {
+            ROUTING {
+                set w [expr {double([$l getWidth]) / $dbu}]
+                set r [expr {[$l getResistance] / $w / 1000.0}]
+                set c [expr {[$l getCapacitance] * $w + 2 * [$l getEdgeCapacitance]}]
+                if {$r <= 0 || $c <= 0} { error "hv_set_rc: layer $n has no RC in the tech LEF" }
+                set_layer_rc -layer $n -resistance $r -capacitance $c
+            }
+            CUT {
+                if {[$l getResistance] > 0} { set_layer_rc -via $n -resistance [expr {[$l getResistance] / 1000.0}] }
+            }
+        }
+    }
+}
