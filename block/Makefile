@@ -11,8 +11,8 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta tools
-all: lvs drc kdrc sta
+.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta sim report tools
+all: lvs drc kdrc sta sim
 
 # every tool the block needs, named when missing (no Tcl traceback)
 tools:
@@ -60,3 +60,6 @@ sta: pnr
 	@DESIGN=$(DESIGN) sta -no_init -exit block/sta.tcl > $(B)/$(DESIGN).sta.log 2>&1; rc=$$?; \
 	  grep '^HV_STA' $(B)/$(DESIGN).sta.log; exit $$rc
 
+# Icarus on the routed netlist with the cells' models (block/sim.tcl, block/DESIGN_tb.v)
+sim: pnr
+	@tclsh block/sim.tcl $(DESIGN)
