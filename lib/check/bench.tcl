@@ -13,7 +13,15 @@ proc ::hv::corner {name} {
 
 # Jobs run in parallel one per core, so each ngspice runs one thread: its
 # OpenMP threads would otherwise outnumber the cores and spin against each other.
+# ngspice sets its own count (2 unless `set num_threads`), so the .spiceinit says it.
 if {![info exists ::env(OMP_NUM_THREADS)]} { set ::env(OMP_NUM_THREADS) 1 }
+proc ::hv::spiceinit {dir} {
+    set t [slurp [pdk]/libs.tech/combined/spinit]
+    spit $dir/.spiceinit "$t
+* one OpenMP thread per ngspice: make test runs one job per core
+set num_threads=1
+"
+}
 
 # Port order of the .subckt CELL in a netlist file.
 proc ::hv::subckt_ports {file cell} {
@@ -60,7 +68,7 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
     append deck ".tran 2p ${stop}n[expr {$tmax eq "" ? "" : " 0 ${tmax}n"}]\n[join $meas \n]\n.end\n"
     set deckf $dir/bench_${tag}_$corner.spice
     spit $deckf $deck
-    file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit
+    spiceinit $dir
     set here [pwd]; cd $dir
     set t0 [clock milliseconds]
     set out [run ngspice -b $deckf]
@@ -91,7 +99,7 @@ proc ::hv::run_control {dir tag corner netlists text ctl {second ""}} {
     set deck "* hulvet $tag $corner\n$head$text\n.control\n$ctl\nquit\n.endc\n.end\n"
     set deckf $dir/${tag}_$corner.spice
     spit $deckf $deck
-    file copy -force $pdk/libs.tech/combined/spinit $dir/.spiceinit
+    spiceinit $dir
     set here [pwd]; cd $dir
     set t0 [clock milliseconds]
     set out [run ngspice -b $deckf]
