@@ -11,7 +11,7 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta sim report tools
+.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta sim hd hd-flow hd-sta report tools
 all: lvs drc kdrc sta sim
 
 # every tool the block needs, named when missing (no Tcl traceback)
@@ -63,3 +63,26 @@ sta: pnr
 # Icarus on the routed netlist with the cells' models (block/sim.tcl, block/DESIGN_tb.v)
 sim: pnr
 	@tclsh block/sim.tcl $(DESIGN)
+
+# The same adder on sky130hd: ORFS's own flow Makefile with block/hd/config.mk; every output
+# under build/block/hd (WORK_HOME), nothing written into $(FLOW_HOME); then block/sta.tcl
+# on ORFS's final netlist and SPEF with the hd tt Liberty.
+HD      := $(B)/hd
+HDRES   := $(HD)/results/sky130hd/adder8_hd/base
+HDLIB   := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+hd: hd-sta
+hd-flow:
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME (OpenROAD-flow-scripts' flow/) is not set or has no Makefile"; exit 1; }
+	@command -v yosys >/dev/null && command -v openroad >/dev/null || { echo "block: yosys and openroad must be on PATH for ORFS"; exit 1; }
+	@mkdir -p $(HD)
+	@$(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(ROOT)/block/hd/config.mk HV_HD_DIR=$(ROOT)/block/hd \
+	    WORK_HOME=$(ROOT)/$(HD) > $(HD)/orfs.log 2>&1 || { tail -20 $(HD)/orfs.log; echo "block: ORFS failed, see $(HD)/orfs.log"; exit 1; }
+	@echo "HV_HD ORFS done: $(HDRES)/6_final.{v,spef,gds}"
+hd-sta: hd-flow
+	@DESIGN=adder8_hd HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
+	  sta -no_init -exit block/sta.tcl > $(HD)/adder8_hd.sta.log 2>&1; rc=$$?; \
+	  grep '^HV_STA' $(HD)/adder8_hd.sta.log | sed 's/^HV_STA/HV_STA_HD/'; exit $$rc
+
+# reports/block.md: ours beside hd (block/report.tcl)
+report: all hd
+	@tclsh block/report.tcl

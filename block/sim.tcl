@@ -26,19 +26,24 @@ if {[catch {exec iverilog -gspecify -o $b/${design}_sim.vvp -s ${design}_tb $tb 
     fail "iverilog:\n$e"
 }
 set ok 1
+set log {}
 foreach {args want} {{} PASS {+wrong} FAIL} {
     catch {exec vvp -n $b/${design}_sim.vvp {*}$args 2>@1} out
     set got [expr {[regexp -line {^HV_SIM (PASS|FAIL)} $out -> r] ? $r : "no verdict"}]
     if {$args eq ""} {
+        lappend log {*}[lmap l [split $out \n] {expr {[string match HV_SIM* $l] ? $l : [continue]}}]
         puts [join [lmap l [split $out \n] {expr {[string match HV_SIM* $l] ? $l : [continue]}}] \n]
     } else {
         set mm [lindex [regexp -line -inline {^HV_SIM mismatch.*$} $out] 0]
-        puts "HV_SIM self-test +wrong (one expectation off by one): $got (must be FAIL): $mm"
+        lappend log "HV_SIM self-test +wrong (one expectation off by one): $got (must be FAIL): $mm"
+        puts [lindex $log end]
     }
     if {$got ne $want} {
         set ok 0
         puts "HV_SIM FAIL run [expr {$args eq "" ? "as is" : $args}] gave $got, want $want:\n$out"
     }
 }
-puts "HV_SIM [expr {$ok ? "OK" : "FAIL"}] ([expr {([clock milliseconds] - $t0) / 1000.0}] s)"
+lappend log "HV_SIM [expr {$ok ? "OK" : "FAIL"}] ([expr {([clock milliseconds] - $t0) / 1000.0}] s)"
+puts [lindex $log end]
+set h [open $b/$design.sim.log w]; puts $h [join $log \n]; close $h
 exit [expr {!$ok}]
