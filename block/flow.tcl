@@ -56,6 +56,9 @@ filler_placement $::HV_FILL
 check_placement -verbose
 stamp place
 
+# threads for detailed routing (pin access dominates: off-track pins, README finding 4); default 1
+set_thread_count [expr {[info exists ::env(HV_THREADS)] ? $::env(HV_THREADS) : 1}]
+
 # li1 carries pin access: some pins (or2 B, mux2_tg_2 A0) sit under the cell's own met1
 set_routing_layers -signal li1-met5
 set_global_routing_layer_adjustment li1 0.8

@@ -1,59 +1,149 @@
-# block: the OpenROAD proof (first cut)
+# block: the OpenROAD proof
 
-Our own OpenROAD platform for the hulvet template, a small hand-instantiated block,
-place and route, a merged GDS, and DRC/LVS of that GDS. Nothing from the kit's cells or
-from `$FLOW_HOME/platforms` is used: the tech LEF is `make tech`'s `build/tech/hulvet.tlef`,
-the cells are ours. Everything built goes to `build/block/` (git-ignored).
+Our own OpenROAD platform for the hulvet template, an 8-bit adder block of our cells, place
+and route, a merged GDS, DRC/LVS of that GDS, OpenSTA at tt and ss, a gate-level simulation
+of the routed netlist, and the same adder on sky130_fd_sc_hd through OpenROAD-flow-scripts
+for comparison. Nothing from the kit's cells or from `$FLOW_HOME/platforms` is used for our
+block: the tech LEF is `make tech`'s `build/tech/hulvet.tlef`, the cells are ours. Everything
+built goes to `build/block/` (git-ignored); only reports/block.md is committed output.
 
 ## Run (from the repo root)
 
-    make -f block/Makefile all            # DESIGN=ccs8 (the default; make test runs it)
+    make -f block/Makefile all       # ccs8: route, GDS, Magic DRC, KLayout deck, LVS, STA, sim (make test runs it)
+    make -f block/Makefile report    # all + hd, then reports/block.md
+    make -f block/Makefile hd        # only the sky130hd comparison (ORFS) and its STA
+    HV_THREADS=4 make -f block/Makefile all   # detailed routing on 4 threads (default 1)
 
-Steps (targets): `tech` (tech/views.tcl) -> `cells` (lib/hulvet/build_cell.tcl, every cell's
-GDS) -> `lef` (block/lef_detail.tcl: Magic `lef write` WITHOUT `-hide`, then block/lef_cuts.py
-adds each cell's mcon cuts as OBS) -> `merge` (block/merge.tcl: build/block/cells.lef,
-hulvet_tt.lib, hulvet_ss.lib) -> `pnr` (openroad -exit block/flow.tcl, which sources
-block/platform.tcl) -> `gds` (klayout -b -r block/gds.py) -> `drc` (Magic, full style),
-`kdrc` (sky130A_mr.drc, feol/beol/offgrid) and `lvs` (block/lvs.tcl: Magic extraction,
-netgen against the netlist expanded with cells/*/CELL.spice).
+Steps (targets): `tools` (every tool on PATH and `$PDK_ROOT`, named when missing) -> `tech`
+(tech/views.tcl) -> `cells` (lib/hulvet/build_cell.tcl, every placeable cell's GDS: the cells
+with a committed LEF, so row, tap and fill cells, not the hu_ccs4 slice) -> `lef`
+(block/lef_detail.tcl: Magic `lef write` WITHOUT `-hide`, then block/lef_cuts.py adds each
+cell's mcon cuts as OBS) -> `merge` (block/merge.tcl: build/block/cells.lef, hulvet_tt.lib,
+hulvet_ss.lib) -> `pnr` (openroad -exit block/flow.tcl, which sources block/platform.tcl; it
+writes the DEF, the SPEF, and through block/netlist.tcl the logic netlist
+build/block/ccs8_routed.v) -> `gds` (klayout -b -r block/gds.py) -> `drc` (Magic, full
+style), `kdrc` (sky130A_mr.drc, feol/beol/offgrid), `lvs` (block/lvs.tcl: Magic extraction,
+netgen against ccs8.v expanded with cells/*/CELL.spice), `sta` (block/sta.tcl), `sim`
+(block/sim.tcl). `hd` = `hd-flow` (ORFS) + `hd-sta`; `report` (block/report.tcl).
+Every make target is phony and re-runs what it depends on: `make sta` routes again.
 
 `tclsh block/merge.tcl committed` merges the committed cells/*/CELL.lef instead.
 
-## Design
+## The design: block/ccs8.v
 
-- `ccs8.v`: an 8-bit adder made of two hu_ccs4 slices' worth of our cells: the structure of
-  cells/hu_ccs4/hu_ccs4.spice (hu_buf_2, 4 hu_and2_1, 4 hu_or2_1, 6 hu_mux2_tg_2, 4 hu_mux2_tg_1,
-  4 hu_xor3_tg_1) written out flat twice (prefixes s0_, s1_; c[3], COUT of s0, is CIN of s1),
-  plus glue with its own ports so every row cell is used: hu_tie_1 (LO into a hu_fa_tg_1 half
-  adder of bit 0: ha_s, ha_c; HI into hu_nand2_1: cin_n), hu_nand2_1 / hu_nor2_1 of a[7], b[7]
-  (g7_n, p7_n), cout through hu_inv_1, hu_inv_2, hu_inv_4 (cout_n). 54 instances, flat (one
-  module, which block/lvs.tcl's netlist reader expects), no assigns, hand-instantiated.
-  Checked exhaustively (all 2^17 inputs) in Icarus against a + b + cin before routing.
-- The floorplan is sized from the netlist (flow.tcl: cell area / 0.45, near square, at least
-  10 rows x 80 sites; HV_UTIL, HV_ROWS, HV_SITES override): ccs8 gets 16 rows x 80 sites.
-- adder8.v / adder8_reach.v (the first cut: a hu_fa_tg_1 ripple adder) were dropped when ccs8
-  replaced adder8 in make test; their figures below are history (git log -- block/adder8.v).
+An 8-bit adder made of two hu_ccs4 slices' worth of our cells: the structure of
+cells/hu_ccs4/hu_ccs4.spice (hu_buf_2, 4 hu_and2_1, 4 hu_or2_1, 6 hu_mux2_tg_2, 4 hu_mux2_tg_1,
+4 hu_xor3_tg_1 = 23 instances) written out flat twice, prefixes s0_ (bits 3..0) and s1_
+(bits 7..4); c[3], COUT of s0, is CIN of s1. Glue with its own ports so that every row cell is
+instantiated and observable: hu_tie_1 LO into the CIN of a hu_fa_tg_1 (a half adder of bit 0:
+ha_s, ha_c), hu_tie_1 HI into a hu_nand2_1 with cin (cin_n), hu_nand2_1 / hu_nor2_1 of a[7],
+b[7] (g7_n, p7_n), cout through hu_inv_1, hu_inv_2, hu_inv_4 (cout_n). 54 instances, one flat
+module without assigns (block/lvs.tcl's netlist reader takes one module), hand-instantiated,
+no synthesis. Checked exhaustively (all 2^17 inputs) against a + b + cin in Icarus before
+routing. The first cut, adder8.v / adder8_reach.v (a hu_fa_tg_1 ripple), is gone since ccs8
+replaced it in make test (see git history).
 
-## Results (measured on this machine, this commit)
+Floorplan (block/flow.tcl): sized from the netlist, core = cell area / 0.45, near square, at
+least 10 rows x 80 sites (HV_UTIL, HV_ROWS, HV_SITES override): ccs8 gets 16 rows x 80 sites.
 
-| | adder8 (every row cell) | adder8_reach |
+## Results (measured on this machine)
+
+| | ccs8 |
+|---|---|
+| floorplan, tapcell (hu_tap_1), pdngen (met1 rails, met4 straps), placement, fill | ok: 16 x 80 sites, 17 taps, 136 fills |
+| detailed route | **0 violations**; 1612 um (li1 20, met1 377, met2 671, met3 542), 408 vias |
+| core / cells without fill / utilization | 1313.76 um2 (36.80 x 35.70) / 656.88 um2 / 50.0 % |
+| merged GDS (KLayout, our cells' GDS) | 28 cells, 0 errors |
+| Magic DRC, drc(full), `drc listall why` boxes | **0** |
+| kit KLayout deck sky130A_mr.drc (feol, beol, offgrid), `<item>` | **0** |
+| LVS (Magic extract vs ccs8.v + cells/*/CELL.spice, netgen) | **PASS** (54 instances, no property errors) |
+| OpenSTA tt (25 C 1.8 V), critical path | **1.627 ns** a[0] -> cout_n (through the glue inverters); adder outputs **1.604 ns** a[0] -> sum[7] |
+| OpenSTA ss (100 C 1.6 V), critical path | **2.709 ns** a[0] -> cout_n; adder outputs **2.642 ns** a[0] -> sum[7] |
+| Icarus, routed netlist + cells' models | **PASS** 410 vectors; the +wrong self-test FAILs as it must |
+
+### STA (block/sta.tcl, `make -f block/Makefile sta`)
+
+OpenSTA (`sta`) reads build/block/hulvet_tt.lib and hulvet_ss.lib as two corners, the netlist
+OpenROAD wrote after routing and the routed parasitics, and reports the worst path per corner
+(HV_STA lines; full `report_checks` in build/block/ccs8.sta.log). Constraints, stated: one
+virtual clock vclk of 10 ns, every input arrives at 0 ns with a 50 ps transition, every output
+is required at 0 ns and drives 5 fF (the specify-block load). It fails if `check_setup
+-unconstrained_endpoints` finds anything (shown by dropping the output delays of 7 outputs:
+FAIL listing them) or if `report_parasitic_annotation` finds an unannotated or partially
+annotated driver (shown by deleting s0_cinb's D_NET from a copy of the SPEF: FAIL naming
+s0_buf/X). A driver whose net reaches no load pin and no port has no wire to annotate; it
+is named, not counted (none in ccs8; six open ha_1 SUM outputs in ORFS's hd netlist).
+
+Parasitics: OpenRCX (`extract_parasitics`) wants an extraction model file even with
+`-lef_rc`, and the only ones here belong to $FLOW_HOME's platforms. So flow.tcl runs
+`estimate_parasitics -global_routing` after detailed routing with the RC of our tech LEF per
+layer (platform.tcl `hv_set_rc`: r = RPERSQ / min width, c = CPERSQDIST x width +
+2 x EDGECAPACITANCE, via RESISTANCE) and writes build/block/ccs8.spef (73 nets). It has no
+coupling capacitance between neighbours: the delays are on the optimistic side. The routed
+netlist for STA and simulation (block/netlist.tcl) drops tap, fill and the supply ports
+pdngen adds (inout VPWR/VGND, which OpenSTA lists as unconstrained endpoints); it is
+rewritten from the routed DEF in a fresh OpenROAD, because deleting the ports in the routing
+session does not reach write_verilog.
+
+### Gate-level simulation (block/sim.tcl, block/ccs8_tb.v, `make -f block/Makefile sim`)
+
+Icarus (`iverilog -gspecify`) on build/block/ccs8_routed.v with cells/*/CELL.v (their specify
+delays from the tt Liberty). Vectors: A=0xFF B=0x01 CIN=0 and back to 0, A=0x0F B=0x01 and
+back, A=0xFF B=0x00 CIN 0/1, then 400 random vectors from seed 20261216; each is held 10 ns and
+every output (sum, cout and the six glue outputs) is compared by the bench with its own
+expectation. Result: `HV_SIM PASS 410 vectors`, longest settling 0.948 ns (specify delays at
+5 fF, no slews: shorter than STA's 1.6 ns). Every run also runs the bench with `+wrong` (the
+expected sum of A=0xFF B=0x01 plus one), which must FAIL; it does:
+
+    HV_SIM mismatch a=ff b=01 cin=0: cout,sum=100 want 101; ...
+    HV_SIM FAIL 1 mismatches in 410 vectors
+
+### sky130hd comparison (block/hd/, reports/block.md)
+
+`make -f block/Makefile hd` runs ORFS's own flow Makefile (`make -C $FLOW_HOME
+DESIGN_CONFIG=block/hd/config.mk WORK_HOME=build/block/hd`): nothing of ORFS is copied and
+nothing is written into $FLOW_HOME. block/hd/adder8_hd.v is `assign {cout, sum} = a + b +
+cin`, synthesized by ORFS's Yosys; block/hd/constraint.sdc states the same constraints as
+block/sta.tcl; CORE_UTILIZATION 45 (ours aims at 0.45), DONT_BUFFER_PORTS 1 (ours has no port
+buffers; with them ORFS added 26 buffers, 260 um2). The platform's pdn.tcl wants a core wider
+than 28.8 um for its met4 straps (PDN-0185 at this size), so block/hd/pdn.tcl, written here,
+gives hd the same grid as ours (met1 rails, met4 1.6 um every 14.72 um). Then block/sta.tcl
+runs on ORFS's 6_final.v and 6_final.spef (OpenRCX with the platform's rules) at tt.
+
+| | ours (ccs8) | hd (adder8_hd) |
 |---|---|---|
-| floorplan, tapcell (hu_tap_1, tap_pitch 14), pdngen (met1 rails followpins, met4 straps), global + detailed placement, fill (hu_fill_8/4/2/1) | ok | ok |
-| global route | ok | ok |
-| detailed route | **0 violations** (after the pin fixes of hu_or2_1 and hu_mux2_tg_2, c548a42 and 238515b) | **0 violations** |
-| merged GDS (KLayout, our cells' GDS) | 26 cells, 0 errors | 25 cells, 0 errors |
-| Magic DRC, drc(full), `drc listall why` boxes | **0** | **0** |
-| kit KLayout deck sky130A_mr.drc (feol, beol, offgrid), `<item>` | **0** | **0** (236 rule categories ran) |
-| LVS (Magic extract vs the design's .v + cells/*/CELL.spice, netgen) | **PASS** (22 instances) | **PASS** (23 instances, top and all 11 cell classes match uniquely, no property errors) |
+| core area | 1313.76 um2 | 664.39 um2 |
+| utilization (logic + tap, no fill) | 50.0 % | 52.9 % |
+| detailed-route wirelength | 1612 um | 416 um |
+| critical path tt | 1.604 ns adder outputs (1.627 ns with the glue) | 2.378 ns |
+| logic cells | 54 (adder 46, 558.4 um2; glue 8) | 39 (345.3 um2) |
 
-adder8_reach, from OpenROAD: core 36.80 x 21.42 um = 788.26 um2 (9 rows x 80 sites);
-cells without fill 351.43 um2, utilization 44.6 % (OpenROAD's `report_design_area` says
-"788 um^2 100%" because it counts the fill cells); detailed-route wirelength 948.6 um
-(met1 234.3, met2 614.1, met3 86.7, met4 13.6), 203 vias.
+reports/block.md has the full table (cell mix, taps, fills, checks). Like for like: our adder
+is 1.6x the area of hd's synthesized ripple and 1.5x faster on its critical path (with
+optimistic parasitics on our side: see STA).
 
-Wall times (adder8_reach): whole `make all` 54 s; detailed_route 29 s (the rest of
-OpenROAD < 0.2 s); GDS merge 2 s; Magic DRC 1.3 s; Magic extraction 6.7 s; netgen 0.06 s;
-KLayout deck 5 s.
+### Wall time per stage (this machine, cores 2-7, build/block removed first, build/cells cached)
+
+| stage | wall |
+|---|---|
+| tools + tech | 0.2 s |
+| cells (GDS of the 18 placeable cells, cached in build/cells) | 0.1 s |
+| lef (Magic lef write x 18 + mcon cuts) | 9.3 s |
+| merge | < 0.1 s |
+| pnr (OpenROAD flow.tcl) | 58.1 s: detailed_route 57.7 s, of which pin access 34 s; everything else 0.2 s. With HV_THREADS=4: 29.8 s, the same routing (1612 um, 0 violations) |
+| gds (KLayout merge) | 2.4 s |
+| drc (Magic full) | 2.1 s |
+| kdrc (kit KLayout deck) | 5.3 s |
+| lvs (Magic extraction 16.8 s, netgen 0.08 s) | 16.9 s |
+| sta (OpenSTA, two corners) | 0.1 s |
+| sim (Icarus, compile + two runs) | 0.1 s |
+| hd (ORFS, whole flow, + STA) | 110.7 s: yosys 1.6, floorplan 3.4, global place 37.0, detail place 0.9, resize 1.0, cts 4.8, global route 17.3, detailed route 16.8, fill/merge/report 6.5 s |
+| report | 0.4 s |
+| **total** (`make report` equivalent) | **205.7 s**; `make all` (what make test runs) about 95 s |
+
+On a clean clone (`git clone`, then `make -f block/Makefile report`, cores 2-7): 3 min 28 s in
+all; `cells` builds the 18 placeable cells from source in about 16 s, the rest as above; the
+reports/block.md it writes is byte-identical to the committed one.
 
 ## What we found (for the library's owners; nothing here is waived)
 
@@ -84,5 +174,8 @@ KLayout deck 5 s.
 
 - The committed LEF views: write without `-hide` (or with a proper hide distance) and
   with cut layers, so that block/lef_detail.tcl and lef_cuts.py become unnecessary.
-- Timing: the tt/ss Liberty is merged and read, but no clock or STA yet; the spec's
-  block is a registered adder of two CCS slices and TSPC registers (second release).
+- Real extraction for STA: an OpenRCX model file for our stack (or Magic's extraction of
+  the routed GDS into SPEF) in place of the LEF-RC estimate, which has no coupling.
+- Pin access is most of the routing time (off-track pins, finding 4).
+- The spec's block is a registered adder of two CCS slices and TSPC registers (second
+  release); ccs8 is combinational, timed against a virtual clock.
