@@ -12,8 +12,15 @@ setup:
 tech:
 	@tclsh tech/views.tcl
 
+# a sweep lab (labs/LAB/sweep.tcl) rebuilds every variant and grades the table
 ref: tech
-	@$(HULVET) ref $(LAB)
+	@if [ -f labs/$(LAB)/sweep.tcl ]; then tclsh labs/$(LAB)/sweep.tcl && tclsh labs/$(LAB)/sweep.tcl --grade; \
+	else $(HULVET) ref $(LAB); fi
+
+# lab ccs_sweep: the slice's mux sizings (reports/ccs_sweep.md)
+.PHONY: sweep
+sweep: tech
+	@tclsh labs/ccs_sweep/sweep.tcl
 
 # make test runs its jobs in parallel itself (one per core)
 test: tech
@@ -38,6 +45,7 @@ corners-%:
 report:
 	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/report.tcl
+	@tclsh labs/ccs_sweep/sweep.tcl --report
 
 clean:
 	rm -rf build

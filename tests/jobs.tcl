@@ -71,9 +71,11 @@ proc run_job {job} {
             return [test "make ref LAB=$lab builds every view" {
                 lassign [hulvet ref $lab] rc out
                 expect {$rc == 0} $out
+                set block [dict exists [::hv::lab $lab] block]
                 foreach cell [dict get [::hv::lab $lab] cells] {
-                    foreach f [list $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice \
-                                   views/${cell}__tt_025C_1v80.lib views/${cell}__ss_100C_1v60.lib] {
+                    # a block has no Liberty: its worst case is measured instead
+                    set made [expr {$block ? [list worst_tt.txt] : [list views/${cell}__tt_025C_1v80.lib views/${cell}__ss_100C_1v60.lib]}]
+                    foreach f [list $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice {*}$made] {
                         expect {[file exists [::hv::build_dir cells $cell $f]]} "no $f"
                     }
                 }

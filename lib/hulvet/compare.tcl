@@ -2,6 +2,7 @@
 
 proc ::hv::ref {name} {
     set lab [lab $name]
+    if {[dict exists $lab block]} { return [ref_block $lab] }
     foreach cell [dict get $lab cells] {
         set rd [ensure_ref $cell 1]
         check_ext $rd $cell
@@ -75,4 +76,18 @@ proc ::hv::compare {name file} {
     if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
     if {![file exists $file]} { say "(no student cell at $file: comparing the reference with the kit only)" }
     say [compare_table $lab [compare_rows $lab $file]]
+}
+
+# A block's reference: its cells and the block built, extracted, and its worst
+# case measured (no Liberty: it is a block, not a row cell).
+proc ::hv::ref_block {lab} {
+    set cell [dict get $lab cell]
+    set rd [ensure_ref $cell 1]
+    check_ext $rd $cell
+    lassign [check_lvs $rd $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
+    if {!$ok} { fail "the reference $cell does not match its schematic: [join $why {, }] (see $rpt)" }
+    set w [block_ref_figures $lab]
+    say "$cell: [join [lmap f [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {set f}] {, }] in build/cells/$cell/, LVS clean"
+    say [format "%s worst case at tt (A=F B=1 CIN=0 and back): tp %.1f ps (%s), Pav %.1f uW, PDP %.3g J, EDP %.3g Js" \
+        $cell [dict get $w tp_ps] [dict get $w tp_output] [dict get $w pav_uw] [dict get $w pdp_j] [dict get $w edp_js]]
 }

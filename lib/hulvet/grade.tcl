@@ -2,6 +2,7 @@
 foreach f {drc kdrc ext lvs truth bench sim energy pins} {
     source [file join $::hv::root lib check $f.tcl]
 }
+source [file join $::hv::root lib hulvet grade_block.tcl]
 
 proc ::hv::say {args} { puts [join $args]; flush stdout }
 
@@ -13,12 +14,16 @@ proc ::hv::start {name force} {
         fail "work/$name already exists: your work is kept. 'hulvet start $name --force' starts over (and overwrites it)"
     }
     file mkdir $wd
-    set log [magic [file join $::hv::root lib magic skeleton.tcl] $wd \
-        [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN [dict get $lab dir]/pins.txt]]
-    if {![file exists $wd/$cell.mag]} { fail "magic could not write the skeleton: $log" }
+    if {[dict exists $lab block]} {
+        start_block $lab $wd
+    } else {
+        set log [magic [file join $::hv::root lib magic skeleton.tcl] $wd \
+            [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN [dict get $lab dir]/pins.txt]]
+    }
+    if {![file exists $wd/$cell.mag]} { fail "magic could not write the skeleton of $cell" }
     foreach f {pins.txt bench.tcl} { file copy -force [dict get $lab dir]/$f $wd/$f }
     say "work/$name/: $cell.mag (skeleton), pins.txt (pin plan), bench.tcl (load, slew, budgets)"
-    say "Draw the devices in $cell.mag with magic, then run: hulvet check $name"
+    say "[expr {[dict exists $lab block] ? "Wire the placed cells of" : "Draw the devices in"}] $cell.mag with magic, then run: hulvet check $name"
 }
 
 # Extract and simulate one cell (dir/cell.mag) at one corner: function, delay,
@@ -139,7 +144,7 @@ proc ::hv::check_mag {lab mag} {
 proc ::hv::check {name file} {
     set lab [lab $name]
     if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
-    lassign [check_mag $lab [file normalize $file]] points all
+    lassign [expr {[dict exists $lab block] ? [check_block $lab [file normalize $file]] : [check_mag $lab [file normalize $file]]}] points all
     say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
     if {[file isdirectory [work_dir $name]]} { spit [file join [work_dir $name] grade.txt] "$points/100" }
     return $all

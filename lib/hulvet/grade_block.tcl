@@ -1,0 +1,146 @@
+# Labs whose cell is a block of placed cells (lab.tcl: `block 1`; ccs4): start,
+# check and ref. The student wires the reference's placement; the checks are the
+# cell labs' where they apply, with the block's own bench (lib/check/slice.tcl).
+source [file join $::hv::root lib check slice.tcl]
+
+# A block pin plan: lines "NAME DIRECTION LAYER X Y" (a point the port's shape covers).
+proc ::hv::block_pin_plan {file} {
+    set plan {}
+    foreach line [split [slurp $file] \n] {
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line eq ""} continue
+        lassign $line name dir layer x y
+        dict set plan $name [list $dir $layer $x $y]
+    }
+    return $plan
+}
+
+proc ::hv::check_block_pins {mag plan} {
+    set ports [mag_ports $mag]
+    set bad {}
+    dict for {name spec} $plan {
+        lassign $spec dir layer x y
+        if {![dict exists $ports $name]} { lappend bad "pin $name is missing: keep the skeleton's $layer port $name"; continue }
+        set ok 0
+        foreach shape [dict get $ports $name] {
+            lassign $shape l rect
+            lassign $rect x1 y1 x2 y2
+            if {$l eq $layer && $x >= $x1 - 1e-6 && $x <= $x2 + 1e-6 && $y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} { set ok 1 }
+        }
+        if {!$ok} { lappend bad "pin $name is not where the plan puts it: its $layer label must cover ($x, $y)" }
+    }
+    return $bad
+}
+
+# The cells a block places (its layout's hu::subcells line).
+proc ::hv::block_subcells {cell} {
+    set src [slurp [file join [cells_dir] $cell layout.tcl]]
+    if {![regexp -line {^\s*hu::subcells\s+\{([^\}]*)\}} $src -> subs]} { fail "$cell is not a block (no hu::subcells)" }
+    return $subs
+}
+
+# Skeleton: the reference's placement (its `use` lines) and the pin plan's ports,
+# no wiring. The placed cells' .mag files go beside it so magic opens it.
+proc ::hv::start_block {lab wd} {
+    set cell [dict get $lab cell]
+    set rd [ensure_ref $cell]
+    foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $wd/$c.mag }
+    set uses {}
+    foreach block [regexp -all -inline {use [^\n]*\n(?:[^\n<u][^\n]*\n)*} [slurp $rd/$cell.mag]] { append uses $block }
+    regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $rd/$cell.mag] -> w h
+    spit $wd/$cell.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n$uses<< end >>\n"
+    set log [magic [file join $::hv::root lib magic skeleton_block.tcl] $wd \
+        [list CELL $cell PLAN [dict get $lab dir]/pins.txt BBOX "0 0 $w $h"]]
+    if {[regexp {HU_ERROR ([^\n]*)} $log -> msg]} { fail "magic could not write the skeleton: $msg" }
+}
+
+# The block's arrangements: alone, and two stacked (the carry chain by abutment).
+proc ::hv::block_arrangements {cell mag} {
+    regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
+    set h [expr {$h * $::T::grid}]
+    dict create alone [list [list $cell 0 0 0 0]] stacked [list [list $cell 0 0 0 0] [list $cell 0 $h 0 0]]
+}
+
+proc ::hv::check_block {lab mag} {
+    set cell [dict get $lab cell]
+    set b [dict get $lab bench]
+    foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
+    if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
+    set dir [build_dir check [dict get $lab name].[pid]]
+    file delete -force $dir; file mkdir $dir
+    set rd [ensure_ref $cell]
+    foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $dir/$c.mag }
+    file copy $mag $dir/$cell.mag
+    views $dir $cell
+    set points 0; set all 1
+    proc ::hv::step {name pts ok detail} {
+        upvar points points all all
+        say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
+        if {$ok} { incr points $pts } else { set all 0 }
+    }
+    set bad [check_block_pins $dir/$cell.mag [block_pin_plan [dict get $lab dir]/pins.txt]]
+    step "pins where the plan says" 0 [expr {![llength $bad]}] [join $bad {; }]
+
+    set widths [dict create $cell [cell_width $dir/$cell.mag]]
+    set gds [dict create $cell $dir/$cell.gds]
+    set dr {}; set kr {}
+    dict for {name insts} [block_arrangements $cell $dir/$cell.mag] {
+        lappend dr $name {*}[drc_arrangement $dir drc_${name}_$cell $insts $widths]
+        lappend kr $name {*}[kdrc_arrangement $dir kdrc_${name}_$cell $insts $widths $gds]
+    }
+    step "Magic DRC (full)" 15 [expr {[lindex $dr 1] == 0 && [lindex $dr 4] == 0}] \
+        [format "slice %d errors, two stacked %d errors %s" [lindex $dr 1] [lindex $dr 4] [lrange [concat [lindex $dr 2] [lindex $dr 5]] 0 1]]
+    step "KLayout DRC (kit deck)" 15 [expr {[lindex $kr 1] == 0 && [lindex $kr 4] == 0}] \
+        [format "slice %d, two stacked %d %s" [lindex $kr 1] [lindex $kr 4] [lsort -unique [concat [lindex $kr 2] [lindex $kr 5]]]]
+    # an unwired or broken block may stop Magic's extresist: the step says so and
+    # LVS still runs on the device netlist
+    if {[catch {check_ext $dir $cell} e]} {
+        step "extraction (R and C)" 0 0 $e
+    } else {
+        step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
+            "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
+    }
+    if {![file exists $dir/$cell.spice]} { fail "magic could not extract $cell.mag: open it in magic and check it loads" }
+    lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
+    step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, every cell and size" : "[join $why {, }] (see $rpt)"}]
+    set vfile [file join [cells_dir] $cell $cell.v]
+    set net $dir/${cell}_pex.spice
+    foreach corner [dict keys $::T::corners] mode {all carry} pts {15 15} {
+        if {![file exists $net]} { step "function $corner" $pts 0 "not simulated: no R+C netlist"; continue }
+        if {[catch {slice_function $net $cell $vfile $corner $mode} f]} { step "function $corner" $pts 0 $f; continue }
+        step "function $corner" $pts [dict get $f ok] [expr {[dict get $f ok] \
+            ? "[dict get $f unique] vectors ([dict get $f steps] steps, $mode) settle as the Verilog model says" \
+            : [join [lrange [dict get $f bad] 0 3] {; }]}]
+    }
+    # the worst case against the reference's, both extracted and measured alike
+    set ref [block_ref_figures $lab]
+    if {![file exists $net]} {
+        step "worst case (tt)" 20 0 "not simulated: no R+C netlist"
+    } elseif {[catch {slice_worst $net $cell $vfile tt_025C_1v80} w] || ![dict get $w settled]} {
+        step "worst case (tt)" 20 0 "A=F B=1 CIN=0 does not switch and settle: [expr {[dict exists $w tp_ps] ? "outputs off their rails" : $w}]"
+    } else {
+        set tb [expr {[dict get $ref tp_ps] * [dict get $lab budget_tpd]}]
+        set eb [expr {[dict get $ref energy_fj] * [dict get $lab budget_energy]}]
+        set ok [expr {[dict get $w tp_ps] <= $tb && [dict get $w energy_fj] <= $eb}]
+        step "worst case (tt)" 20 $ok [format "tp %.1f ps (budget %.1f), energy per period %.1f fJ (budget %.1f), PDP %.3g J, EDP %.3g Js" \
+            [dict get $w tp_ps] $tb [dict get $w energy_fj] $eb [dict get $w pdp_j] [dict get $w edp_js]]
+    }
+    list $points $all
+}
+
+# The reference block's worst case at tt, measured once per build.
+proc ::hv::block_ref_figures {lab} {
+    set cell [dict get $lab cell]
+    set rd [ensure_ref $cell]
+    set cache $rd/worst_tt.txt
+    set newest [file mtime $rd/$cell.gds]
+    foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
+    if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
+    if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
+        check_ext $rd $cell
+    }
+    set w [slice_worst $rd/${cell}_pex.spice $cell [file join [cells_dir] $cell $cell.v] tt_025C_1v80]
+    if {![dict get $w settled]} { fail "the reference $cell does not settle on its worst case" }
+    spit $cache $w
+    return $w
+}
