@@ -17,7 +17,7 @@
 #   tclsh lib/check/slice.tcl --standin SCHEMATIC OUT [PEXROOT]
 #       writes the stand-in: the schematic's instances bound to PEXROOT/CELL/CELL_pex.spice
 #       (PEXROOT defaults to build/cells)
-#   tclsh lib/check/slice.tcl --report OURS KIT VERILOG [OUT]
+#   tclsh lib/check/slice.tcl --report OURS KIT VERILOG [OUT] [STANDIN]
 #       measures both netlists at every corner and writes reports/ccs4.md
 # Vector k sets input i (Verilog inputs in sorted order: A0..A3 B0..B3 CIN) to bit i of k.
 if {![namespace exists ::hv]} { source [file join [file dirname [file normalize [info script]]] .. hulvet base.tcl] }
@@ -293,10 +293,7 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
     set seq [list $k0 $k1 $k0]
     set t1 $h; set t2 [expr {2 * $h}]; set t3 [expr {3 * $h}]
     set m [expr {$vdd / 2.0}]
-    set meas [list \
-        ".meas tran w_cout_plh TRIG v(s_B0) VAL=$m RISE=1 TARG v(s_COUT) VAL=$m RISE=LAST FROM=${t1}n TO=${t2}n" \
-        ".meas tran w_cout_phl TRIG v(s_B0) VAL=$m FALL=1 TARG v(s_COUT) VAL=$m FALL=LAST FROM=${t2}n TO=${t3}n" \
-        ".meas tran w_q INTEG i(vs) FROM=${t1}n TO=${t3}n"]
+    set meas [list ".meas tran w_q INTEG i(vs) FROM=${t1}n TO=${t3}n"]
     # 50% crossing times by WHEN (last crossing within the half: glitches before it count as delay)
     foreach o {COUT S0 S1 S2 S3} {
         lappend meas ".meas tran w_${o}_r WHEN v(s_$o)=$m CROSS=LAST FROM=${t1}n TO=${t2}n" \
@@ -429,10 +426,11 @@ proc ::hv::slice_cell_area {netlist} {
     foreach {- c} [regexp -all -inline -line {^X\S+[ \t][^\n]*[ \t](\S+)[ \t]*$} $text] {
         if {[string match sky130_fd_sc_hd__* $c]} {
             if {![info exists ::hv::kitlef]} { set ::hv::kitlef [slurp $kit] }
-            if {![regexp "MACRO $c\\s.*?SIZE (\\S+) BY (\\S+)" $::hv::kitlef -> w h]} { fail "no $c in the kit LEF" }
+            set at [string first "MACRO $c\n" $::hv::kitlef]
+            if {$at < 0 || ![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [string range $::hv::kitlef $at [expr {$at + 2000}]] -> w h]} { fail "no $c in the kit LEF" }
         } else {
             set lef [file join [cells_dir] $c $c.lef]
-            if {![file exists $lef] || ![regexp {SIZE (\S+) BY (\S+)} [slurp $lef] -> w h]} { continue }
+            if {![file exists $lef] || ![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [slurp $lef] -> w h]} { continue }
         }
         set total [expr {$total + $w * $h}]; incr n
     }
@@ -467,14 +465,23 @@ proc ::hv::slice_measure_all {netlist cell vfile} {
     return $r
 }
 
-proc ::hv::slice_report {ours kit vfile out {ours_area ""} {ours_label ""}} {
+# `standin`, if given, is measured too (row "stand-in"): our slice as a schematic
+# whose cells are their own extracted R+C netlists, like for like with the kit's
+# schematic adder.
+proc ::hv::slice_report {ours kit vfile out {standin ""} {ours_area ""} {ours_label ""}} {
     set b [slice_bench]
-    set R [dict create ours [slice_measure_all $ours [slice_subckt_name $ours] $vfile] \
-                       kit  [slice_measure_all $kit [slice_subckt_name $kit] $vfile]]
+    set R [dict create ours [slice_measure_all $ours [slice_subckt_name $ours] $vfile]]
+    set whos {ours}
+    if {$standin ne ""} {
+        dict set R stand-in [slice_measure_all $standin [slice_subckt_name $standin] $vfile]
+        lappend whos stand-in
+    }
+    dict set R kit [slice_measure_all $kit [slice_subckt_name $kit] $vfile]
+    lappend whos kit
     if {$ours_label eq ""} { set ours_label "[slice_subckt_name $ours] ([file tail $ours])" }
     # the layout's own area when its LEF lies beside the extracted netlist
     set lef [file join [file dirname $ours] [slice_subckt_name $ours].lef]
-    if {$ours_area eq "" && [file exists $lef] && [regexp {SIZE (\S+) BY (\S+)} [slurp $lef] -> w h]} {
+    if {$ours_area eq "" && [file exists $lef] && [regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [slurp $lef] -> w h]} {
         set ours_area [format "%.2f (layout %s x %s um)" [expr {$w * $h}] $w $h]
     }
     set md "# Lab ccs4: the 4-bit CCS slice, measured\n\n"
@@ -484,9 +491,11 @@ proc ::hv::slice_report {ours kit vfile out {ours_area ""} {ours_label ""}} {
     append md "tp = (tPLH + tPHL)/2 (eq. 26), Pav = VDD/T * integral of the slice's supply current over T (eq. 27), PDP = Pav*tp (eq. 28), EDP = PDP*tp (eq. 29). "
     append md "tp of an adder is the larger of COUT's (B0 edge to COUT) and the slowest sum's (B0 edge to that sum). "
     append md "tt = tt models, 25 C, 1.80 V (the 1.8 V figures); ss = ss models, 100 C, at its own corner voltage 1.60 V.\n\n"
-    append md "- ours: $ours_label\n- kit: [file tail $kit], sky130_fd_sc_hd schematic cells (the kit's plain netlists: no wiring, no layout parasitics, not even junction areas; FIELD_NOTES: they run 25-35% faster than the kit's Liberty)\n\n"
+    append md "- ours: $ours_label\n"
+    if {$standin ne ""} { append md "- stand-in: [file tail $standin], the schematic cells/hu_ccs4/hu_ccs4.spice with each cell bound to its own extracted R+C netlist (no wiring between cells)\n" }
+    append md "- kit: [file tail $kit], sky130_fd_sc_hd schematic cells (the kit's plain netlists: no wiring, no layout parasitics, not even junction areas; FIELD_NOTES: they run 25-35% faster than the kit's Liberty)\n\n"
     append md "| adder | corner | VDD V | tPLH ps | tPHL ps | tp ps (output) | COUT tp ps | slowest sum tp ps | E/cycle fJ | Pav uW | PDP J | EDP Js |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach who {ours kit} {
+    foreach who $whos {
         foreach corner [dict keys $::T::corners] {
             set w [dict get $R $who $corner worst]
             set o [dict get $w tp_output]
@@ -497,7 +506,7 @@ proc ::hv::slice_report {ours kit vfile out {ours_area ""} {ours_label ""}} {
         }
     }
     append md "\n| adder | area um2 (cells) | lowest supply V (tt, 25 C) | function tt | function ss |\n|---|---|---|---|---|\n"
-    foreach who {ours kit} {
+    foreach who $whos {
         set a [dict get $R $who area]
         set area [expr {[lindex $a 1] ? [format "%.2f (%d cells)" {*}$a] : "n/a"}]
         if {$who eq "ours" && $ours_area ne ""} { set area "$ours_area; cells alone $area" }
@@ -517,7 +526,7 @@ proc ::hv::slice_report {ours kit vfile out {ours_area ""} {ours_label ""}} {
         append md "- line $n: `$line`\n"
     }
     append md "\n(Table 5's Power column is in uW: 34.1 uW x 463 ps = 1.579e-14 J, its PD column.)\n\n## Run times (wall, one ngspice session each)\n\n"
-    foreach who {ours kit} {
+    foreach who $whos {
         foreach corner [dict keys $::T::corners] {
             append md [format "- %s %s: function %.1f s, worst case %.1f s\n" $who $corner \
                 [dict get $R $who $corner fn wall_s] [dict get $R $who $corner worst wall_s]]
@@ -545,9 +554,10 @@ if {[info script] eq $::argv0} {
             exit 0
         }
         if {[lindex $argv 0] eq "--report"} {
-            lassign $argv - ours kit vfile out
+            lassign $argv - ours kit vfile out standin
             if {$out eq ""} { set out [file join $::hv::root reports ccs4.md] }
-            ::hv::slice_report [file normalize $ours] [file normalize $kit] [file normalize $vfile] [file normalize $out]
+            if {$standin ne ""} { set standin [file normalize $standin] }
+            ::hv::slice_report [file normalize $ours] [file normalize $kit] [file normalize $vfile] [file normalize $out] $standin
             puts "wrote $out"
             exit 0
         }

@@ -13,7 +13,7 @@ integrator's.)
     tclsh lib/check/slice.tcl NETLIST CELL VERILOG tt_025C_1v80 --vmin            # lowest supply
     tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --settle                # sets period_ns
     tclsh lib/check/slice.tcl --standin SCHEMATIC OUT [PEXROOT]                    # stand-in netlist
-    tclsh lib/check/slice.tcl --report OURS KIT VERILOG [reports/ccs4.md]          # the report
+    tclsh lib/check/slice.tcl --report OURS KIT VERILOG [reports/ccs4.md] [STANDIN] # the report
 
 NETLIST is any file holding `.subckt CELL` with the slice's pins (by name, any
 order): the extracted slice `build/cells/hu_ccs4/hu_ccs4_pex.spice`, the
@@ -79,8 +79,10 @@ to the bits of k.
   allowed, so it is stated: 1 us per vector. Measured on the stand-in:
   20 ns -> 1.0 V, 200 ns -> 0.8 V, 1 us -> 0.7 V, 10 us -> 0.6 V.
 - **Area**: ours from the slice's LEF when it lies beside the extracted netlist
-  (and the sum of its cells' LEF widths x 2.38 um); the kit adder's as the sum
-  of its cells' widths (kit LEF) x 2.72 um rows.
+  (33.58 x 9.52 = 319.68 um2 now), and the sum of its cells' LEF widths x
+  2.38 um (117.3 um of cells: 279.17 um2); the kit adder's as the sum of its
+  cells' widths from the kit LEF x 2.72 um rows (and2_1 and or2_1 2.30, mux2_1
+  4.14, xor3_1 8.74, buf_2 1.84: 96.6 um, 262.75 um2).
 
 ## The kit comparison
 
@@ -100,16 +102,16 @@ C01 C11), bound to the same extracted cells, FAILS the tt function check with
 reverse, and it feeds only SUM2, so S2 is wrong in every vector where bit 1's
 carry depends on CIN (C01 != C11), and nowhere else.
 
-## Run times (wall, one ngspice session each)
+## Run times (wall, one ngspice session each, one thread, machine lightly loaded)
 
-ngspice here runs one thread (the .spiceinit run_bench writes). Extracted slice
-(build/cells/hu_ccs4/hu_ccs4_pex.spice of 05:43: 228 devices, 2232 R), machine
-lightly loaded: function tt (512 x 2.5 ns) 91 s, function ss (384 x 4 ns)
-85 s, worst case 9-15 s per corner, lowest-supply sweep (16 supplies x 14 us)
-about 110 s. With reltol 1e-4 the tt function run took 182 s (factor time of
-the 2232-resistor matrix dominates: 88k factorizations), hence fn_reltol.
-Stand-in: function tt 55-70 s, ss 60 s. Kit adder: function 55-80 s per
-corner, worst case 7 s, sweep 40 s. The whole `--report` (both adders, both
-corners, both sweeps) took 8.5 min (stand-in) and 12 min (extracted, before
-fn_reltol, loaded machine). Under a load of 20+ on 8 cores the function runs
-took 7 min each.
+| netlist | function tt (512 x 2.5 ns) | function ss (384 x 4 ns) | worst case tt / ss | supply sweep (16 x 14 us) |
+|---|---|---|---|---|
+| extracted slice (build/cells/hu_ccs4/hu_ccs4_pex.spice of 05:43: 228 devices, 2232 R) | 95 s | 69 s | 9 / 10 s | 87 s |
+| stand-in | 46 s | 42 s | 8 / 7 s | 51 s |
+| kit adder | 41 s | 37 s | 7 / 5 s | 35 s |
+
+The whole `--report` with all three netlists took 9.2 min; with the extracted
+slice and the kit only, about 6 min. With reltol 1e-4 the extracted tt
+function run took 182 s (the factor time of the 2232-resistor matrix
+dominates: 88k factorizations), hence fn_reltol 1e-3 (91 s alone). Under a
+load of 20+ on 8 cores the function runs took 7 min each.
