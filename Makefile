@@ -45,7 +45,9 @@ corners-%:
 report:
 	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/report.tcl
-	@tclsh labs/ccs_sweep/sweep.tcl --report
+	@tclsh labs/ccs_sweep/sweep.tcl
+	@$(HULVET) ref ccs4 >/dev/null
+	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
 
 clean:
 	rm -rf build

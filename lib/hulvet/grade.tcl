@@ -64,22 +64,36 @@ proc ::hv::rename_truth {truth pinmap} {
     list [lmap i $ins {dict get $pinmap $i}] [lmap o $outs {dict get $pinmap $o}] $new
 }
 
-# The reference's figures, measured once per build of its source.
-proc ::hv::ref_figures {lab} {
+# A reference's figures in FILE of its build, measured by SCRIPT (run in the
+# caller, with rd and cell set) once per build of its source and lab/bench.
+proc ::hv::measured_once {lab file script} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
-    set cache $rd/figures_tt.txt
-    # measured again when the cell or its lab's bench changes
+    set cache $rd/$file
     set newest [file mtime $rd/$cell.gds]
     foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
     if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
     if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
         check_ext $rd $cell
     }
-    set fig [measure $lab $rd $cell tt_025C_1v80]
-    if {![dict get $fig ok]} { fail "the reference $cell fails its own function test: [dict get $fig bad]" }
+    set fig [apply [list {rd cell} $script ::hv] $rd $cell]
     spit $cache $fig
     return $fig
+}
+
+proc ::hv::ref_figures {lab} {
+    measured_once $lab figures_tt.txt [string map [list @LAB@ [list $lab]] {
+        set fig [measure @LAB@ $rd $cell tt_025C_1v80]
+        if {![dict get $fig ok]} { fail "the reference $cell fails its own function test: [dict get $fig bad]" }
+        return $fig
+    }]
+}
+
+# One graded line; adds to the caller's points and all.
+proc ::hv::step {name pts ok detail} {
+    upvar points points all all
+    say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
+    if {$ok} { incr points $pts } else { set all 0 }
 }
 
 # Grade a .mag. Prints one line per check; returns {points all_passed}.
@@ -96,11 +110,6 @@ proc ::hv::check_mag {lab mag} {
     views $dir $cell
     set points 0; set all 1
     set report {}
-    proc ::hv::step {name pts ok detail} {
-        upvar points points all all
-        say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
-        if {$ok} { incr points $pts } else { set all 0 }
-    }
     set bad [check_pins $dir/$cell.mag [pin_plan [dict get $lab dir]/pins.txt]]
     step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
 

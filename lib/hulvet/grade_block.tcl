@@ -73,11 +73,6 @@ proc ::hv::check_block {lab mag} {
     file copy $mag $dir/$cell.mag
     views $dir $cell
     set points 0; set all 1
-    proc ::hv::step {name pts ok detail} {
-        upvar points points all all
-        say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
-        if {$ok} { incr points $pts } else { set all 0 }
-    }
     set bad [check_block_pins $dir/$cell.mag [block_pin_plan [dict get $lab dir]/pins.txt]]
     step "pins where the plan says" 0 [expr {![llength $bad]}] [join $bad {; }]
 
@@ -130,17 +125,9 @@ proc ::hv::check_block {lab mag} {
 
 # The reference block's worst case at tt, measured once per build.
 proc ::hv::block_ref_figures {lab} {
-    set cell [dict get $lab cell]
-    set rd [ensure_ref $cell]
-    set cache $rd/worst_tt.txt
-    set newest [file mtime $rd/$cell.gds]
-    foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
-    if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
-    if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
-        check_ext $rd $cell
+    measured_once $lab worst_tt.txt {
+        set w [slice_worst $rd/${cell}_pex.spice $cell [file join [cells_dir] $cell $cell.v] tt_025C_1v80]
+        if {![dict get $w settled]} { fail "the reference $cell does not settle on its worst case" }
+        return $w
     }
-    set w [slice_worst $rd/${cell}_pex.spice $cell [file join [cells_dir] $cell $cell.v] tt_025C_1v80]
-    if {![dict get $w settled]} { fail "the reference $cell does not settle on its worst case" }
-    spit $cache $w
-    return $w
 }
