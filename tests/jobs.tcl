@@ -41,7 +41,8 @@ proc broken_cases {lab} {
 }
 
 proc phase2_jobs {} {
-    set jobs {lvs-size pin-off bad-mag errors compare:inv kitxor block:ccs8 chain library}
+    # the longest first, so the short ones fill in around them
+    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -152,6 +153,17 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
                 expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+            }]
+        }
+        sweep {
+            return [test "lab ccs_sweep: every sizing of the slice built, DRC 0, LVS with sizes, worst case measured; the lab's rules hold on the table" {
+                # one variant at a time: the other jobs have the other cores
+                set ::env(HULVET_JOBS) 1
+                set ::env(HULVET_SWEEP_REPORT) [::hv::build_dir test ccs_sweep.md]
+                set out [::hv::run tclsh [file join $::root labs ccs_sweep sweep.tcl]]
+                expect {!$::hv::rc} $out
+                set out [::hv::run tclsh [file join $::root labs ccs_sweep sweep.tcl] --grade]
+                expect {!$::hv::rc} $out
             }]
         }
         library {

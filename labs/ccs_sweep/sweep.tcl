@@ -304,7 +304,8 @@ if {[info script] eq $::argv0} {
     if {$only eq ""} {
         set res {}
         foreach {n v} $::sw::variants { if {[dict exists $::sw::results $n]} { lappend res [dict get $::sw::results $n] } }
-        set out [file join $::hv::root reports ccs_sweep.md]
+        # make test writes its table under build/, never over the committed one
+        set out [expr {[info exists ::env(HULVET_SWEEP_REPORT)] ? $::env(HULVET_SWEEP_REPORT) : [file join $::hv::root reports ccs_sweep.md]}]
         ::sw::report $res $out $wall
         ::hv::spit [::hv::build_dir sweep results.tcl] $::sw::results
         puts "wrote $out ([format %.0f $wall] s)"

@@ -15,11 +15,12 @@ machine keeps them (`PDK_ROOT` must point at the folder holding `sky130A`) and p
 their versions. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
 Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
 one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
-with `N passed, N failed`. Measured on this 8-core machine from a clean clone: 13.6 minutes wall
-(phase 1, every cell rebuilt and characterized: 5.8 min; phase 2, 146 checks: 7.8 min), 91 CPU
-minutes. On 2 cores that is about 45-50 minutes if the work spread perfectly; a 2-core run
-(`taskset -c 0,1`, `HULVET_JOBS=2`) was stopped at 18 minutes still in phase 1, so the 2-core total
-is not yet measured and may pass 60 minutes: characterization is the cost (see issue notes).
+with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
+`.spiceinit` the benches write): ngspice otherwise starts two OpenMP threads that spin against
+the other jobs, which made parallel characterization up to 17 times slower.
+Measured on 2 cores (`taskset -c 0,1`, a clean clone, on a machine shared with other work): before
+labs ccs4 and ccs_sweep joined, 29.3 minutes (phase 1 8.8 min, phase 2 20.5 min, 146 checks);
+with them: see the last line of this paragraph, updated by the session that measured it.
 
 ## The student's words
 
@@ -29,15 +30,18 @@ is not yet measured and may pass 60 minutes: characterization is the cost (see i
 | `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
 | `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`): pins on the li1 grid; Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; extraction with R and C; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. Prints PASS/FAIL per check, a grade out of 100, exits 0 only if all pass |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
+| `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
+| `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
 | `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
 
 ## For the library's engineers
 
 | command | what it does |
 |---|---|
-| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
+| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration (Liberty numbers at 4 significant digits), and the first arc re-simulates within 10% of its table |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive) and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
+| `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 
@@ -52,6 +56,8 @@ is not yet measured and may pass 60 minutes: characterization is the cost (see i
 | xor3 | hu_xor3_tg_1 | the TG three-input XOR, minimum nfets |
 | fa_tg | hu_fa_tg_1 | the 20-transistor TG full adder |
 | tie | hu_tie_1 | HI and LO through a cross-held pair (its function check is its DC test) |
+| ccs4 | hu_ccs4 | the 4-bit TG conditional carry-select slice (block lab: wire the placed cells); `reports/ccs4.md` sets it beside the same adder of kit cells and the document's figures |
+| ccs_sweep | hu_ccs4 variants | the CLA_MUX / CCS_MUX sizing sweep (`make sweep`; `reports/ccs_sweep.md`) |
 
 Cells with no lab: `hu_tap_1` (two-site well tap) and `hu_fill_1/2/4/8`; `make test` gives them a DC
 test (no device, no current between the rails) and abuts them in flipped rows. Each lab's
