@@ -15,16 +15,8 @@ set nsites [expr {int(ceil(($s2end + 0.35) / $T::site_w - 1e-6))}]
 hu::begin hu_buf_2 $nsites
 
 # ---- stage 1: A -> n1, drawn as hu_inv_1 ----
-hu::fets n 0.35 1.03 0.52 0.615
-hu::fets p 0.35 1.03 0.78 0.615
-hu::gate 0.615
-hu::pcon 0.435 $T::gcon_y
-hu::rect poly 0.435 [expr {$T::gcon_y - 0.135}] 0.765 [expr {$T::gcon_y + 0.135}]
+hu::input_inverter 0.52 0.78 $T::gcon_y
 hu::pin A input 0.35 0.715 0.52 1.665
-hu::cut ndc 0.475 $T::ncon_y
-hu::to_rail 0.475 $T::ncon_y
-hu::cut pdc 0.475 $T::pcon_y
-hu::to_rail 0.475 $T::pcon_y
 # inner node n1: the stage-1 drain column ...
 hu::cut ndc 0.905 $T::ncon_y
 hu::cut pdc 0.905 $T::pcon_y

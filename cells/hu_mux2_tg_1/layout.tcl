@@ -23,20 +23,12 @@ set py2 [expr {$T::p_top + 0.13}]
 hu::begin hu_mux2_tg_1 8
 
 # --- select inverter: S -> SB ----------------------------------------------
-hu::fets n 0.35 1.03 $W 0.615
-hu::fets p 0.35 1.03 $W 0.615
-hu::gate 0.615
-hu::pcon 0.435 $ylo
-hu::rect poly 0.435 [expr {$ylo - 0.135}] 0.765 [expr {$ylo + 0.135}]
+hu::input_inverter $W $W $ylo
 hu::via1 0.435 $ylo
 # S strip over the gate contact; the port label goes above the cuts (Magic
 # clips a label to the li tile under it, and the cut splits the strip)
 hu::li 0.35 0.715 0.52 1.665
 hu::pin S input 0.35 1.015 0.52 1.665
-hu::cut ndc 0.475 $T::ncon_y
-hu::to_rail 0.475 $T::ncon_y
-hu::cut pdc 0.475 $T::pcon_y
-hu::to_rail 0.475 $T::pcon_y
 hu::dcon n 0.905 $T::ncon_y
 hu::dcon p 0.905 $T::pcon_y
 hu::li 0.82 0.255 0.99 2.125            ;# SB: inverter drains

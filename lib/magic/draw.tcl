@@ -74,6 +74,21 @@ proc ::hu::to_rail {x y} {
 
 # Start a cell nsites wide: boundary, rails, wells, implant and marker bands.
 # kind logic|tap|fill decides how the implants are banded.
+# The input inverter at a cell's left edge (hu_inv_1's geometry): one finger
+# each at gate x 0.615, sources to the rails, the gate contact at height gy with
+# its poly strap. The drains (x 0.905) and the pins are the cell's own.
+proc ::hu::input_inverter {wn wp gy} {
+    fets n 0.35 1.03 $wn 0.615
+    fets p 0.35 1.03 $wp 0.615
+    gate 0.615
+    pcon 0.435 $gy
+    rect poly 0.435 [expr {$gy - 0.135}] 0.765 [expr {$gy + 0.135}]
+    cut ndc 0.475 $::T::ncon_y
+    to_rail 0.475 $::T::ncon_y
+    cut pdc 0.475 $::T::pcon_y
+    to_rail 0.475 $::T::pcon_y
+}
+
 proc ::hu::begin {name nsites {kind logic}} {
     variable cur $name
     variable width [expr {$nsites * $::T::site_w}]
