@@ -1,4 +1,4 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/)
 SHELL := /bin/bash
 LAB   ?= inv
 # row cells (a block's layout places other cells: hu::subcells)
@@ -48,6 +48,7 @@ report:
 	@tclsh labs/ccs_sweep/sweep.tcl
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
+	@$(MAKE) -s -f block/Makefile report
 
 clean:
 	rm -rf build
