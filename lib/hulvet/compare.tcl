@@ -75,6 +75,7 @@ proc ::hv::compare {name file} {
     set lab [lab $name]
     if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
     if {![file exists $file]} { say "(no student cell at $file: comparing the reference with the kit only)" }
+    if {[dict exists $lab block]} { return [compare_block $lab $file] }
     say [compare_table $lab [compare_rows $lab $file]]
 }
 
@@ -90,4 +91,37 @@ proc ::hv::ref_block {lab} {
     say "$cell: [join [lmap f [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {set f}] {, }] in build/cells/$cell/, LVS clean"
     say [format "%s worst case at tt (A=F B=1 CIN=0 and back): tp %.1f ps (%s), Pav %.1f uW, PDP %.3g J, EDP %.3g Js" \
         $cell [dict get $w tp_ps] [dict get $w tp_output] [dict get $w pav_uw] [dict get $w pdp_j] [dict get $w edp_js]]
+}
+
+# A block lab: the student's block, the reference and the same adder of kit
+# cells (labs/LAB/KIT.spice, schematic) on the block's worst-case bench at tt.
+proc ::hv::compare_block {lab file} {
+    set cell [dict get $lab cell]
+    set todo {}
+    if {[file exists $file]} {
+        set dir [build_dir compare [dict get $lab name].[pid]]
+        file delete -force $dir; file mkdir $dir
+        set rd [ensure_ref $cell]
+        foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $dir/$c.mag }
+        file copy $file $dir/$cell.mag
+        views $dir $cell
+        if {[catch {check_ext $dir $cell} e]} { say "your $cell does not extract with R and C: $e" } else {
+            lappend todo student $dir/${cell}_pex.spice $cell [cell_area $dir/$cell.mag]
+        }
+    }
+    set rd [ensure_ref $cell]
+    if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
+    lappend todo reference $rd/${cell}_pex.spice $cell [cell_area $rd/$cell.mag]
+    set kit [dict get $lab kit]
+    set kitnet [file join [dict get $lab dir] $kit.spice]
+    lappend todo $kit $kitnet $kit [lindex [slice_cell_area $kitnet] 0]
+    set vfile [file join [cells_dir] $cell $cell.v]
+    set t [format "%-30s %9s %9s %9s %9s %10s %11s\n" who "area um2" "tPLH ps" "tPHL ps" "tp ps" "Pav uW" "PDP J"]
+    foreach {who net c area} $todo {
+        if {[catch {slice_worst $net $c $vfile tt_025C_1v80} w]} { append t [format "%-30s %9.1f  does not simulate: %s\n" $who $area $w]; continue }
+        append t [format "%-30s %9.1f %9.1f %9.1f %9.1f %9.1f %11.3g\n" $who $area [dict get $w COUT_tplh_ps] [dict get $w COUT_tphl_ps] \
+            [dict get $w tp_ps] [dict get $w pav_uw] [dict get $w pdp_j]]
+    }
+    append t "tt_025C_1v80, worst case A=F B=1 CIN=0 and back (labs/[dict get $lab name]/bench.tcl); tPLH/tPHL of COUT, tp the larger of COUT's and the slowest sum's; $kit is sky130_fd_sc_hd cells as a schematic (no parasitics)"
+    say $t
 }
