@@ -20,7 +20,7 @@ with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1
 the other jobs, which made parallel characterization up to 17 times slower.
 Measured on 2 cores (`taskset -c 0,1`, a clean clone, on a machine shared with other work): before
 labs ccs4 and ccs_sweep joined, 29.3 minutes (phase 1 8.8 min, phase 2 20.5 min, 146 checks);
-with them (at 58e75a3+): 39.4 minutes, 154 passed, 0 failed (phase 1 7.1 min, phase 2 32.4 min);
+with them (at 926852e): 39.4 minutes, 154 passed, 0 failed (phase 1 7.1 min, phase 2 32.4 min);
 on this 8-core machine about a quarter of that.
 
 ## The student's words
