@@ -229,7 +229,7 @@ proc ::hv::slice_function {netlist cell vfile corner mode} {
     set b [slice_bench]
     set dir [slice_dir $netlist $corner fn]
     set truth [slice_truth $vfile $cell $dir]
-    set vdd [dict get $::T::corners $corner vdd]
+    set vdd [dict get [corner $corner] vdd]
     set seq [slice_vectors [lindex $truth 0] $mode]
     set period [dict get $b [expr {[string match ss* $corner] ? "period_ss_ns" : "period_ns"}]]
     set res [run_bench $dir fn $corner [slice_includes $netlist] \
@@ -246,7 +246,7 @@ proc ::hv::slice_settle {netlist cell vfile corner} {
     set dir [slice_dir $netlist $corner settle]
     set truth [slice_truth $vfile $cell $dir]
     lassign $truth ins outs rows
-    set vdd [dict get $::T::corners $corner vdd]
+    set vdd [dict get [corner $corner] vdd]
     set seq [slice_vectors $ins all]
     set P [dict get $b settle_probe_ns]
     set sw [dict get $b swing]
@@ -284,7 +284,7 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
     set dir [slice_dir $netlist $corner worst]
     set truth [slice_truth $vfile $cell $dir]
     lassign $truth ins outs rows
-    set vdd [dict get $::T::corners $corner vdd]
+    set vdd [dict get [corner $corner] vdd]
     set T [dict get $b worst_T_ns]
     set h [expr {$T / 2.0}]
     # three steps of T/2: the reverse vector (settles from the operating point), the

@@ -99,12 +99,7 @@ proc ::hv::compare_block {lab file} {
     set cell [dict get $lab cell]
     set todo {}
     if {[file exists $file]} {
-        set dir [build_dir compare [dict get $lab name].[pid]]
-        file delete -force $dir; file mkdir $dir
-        set rd [ensure_ref $cell]
-        foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $dir/$c.mag }
-        file copy $file $dir/$cell.mag
-        views $dir $cell
+        set dir [block_workdir $lab $file compare]
         if {[catch {check_ext $dir $cell} e]} { say "your $cell does not extract with R and C: $e" } else {
             lappend todo student $dir/${cell}_pex.spice $cell [cell_area $dir/$cell.mag]
         }

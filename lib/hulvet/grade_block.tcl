@@ -54,6 +54,19 @@ proc ::hv::start_block {lab wd} {
     if {[regexp {HU_ERROR ([^\n]*)} $log -> msg]} { fail "magic could not write the skeleton: $msg" }
 }
 
+# A fresh build/WHAT/LAB.PID/ holding MAG as the block, the reference's placed
+# cells beside it (never the student's copies), and its GDS and LEF.
+proc ::hv::block_workdir {lab mag what} {
+    set cell [dict get $lab cell]
+    set dir [build_dir $what [dict get $lab name].[pid]]
+    file delete -force $dir; file mkdir $dir
+    set rd [ensure_ref $cell]
+    foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $dir/$c.mag }
+    file copy $mag $dir/$cell.mag
+    views $dir $cell
+    return $dir
+}
+
 # The block's arrangements: alone, and two stacked (the carry chain by abutment).
 proc ::hv::block_arrangements {cell mag} {
     regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
@@ -66,12 +79,7 @@ proc ::hv::check_block {lab mag} {
     set b [dict get $lab bench]
     foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
     if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
-    set dir [build_dir check [dict get $lab name].[pid]]
-    file delete -force $dir; file mkdir $dir
-    set rd [ensure_ref $cell]
-    foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $dir/$c.mag }
-    file copy $mag $dir/$cell.mag
-    views $dir $cell
+    set dir [block_workdir $lab $mag check]
     set points 0; set all 1
     set bad [check_block_pins $dir/$cell.mag [block_pin_plan [dict get $lab dir]/pins.txt]]
     step "pins where the plan says" 0 [expr {![llength $bad]}] [join $bad {; }]
