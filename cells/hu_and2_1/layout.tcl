@@ -8,7 +8,7 @@
 # nd (the NAND output) runs from the nfet contact on the left, over the stack
 # node to the shared pfet drain, then along a track over the pfet band to the
 # inverter's gate contact.
-hu::begin hu_and2_1 7
+hu::begin hu_and2_1
 set gates {0.615 1.045 2.095 2.525}
 hu::fets n 0.35 2.94 0.52 $gates
 hu::fets p 0.35 2.94 0.78 $gates

@@ -96,7 +96,7 @@ proc ::hu::tg_mux {x wn wp {pvia_y 0.6}} {
     dict create xL $xL xM $xM xR $xR xq $xq xs $xs
 }
 
-hu::begin hu_fa_tg_1 25
+hu::begin hu_fa_tg_1
 
 # invB: input (B) left, output (Bn) right
 lassign [hu::inv_unit 0.385 0 $WN $WP] xinB xoB

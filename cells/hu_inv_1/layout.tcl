@@ -1,5 +1,5 @@
 # hu_inv_1: Wn 0.52, Wp 0.78, one finger each (the template's widest).
-hu::begin hu_inv_1 3
+hu::begin hu_inv_1
 # input on the left, gate contact in the gap between the devices, sources to the rails
 hu::input_inverter 0.52 0.78 $T::gcon_y
 hu::pin A input 0.35 0.715 0.52 1.665

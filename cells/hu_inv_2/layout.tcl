@@ -1,7 +1,7 @@
 # hu_inv_2: two fingers per device, each the template's widest (Wn 0.52, Wp 0.78),
 # S G D G S on one diffusion strip: the drain between the gates is shared,
 # both sources go to the rails, the drain column is Y.
-hu::begin hu_inv_2 4
+hu::begin hu_inv_2
 set gates {0.615 1.045}
 hu::fets n 0.35 1.46 0.52 $gates
 hu::fets p 0.35 1.46 0.78 $gates

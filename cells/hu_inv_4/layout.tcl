@@ -2,7 +2,7 @@
 # S G D G S G D G S on one diffusion strip: every inner contact is shared by two
 # fingers, the three sources go to the rails, the two drain columns are joined
 # on li1 by a bar that crosses the middle source column between its rail straps.
-hu::begin hu_inv_4 6
+hu::begin hu_inv_4
 set gates {0.615 1.045 1.475 1.905}
 hu::fets n 0.35 2.32 0.52 $gates
 hu::fets p 0.35 2.32 0.78 $gates

@@ -20,7 +20,7 @@ set ymB 1.81                    ;# SB met1 track
 set py1 [expr {$T::n_bot - 0.13}]
 set py2 [expr {$T::p_top + 0.13}]
 
-hu::begin hu_mux2_tg_1 8
+hu::begin hu_mux2_tg_1
 
 # --- select inverter: S -> SB ----------------------------------------------
 hu::input_inverter $W $W $ylo

@@ -3,7 +3,7 @@
 # Gate order left to right: B, A.
 #   nfet strip: VGND | B | stack node (shared diffusion, no contact) | A | Y
 #   pfet strip: VPWR | B | Y | A | VPWR
-hu::begin hu_nand2_1 4
+hu::begin hu_nand2_1
 hu::fets n 0.35 1.46 0.52 {0.615 1.045}
 hu::fets p 0.35 1.46 0.78 {0.615 1.045}
 hu::gate 0.615

@@ -3,7 +3,7 @@
 # series stacks A-B side by side sharing the Y contact, gates A B B A).
 # The NOR2 is ::hu::nor2_core (lib/magic/draw.tcl), shared with hu_or2_1.
 
-hu::begin hu_nor2_1 6
+hu::begin hu_nor2_1
 hu::nor2_core
 hu::pin A input 0.35 0.715 0.52 1.665
 hu::pin B input 1.25 0.87 1.60 1.2

@@ -4,7 +4,7 @@
 # Output inverter: two fingers each, Wn 2 x 0.52, Wp 2 x 0.78.
 # The NOR2 is ::hu::nor2_core (lib/magic/draw.tcl), as in hu_nor2_1.
 
-hu::begin hu_or2_1 9
+hu::begin hu_or2_1
 hu::nor2_core
 # output inverter: VGND/VPWR | g 2.855 | X | g 3.285 | VGND/VPWR
 hu::fets n 2.59 3.70 0.52 {2.855 3.285}

@@ -3,7 +3,7 @@
 # drives LO: each holds the other's gate, a stable pair. Four sites.
 # nfet on the left (gate 0.615), pfet on the right (gate 1.075), so each gate
 # contact sits on the side of the net that drives it.
-hu::begin hu_tie_1 4
+hu::begin hu_tie_1
 hu::fets n 0.35 1.03 0.42 0.615
 hu::fets p 0.81 1.49 0.42 1.075
 # nfet gate (HI): contact left, poly up from below the nfet

@@ -51,7 +51,7 @@ set d 1.44              ;# strap to strap across one TG half
 set dx 5.13             ;# stage 2 = stage 1 shifted by dx
 set g $T::gcon_y
 
-hu::begin hu_xor3_tg_1 23
+hu::begin hu_xor3_tg_1
 
 # x of the straps/contacts in stage 1 (stage 2 adds dx)
 set c0 0.51                             ;# B  | P

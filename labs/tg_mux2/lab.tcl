@@ -4,16 +4,10 @@
 # (document section 4.4), so the carry runs S -> X; it also goes through the
 # select inverter, so the energy drawn from VPWR is that of the cell. On A0 -> X
 # the charge comes from the A0 driver, not VPWR (a pass gate).
-# top_load_pf: top of the Liberty load index, chosen for the drive so the
-# slowest edge passes max_transition inside the table (max_capacitance is measured)
 set lab {
     title      "TG mux hu_mux2_tg_2 (CLA_MUX): 2:1 transmission-gate mux with its select inverter, two-finger TGs"
     cell       hu_mux2_tg_2
     cells      {hu_mux2_tg_2}
-    sites      10
-    kit        sky130_fd_sc_hd__mux2_1
-    kit_pins   {A0 A0 A1 A1 S S X X}
     neighbours {hu_inv_1}
     arc        {S X}
-    top_load_pf 0.14
 }

@@ -3,9 +3,6 @@ set lab {
     title      "Tie hu_tie_1: HI and LO through a cross-held nfet/pfet pair"
     cell       hu_tie_1
     cells      {hu_tie_1}
-    sites      4
-    kit        sky130_fd_sc_hd__conb_1
-    kit_pins   {HI HI LO LO}
     neighbours {hu_inv_1 hu_fill_1 hu_fill_2 hu_fill_4 hu_fill_8}
     arc        {}
 }

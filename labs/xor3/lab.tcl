@@ -11,10 +11,6 @@ set lab {
     title      "Three-input TG XOR hu_xor3_tg_1: two TG pairs, four inverters, all 0.42 um"
     cell       hu_xor3_tg_1
     cells      {hu_xor3_tg_1}
-    sites      23
-    kit        sky130_fd_sc_hd__xor3_1
-    kit_pins   {A A B B C C X X}
     neighbours {hu_inv_1}
     arc        {A X}
-    top_load_pf 0.035
 }

@@ -185,7 +185,7 @@ proc ::hv::measured_max_cap {res arcs out loads maxtr corner} {
     # the index is chosen so the graded corners cross inside the table; a
     # faster extra corner keeps the table's top (no extrapolation)
     if {![dict exists $::T::corners $corner]} { return [lindex $loads end] }
-    fail "$out reaches only [format %.2f $slowest] ns at the top load [lindex $loads end] pF: raise the lab's top_load_pf so max_capacitance is inside the table"
+    fail "$out reaches only [format %.2f $slowest] ns at the top load [lindex $loads end] pF: raise top_load_pf in cells/CELL/cell.tcl so max_capacitance is inside the table"
 }
 
 proc ::hv::characterize {dir cell vfile corner maxcap} {

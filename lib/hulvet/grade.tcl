@@ -17,11 +17,13 @@ proc ::hv::start {name force} {
     if {[dict exists $lab block]} {
         start_block $lab $wd
     } else {
+        write_pin_plan $lab $wd/pins.txt
         set log [magic [file join $::hv::root lib magic skeleton.tcl] $wd \
-            [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN [dict get $lab dir]/pins.txt]]
+            [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN $wd/pins.txt]]
     }
     if {![file exists $wd/$cell.mag]} { fail "magic could not write the skeleton of $cell" }
-    foreach f {pins.txt bench.tcl} { file copy -force [dict get $lab dir]/$f $wd/$f }
+    set copy [expr {[dict exists $lab block] ? {pins.txt bench.tcl} : {bench.tcl}}]
+    foreach f $copy { file copy -force [dict get $lab dir]/$f $wd/$f }
     say "work/$name/: $cell.mag (skeleton), pins.txt (pin plan), bench.tcl (load, slew, budgets)"
     say "[expr {[dict exists $lab block] ? "Wire the placed cells of" : "Draw the devices in"}] $cell.mag with magic, then run: hulvet check $name"
 }
@@ -110,7 +112,7 @@ proc ::hv::check_mag {lab mag} {
     views $dir $cell
     set points 0; set all 1
     set report {}
-    set bad [check_pins $dir/$cell.mag [pin_plan [dict get $lab dir]/pins.txt]]
+    set bad [check_pins $dir/$cell.mag [lab_pin_plan $lab]]
     step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
 
     set n [dict get $lab neighbours]

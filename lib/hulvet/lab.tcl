@@ -1,4 +1,17 @@
-# Labs: labs/NAME/{lab.tcl, bench.tcl, pins.txt}; student work in work/NAME/.
+# Labs: labs/NAME/{lab.tcl, bench.tcl}; student work in work/NAME/. A cell lab's
+# cell facts (sites, pins, kit twin, load index) come from cells/CELL/cell.tcl.
+
+# A cell's record, cells/CELL/cell.tcl, as a dict ({} for a cell without one).
+proc ::hv::cell_record {cell} {
+    set f [file join [cells_dir] $cell cell.tcl]
+    if {![file exists $f]} { return {} }
+    set cell {}
+    source $f
+    return $cell
+}
+
+# The facts a lab takes from its cell's record, never states itself.
+namespace eval ::hv { variable record_keys {function sites pins top_load_pf kit kit_pins} }
 
 proc ::hv::lab_names {} {
     lsort [lmap f [glob -nocomplain [file join $::hv::root labs * lab.tcl]] { file tail [file dirname $f] }]
@@ -14,6 +27,13 @@ proc ::hv::lab {name} {
     source $dir/bench.tcl
     dict set lab name $name
     dict set lab dir $dir
+    if {![dict exists $lab block]} {
+        set rec [cell_record [dict get $lab cell]]
+        foreach k $::hv::record_keys {
+            if {[dict exists $lab $k]} { fail "labs/$name/lab.tcl states $k: it belongs in cells/[dict get $lab cell]/cell.tcl" }
+            if {[dict exists $rec $k]} { dict set lab $k [dict get $rec $k] }
+        }
+    }
     dict set lab bench $bench
     return $lab
 }
@@ -40,4 +60,20 @@ proc ::hv::cell_lab_of {cell} {
         if {$cell in [dict get $lab cells]} { return $lab }
     }
     return {}
+}
+
+# A cell lab's pin plan {NAME {DIR X Y} ...} from its cell's record.
+proc ::hv::lab_pin_plan {lab} {
+    set plan {}
+    foreach {n d x y} [dict get $lab pins] { dict set plan $n [list $d $x $y] }
+    return $plan
+}
+
+# The pin plan as the student gets it (work/LAB/pins.txt; the skeleton reads it too).
+proc ::hv::write_pin_plan {lab file} {
+    set cell [dict get $lab cell]
+    set t "# Pin plan of $cell ([dict get $lab sites] sites, [format %.2f [expr {[dict get $lab sites] * $::T::site_w}]] x $::T::row_h um): name direction x y.\n"
+    append t "# x y is a point of the 0.34 um pin grid the pin's li1 shape must cover.\n"
+    foreach {n d x y} [dict get $lab pins] { append t [format "%-5s %-6s %5s %s\n" $n $d $x $y] }
+    spit $file $t
 }

@@ -45,9 +45,9 @@ proc ::hv::specify_from_lib {libfile} {
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
     set rd [ensure_ref $cell]
-    set lab [cell_lab_of $cell]
-    # top of the load index: the lab states it for the cell's drive
-    set maxcap [expr {$lab ne "" && [dict exists $lab top_load_pf] ? [dict get $lab top_load_pf] : 0.1}]
+    # top of the load index: the cell's record states it for its drive
+    set rec [cell_record $cell]
+    set maxcap [expr {[dict exists $rec top_load_pf] ? [dict get $rec top_load_pf] : 0.1}]
     set vfile [file join [cells_dir] $cell $cell.v]
     set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]
     if {!$has_logic} { return {} }

@@ -6,6 +6,17 @@ source [file join [file dirname [info script]] .. .. tech template.tcl]
 namespace eval ::hu {
     variable cur ""
     variable width 0
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# A cell's record (cells/NAME/cell.tcl: sites, kind, pins, ...), {} if it has none.
+proc ::hu::record {name} {
+    variable root
+    set f [file join $root cells $name cell.tcl]
+    if {![file exists $f]} { return {} }
+    set cell {}
+    source $f
+    return $cell
 }
 
 proc ::hu::i {um} { expr {int(round($um / $::T::grid))} }
@@ -89,7 +100,17 @@ proc ::hu::input_inverter {wn wp gy} {
     to_rail 0.475 $::T::pcon_y
 }
 
-proc ::hu::begin {name nsites {kind logic}} {
+# nsites and kind come from the cell's record; a generated variant with no
+# record (a sweep's mux) states them.
+proc ::hu::begin {name {nsites ""} {kind ""}} {
+    set rec [record $name]
+    if {$nsites eq ""} {
+        if {![dict exists $rec sites]} { error "cells/$name/cell.tcl states no sites" }
+        set nsites [dict get $rec sites]
+    } elseif {[dict exists $rec sites] && $nsites != [dict get $rec sites]} {
+        error "$name is drawn $nsites sites wide but cells/$name/cell.tcl says [dict get $rec sites]"
+    }
+    if {$kind eq ""} { set kind [expr {[dict exists $rec kind] ? [dict get $rec kind] : "logic"}] }
     variable cur $name
     variable width [expr {$nsites * $::T::site_w}]
     set W $width; set H $::T::row_h
