@@ -48,12 +48,82 @@ proc ::hv::rails_map {prefix supply} {
     dict create VPWR $supply VPB $supply VGND 0 VNB 0
 }
 
+# The models a deck needs. The kit's combined library parses every device of
+# the process (6.5 s per ngspice start, most of a small cell's bench). A deck
+# whose netlists use only fets of continuous/models_fet.spice gets the same
+# section of sky130.lib.spice (the corner's parameters, models_global) with only
+# those fets' subcircuits, copied verbatim: the same model text, so the same
+# numbers (bench outputs compared identical), loaded in 0.2 s. Anything else
+# (another device, a netlist that includes more files) gets the whole library.
+# Written once per kit, corner and device set under build/models/.
+proc ::hv::model_line {lib texts} {
+    set pdk [pdk]
+    set comb $pdk/libs.tech/combined
+    set full ".lib $comb/sky130.lib.spice $lib"
+    if {[info exists ::env(HULVET_FULL_MODELS)]} { return $full }
+    set devs {}
+    foreach t $texts {
+        if {[regexp -line -nocase {^\s*\.(include|lib)\s} $t]} { return $full }
+        lappend devs {*}[regexp -all -inline {sky130_fd_pr__\w+} $t]
+    }
+    set devs [lsort -unique $devs]
+    set fet $comb/continuous/models_fet.spice
+    set key [list $lib $devs]
+    foreach f [list $comb/sky130.lib.spice $fet] { lappend key $f [file mtime $f] [file size $f] }
+    set out [build_dir models sky130_${lib}_[hash $key].spice]
+    if {[file exists $out]} { return ".include $out" }
+    set section [lines_between [slurp $comb/sky130.lib.spice] "^\\.lib $lib\\s*$" "^\\.endl $lib\\s*$"]
+    if {![llength $section]} { return $full }
+    set text "* [file tail $out]: section $lib of $comb/sky130.lib.spice, fets [join $devs {, }] only (lib/check/bench.tcl)\n"
+    foreach line $section {
+        if {[regexp {^\.param } $line]} { append text $line \n; continue }
+        if {[regexp {^\.include\s+(\S+)} $line -> f]} {
+            if {[string match continuous/parameters_* $f] || $f eq "continuous/models_global.spice"} {
+                append text ".include $comb/$f\n"
+            } elseif {$f ne "continuous/models_fet.spice" && ![string match continuous/models_* $f]
+                      && ![string match corners/* $f] && ![string match rescap/* $f]} {
+                return $full
+            }
+        }
+    }
+    set fets [slurp $fet]
+    foreach d $devs {
+        set body [lines_between $fets "^\\.subckt\\s+$d\\s" {^\.ends} 1]
+        if {![llength $body]} { return $full }
+        append text [join $body \n] \n
+    }
+    # written aside and renamed, so parallel jobs never read half a file
+    spit $out.[pid] $text
+    file rename -force $out.[pid] $out
+    return ".include $out"
+}
+
+# The lines of text after the first line matching re `from` up to the next
+# matching `to` (both included if `with`); {} if there is none.
+proc ::hv::lines_between {text from to {with 0}} {
+    set out {}; set on 0
+    foreach line [split $text \n] {
+        if {!$on} {
+            if {[regexp $from $line]} { set on 1; if {$with} { lappend out $line } }
+            continue
+        }
+        if {[regexp $to $line]} { if {$with} { lappend out $line }; return $out }
+        lappend out $line
+    }
+    return {}
+}
+
+# A short key of a list of values (sha1 of its text).
+proc ::hv::hash {text} {
+    lindex [exec sha1sum << $text] 0
+}
+
 proc ::hv::run_bench {dir tag corner netlists fragments} {
     need ngspice
     set c [corner $corner]
     set pdk [pdk]
     set deck "* hulvet bench $tag $corner\n"
-    append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
+    append deck "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [lmap f $fragments {dict get $f netlist}]]]\n"
     foreach n $netlists { append deck ".include $n\n" }
     append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
     append deck ".param vdd=[dict get $c vdd]\n"
@@ -90,7 +160,7 @@ proc ::hv::run_control {dir tag corner netlists text ctl {second ""}} {
     need ngspice
     set c [corner $corner]
     set pdk [pdk]
-    set head ".lib $pdk/libs.tech/combined/sky130.lib.spice [dict get $c lib]\n"
+    set head "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [list $text $second]]]\n"
     foreach n $netlists { append head ".include $n\n" }
     append head ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
     set leakf $dir/${tag}_${corner}_2.spice
