@@ -1,6 +1,8 @@
 # One ngspice session per cell and corner: the models load once and every
 # fragment (function vectors, delay/energy arc, ...) runs in the same deck.
-# A fragment is a dict: netlist (text) meas (list of .meas lines) stop (ns).
+# A fragment is a dict: netlist (text) meas (list of .meas lines) stop (ns),
+# optionally tmax (ns), dc (copies held at an operating point) and dcprint
+# (name vector ...: values of the operating point).
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
 # A corner's {lib temp vdd}, graded or extra (tech/corners.tcl).
@@ -118,25 +120,50 @@ proc ::hv::hash {text} {
     lindex [exec sha1sum << $text] 0
 }
 
+# One session, the models loaded once. Each fragment is its own circuit with
+# its own transient (its own stop time and step bound): a short arc is not
+# simulated over a long function sequence, and no instance widens the matrix of
+# another's transient (hu_fa_tg_1: the function and the arc apart take 5.6 s,
+# together 9.5 s, with the same figures). The fragments' `dc` copies (held
+# inputs: leakage) form one more circuit that only sees an operating point.
 proc ::hv::run_bench {dir tag corner netlists fragments} {
     need ngspice
     set c [corner $corner]
-    set pdk [pdk]
-    set deck "* hulvet bench $tag $corner\n"
-    append deck "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [lmap f $fragments {dict get $f netlist}]]]\n"
-    foreach n $netlists { append deck ".include $n\n" }
-    append deck ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
-    append deck ".param vdd=[dict get $c vdd]\n"
-    set stop 0; set meas {}; set tmax ""
+    set head "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [lmap f $fragments {dict get $f netlist}] [lmap f $fragments {getdef $f dc {}}]]]\n"
+    foreach n $netlists { append head ".include $n\n" }
+    append head ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
+    append head ".param vdd=[dict get $c vdd]\n"
+    set circuits {}
     foreach f $fragments {
-        append deck [dict get $f netlist] \n
-        set stop [expr {max($stop, [dict get $f stop])}]
-        lappend meas {*}[dict get $f meas]
+        set t "[dict get $f netlist]\n"
         # a fragment may bound the time step (ns)
-        if {[dict exists $f tmax]} { set tmax [expr {$tmax eq "" ? [dict get $f tmax] : min($tmax, [dict get $f tmax])}] }
+        append t ".tran 2p [dict get $f stop]n[expr {[dict exists $f tmax] ? " 0 [dict get $f tmax]n" : ""}]\n"
+        append t [join [dict get $f meas] \n] \n
+        lappend circuits $t
     }
-    append deck ".tran 2p ${stop}n[expr {$tmax eq "" ? "" : " 0 ${tmax}n"}]\n[join $meas \n]\n.end\n"
+    set dc ""; set dcprint {}
+    foreach f $fragments {
+        if {[dict exists $f dc]} { append dc [dict get $f dc] \n; lappend dcprint {*}[dict get $f dcprint] }
+    }
     set deckf $dir/bench_${tag}_$corner.spice
+    set deck "* hulvet bench $tag $corner\n$head[lindex $circuits 0]"
+    if {[llength $circuits] > 1 || $dc ne ""} {
+        set ctl "run\n"
+        set i 1
+        foreach t [lrange $circuits 1 end] {
+            set f $dir/bench_${tag}_${corner}_[incr i].spice
+            spit $f "* hulvet bench $tag $corner, circuit $i\n$head$t.end\n"
+            append ctl "source $f\nrun\n"
+        }
+        if {$dc ne ""} {
+            set f $dir/bench_${tag}_${corner}_dc.spice
+            spit $f "* hulvet bench $tag $corner, operating point\n$head$dc.end\n"
+            append ctl "source $f\nop\n"
+            foreach {k v} $dcprint { append ctl "echo $k = \$&$v\n" }
+        }
+        append deck ".control\n${ctl}quit\n.endc\n"
+    }
+    append deck ".end\n"
     spit $deckf $deck
     spiceinit $dir
     set here [pwd]; cd $dir

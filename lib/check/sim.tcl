@@ -39,23 +39,23 @@ proc ::hv::sim_fragment {netlist cell truth vdd opts} {
         append text "Cf_$o f_$o 0 [dict get $opts load_ff]f\n"
     }
     append text [instance f $netlist $cell $map] \n
-    set meas {}
+    set meas {}; set dc ""; set dcprint {}
     set stop [expr {$nvec * $P}]
     for {set k 0} {$k < $nvec} {incr k} {
         set t [expr {($k + 0.95) * $P}]
         foreach o $outs { lappend meas ".meas tran f_${o}_$k FIND v(f_$o) AT=${t}n" }
-        # leakage: a copy held in state k from the operating point on, with its own supply
+        # leakage: a copy held in state k, with its own supply, at its operating point
         set lmap [rails_map fl$k fl${k}_vdd]
-        append text "Vfl$k fl${k}_vdd 0 $vdd\n"
+        append dc "Vfl$k fl${k}_vdd 0 $vdd\n"
         foreach i $ins {
             dict set lmap $i fl${k}_$i
-            append text "Vfl${k}_$i fl${k}_$i 0 [expr {(($k >> [lsearch $ins $i]) & 1) * $vdd}]\n"
+            append dc "Vfl${k}_$i fl${k}_$i 0 [expr {(($k >> [lsearch $ins $i]) & 1) * $vdd}]\n"
         }
         foreach o $outs { dict set lmap $o fl${k}_$o }
-        append text [instance fl$k $netlist $cell $lmap] \n
-        lappend meas ".meas tran f_leak_$k FIND i(vfl$k) AT=[expr {0.99 * $stop}]n"
+        append dc [instance fl$k $netlist $cell $lmap] \n
+        lappend dcprint f_leak_$k i(vfl$k)
     }
-    dict create netlist $text meas $meas stop $stop
+    dict create netlist $text meas $meas stop $stop dc $dc dcprint $dcprint
 }
 
 # Compare measured settled outputs with the truth table. Returns
