@@ -13,30 +13,59 @@ proc ::hv::check_kdrc {dir cell neighbours} {
     }
     dict set widths $cell [cell_width $dir/$cell.mag]
     dict set gds $cell $dir/$cell.gds
+    set arrs [arrangements $cell $neighbours $widths]
+    set found [kdrc_arrangements $dir kdrc_$cell $arrs $widths $gds]
     set result {}
-    dict for {name insts} [arrangements $cell $neighbours $widths] {
-        lappend result $name {*}[kdrc_arrangement $dir kdrc_${name}_$cell $insts $widths $gds]
-    }
+    dict for {name insts} $arrs { lappend result $name {*}[dict get $found $name] }
     return $result
 }
 
 # The kit deck on one arrangement assembled from each cell's GDS: {count rules}
 proc ::hv::kdrc_arrangement {dir top insts widths gds} {
+    dict get [kdrc_arrangements $dir $top [dict create $top $insts] $widths $gds] $top
+}
+
+# The kit deck on several arrangements (dict name -> instances) in ONE KLayout
+# run (lib/klayout/kdrc.rb: each arrangement its own cell, 100 um apart, so none
+# sees another). Returns dict name -> {count rules}. The deck reports a fault
+# inside a cell once, in that cell: it counts for every arrangement that holds
+# the cell (as separate runs would each report it); a fault between instances
+# is reported in its arrangement's cell. A cell name the deck made up (a
+# context variant) counts everywhere: nothing is ever dropped.
+proc ::hv::kdrc_arrangements {dir top arrs widths gds} {
     set lines {}
-    foreach inst $insts {
-        lassign $inst c x y fx fy
-        lappend lines "[dict get $gds $c] [dict get $widths $c] $::T::row_h $x $y $fx $fy"
+    set holds [dict create]
+    dict for {name insts} $arrs {
+        foreach inst $insts {
+            lassign $inst c x y fx fy
+            lappend lines "$name [dict get $gds $c] [dict get $widths $c] $::T::row_h $x $y $fx $fy"
+            dict lappend holds $name [file rootname [file tail [dict get $gds $c]]]
+        }
     }
     spit $dir/$top.txt [join $lines \n]
     file delete $dir/$top.gds $dir/$top.lyrdb
-    run klayout -b -r [file join $::hv::root lib klayout assemble.py] \
-        -rd list=$dir/$top.txt -rd out=$dir/$top.gds -rd top=$top
-    if {![file exists $dir/$top.gds]} { fail "klayout could not assemble $top" }
-    run klayout -b -r [pdk]/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$dir/$top.gds -rd topcell=$top \
-        -rd report=$dir/$top.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1
-    if {![file exists $dir/$top.lyrdb]} { fail "the KLayout deck wrote no report for $top" }
-    set rdb [slurp $dir/$top.lyrdb]
-    list [regexp -all {<item>} $rdb] [lsort -unique [lmap {- c} [regexp -all -inline {<category>'?([^<']+)'?</category>} $rdb] {set c}]]
+    # one deck thread: make test runs one job per core
+    set log [run klayout -b -r [file join $::hv::root lib klayout kdrc.rb] -rd list=$dir/$top.txt -rd out=$dir/$top.gds \
+        -rd deck=[pdk]/libs.tech/klayout/drc/sky130A_mr.drc -rd report=$dir/$top.lyrdb -rd thr=1]
+    if {![file exists $dir/$top.gds]} { spit $dir/$top.log $log; fail "klayout could not assemble $top (see $dir/$top.log)" }
+    if {![file exists $dir/$top.lyrdb]} { spit $dir/$top.log $log; fail "the KLayout deck wrote no report for $top (see $dir/$top.log)" }
+    set found [dict create]
+    dict for {name insts} $arrs { dict set found $name {0 {}} }
+    foreach {item} [regexp -all -inline {<item>.*?</item>} [slurp $dir/$top.lyrdb]] {
+        regexp {<category>'?([^<']+)'?</category>} $item -> rule
+        regexp {<cell>([^<]*)</cell>} $item -> where
+        dict for {name insts} $arrs {
+            if {$where eq $name || $where in [dict get $holds $name] || !([dict exists $arrs $where] || [is_leaf $where $holds])} {
+                lassign [dict get $found $name] n rules
+                dict set found $name [list [incr n] [lsort -unique [concat $rules [list $rule]]]]
+            }
+        }
+    }
+    return $found
+}
+proc ::hv::is_leaf {c holds} {
+    dict for {name cells} $holds { if {$c in $cells} { return 1 } }
+    return 0
 }
 
 if {[info script] eq $::argv0} {

@@ -1,15 +1,18 @@
-# magic script: full-style DRC of HU_TOP (a .mag in the current dir), flattened
-# results written as one line per error: rule|x1 y1 x2 y2
+# magic script: full-style DRC of each of HU_TOP (one or more .mag in the current
+# dir, space separated; one Magic start for all), flattened results written per
+# top as one line per error: rule|x1 y1 x2 y2 into TOP.drc
 units microns
-load $env(HU_TOP)
-select top cell
-expand
 drc style drc(full)
-drc check
-drc catchup
-set f [open $env(HU_TOP).drc w]
-foreach {why boxes} [drc listall why] {
-    foreach b $boxes { puts $f "$why|$b" }
+foreach top $env(HU_TOP) {
+    load $top
+    select top cell
+    expand
+    drc check
+    drc catchup
+    set f [open $top.drc w]
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes { puts $f "$why|$b" }
+    }
+    close $f
 }
-close $f
 quit -noprompt
