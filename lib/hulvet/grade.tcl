@@ -94,6 +94,7 @@ proc ::hv::ref_figures {lab} {
 # One graded line; adds to the caller's points and all.
 proc ::hv::step {name pts ok detail} {
     upvar points points all all
+    timing_mark $name
     say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
     if {$ok} { incr points $pts } else { set all 0 }
 }
@@ -128,6 +129,7 @@ proc ::hv::check_mag {lab mag} {
     lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
     step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
     set ref [ref_figures $lab]
+    timing_mark "(the reference's figures)"
     set fig {}
     set has_arc [llength [dict get $lab arc]]
     foreach corner [dict keys $::T::corners] pts [expr {$has_arc ? {15 10} : {25 20}}] {
@@ -155,7 +157,9 @@ proc ::hv::check_mag {lab mag} {
 proc ::hv::check {name file} {
     set lab [lab $name]
     if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
+    timing_start
     lassign [expr {[dict exists $lab block] ? [check_block $lab [file normalize $file]] : [check_mag $lab [file normalize $file]]}] points all
+    say [timing_table]
     say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
     if {[file isdirectory [work_dir $name]]} { spit [file join [work_dir $name] grade.txt] "$points/100" }
     return $all

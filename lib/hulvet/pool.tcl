@@ -45,3 +45,34 @@ proc ::hv::pool_collect {ch cmd} {
     incr pool_running -1
     pool_launch
 }
+
+# Time per step. cpu_s: CPU seconds (user + sys) of this process and of every
+# tool it has run and waited for (Linux /proc; 0 elsewhere).
+proc ::hv::cpu_s {} {
+    if {[catch {set f [open /proc/[pid]/stat]; set s [read $f]; close $f}]} { return 0.0 }
+    # fields after the command name: utime stime cutime cstime are 14-17 (clock ticks)
+    set rest [lrange [string range $s [expr {[string last ) $s] + 2}] end] 11 14]
+    expr {[tcl::mathop::+ {*}$rest] / 100.0}
+}
+proc ::hv::timing_start {} {
+    variable timings {}
+    variable timing_last [list [clock milliseconds] [cpu_s]]
+    variable timing_t0 $timing_last
+}
+# the time since the previous mark goes to `name`
+proc ::hv::timing_mark {name} {
+    variable timings; variable timing_last
+    if {![info exists timing_last]} return
+    set now [list [clock milliseconds] [cpu_s]]
+    lappend timings [list $name [expr {([lindex $now 0] - [lindex $timing_last 0]) / 1000.0}] \
+        [expr {[lindex $now 1] - [lindex $timing_last 1]}]]
+    set timing_last $now
+}
+proc ::hv::timing_table {} {
+    variable timings; variable timing_t0
+    if {![info exists timing_t0]} return
+    set t "time per step          wall s   CPU s (user+sys, tools included)\n"
+    foreach r $timings { append t [format "  %-28s %7.1f %7.1f\n" {*}$r] }
+    set w [expr {([clock milliseconds] - [lindex $timing_t0 0]) / 1000.0}]
+    append t [format "  %-28s %7.1f %7.1f" total $w [expr {[cpu_s] - [lindex $timing_t0 1]}]]
+}
