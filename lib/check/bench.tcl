@@ -115,11 +115,6 @@ proc ::hv::lines_between {text from to {with 0}} {
     return {}
 }
 
-# A short key of a list of values (sha1 of its text).
-proc ::hv::hash {text} {
-    lindex [exec sha1sum << $text] 0
-}
-
 # One session, the models loaded once. Each fragment is its own circuit with
 # its own transient (its own stop time and step bound): a short arc is not
 # simulated over a long function sequence, and no instance widens the matrix of

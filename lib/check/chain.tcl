@@ -28,7 +28,7 @@ proc ::hv::check_chain {} {
     set nets {}
     foreach c $cells {
         set rd [ensure_ref $c]
-        if {![file exists $rd/${c}_pex.spice] || [file mtime $rd/${c}_pex.spice] < [file mtime $rd/$c.gds]} { check_ext $rd $c }
+        check_ext $rd $c
         lappend nets $rd/${c}_pex.spice
     }
     # ngspice: the extracted chain

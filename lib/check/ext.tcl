@@ -63,7 +63,35 @@ proc ::hv::pex_correct {c_text rc_text ground} {
     list [join $out \n] $scale
 }
 
+# Extraction is keyed on its inputs: the layout (CELL.mag and every .mag it
+# uses), this file, the Magic script and the kit's tech file. A directory that
+# already holds the extraction of the same inputs (a reference build checked by
+# several jobs) returns it; any other input extracts again.
 proc ::hv::check_ext {dir cell} {
+    set key [ext_key $dir $cell]
+    set keyf $dir/$cell.ext.key
+    if {[file exists $keyf] && [file exists $dir/${cell}_pex.spice] && [file exists $dir/$cell.spice]} {
+        set old [slurp $keyf]
+        if {[lindex $old 0] eq $key} { return [lindex $old 1] }
+    }
+    file delete $keyf
+    set res [extract $dir $cell]
+    spit $keyf [list $key $res]
+    return $res
+}
+proc ::hv::ext_key {dir cell} {
+    set mags {}; set todo [list $cell]
+    while {[llength $todo]} {
+        set todo [lassign $todo c]
+        if {$c in $mags || ![file exists $dir/$c.mag]} continue
+        lappend mags $c
+        foreach {- u} [regexp -all -inline -line {^use\s+(\S+)} [slurp $dir/$c.mag]] { lappend todo $u }
+    }
+    files_key [concat [lmap c $mags {string cat $dir / $c .mag}] [list [file join $::hv::root lib check ext.tcl] \
+        [file join $::hv::root lib magic extract.tcl] [pdk]/libs.tech/magic/sky130A.tech]]
+}
+
+proc ::hv::extract {dir cell} {
     foreach f [glob -nocomplain $dir/*.ext $dir/$cell.spice $dir/${cell}_pex.spice] { file delete $f }
     set log [magic [file join $::hv::root lib magic extract.tcl] $dir [list CELL $cell]]
     # extresist writes nothing for a cell with no device (tap, fill): R is moot there

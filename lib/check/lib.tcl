@@ -188,7 +188,26 @@ proc ::hv::measured_max_cap {res arcs out loads maxtr corner} {
     fail "$out reaches only [format %.2f $slowest] ns at the top load [lindex $loads end] pF: raise top_load_pf in cells/CELL/cell.tcl so max_capacitance is inside the table"
 }
 
+# A characterization is keyed on its inputs (the extracted netlist, the layout
+# for the area, the Verilog, the corner, the load index, the models, this file
+# and the benches it uses): the same inputs return the Liberty already written
+# and the wall time it took then; anything else characterizes again.
 proc ::hv::characterize {dir cell vfile corner maxcap} {
+    variable slews
+    set here [file join $::hv::root lib check]
+    set key [hash [list $cell [corner $corner] $maxcap $slews [files_key [list $dir/${cell}_pex.spice $dir/$cell.mag $vfile \
+        $here/lib.tcl $here/bench.tcl $here/truth.tcl [pdk]/libs.tech/combined/sky130.lib.spice [pdk]/libs.tech/combined/continuous/models_fet.spice]]]]
+    set file $dir/${cell}__$corner.lib
+    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
+        return [list $file [lindex [slurp $file.key] 1]]
+    }
+    file delete $file.key
+    set res [characterize_run $dir $cell $vfile $corner $maxcap]
+    spit $file.key [list $key [lindex $res 1]]
+    return $res
+}
+
+proc ::hv::characterize_run {dir cell vfile corner maxcap} {
     variable slews
     set truth [truth_table $vfile $cell $dir]
     lassign $truth ins outs rows

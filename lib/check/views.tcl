@@ -41,15 +41,14 @@ proc ::hv::first_arc_value {libtext} {
 }
 
 proc ::hv::check_views {cell} {
-    # views regenerated from the current build of the cell (hulvet ref makes
-    # them too; a build older than its source is rebuilt first)
+    # views regenerated from the current build of the cell (the build, its
+    # extraction and its characterization are keyed on their inputs: what
+    # hulvet ref made for the same inputs is reused, nothing stale)
     set rd [ensure_ref $cell]
     set fresh $rd/views
-    if {![file exists $fresh/$cell.lef] || [file mtime $fresh/$cell.lef] < [file mtime $rd/$cell.gds]} {
-        file delete -force $fresh; file mkdir $fresh
-        set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
-        if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
-    }
+    file delete -force $fresh; file mkdir $fresh
+    set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $fresh]
+    if {$::hv::rc} { fail "regenerating the views of $cell failed: $log" }
     compare_views [file join [cells_dir] $cell] $fresh
 }
 

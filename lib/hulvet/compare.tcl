@@ -24,11 +24,10 @@ proc ::hv::kit_dir {kit} {
     set src [pdk]/libs.ref/sky130_fd_sc_hd/mag/$kit.mag
     if {![file exists $src]} { fail "the kit has no $kit.mag under $src" }
     set dir [build_dir kit $kit]
-    if {![file exists $dir/${kit}_pex.spice]} {
-        file mkdir $dir
-        file copy -force $src $dir/$kit.mag
-        check_ext $dir $kit
-    }
+    # extraction is keyed on its inputs: redone only when the kit or our flow changes
+    file mkdir $dir
+    if {![file exists $dir/$kit.mag] || [slurp $dir/$kit.mag] ne [slurp $src]} { file copy -force $src $dir/$kit.mag }
+    check_ext $dir $kit
     return $dir
 }
 
@@ -46,7 +45,7 @@ proc ::hv::compare_rows {lab file} {
         lappend todo student $dir $cell {}
     }
     set rd [ensure_ref $cell]
-    if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
+    check_ext $rd $cell
     lappend todo reference $rd $cell {}
     set kit [dict get $lab kit]
     lappend todo $kit [kit_dir $kit] $kit [dict get $lab kit_pins]
@@ -105,7 +104,7 @@ proc ::hv::compare_block {lab file} {
         }
     }
     set rd [ensure_ref $cell]
-    if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
+    check_ext $rd $cell
     lappend todo reference $rd/${cell}_pex.spice $cell [cell_area $rd/$cell.mag]
     set kit [dict get $lab kit]
     set kitnet [file join [dict get $lab dir] $kit.spice]

@@ -67,19 +67,21 @@ proc ::hv::rename_truth {truth pinmap} {
 }
 
 # A reference's figures in FILE of its build, measured by SCRIPT (run in the
-# caller, with rd and cell set) once per build of its source and lab/bench.
+# caller, with rd and cell set) once per key of their inputs: the extraction,
+# the lab and its bench, the cell's Verilog, the script and the measuring code.
 proc ::hv::measured_once {lab file script} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
+    set ext [check_ext $rd $cell]
+    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl hulvet/grade.tcl hulvet/grade_block.tcl} { file join $::hv::root lib $f }]
+    set vfile [file join [cells_dir] $cell $cell.v]
+    set key [hash [list $script [files_key [concat $rd/${cell}_pex.spice [dict get $lab dir]/lab.tcl [dict get $lab dir]/bench.tcl \
+        [expr {[file exists $vfile] ? $vfile : {}}] $code]]]]
     set cache $rd/$file
-    set newest [file mtime $rd/$cell.gds]
-    foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
-    if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
-    if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
-        check_ext $rd $cell
-    }
+    if {[file exists $cache] && [file exists $cache.key] && [slurp $cache.key] eq $key} { return [slurp $cache] }
     set fig [apply [list {rd cell} $script ::hv] $rd $cell]
     spit $cache $fig
+    spit $cache.key $key
     return $fig
 }
 

@@ -18,25 +18,28 @@ proc ::hv::is_block {cell} {
     expr {[file exists $src] && [llength [subcells_of $src]] > 0}
 }
 
-# Build CELL.mag, .gds and .lef from cells/CELL/layout.tcl when the source
-# (or the template, or the drawing procs) is newer than the build.
+# Build CELL.mag, .gds and .lef from cells/CELL/layout.tcl unless the build
+# holds the key of exactly these inputs: the layout source, the cell's record,
+# the template, the drawing procs, the Magic scripts that build and write it,
+# this file, the kit's Magic tech file and, for a block, its subcells' keys.
+# A build is never made twice for the same inputs, nor reused for others.
+# (`force` is kept for callers; the key decides.)
 proc ::hv::ensure_ref {cell {force 0}} {
     set src [file join [cells_dir] $cell layout.tcl]
     if {![file exists $src]} { fail "no cell $cell in cells/ (hulvet list shows the labs)" }
     set out [build_dir cells $cell]
     set mag [file join $out $cell.mag]
-    set newest 0
-    foreach f [list $src [file join $::hv::root tech template.tcl] [file join $::hv::root lib magic draw.tcl]] {
-        set newest [expr {max($newest, [file mtime $f])}]
-    }
     # A block placing built cells names them in `hu::subcells {...}`: they are
-    # built (or found current) first, and a newer subcell makes the block stale.
+    # built (or found current) first, and their keys are part of the block's.
     set subs [subcells_of $src]
+    set sub_keys {}
     foreach c $subs {
         if {$c eq $cell} { fail "cells/$cell/layout.tcl places itself" }
-        set newest [expr {max($newest, [file mtime [file join [ensure_ref $c] $c.gds]])}]
+        lappend sub_keys $c [slurp [file join [ensure_ref $c] build.key]]
     }
-    if {!$force && [file exists $mag] && [file exists $out/$cell.gds] && [file mtime $out/$cell.gds] >= $newest} { return $out }
+    set key [ref_key $cell $sub_keys]
+    if {[file exists $mag] && [file exists $out/$cell.gds] && [file exists $out/build.key]
+        && [slurp $out/build.key] eq $key} { return $out }
     # built aside and renamed into place, so parallel checks never see half a cell
     set tmp $out.tmp[pid]
     file delete -force $tmp; file mkdir $tmp
@@ -47,6 +50,7 @@ proc ::hv::ensure_ref {cell {force 0}} {
         fail "cells/$cell/layout.tcl did not build: [expr {[info exists msg] ? $msg : {see magic output}}]"
     }
     views $tmp $cell
+    spit $tmp/build.key $key
     file delete -force $out
     if {[catch {file rename $tmp $out}]} { file delete -force $tmp }
     return $out
@@ -65,4 +69,25 @@ proc ::hv::views {dir cell} {
     if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $dir/$cell.gds]} {
         fail "$cell.mag does not load in magic: open it with magic and save it again"
     }
+}
+
+# The key of a cell's build (see ensure_ref).
+proc ::hv::ref_key {cell sub_keys} {
+    set files [list [file join [cells_dir] $cell layout.tcl] [file join $::hv::root tech template.tcl] \
+        [file join $::hv::root lib magic draw.tcl] [file join $::hv::root lib magic gen.tcl] \
+        [file join $::hv::root lib magic views.tcl] [file join $::hv::root lib hulvet ref.tcl] \
+        [pdk]/libs.tech/magic/sky130A.tech]
+    set rec [file join [cells_dir] $cell cell.tcl]
+    if {[file exists $rec]} { lappend files $rec }
+    hash [list $cell [files_key $files] $sub_keys]
+}
+
+# A short key of a value (sha1 of its text), and of files' contents.
+proc ::hv::hash {text} {
+    lindex [exec sha1sum << $text] 0
+}
+proc ::hv::files_key {files} {
+    set sums [exec sha1sum {*}$files]
+    # the key of contents, wherever the files lie
+    hash [lmap {h f} $sums {set h}]
 }

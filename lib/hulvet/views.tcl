@@ -51,9 +51,7 @@ proc ::hv::char_inputs {cell} {
     set vfile [file join [cells_dir] $cell $cell.v]
     set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]
     if {!$has_logic} { return {} }
-    if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
-        check_ext $rd $cell
-    }
+    check_ext $rd $cell
     list $rd $vfile $maxcap
 }
 
