@@ -38,8 +38,11 @@ proc ::hv::pool_collect {ch cmd} {
     dict append pool_out $ch [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
+    # closing reaps the job: its CPU time (tools included) joins ours then
+    set cpu0 [cpu_s]
     set clean [expr {![catch {close $ch}]}]
-    # the job's own wall time, for callers that report it
+    # the job's own wall and CPU time, for callers that report them
+    variable pool_last_cpu [expr {[cpu_s] - $cpu0}]
     variable pool_last_s [expr {([clock milliseconds] - [dict get $::hv::pool_t0 $ch]) / 1000.0}]
     {*}$pool_done $cmd [dict get $pool_out $ch] $clean
     incr pool_running -1
