@@ -56,7 +56,7 @@ foreach l $labs {
         }
     }
 }
-append md "\n## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine; inside make test eight run at once on 8 cores, so these are loaded times: hu_inv_1 alone takes about 6 s per corner)\n\n"
+append md "\n## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine, so times under whatever else ran: hu_inv_1 alone takes about 1.4 s per corner, hu_nand2_1 4 s)\n\n"
 append md "| cell | [join [dict keys $::T::corners] { s | }] s |\n|---|[string repeat ---| [dict size $::T::corners]]\n"
 foreach c [::hv::cell_names] {
     set row {}
@@ -65,6 +65,21 @@ foreach c [::hv::cell_names] {
         lappend row [expr {[file exists $f] ? [format %.1f [::hv::slurp $f]] : "-"}]
     }
     if {[lsearch -not $row -] >= 0} { append md "| $c | [join $row { | }] |\n" }
+}
+# one session against one ngspice process per table point (lib/check/perpoint.tcl)
+set pp_cell hu_nand2_1
+set log [::hv::run tclsh [file join $::hv::root lib check perpoint.tcl] $pp_cell tt_025C_1v80]
+set f [::hv::build_dir perpoint $pp_cell.tt_025C_1v80.txt]
+if {$::hv::rc || ![file exists $f]} { puts stderr "report: perpoint failed: $log" } else {
+    set p [::hv::slurp $f]
+    append md "\n## One session per cell and corner against one ngspice process per table point\n\n"
+    append md "lib/check/perpoint.tcl: $pp_cell, tt_025C_1v80, the same deck and [dict get $p points] points (every arc, 7 slews x 7 loads) and the same leakage circuit; "
+    append md "one process per point as lctime and CharLib run, each loading the models again. CPU = user + sys of ngspice (the machine may be shared: wall times are loaded). "
+    append md "Every measured value is the same both ways (largest relative difference [format %.2g [dict get $p kit_max_rel_dev]]).\n\n"
+    append md "| run | wall s | CPU s | CPU ratio to the session |\n|---|---|---|---|\n"
+    append md [format "| one session (lib/check/lib.tcl) | %.1f | %.1f | 1 |\n" [dict get $p session_s] [dict get $p session_cpu_s]]
+    append md [format "| one process per point, the kit's whole sky130.lib.spice | %.1f | %.1f | %.0f |\n" [dict get $p kit_s] [dict get $p kit_cpu_s] [expr {[dict get $p kit_cpu_s] / [dict get $p session_cpu_s]}]]
+    append md [format "| one process per point, the session's trimmed models | %.1f | %.1f | %.1f |\n" [dict get $p same_s] [dict get $p same_cpu_s] [expr {[dict get $p same_cpu_s] / [dict get $p session_cpu_s]}]]
 }
 ::hv::spit [file join $::hv::root reports cells.md] $md
 puts "reports/cells.md"

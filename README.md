@@ -21,7 +21,39 @@ the other jobs, which made parallel characterization up to 17 times slower.
 Measured on 2 cores (`taskset -c 0,1`, a clean clone, on a machine shared with other work): before
 labs ccs4 and ccs_sweep joined, 29.3 minutes (phase 1 8.8 min, phase 2 20.5 min, 146 checks);
 with them (at 926852e): 39.4 minutes, 154 passed, 0 failed (phase 1 7.1 min, phase 2 32.4 min);
-on this 8-core machine about a quarter of that.
+issue 15 measured 64.7 minutes at 3f05ae5. `make test` and `hulvet check` end with a table of time
+per step (wall and CPU seconds, the tools included; make test per kind of job, with its longest).
+
+Where the time went, and what was done (issue 15; one core, `taskset -c N`, CPU = user + sys of
+the command and its tools; the machine was running other engineers' jobs, load 8-14 on 8 cores, so
+wall times are higher than CPU times):
+
+- ngspice start: the kit's combined `sky130.lib.spice` parses every device of the process, 6.5 s per
+  start, most of a small cell's bench. A deck whose netlists use only fets of
+  `continuous/models_fet.spice` now includes the same library section with only those fets'
+  subcircuits copied verbatim (`build/models/`, lib/check/bench.tcl): 0.3 s, the same numbers
+  (hu_nand2_1's tt and ss Liberty byte-identical). `HULVET_FULL_MODELS=1` forces the whole library.
+- Function benches: the leakage copies (one per vector) sat in the transient and multiplied its
+  matrix (hu_fa_tg_1: 8 copies, 13x slower); they now take an operating point in a second circuit
+  of the same session, and the delay/energy arc runs as its own circuit and transient (its own stop
+  time). tpd, energy, input cap and every settled output are unchanged; leakage is the operating
+  point (fa_tg 13.27 -> 13.36 pW: the transient's value was still settling).
+- DRC: one Magic session checks both arrangements; one KLayout process (lib/klayout/kdrc.rb)
+  assembles them 100 um apart and runs the kit deck once, on one thread: 14 s -> 5 s per check.
+- Builds are keyed on a hash of all their inputs (reference build, extraction, characterization, a
+  reference's figures: sources, scripts and the measuring code): make test never builds the same
+  thing twice, and a change to any input (the measuring code included) rebuilds what depends on it.
+  Phase 0 of make test builds every row cell once before the references.
+
+| one core, CPU s (wall s) | before (3f05ae5) | now |
+|---|---|---|
+| `hulvet check nand2` (the reference) | 44.9 (45.5) | 7.7 (8.1) |
+| `hulvet check fa_tg` (the reference) | 419.6 (471) | 33.7 (36.3) after the leakage change; DRC since -9 s |
+| `make ref LAB=inv` from nothing | 63-75 s (issue 15) | 4.9 (6.2); 0.4 s when current |
+| `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 214 (232) |
+| characterization hu_nand2_1, tt | 22.8 | 4.0 |
+| characterization hu_fa_tg_1, tt | | 105 (125) |
+| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load |
 
 ## The student's words
 
