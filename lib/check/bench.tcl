@@ -1,5 +1,6 @@
 # One ngspice session per cell and corner: the models load once and every
-# fragment (function vectors, delay/energy arc, ...) runs in the same deck.
+# fragment (function vectors, delay/energy arc, ...) runs in the same session,
+# each as its own circuit and transient (run_bench).
 # A fragment is a dict: netlist (text) meas (list of .meas lines) stop (ns),
 # optionally tmax (ns), dc (copies held at an operating point) and dcprint
 # (name vector ...: values of the operating point).
