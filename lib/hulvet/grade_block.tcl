@@ -86,13 +86,14 @@ proc ::hv::check_block {lab mag} {
 
     set widths [dict create $cell [cell_width $dir/$cell.mag]]
     set gds [dict create $cell $dir/$cell.gds]
-    set dr {}; set kr {}
-    dict for {name insts} [block_arrangements $cell $dir/$cell.mag] {
-        lappend dr $name {*}[drc_arrangement $dir drc_${name}_$cell $insts $widths]
-        lappend kr $name {*}[kdrc_arrangement $dir kdrc_${name}_$cell $insts $widths $gds]
-    }
+    # every arrangement in one Magic start and one KLayout start
+    set arrs [block_arrangements $cell $dir/$cell.mag]
+    set found [drc_arrangements $dir [dict create {*}[concat {*}[lmap {name insts} $arrs {list drc_${name}_$cell $insts}]]] $widths]
+    set dr [concat {*}[lmap name [dict keys $arrs] {list $name {*}[dict get $found drc_${name}_$cell]}]]
     step "Magic DRC (full)" 15 [expr {[lindex $dr 1] == 0 && [lindex $dr 4] == 0}] \
         [format "slice %d errors, two stacked %d errors %s" [lindex $dr 1] [lindex $dr 4] [lrange [concat [lindex $dr 2] [lindex $dr 5]] 0 1]]
+    set found [kdrc_arrangements $dir kdrc_$cell $arrs $widths $gds]
+    set kr [concat {*}[lmap name [dict keys $arrs] {list $name {*}[dict get $found $name]}]]
     step "KLayout DRC (kit deck)" 15 [expr {[lindex $kr 1] == 0 && [lindex $kr 4] == 0}] \
         [format "slice %d, two stacked %d %s" [lindex $kr 1] [lindex $kr 4] [lsort -unique [concat [lindex $kr 2] [lindex $kr 5]]]]
     # an unwired or broken block may stop Magic's extresist: the step says so and
