@@ -76,7 +76,20 @@ set refs [lsort -command {apply {{a b} { expr {[ref_weight $b] - [ref_weight $a]
 lassign [pool [lmap l $refs {string cat ref: $l}]] p1 f1
 set t1 [clock seconds]
 puts "phase 1 took [expr {$t1 - $t00}] s"
-lassign [pool [phase2_jobs]] p2 f2
+# phase 2 likewise: the labs' flows and broken cases (each a hulvet check or
+# more) before the short views and damage jobs, the largest cells first: the
+# block lab's checks take minutes and must not start last on an idle machine
+proc job_weight {job} {
+    lassign [split $job :] kind lab
+    if {$kind ni {flow case}} { return -1 }
+    set l [::hv::lab $lab]
+    expr {[dict exists $l block] ? 1e9 : [ref_weight $lab]}
+}
+set jobs [phase2_jobs]
+set fixed [lrange $jobs 0 [lsearch $jobs library]]
+# (lsort is stable: equal weights keep jobs.tcl's order)
+set labjobs [lmap p [lsort -real -decreasing -index 0 [lmap j [lrange $jobs [llength $fixed] end] {list [job_weight $j] $j}]] {lindex $p 1}]
+lassign [pool [concat $fixed $labjobs]] p2 f2
 set t2 [clock seconds]
 puts "phase 2 took [expr {$t2 - $t1}] s; total [expr {$t2 - $t0}] s"
 puts [time_table [list "phase 0" [expr {$t00 - $t0}] "phase 1" [expr {$t1 - $t00}] "phase 2" [expr {$t2 - $t1}] total [expr {$t2 - $t0}]]]
