@@ -178,17 +178,24 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
 }
 
 # The same session, driven by a .control script that prints "HU name value" lines.
-# `second`, if given, is a second circuit the control script may `source @LEAK@`.
-proc ::hv::run_control {dir tag corner netlists text ctl {second ""}} {
+# `second`, if given, is a second circuit the control script may `source @LEAK@`;
+# `more` further circuits it may `source @C1@`, `@C2@` ...
+proc ::hv::run_control {dir tag corner netlists text ctl {second ""} {more {}}} {
     need ngspice
     set c [corner $corner]
     set pdk [pdk]
-    set head "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [list $text $second]]]\n"
+    set head "[model_line [dict get $c lib] [concat [lmap n $netlists {slurp $n}] [list $text $second] $more]]\n"
     foreach n $netlists { append head ".include $n\n" }
     append head ".option temp=[dict get $c temp] gmin=1e-15 reltol=1e-4\n"
     set leakf $dir/${tag}_${corner}_2.spice
     if {$second ne ""} { spit $leakf "* hulvet $tag $corner, second circuit\n$head$second\n.end\n" }
     set ctl [string map [list @LEAK@ $leakf] $ctl]
+    set i 0
+    foreach t $more {
+        set f $dir/${tag}_${corner}_c[incr i].spice
+        spit $f "* hulvet $tag $corner, circuit $i\n$head$t\n.end\n"
+        set ctl [string map [list @C$i@ $f] $ctl]
+    }
     set deck "* hulvet $tag $corner\n$head$text\n.control\n$ctl\nquit\n.endc\n.end\n"
     set deckf $dir/${tag}_$corner.spice
     spit $deckf $deck

@@ -42,9 +42,14 @@ proc ::hv::arcs {truth} {
     return $arcs
 }
 
-# One netlist: an instance per arc (its own supply, input ramp and load, all
-# driven by the parameters sl and cl) and one instance per input state for
-# leakage; a .control loop walks the 7 x 7 (slew, load) points with alterparam.
+# One circuit per arc: its instance with its own supply, input ramp and load,
+# driven by the parameters sl and cl; a .control loop walks the 7 x 7 (slew,
+# load) points with alterparam. The arcs are circuits of one session (the
+# models load once), each its own transient: in one shared transient every
+# instance took every arc's time steps (hu_fa_tg_1: 105 s -> 64 s per corner).
+# Leakage: one instance per input state in one more circuit (operating point).
+# Returns {arcs leak post}: arcs a list of {netlist points} (points: the
+# control text of each point), leak the leakage circuit, post its control text.
 proc ::hv::char_deck {netlist cell truth vdd loads} {
     variable slews
     lassign $truth ins outs rows
@@ -52,11 +57,11 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
     # (the largest load at the weakest corner); the time step follows the window
     set t1 0.1
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
-    set text ".param sl=0.05 cl=1e-15 w=8\n"
-    set meas {}
+    set arcs {}
     set a 0
     foreach arc [arcs $truth] {
         lassign $arc in out sense k
+        set text ".param sl=0.05 cl=1e-15 w=8\n"
         set b [lsearch $ins $in]
         set up [expr {[dict get [dict get $rows [expr {$k | (1 << $b)}]] $out] eq "1"}]
         set n c$a
@@ -78,7 +83,7 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
         set v v(${n}_$out)
         set e1 [expr {$up ? "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1" : "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1"}]
         set e2 [expr {$up ? "VAL=$hi FALL=1 TARG $v VAL=$lo FALL=1" : "VAL=$lo RISE=1 TARG $v VAL=$hi RISE=1"}]
-        lappend meas \
+        set meas [list \
             "meas tran d1_$n TRIG v(${n}_$in) VAL=$h RISE=1 TARG $v VAL=$h CROSS=1" \
             "meas tran d2_$n TRIG v(${n}_$in) VAL=$h FALL=1 TARG $v VAL=$h CROSS=2" \
             "meas tran s1_$n TRIG $v $e1" \
@@ -86,14 +91,30 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
             "meas tran q1_$n INTEG i(v$n) FROM=${t1}n TO=@T2@n" \
             "meas tran q2_$n INTEG i(v$n) FROM=@T2@n TO=@T3@n" \
             "meas tran p1_$n INTEG i(v${n}_$in) FROM=${t1}n TO=@P1@n" \
-            "meas tran p2_$n INTEG i(v${n}_$in) FROM=@T2@n TO=@P2@n"
+            "meas tran p2_$n INTEG i(v${n}_$in) FROM=@T2@n TO=@P2@n"]
+        set names [lmap m $meas {lindex $m 2}]
+        set points {}
+        foreach s $slews i {0 1 2 3 4 5 6} {
+            foreach c $loads j {0 1 2 3 4 5 6} {
+                set r [expr {$s / 0.6}]
+                # the top load is chosen per drive (its 20-80% edge near 2 ns at
+                # tt): the output's share of the window scales with c / top
+                set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
+                set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
+                set pmap [list @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
+                set ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nreset\n"
+                append ctl "tran 1p ${t3}n 0 [format %.4g [expr {min(0.02, $W / 150)}]]n\n"
+                foreach m $meas { append ctl "[string map $pmap $m]\n" }
+                foreach nm $names { append ctl "echo HU ${nm}_${i}_$j \$&$nm\n" }
+                append ctl "destroy all\n"
+                lappend points $ctl
+            }
+        }
+        lappend arcs [list $text $points]
         incr a
     }
-    set names [lmap m $meas {lindex $m 2}]
-    set ctl "set noaskquit\n"
-    # leakage: copies held in each input state, a second circuit of the same
-    # session that only sees an operating point (in the transients they would
-    # multiply the matrix for nothing)
+    # leakage: copies held in each input state, a circuit of the same session
+    # that only sees an operating point
     set leak ""
     foreach {k want} $rows {
         set n l$k
@@ -103,25 +124,25 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
         foreach o $outs { dict set map $o ${n}_$o }
         append leak [instance $n $netlist $cell $map] \n
     }
-    set post "source @LEAK@\nop\n"
+    set post "op\n"
     foreach {k want} $rows { append post "echo HU lk_l$k \$&i(vl$k)\n" }
-    foreach s $slews i {0 1 2 3 4 5 6} {
-        foreach c $loads j {0 1 2 3 4 5 6} {
-            set r [expr {$s / 0.6}]
-            # the top load is chosen per drive (its 20-80% edge near 2 ns at
-            # tt): the output's share of the window scales with c / top
-            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
-            set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
-            set map [list @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
-            append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nreset\n"
-            append ctl "tran 1p ${t3}n 0 [format %.4g [expr {min(0.02, $W / 150)}]]n\n"
-            foreach m $meas { append ctl "[string map $map $m]\n" }
-            foreach n $names { append ctl "echo HU ${n}_${i}_$j \$&$n\n" }
-            append ctl "destroy all\n"
-        }
+    list $arcs $leak $post
+}
+
+# The session: the first arc is its deck, the other arcs and the leakage
+# circuit are sourced in turn.
+proc ::hv::char_session {dir tag corner net arcs leak post} {
+    set ctl "set noaskquit\n"; set more {}
+    set i 0
+    foreach arc $arcs {
+        lassign $arc text points
+        if {$i > 0} { lappend more $text; append ctl "source @C$i@\n" }
+        append ctl [join $points ""]
+        incr i
     }
-    append ctl $post
-    list $text $ctl $leak
+    append ctl "source @LEAK@\n$post"
+    set first [expr {[llength $arcs] ? [lindex $arcs 0 0] : $leak}]
+    run_control $dir $tag $corner [list $net] $first $ctl $leak $more
 }
 
 # Sum of products of an output, from the truth table, in Liberty syntax.
@@ -215,8 +236,8 @@ proc ::hv::characterize_run {dir cell vfile corner maxcap} {
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [char_deck $net $cell $truth $vdd $loads] text ctl leak
-    set res [run_control $dir char_$cell $corner [list $net] $text $ctl $leak]
+    lassign [char_deck $net $cell $truth $vdd $loads] arcs leak post
+    set res [char_session $dir char_$cell $corner $net $arcs $leak $post]
     set idx1 "index_1(\"[join $slews {, }]\");"
     set idx2 "index_2(\"[join $loads {, }]\");"
     set half [lmap l $loads {expr {0.5 * $l * $vdd * $vdd}}]

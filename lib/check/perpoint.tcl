@@ -11,20 +11,6 @@ if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::hv::root lib check ext.tcl]
 
-# The .control text of char_deck cut into its points and its leakage part.
-proc ::hv::char_points {ctl} {
-    set body [string range $ctl [string first "alterparam sl=" $ctl] end]
-    set cut [string first "source @LEAK@" $body]
-    set points [string range $body 0 [expr {$cut - 1}]]
-    set post [string range $body $cut end]
-    set list {}
-    foreach p [lrange [split [string map [list "alterparam sl=" \x01alterparam\ sl=] $points] \x01] 1 end] {
-        lappend list $p
-    }
-    # the leakage circuit run as a deck of its own: its operating point and prints
-    list $list [string map [list "source @LEAK@\n" ""] $post]
-}
-
 proc ::hv::perpoint {cell corner} {
     set rd [ensure_ref $cell]
     check_ext $rd $cell
@@ -38,21 +24,24 @@ proc ::hv::perpoint {cell corner} {
     set truth [truth_table $vfile $cell $dir]
     set vdd [dict get [corner $corner] vdd]
     set loads [geometric 0.0005 $maxcap 7]
-    lassign [char_deck $net $cell $truth $vdd $loads] text ctl leak
-    lassign [char_points $ctl] points post
+    lassign [char_deck $net $cell $truth $vdd $loads] arcs leak post
     # the session, as lib.tcl runs it
     set w0 [clock milliseconds]; set c0 [cpu_s]
-    set session [run_control $dir session $corner [list $net] $text $ctl $leak]
-    set fig [dict create cell $cell corner $corner points [llength $points] \
+    set session [char_session $dir session $corner $net $arcs $leak $post]
+    set npoints [tcl::mathop::+ {*}[lmap arc $arcs {llength [lindex $arc 1]}]]
+    set fig [dict create cell $cell corner $corner points $npoints \
         session_s [expr {([clock milliseconds] - $w0) / 1000.0}] session_cpu_s [expr {[cpu_s] - $c0}]]
     foreach {way full} {kit 1 same 0} {
         if {$full} { set ::env(HULVET_FULL_MODELS) 1 } else { unset -nocomplain ::env(HULVET_FULL_MODELS) }
         set w0 [clock milliseconds]; set c0 [cpu_s]
         set res [dict create]
         set i 0
-        foreach p $points {
-            set r [run_control $dir p[incr i]_$way $corner [list $net] $text "set noaskquit\n$p"]
-            set res [dict merge $res $r]
+        foreach arc $arcs {
+            lassign $arc text points
+            foreach p $points {
+                set r [run_control $dir p[incr i]_$way $corner [list $net] $text "set noaskquit\n$p"]
+                set res [dict merge $res $r]
+            }
         }
         set res [dict merge $res [run_control $dir leak_$way $corner [list $net] $leak $post]]
         dict set fig ${way}_s [expr {([clock milliseconds] - $w0) / 1000.0}]
