@@ -38,6 +38,11 @@ wall times are higher than CPU times):
   of the same session, and the delay/energy arc runs as its own circuit and transient (its own stop
   time). tpd, energy, input cap and every settled output are unchanged; leakage is the operating
   point (fa_tg 13.27 -> 13.36 pW: the transient's value was still settling).
+- Characterization: each arc is its own circuit and transient in the one session (in a shared
+  transient every instance took every arc's time steps): hu_fa_tg_1 105 -> 62.5 s per corner. The
+  committed Liberty was regenerated (numbers move at the simulator's step noise, up to 2.8% on a
+  0.02 ns transition; the commit message lists each file). One session against one ngspice process
+  per table point (as lctime and CharLib): `tclsh lib/check/perpoint.tcl CELL`, in reports/cells.md.
 - DRC: one Magic session checks both arrangements; one KLayout process (lib/klayout/kdrc.rb)
   assembles them 100 um apart and runs the kit deck once, on one thread: 14 s -> 5 s per check.
 - Builds are keyed on a hash of all their inputs (reference build, extraction, characterization, a
@@ -48,11 +53,11 @@ wall times are higher than CPU times):
 | one core, CPU s (wall s) | before (3f05ae5) | now |
 |---|---|---|
 | `hulvet check nand2` (the reference) | 44.9 (45.5) | 7.7 (8.1) |
-| `hulvet check fa_tg` (the reference) | 419.6 (471) | 33.7 (36.3) after the leakage change; DRC since -9 s |
+| `hulvet check fa_tg` (the reference) | 419.6 (471) | 22.6 (23.2), the reference's figures (5.1) included |
 | `make ref LAB=inv` from nothing | 63-75 s (issue 15) | 4.9 (6.2); 0.4 s when current |
 | `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 214 (232) |
 | characterization hu_nand2_1, tt | 22.8 | 4.0 |
-| characterization hu_fa_tg_1, tt | | 105 (125) |
+| characterization hu_fa_tg_1, tt (6 arcs) | 105 | 62.5 (63.7) |
 | `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load |
 
 ## The student's words
