@@ -4,34 +4,44 @@ Every figure: tt_025C_1v80, 1.8 V, each cell extracted with R and C by the same 
 
 | lab | cell | area um2 | Cin fF | tpd ps | energy fJ | leak pW | kit twin | area um2 | Cin fF | tpd ps | energy fJ | leak pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| and2 | hu_and2_1 | 7.66 | 1.93 | 138.3 | 25.46 | 5.36 | and2_1 | 6.26 | 1.54 | 161.1 | 22.34 | 4.14 |
-| buf | hu_buf_2 | 7.66 | 2.01 | 151.8 | 41.85 | 5.5 | buf_2 | 5.0 | 1.75 | 150.6 | 38.25 | 4.18 |
-| fa_tg | hu_fa_tg_1 | 27.37 | 9.48 | 170.0 | 30.5 | 13.27 | fa_1 | 20.02 | 6.97 | 336.5 | 54.99 | 8.75 |
+| and2 | hu_and2_1 | 7.66 | 1.93 | 138.3 | 25.46 | 5.38 | and2_1 | 6.26 | 1.54 | 161.1 | 22.34 | 4.14 |
+| buf | hu_buf_2 | 7.66 | 2.01 | 151.8 | 41.85 | 5.51 | buf_2 | 5.0 | 1.75 | 150.6 | 38.25 | 4.21 |
+| fa_tg | hu_fa_tg_1 | 27.37 | 9.48 | 170.0 | 30.5 | 13.36 | fa_1 | 20.02 | 6.97 | 336.5 | 54.99 | 8.75 |
 | inv | hu_inv_1 | 3.28 | 2.11 | 93.4 | 15.75 | 1.38 | inv_1 | 3.75 | 2.42 | 75.5 | 16.23 | 1.46 |
 | inv2 | hu_inv_2 | 4.38 | 3.93 | 91.0 | 30.19 | 2.75 | inv_2 | 3.75 | 4.7 | 73.7 | 31.03 | 2.92 |
-| inv4 | hu_inv_4 | 6.57 | 7.65 | 92.5 | 58.66 | 5.5 | inv_4 | 6.26 | 9.6 | 76.7 | 60.91 | 5.83 |
+| inv4 | hu_inv_4 | 6.57 | 7.65 | 92.5 | 58.66 | 5.51 | inv_4 | 6.26 | 9.6 | 76.7 | 60.91 | 5.78 |
 | nand2 | hu_nand2_1 | 4.38 | 2.12 | 110.9 | 16.28 | 1.37 | nand2_1 | 3.75 | 2.48 | 89.8 | 16.99 | 1.45 |
 | nor2 | hu_nor2_1 | 6.57 | 3.56 | 110.9 | 19.88 | 2.76 | nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 1.49 |
-| or2 | hu_or2_1 | 9.85 | 3.44 | 145.4 | 29.72 | 4.28 | or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
+| or2 | hu_or2_1 | 9.85 | 3.44 | 145.4 | 29.72 | 4.26 | or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
 | tg_mux | hu_mux2_tg_1 | 8.76 | 3.74 | 87.0 | 3.71 | 6.11 | mux2_1 | 11.26 | 3.5 | 279.5 | 22.08 | 6.64 |
 | tg_mux2 | hu_mux2_tg_2 | 10.95 | 5.59 | 86.5 | 5.31 | 10.17 | mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
 | tie | hu_tie_1 | 4.38 | - | - | - | 0.0 | conb_1 | 3.75 | - | - | - | 0.0 |
-| xor3 | hu_xor3_tg_1 | 25.18 | 3.88 | 332.1 | 41.68 | 10.73 | xor3_1 | 23.77 | 2.38 | 346.9 | 58.72 | 15.6 |
+| xor3 | hu_xor3_tg_1 | 25.18 | 3.88 | 332.1 | 41.68 | 10.73 | xor3_1 | 23.77 | 2.38 | 346.9 | 58.72 | 15.59 |
 
-## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine; inside make test eight run at once on 8 cores, so these are loaded times: hu_inv_1 alone takes about 6 s per corner)
+## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine, so times under whatever else ran: hu_inv_1 alone takes about 1.4 s per corner, hu_nand2_1 4 s)
 
 | cell | tt_025C_1v80 s | ss_100C_1v60 s |
 |---|---|---|
-| hu_and2_1 | 109.8 | 37.4 |
-| hu_buf_2 | 112.1 | 26.4 |
-| hu_fa_tg_1 | 197.8 | 87.7 |
-| hu_inv_1 | 101.3 | 17.8 |
-| hu_inv_2 | 109.5 | 19.9 |
-| hu_inv_4 | 102.1 | 24.6 |
-| hu_mux2_tg_1 | 31.1 | 22.4 |
-| hu_mux2_tg_2 | 37.6 | 22.1 |
-| hu_nand2_1 | 105.4 | 30.1 |
-| hu_nor2_1 | 110.1 | 30.0 |
-| hu_or2_1 | 37.8 | 24.1 |
-| hu_tie_1 | 16.3 | 13.4 |
-| hu_xor3_tg_1 | 34.6 | 25.8 |
+| hu_and2_1 | 9.2 | 9.3 |
+| hu_buf_2 | 4.5 | 4.5 |
+| hu_fa_tg_1 | 109.6 | 125.1 |
+| hu_inv_1 | 1.2 | 1.1 |
+| hu_inv_2 | 2.7 | 3.4 |
+| hu_inv_4 | 5.8 | 6.1 |
+| hu_mux2_tg_1 | 9.7 | 11.0 |
+| hu_mux2_tg_2 | 19.4 | 20.6 |
+| hu_nand2_1 | 3.7 | 3.4 |
+| hu_nor2_1 | 5.1 | 8.0 |
+| hu_or2_1 | 16.8 | 18.4 |
+| hu_tie_1 | 0.2 | 0.1 |
+| hu_xor3_tg_1 | 42.5 | 43.7 |
+
+## One session per cell and corner against one ngspice process per table point
+
+lib/check/perpoint.tcl: hu_nand2_1, tt_025C_1v80, the same deck and 98 points (every arc, 7 slews x 7 loads) and the same leakage circuit; one process per point as lctime and CharLib run, each loading the models again. CPU = user + sys of ngspice (the machine may be shared: wall times are loaded). Every measured value is the same both ways (largest relative difference 0).
+
+| run | wall s | CPU s | CPU ratio to the session |
+|---|---|---|---|
+| one session (lib/check/lib.tcl) | 3.1 | 3.1 | 1 |
+| one process per point, the kit's whole sky130.lib.spice | 755.1 | 600.2 | 193 |
+| one process per point, the session's trimmed models | 15.9 | 10.1 | 3.3 |
