@@ -55,10 +55,15 @@ wall times are higher than CPU times):
 | `hulvet check nand2` (the reference) | 44.9 (45.5) | 7.7 (8.1) |
 | `hulvet check fa_tg` (the reference) | 419.6 (471) | 22.6 (23.2), the reference's figures (5.1) included |
 | `make ref LAB=inv` from nothing | 63-75 s (issue 15) | 4.9 (6.2); 0.4 s when current |
-| `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 214 (232) |
+| `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 134.7 (223, loaded) |
 | characterization hu_nand2_1, tt | 22.8 | 4.0 |
-| characterization hu_fa_tg_1, tt (6 arcs) | 105 | 62.5 (63.7) |
-| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load |
+| characterization hu_fa_tg_1, tt (6 arcs) | 105 (with the trimmed models) | 62.5 (63.7) |
+| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice) |
+
+make test jobs as measured on this branch (CPU s, `tclsh tests/run.tcl --job NAME`, 2 at a time, loaded
+machine): flow:ccs4 351, case:ccs4:cinb_cut 345, case:ccs4:carry_via_missing 300, sweep 280,
+block:ccs8 126, ref:fa_tg 135, ref:xor3 43, flow:fa_tg 31, case:fa_tg:* 18-22, flow:nand2 19,
+views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 
 ## The student's words
 
