@@ -42,6 +42,12 @@ corners: $(CELLS:%=corners-%)
 corners-%:
 	@tclsh lib/hulvet/corners.tcl $*
 
+# CDL of every cell with a schematic (and the device-free tap, fill): cells/CELL/CELL.cdl,
+# merged into build/cdl/hulvet.cdl (checked by tclsh lib/check/cdl.tcl)
+.PHONY: cdl
+cdl:
+	@tclsh lib/hulvet/cdl.tcl
+
 report:
 	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/report.tcl

@@ -47,6 +47,9 @@ proc phase2_jobs {} {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
     foreach cell [::hv::cell_names] { lappend jobs views:$cell }
+    source [file join $::root lib hulvet cdl.tcl]
+    foreach cell [::hv::cdl_cells] { lappend jobs cdl:$cell }
+    lappend jobs cdl:hu_mux2_tg_1:damage
     # damaged copies: kind, cell, arguments
     foreach {kind cell args} {
         spacing hu_inv_1 {}   spacing hu_nand2_1 {}   spacing hu_mux2_tg_1 {}   spacing hu_or2_1 {}
@@ -308,6 +311,27 @@ proc run_job {job} {
                     expect {[verdict $out LVS] eq "FAIL" || [verdict $out "function tt"] eq "FAIL"} "neither LVS nor function failed:\n$out"
                 }
                 foreach step $must { expect {[verdict $out $step] eq "FAIL"} "'$step' did not fail:\n$out" }
+            }]
+        }
+        cdl {
+            set cell $lab
+            source [file join $::root lib check cdl.tcl]
+            if {$file eq "damage"} {
+                return [test "damage: $cell's CDL with one W changed is caught (regeneration differs, LVS: device sizes differ)" {
+                    set cdl [::hv::slurp [file join $::root cells $cell $cell.cdl]]
+                    regsub -line {^(M\S+ .* nfet_01v8 m=1 w=)\S+} $cdl {\10.99} damaged
+                    expect {$damaged ne $cdl} "the damage changed nothing"
+                    set copy [::hv::build_dir test damage cdl ${cell}_w.cdl]
+                    ::hv::spit $copy $damaged
+                    set bad [join [::hv::check_cdl $cell $copy] \n]
+                    expect {[string match "*differs from a regeneration*" $bad]} "the regeneration check passed it:\n$bad"
+                    expect {[string match "*device sizes differ*" $bad]} "LVS passed it:\n$bad"
+                }]
+            }
+            set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins"}]
+            return [test "$cell: committed CDL equals a regeneration; $lvs" {
+                set bad [::hv::check_cdl $cell]
+                expect {![llength $bad]} [join $bad \n]
             }]
         }
         compare {
