@@ -24,11 +24,20 @@ proc ::hv::verilog_directions {vfile cell} {
     set v [slurp $vfile]
     regsub -all {//[^\n]*} $v {} v
     regsub -all {/\*.*?\*/} $v {} v
-    if {![regexp "module\\s+$cell\\M\[^;\]*;(.*?)endmodule" $v -> body]} {
+    if {![regexp "module\\s+$cell\\M\\s*(?:#\\s*\\(\[^)\]*\\)\\s*)?\\((\[^)\]*)\\)\\s*;(.*?)endmodule" $v -> header body]} {
         fail "[file tail $vfile] has no module $cell"
     }
+    # ANSI header (module m (input A, output Y);): each port takes the last direction named
+    set stmts [split $body ";"]
+    if {[regexp {\m(input|output|inout)\M} $header]} {
+        set kind ""
+        foreach port [split $header ,] {
+            if {[regexp {^\s*(input|output|inout)\s+(.*)$} $port -> kind rest]} { set port $rest }
+            lappend stmts "$kind $port"
+        }
+    }
     set dirs [dict create]
-    foreach stmt [split $body ";"] {
+    foreach stmt $stmts {
         if {![regexp {^\s*(input|output|inout)\s+(?:wire\s+|reg\s+)?(.*)$} $stmt -> kind names]} continue
         if {[string match {*\[*} $names]} { fail "[file tail $vfile]: bus port '$names': CDL pins of buses are not written by this generator" }
         foreach n [split [string map [list " " "" \t "" \n ""] $names] ,] {
@@ -96,7 +105,7 @@ proc ::hv::cdl_directions {cell} {
         foreach {p kind x y} [dict get $rec pins] {
             set d [dict get {input I output O inout B} $kind]
             if {![dict exists $vdirs $p]} { fail "$cell: cell.tcl names pin $p, $cell.v does not" }
-            if {[dict get $vdirs $p] ne $d} { fail "$cell: pin $p is $kind in cell.tcl but [dict get $vdirs $p] in $cell.v" }
+            if {[dict get $vdirs $p] ne $d} { fail "$cell: pin $p is $kind in cell.tcl but [dict get {I input O output B inout} [dict get $vdirs $p]] in $cell.v" }
         }
     }
     set dirs [dict create]
