@@ -8,6 +8,8 @@
 #   elements ... Not checked"): its CDL must hold no device and its LEF's pins.
 # Alone: tclsh lib/check/cdl.tcl [CELL ...] [--file CELL.cdl]   (no CELL: every cell
 # with a CDL; --file: check that file in place of the committed one). Exit 1 on FAIL.
+#   tclsh lib/check/cdl.tcl --block DESIGN   the routed block (after make -f block/Makefile
+#   lvs DESIGN=...) against the merged CDL with the block's netlist in CDL appended.
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join $::hv::root lib hulvet cdl.tcl]
 
@@ -52,25 +54,30 @@ proc ::hv::cdl_extract {cell dir} {
 
 # LVS of the extraction against CDL (plus the CDL of each placed cell); {ok why report}.
 proc ::hv::cdl_lvs {cell cdl dir} {
-    need netgen
     set layout [cdl_extract $cell $dir/ext]
     set text [slurp $cdl]
     foreach sub [subcells_of [file join [cells_dir] $cell layout.tcl]] {
         append text \n [slurp [file join [cells_dir] $sub $sub.cdl]]
     }
+    cdl_netgen $cell $layout $text $dir
+}
+
+# netgen: cell TOP of the layout netlist against the CDL text; {ok why report}.
+proc ::hv::cdl_netgen {top layout text dir} {
+    need netgen
     spit $dir/source.cdl $text
     set models [lsort -unique [lmap {- m} [regexp -all -inline -line {^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $text] {set m}]]
     cdl_lvs_setup $dir $models
-    set report $dir/$cell.lvs
+    set report $dir/$top.lvs
     file delete $report
-    spit $dir/lvs.tcl [string map [list @L@ $layout @D@ $dir @C@ $cell @R@ $report] {
+    spit $dir/lvs.tcl [string map [list @L@ $layout @D@ $dir @C@ $top @R@ $report] {
 set f1 [readnet spice @L@]
 set f2 [readnet spice @D@/cdl_devices.spice]
 readnet spice @D@/source.cdl $f2
 lvs "$f1 @C@" "$f2 @C@" @D@/cdl_setup.tcl @R@
 }]
     set out [run netgen -batch source $dir/lvs.tcl]
-    if {![file exists $report]} { fail "netgen wrote no report for $cell:\n$out" }
+    if {![file exists $report]} { fail "netgen wrote no report for $top:\n$out" }
     set r [slurp $report]
     set why {}
     if {![string match "*Circuits match uniquely*" $r]} { lappend why "circuits do not match uniquely" }
@@ -79,6 +86,20 @@ lvs "$f1 @C@" "$f2 @C@" @D@/cdl_setup.tcl @R@
     if {[string match "*Netlists do not match*" $r]} { lappend why "netlists do not match" }
     if {![string match "*Final result: Circuits match uniquely*" $r]} { lappend why "final result is not a unique match" }
     list [expr {![llength $why]}] $why $report
+}
+
+# A routed block (make -f block/Makefile lvs DESIGN=...) against the merged CDL
+# with its netlist appended: build/cdl/DESIGN.cdl.
+proc ::hv::check_cdl_block {design} {
+    set layout [build_dir block ${design}_ext.spice]
+    if {![file exists $layout]} { fail "no $layout: run make -f block/Makefile lvs DESIGN=$design first" }
+    set text [cdl_block $design]
+    spit [build_dir cdl $design.cdl] $text
+    set dir [build_dir test cdl block_$design]
+    file mkdir $dir
+    lassign [cdl_netgen $design $layout $text $dir] ok why report
+    if {$ok} { return {} }
+    list "block $design LVS of the routed extraction against build/cdl/$design.cdl: [join $why {, }] ($report)"
 }
 
 # Problems of CELL's CDL (default the committed one); empty = PASS.
@@ -114,6 +135,13 @@ if {[info script] eq $::argv0} {
         set argv [lreplace $argv $i $i+1]
     }
     set fails 0
+    if {[set i [lsearch $argv --block]] >= 0} {
+        set design [lindex $argv $i+1]
+        if {[catch {::hv::check_cdl_block $design} bad]} { puts "FAIL $bad"; exit 1 }
+        if {[llength $bad]} { puts "FAIL $design\n     [join $bad "\n     "]"; exit 1 }
+        puts "PASS block $design against build/cdl/$design.cdl"
+        exit 0
+    }
     if {[catch {
         foreach cell [expr {[llength $argv] ? $argv : [::hv::cdl_cells]}] {
             set t0 [clock milliseconds]

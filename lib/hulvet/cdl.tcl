@@ -39,9 +39,13 @@ proc ::hv::verilog_directions {vfile cell} {
     set dirs [dict create]
     foreach stmt $stmts {
         if {![regexp {^\s*(input|output|inout)\s+(?:wire\s+|reg\s+)?(.*)$} $stmt -> kind names]} continue
-        if {[string match {*\[*} $names]} { fail "[file tail $vfile]: bus port '$names': CDL pins of buses are not written by this generator" }
+        # a bus [hi:lo] is one pin per bit, name[i], as Magic and OpenROAD name them
+        set range {}
+        if {[regexp {^\s*\[\s*(\d+)\s*:\s*(\d+)\s*\](.*)$} $names -> hi lo names]} { set range [list $hi $lo] }
         foreach n [split [string map [list " " "" \t "" \n ""] $names] ,] {
-            dict set dirs $n [dict get {input I output O inout B} $kind]
+            if {![llength $range]} { dict set dirs $n [dict get {input I output O inout B} $kind]; continue }
+            lassign $range hi lo
+            for {set i $hi} {$i >= $lo} {incr i -1} { dict set dirs "$n\[$i\]" [dict get {input I output O inout B} $kind] }
         }
     }
     return $dirs
@@ -131,6 +135,46 @@ proc ::hv::cdl_wrap {tokens} {
     join $lines \n
 }
 
+# Device and instance lines of a schematic body (SPICE X lines) in CDL; src names
+# the schematic in messages.
+proc ::hv::cdl_lines {src body} {
+    set text ""
+    foreach line $body {
+        if {[string match "\\**" $line]} { append text "$line\n"; continue }
+        set tok [regexp -all -inline {\S+} $line]
+        set inst [lindex $tok 0]
+        if {![string match -nocase x* $inst]} { fail "$src: '$line': only X lines (devices, cells) are written to CDL" }
+        set params [lsearch -all -inline -glob $tok *=*]
+        set nodes [lsearch -all -inline -not -glob [lrange $tok 1 end] *=*]
+        set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
+        if {[regexp {^sky130_fd_pr__([np]fet_\w+)$} $model -> short]} {
+            if {[llength $nodes] != 4} { fail "$src: '$line': a transistor has four nodes" }
+            set p [dict create m 1]
+            foreach kv $params {
+                lassign [split $kv =] k v
+                set k [string tolower $k]
+                if {$k ni {w l m}} { fail "$src: '$line': parameter $k is not written to CDL (w, l, m only)" }
+                if {![string is double -strict $v]} { fail "$src: '$line': $k=$v is not a number in um" }
+                dict set p $k $v
+            }
+            foreach k {w l} { if {![dict exists $p $k]} { fail "$src: '$line': no $k" } }
+            append text [cdl_wrap [list M[string range $inst 1 end] {*}$nodes $short \
+                m=[dict get $p m] w=[dict get $p w] l=[dict get $p l] mult=1]] \n
+        } elseif {[file exists [file join [cells_dir] $model $model.spice]]} {
+            # an instance of our cell: its nets in that cell's CDL pin order
+            lassign [schematic_subckt [file join [cells_dir] $model $model.spice]] - subpins
+            if {[llength $nodes] != [llength $subpins]} { fail "$src: '$line': $model has [llength $subpins] pins" }
+            set net [dict create]
+            foreach sp $subpins n $nodes { dict set net $sp $n }
+            set cdlpins [cdl_pin_order [cdl_directions $model]]
+            append text [cdl_wrap [list $inst {*}[lmap sp $cdlpins {dict get $net $sp}] / $model]] \n
+        } else {
+            fail "$src: '$line': $model is neither a kit transistor nor one of our cells"
+        }
+    }
+    return $text
+}
+
 # CDL text of one cell (its .SUBCKT ... .ENDS).
 proc ::hv::cdl_subckt {cell} {
     set dirs [cdl_directions $cell]
@@ -143,39 +187,7 @@ proc ::hv::cdl_subckt {cell} {
         return "$text.ENDS $cell\n"
     }
     lassign [schematic_subckt $spice] - pins body
-    foreach line $body {
-        if {[string match "\\**" $line]} { append text "$line\n"; continue }
-        set tok [regexp -all -inline {\S+} $line]
-        set inst [lindex $tok 0]
-        if {![string match -nocase x* $inst]} { fail "$cell.spice: '$line': only X lines (devices, cells) are written to CDL" }
-        set params [lsearch -all -inline -glob $tok *=*]
-        set nodes [lsearch -all -inline -not -glob [lrange $tok 1 end] *=*]
-        set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
-        if {[regexp {^sky130_fd_pr__([np]fet_\w+)$} $model -> short]} {
-            if {[llength $nodes] != 4} { fail "$cell.spice: '$line': a transistor has four nodes" }
-            set p [dict create m 1]
-            foreach kv $params {
-                lassign [split $kv =] k v
-                set k [string tolower $k]
-                if {$k ni {w l m}} { fail "$cell.spice: '$line': parameter $k is not written to CDL (w, l, m only)" }
-                if {![string is double -strict $v]} { fail "$cell.spice: '$line': $k=$v is not a number in um" }
-                dict set p $k $v
-            }
-            foreach k {w l} { if {![dict exists $p $k]} { fail "$cell.spice: '$line': no $k" } }
-            append text [cdl_wrap [list M[string range $inst 1 end] {*}$nodes $short \
-                m=[dict get $p m] w=[dict get $p w] l=[dict get $p l] mult=1]] \n
-        } elseif {[file exists [file join [cells_dir] $model $model.spice]]} {
-            # an instance of our cell: its nets in that cell's CDL pin order
-            lassign [schematic_subckt [file join [cells_dir] $model $model.spice]] - subpins
-            if {[llength $nodes] != [llength $subpins]} { fail "$cell.spice: '$line': $model has [llength $subpins] pins" }
-            set net [dict create]
-            foreach sp $subpins n $nodes { dict set net $sp $n }
-            set cdlpins [cdl_pin_order [cdl_directions $model]]
-            append text [cdl_wrap [list $inst {*}[lmap sp $cdlpins {dict get $net $sp}] / $model]] \n
-        } else {
-            fail "$cell.spice: '$line': $model is neither a kit transistor nor one of our cells"
-        }
-    }
+    append text [cdl_lines $cell.spice $body]
     return "$text.ENDS $cell\n"
 }
 
@@ -204,6 +216,36 @@ proc ::hv::cdl_merged {cells} {
     append text "* CELL.v and cell.tcl (make cdl). Kit device names, W and L in um.\n"
     foreach c $cells { append text "\n[cdl_subckt $c]" }
     return $text
+}
+
+# A routed block's netlist in CDL, after every cell's: build/block/DESIGN_sch.spice
+# (written by block/lvs.tcl from block/DESIGN.v) converted, its pin directions from
+# block/DESIGN.v. The block is not a library cell: this is for its LVS only.
+proc ::hv::cdl_block {design} {
+    set sch [build_dir block ${design}_sch.spice]
+    if {![file exists $sch]} { fail "no $sch: run make -f block/Makefile lvs DESIGN=$design first" }
+    set top ""; set in 0
+    foreach line [split [slurp $sch] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$design\\s" $line]} { set in 1; set top "" }
+        if {$in} { append top $line \n }
+        if {$in && [regexp -nocase {^\.ends} $line]} { set in 0 }
+    }
+    if {$top eq ""} { fail "$sch has no .subckt $design" }
+    set tmp [build_dir cdl ${design}_top.spice]
+    spit $tmp $top
+    lassign [schematic_subckt $tmp] - pins body
+    set vdirs [verilog_directions [file join $::hv::root block $design.v] $design]
+    set dirs [dict create]
+    foreach p $pins {
+        if {$p in $::hv::power_pins} { dict set dirs $p P } \
+        elseif {[dict exists $vdirs $p]} { dict set dirs $p [dict get $vdirs $p] } \
+        else { fail "$design: netlist pin $p is not a port of block/$design.v" }
+    }
+    set order [cdl_pin_order $dirs]
+    set text "[cdl_merged [cdl_cells]]\n.SUBCKT $design [join $order]\n"
+    append text "*.PININFO [join [lmap p $order {string cat $p : [string map {P I} [dict get $dirs $p]]}]]\n"
+    append text [cdl_lines block/$design.v $body]
+    return "$text.ENDS $design\n"
 }
 
 proc ::hv::write_cdl {cells into} {
