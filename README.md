@@ -43,7 +43,7 @@ on this 8-core machine about a quarter of that.
 | `make check-views` | the committed views equal a fresh regeneration (Liberty numbers at 4 significant digits), and the first arc re-simulates within 10% of its table |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
-| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL) |
+| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 
