@@ -47,6 +47,9 @@ proc phase2_jobs {} {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
     foreach cell [::hv::cell_names] { lappend jobs views:$cell }
+    source [file join $::root lib hulvet cdl.tcl]
+    foreach cell [::hv::cdl_cells] { lappend jobs cdl:$cell }
+    lappend jobs cdl:hu_mux2_tg_1:damage
     # damaged copies: kind, cell, arguments
     foreach {kind cell args} {
         spacing hu_inv_1 {}   spacing hu_nand2_1 {}   spacing hu_mux2_tg_1 {}   spacing hu_or2_1 {}
@@ -142,7 +145,7 @@ proc run_job {job} {
         }
         block {
             set design $lab
-            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics; OpenSTA tt/ss with routed parasitics; Icarus on the routed netlist" {
+            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics and with our merged CDL; OpenSTA tt/ss with routed parasitics; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
                 puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
                 set log [::hv::slurp [file join $::root build block $design.flow.log]]
@@ -153,6 +156,10 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
                 expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                # the merged CDL is an LVS source for the routed block too
+                source [file join $::root lib check cdl.tcl]
+                set bad [::hv::check_cdl_block $design]
+                expect {![llength $bad]} [join $bad \n]
             }]
         }
         sweep {
@@ -308,6 +315,27 @@ proc run_job {job} {
                     expect {[verdict $out LVS] eq "FAIL" || [verdict $out "function tt"] eq "FAIL"} "neither LVS nor function failed:\n$out"
                 }
                 foreach step $must { expect {[verdict $out $step] eq "FAIL"} "'$step' did not fail:\n$out" }
+            }]
+        }
+        cdl {
+            set cell $lab
+            source [file join $::root lib check cdl.tcl]
+            if {$file eq "damage"} {
+                return [test "damage: $cell's CDL with one W changed is caught (regeneration differs, LVS: device sizes differ)" {
+                    set cdl [::hv::slurp [file join $::root cells $cell $cell.cdl]]
+                    regsub -line {^(M\S+ .* nfet_01v8 m=1 w=)\S+} $cdl {\10.99} damaged
+                    expect {$damaged ne $cdl} "the damage changed nothing"
+                    set copy [::hv::build_dir test damage cdl ${cell}_w.cdl]
+                    ::hv::spit $copy $damaged
+                    set bad [join [::hv::check_cdl $cell $copy] \n]
+                    expect {[string match "*differs from a regeneration*" $bad]} "the regeneration check passed it:\n$bad"
+                    expect {[string match "*device sizes differ*" $bad]} "LVS passed it:\n$bad"
+                }]
+            }
+            set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins"}]
+            return [test "$cell: committed CDL equals a regeneration; $lvs" {
+                set bad [::hv::check_cdl $cell]
+                expect {![llength $bad]} [join $bad \n]
             }]
         }
         compare {
