@@ -332,3 +332,15 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
     rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
+
+# ---- shapes of hu_nand3_1, hu_nor3_1, hu_nand2_2, hu_nor2_2, hu_and3_1, hu_or3_1 ----
+
+# A narrow poly contact for gates on the contacted 0.43 um pitch: the pad is
+# 0.27 wide (0.05 over the cut along x) and 0.33 tall (licon.8a's 0.08 along y),
+# with its li1 pad 0.17 x 0.33 over it (li.5 along y). Pads of neighbouring
+# gates must then sit 0.48 apart (poly.2 0.21 between pads).
+proc ::hu::pcon_v {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut pc $x $y
+    li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}

@@ -1,0 +1,17 @@
+// hu_nand3_1: Y = !(A & B & C). Delays in the specify block are generated from the tt
+// Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_nand3_1 (Y, A, B, C);
+    output Y;
+    input  A, B, C;
+    nand (Y, A, B, C);
+    specify
+        // BEGIN generated delays
+        (A => Y) = (0.1073, 0.0999);
+        (B => Y) = (0.1182, 0.1100);
+        (C => Y) = (0.1288, 0.1142);
+        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
