@@ -1,0 +1,17 @@
+// hu_nor3_1: Y = !(A | B | C). Delays in the specify block are generated from the tt
+// Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_nor3_1 (Y, A, B, C);
+    output Y;
+    input  A, B, C;
+    nor (Y, A, B, C);
+    specify
+        // BEGIN generated delays
+        (A => Y) = (0.2522, 0.0572);
+        (B => Y) = (0.2860, 0.0619);
+        (C => Y) = (0.2991, 0.0631);
+        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
