@@ -1,0 +1,16 @@
+// hu_nor2_2: Y = !(A | B). Delays in the specify block are generated from the tt
+// Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_nor2_2 (Y, A, B);
+    output Y;
+    input  A, B;
+    nor (Y, A, B);
+    specify
+        // BEGIN generated delays
+        (A => Y) = (0.1127, 0.0430);
+        (B => Y) = (0.1313, 0.0465);
+        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
