@@ -1,0 +1,17 @@
+// hu_or3_1: X = A | B | C. Delays in the specify block are generated from the tt
+// Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_or3_1 (X, A, B, C);
+    output X;
+    input  A, B, C;
+    or (X, A, B, C);
+    specify
+        // BEGIN generated delays
+        (A => X) = (0.1301, 0.2319);
+        (B => X) = (0.1366, 0.2666);
+        (C => X) = (0.1383, 0.2797);
+        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
