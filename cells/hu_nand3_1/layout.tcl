@@ -27,16 +27,17 @@ foreach x {0.275 1.135} {
 }
 # Y: pfet drains at 0.705 and 1.565 joined under the VPWR strap, the nfet
 # drain at 1.565 brought up on met1
+# (each via clear of the diffusion contacts, so that it is one cut)
 foreach x {0.705 1.565} {
     hu::cut pdc $x $T::pcon_y
-    hu::cut pdc $x 1.58
     hu::li [expr {$x - 0.165}] 1.37 [expr {$x + 0.165}] 2.125
 }
+hu::cut pdc 0.705 1.58
 hu::li 0.54 1.37 1.73 1.54
 hu::dcon n 1.565 $T::ncon_y
-hu::li 1.48 0.255 1.65 0.6
-hu::via1 1.565 0.51
-hu::via1 1.565 1.455
-hu::m1 1.565 0.51 1.565 1.455
+hu::li 1.40 0.255 1.73 0.64
+hu::via1 1.565 0.55
+hu::via1 1.565 1.5
+hu::m1 1.565 0.55 1.565 1.5
 hu::pin Y output 1.40 1.70 1.73 1.87
 hu::finish

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797424078
+timestamp 1797429062
 << checkpaint >>
 rect -1260 -1308 1628 1784
 << nwell >>
@@ -46,10 +46,7 @@ rect 199 273 255 383
 rect 285 417 338 429
 rect 285 383 296 417
 rect 330 383 338 417
-rect 285 333 338 383
-rect 285 299 296 333
-rect 330 299 338 333
-rect 285 273 338 299
+rect 285 273 338 383
 << ndiffc >>
 rect 38 59 72 93
 rect 296 59 330 93
@@ -59,7 +56,6 @@ rect 124 383 158 417
 rect 124 299 158 333
 rect 210 383 244 417
 rect 296 383 330 417
-rect 296 299 330 333
 << poly >>
 rect 83 429 113 455
 rect 169 429 199 455
@@ -90,8 +86,7 @@ rect 71 190 105 224
 rect 167 190 201 224
 rect 263 190 297 224
 << locali >>
-rect 296 85 330 93
-rect 296 93 330 119
+rect 296 93 330 127
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -110,11 +105,12 @@ rect 280 383 296 417
 rect 330 383 346 417
 rect 108 299 124 333
 rect 158 308 174 333
-rect 280 333 346 383
-rect 280 308 296 333
+rect 280 317 346 383
+rect 280 308 296 317
 rect 158 299 296 308
-rect 108 274 296 299
-rect 330 274 346 333
+rect 108 283 296 299
+rect 330 283 346 317
+rect 108 274 346 283
 rect 71 224 105 240
 rect 71 174 105 190
 rect 167 224 201 240
@@ -123,10 +119,10 @@ rect 167 90 201 190
 rect 235 224 297 240
 rect 235 190 263 224
 rect 235 174 297 190
-rect 296 119 330 120
+rect 280 127 346 128
 rect 38 17 72 59
-rect 280 59 296 101
-rect 330 59 346 101
+rect 280 59 296 127
+rect 330 59 346 127
 rect 280 51 346 59
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -138,15 +134,13 @@ rect 29 459 63 493
 rect 121 459 155 493
 rect 213 459 247 493
 rect 305 459 339 493
-rect 296 299 330 308
-rect 296 274 330 299
+rect 296 283 330 317
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 << metal1 >>
-rect 296 85 330 93
-rect 296 93 330 119
+rect 296 93 330 127
 rect 0 493 368 524
 rect 0 459 29 493
 rect 63 459 121 493
@@ -154,15 +148,15 @@ rect 155 459 213 493
 rect 247 459 305 493
 rect 339 459 368 493
 rect 0 428 368 459
-rect 284 308 342 314
-rect 284 274 296 308
-rect 330 274 342 308
-rect 284 268 342 274
-rect 299 125 327 268
-rect 284 119 342 125
-rect 284 85 296 119
-rect 330 85 342 119
-rect 284 79 342 85
+rect 284 317 342 323
+rect 284 283 296 317
+rect 330 283 342 317
+rect 284 277 342 283
+rect 299 133 327 277
+rect 284 127 342 133
+rect 284 93 296 127
+rect 330 93 342 127
+rect 284 87 342 93
 rect 0 17 368 48
 rect 0 -17 29 17
 rect 63 -17 121 17

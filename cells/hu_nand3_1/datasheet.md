@@ -39,7 +39,7 @@ pads (0.27 x 0.33, licon.8a's 0.08 taken along y: `hu::pcon_v`), 0.48 apart so
 that poly.2 (0.21) holds between pads; the C pad leans left, A's right. With all
 three pads in the gap, no li1 crosses it at the strip's ends, so the nfet Y
 drain reaches the pfet drains on a short met1 strap in the cell's right column
-(x 1.565, y 0.51 .. 1.455). The two pfet Y drains join on li1 at y 1.37 .. 1.54,
+(x 1.565, y 0.55 .. 1.5, each via clear of the diffusion contacts). The two pfet Y drains join on li1 at y 1.37 .. 1.54,
 under the middle VPWR strap.
 
 ## Sizing
