@@ -2,30 +2,14 @@
 # in the kit twin's 5 sites. Gates B A A B on the contacted 0.43 pitch:
 #   nfet strip: VGND | B | stack | A | Y | A | stack | B | VGND
 #   pfet strip: Y | B | VPWR | A | Y | A | VPWR | B | Y
-# The two A gates share one bar and one contact over the middle column; the
-# nfet Y drain under it climbs to the pfet drains on met1, and the two B pads
-# (leaning out over the rail columns) join over met1 at y 1.87.
+# The two A gates share one bar and one contact over the middle column, the
+# two B pads lean out over the rail columns and join over met1 (hu::gates_baab);
+# the nfet Y drain under A's contact climbs to the pfet drains on met1.
 hu::begin hu_nand2_2
-set gates {0.43 0.86 1.29 1.72}
-hu::fets n 0.165 2.135 0.52 $gates
-hu::fets p 0.165 2.135 0.78 $gates
-foreach g $gates { hu::gate $g }
-set gy $T::gcon_y
-# A: bar from the left A gate to the right one, as tall as the narrow pad over
-# the middle column (a shorter bar leaves poly notches beside the pad)
-hu::rect poly 0.86 [expr {$gy - 0.165}] 1.44 [expr {$gy + 0.165}]
-hu::pcon_v 1.15 $gy
+hu::gates_baab
 hu::pin A input 1.065 0.87 1.235 1.2
-# B: a pad leaning out of each B gate, joined over met1
-hu::pcon_v 0.445 $gy
-hu::pcon_v 1.855 $gy
 # B's label above the via on its pad
 hu::pin B input 0.36 1.12 0.53 1.2
-foreach x {0.445 1.855} {
-    hu::via1 $x $gy
-    hu::m1 $x $gy $x 1.87
-}
-hu::m1h 0.445 1.855 1.87
 # rails: nfet sources at the ends, pfet sources between A and B
 foreach x {0.29 2.01} {
     hu::cut ndc $x $T::ncon_y
@@ -45,10 +29,7 @@ foreach x {0.29 1.15 2.01} {
     hu::li [expr {$x - 0.165}] 1.37 [expr {$x + 0.165}] 2.125
 }
 hu::li 0.125 1.37 2.175 1.54
-hu::dcon n 1.15 $T::ncon_y
-hu::li 0.985 0.255 1.315 0.64
-hu::via1 1.15 0.55
-hu::via1 1.15 1.5
-hu::m1 1.15 0.55 1.15 1.5
+hu::n_drain_up 1.15
+hu::riser 1.15 1.5
 hu::pin Y output 0.985 1.70 1.315 1.87
 hu::finish

@@ -1,20 +1,14 @@
 # hu_nor3_1: Y = !(A | B | C) in the kit twin's 4 sites. nfets in parallel,
 # pfets in series (C at VPWR, A at the output); Wn 0.52, Wp 0.78, one finger
-# each. The gates, their narrow pads and the pins sit as in hu_nand3_1:
+# each. The gates, their narrow pads (hu::gates_cba) and the pins sit as in
+# hu_nand3_1:
 #   nfet strip: VGND | C | Y | B | VGND | A | Y
 #   pfet strip: VPWR | C | stack | B | stack | A | Y
 # The two nfet Y drains join over met1 at y 0.55 (each via clear of its
-# diffusion contact), which climbs the right
-# column to the pfet Y drain (the gap is full of gate pads).
+# diffusion contact), which climbs the right column to the pfet Y drain (the
+# gap is full of gate pads).
 hu::begin hu_nor3_1
-set gates {0.415 0.845 1.275}
-hu::fets n 0.15 1.69 0.52 $gates
-hu::fets p 0.15 1.69 0.78 $gates
-foreach g $gates { hu::gate $g }
-set gy $T::gcon_y
-hu::pcon_v 0.44 $gy
-hu::pcon_v 0.92 $gy
-hu::pcon_v 1.40 $gy
+hu::gates_cba
 hu::pin C input 0.355 0.87 0.525 1.2
 hu::pin B input 0.835 0.87 1.005 1.2
 hu::pin A input 1.175 0.87 1.485 1.2
@@ -26,15 +20,11 @@ foreach x {0.275 1.135} {
 hu::cut pdc 0.275 $T::pcon_y
 hu::to_rail 0.275 $T::pcon_y
 # Y: nfet drains at 0.705 and 1.565 on met1, up to the pfet drain at 1.565
-foreach x {0.705 1.565} {
-    hu::dcon n $x $T::ncon_y
-    hu::li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 0.64
-    hu::via1 $x 0.55
-}
+hu::n_drain_up 0.705
+hu::n_drain_up 1.565
 hu::m1h 0.705 1.565 0.55
 hu::cut pdc 1.565 $T::pcon_y
 hu::li 1.40 1.37 1.73 2.125
-hu::via1 1.565 1.5
-hu::m1 1.565 0.55 1.565 1.5
+hu::riser 1.565 1.5
 hu::pin Y output 1.40 1.70 1.73 1.87
 hu::finish

@@ -344,3 +344,71 @@ proc ::hu::pcon_v {x y} {
     cut pc $x $y
     li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
+
+# An nfet drain at x brought up for met1: its contact, li1 0.33 wide up to 0.64
+# and a via at y 0.55 (clear of the contact, 0.14 of met1 above the VGND rail).
+proc ::hu::n_drain_up {x} {
+    dcon n $x $::T::ncon_y
+    li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 0.64
+    via1 $x 0.55
+}
+# met1 from an n_drain_up via at x up to a via at (x, ytop) over the pfet band:
+# the way across a gap that gate pads fill.
+proc ::hu::riser {x ytop} {
+    via1 $x $ytop
+    m1 $x 0.55 $x $ytop
+}
+
+# Three gates C, B, A (x 0.415, 0.845, 1.275) of hu_nand3_1 and hu_nor3_1 on
+# strips 0.15 .. 1.69 (Wn 0.52, Wp 0.78), their pads 0.48 apart in the gap:
+# C's leans left, B's is centred, A's leans right. Li1 pads at x 0.355..0.525,
+# 0.835..1.005, 1.315..1.485 (y 0.87 .. 1.2).
+proc ::hu::gates_cba {} {
+    set gates {0.415 0.845 1.275}
+    fets n 0.15 1.69 0.52 $gates
+    fets p 0.15 1.69 0.78 $gates
+    foreach g $gates { gate $g }
+    foreach x {0.44 0.92 1.40} { pcon_v $x $::T::gcon_y }
+}
+
+# Gates B A A B (x 0.43, 0.86, 1.29, 1.72) of hu_nand2_2 and hu_nor2_2 on strips
+# 0.165 .. 2.135: the A gates are one bar as tall as its narrow pad over the
+# middle column x 1.15 (a shorter bar leaves poly notches beside the pad); the
+# B pads lean out over the end columns (x 0.445, 1.855) and join over met1 at
+# y 1.87 (0.14 above a Y via at y 1.5, 0.155 below the VPWR rail).
+proc ::hu::gates_baab {} {
+    set gy $::T::gcon_y
+    set gates {0.43 0.86 1.29 1.72}
+    fets n 0.165 2.135 0.52 $gates
+    fets p 0.165 2.135 0.78 $gates
+    foreach g $gates { gate $g }
+    rect poly 0.86 [expr {$gy - 0.165}] 1.44 [expr {$gy + 0.165}]
+    pcon_v 1.15 $gy
+    pcon_v 0.445 $gy
+    pcon_v 1.855 $gy
+    foreach x {0.445 1.855} {
+        via1 $x $gy
+        m1 $x $gy $x 1.87
+    }
+    m1h 0.445 1.855 1.87
+}
+
+# hu_and3_1 and hu_or3_1: gates I, C, B, A (x 0.41, 0.88, 1.31, 1.74) on strips
+# 0.145 .. 2.155, the I to C pitch 0.47 so that C's pad may lean towards I;
+# four pads 0.48 apart. The output inverter's X drains at x 0.27 join over met1
+# past I's pad; the first stage's output nd reaches I's pad on li1 at y
+# 1.37 .. 1.54 (under the VPWR straps) from the right column x 2.03.
+proc ::hu::gates_icba {} {
+    set gy $::T::gcon_y
+    set gates {0.41 0.88 1.31 1.74}
+    fets n 0.145 2.155 0.52 $gates
+    fets p 0.145 2.155 0.78 $gates
+    foreach g $gates { gate $g }
+    foreach x {0.425 0.905 1.385 1.865} { pcon_v $x $gy }
+    li 0.34 1.37 2.195 1.54
+    li 0.34 1.2 0.51 1.37
+    n_drain_up 0.27
+    cut pdc 0.27 $::T::pcon_y
+    li 0.105 1.71 0.435 2.125
+    riser 0.27 1.795
+}
