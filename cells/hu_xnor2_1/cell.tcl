@@ -1,0 +1,14 @@
+# hu_xnor2_1: the cell's facts, written once. Its lab, skeleton, pin plan, datasheet,
+# Liberty (top of the load index) and layout (hu::begin) read them.
+set cell {
+    function    {Y = !(A ^ B)}
+    sites       7
+    pins {
+        B     input   0.51 1.19
+        Y     output  0.85 0.85
+        A     input   2.21 1.19
+    }
+    top_load_pf 0.15
+    kit         sky130_fd_sc_hd__xnor2_1
+    kit_pins    {A A B B Y Y}
+}

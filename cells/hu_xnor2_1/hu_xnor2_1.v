@@ -1,0 +1,15 @@
+// hu_xnor2_1: Y = !(A ^ B) (NAND2 into OAI21). Delays in the specify block are
+// generated from the tt Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_xnor2_1 (Y, A, B);
+    output Y;
+    input  A, B;
+    xnor (Y, A, B);
+    specify
+        // BEGIN generated delays
+        (A *> Y) = (0.1805, 0.0772);
+        (B *> Y) = (0.1988, 0.0900);        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
