@@ -332,3 +332,16 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
     rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
+
+# ---- hu_a21oi_1, hu_o21ai_1, hu_ha_1, hu_mux2i_1 (combinational cells, issue 14) ----
+
+# A poly contact whose pad stands upright: 0.27 wide, 0.33 tall (licon.8 0.05
+# at the sides, licon.8a 0.08 above and below), with an li1 pad 0.17 wide from
+# y1 to y2 (at least 0.08 past the cut: li.5). Three gates at the 0.43 pitch
+# can then all be contacted in the one contact row: the middle pad stays 0.21
+# (poly.2) from both neighbouring columns, the outer pads shift 0.05 outwards.
+proc ::hu::gpad {x y y1 y2} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut pc $x $y
+    li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
