@@ -1,0 +1,18 @@
+// hu_o21ai_1: Y = !((A1 | A2) & B1). Delays in the specify block are generated
+// from the tt Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_o21ai_1 (Y, A1, A2, B1);
+    output Y;
+    input  A1, A2, B1;
+    wire   o;
+    or   (o, A1, A2);
+    nand (Y, o, B1);
+    specify
+        // BEGIN generated delays
+        (A1 => Y) = (0.2059, 0.0844);
+        (A2 => Y) = (0.2221, 0.0959);
+        (B1 => Y) = (0.1029, 0.0731);        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
