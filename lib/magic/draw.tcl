@@ -345,3 +345,61 @@ proc ::hu::gpad {x y y1 y2} {
     cut pc $x $y
     li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
+
+# The XNOR2 core of hu_xnor2_1 and hu_ha_1, its left edge at x = dx: a NAND2
+# (n2) into an OAI21 (Y), one unbroken strip per row, gates B A N A B at a
+# 0.54 pitch (x of each column: dx + 0.43 ... dx + 2.59), diffusion from
+# dx + 0.165 to dx + 3.005. Draws devices, poly, contacts, rail straps, the
+# five gate pads with their vias, A on met1 at y 1.45, B at y 1.85, q on met1
+# at y 0.60, Y on li1 (strip at dx + 0.69..0.86, channel dx + 0.69..1.40 at
+# y 1.495..1.665) and n2 (channel dx + 1.57..2.48 at the same height, met1 at
+# y 0.60 to its nfet end contact). Pins are the caller's: B on the li1 pad
+# dx + 0.35..0.52 x 0.87..1.325, A on dx + 2.11..2.28 x 0.87..1.325.
+proc ::hu::xnor2_core {dx} {
+    set gy $::T::gcon_y
+    set gates [lmap g {0.43 0.97 1.51 2.05 2.59} {expr {$g + $dx}}]
+    hu::fets n [expr {$dx + 0.165}] [expr {$dx + 3.005}] 0.52 $gates
+    hu::fets p [expr {$dx + 0.165}] [expr {$dx + 3.005}] 0.78 $gates
+    foreach g $gates { hu::gate $g }
+    # gate contacts: B, A, N, A, B; pads right of their columns (B left) so
+    # that Y climbs on li1 between the B and A pads
+    foreach x {0.435 1.115 1.655 2.195 2.735} { hu::pcon [expr {$x + $dx}] $gy; hu::via1 [expr {$x + $dx}] $gy }
+    foreach {x1 y1 x2 y2} {0.35 0.87 0.52 1.325  1.03 0.87 1.20 1.20  1.57 0.87 1.74 1.665
+                           2.11 0.87 2.28 1.325  2.65 0.87 2.82 1.20} {
+        hu::li [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+    }
+    # rails: nfet VGND mid-strip, pfet VPWR at both ends and mid-strip
+    hu::cut ndc [expr {$dx + 1.855}] $::T::ncon_y
+    hu::to_rail [expr {$dx + 1.855}] $::T::ncon_y
+    foreach x {0.29 1.855 2.88} { hu::cut pdc [expr {$x + $dx}] $::T::pcon_y; hu::to_rail [expr {$x + $dx}] $::T::pcon_y }
+    # vertical li1 strips hold their nfet cuts 0.08 above and below (li.5), so
+    # those cuts sit at y 0.42, clear of the rail's li1
+    # Y: nfet drain straight up, along the channel to the pfet drain contact
+    hu::cut ndc [expr {$dx + 0.775}] 0.42
+    hu::li [expr {$dx + 0.69}] 0.255 [expr {$dx + 0.86}] 1.665
+    hu::li [expr {$dx + 0.69}] 1.495 [expr {$dx + 1.40}] 1.665
+    hu::dcon p [expr {$dx + 1.315}] $::T::pcon_y
+    hu::li [expr {$dx + 1.23}] 1.495 [expr {$dx + 1.40}] 2.0
+    # q: the two nfet contacts either side of Y, joined on met1 at y 0.60
+    hu::cut ndc [expr {$dx + 0.29}] 0.42
+    hu::li [expr {$dx + 0.205}] 0.255 [expr {$dx + 0.375}] 0.685
+    hu::cut ndc [expr {$dx + 1.315}] 0.42
+    hu::li [expr {$dx + 1.195}] 0.255 [expr {$dx + 1.40}] 0.685
+    hu::via1 [expr {$dx + 0.29}] 0.60
+    hu::via1 [expr {$dx + 1.28}] 0.60
+    hu::m1 [expr {$dx + 0.29}] 0.60 [expr {$dx + 1.28}] 0.60
+    # n2: NAND output (pfet contact, channel, N pad) and its nfet end contact on met1
+    hu::dcon p [expr {$dx + 2.395}] $::T::pcon_y
+    hu::li [expr {$dx + 2.31}] 1.495 [expr {$dx + 2.48}] 2.0
+    hu::li [expr {$dx + 1.57}] 1.495 [expr {$dx + 2.48}] 1.665
+    hu::cut ndc [expr {$dx + 2.88}] 0.42
+    hu::li [expr {$dx + 2.795}] 0.255 [expr {$dx + 2.965}] 0.685
+    hu::via1 [expr {$dx + 2.88}] 0.60
+    hu::m1 [expr {$dx + 1.655}] $gy [expr {$dx + 1.655}] 0.60
+    hu::m1 [expr {$dx + 1.655}] 0.60 [expr {$dx + 2.88}] 0.60
+    # A pads joined on met1 at y 1.45, B pads at y 1.85
+    foreach {x1 y1 x2 y2} [list 1.115 $gy 1.115 1.45  2.195 $gy 2.195 1.45  1.115 1.45 2.195 1.45 \
+                                0.435 $gy 0.435 1.85  2.735 $gy 2.735 1.85  0.435 1.85 2.735 1.85] {
+        hu::m1 [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
+    }
+}
