@@ -47,3 +47,14 @@ climbs on li1 at the left edge to a channel at y 1.45 and Y between the Sb
 and A1 pads; Sb reaches its pfet drain and S joins its two pads on met1.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc S -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_mux2i_1 | 7.66 | 4.14 | 211.6 | 22.84 | 3.16 |
+| sky130_fd_sc_hd__mux2i_1 | 10.01 | 4.58 | 208.5 | 27.61 | 3.67 |
+
+Timing and power over 7 slews x 7 loads: hu_mux2i_1__tt_025C_1v80.lib and hu_mux2i_1__ss_100C_1v60.lib (make views).
