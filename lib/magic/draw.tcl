@@ -333,7 +333,7 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
 
-# ---- hu_a21oi_1, hu_o21ai_1, hu_ha_1, hu_mux2i_1 (combinational cells, issue 14) ----
+# ---- hu_xor2_1, hu_xnor2_1, hu_a21oi_1, hu_o21ai_1, hu_ha_1, hu_mux2i_1 (combinational cells, issue 14) ----
 
 # A poly contact whose pad stands upright: 0.27 wide, 0.33 tall (licon.8 0.05
 # at the sides, licon.8a 0.08 above and below), with an li1 pad 0.17 wide from
