@@ -42,7 +42,8 @@ Layout: one unbroken strip per row, gates B A N A B (N carries n2):
 The nfet row is too short for a li1 channel beside its contacts, so the two q
 contacts either side of Y join on met1 at y 0.60; Y climbs straight up on
 li1 between the B and A pads (pads off their columns, poly pitch 0.54 as in
-hu_xor2_1). A, B and n2's nfet end contact cross on met1.
+hu_xor2_1). A, B and n2's nfet end contact cross on met1. The core is
+::hu::xnor2_core (lib/magic/draw.tcl), which hu_ha_1 places too.
 
 <!-- figures -->
 
