@@ -332,3 +332,24 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
     rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
+
+# ---- combC: hu_buf_1, hu_buf_4, hu_clkbuf_4, hu_inv_8, hu_buf_8, hu_decap_*, hu_a22oi_1, hu_o22ai_1 ----
+
+# Poly contact turned upright: its pad 0.05 past the cut along x and 0.08 along y
+# (licon.8/8a), 0.27 wide, so two contacts beside neighbouring gates 0.43 apart
+# keep poly.2; with an li1 pad flush along x and 0.08 along y (li.5).
+proc ::hu::upright_pcon {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut pc $x $y
+    li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Source columns of a strip shared by both device rows: one cut each, strapped to its rail.
+proc ::hu::shared_sources {xs} {
+    foreach x $xs {
+        cut ndc $x $::T::ncon_y
+        to_rail $x $::T::ncon_y
+        cut pdc $x $::T::pcon_y
+        to_rail $x $::T::pcon_y
+    }
+}
