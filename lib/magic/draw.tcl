@@ -353,3 +353,58 @@ proc ::hu::shared_sources {xs} {
         to_rail $x $::T::pcon_y
     }
 }
+
+# A buffer of one stage-1 finger and four stage-2 fingers on one diffusion strip per
+# device row, six sites (hu_buf_4, hu_clkbuf_4; see hu_buf_4/datasheet.md):
+#   n1 | G1 (A) | S | G2 | X | G2 | S | G2 | X | G2 | S
+# Every finger wn / wp. The stage-2 gates are tied by a 0.33 poly bar in the gap, its
+# contact upright on the first stage-2 gate, 0.21 from A's upright contact. n1 steps
+# out to the cell edge around A's pad and crosses over it to that contact. The first X
+# column cannot cross the gap on li1 (0.045 short of li.3 beside the contact): its
+# drains and the second X column are joined by a met1 jumper (vias at y 0.55, 1.885).
+# Pins A and X are labelled here.
+proc ::hu::buffer_1_4 {wn wp} {
+    set cols {0.305 0.735 1.165 1.595 2.025 2.455}
+    lassign $cols c_n1 - c_x1 - c_x2 -
+    set g1 0.445
+    set g2s {0.875 1.305 1.735 2.165}
+    set gy $::T::gcon_y
+    hu::fets n 0.18 2.58 $wn [list $g1 {*}$g2s]
+    hu::fets p 0.18 2.58 $wp [list $g1 {*}$g2s]
+    foreach g [list $g1 {*}$g2s] { hu::gate $g }
+    hu::upright_pcon 0.515 $gy
+    hu::upright_pcon 0.995 $gy
+    # as tall as the contact pads (0.33), so no notch is left between them
+    hu::rect poly [lindex $g2s 0] [expr {$gy - 0.165}] [expr {[lindex $g2s end] + $::T::L}] [expr {$gy + 0.165}]
+    hu::pin A input 0.43 [expr {$gy - 0.165}] 0.60 [expr {$gy + 0.165}]
+    hu::shared_sources [list [lindex $cols 1] [lindex $cols 3] [lindex $cols 5]]
+    # n1: drain column stepped out to the edge around A's pad, then over it to the contact
+    hu::cut ndc $c_n1 $::T::ncon_y
+    hu::cut pdc $c_n1 $::T::pcon_y
+    hu::cut pdc $c_n1 1.58
+    hu::li [expr {$c_n1 - 0.165}] 0.255 [expr {$c_n1 + 0.165}] 0.545
+    hu::li [expr {$c_n1 - 0.165}] 1.835 [expr {$c_n1 + 0.165}] 2.125
+    hu::li [expr {$c_n1 - 0.085}] 1.37 [expr {$c_n1 + 0.085}] 2.125
+    hu::li 0.09 0.255 0.26 2.125
+    hu::li 0.09 1.37 1.08 1.54
+    hu::li 0.91 [expr {$gy - 0.165}] 1.08 1.54
+    # X, first column: its drains kept clear of the contact and of n1, each with a via
+    hu::cut ndc $c_x1 $::T::ncon_y
+    hu::cut pdc $c_x1 $::T::pcon_y
+    hu::li [expr {$c_x1 - 0.165}] 0.255 [expr {$c_x1 + 0.165}] 0.545
+    hu::li [expr {$c_x1 - 0.085}] 0.255 [expr {$c_x1 + 0.085}] 0.70
+    hu::li [expr {$c_x1 - 0.165}] 1.79 [expr {$c_x1 + 0.165}] 2.125
+    hu::via1 $c_x1 0.55
+    hu::via1 $c_x1 1.885
+    # X, second column: a plain drain column, the pin on its foot
+    hu::cut ndc $c_x2 $::T::ncon_y
+    hu::cut pdc $c_x2 $::T::pcon_y
+    hu::cut pdc $c_x2 1.58
+    hu::li [expr {$c_x2 - 0.085}] 0.255 [expr {$c_x2 + 0.085}] 2.125
+    hu::li [expr {$c_x2 - 0.165}] 1.835 [expr {$c_x2 + 0.165}] 2.125
+    hu::via1 $c_x2 0.55
+    hu::pin X output [expr {$c_x2 - 0.165}] 0.255 [expr {$c_x2 + 0.165}] 0.545
+    # the jumper: up the first column, across to the second
+    hu::m1 $c_x1 0.55 $c_x1 1.885
+    hu::m1 $c_x1 0.55 $c_x2 0.55
+}
