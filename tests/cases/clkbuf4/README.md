@@ -1,0 +1,7 @@
+Broken answers for lab clkbuf4. Each must be graded FAIL, and each check named in the last
+column (a prefix of a line of `hulvet check`) must say FAIL: tests/run.tcl reads this table.
+
+| file | damage | must fail |
+|---|---|---|
+| no_stage2_gate_contact.mag | the poly contact of the stage-2 gate bar left out (poly and li1 pads still drawn): n1 reaches no stage-2 gate, the four output fingers float | LVS, function tt, function ss |
+| li_spacing_cut.mag | X's pin foot widened to 0.07 um from the next source's rail strap (li.3 asks 0.17) | Magic DRC, KLayout DRC |
