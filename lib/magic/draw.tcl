@@ -408,3 +408,15 @@ proc ::hu::buffer_1_4 {wn wp} {
     hu::m1 $c_x1 0.55 $c_x1 1.885
     hu::m1 $c_x1 0.55 $c_x2 0.55
 }
+
+# A drain column shared by both device rows at x: cuts at the template's rows and at
+# y 1.58 (second pfet cut), li1 0.17 wide from the nfet to the pfet contact and 0.33
+# wide over the end cuts (li.5 along x: the rail li stops it along y).
+proc ::hu::drain_column {x} {
+    cut ndc $x $::T::ncon_y
+    cut pdc $x $::T::pcon_y
+    cut pdc $x 1.58
+    li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
+    li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 0.545
+    li [expr {$x - 0.165}] 1.835 [expr {$x + 0.165}] 2.125
+}
