@@ -1,0 +1,15 @@
+// hu_buf_8: X = A (two inverting stages). Delays in the specify block are
+// generated from the tt Liberty (make views); do not edit between the markers.
+`timescale 1ns/1ps
+`celldefine
+module hu_buf_8 (X, A);
+    output X;
+    input  A;
+    buf (X, A);
+    specify
+        // BEGIN generated delays
+        (A => X) = (0.1020, 0.1476);
+        // END generated delays
+    endspecify
+endmodule
+`endcelldefine
