@@ -12,7 +12,15 @@ proc ::hv::check_tapdc {dir cell {limit 1e-12}} {
         meas [list ".meas tran t_i FIND i(vt) AT=0.9n"] stop 1]
     set res [run_bench $dir dc tt_025C_1v80 [list $net] [list $frag]]
     set i [expr {abs([dict get $res t_i])}]
-    list [expr {$devs == 0 && $i <= $limit}] $devs $i
+    # a decap (record kind decap) may hold devices, each a MOS capacitor: drain and
+    # source on one rail, gate on the other
+    set caps 0
+    foreach {- d g s} [regexp -all -inline -line {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s} [slurp $dir/$cell.spice]] {
+        if {$d eq $s && [lsort [list $d $g]] eq {VGND VPWR}} { incr caps }
+    }
+    set rec [cell_record $cell]
+    set decap [expr {[dict exists $rec kind] && [dict get $rec kind] eq "decap" && $caps == $devs}]
+    list [expr {($devs == 0 || $decap) && $i <= $limit}] $devs $i
 }
 
 if {[info script] eq $::argv0} {

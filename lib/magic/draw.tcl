@@ -420,3 +420,48 @@ proc ::hu::drain_column {x} {
     li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 0.545
     li [expr {$x - 0.165}] 1.835 [expr {$x + 0.165}] 2.125
 }
+
+# A decap nsites wide (hu_decap_4, hu_decap_8): an nfet with its gate on VPWR and a
+# pfet with its gate on VGND, each a gate as long as the row allows. The pfet gate's
+# contact sits in the gap (a poly contact may not sit in psdm: licon.9), on a tab at
+# the right end; the nfet gate's contact sits in the nfet band left of its strip,
+# whose left end lies under the gate (one diffusion terminal, the contact on the
+# right). The nfet gate stops 0.21 short of the pfet's tab (poly.2).
+proc ::hu::decap {nsites} {
+    set W [expr {$nsites * $::T::site_w}]
+    set gy $::T::gcon_y
+    # nfet: contact 0.32 (npc 0.135 from the edge), strip from 0.19 past it (licon.14)
+    set n_x1 0.595; set n_x2 [expr {$W - 0.54}]
+    set n_con [expr {$n_x2 - 0.125}]
+    set n_g2 [expr {$n_con - 0.14}]
+    set ny1 $::T::n_bot; set ny2 [expr {$::T::n_bot + 0.52}]
+    rect ndiff $n_x1 $ny1 $n_x2 $ny2
+    rect scnfet $n_x1 $ny1 $n_g2 $ny2
+    rect poly 0.155 [expr {$ny1 - 0.13}] $n_g2 [expr {$ny2 + 0.13}]
+    set npy [expr {($ny1 + $ny2) / 2.0}]
+    pcon 0.32 $npy
+    cut ndc $n_con $::T::ncon_y
+    to_rail $n_con $::T::ncon_y
+    # pfet: contacts at both ends (VPWR), the gate between them
+    set p_x1 0.135; set p_x2 [expr {$W - 0.135}]
+    set py1 [expr {$::T::p_top - 0.78}]; set py2 $::T::p_top
+    set p_g1 0.40; set p_g2 [expr {$W - 0.40}]
+    rect pdiff $p_x1 $py1 $p_x2 $py2
+    rect scpfethvt $p_g1 $py1 $p_g2 $py2
+    rect poly $p_g1 [expr {$py1 - 0.13}] $p_g2 [expr {$py2 + 0.13}]
+    foreach x [list 0.26 [expr {$W - 0.26}]] {
+        cut pdc $x $::T::pcon_y
+        to_rail $x $::T::pcon_y
+        cut pdc $x 1.58
+    }
+    # the pfet gate's tab down into the gap, its contact there
+    set tx [expr {$W - 0.43}]
+    rect poly [expr {$tx - 0.165}] [expr {$gy - 0.135}] [expr {$tx + 0.165}] [expr {$py1 - 0.13}]
+    pcon $tx $gy
+    # VPWR: the nfet gate contact up the left pfet contact column to the rail
+    li 0.175 [expr {$npy - 0.165}] 0.405 $::T::row_h
+    # right pfet contact column over its second cut
+    li [expr {$W - 0.345}] 1.415 [expr {$W - 0.175}] 1.835
+    # VGND: the tab contact down to the rail, joined to the nfet contact's strap
+    li [expr {$n_con - 0.085}] 0 [expr {$tx + 0.085}] [expr {$gy + 0.165}]
+}
