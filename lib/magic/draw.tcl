@@ -465,3 +465,24 @@ proc ::hu::decap {nsites} {
     # VGND: the tab contact down to the rail, joined to the nfet contact's strap
     li [expr {$n_con - 0.085}] 0 [expr {$tx + 0.085}] [expr {$gy + 0.165}]
 }
+
+# The four-input frame of hu_a22oi_1 and hu_o22ai_1, six sites: gates A2 A1 B1 B2 left
+# to right on one strip per device row (widest single fingers), contact columns 0.56
+# apart (not the 0.43 contacted pitch) so that all four gate contacts, turned upright,
+# fit in the gap's one contact row 0.21 apart (poly.2) and an li1 wire crosses the gap
+# between B1's and B2's contacts, at the fourth column. Draws the strips, gates,
+# contacts and the four input pins; returns the five column x.
+proc ::hu::gates_22 {} {
+    set xs {0.26 0.82 1.38 1.94 2.50}
+    set gates [lmap x [lrange $xs 0 end-1] {expr {$x + 0.205}}]
+    set gy $::T::gcon_y
+    fets n 0.135 2.625 0.52 $gates
+    fets p 0.135 2.625 0.78 $gates
+    foreach g $gates { gate $g }
+    foreach px {0.64 1.12 1.60 2.28} { upright_pcon $px $gy }
+    pin A2 input 0.50 [expr {$gy - 0.165}] 0.725 [expr {$gy + 0.165}]
+    pin A1 input 1.035 [expr {$gy - 0.165}] 1.205 [expr {$gy + 0.165}]
+    pin B1 input 1.515 [expr {$gy - 0.165}] 1.685 [expr {$gy + 0.165}]
+    pin B2 input 2.195 [expr {$gy - 0.165}] 2.365 [expr {$gy + 0.165}]
+    return $xs
+}
