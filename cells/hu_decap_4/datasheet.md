@@ -32,12 +32,13 @@ contact reaches VGND down through the nfet contact's strap.
 
 `tclsh cells/hu_decap_4/measure_cap.tcl hu_decap_4`: the charge the supply delivers on a
 1 ns ramp of VPWR (VGND at 0), over the voltage step, on the extracted netlist (devices,
-junctions and wiring).
+junctions and wiring); the kit's twin is extracted from its own layout by the same flow
+(`tclsh cells/hu_decap_4/measure_cap.tcl sky130_fd_sc_hd__decap_4`).
 
-| figure | value |
-|---|---|
-| C from 0 to 1.8 V (charge / 1.8 V) | 6.73 fF, 1.54 fF/um2 |
-| C at the operating point (1.7 -> 1.8 V) | 9.49 fF, 2.17 fF/um2 |
+| figure | hu_decap_4 | sky130_fd_sc_hd__decap_4 (same flow) |
+|---|---|---|
+| C from 0 to 1.8 V (charge / 1.8 V) | 6.73 fF, 1.54 fF/um2 | 9.71 fF, 1.94 fF/um2 |
+| C at the operating point (1.7 -> 1.8 V) | 9.49 fF, 2.17 fF/um2 | 13.34 fF, 2.67 fF/um2 |
 
 Tests (make test, nologic job): with VPWR at 1.8 V and VGND at 0 the cell draws no more
 than 1 pA (measured: about 1.4 fA for decap_4, 4.5 fA for decap_8); every extracted

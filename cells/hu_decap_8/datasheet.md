@@ -32,12 +32,13 @@ contact reaches VGND down through the nfet contact's strap.
 
 `tclsh cells/hu_decap_4/measure_cap.tcl hu_decap_8`: the charge the supply delivers on a
 1 ns ramp of VPWR (VGND at 0), over the voltage step, on the extracted netlist (devices,
-junctions and wiring).
+junctions and wiring); the kit's twin is extracted from its own layout by the same flow
+(`tclsh cells/hu_decap_4/measure_cap.tcl sky130_fd_sc_hd__decap_8`).
 
-| figure | value |
-|---|---|
-| C from 0 to 1.8 V (charge / 1.8 V) | 20.32 fF, 2.32 fF/um2 |
-| C at the operating point (1.7 -> 1.8 V) | 28.88 fF, 3.30 fF/um2 |
+| figure | hu_decap_8 | sky130_fd_sc_hd__decap_8 (same flow) |
+|---|---|---|
+| C from 0 to 1.8 V (charge / 1.8 V) | 20.32 fF, 2.32 fF/um2 | 24.69 fF, 2.47 fF/um2 |
+| C at the operating point (1.7 -> 1.8 V) | 28.88 fF, 3.30 fF/um2 | 34.74 fF, 3.47 fF/um2 |
 
 Tests (make test, nologic job): with VPWR at 1.8 V and VGND at 0 the cell draws no more
 than 1 pA (measured: about 1.4 fA for decap_4, 4.5 fA for decap_8); every extracted
