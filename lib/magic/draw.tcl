@@ -340,9 +340,7 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
 # with its li1 pad 0.17 x 0.33 over it (li.5 along y). Pads of neighbouring
 # gates must then sit 0.48 apart (poly.2 0.21 between pads).
 proc ::hu::pcon_v {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    cut pc $x $y
-    li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    gpad $x $y [expr {$y - 0.165}] [expr {$y + 0.165}]
 }
 
 # An nfet drain at x brought up for met1: its contact, li1 0.33 wide up to 0.64
@@ -481,4 +479,149 @@ proc ::hu::xnor2_core {dx} {
                                 0.435 $gy 0.435 1.85  2.735 $gy 2.735 1.85  0.435 1.85 2.735 1.85] {
         hu::m1 [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
     }
+}
+
+# ---- combC: hu_buf_1, hu_buf_4, hu_clkbuf_4, hu_inv_8, hu_buf_8, hu_decap_*, hu_a22oi_1, hu_o22ai_1 ----
+# (their upright poly contact is hu::pcon_v above)
+# Source columns of a strip shared by both device rows: one cut each, strapped to its rail.
+proc ::hu::shared_sources {xs} {
+    foreach x $xs {
+        cut ndc $x $::T::ncon_y
+        to_rail $x $::T::ncon_y
+        cut pdc $x $::T::pcon_y
+        to_rail $x $::T::pcon_y
+    }
+}
+
+# A buffer of one stage-1 finger and four stage-2 fingers on one diffusion strip per
+# device row, six sites (hu_buf_4, hu_clkbuf_4; see hu_buf_4/datasheet.md):
+#   n1 | G1 (A) | S | G2 | X | G2 | S | G2 | X | G2 | S
+# Every finger wn / wp. The stage-2 gates are tied by a 0.33 poly bar in the gap, its
+# contact upright on the first stage-2 gate, 0.21 from A's upright contact. n1 steps
+# out to the cell edge around A's pad and crosses over it to that contact. The first X
+# column cannot cross the gap on li1 (0.045 short of li.3 beside the contact): its
+# drains and the second X column are joined by a met1 jumper (vias at y 0.55, 1.885).
+# Pins A and X are labelled here.
+proc ::hu::buffer_1_4 {wn wp} {
+    set cols {0.305 0.735 1.165 1.595 2.025 2.455}
+    lassign $cols c_n1 - c_x1 - c_x2 -
+    set g1 0.445
+    set g2s {0.875 1.305 1.735 2.165}
+    set gy $::T::gcon_y
+    hu::fets n 0.18 2.58 $wn [list $g1 {*}$g2s]
+    hu::fets p 0.18 2.58 $wp [list $g1 {*}$g2s]
+    foreach g [list $g1 {*}$g2s] { hu::gate $g }
+    hu::pcon_v 0.515 $gy
+    hu::pcon_v 0.995 $gy
+    # as tall as the contact pads (0.33), so no notch is left between them
+    hu::rect poly [lindex $g2s 0] [expr {$gy - 0.165}] [expr {[lindex $g2s end] + $::T::L}] [expr {$gy + 0.165}]
+    hu::pin A input 0.43 [expr {$gy - 0.165}] 0.60 [expr {$gy + 0.165}]
+    hu::shared_sources [list [lindex $cols 1] [lindex $cols 3] [lindex $cols 5]]
+    # n1: drain column stepped out to the edge around A's pad, then over it to the contact
+    hu::cut ndc $c_n1 $::T::ncon_y
+    hu::cut pdc $c_n1 $::T::pcon_y
+    hu::cut pdc $c_n1 1.58
+    hu::li [expr {$c_n1 - 0.165}] 0.255 [expr {$c_n1 + 0.165}] 0.545
+    hu::li [expr {$c_n1 - 0.165}] 1.835 [expr {$c_n1 + 0.165}] 2.125
+    hu::li [expr {$c_n1 - 0.085}] 1.37 [expr {$c_n1 + 0.085}] 2.125
+    hu::li 0.09 0.255 0.26 2.125
+    hu::li 0.09 1.37 1.08 1.54
+    hu::li 0.91 [expr {$gy - 0.165}] 1.08 1.54
+    # X, first column: its drains kept clear of the contact and of n1, each with a via
+    hu::cut ndc $c_x1 $::T::ncon_y
+    hu::cut pdc $c_x1 $::T::pcon_y
+    hu::li [expr {$c_x1 - 0.165}] 0.255 [expr {$c_x1 + 0.165}] 0.545
+    hu::li [expr {$c_x1 - 0.085}] 0.255 [expr {$c_x1 + 0.085}] 0.70
+    hu::li [expr {$c_x1 - 0.165}] 1.79 [expr {$c_x1 + 0.165}] 2.125
+    hu::via1 $c_x1 0.55
+    hu::via1 $c_x1 1.885
+    # X, second column: a plain drain column, the pin on its foot
+    hu::cut ndc $c_x2 $::T::ncon_y
+    hu::cut pdc $c_x2 $::T::pcon_y
+    hu::cut pdc $c_x2 1.58
+    hu::li [expr {$c_x2 - 0.085}] 0.255 [expr {$c_x2 + 0.085}] 2.125
+    hu::li [expr {$c_x2 - 0.165}] 1.835 [expr {$c_x2 + 0.165}] 2.125
+    hu::via1 $c_x2 0.55
+    hu::pin X output [expr {$c_x2 - 0.165}] 0.255 [expr {$c_x2 + 0.165}] 0.545
+    # the jumper: up the first column, across to the second
+    hu::m1 $c_x1 0.55 $c_x1 1.885
+    hu::m1 $c_x1 0.55 $c_x2 0.55
+}
+
+# A drain column shared by both device rows at x: cuts at the template's rows and at
+# y 1.58 (second pfet cut), li1 0.17 wide from the nfet to the pfet contact and 0.33
+# wide over the end cuts (li.5 along x: the rail li stops it along y).
+proc ::hu::drain_column {x} {
+    cut ndc $x $::T::ncon_y
+    cut pdc $x $::T::pcon_y
+    cut pdc $x 1.58
+    li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
+    li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 0.545
+    li [expr {$x - 0.165}] 1.835 [expr {$x + 0.165}] 2.125
+}
+
+# A decap nsites wide (hu_decap_4, hu_decap_8): an nfet with its gate on VPWR and a
+# pfet with its gate on VGND, each a gate as long as the row allows. The pfet gate's
+# contact sits in the gap (a poly contact may not sit in psdm: licon.9), on a tab at
+# the right end; the nfet gate's contact sits in the nfet band left of its strip,
+# whose left end lies under the gate (one diffusion terminal, the contact on the
+# right). The nfet gate stops 0.21 short of the pfet's tab (poly.2).
+proc ::hu::decap {nsites} {
+    set W [expr {$nsites * $::T::site_w}]
+    set gy $::T::gcon_y
+    # nfet: contact 0.32 (npc 0.135 from the edge), strip from 0.19 past it (licon.14)
+    set n_x1 0.595; set n_x2 [expr {$W - 0.54}]
+    set n_con [expr {$n_x2 - 0.125}]
+    set n_g2 [expr {$n_con - 0.14}]
+    set ny1 $::T::n_bot; set ny2 [expr {$::T::n_bot + 0.52}]
+    rect ndiff $n_x1 $ny1 $n_x2 $ny2
+    rect scnfet $n_x1 $ny1 $n_g2 $ny2
+    rect poly 0.155 [expr {$ny1 - 0.13}] $n_g2 [expr {$ny2 + 0.13}]
+    set npy [expr {($ny1 + $ny2) / 2.0}]
+    pcon 0.32 $npy
+    cut ndc $n_con $::T::ncon_y
+    to_rail $n_con $::T::ncon_y
+    # pfet: contacts at both ends (VPWR), the gate between them
+    set p_x1 0.135; set p_x2 [expr {$W - 0.135}]
+    set py1 [expr {$::T::p_top - 0.78}]; set py2 $::T::p_top
+    set p_g1 0.40; set p_g2 [expr {$W - 0.40}]
+    rect pdiff $p_x1 $py1 $p_x2 $py2
+    rect scpfethvt $p_g1 $py1 $p_g2 $py2
+    rect poly $p_g1 [expr {$py1 - 0.13}] $p_g2 [expr {$py2 + 0.13}]
+    foreach x [list 0.26 [expr {$W - 0.26}]] {
+        cut pdc $x $::T::pcon_y
+        to_rail $x $::T::pcon_y
+        cut pdc $x 1.58
+    }
+    # the pfet gate's tab down into the gap, its contact there
+    set tx [expr {$W - 0.43}]
+    rect poly [expr {$tx - 0.165}] [expr {$gy - 0.135}] [expr {$tx + 0.165}] [expr {$py1 - 0.13}]
+    pcon $tx $gy
+    # VPWR: the nfet gate contact up the left pfet contact column to the rail
+    li 0.175 [expr {$npy - 0.165}] 0.405 $::T::row_h
+    # right pfet contact column over its second cut
+    li [expr {$W - 0.345}] 1.415 [expr {$W - 0.175}] 1.835
+    # VGND: the tab contact down to the rail, joined to the nfet contact's strap
+    li [expr {$n_con - 0.085}] 0 [expr {$tx + 0.085}] [expr {$gy + 0.165}]
+}
+
+# The four-input frame of hu_a22oi_1 and hu_o22ai_1, six sites: gates A2 A1 B1 B2 left
+# to right on one strip per device row (widest single fingers), contact columns 0.56
+# apart (not the 0.43 contacted pitch) so that all four gate contacts, turned upright,
+# fit in the gap's one contact row 0.21 apart (poly.2) and an li1 wire crosses the gap
+# between B1's and B2's contacts, at the fourth column. Draws the strips, gates,
+# contacts and the four input pins; returns the five column x.
+proc ::hu::gates_22 {} {
+    set xs {0.26 0.82 1.38 1.94 2.50}
+    set gates [lmap x [lrange $xs 0 end-1] {expr {$x + 0.205}}]
+    set gy $::T::gcon_y
+    fets n 0.135 2.625 0.52 $gates
+    fets p 0.135 2.625 0.78 $gates
+    foreach g $gates { gate $g }
+    foreach px {0.64 1.12 1.60 2.28} { pcon_v $px $gy }
+    pin A2 input 0.50 [expr {$gy - 0.165}] 0.725 [expr {$gy + 0.165}]
+    pin A1 input 1.035 [expr {$gy - 0.165}] 1.205 [expr {$gy + 0.165}]
+    pin B1 input 1.515 [expr {$gy - 0.165}] 1.685 [expr {$gy + 0.165}]
+    pin B2 input 2.195 [expr {$gy - 0.165}] 2.365 [expr {$gy + 0.165}]
+    return $xs
 }
