@@ -409,6 +409,7 @@ proc ::hu::gates_icba {} {
     cut pdc 0.27 $::T::pcon_y
     li 0.105 1.71 0.435 2.125
     riser 0.27 1.795
+}
 
 # ---- hu_xor2_1, hu_xnor2_1, hu_a21oi_1, hu_o21ai_1, hu_ha_1, hu_mux2i_1 (combinational cells, issue 14) ----
 
@@ -482,7 +483,9 @@ proc ::hu::xnor2_core {dx} {
 }
 
 # ---- combC: hu_buf_1, hu_buf_4, hu_clkbuf_4, hu_inv_8, hu_buf_8, hu_decap_*, hu_a22oi_1, hu_o22ai_1 ----
-# (their upright poly contact is hu::pcon_v above)
+
+# (the upright poly contact of these cells is hu::pcon_v)
+
 # Source columns of a strip shared by both device rows: one cut each, strapped to its rail.
 proc ::hu::shared_sources {xs} {
     foreach x $xs {
