@@ -7,6 +7,7 @@
 source [file join [file dirname [file normalize [info script]]] base.tcl]
 source [file join $::hv::root lib check ext.tcl]
 source [file join $::hv::root lib check lib.tcl]
+source [file join $::hv::root lib check seqlib.tcl]
 
 # Specify delays (rise, fall) of each arc at a stated point of the tt table:
 # input slew 0.053 ns (the third slew), load 5 fF (interpolated linearly
@@ -44,6 +45,7 @@ proc ::hv::specify_from_lib {libfile} {
 # What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
+    if {[cell_kind $cell] eq "seq"} { fail "$cell is a clocked cell: lib/check/seqlib.tcl characterizes it (write_views_seq)" }
     set rd [ensure_ref $cell]
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]
@@ -58,6 +60,8 @@ proc ::hv::char_inputs {cell} {
 }
 
 proc ::hv::write_views {cell into} {
+    # a clocked cell (record kind seq) has its own characterization
+    if {[cell_kind $cell] eq "seq"} { return [write_views_seq $cell $into] }
     set rd [ensure_ref $cell]
     file copy -force $rd/$cell.lef $into/$cell.lef
     set in [char_inputs $cell]
