@@ -496,9 +496,9 @@ proc ::hv::write_views_seq {cell into} {
         spit [build_dir char_times $cell.$corner] $wall
     }
     set vfile [file join [cells_dir] $cell $cell.v]
-    set spec "[seq_specify $into/${cell}__tt_025C_1v80.lib $cell]\n"
+    set spec [seq_specify $into/${cell}__tt_025C_1v80.lib $cell]
     set v [slurp $vfile]
-    regsub {(// BEGIN generated delays[^\n]*\n).*?(\s*// END generated delays)} $v "\\1$spec\\2" v
+    regsub {(// BEGIN generated delays[^\n]*\n).*?([ \t]*// END generated delays)} $v "\\1$spec\n\\2" v
     spit $into/$cell.v $v
 }
 
