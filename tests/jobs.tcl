@@ -42,7 +42,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }

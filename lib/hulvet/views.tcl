@@ -45,7 +45,8 @@ proc ::hv::specify_from_lib {libfile} {
 # What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
-    if {[cell_kind $cell] eq "seq"} { fail "$cell is a clocked cell: lib/check/seqlib.tcl characterizes it (write_views_seq)" }
+    # a clocked cell is characterized by lib/check/seqlib.tcl (write_views_seq), not here
+    if {[cell_kind $cell] eq "seq"} { return {} }
     set rd [ensure_ref $cell]
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]

@@ -1,0 +1,151 @@
+# hulvet check / compare / ref of a clocked cell's lab (the cell's record says
+# kind seq): the checks of a cell lab (pins, DRC, LVS) and the benches of
+# lib/check/seqsim.tcl (function at tt and ss against the Verilog model, energy
+# per clock cycle at tt, the hold margin at ss), one ngspice session per corner.
+source [file join $::hv::root lib check seqsim.tcl]
+
+proc ::hv::lab_is_seq {lab} {
+    expr {![dict exists $lab block] && [cell_kind [dict get $lab cell]] eq "seq"}
+}
+
+# The reference's figures at both corners, measured once per build and bench.
+proc ::hv::seq_ref_figures {lab} {
+    measured_once $lab seq_figures.txt [string map [list @B@ [list [dict get $lab bench]]] {
+        set fig {}
+        foreach corner [dict keys $::T::corners] {
+            set f [seq_measure $rd $cell $corner @B@]
+            if {![dict get $f ok]} { fail "the reference $cell fails its own function test at $corner: [dict get $f bad]" }
+            dict set fig $corner $f
+        }
+        return $fig
+    }]
+}
+
+proc ::hv::check_seq {lab mag} {
+    set cell [dict get $lab cell]
+    set b [dict get $lab bench]
+    foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
+    if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
+    set dir [build_dir check [dict get $lab name].[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $mag $dir/$cell.mag
+    views $dir $cell
+    set points 0; set all 1
+    set bad [check_pins $dir/$cell.mag [lab_pin_plan $lab]]
+    step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
+    set n [dict get $lab neighbours]
+    set d [check_drc $dir $cell $n]
+    step "Magic DRC (full)" 15 [expr {[lindex $d 1] == 0 && [lindex $d 4] == 0}] \
+        [format "tap|cell|tap %d errors, abutment array %d errors %s" [lindex $d 1] [lindex $d 4] [lrange [concat [lindex $d 2] [lindex $d 5]] 0 1]]
+    set k [check_kdrc $dir $cell $n]
+    step "KLayout DRC (kit deck)" 10 [expr {[lindex $k 1] == 0 && [lindex $k 4] == 0}] \
+        [format "tap|cell|tap %d, abutment array %d %s" [lindex $k 1] [lindex $k 4] [lsort -unique [concat [lindex $k 2] [lindex $k 5]]]]
+    set e [check_ext $dir $cell]
+    step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
+        "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
+    lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
+    step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
+    set ref [seq_ref_figures $lab]
+    set fig {}
+    foreach corner [dict keys $::T::corners] {
+        if {[catch {seq_measure $dir $cell $corner $b} f]} {
+            step "function $corner" 10 0 $f
+            continue
+        }
+        dict set fig $corner $f
+        step "function $corner" 10 [dict get $f ok] [expr {[dict get $f ok] \
+            ? "stores 0 and 1, holds through idle cycles and D glitches, as the Verilog model says" \
+            : [join [lrange [dict get $f bad] 0 3] {; }]}]
+    }
+    # energy per clock cycle (tt), each activity within its budget
+    set tt tt_025C_1v80
+    if {[dict exists $fig $tt e50_fj] && [dict get $fig $tt ok]} {
+        set f [dict get $fig $tt]; set r [dict get $ref $tt]
+        set x [dict get $b budget_energy]
+        set ok [expr {[dict get $f e0_fj] <= $x * [dict get $r e0_fj] && [dict get $f e50_fj] <= $x * [dict get $r e50_fj]}]
+        step "energy per cycle (tt)" 20 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
+            [dict get $f e0_fj] [expr {$x * [dict get $r e0_fj]}] [dict get $f e50_fj] [expr {$x * [dict get $r e50_fj]}] \
+            [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
+    } else {
+        step "energy per cycle (tt)" 20 0 "not measured: the cell does not work at tt"
+    }
+    # the hold margin (ss): the bound is a period the value must survive
+    set ss ss_100C_1v60
+    set bound [expr {1e3 / [dict get $b hold_fmin_mhz]}]
+    if {[dict exists $fig $ss held_ns]} {
+        set held [dict get $fig $ss held_ns]
+        set ok [expr {$held ne "" && $held >= $bound}]
+        step "hold margin (ss 100C)" 15 $ok [format "holds 0 and 1 for a clock period of %s (lowest frequency %s); bound: %.0f ns (%s MHz)" \
+            [expr {$held eq "" ? "none tried (lost at 10 ns)" : "$held ns"}] \
+            [expr {$held eq "" ? "-" : [format "%.3g MHz" [dict get $fig $ss fmin_mhz]]}] $bound [dict get $b hold_fmin_mhz]]
+    } else {
+        step "hold margin (ss 100C)" 15 0 "not measured: the cell does not simulate at ss"
+    }
+    list $points $all
+}
+
+# ::hv::check of a clocked cell's lab (the one-line dispatch in grade.tcl)
+proc ::hv::check_seq_lab {lab file} {
+    lassign [check_seq $lab [file normalize $file]] points all
+    say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
+    if {[file isdirectory [work_dir [dict get $lab name]]]} { spit [file join [work_dir [dict get $lab name]] grade.txt] "$points/100" }
+    return $all
+}
+
+# hulvet ref of a clocked cell's lab: views into build/cells/CELL/views, figures.
+proc ::hv::ref_seq {lab} {
+    foreach cell [dict get $lab cells] {
+        set rd [ensure_ref $cell 1]
+        check_ext $rd $cell
+        set log [run tclsh [file join $::hv::root lib hulvet views.tcl] $cell --into $rd/views]
+        if {$::hv::rc} { fail "characterizing $cell failed: $log" }
+        say "$cell: views/ (LEF, Liberty per corner, Verilog with specify), [join [lsort [glob -tails -directory $rd $cell.mag $cell.gds $cell.lef $cell.spice ${cell}_pex.spice]] {, }] in build/cells/$cell/"
+    }
+    set fig [seq_ref_figures $lab]
+    set f [dict get $fig tt_025C_1v80]
+    say [format "%s at tt: CLK->Q %.1f ps, energy per cycle %.2f fJ (0%%), %.2f fJ (50%%), every supply; at ss holds for %s ns" \
+        [dict get $lab cell] [dict get $f clkq_ps] [dict get $f e0_fj] [dict get $f e50_fj] [dict get $fig ss_100C_1v60 held_ns]]
+}
+
+# Rows {who area clkq_ps e0_fj e50_fj e0_cell_fj e50_cell_fj} at tt on the lab's bench.
+proc ::hv::compare_seq_rows {lab file} {
+    set cell [dict get $lab cell]
+    set todo {}
+    if {$file ne "" && [file exists $file]} {
+        set dir [build_dir compare [dict get $lab name].[pid]]
+        file delete -force $dir; file mkdir $dir
+        file copy $file $dir/$cell.mag
+        views $dir $cell
+        check_ext $dir $cell
+        lappend todo student $dir $cell {}
+    }
+    set rd [ensure_ref $cell]
+    if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
+    lappend todo reference $rd $cell {}
+    set kit [dict get $lab kit]
+    set pm {}
+    foreach {ours theirs} [dict get $lab kit_pins] { dict set pm $ours $theirs }
+    lappend todo $kit [kit_dir $kit] $kit $pm
+    set vfile [file join [cells_dir] $cell $cell.v]
+    set rows {}
+    foreach {who dir c pinmap} $todo {
+        if {[catch {seq_measure $dir $c tt_025C_1v80 [dict get $lab bench] $vfile $pinmap [seq_pins $cell]} f]} {
+            lappend rows [list $who [cell_area $dir/$c.mag] - - - - -]; continue
+        }
+        lappend rows [list $who [cell_area $dir/$c.mag] {*}[lmap k {clkq_ps e0_fj e50_fj e0_cell_fj e50_cell_fj} {getdef $f $k -}]]
+    }
+    return $rows
+}
+
+proc ::hv::compare_seq {lab file} {
+    set t [format "%-28s %9s %9s %10s %10s %10s %10s\n" who "area um2" "CLK->Q ps" "E0% fJ" "E50% fJ" "E0% cell" "E50% cell"]
+    foreach r [compare_seq_rows $lab $file] {
+        lassign $r who a q e0 e50 c0 c50
+        append t [format "%-28s %9s %9s %10s %10s %10s %10s\n" $who {*}[lmap v [list $a $q $e0 $e50 $c0 $c50] f {%.2f %.1f %.2f %.2f %.2f %.2f} {
+            expr {$v eq "-" ? "-" : [format $f $v]}}]]
+    }
+    set b [dict get $lab bench]
+    append t "tt_025C_1v80, [dict get $b period_ns] ns clock through hu_buf_2, D through hu_inv_1, [dict get $b load_ff] fF on Q; energy per clock cycle, every supply (E cell: the cell's own supply alone); all extracted with R and C by the same Magic flow"
+    say $t
+}
