@@ -45,10 +45,16 @@ corners-%:
 report:
 	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/report.tcl
+	@tclsh lib/hulvet/seq_report.tcl
 	@tclsh labs/ccs_sweep/sweep.tcl
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
 	@$(MAKE) -s -f block/Makefile report
+
+# reports/sequentials.md: every clocked cell beside its kit twin on the same benches
+.PHONY: sequentials
+sequentials:
+	@tclsh lib/hulvet/seq_report.tcl
 
 clean:
 	rm -rf build
