@@ -356,7 +356,9 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
     set pwl [expr {max([seq_result $res pwlow_1], [seq_result $res pwlow_0])}]
     append L "        pin (\"$clk\") {\n            direction : input;\n            clock : true;\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
     append L "            capacitance : [format %.6g [expr {($ccr + $ccf) / 2}]];\n            rise_capacitance : [format %.6g $ccr];\n            fall_capacitance : [format %.6g $ccf];\n"
-    append L "            max_transition : $::hv::max_transition;\n"
+    # the clock's slew is limited to the top of the constraint tables: a TSPC
+    # flop's hold grows with a slow clock edge, and beyond 0.65 ns it is not measured
+    append L "            max_transition : [lindex $seq_cslews end];\n"
     append L "            min_pulse_width_high : [format %.4f $pwh];\n            min_pulse_width_low : [format %.4f $pwl];\n"
     # the clock's own power (Q steady, mean of Q = 0 and Q = 1), per edge
     append L "            internal_power () {\n"

@@ -37,10 +37,11 @@ lab's 6.7 fF in under 220 ps at tt.
 - Clock edge: with D held, the cell stores and holds correctly with clock
   transitions up to 2.5 ns (20-80%, measured at tt, ss_100C_1v60 and ff_n40C_1v95
   on the extracted netlist). Slow edges widen the race between stage 1 closing
-  and stage 2 evaluating: the hold constraint grows with the clock slew
-  (the Liberty's hold_rising table). The Liberty's CLK max_transition is 1.5 ns,
-  the top of its clock slew index, and the setup/hold tables cover clock slews
-  up to 0.65 ns; a clock slower than that is outside the tables.
+  and stage 2 evaluating: the hold constraint grows with the clock slew (tt:
+  44 ps at a 0.01 ns clock edge, 138 ps at 0.65 ns). The setup/hold tables are
+  measured up to a 0.65 ns clock edge, so the Liberty's CLK max_transition is
+  0.6507 ns: OpenSTA reports a slower clock as a violation rather than trusting
+  an extrapolated hold (the CLK -> Q tables themselves go to 1.5 ns).
 
 ## Layout notes
 
