@@ -2,8 +2,27 @@
 # Steps: cells' GDS -> detailed LEF (+ mcon cuts) -> merged LEF/Liberty -> OpenROAD
 # -> merged GDS -> Magic DRC, KLayout deck -> Magic extraction + netgen LVS.
 # Everything goes to build/block/ (git-ignored).
+#
+# Any RTL:  make -f block/Makefile all DESIGN=name RTL=path/to.v [CLOCK=clk] [PERIOD=ns]
+#   synthesizes RTL (block/synth.tcl) and runs the same flow on the result, plus a formal
+#   equivalence check of the routed netlist against the RTL (block/equiv.tcl).
+# Without RTL: block/designs/DESIGN.v when it exists, else the hand-instantiated netlist
+# block/DESIGN.v (ccs8). block/designs/DESIGN.mk may set CLOCK and PERIOD.
 SHELL  := /bin/bash
 DESIGN ?= ccs8
+-include block/designs/$(DESIGN).mk
+RTL    ?= $(wildcard block/designs/$(DESIGN).v)
+CLOCK  ?=
+PERIOD ?= 10
+export HV_CLOCK  := $(CLOCK)
+export HV_PERIOD := $(PERIOD)
+ifneq ($(RTL),)
+NETLIST := build/block/$(DESIGN)_synth.v
+GOLD    := $(RTL)
+else
+NETLIST := block/$(DESIGN).v
+GOLD    := block/$(DESIGN).v
+endif
 # placeable cells: those with a committed LEF (row, tap, fill; not the hu_ccs4 slice block)
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/hu_*/hu_*.lef)))))
 B      := build/block
@@ -11,12 +30,13 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: all tech cells lef merge pnr gds drc kdrc lvs sta sim hd hd-flow hd-sta report tools
-all: lvs drc kdrc sta sim
+.PHONY: all tech cells lef merge synth pnr gds drc kdrc lvs sta sim equiv hd hd-flow hd-sta report designs tools
+# a design with a testbench block/DESIGN_tb.v is also simulated at gate level
+all: lvs drc kdrc sta equiv $(if $(wildcard block/$(DESIGN)_tb.v),sim)
 
 # every tool the block needs, named when missing (no Tcl traceback)
 tools:
-	@for t in tclsh magic netgen klayout openroad sta iverilog vvp; do \
+	@for t in tclsh magic netgen klayout openroad sta iverilog vvp yosys; do \
 	  command -v $$t >/dev/null || { echo "block: '$$t' is not on PATH (see README.md, make setup)"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" -a -f "$(RC)" || { echo "block: PDK_ROOT is not set or has no sky130A (want $(RC))"; exit 1; }
 
@@ -35,8 +55,14 @@ lef: cells
 merge: tech lef
 	@tclsh block/merge.tcl
 
-pnr: merge
-	@DESIGN=$(DESIGN) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
+# RTL -> our cells (Yosys); nothing to do for a hand-instantiated netlist
+synth: merge
+ifneq ($(RTL),)
+	@tclsh block/synth.tcl $(DESIGN) $(RTL) $(PERIOD)
+endif
+
+pnr: synth
+	@DESIGN=$(DESIGN) HV_NETLIST=$(ROOT)/$(NETLIST) HV_RESTORE=$(if $(RTL),1,0) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
 	  grep -E 'HV_|DRT-0073' $(B)/$(DESIGN).flow.log; exit $$rc
 
 gds: pnr
@@ -63,6 +89,11 @@ sta: pnr
 # Icarus on the routed netlist with the cells' models (block/sim.tcl, block/DESIGN_tb.v)
 sim: pnr
 	@tclsh block/sim.tcl $(DESIGN)
+
+# Yosys: the routed netlist (repair buffers, restoring buffers, clock tree and all) against
+# the RTL, or against the hand netlist for a design without RTL (block/equiv.tcl)
+equiv: pnr
+	@tclsh block/equiv.tcl $(DESIGN) $(GOLD)
 
 # The same adder on sky130hd: ORFS's own flow Makefile with block/hd/config.mk; every output
 # under build/block/hd (WORK_HOME), nothing written into $(FLOW_HOME); then block/sta.tcl

@@ -1,13 +1,23 @@
-# Place and route block/$DESIGN.v (default ccs8) on our own platform. From the repo root:
-#   DESIGN=ccs8 openroad -exit block/flow.tcl
+# Place and route one gate netlist of our cells on our own platform. From the repo root:
+#   DESIGN=ccs8 openroad -exit block/flow.tcl          (block/ccs8.v, hand-instantiated)
+#   DESIGN=mult8 HV_NETLIST=build/block/mult8_synth.v HV_RESTORE=1 openroad -exit block/flow.tcl
+# (make -f block/Makefile pnr DESIGN=... RTL=... synthesizes first and sets these.)
+# HV_CLOCK / HV_PERIOD: block/constraints.tcl. Steps: restoring rule (HV_RESTORE=1,
+# block/restore.tcl), floorplan, taps, PDN, global placement, repair_design, clock tree,
+# repair_timing (setup, then hold), detailed placement, fill, global and detailed routing.
 source [file join [file dirname [info script]] platform.tcl]
+source [file join [file dirname [info script]] restore.tcl]
 set out $::HV_ROOT/build/block
 set t0 [clock milliseconds]
 proc stamp {what} { puts "HV_TIME $what [expr {([clock milliseconds] - $::t0) / 1000.0}] s" }
 
 set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "ccs8"}]
-read_verilog $::HV_ROOT/block/$design.v
+set netlist [expr {[info exists ::env(HV_NETLIST)] && $::env(HV_NETLIST) ne "" ? $::env(HV_NETLIST) : "$::HV_ROOT/block/$design.v"}]
+read_verilog $netlist
 link_design $design
+# synthesized netlists obey the restoring rule; a hand-instantiated one (ccs8) is taken
+# as its designer drew it (its TG chains are the slice's, simulated in SPICE by its lab)
+if {[info exists ::env(HV_RESTORE)] && $::env(HV_RESTORE)} { hv_restore }
 
 # floorplan: rows of hu_site sized from the netlist's cell area (taps and fill come later):
 # core area = cell area / HV_UTIL (default 0.45), near square; at least 10 rows x 80 sites
@@ -50,11 +60,41 @@ add_pdn_connect -grid core -layers {met1 met4}
 pdngen
 stamp pdn
 
+# timing: the one constraint file; wire RC from the tech LEF (met2 signal, met3 clock)
+source $::HV_ROOT/block/constraints.tcl
+hv_set_rc
+set_wire_rc -signal -layer met2
+set_wire_rc -clock  -layer met3
+# the resizer and CTS buffer with our buffers and inverters only: cells with pass-gate
+# inputs or several outputs are never inserted or swapped in (block/synth.tcl says why)
+set_dont_use $::HV_DONT_USE_REPAIR
+
 global_placement -density 0.55
+estimate_parasitics -placement
+repair_design
+puts "HV_REPAIR design: [hv_slew_cap] after repair_design"
 detailed_placement
+stamp place
+if {$hv_clock ne ""} {
+    # clock tree from our cells: the clock buffers when the library has them, else hu_buf_2
+    clock_tree_synthesis -buf_list $::HV_CTS_BUFS -root_buf [lindex $::HV_CTS_BUFS end] -sink_clustering_enable
+    set_propagated_clock [all_clocks]
+    estimate_parasitics -placement
+    repair_clock_nets
+    detailed_placement
+    stamp cts
+}
+estimate_parasitics -placement
+repair_timing -setup -skip_pin_swap
+if {$hv_clock ne ""} { repair_timing -hold -hold_margin 0.05 }
+detailed_placement
+estimate_parasitics -placement
+repair_design
+detailed_placement
+puts "HV_REPAIR timing: [hv_slew_cap] after repair_timing; worst slack [format %.3f [worst_slack -max]] ns (placement parasitics)"
 filler_placement $::HV_FILL
 check_placement -verbose
-stamp place
+stamp repair
 
 # threads for detailed routing (pin access dominates: off-track pins, README finding 4); default 1
 set_thread_count [expr {[info exists ::env(HV_THREADS)] ? $::env(HV_THREADS) : 1}]

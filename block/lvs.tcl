@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# LVS of the routed block: Magic extraction of build/block/DESIGN.gds against
-# block/DESIGN.v expanded with the cells' hand-written schematics cells/*/CELL.spice.
+# LVS of the routed block: Magic extraction of build/block/DESIGN.gds against the routed
+# gate netlist build/block/DESIGN_routed.v (OpenROAD's, after repair and routing: every
+# buffer the flow added is in it; block/equiv.tcl proves it equal to the RTL) expanded
+# with the cells' hand-written schematics cells/*/CELL.spice.
 #   tclsh block/lvs.tcl DESIGN
 # Pass = netgen says "Circuits match uniquely", with no property errors (netgen 1.5.321
 # reports a subcell's W mismatch as "match uniquely with property errors" and still ends
@@ -13,14 +15,18 @@ proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
 
 # subckt pin orders from the schematics
-set sch "* $design: block/$design.v expanded with cells/*/CELL.spice (generated)\n"
+set sch "* $design: build/block/${design}_routed.v expanded with cells/*/CELL.spice (generated)\n"
 foreach f [lsort [glob $root/cells/*/*.spice]] {
     set d [slurp $f]
     if {[regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $d -> name pins]} { set order($name) $pins }
     append sch "$d\n"
 }
 # structural Verilog -> SPICE: ports, wires, one X line per instance
-set v [regsub -all {//[^\n]*} [slurp $root/block/$design.v] {}]
+set src $out/${design}_routed.v
+if {![file exists $src]} { puts "HV_LVS FAIL no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design"; exit 1 }
+set v [regsub -all {//[^\n]*} [slurp $src] {}]
+# escaped identifiers (\name[3] ) become plain names: netgen reads brackets as text
+set v [regsub -all {\\(\S+)\s} $v {\1 }]
 regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $v -> top ports body
 set bits {}
 foreach stmt [split $body ";"] {
@@ -49,13 +55,14 @@ proc net {n} {
 foreach {l r} $alias { dict set alias $r $l }
 set x ""
 set nx 0
-foreach {- cell inst conns} [regexp -all -inline {(hu_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;} $body] {
+foreach {- cell inst conns} [regexp -all -inline {(hu_\w+)\s+(\S+)\s*\(([^;]*)\)\s*;} $body] {
     set pins [dict create VPWR VPWR VGND VGND VPB VPWR VNB VGND]
     foreach {- p n} [regexp -all -inline {\.(\w+)\s*\(\s*([^)\s]+)\s*\)} $conns] {
         dict set pins $p [net $n]
     }
     set line "X$inst"
-    foreach p $order($cell) { append line " " [dict get $pins $p] }
+    # an open pin (.SUM() or left out) is a net of its own
+    foreach p $order($cell) { append line " " [expr {[dict exists $pins $p] ? [dict get $pins $p] : "nc_${inst}_$p"}] }
     append x "$line $cell\n"
     incr nx
 }

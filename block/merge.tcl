@@ -22,7 +22,11 @@ foreach c $cells {
     if {![file exists $f]} { puts stderr "merge: $c has no LEF"; continue }
     set d [slurp $f]
     if {![regexp "(MACRO $c\n.*\nEND $c\n)" $d -> m]} { error "merge: no MACRO $c in $f" }
-    if {$lef eq ""} { regexp {^(.*?)MACRO } $d -> lef }
+    if {$lef eq ""} {
+        regexp {^(.*?)MACRO } $d -> lef
+        # Magic writes NOWIREEXTENSIONATPIN, obsolete since LEF 5.6: OpenROAD warns (ODB-0220)
+        regsub -all -line {^\s*NOWIREEXTENSIONATPIN\s.*\n} $lef {} lef
+    }
     append lef $m "\n"
 }
 spit $out/cells.lef "${lef}END LIBRARY\n"

@@ -34,3 +34,17 @@ proc hv_set_rc {} {
         }
     }
 }
+# cells by role for synthesis and repair, from the cells the merged LEF holds (so a cell
+# with a committed LEF and Liberty is picked up without edits)
+set ::HV_CELLS [lmap m [[lindex [[ord::get_db] getLibs] end] getMasters] {$m getName}]
+# never inserted or swapped in by the resizer or CTS: pass-gate inputs (TG muxes, xor3),
+# multi-output adders, ties, taps, fills (block/synth.tcl says why)
+set ::HV_DONT_USE_REPAIR [lsearch -all -inline -regexp $::HV_CELLS {^hu_(mux2_tg|xor3_tg|fa|ha|tie|tap|fill)_}]
+# clock tree: the clock buffers when the library has them, else our general buffers
+set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_clkbuf_*]]
+if {![llength $::HV_CTS_BUFS]} { set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_buf_*]] }
+set ::HV_RESTORE_BUF hu_buf_2
+# max slew / max capacitance violations against the Liberty's limits (placement or route parasitics)
+proc hv_slew_cap {} {
+    return "[sta::max_slew_violation_count] max-slew, [sta::max_capacitance_violation_count] max-cap violations"
+}

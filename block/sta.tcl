@@ -1,13 +1,16 @@
-# OpenSTA on the routed block, tt and ss. From the repo root, after `make -f block/Makefile pnr`:
-#   DESIGN=ccs8 sta -no_init -exit block/sta.tcl
+# OpenSTA on the routed block, tt and ss, for any design. From the repo root, after
+# `make -f block/Makefile pnr DESIGN=...`:   DESIGN=ccs8 sta -no_init -exit block/sta.tcl
 # Reads build/block/hulvet_tt.lib and _ss.lib (merged by block/merge.tcl), the netlist
 # OpenROAD wrote after detailed routing (build/block/DESIGN_routed.v, block/netlist.tcl)
 # and its parasitics (build/block/DESIGN.spef: estimate_parasitics over the routed nets'
 # global-route topology with the RC per layer of our tech LEF, platform.tcl hv_set_rc).
-# The block is combinational: a virtual clock, every input arrives at 0 with a 50 ps
-# transition, every output is required at 0 after the clock and drives 5 fF.
-# Prints HV_STA <corner> <critical path delay> ns <from> -> <to>; fails (exit 1) if any
-# endpoint is unconstrained, any net lacks parasitics, or a file is missing.
+# Constraints: block/constraints.tcl (HV_CLOCK, HV_PERIOD; no clock = a virtual one).
+# Prints per corner the critical path, the worst path of each group that exists
+# (in->out, in->reg, reg->reg, reg->out), the minimum period (period - worst setup slack),
+# the worst hold slack with a clock, and the max-slew / max-cap violations against the
+# Liberty's limits. Fails (exit 1) if any endpoint is unconstrained, any net lacks
+# parasitics, a file is missing, setup slack at tt or hold slack at any corner is negative,
+# or any slew or capacitance limit is violated.
 # The sky130hd comparison (make -f block/Makefile hd) runs this same script with
 # HV_STA_CORNERS "tt LIB", HV_STA_NETLIST, HV_STA_SPEF set to ORFS's results.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,28 +24,16 @@ set spef    [env HV_STA_SPEF $b/$design.spef]
 foreach f [list {*}[dict values $corners] $netlist $spef] {
     if {![file exists $f]} { fail "no $f: run make -f block/Makefile pnr DESIGN=$design" }
 }
-set in_delay  0.0
-set out_delay 0.0
-set in_slew   0.05
-set out_load  0.005
-set period    10.0
-
 define_corners {*}[dict keys $corners]
 dict for {c lib} $corners { read_liberty -corner $c $lib }
 read_verilog $netlist
 link_design $design
 if {![read_spef $spef]} { fail "read_spef $spef" }
 
-# supply ports of the routed netlist (inout VPWR, VGND) carry no signal
-set sig_in  [lsearch -all -inline -not -regexp [lmap p [all_inputs] {get_full_name $p}]  {^(VPWR|VGND)$}]
-set sig_out [lsearch -all -inline -not -regexp [lmap p [all_outputs] {get_full_name $p}] {^(VPWR|VGND)$}]
-create_clock -name vclk -period $period
-set_input_delay  $in_delay  -clock vclk [get_ports $sig_in]
-set_output_delay $out_delay -clock vclk [get_ports $sig_out]
-set_input_transition $in_slew [get_ports $sig_in]
-set_load $out_load [get_ports $sig_out]
-puts "HV_STA constraints: virtual clock vclk $period ns; input delay $in_delay ns, input transition\
- $in_slew ns on [llength $sig_in] inputs; output delay $out_delay ns, load [expr {$out_load * 1000}] fF on [llength $sig_out] outputs"
+source $root/block/constraints.tcl
+if {$hv_clock ne ""} { set_propagated_clock [all_clocks] }
+puts "HV_STA constraints: [expr {$hv_clock eq "" ? "virtual clock" : "clock $hv_clock"}] $hv_period ns; input delay $hv_in_delay ns,\
+ transition $hv_in_slew ns on [llength $hv_sig_in] inputs; output delay $hv_out_delay ns, load [expr {$hv_out_load * 1000}] fF on [llength $hv_sig_out] outputs"
 
 # nothing unconstrained, every net annotated
 # check_setup returns 1 when it found nothing, else prints the endpoints and returns 0
@@ -68,21 +59,53 @@ foreach l [lrange [split $ann \n] 1 end] {
 if {[llength $real] || $npart != 0 || [llength $open] != $nun} { fail "nets without parasitics:\n$ann" }
 puts "HV_STA parasitics: every driver with a load annotated ([expr {$nun ? "$nun open outputs without a net to annotate: [join $open]" : "0 unannotated drivers"}])"
 
-# OpenSTA keeps times in seconds inside; sta::time_sta_ui gives the user unit (ns)
+# OpenSTA keeps times in seconds inside; sta::time_sta_ui gives the user unit (ns).
+# A path's delay: its data arrival minus the launch (input delay, or the clock edge at the
+# register: the clock network's latency is part of a register path as it is of the period)
 proc worst {corner args} {
     set paths [find_timing_paths -corner $corner -path_delay max -group_path_count 1 -sort_by_slack {*}$args]
-    if {[llength $paths] == 0} { fail "$corner: no timing path $args" }
+    if {[llength $paths] == 0} { return {} }
     set p [lindex $paths 0]
     set pins [[$p path] pins]
-    return [list [expr {[sta::time_sta_ui [$p data_arrival_time]] - $::in_delay}] \
+    return [list [sta::time_sta_ui [$p data_arrival_time]] \
         [get_full_name [lindex $pins end]] [get_full_name [lindex $pins 0]] [sta::time_sta_ui [$p slack]]]
 }
+set regs [all_registers]
+set ok 1
+set groups [list in->out [list -from [all_inputs] -to [all_outputs]]]
+if {[llength $regs]} {
+    lappend groups in->reg [list -from [all_inputs] -to [all_registers -data_pins]] \
+        reg->reg [list -from [all_registers -clock_pins] -to [all_registers -data_pins]] \
+        reg->out [list -from [all_registers -clock_pins] -to [all_outputs]]
+}
 foreach corner [dict keys $corners] {
-    lassign [worst $corner] d from to slack
-    puts [format "HV_STA %s critical path %.3f ns  %s -> %s  (slack %.3f ns at %.1f ns)" $corner $d $from $to $slack $period]
-    # the adder's own outputs (the glue's cout_n hangs three inverters on cout)
-    lassign [worst $corner -to [get_ports {sum[*] cout}]] d from to slack
-    puts [format "HV_STA %s adder (sum, cout) critical path %.3f ns  %s -> %s" $corner $d $from $to]
+    set w [worst $corner]
+    if {$w eq ""} { fail "$corner: no timing path" }
+    lassign $w d from to slack
+    puts [format "HV_STA %s critical path %.3f ns  %s -> %s  (slack %.3f ns at %.1f ns)" $corner $d $from $to $slack $hv_period]
+    foreach {g sel} $groups {
+        set w [worst $corner {*}$sel]
+        if {$w eq ""} continue
+        lassign $w d from to s
+        puts [format "HV_STA %s %s %.3f ns  %s -> %s  (slack %.3f ns)" $corner $g $d $from $to $s]
+    }
+    if {$hv_clock ne ""} { puts [format "HV_STA %s min period %.3f ns (%.1f MHz)" $corner [expr {$hv_period - $slack}] [expr {1000.0 / ($hv_period - $slack)}]] }
+    if {$corner eq "tt" && $slack < 0} { set ok 0; puts "HV_STA FAIL tt setup slack $slack ns at $hv_period ns" }
+    if {[llength $regs]} {
+        set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+        set hp [find_timing_paths -corner $corner -path_delay min -group_path_count 1 -sort_by_slack]
+        set hs [sta::time_sta_ui [[lindex $hp 0] slack]]
+        puts [format "HV_STA %s worst hold slack %.3f ns" $corner $hs]
+        if {$hs < 0} { set ok 0; puts "HV_STA FAIL $corner hold slack $hs ns" }
+    }
     report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 3
 }
-exit 0
+set nslew [sta::max_slew_violation_count]
+set ncap  [sta::max_capacitance_violation_count]
+puts "HV_STA slew/cap violations: $nslew max-slew, $ncap max-cap (Liberty limits, every corner)"
+if {$nslew || $ncap} {
+    set ok 0
+    report_check_types -max_slew -max_capacitance -violators
+}
+puts "HV_STA [expr {$ok ? "OK" : "FAIL"}]"
+exit [expr {!$ok}]

@@ -1,0 +1,71 @@
+#!/usr/bin/env tclsh
+# Formal equivalence (Yosys) of the routed gate netlist build/block/DESIGN_routed.v
+# (after restoring buffers, repair, clock tree, routing) against GOLD: the RTL, or the
+# hand-instantiated netlist for a design without RTL (ccs8). The cells are read from
+# their own models cells/*/CELL.v (the ones Icarus simulates).
+#   tclsh block/equiv.tcl DESIGN GOLD.v
+# Both sides are flattened; equiv_make pairs every port and every same-named wire (the
+# registers keep their RTL names through synthesis and routing), equiv_simple and
+# equiv_induct prove each pair, equiv_status -assert fails on any unproven one.
+# Prints HV_EQUIV PASS|FAIL; exit 1 on FAIL. Shown able to fail by HV_EQUIV_DAMAGE=1,
+# which swaps the first two input pins of one two-input cell of the routed netlist
+# (a copy; an and2 keeps its function, so the damage is put on a cell that does not).
+set root [file normalize [file join [file dirname [info script]] ..]]
+lassign $argv design gold
+set b $root/build/block
+proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+proc spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
+proc fail {msg} { puts "HV_EQUIV FAIL $msg"; exit 1 }
+set gate $b/${design}_routed.v
+if {![file exists $gate]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
+set gold [file normalize $gold]
+if {![file exists $gold]} { fail "no $gold" }
+set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
+set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
+if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} {
+    # swap A and B of the first cell whose function is not symmetric in them: a mux (A0, S)
+    # or, failing that, swap an inverter's output with another net
+    set v [slurp $gate]
+    if {[regexp -indices {hu_mux2_tg_\d\s+\S+\s*\([^;]*?\.A0\(([^)]*)\)[^;]*?\.S\(([^)]*)\)} $v -> a s]} {
+        set va [string range $v {*}$a]; set vs [string range $v {*}$s]
+        set v [string replace $v {*}$s $va]; set v [string replace $v {*}$a $vs]
+    } elseif {[regexp -indices {hu_(nand2|nor2|and2|or2)_\d\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v -> - a]} {
+        # tie one input of a two-input gate to the other input's net: a different function
+        regexp -start [lindex $a 1] -indices {\.B\(([^)]*)\)} $v -> bb
+        set v [string replace $v {*}$a [string range $v {*}$bb]]
+    } else { fail "damage: no cell to damage in $gate" }
+    spit $b/${design}_routed_damaged.v $v
+    set gate $b/${design}_routed_damaged.v
+}
+# gold and gate are read in separate designs (the RTL and the netlist share a module name)
+set ys "
+read_verilog [join $models]
+read_verilog -sv $gold
+hierarchy -check -top $design
+proc; flatten; opt_clean; splitnets -ports; rename $design gold
+design -stash gold
+read_verilog [join $models]
+read_verilog $gate
+hierarchy -check -top $design
+proc; flatten; opt_clean; splitnets -ports; rename $design gate
+design -stash gate
+design -copy-from gold -as gold gold
+design -copy-from gate -as gate gate
+async2sync
+equiv_make gold gate equiv
+hierarchy -top equiv
+equiv_simple -seq 5
+equiv_induct -seq 5
+equiv_status -assert
+"
+spit $b/${design}_equiv.ys $ys
+set t0 [clock milliseconds]
+set rc [catch {exec yosys -q -l $b/$design.equiv.log -s $b/${design}_equiv.ys 2>@1} e]
+set log [slurp $b/$design.equiv.log]
+set n [expr {[regexp {Found (\d+) \$equiv cells} $log -> n] ? $n : "?"}]
+set un [expr {[regexp {Of those cells (\d+) are proven and (\d+) are unproven} $log -> pr un] ? $un : "?"}]
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {$rc || $un ne "0"} {
+    fail "$design: [string range $e 0 1500] ($n equiv cells, $un unproven; build/block/$design.equiv.log)"
+}
+puts "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] $gold] ($n equivalence points, all proven; $wall s)"

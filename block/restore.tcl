@@ -1,0 +1,57 @@
+# The restoring rule, in the OpenROAD session of block/flow.tcl (after link_design):
+# a transmission-gate output (non-restoring) never drives a transmission-gate terminal.
+# Read from the cells' own schematics (cells/*/CELL.spice), no cell named here:
+#   pass input       an input pin on a transistor's source or drain (the driver charges
+#                    the cell's output through it; the Liberty, characterized with ideal
+#                    ramps, does not see that)
+#   non-restoring    an output pin on a source/drain whose other side is not a supply
+#                    (a TG node: its drive is its own driver's, through the gate)
+# Every net driven by a non-restoring output that reaches pass inputs gets a buffer
+# ($::HV_RESTORE_BUF) in front of those inputs; the net's other loads stay. Without it a
+# ripple carry of hu_fa_tg_1 is one RC ladder of 2N pass gates that STA times as N ideal
+# stages. Prints HV_RESTORE <n> buffers.
+proc hv_tg_pins {} {
+    set pass {}; set weak {}
+    foreach f [glob -nocomplain $::HV_ROOT/cells/*/*.spice] {
+        set h [open $f]; set d [read $h]; close $h
+        if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $d -> cell pins]} continue
+        set body [regexp -all -inline -line {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S+} $d]
+        foreach p $pins {
+            if {$p in {VPWR VGND VPB VNB}} continue
+            foreach t $body {
+                lassign $t - dr g s
+                if {$dr ne $p && $s ne $p} continue
+                set other [expr {$dr eq $p ? $s : $dr}]
+                # an input on a channel: pass; an output on a channel to a non-supply: weak
+                lappend pass "$cell/$p"
+                if {$other ni {VPWR VGND}} { lappend weak "$cell/$p" }
+            }
+        }
+    }
+    list [lsort -unique $pass] [lsort -unique $weak]
+}
+proc hv_restore {} {
+    lassign [hv_tg_pins] pass weak
+    set block [ord::get_db_block]
+    set buf [[ord::get_db] findMaster $::HV_RESTORE_BUF]
+    if {$buf eq "NULL"} { error "restore: no master $::HV_RESTORE_BUF" }
+    set n 0
+    foreach net [$block getNets] {
+        set drivers {}; set sinks {}
+        foreach it [$net getITerms] {
+            set key "[[[$it getInst] getMaster] getName]/[[$it getMTerm] getName]"
+            if {[$it isOutputSignal]} {
+                if {$key in $weak} { lappend drivers $it }
+            } elseif {[$it isInputSignal] && $key in $pass} { lappend sinks $it }
+        }
+        if {![llength $drivers] || ![llength $sinks]} continue
+        set name "restore_$n"
+        set inst [odb::dbInst_create $block $buf $name]
+        set out [odb::dbNet_create $block "${name}_x"]
+        foreach it $sinks { $it disconnect; $it connect $out }
+        [$inst findITerm A] connect $net
+        [$inst findITerm X] connect $out
+        incr n
+    }
+    puts "HV_RESTORE $n buffers ($::HV_RESTORE_BUF) between transmission-gate outputs and transmission-gate inputs"
+}
