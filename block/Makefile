@@ -7,10 +7,13 @@
 #   synthesizes RTL (block/synth.tcl) and runs the same flow on the result, plus a formal
 #   equivalence check of the routed netlist against the RTL (block/equiv.tcl).
 # Without RTL: block/designs/DESIGN.v when it exists, else the hand-instantiated netlist
-# block/DESIGN.v (ccs8). block/designs/DESIGN.mk may set CLOCK and PERIOD.
+# block/DESIGN.v (ccs8, radd8). block/designs/DESIGN.mk or block/DESIGN.mk may set CLOCK,
+# PERIOD, and for a hand netlist HAND_EXTRA (the netlists it instantiates) and GOLD_RTL
+# (the behaviour the equivalence check proves it against; default: the netlist itself).
 SHELL  := /bin/bash
 DESIGN ?= ccs8
 -include block/designs/$(DESIGN).mk
+-include block/$(DESIGN).mk
 RTL    ?= $(wildcard block/designs/$(DESIGN).v)
 CLOCK  ?=
 PERIOD ?= 10
@@ -20,8 +23,8 @@ ifneq ($(RTL),)
 NETLIST := build/block/$(DESIGN)_synth.v
 GOLD    := $(RTL)
 else
-NETLIST := block/$(DESIGN).v
-GOLD    := block/$(DESIGN).v
+NETLIST := block/$(DESIGN).v $(HAND_EXTRA)
+GOLD    := $(or $(GOLD_RTL),$(NETLIST))
 endif
 # placeable cells: those with a committed LEF (row, tap, fill; not the hu_ccs4 slice block)
 CELLS  := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/hu_*/hu_*.lef)))))
@@ -62,7 +65,7 @@ ifneq ($(RTL),)
 endif
 
 pnr: synth
-	@DESIGN=$(DESIGN) HV_NETLIST=$(ROOT)/$(NETLIST) HV_RESTORE=$(if $(RTL),1,0) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
+	@DESIGN=$(DESIGN) HV_NETLIST="$(abspath $(NETLIST))" HV_RESTORE=$(if $(RTL),1,0) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
 	  grep -E 'HV_|DRT-0073' $(B)/$(DESIGN).flow.log; exit $$rc
 
 gds: pnr
@@ -95,25 +98,36 @@ sim: pnr
 equiv: pnr
 	@tclsh block/equiv.tcl $(DESIGN) $(GOLD)
 
-# The same adder on sky130hd: ORFS's own flow Makefile with block/hd/config.mk; every output
+# The same RTL on sky130hd: ORFS's own flow Makefile with block/hd/config.mk; every output
 # under build/block/hd (WORK_HOME), nothing written into $(FLOW_HOME); then block/sta.tcl
-# on ORFS's final netlist and SPEF with the hd tt Liberty.
+# on ORFS's final netlist and SPEF with the hd tt Liberty. ccs8 (no RTL) is compared with
+# a hand netlist X with block/hd/X_hd.v, the same function as RTL (ccs8: the adder alone).
 HD      := $(B)/hd
-HDRES   := $(HD)/results/sky130hd/adder8_hd/base
+HDNAME  := $(if $(RTL),$(DESIGN),$(DESIGN)_hd)
+HDRTL   := $(if $(RTL),$(abspath $(RTL)),$(ROOT)/block/hd/$(DESIGN)_hd.v)
+HDRES   := $(HD)/results/sky130hd/$(HDNAME)/base
 HDLIB   := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 hd: hd-sta
 hd-flow:
 	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME (OpenROAD-flow-scripts' flow/) is not set or has no Makefile"; exit 1; }
 	@command -v yosys >/dev/null && command -v openroad >/dev/null || { echo "block: yosys and openroad must be on PATH for ORFS"; exit 1; }
 	@mkdir -p $(HD)
+	@rm -rf $(HD)/*/sky130hd/$(HDNAME)
 	@$(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(ROOT)/block/hd/config.mk HV_HD_DIR=$(ROOT)/block/hd \
-	    WORK_HOME=$(ROOT)/$(HD) > $(HD)/orfs.log 2>&1 || { tail -20 $(HD)/orfs.log; echo "block: ORFS failed, see $(HD)/orfs.log"; exit 1; }
+	    HV_HD_NAME=$(HDNAME) HV_HD_RTL=$(HDRTL) HV_ROOT=$(ROOT) \
+	    WORK_HOME=$(ROOT)/$(HD) > $(HD)/$(HDNAME).orfs.log 2>&1 || { tail -20 $(HD)/$(HDNAME).orfs.log; echo "block: ORFS failed, see $(HD)/$(HDNAME).orfs.log"; exit 1; }
 	@echo "HV_HD ORFS done: $(HDRES)/6_final.{v,spef,gds}"
 hd-sta: hd-flow
-	@DESIGN=adder8_hd HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
-	  sta -no_init -exit block/sta.tcl > $(HD)/adder8_hd.sta.log 2>&1; rc=$$?; \
-	  grep '^HV_STA' $(HD)/adder8_hd.sta.log | sed 's/^HV_STA/HV_STA_HD/'; exit $$rc
+	@DESIGN=$(HDNAME) HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
+	  sta -no_init -exit block/sta.tcl > $(HD)/$(HDNAME).sta.log 2>&1; rc=$$?; \
+	  grep '^HV_STA' $(HD)/$(HDNAME).sta.log | sed 's/^HV_STA/HV_STA_HD/'; exit $$rc
 
-# reports/block.md: ours beside hd (block/report.tcl)
-report: all hd
-	@tclsh block/report.tcl
+# reports/block.md: every design of REPORT_DESIGNS through our flow and through sky130hd,
+# one table (block/report.tcl). Each design runs in its own make (its own .mk settings).
+REPORT_DESIGNS ?= ccs8 $(notdir $(basename $(wildcard block/designs/*.v))) $(if $(wildcard cells/hu_dfxtp_*/*.lef),radd8)
+REPORT_LIST := $(sort $(REPORT_DESIGNS))
+designs:
+	@for d in $(REPORT_LIST); do echo "== $$d"; \
+	  $(MAKE) -s -f block/Makefile all hd DESIGN=$$d || exit 1; done
+report: designs
+	@tclsh block/report.tcl $(REPORT_LIST)

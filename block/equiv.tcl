@@ -3,23 +3,30 @@
 # (after restoring buffers, repair, clock tree, routing) against GOLD: the RTL, or the
 # hand-instantiated netlist for a design without RTL (ccs8). The cells are read from
 # their own models cells/*/CELL.v (the ones Icarus simulates).
-#   tclsh block/equiv.tcl DESIGN GOLD.v
+#   tclsh block/equiv.tcl DESIGN GOLD.v [MORE.v ...]
 # Both sides are flattened; equiv_make pairs every port and every same-named wire (the
 # registers keep their RTL names through synthesis and routing), equiv_simple and
 # equiv_induct prove each pair, equiv_status -assert fails on any unproven one.
 # Prints HV_EQUIV PASS|FAIL; exit 1 on FAIL. Shown able to fail by HV_EQUIV_DAMAGE=1,
-# which swaps the first two input pins of one two-input cell of the routed netlist
-# (a copy; an and2 keeps its function, so the damage is put on a cell that does not).
+# which checks a damaged copy of the routed netlist instead: the first TG mux gets its A0
+# and S nets swapped, or (no mux) the first nand2/nor2/and2/or2 gets its B net on A too.
 set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv design gold
+set design [lindex $argv 0]
+set gold [lmap f [lrange $argv 1 end] {file normalize $f}]
 set b $root/build/block
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
-proc fail {msg} { puts "HV_EQUIV FAIL $msg"; exit 1 }
+# the verdict also goes to build/block/DESIGN.equiv.txt (for block/report.tcl)
+proc verdict {line} {
+    puts $line
+    if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} return
+    set h [open $::b/$::design.equiv.txt w]; puts $h $line; close $h
+}
+proc fail {msg} { verdict "HV_EQUIV FAIL $msg"; exit 1 }
 set gate $b/${design}_routed.v
 if {![file exists $gate]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
-set gold [file normalize $gold]
-if {![file exists $gold]} { fail "no $gold" }
+if {![llength $gold]} { fail "usage: tclsh block/equiv.tcl DESIGN GOLD.v ..." }
+foreach f $gold { if {![file exists $f]} { fail "no $f" } }
 set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
 set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
 if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} {
@@ -40,7 +47,7 @@ if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} {
 # gold and gate are read in separate designs (the RTL and the netlist share a module name)
 set ys "
 read_verilog [join $models]
-read_verilog -sv $gold
+read_verilog -sv [join $gold]
 hierarchy -check -top $design
 proc; flatten; opt_clean; splitnets -ports; rename $design gold
 design -stash gold
@@ -68,4 +75,4 @@ set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {$rc || $un ne "0"} {
     fail "$design: [string range $e 0 1500] ($n equiv cells, $un unproven; build/block/$design.equiv.log)"
 }
-puts "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] $gold] ($n equivalence points, all proven; $wall s)"
+verdict "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] [join $gold]] ($n equivalence points, all proven; $wall s)"

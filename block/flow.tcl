@@ -13,7 +13,8 @@ proc stamp {what} { puts "HV_TIME $what [expr {([clock milliseconds] - $::t0) / 
 
 set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "ccs8"}]
 set netlist [expr {[info exists ::env(HV_NETLIST)] && $::env(HV_NETLIST) ne "" ? $::env(HV_NETLIST) : "$::HV_ROOT/block/$design.v"}]
-read_verilog $netlist
+# one file, or several (a hand netlist and the netlists it instantiates): flattened by link
+foreach f $netlist { read_verilog $f }
 link_design $design
 # synthesized netlists obey the restoring rule; a hand-instantiated one (ccs8) is taken
 # as its designer drew it (its TG chains are the slice's, simulated in SPICE by its lab)
@@ -21,7 +22,7 @@ if {[info exists ::env(HV_RESTORE)] && $::env(HV_RESTORE)} { hv_restore }
 
 # floorplan: rows of hu_site sized from the netlist's cell area (taps and fill come later):
 # core area = cell area / HV_UTIL (default 0.45), near square; at least 10 rows x 80 sites
-# (the first floorplan); a 4.6 um margin for the pins. HV_ROWS / HV_SITES override.
+# (the first floorplan); margins for the pins below. HV_ROWS / HV_SITES override.
 set cell_area 0.0
 set dbu [[ord::get_db_block] getDbUnitsPerMicron]
 foreach i [[ord::get_db_block] getInsts] {
@@ -35,12 +36,14 @@ set sites [expr {max(80, int(ceil($cell_area / $util / ($rows * $::T::row_h) / $
 if {[info exists ::env(HV_ROWS)]}  { set rows  $::env(HV_ROWS) }
 if {[info exists ::env(HV_SITES)]} { set sites $::env(HV_SITES) }
 puts "HV_FLOORPLAN $rows rows x $sites sites (cell area before taps [format %.2f $cell_area] um2, target utilization $util)"
-set m 4.6
+# margins of 10 sites and 2 rows, on the grids (initialize_floorplan would snap: IFP-0028)
+set mx [expr {10 * $::T::site_w}]
+set my [expr {2 * $::T::row_h}]
 set cw [expr {$sites * $::T::site_w}]
 set ch [expr {$rows * $::T::row_h}]
 initialize_floorplan -site $::T::site \
-    -die_area  [list 0 0 [expr {$cw + 2*$m}] [expr {$ch + 2*$m}]] \
-    -core_area [list $m $m [expr {$m + $cw}] [expr {$m + $ch}]]
+    -die_area  [list 0 0 [expr {$cw + 2*$mx}] [expr {$ch + 2*$my}]] \
+    -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
 hv_tracks
 place_pins -hor_layers met3 -ver_layers met2
 tapcell -distance $::T::tap_pitch -tapcell_master $::HV_TAP
