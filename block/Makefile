@@ -33,9 +33,10 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: all tech cells lef merge synth pnr gds drc kdrc lvs sta sim equiv hd hd-flow hd-sta report designs tools
-# a design with a testbench block/DESIGN_tb.v is also simulated at gate level
-all: lvs drc kdrc sta equiv $(if $(wildcard block/$(DESIGN)_tb.v),sim)
+.PHONY: power all tech cells lef merge synth pnr gds drc kdrc lvs sta sim equiv hd hd-flow hd-sta report designs tools
+# a design with a testbench block/DESIGN_tb.v is also simulated at gate level; a clocked
+# design also gets its energy per cycle (block/power.tcl)
+all: lvs drc kdrc sta equiv $(if $(wildcard block/$(DESIGN)_tb.v),sim) $(if $(CLOCK),power)
 
 # every tool the block needs, named when missing (no Tcl traceback)
 tools:
@@ -93,6 +94,10 @@ sta: pnr
 sim: pnr
 	@tclsh block/sim.tcl $(DESIGN)
 
+power: pnr
+	@DESIGN=$(DESIGN) sta -no_init -exit block/power.tcl > $(B)/$(DESIGN).power.out 2>&1; rc=$$?; \
+	  grep '^HV_POWER' $(B)/$(DESIGN).power.out | grep -v method; exit $$rc
+
 # Yosys: the routed netlist (repair buffers, restoring buffers, clock tree and all) against
 # the RTL, or against the hand netlist for a design without RTL (block/equiv.tcl)
 equiv: pnr
@@ -120,7 +125,12 @@ hd-flow:
 hd-sta: hd-flow
 	@DESIGN=$(HDNAME) HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
 	  sta -no_init -exit block/sta.tcl > $(HD)/$(HDNAME).sta.log 2>&1; rc=$$?; \
-	  grep '^HV_STA' $(HD)/$(HDNAME).sta.log | sed 's/^HV_STA/HV_STA_HD/'; exit $$rc
+	  grep '^HV_STA' $(HD)/$(HDNAME).sta.log | sed 's/^HV_STA/HV_STA_HD/'; test $$rc = 0 || exit $$rc
+ifneq ($(CLOCK),)
+	@DESIGN=$(HDNAME) HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
+	  HV_POWER_LOG=$(HD)/$(HDNAME).power.log sta -no_init -exit block/power.tcl > $(HD)/$(HDNAME).power.out 2>&1; rc=$$?; \
+	  grep '^HV_POWER' $(HD)/$(HDNAME).power.out | grep -v method | sed 's/^HV_POWER/HV_POWER_HD/'; exit $$rc
+endif
 
 # reports/block.md: every design of REPORT_DESIGNS through our flow and through sky130hd,
 # one table (block/report.tcl). Each design runs in its own make (its own .mk settings).

@@ -102,9 +102,15 @@ stamp repair
 # threads for detailed routing (pin access dominates: off-track pins, README finding 4); default 1
 set_thread_count [expr {[info exists ::env(HV_THREADS)] ? $::env(HV_THREADS) : 1}]
 
-# li1 carries pin access: some pins (or2 B, mux2_tg_2 A0) sit under the cell's own met1
-set_routing_layers -signal li1-met5
-set_global_routing_layer_adjustment li1 0.8
+# signal routing on met1-met5 (pins are reached from li1 through mcon, as on sky130hd);
+# HV_ROUTE_LI1=1 adds li1 as a routing layer (the first platform did, when or2 B and
+# mux2_tg_2 A0 sat under their cells' own met1; with li1 the router crawled on mult8)
+if {[info exists ::env(HV_ROUTE_LI1)] && $::env(HV_ROUTE_LI1)} {
+    set_routing_layers -signal li1-met5
+    set_global_routing_layer_adjustment li1 0.8
+} else {
+    set_routing_layers -signal met1-met5
+}
 global_route -verbose
 stamp global_route
 if {[catch {detailed_route -output_drc $out/${design}_route_drc.rpt -verbose 1} e]} {

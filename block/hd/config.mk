@@ -17,3 +17,5 @@ export DONT_BUFFER_PORTS = 1
 export HV_ROOT := $(HV_ROOT)
 # ABC's delay target: the period, as block/synth.tcl gives ours (-D)
 export ABC_CLOCK_PERIOD_IN_PS = $(shell awk 'BEGIN { print int($(or $(HV_PERIOD),10) * 1000) }')
+# threads: ORFS takes every core by default; the block flow's share is HV_THREADS (default 1)
+export NUM_CORES = $(or $(HV_THREADS),1)
