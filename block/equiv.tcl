@@ -7,9 +7,8 @@
 # Both sides are flattened; equiv_make pairs every port and every same-named wire (the
 # registers keep their RTL names through synthesis and routing), equiv_simple and
 # equiv_induct prove each pair, equiv_status -assert fails on any unproven one.
-# Prints HV_EQUIV PASS|FAIL; exit 1 on FAIL. Shown able to fail by HV_EQUIV_DAMAGE=1,
-# which checks a damaged copy of the routed netlist instead: the first TG mux gets its A0
-# and S nets swapped, or (no mux) the first nand2/nor2/and2/or2 gets its B net on A too.
+# Prints HV_EQUIV PASS|FAIL; exit 1 on FAIL. Every run also checks a damaged copy of the
+# routed netlist (proc damage), which must not prove: the check is shown able to fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set design [lindex $argv 0]
 set gold [lmap f [lrange $argv 1 end] {file normalize $f}]
@@ -19,7 +18,6 @@ proc spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
 # the verdict also goes to build/block/DESIGN.equiv.txt (for block/report.tcl)
 proc verdict {line} {
     puts $line
-    if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} return
     set h [open $::b/$::design.equiv.txt w]; puts $h $line; close $h
 }
 proc fail {msg} { verdict "HV_EQUIV FAIL $msg"; exit 1 }
@@ -29,23 +27,26 @@ if {![llength $gold]} { fail "usage: tclsh block/equiv.tcl DESIGN GOLD.v ..." }
 foreach f $gold { if {![file exists $f]} { fail "no $f" } }
 set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
 set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
-if {[info exists ::env(HV_EQUIV_DAMAGE)] && $::env(HV_EQUIV_DAMAGE)} {
-    # swap A and B of the first cell whose function is not symmetric in them: a mux (A0, S)
-    # or, failing that, swap an inverter's output with another net
+# the self-test's damage: in a copy of the routed netlist, the first TG mux gets its A0
+# and S nets swapped or, with no mux, the first nand2/nor2/and2/or2 gets its B net on A too
+proc damage {gate out} {
     set v [slurp $gate]
     if {[regexp -indices {hu_mux2_tg_\d\s+\S+\s*\([^;]*?\.A0\(([^)]*)\)[^;]*?\.S\(([^)]*)\)} $v -> a s]} {
         set va [string range $v {*}$a]; set vs [string range $v {*}$s]
         set v [string replace $v {*}$s $va]; set v [string replace $v {*}$a $vs]
+        set what "A0 and S of the first TG mux swapped"
     } elseif {[regexp -indices {hu_(nand2|nor2|and2|or2)_\d\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v -> - a]} {
-        # tie one input of a two-input gate to the other input's net: a different function
         regexp -start [lindex $a 1] -indices {\.B\(([^)]*)\)} $v -> bb
         set v [string replace $v {*}$a [string range $v {*}$bb]]
+        set what "the first two-input gate's A on its B net"
     } else { fail "damage: no cell to damage in $gate" }
-    spit $b/${design}_routed_damaged.v $v
-    set gate $b/${design}_routed_damaged.v
+    spit $out $v
+    return $what
 }
 # gold and gate are read in separate designs (the RTL and the netlist share a module name)
-set ys "
+proc prove {gate tag} {
+    global b design models gold
+    set ys "
 read_verilog [join $models]
 read_verilog -sv [join $gold]
 hierarchy -check -top $design
@@ -65,14 +66,22 @@ equiv_simple -seq 5
 equiv_induct -seq 5
 equiv_status -assert
 "
-spit $b/${design}_equiv.ys $ys
+    spit $b/${design}_equiv$tag.ys $ys
+    set rc [catch {exec yosys -q -l $b/$design.equiv$tag.log -s $b/${design}_equiv$tag.ys 2>@1} e]
+    set log [slurp $b/$design.equiv$tag.log]
+    set n [expr {[regexp {Found (\d+) \$equiv cells} $log -> n] ? $n : "?"}]
+    set un [expr {[regexp {Of those cells (\d+) are proven and (\d+) are unproven} $log -> pr un] ? $un : "?"}]
+    list $rc $n $un $e
+}
 set t0 [clock milliseconds]
-set rc [catch {exec yosys -q -l $b/$design.equiv.log -s $b/${design}_equiv.ys 2>@1} e]
-set log [slurp $b/$design.equiv.log]
-set n [expr {[regexp {Found (\d+) \$equiv cells} $log -> n] ? $n : "?"}]
-set un [expr {[regexp {Of those cells (\d+) are proven and (\d+) are unproven} $log -> pr un] ? $un : "?"}]
-set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+lassign [prove $gate ""] rc n un e
 if {$rc || $un ne "0"} {
     fail "$design: [string range $e 0 1500] ($n equiv cells, $un unproven; build/block/$design.equiv.log)"
 }
-verdict "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] [join $gold]] ($n equivalence points, all proven; $wall s)"
+# the check shown able to fail on every run: a damaged copy must not prove
+set what [damage $gate $b/${design}_routed_damaged.v]
+lassign [prove $b/${design}_routed_damaged.v _damaged] drc dn dun
+if {!$drc || $dun eq "0"} { fail "self-test: the damaged copy ($what) was proven equivalent" }
+puts "HV_EQUIV self-test: damaged copy ($what): $dun of $dn points unproven, FAIL as it must"
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+verdict "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] [join $gold]] ($n equivalence points, all proven; $wall s with the self-test)"

@@ -142,7 +142,7 @@ proc run_job {job} {
         }
         block {
             set design $lab
-            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics; OpenSTA tt/ss with routed parasitics; Icarus on the routed netlist" {
+            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics; OpenSTA tt/ss with routed parasitics, timing-clean; Yosys equivalence with the RTL; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
                 puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
                 set log [::hv::slurp [file join $::root build block $design.flow.log]]
@@ -153,6 +153,8 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
                 expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                expect {[regexp -line {^HV_STA OK} $out]} "the routed block is not timing-clean (setup at tt, hold, slew, capacitance):\n$out"
+                expect {[regexp -line {^HV_EQUIV PASS} $out]} "the routed netlist is not proven equivalent to its RTL:\n$out"
             }]
         }
         sweep {
