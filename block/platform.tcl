@@ -43,7 +43,10 @@ set ::HV_DONT_USE_REPAIR [lsearch -all -inline -regexp $::HV_CELLS {^hu_(mux2_tg
 # clock tree: the clock buffers when the library has them, else our general buffers
 set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_clkbuf_*]]
 if {![llength $::HV_CTS_BUFS]} { set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_buf_*]] }
-set ::HV_RESTORE_BUF hu_buf_2
+# the restoring buffer (block/restore.tcl): the narrowest general buffer the library has
+set ::HV_RESTORE_BUF [lindex [lsort -command {apply {{a b} {
+    expr {[[[ord::get_db] findMaster $a] getWidth] - [[[ord::get_db] findMaster $b] getWidth]}
+}}} [lsearch -all -inline -regexp $::HV_CELLS {^hu_buf_\d+$}]] 0]
 # max slew / max capacitance violations against the Liberty's limits (placement or route parasitics)
 proc hv_slew_cap {} {
     return "[sta::max_slew_violation_count] max-slew, [sta::max_capacitance_violation_count] max-cap violations"
