@@ -4,8 +4,8 @@
 #   pass input       an input pin on a transistor's source or drain (the driver charges
 #                    the cell's output through it; the Liberty, characterized with ideal
 #                    ramps, does not see that)
-#   non-restoring    an output pin on a source/drain whose other side is not a supply
-#                    (a TG node: its drive is its own driver's, through the gate)
+#   non-restoring    an output pin from which a chain of channels through internal nodes
+#                    reaches another signal pin (a TG node: its drive is that pin's driver's)
 # Every net driven by a non-restoring output that reaches pass inputs gets a buffer
 # ($::HV_RESTORE_BUF) in front of those inputs; the net's other loads stay. Without it a
 # ripple carry of hu_fa_tg_1 is one RC ladder of 2N pass gates that STA times as N ideal
@@ -15,16 +15,29 @@ proc hv_tg_pins {} {
     foreach f [glob -nocomplain $::HV_ROOT/cells/*/*.spice] {
         set h [open $f]; set d [read $h]; close $h
         if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $d -> cell pins]} continue
-        set body [regexp -all -inline -line {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S+} $d]
-        foreach p $pins {
-            if {$p in {VPWR VGND VPB VNB}} continue
-            foreach t $body {
-                lassign $t - dr g s
-                if {$dr ne $p && $s ne $p} continue
-                set other [expr {$dr eq $p ? $s : $dr}]
-                # an input on a channel: pass; an output on a channel to a non-supply: weak
-                lappend pass "$cell/$p"
-                if {$other ni {VPWR VGND}} { lappend weak "$cell/$p" }
+        set signal [lsearch -all -inline -not -regexp $pins {^(VPWR|VGND|VPB|VNB)$}]
+        # channel graph: drain <-> source of every transistor
+        set chan [dict create]
+        foreach t [regexp -all -inline -line {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S+} $d] {
+            lassign $t - dr g s
+            dict lappend chan $dr $s
+            dict lappend chan $s $dr
+        }
+        foreach p $signal {
+            if {![dict exists $chan $p]} continue
+            # a pin on a channel: as an input it is a pass input
+            lappend pass "$cell/$p"
+            # as an output: non-restoring when a chain of channels through internal nodes
+            # reaches another signal pin (the output is then driven from that pin)
+            set seen [list $p]; set todo [list $p]
+            while {[llength $todo]} {
+                set todo [lassign $todo n]
+                foreach m [dict get $chan $n] {
+                    if {$m in $seen || $m in {VPWR VGND}} continue
+                    lappend seen $m
+                    if {$m in $signal} { lappend weak "$cell/$p"; set todo {}; break }
+                    if {[dict exists $chan $m]} { lappend todo $m }
+                }
             }
         }
     }
