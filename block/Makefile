@@ -123,7 +123,7 @@ hd-flow:
 	    WORK_HOME=$(ROOT)/$(HD) > $(HD)/$(HDNAME).orfs.log 2>&1 || { tail -20 $(HD)/$(HDNAME).orfs.log; echo "block: ORFS failed, see $(HD)/$(HDNAME).orfs.log"; exit 1; }
 	@echo "HV_HD ORFS done: $(HDRES)/6_final.{v,spef,gds}"
 hd-sta: hd-flow
-	@DESIGN=$(HDNAME) HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
+	@DESIGN=$(HDNAME) HV_STA_MEASURE=1 HV_STA_CORNERS="tt $(HDLIB)" HV_STA_NETLIST=$(HDRES)/6_final.v HV_STA_SPEF=$(HDRES)/6_final.spef \
 	  sta -no_init -exit block/sta.tcl > $(HD)/$(HDNAME).sta.log 2>&1; rc=$$?; \
 	  grep '^HV_STA' $(HD)/$(HDNAME).sta.log | sed 's/^HV_STA/HV_STA_HD/'; test $$rc = 0 || exit $$rc
 ifneq ($(CLOCK),)

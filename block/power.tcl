@@ -2,7 +2,8 @@
 #   DESIGN=radd8 HV_CLOCK=clk HV_PERIOD=2.5 sta -no_init -exit block/power.tcl
 # (make -f block/Makefile power; the hd comparison runs it with HV_STA_CORNERS/NETLIST/SPEF
 # set to ORFS's results, as block/sta.tcl). Every data input toggles with probability 0.5
-# per cycle (set_power_activity -input -activity 0.5; the clock toggles twice a cycle);
+# per cycle (set_power_activity -input -activity 0.5: transitions per clock period;
+# the clock net is timed by its clock);
 # report_power sums the cells' internal power (the Liberty's tables), the switching power
 # 1/2 C V^2 of every net (Liberty pin capacitance + routed wire capacitance from the SPEF,
 # input ports' nets included: the drivers' share) and leakage. Energy per cycle = total
@@ -23,7 +24,6 @@ source $root/block/constraints.tcl
 if {$hv_clock eq ""} { puts "HV_POWER FAIL $design has no clock (HV_CLOCK)"; exit 1 }
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0.5
-set_power_activity -input_ports [get_ports $hv_clock] -activity 2.0
 set rep [sta::with_output_to_variable r { report_power -digits 6 }]
 puts $r
 if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $r -> pint psw pleak ptot]} { puts "HV_POWER FAIL cannot read report_power"; exit 1 }

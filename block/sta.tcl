@@ -90,7 +90,12 @@ foreach corner [dict keys $corners] {
         puts [format "HV_STA %s %s %.3f ns  %s -> %s  (slack %.3f ns)" $corner $g $d $from $to $s]
     }
     if {$hv_clock ne ""} { puts [format "HV_STA %s min period %.3f ns (%.1f MHz)" $corner [expr {$hv_period - $slack}] [expr {1000.0 / ($hv_period - $slack)}]] }
-    if {$corner eq "tt" && $slack < 0} { set ok 0; puts "HV_STA FAIL tt setup slack $slack ns at $hv_period ns" }
+    if {$corner eq "tt" && $slack < 0} {
+        # the hd comparison only measures (HV_STA_MEASURE=1): its figure is the min period
+        if {[env HV_STA_MEASURE 0]} { puts "HV_STA note: tt setup slack $slack ns at $hv_period ns (measured, not checked)" } else {
+            set ok 0; puts "HV_STA FAIL tt setup slack $slack ns at $hv_period ns"
+        }
+    }
     if {[llength $regs]} {
         set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
         set hp [find_timing_paths -corner $corner -path_delay min -group_path_count 1 -sort_by_slack]
