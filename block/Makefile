@@ -134,7 +134,10 @@ endif
 
 # reports/block.md: every design of REPORT_DESIGNS through our flow and through sky130hd,
 # one table (block/report.tcl). Each design runs in its own make (its own .mk settings).
-REPORT_DESIGNS ?= ccs8 $(notdir $(basename $(wildcard block/designs/*.v))) $(if $(wildcard cells/hu_dfxtp_*/*.lef),radd8)
+# the clocked ones (a .mk with CLOCK: counter, fsm, and radd8) once the library has a flop
+FLOP   := $(wildcard cells/hu_dfxtp_*/*.lef)
+CLOCKED := $(notdir $(basename $(shell grep -l '^CLOCK' block/designs/*.mk 2>/dev/null)))
+REPORT_DESIGNS ?= ccs8 $(filter-out $(if $(FLOP),,$(CLOCKED)),$(notdir $(basename $(wildcard block/designs/*.v)))) $(if $(FLOP),radd8)
 REPORT_LIST := $(sort $(REPORT_DESIGNS))
 designs:
 	@for d in $(REPORT_LIST); do echo "== $$d"; \

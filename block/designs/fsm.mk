@@ -1,0 +1,2 @@
+CLOCK  ?= clk
+PERIOD ?= 5
