@@ -72,6 +72,10 @@ set_wire_rc -clock  -layer met3
 # inputs or several outputs are never inserted or swapped in (block/synth.tcl says why)
 set_dont_use $::HV_DONT_USE_REPAIR
 
+# one site of padding on each side of every cell for the detailed placer: our pins sit
+# on the 0.34 grid, not the 0.46 site grid (README finding 4), and a neighbour flush
+# against a pin leaves the router stubborn violations (mult8: 2 left after 16 passes)
+set_placement_padding -global -left 1 -right 1
 global_placement -density 0.55
 estimate_parasitics -placement
 repair_design
@@ -95,6 +99,8 @@ estimate_parasitics -placement
 repair_design
 detailed_placement
 puts "HV_REPAIR timing: [hv_slew_cap] after repair_timing; worst slack [format %.3f [worst_slack -max]] ns (placement parasitics)"
+# the padding was for placing; fill closes every gap, then the placement is checked as is
+set_placement_padding -global -left 0 -right 0
 filler_placement $::HV_FILL
 check_placement -verbose
 stamp repair

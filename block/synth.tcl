@@ -7,7 +7,8 @@
 #            a $fa with a constant-0 input onto the half adder when the library has one
 #            (hu_ha_*), else back to generic logic for ABC (never a full adder with a tie)
 #   flops    dfflibmap on the Liberty, when it has flip-flops (the TSPC flop once it lands)
-#   logic    abc -liberty with -D = the period, dont_use below
+#   logic    abc -liberty with block/abc_speed.script (delay-oriented mapping, then buffering
+#            and sizing on the Liberty, as ORFS maps sky130hd), -D = the period, dont_use below
 #   ties     hilomap onto hu_tie_1 (HI, LO)
 # dont_use for ABC (HV_DONT_USE overrides; glob patterns):
 #   hu_mux2_tg_*, hu_xor3_tg_*  their data inputs are transmission-gate terminals: the
@@ -64,7 +65,7 @@ module _hv_fa (A, B, C, X, Y);
   parameter _TECHMAP_CONSTVAL_B_ = WIDTH'bx;
   parameter _TECHMAP_CONSTVAL_C_ = WIDTH'bx;
   genvar i;
-  generate for (i = 0; i < WIDTH; i = i + 1) begin : bit
+  generate for (i = 0; i < WIDTH; i = i + 1) begin : fa_bit
 }
 if {$ha ne ""} {
     append m [string map [list @HA@ $ha] {    if (_TECHMAP_CONSTVAL_C_[i] === 1'b0)
@@ -103,7 +104,7 @@ opt -fast -purge
 [expr {$has_ff ? "dfflibmap -liberty $lib $du" : "# no flip-flop in the library yet: dfflibmap skipped"}]
 opt
 setundef -zero
-abc -liberty $lib $du -D [expr {int($period * 1000)}]
+abc -script $root/block/abc_speed.script -liberty $lib $du -D [expr {int($period * 1000)}]
 splitnets -ports
 opt_clean -purge
 hilomap -singleton -hicell $tie HI -locell $tie LO
