@@ -28,7 +28,8 @@ foreach f $gold { if {![file exists $f]} { fail "no $f" } }
 set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
 set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
 # the self-test's damage: in a copy of the routed netlist, the first TG mux gets its A0
-# and S nets swapped or, with no mux, the first nand2/nor2/and2/or2 gets its B net on A too
+# and S nets swapped or, with no mux, the first nand2/nor2/and2/or2 gets its B net on A too,
+# or, with neither, the first full adder's SUM and COUT nets are swapped
 proc damage {gate out} {
     set v [slurp $gate]
     if {[regexp -indices {hu_mux2_tg_\d\s+\S+\s*\([^;]*?\.A0\(([^)]*)\)[^;]*?\.S\(([^)]*)\)} $v -> a s]} {
@@ -39,6 +40,12 @@ proc damage {gate out} {
         regexp -start [lindex $a 1] -indices {\.B\(([^)]*)\)} $v -> bb
         set v [string replace $v {*}$a [string range $v {*}$bb]]
         set what "the first two-input gate's A on its B net"
+    } elseif {[regexp -indices {hu_fa_\w+\s+\S+\s*\([^;]*?\.COUT\(([^)]*)\)} $v -> - c]} {
+        # a full adder's inputs are symmetric: put its SUM on its COUT net (and COUT on SUM's)
+        regexp -start [lindex $c 1] -indices {\.SUM\(([^)]*)\)} $v -> ss
+        set vc [string range $v {*}$c]; set vs [string range $v {*}$ss]
+        set v [string replace $v {*}$ss $vc]; set v [string replace $v {*}$c $vs]
+        set what "the first full adder's SUM and COUT nets swapped"
     } else { fail "damage: no cell to damage in $gate" }
     spit $out $v
     return $what
