@@ -2,13 +2,15 @@
 # OpenROAD, block/sta.tcl in OpenSTA and block/hd/constraint.sdc in ORFS):
 #   HV_CLOCK   the clock port (none: a combinational block, timed against a virtual clock)
 #   HV_PERIOD  the clock period in ns (default 10)
-# Every other input arrives at 0 ns after the clock edge with a 50 ps transition; every
-# output is required at 0 ns after the edge and drives 5 fF (the specify-block load).
-# So the worst input -> output path is the combinational delay, and a register path's
-# slack gives the minimum period.
+# Every other input arrives with a 50 ps transition at 0 ns after the clock edge for a
+# combinational block (so the worst input -> output path is the combinational delay), at
+# 20 % of the period for a clocked one (as if from a register on the same, buffered clock:
+# at 0 ns every input register would need hold buffers worth the whole clock-tree latency);
+# every output is required at 0 ns after the edge and drives 5 fF (the specify-block load).
+# A register path's slack gives the minimum period.
 set hv_clock  [expr {[info exists ::env(HV_CLOCK)] ? $::env(HV_CLOCK) : ""}]
 set hv_period [expr {[info exists ::env(HV_PERIOD)] && $::env(HV_PERIOD) ne "" ? $::env(HV_PERIOD) : 10.0}]
-set hv_in_delay  0.0
+set hv_in_delay  [expr {$hv_clock ne "" ? 0.2 * $hv_period : 0.0}]
 set hv_out_delay 0.0
 set hv_in_slew   0.05
 set hv_out_load  0.005
