@@ -26,6 +26,8 @@ set src $out/${design}_routed.v
 if {![file exists $src]} { puts "HV_LVS FAIL no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design"; exit 1 }
 set v [regsub -all {//[^\n]*} [slurp $src] {}]
 # escaped identifiers (\name[3] ) become plain names: netgen reads brackets as text
+# (a bit of an escaped bus, \core/g [0], becomes core/g[0])
+set v [regsub -all {\\(\S+)\s+(\[\d+\])} $v {\1\2}]
 set v [regsub -all {\\(\S+)\s} $v {\1 }]
 regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $v -> top ports body
 set bits {}
