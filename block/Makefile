@@ -33,7 +33,7 @@ RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC  := magic -dnull -noconsole -rcfile $(RC)
 ROOT   := $(CURDIR)
 
-.PHONY: power all tech cells lef merge synth pnr gds drc kdrc lvs sta sim equiv hd hd-flow hd-sta report designs tools
+.PHONY: report-table power all tech cells lef merge synth pnr gds drc kdrc lvs sta sim equiv hd hd-flow hd-sta report designs tools
 # a design with a testbench block/DESIGN_tb.v is also simulated at gate level; a clocked
 # design also gets its energy per cycle (block/power.tcl)
 all: lvs drc kdrc sta equiv $(if $(wildcard block/$(DESIGN)_tb.v),sim) $(if $(CLOCK),power)
@@ -66,7 +66,7 @@ ifneq ($(RTL),)
 endif
 
 pnr: synth
-	@DESIGN=$(DESIGN) HV_NETLIST="$(abspath $(NETLIST))" HV_RESTORE=$(if $(RTL),1,0) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
+	@DESIGN=$(DESIGN) HV_NETLIST="$(abspath $(NETLIST))" HV_RESTORE=$(if $(RTL),all,seq) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
 	  grep -E 'HV_|DRT-0073' $(B)/$(DESIGN).flow.log; exit $$rc
 
 gds: pnr
@@ -143,4 +143,7 @@ designs:
 	@for d in $(REPORT_LIST); do echo "== $$d"; \
 	  $(MAKE) -s -f block/Makefile all hd DESIGN=$$d || exit 1; done
 report: designs
+	@tclsh block/report.tcl $(REPORT_LIST)
+# the table alone, from what build/block already holds
+report-table:
 	@tclsh block/report.tcl $(REPORT_LIST)

@@ -16,9 +16,10 @@ set netlist [expr {[info exists ::env(HV_NETLIST)] && $::env(HV_NETLIST) ne "" ?
 # one file, or several (a hand netlist and the netlists it instantiates): flattened by link
 foreach f $netlist { read_verilog $f }
 link_design $design
-# synthesized netlists obey the restoring rule; a hand-instantiated one (ccs8) is taken
-# as its designer drew it (its TG chains are the slice's, simulated in SPICE by its lab)
-if {[info exists ::env(HV_RESTORE)] && $::env(HV_RESTORE)} { hv_restore }
+# synthesized netlists obey the whole restoring rule (HV_RESTORE=all); a hand-instantiated
+# one (HV_RESTORE=seq: ccs8, radd8) keeps its TG chains as its designer drew them (the
+# slice's, simulated in SPICE by its lab) and gets restoring buffers into registers only
+hv_restore [expr {[info exists ::env(HV_RESTORE)] ? $::env(HV_RESTORE) : "seq"}]
 
 # floorplan: rows of hu_site sized from the netlist's cell area (taps and fill come later):
 # core area = cell area / HV_UTIL (default 0.45), near square; at least 10 rows x 80 sites
@@ -74,13 +75,17 @@ set_dont_use $::HV_DONT_USE_REPAIR
 
 # one site of padding on each side of every cell for the detailed placer: our pins sit
 # on the 0.34 grid, not the 0.46 site grid (README finding 4), and a neighbour flush
-# against a pin leaves the router stubborn violations (mult8: 2 left after 16 passes)
+# against a pin leaves the router stubborn violations (mult8: 2 left after 16 passes).
+# Fill closes the gaps at the end.
 set_placement_padding -global -left 1 -right 1
 global_placement -density 0.55
 estimate_parasitics -placement
 repair_design
 puts "HV_REPAIR design: [hv_slew_cap] after repair_design"
 detailed_placement
+# the padding spaced the first legal placement; the buffers CTS and repair add later are
+# legalized without it (with it, radd8's 51 hold buffers found no room: DPL-0036)
+set_placement_padding -global -left 0 -right 0
 stamp place
 if {$hv_clock ne ""} {
     # clock tree from our cells: the clock buffers when the library has them, else hu_buf_2
@@ -99,8 +104,6 @@ estimate_parasitics -placement
 repair_design
 detailed_placement
 puts "HV_REPAIR timing: [hv_slew_cap] after repair_timing; worst slack [format %.3f [worst_slack -max]] ns (placement parasitics)"
-# the padding was for placing; fill closes every gap, then the placement is checked as is
-set_placement_padding -global -left 0 -right 0
 filler_placement $::HV_FILL
 check_placement -verbose
 stamp repair

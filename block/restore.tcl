@@ -6,10 +6,15 @@
 #                    ramps, does not see that)
 #   non-restoring    an output pin from which a chain of channels through internal nodes
 #                    reaches another signal pin (a TG node: its drive is that pin's driver's)
-# Every net driven by a non-restoring output that reaches pass inputs gets a buffer
+#   register input   any input of a sequential cell (a TSPC flop's D wants a sharp edge:
+#                    its Liberty limit is 0.65 ns, and a TG node's edge is its input's
+#                    edge degraded, 1.55 ns at ss after ccs8's mux and xor3 chain; the
+#                    resizer does not buffer a slew that comes in through the driver)
+# Every net driven by a non-restoring output that reaches such inputs gets a buffer
 # ($::HV_RESTORE_BUF) in front of those inputs; the net's other loads stay. Without it a
 # ripple carry of hu_fa_tg_1 is one RC ladder of 2N pass gates that STA times as N ideal
-# stages. Prints HV_RESTORE <n> buffers.
+# stages. hv_restore all: pass and register inputs (synthesized netlists); hv_restore seq:
+# register inputs only (a hand netlist keeps its designed TG chains). Prints HV_RESTORE.
 proc hv_tg_pins {} {
     set pass {}; set weak {}
     foreach f [glob -nocomplain $::HV_ROOT/cells/*/*.spice] {
@@ -43,7 +48,7 @@ proc hv_tg_pins {} {
     }
     list [lsort -unique $pass] [lsort -unique $weak]
 }
-proc hv_restore {} {
+proc hv_restore {mode} {
     lassign [hv_tg_pins] pass weak
     set block [ord::get_db_block]
     set buf [[ord::get_db] findMaster $::HV_RESTORE_BUF]
@@ -55,7 +60,8 @@ proc hv_restore {} {
             set key "[[[$it getInst] getMaster] getName]/[[$it getMTerm] getName]"
             if {[$it isOutputSignal]} {
                 if {$key in $weak} { lappend drivers $it }
-            } elseif {[$it isInputSignal] && $key in $pass} { lappend sinks $it }
+            } elseif {[$it isInputSignal] && (($mode eq "all" && $key in $pass) ||
+                                               [[[$it getInst] getMaster] isSequential])} { lappend sinks $it }
         }
         if {![llength $drivers] || ![llength $sinks]} continue
         set name "restore_$n"
@@ -66,5 +72,5 @@ proc hv_restore {} {
         [$inst findITerm X] connect $out
         incr n
     }
-    puts "HV_RESTORE $n buffers ($::HV_RESTORE_BUF) between transmission-gate outputs and transmission-gate inputs"
+    puts "HV_RESTORE $n buffers ($::HV_RESTORE_BUF) between transmission-gate outputs and [expr {$mode eq "all" ? "transmission-gate or register" : "register"}] inputs"
 }

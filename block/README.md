@@ -1,33 +1,82 @@
-# block: the OpenROAD proof
+# block: any RTL onto hulvet (OpenROAD)
 
-Our own OpenROAD platform for the hulvet template, an 8-bit adder block of our cells, place
-and route, a merged GDS, DRC/LVS of that GDS, OpenSTA at tt and ss, a gate-level simulation
-of the routed netlist, and the same adder on sky130_fd_sc_hd through OpenROAD-flow-scripts
-for comparison. Nothing from the kit's cells or from `$FLOW_HOME/platforms` is used for our
-block: the tech LEF is `make tech`'s `build/tech/hulvet.tlef`, the cells are ours. Everything
-built goes to `build/block/` (git-ignored); only reports/block.md is committed output.
+Our own OpenROAD platform for the hulvet template and a flow that takes ordinary Verilog to a
+routed, checked block of our cells: Yosys synthesis onto our Liberty, place and route, a
+merged GDS, DRC/LVS of that GDS, OpenSTA at tt and ss, a formal equivalence check of the
+routed netlist against the RTL, and the same RTL through OpenROAD-flow-scripts on
+sky130_fd_sc_hd for comparison. Nothing from the kit's cells or from `$FLOW_HOME/platforms`
+is used for our blocks: the tech LEF is `make tech`'s `build/tech/hulvet.tlef`, the cells are
+ours. Everything built goes to `build/block/` (git-ignored); only reports/block.md is
+committed output.
 
 ## Run (from the repo root)
 
-    make -f block/Makefile all       # ccs8: route, GDS, Magic DRC, KLayout deck, LVS, STA, sim (make test runs it)
-    make -f block/Makefile report    # all + hd, then reports/block.md
-    make -f block/Makefile hd        # only the sky130hd comparison (ORFS) and its STA
-    HV_THREADS=4 make -f block/Makefile all   # detailed routing on 4 threads (default 1)
+    make -f block/Makefile all DESIGN=name RTL=path/to.v [CLOCK=clk] [PERIOD=ns]   # any RTL
+    make -f block/Makefile all DESIGN=mult8       # block/designs/mult8.v (+ mult8.mk if any)
+    make -f block/Makefile all DESIGN=ccs8        # hand netlist block/ccs8.v (make test)
+    make -f block/Makefile all DESIGN=radd8       # the registered adder lab (make test)
+    make -f block/Makefile hd DESIGN=name ...     # the same RTL through ORFS sky130hd + STA
+    make -f block/Makefile report                 # every design, ours and hd, then reports/block.md
+    make -f block/Makefile report-table           # reports/block.md from what build/block holds
+    HV_THREADS=4 make -f block/Makefile ...       # routing threads, ours and ORFS (default 1)
 
-Steps (targets): `tools` (every tool on PATH and `$PDK_ROOT`, named when missing) -> `tech`
-(tech/views.tcl) -> `cells` (lib/hulvet/build_cell.tcl, every placeable cell's GDS: the cells
-with a committed LEF, so row, tap and fill cells, not the hu_ccs4 slice) -> `lef`
-(block/lef_detail.tcl: Magic `lef write` WITHOUT `-hide`, then block/lef_cuts.py adds each
-cell's mcon cuts as OBS) -> `merge` (block/merge.tcl: build/block/cells.lef, hulvet_tt.lib,
-hulvet_ss.lib) -> `pnr` (openroad -exit block/flow.tcl, which sources block/platform.tcl; it
-writes the DEF, the SPEF, and through block/netlist.tcl the logic netlist
-build/block/ccs8_routed.v) -> `gds` (klayout -b -r block/gds.py) -> `drc` (Magic, full
-style), `kdrc` (sky130A_mr.drc, feol/beol/offgrid), `lvs` (block/lvs.tcl: Magic extraction,
-netgen against ccs8.v expanded with cells/*/CELL.spice), `sta` (block/sta.tcl), `sim`
-(block/sim.tcl). `hd` = `hd-flow` (ORFS) + `hd-sta`; `report` (block/report.tcl).
-Every make target is phony and re-runs what it depends on: `make sta` routes again.
+`all` = synth (when there is RTL) -> pnr -> gds -> drc, kdrc, lvs -> sta -> equiv, plus sim
+when block/DESIGN_tb.v exists and power when the design has a clock. Every make target is
+phony and re-runs what it depends on: `make sta` routes again. Designs: RTL is `RTL=`, else
+block/designs/DESIGN.v, else the hand netlist block/DESIGN.v; block/designs/DESIGN.mk or
+block/DESIGN.mk may set CLOCK, PERIOD, and for a hand netlist HAND_EXTRA (netlists it
+instantiates) and GOLD_RTL (the behaviour it is proven against).
 
-`tclsh block/merge.tcl committed` merges the committed cells/*/CELL.lef instead.
+### Steps
+
+- `tools`, `tech`, `cells`, `lef`, `merge`: as before: the placeable cells are those with a
+  committed LEF (so a cell that lands with LEF and Liberty is used with no edit here), their
+  GDS, Magic `lef write` without `-hide` + mcon cuts as OBS (block/lef_detail.tcl,
+  block/lef_cuts.py), merged into build/block/cells.lef, hulvet_tt.lib, hulvet_ss.lib
+  (block/merge.tcl: Liberty headers must agree, comments aside; table templates are merged
+  by name; `NOWIREEXTENSIONATPIN` is dropped from the LEF, OpenROAD's ODB-0220).
+- `synth` (block/synth.tcl): Yosys `synth -flatten`, `extract_fa` + a generated techmap of
+  `$fa` onto hu_fa_tg_1 (and of a constant-input `$fa` onto a hu_ha_* when the library has
+  one; without it such a `$fa` goes back to generic logic), `dfflibmap` when the Liberty has
+  flip-flops, `abc` on our Liberty with block/abc_speed.script (delay-oriented mapping,
+  buffering and sizing, as ORFS maps sky130hd) and -D = the period, `hilomap` onto
+  hu_tie_1, `insbuf` hu_buf_2. **dont_use** for ABC: hu_mux2_tg_*, hu_xor3_tg_* (their data
+  inputs are transmission-gate terminals: the driver charges the cell's output load through
+  the TG, while the Liberty, characterized with ideal ramps, states one gate-sized input
+  capacitance, and their outputs are non-restoring: ABC would chain TG into TG, an RC ladder
+  that neither ABC, the resizer nor STA sees); hu_fa_*, hu_ha_* (placed by the techmap only);
+  hu_tie_* (hilomap only). The TG cells stay for hand netlists (ccs8) whose TG chains their
+  labs simulate in SPICE.
+- `pnr` (block/flow.tcl, block/platform.tcl): the **restoring rule** for synthesized
+  netlists (block/restore.tcl: from the cells' own schematics, a pass input is an input pin on
+  a transistor channel, a non-restoring output one that a chain of channels links to another
+  signal pin; every net from a non-restoring output into pass inputs gets the narrowest
+  hu_buf_* in front of them: without it a ripple carry of hu_fa_tg_1 is one RC ladder that
+  STA times as ideal stages); floorplan (cell area / 0.45, margins on the site and row grids),
+  pins, taps, PDN; one site of placement padding (pin access: our pins sit on the 0.34 grid,
+  the site is 0.46); global placement; `repair_design`; clock tree (TritonCTS with the
+  library's hu_clkbuf_* when it has them, else hu_buf_*); `repair_timing` setup, then hold
+  (margin 0.05 ns); with the tt AND ss Liberty loaded, so repair and hold repair see both
+  corners; set_dont_use for the resizer on the TG cells, adders and ties; fill; global and
+  detailed routing on met1-met5 (li1 only for pin access; HV_ROUTE_LI1=1 routes on li1 too).
+- `gds`, `drc`, `kdrc`, `lvs` (block/lvs.tcl: Magic extraction against the **routed** gate
+  netlist build/block/DESIGN_routed.v, every buffer the flow added included, with
+  cells/*/CELL.spice).
+- `sta` (block/sta.tcl) with block/constraints.tcl, the one constraint file (OpenROAD, OpenSTA
+  and ORFS's SDC all source it): HV_CLOCK / HV_PERIOD; no clock = a virtual 10 ns one;
+  inputs at 0 ns (combinational) or 20 % of the period (clocked: as from a register on the
+  same clock tree) with 50 ps edges; outputs required at 0 ns with 5 fF. Reports per corner
+  the critical path, in->out / in->reg / reg->reg / reg->out, the minimum period, the worst
+  hold slack, and max-slew / max-cap violations; fails on an unconstrained endpoint, an
+  unannotated net, negative setup slack at tt, negative hold slack at any corner, or any
+  slew/cap violation. No design-specific names.
+- `equiv` (block/equiv.tcl): Yosys, both sides flattened with the cells' own models
+  (cells/*/CELL.v), `equiv_make` (ports and same-named registers), `equiv_simple -seq 5`,
+  `equiv_induct -seq 5`, `equiv_status -assert`. Every run also checks a damaged copy of the
+  routed netlist (a TG mux's A0/S swapped, or a two-input gate's A on its B net, or a full
+  adder's SUM/COUT swapped), which must not prove.
+- `sim` (block/sim.tcl + block/DESIGN_tb.v), `power` (block/power.tcl: OpenSTA report_power,
+  every data input toggling with probability 0.5 per cycle; energy per cycle = power x period).
 
 ## The design: block/ccs8.v
 
