@@ -97,13 +97,15 @@ if {$hv_clock ne ""} {
     stamp cts
 }
 estimate_parasitics -placement
-repair_timing -setup -skip_pin_swap
+# -skip_buffer_removal: the restoring buffers are not the resizer's to take out
+repair_timing -setup -skip_pin_swap -skip_buffer_removal
 if {$hv_clock ne ""} { repair_timing -hold -hold_margin 0.05 }
 detailed_placement
 estimate_parasitics -placement
 repair_design
 detailed_placement
 puts "HV_REPAIR timing: [hv_slew_cap] after repair_timing; worst slack [format %.3f [worst_slack -max]] ns (placement parasitics)"
+report_check_types -max_slew -max_capacitance -violators
 filler_placement $::HV_FILL
 check_placement -verbose
 stamp repair
@@ -146,6 +148,12 @@ report_wire_length -net * -summary
 # parasitics of the routed nets for block/sta.tcl (RC per layer from the tech LEF)
 hv_set_rc
 estimate_parasitics -global_routing -spef_file $out/${design}.spef
+# with two corners OpenROAD writes DESIGN_tt.spef and DESIGN_ss.spef; the wire RC is the
+# same in both (the tech LEF's), so one file serves every corner
+if {[file exists $out/${design}_tt.spef]} {
+    file rename -force $out/${design}_tt.spef $out/${design}.spef
+    file delete $out/${design}_ss.spef
+}
 stamp parasitics
 
 write_def     $out/${design}.def

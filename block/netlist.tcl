@@ -4,6 +4,7 @@
 # Verilog model) and without the supply ports pdngen added (VPWR, VGND: inout ports no
 # signal reaches, which OpenSTA would list as unconstrained endpoints). A fresh
 # session: in the routing session, destroying those ports does not reach write_verilog.
+set ::HV_NO_LIBERTY 1
 source [file join [file dirname [info script]] platform.tcl]
 set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "ccs8"}]
 set out $::HV_ROOT/build/block

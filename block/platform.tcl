@@ -7,9 +7,13 @@ read_lef     $::HV_ROOT/build/block/cells.lef
 # both corners: repair_design, repair_timing (setup and hold) and CTS see tt and ss
 # (a hold fixed at tt alone came back -0.16 ns at ss on radd8; a TG output's slew into a
 # flop's D, within the limit at tt, was 1.55 ns at ss)
-define_corners tt ss
-read_liberty -corner tt $::HV_ROOT/build/block/hulvet_tt.lib
-read_liberty -corner ss $::HV_ROOT/build/block/hulvet_ss.lib
+# (block/netlist.tcl sets ::HV_NO_LIBERTY: it only rewrites a DEF as Verilog, and a DEF read
+# after two corners' Liberty makes OpenROAD call the ss cells master-less, ORD-2056)
+if {![info exists ::HV_NO_LIBERTY]} {
+    define_corners tt ss
+    read_liberty -corner tt $::HV_ROOT/build/block/hulvet_tt.lib
+    read_liberty -corner ss $::HV_ROOT/build/block/hulvet_ss.lib
+}
 # cells the flow needs by role
 set ::HV_TAP     hu_tap_1
 set ::HV_FILL    {hu_fill_8 hu_fill_4 hu_fill_2 hu_fill_1}
