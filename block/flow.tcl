@@ -71,7 +71,11 @@ set_wire_rc -signal -layer met2
 set_wire_rc -clock  -layer met3
 # the resizer and CTS buffer with our buffers and inverters only: cells with pass-gate
 # inputs or several outputs are never inserted or swapped in (block/synth.tcl says why)
-set_dont_use $::HV_DONT_USE_REPAIR
+# A hand netlist's TG muxes may be resized (mux2_tg_1 <-> mux2_tg_2: same function, same
+# pins): radd8's carry-out mux, 1.59 ns at ss into its register's restoring buffer, needs
+# the wider gates; the resizer never inserts a mux, so no new TG chain comes of it.
+set hv_mode [expr {[info exists ::env(HV_RESTORE)] ? $::env(HV_RESTORE) : "seq"}]
+set_dont_use [expr {$hv_mode eq "all" ? $::HV_DONT_USE_REPAIR : [lsearch -all -inline -not -glob $::HV_DONT_USE_REPAIR hu_mux2_tg_*]}]
 
 # one site of padding on each side of every cell for the detailed placer: our pins sit
 # on the 0.34 grid, not the 0.46 site grid (README finding 4), and a neighbour flush

@@ -42,7 +42,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8+radd8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -141,6 +141,12 @@ proc run_job {job} {
             }]
         }
         block {
+            # block:A+B runs A then B in one job: they share build/block's merged views
+            set failed 0
+            foreach design [split $lab +] { incr failed [run_job block_one:$design] }
+            return [expr {$failed > 0}]
+        }
+        block_one {
             set design $lab
             return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics; OpenSTA tt/ss with routed parasitics, timing-clean; Yosys equivalence with the RTL; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]

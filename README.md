@@ -64,12 +64,20 @@ Cells with no lab: `hu_tap_1` (two-site well tap) and `hu_fill_1/2/4/8`; `make t
 test (no device, no current between the rails) and abuts them in flipped rows. Each lab's
 `tests/cases/LAB/README.md` lists its broken answers and the checks each must fail.
 
-## The block (OpenROAD)
+## The block (OpenROAD): any RTL onto hulvet
 
-`make -f block/Makefile all DESIGN=ccs8` places and routes an 8-bit adder of two CCS slices plus glue that uses every
-row cell, on our own platform (our tech LEF, site and tracks from the template, our taps, fills and
-power rails), merges the GDS and checks it: 0 routing violations, Magic DRC, the kit's KLayout deck
-and netgen LVS. `make test` runs it. `block/README.md` has the details and what is still open.
+`make -f block/Makefile all DESIGN=name RTL=path/to.v [CLOCK=clk PERIOD=ns]` takes ordinary
+Verilog to a routed block of our cells in one command: Yosys onto our Liberty (`extract_fa` +
+a techmap onto hu_fa_tg_1, a half adder and flip-flops when the library has them, ties),
+the restoring rule for transmission-gate cells, floorplan, taps, PDN, placement,
+`repair_design`, clock tree, `repair_timing` and hold repair at tt and ss, detailed routing
+on our own platform, merged GDS, Magic DRC, the kit's KLayout deck, netgen LVS against the
+routed netlist, OpenSTA at tt and ss (every port and register path; fails on negative slack,
+hold, slew or cap), and a Yosys equivalence proof of the routed netlist against the RTL.
+`make test` runs the hand-instantiated 8-bit CCS adder ccs8 and the registered adder lab
+radd8 (two CCS slices between TSPC registers); `make -f block/Makefile report` runs every
+design of block/designs/ through our flow and through ORFS sky130hd and writes
+reports/block.md. `block/README.md` has the details, the figures and what is still open.
 
 ## Where things are
 
