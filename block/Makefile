@@ -17,6 +17,9 @@ DESIGN ?= ccs8
 RTL    ?= $(wildcard block/designs/$(DESIGN).v)
 CLOCK  ?=
 PERIOD ?= 10
+# the restoring rule (block/restore.tcl): all for synthesized netlists, seq (register inputs
+# only) for hand netlists unless their .mk says otherwise
+RESTORE ?= $(if $(RTL),all,seq)
 export HV_CLOCK  := $(CLOCK)
 export HV_PERIOD := $(PERIOD)
 ifneq ($(RTL),)
@@ -66,7 +69,7 @@ ifneq ($(RTL),)
 endif
 
 pnr: synth
-	@DESIGN=$(DESIGN) HV_NETLIST="$(abspath $(NETLIST))" HV_RESTORE=$(if $(RTL),all,seq) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
+	@DESIGN=$(DESIGN) HV_NETLIST="$(abspath $(NETLIST))" HV_RESTORE=$(RESTORE) openroad -exit block/flow.tcl > $(B)/$(DESIGN).flow.log 2>&1; rc=$$?; \
 	  grep -E 'HV_|DRT-0073' $(B)/$(DESIGN).flow.log; exit $$rc
 
 gds: pnr

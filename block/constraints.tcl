@@ -10,7 +10,7 @@
 # A register path's slack gives the minimum period.
 set hv_clock  [expr {[info exists ::env(HV_CLOCK)] ? $::env(HV_CLOCK) : ""}]
 set hv_period [expr {[info exists ::env(HV_PERIOD)] && $::env(HV_PERIOD) ne "" ? $::env(HV_PERIOD) : 10.0}]
-set hv_in_delay  [expr {$hv_clock ne "" ? 0.2 * $hv_period : 0.0}]
+set hv_in_delay  [expr {$hv_clock ne "" ? round(200.0 * $hv_period) / 1000.0 : 0.0}]
 set hv_out_delay 0.0
 set hv_in_slew   0.05
 set hv_out_load  0.005

@@ -84,7 +84,9 @@ set_dont_use [expr {$hv_mode eq "all" ? $::HV_DONT_USE_REPAIR : [lsearch -all -i
 set_placement_padding -global -left 1 -right 1
 global_placement -density 0.55
 estimate_parasitics -placement
-repair_design
+# 10 % margins: the placement's wire estimate is short of the routed wire (radd8's sum[7]
+# xor3 came out at 1.51 ns against 1.5 at ss after routing, 0 violations before)
+repair_design -slew_margin 10 -cap_margin 10
 puts "HV_REPAIR design: [hv_slew_cap] after repair_design"
 detailed_placement
 # the padding spaced the first legal placement; the buffers CTS and repair add later are
@@ -106,7 +108,7 @@ repair_timing -setup -skip_pin_swap -skip_buffer_removal
 if {$hv_clock ne ""} { repair_timing -hold -hold_margin 0.05 }
 detailed_placement
 estimate_parasitics -placement
-repair_design
+repair_design -slew_margin 10 -cap_margin 10
 detailed_placement
 puts "HV_REPAIR timing: [hv_slew_cap] after repair_timing; worst slack [format %.3f [worst_slack -max]] ns (placement parasitics)"
 report_check_types -max_slew -max_capacitance -violators

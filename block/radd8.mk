@@ -5,3 +5,7 @@ CLOCK      ?= clk
 PERIOD     ?= 3.0
 HAND_EXTRA := block/ccs8.v
 GOLD_RTL   := block/radd8_rtl.v
+# the whole restoring rule: with registers only (seq), the xor3 of sum[7] reached its
+# restoring buffer with a 1.59 ns edge at ss (limit 1.5): the slice's TG chain (carry mux
+# into xor3) is buffered where a TG output meets a TG input
+RESTORE    := all

@@ -14,6 +14,12 @@ module radd8 (clk, a, b, cin, sum, cout, ha_s, ha_c, g7_n, p7_n, cin_n, cout_n);
     output cout, ha_s, ha_c, g7_n, p7_n, cin_n, cout_n;
     wire [7:0] a_q, b_q, sum_d;
     wire cin_q, cout_d;
+    // bit 7's operand registers also drive the glue (nand2, nor2) besides the slice's and2,
+    // or2 and the xor3's B, a pass input: their minimum-size TSPC outputs are buffered, or
+    // the xor3 of sum[7] reaches its register with a 1.51 ns edge at ss (limit 1.5)
+    wire a_q7_buf, b_q7_buf;
+    hu_buf_2 a_q7_drive (.A(a_q[7]), .X(a_q7_buf));
+    hu_buf_2 b_q7_drive (.A(b_q[7]), .X(b_q7_buf));
 
     // written out (OpenROAD's Verilog reader takes no generate)
     hu_dfxtp_tspc_1 a_reg_0   (.CLK(clk), .D(a[0]),     .Q(a_q[0]));
@@ -43,6 +49,6 @@ module radd8 (clk, a, b, cin, sum, cout, ha_s, ha_c, g7_n, p7_n, cin_n, cout_n);
     hu_dfxtp_tspc_1 cin_reg     (.CLK(clk), .D(cin),      .Q(cin_q));
     hu_dfxtp_tspc_1 cout_reg    (.CLK(clk), .D(cout_d),   .Q(cout));
 
-    ccs8 core (.a(a_q), .b(b_q), .cin(cin_q), .sum(sum_d), .cout(cout_d),
+    ccs8 core (.a({a_q7_buf, a_q[6:0]}), .b({b_q7_buf, b_q[6:0]}), .cin(cin_q), .sum(sum_d), .cout(cout_d),
                .ha_s(ha_s), .ha_c(ha_c), .g7_n(g7_n), .p7_n(p7_n), .cin_n(cin_n), .cout_n(cout_n));
 endmodule
