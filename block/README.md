@@ -95,104 +95,55 @@ replaced it in make test (see git history).
 Floorplan (block/flow.tcl): sized from the netlist, core = cell area / 0.45, near square, at
 least 10 rows x 80 sites (HV_UTIL, HV_ROWS, HV_SITES override): ccs8 gets 16 rows x 80 sites.
 
-## Results (measured on this machine)
+## The registered adder lab: block/radd8.v
 
-| | ccs8 |
-|---|---|
-| floorplan, tapcell (hu_tap_1), pdngen (met1 rails, met4 straps), placement, fill | ok: 16 x 80 sites, 17 taps, 136 fills |
-| detailed route | **0 violations**; 1612 um (li1 20, met1 377, met2 671, met3 542), 408 vias |
-| core / cells without fill / utilization | 1313.76 um2 (36.80 x 35.70) / 656.88 um2 / 50.0 % |
-| merged GDS (KLayout, our cells' GDS) | 28 cells, 0 errors |
-| Magic DRC, drc(full), `drc listall why` boxes | **0** |
-| kit KLayout deck sky130A_mr.drc (feol, beol, offgrid), `<item>` | **0** |
-| LVS (Magic extract vs ccs8.v + cells/*/CELL.spice, netgen) | **PASS** (54 instances, no property errors) |
-| OpenSTA tt (25 C 1.8 V), critical path | **1.627 ns** a[0] -> cout_n (through the glue inverters); adder outputs **1.604 ns** a[0] -> sum[7] |
-| OpenSTA ss (100 C 1.6 V), critical path | **2.709 ns** a[0] -> cout_n; adder outputs **2.642 ns** a[0] -> sum[7] |
-| Icarus, routed netlist + cells' models | **PASS** 410 vectors; the +wrong self-test FAILs as it must |
+ccs8 (above) between registers: 17 hu_dfxtp_tspc_1 on a, b, cin and 9 on sum, cout, one clock
+`clk`; the glue outputs leave combinationally from the input registers. Hand netlist over
+block/ccs8.v (block/radd8.mk: CLOCK clk, PERIOD 3.0, RESTORE all, GOLD_RTL
+block/radd8_rtl.v). Written out instance by instance: OpenROAD's Verilog reader takes no
+`generate`. Bit 7's operand registers drive a hu_buf_2 each (the glue's nand2/nor2 load
+them besides the slice's and2, or2 and the xor3's pass input B; unbuffered, the xor3 of
+sum[7] reached its register with a 1.51 ns edge at ss, limit 1.5). The flow adds the
+restoring buffers (21: TG outputs into TG or register inputs), the clock tree and the hold
+buffers (the TSPC flop's hold at ss with the clock-tree latency, against inputs at 20 % of
+the period). Bench block/radd8_tb.v (Icarus, specify delays, 5 ns clock): A=0xFF B=0x01
+CIN=0 after 0 and back, A=0xFF B=0 CIN=1, then 400 random vectors, every output checked two
+edges (sum) or one edge (glue) after its operands; `+wrong` must FAIL and does.
 
-### STA (block/sta.tcl, `make -f block/Makefile sta`)
+## Results (measured on this machine; reports/block.md has every figure)
 
-OpenSTA (`sta`) reads build/block/hulvet_tt.lib and hulvet_ss.lib as two corners, the netlist
-OpenROAD wrote after routing and the routed parasitics, and reports the worst path per corner
-(HV_STA lines; full `report_checks` in build/block/ccs8.sta.log). Constraints, stated: one
-virtual clock vclk of 10 ns, every input arrives at 0 ns with a 50 ps transition, every output
-is required at 0 ns and drives 5 fF (the specify-block load). It fails if `check_setup
--unconstrained_endpoints` finds anything (shown by dropping the output delays of 7 outputs:
-FAIL listing them) or if `report_parasitic_annotation` finds an unannotated or partially
-annotated driver (shown by deleting s0_cinb's D_NET from a copy of the SPEF: FAIL naming
-s0_buf/X). A driver whose net reaches no load pin and no port has no wire to annotate; it
-is named, not counted (none in ccs8; six open ha_1 SUM outputs in ORFS's hd netlist).
+`make -f block/Makefile report` writes reports/block.md: every design (ccs8, adder16, mult8,
+ctrl, counter, fsm, radd8) through our flow and through ORFS sky130hd, side by side: cells,
+core area, logic area, wirelength, worst path at tt (and ss for ours), slew/cap violations
+after repair, route violations, and for ours Magic DRC / KLayout deck / LVS / equivalence
+(all 0 / 0 / PASS / PASS), then the registered adder's table and the rows for UNMET.md.
+Every design of ours routes with 0 violations and 0 slew/cap violations at tt and ss.
 
-Parasitics: OpenRCX (`extract_parasitics`) wants an extraction model file even with
-`-lef_rc`, and the only ones here belong to $FLOW_HOME's platforms. So flow.tcl runs
-`estimate_parasitics -global_routing` after detailed routing with the RC of our tech LEF per
-layer (platform.tcl `hv_set_rc`: r = RPERSQ / min width, c = CPERSQDIST x width +
-2 x EDGECAPACITANCE, via RESISTANCE) and writes build/block/ccs8.spef (73 nets). It has no
-coupling capacitance between neighbours: the delays are on the optimistic side. The routed
-netlist for STA and simulation (block/netlist.tcl) drops tap, fill and the supply ports
-pdngen adds (inout VPWR/VGND, which OpenSTA lists as unconstrained endpoints); it is
-rewritten from the routed DEF in a fresh OpenROAD, because deleting the ports in the routing
-session does not reach write_verilog.
+Registered adder (radd8 vs the same registered adder through ORFS with dfxtp_1, both at a
+3.0 ns clock): core 2414 um2 vs 1764 um2 (1.37x); min period tt 2.531 ns (395 MHz) vs
+2.860 ns (350 MHz); ss 4.174 ns (240 MHz; no ss Liberty for hd); energy per addition at 50 %
+input activity 3.29 pJ vs 2.71 pJ (OpenSTA report_power with each side's tt Liberty and
+routed SPEF: not SPICE, and the Liberty undercounts what our TG cells draw through their
+inputs). Gate-level simulation of our routed netlist: PASS 407 vectors.
 
-### Gate-level simulation (block/sim.tcl, block/ccs8_tb.v, `make -f block/Makefile sim`)
+### make test
 
-Icarus (`iverilog -gspecify`) on build/block/ccs8_routed.v with cells/*/CELL.v (their specify
-delays from the tt Liberty). Vectors: A=0xFF B=0x01 CIN=0 and back to 0, A=0x0F B=0x01 and
-back, A=0xFF B=0x00 CIN 0/1, then 400 random vectors from seed 20261216; each is held 10 ns and
-every output (sum, cout and the six glue outputs) is compared by the bench with its own
-expectation. Result: `HV_SIM PASS 410 vectors`, longest settling 0.948 ns (specify delays at
-5 fF, no slews: shorter than STA's 1.6 ns). Every run also runs the bench with `+wrong` (the
-expected sum of A=0xFF B=0x01 plus one), which must FAIL; it does:
+`tclsh tests/run.tcl --job block:ccs8+radd8` (one job: the two designs share build/block's
+merged views): ccs8 114 s, radd8 211 s, 325 s in all, measured while another block flow
+ran beside it (2 of 8 cores busy with this work, the machine shared).
 
-    HV_SIM mismatch a=ff b=01 cin=0: cout,sum=100 want 101; ...
-    HV_SIM FAIL 1 mismatches in 410 vectors
+### Wall time per design (`make all`, this machine, shared)
 
-### sky130hd comparison (block/hd/, reports/block.md)
-
-`make -f block/Makefile hd` runs ORFS's own flow Makefile (`make -C $FLOW_HOME
-DESIGN_CONFIG=block/hd/config.mk WORK_HOME=build/block/hd`): nothing of ORFS is copied and
-nothing is written into $FLOW_HOME. block/hd/adder8_hd.v is `assign {cout, sum} = a + b +
-cin`, synthesized by ORFS's Yosys; block/hd/constraint.sdc states the same constraints as
-block/sta.tcl; CORE_UTILIZATION 45 (ours aims at 0.45), DONT_BUFFER_PORTS 1 (ours has no port
-buffers; with them ORFS added 26 buffers, 260 um2). The platform's pdn.tcl wants a core wider
-than 28.8 um for its met4 straps (PDN-0185 at this size), so block/hd/pdn.tcl, written here,
-gives hd the same grid as ours (met1 rails, met4 1.6 um every 14.72 um). Then block/sta.tcl
-runs on ORFS's 6_final.v and 6_final.spef (OpenRCX with the platform's rules) at tt.
-
-| | ours (ccs8) | hd (adder8_hd) |
+| design | wall | of which detailed route |
 |---|---|---|
-| core area | 1313.76 um2 | 664.39 um2 |
-| utilization (logic + tap, no fill) | 50.0 % | 52.9 % |
-| detailed-route wirelength | 1612 um | 416 um |
-| critical path tt | 1.604 ns adder outputs (1.627 ns with the glue) | 2.378 ns |
-| logic cells | 54 (adder 46, 558.4 um2; glue 8) | 39 (345.3 um2) |
-
-reports/block.md has the full table (cell mix, taps, fills, checks). Like for like: our adder
-is 1.6x the area of hd's synthesized ripple and 1.5x faster on its critical path (with
-optimistic parasitics on our side: see STA).
-
-### Wall time per stage (this machine, cores 2-7, build/block removed first, build/cells cached)
-
-| stage | wall |
-|---|---|
-| tools + tech | 0.2 s |
-| cells (GDS of the 18 placeable cells, cached in build/cells) | 0.1 s |
-| lef (Magic lef write x 18 + mcon cuts) | 9.3 s |
-| merge | < 0.1 s |
-| pnr (OpenROAD flow.tcl) | 58.1 s: detailed_route 57.7 s, of which pin access 34 s; everything else 0.2 s. With HV_THREADS=4: 29.8 s, the same routing (1612 um, 0 violations) |
-| gds (KLayout merge) | 2.4 s |
-| drc (Magic full) | 2.1 s |
-| kdrc (kit KLayout deck) | 5.3 s |
-| lvs (Magic extraction 16.8 s, netgen 0.08 s) | 16.9 s |
-| sta (OpenSTA, two corners) | 0.1 s |
-| sim (Icarus, compile + two runs) | 0.1 s |
-| hd (ORFS, whole flow, + STA) | 110.7 s: yosys 1.6, floorplan 3.4, global place 37.0, detail place 0.9, resize 1.0, cts 4.8, global route 17.3, detailed route 16.8, fill/merge/report 6.5 s |
-| report | 0.4 s |
-| **total** (`make report` equivalent) | **205.7 s**; `make all` (what make test runs) about 95 s |
-
-On a clean clone (`git clone`, then `make -f block/Makefile report`, cores 2-7): 3 min 28 s in
-all; `cells` builds the 18 placeable cells from source in about 16 s, the rest as above; the
-reports/block.md it writes is byte-identical to the committed one.
+| ccs8 | 114-201 s | 70-96 s |
+| radd8 | 180-240 s | about 115 s |
+| adder16 | 109 s | 52 s |
+| ctrl | 77-92 s | 33 s |
+| counter | 96 s | |
+| fsm | 82 s | |
+| mult8 | 551 s | 465 s |
+| hd (ORFS, one thread) | 100-480 s per design | |
 
 ## What we found (for the library's owners; nothing here is waived)
 
@@ -223,8 +174,15 @@ reports/block.md it writes is byte-identical to the committed one.
 
 - The committed LEF views: write without `-hide` (or with a proper hide distance) and
   with cut layers, so that block/lef_detail.tcl and lef_cuts.py become unnecessary.
-- Real extraction for STA: an OpenRCX model file for our stack (or Magic's extraction of
-  the routed GDS into SPEF) in place of the LEF-RC estimate, which has no coupling.
 - Pin access is most of the routing time (off-track pins, finding 4).
-- The spec's block is a registered adder of two CCS slices and TSPC registers (second
-  release); ccs8 is combinational, timed against a virtual clock.
+- Targets against sky130hd not met (reports/block.md's last table): core area on every
+  design but adder16 (our TG cells carry no drive variants, the restoring buffers cost
+  area, and ccs8/radd8's glue and registers are counted in full), worst path on adder16 and
+  ctrl (a library of nand2/nor2/inv/and2/or2 with single drives against hd's complex gates).
+  The cells landing on combA/B/C (nand3, nor3, a21oi, o21ai, xor2, ha_1, buffers, clkbuf_4)
+  are picked up with no edit here (tried: Yosys maps mult8 onto ha_1, xor2, a21oi ...).
+- Energy by SPICE on the routed block (the Liberty figure undercounts TG input charge).
+- Real extraction for our STA: our SPEF is `estimate_parasitics -global_routing` over the
+  routed nets with the tech LEF's plate + fringe RC per layer (block/platform.tcl hv_set_rc;
+  OpenRCX wants a model file we do not have for our stack), with no coupling between
+  neighbours, so our delays are the optimistic side; hd's is ORFS's OpenRCX SPEF.
