@@ -27,26 +27,28 @@ if {![llength $gold]} { fail "usage: tclsh block/equiv.tcl DESIGN GOLD.v ..." }
 foreach f $gold { if {![file exists $f]} { fail "no $f" } }
 set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
 set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
-# the self-test's damage: in a copy of the routed netlist, the first TG mux gets its A0
-# and S nets swapped or, with no mux, the first nand2/nor2/and2/or2 gets its B net on A too,
-# or, with neither, the first full adder's SUM and COUT nets are swapped
-proc damage {gate out} {
+# the self-test's damage k (0, 1, ...): in a copy of the routed netlist, the first TG mux
+# gets its A0 and S nets swapped (k = 0), or the k-th nand2/nor2/and2/or2 gets its B net on
+# A too, or (k = 0, no such gate) the first full adder's SUM and COUT nets are swapped
+proc damage {gate out k} {
     set v [slurp $gate]
-    if {[regexp -indices {hu_mux2_tg_\d\s+\S+\s*\([^;]*?\.A0\(([^)]*)\)[^;]*?\.S\(([^)]*)\)} $v -> a s]} {
+    set gates [regexp -all -indices -inline {hu_(nand2|nor2|and2|or2)_\d\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v]
+    if {$k == 0 && [regexp -indices {hu_mux2_tg_\d\s+\S+\s*\([^;]*?\.A0\(([^)]*)\)[^;]*?\.S\(([^)]*)\)} $v -> a s]} {
         set va [string range $v {*}$a]; set vs [string range $v {*}$s]
         set v [string replace $v {*}$s $va]; set v [string replace $v {*}$a $vs]
         set what "A0 and S of the first TG mux swapped"
-    } elseif {[regexp -indices {hu_(nand2|nor2|and2|or2)_\d\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v -> - a]} {
+    } elseif {[llength $gates] > 3 * $k} {
+        set a [lindex $gates [expr {3 * $k + 2}]]
         regexp -start [lindex $a 1] -indices {\.B\(([^)]*)\)} $v -> bb
         set v [string replace $v {*}$a [string range $v {*}$bb]]
-        set what "the first two-input gate's A on its B net"
-    } elseif {[regexp -indices {hu_fa_\w+\s+\S+\s*\([^;]*?\.COUT\(([^)]*)\)} $v -> - c]} {
+        set what "two-input gate no. [expr {$k + 1}] with its A on its B net"
+    } elseif {$k == 0 && [regexp -indices {hu_fa_\w+\s+\S+\s*\([^;]*?\.COUT\(([^)]*)\)} $v -> - c]} {
         # a full adder's inputs are symmetric: put its SUM on its COUT net (and COUT on SUM's)
         regexp -start [lindex $c 1] -indices {\.SUM\(([^)]*)\)} $v -> ss
         set vc [string range $v {*}$c]; set vs [string range $v {*}$ss]
         set v [string replace $v {*}$ss $vc]; set v [string replace $v {*}$c $vs]
         set what "the first full adder's SUM and COUT nets swapped"
-    } else { fail "damage: no cell to damage in $gate" }
+    } else { return "" }
     spit $out $v
     return $what
 }
@@ -85,10 +87,17 @@ lassign [prove $gate ""] rc n un e
 if {$rc || $un ne "0"} {
     fail "$design: [string range $e 0 1500] ($n equiv cells, $un unproven; build/block/$design.equiv.log)"
 }
-# the check shown able to fail on every run: a damaged copy must not prove
-set what [damage $gate $b/${design}_routed_damaged.v]
-lassign [prove $b/${design}_routed_damaged.v _damaged] drc dn dun
-if {!$drc || $dun eq "0"} { fail "self-test: the damaged copy ($what) was proven equivalent" }
+# the check shown able to fail on every run: a damaged copy must not prove. A damage can
+# land on logic that does not matter (fsm: a gate whose A equals its B in every reachable
+# state), so up to ten are tried, one after the other, until one is caught.
+set caught 0
+for {set k 0} {$k < 10 && !$caught} {incr k} {
+    set what [damage $gate $b/${design}_routed_damaged.v $k]
+    if {$what eq ""} break
+    lassign [prove $b/${design}_routed_damaged.v _damaged] drc dn dun
+    set caught [expr {$drc && $dun ne "0"}]
+}
+if {!$caught} { fail "self-test: no damaged copy of the routed netlist failed the proof (last: $what)" }
 puts "HV_EQUIV self-test: damaged copy ($what): $dun of $dn points unproven, FAIL as it must"
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 verdict "HV_EQUIV PASS $design: routed netlist equivalent to [string map [list $root/ {}] [join $gold]] ($n equivalence points, all proven; $wall s with the self-test)"
