@@ -126,6 +126,11 @@ input activity 3.29 pJ vs 2.71 pJ (OpenSTA report_power with each side's tt Libe
 routed SPEF: not SPICE, and the Liberty undercounts what our TG cells draw through their
 inputs). Gate-level simulation of our routed netlist: PASS 407 vectors.
 
+Any RTL, as a new user would: /tmp/anyrtl/acc4.v (a 4-bit accumulator into 6 bits, not in
+the repo), `make -f block/Makefile all DESIGN=acc4 RTL=/tmp/anyrtl/acc4.v CLOCK=clk PERIOD=4`:
+23 cells from Yosys, 5 restoring buffers, 0 routing violations, Magic DRC 0, KLayout 0, LVS
+PASS, STA OK (min period 1.728 ns at tt), equivalence PASS, 1.03 pJ per cycle; 52.5 s.
+
 ### make test
 
 `tclsh tests/run.tcl --job block:ccs8+radd8` (one job: the two designs share build/block's
@@ -169,6 +174,12 @@ ran beside it (2 of 8 cores busy with this work, the machine shared).
    Circuits match uniquely", never "Property errors were found" (tested by changing one
    w in a copy of the schematic). block/lvs.tcl fails on any "property errors";
    lib/check/lvs.tcl now fails on any "property errors" too.
+
+6. **DRT-0349.** The router warns `LEF58_ENCLOSURE with no CUTCLASS is not supported` for
+   mcon and via..via4: it reads the plain `ENCLOSURE` lines of the tech LEF's cut layers
+   (tech/views.tcl, not this folder) and skips them. ORFS's own sky130hd run prints the same
+   ten lines. Reading our cell LEF and Liberty warns of nothing (ODB-0220 gone with
+   NOWIREEXTENSIONATPIN; ORD-2056 avoided by netlist.tcl reading no Liberty).
 
 ## Left to do
 
