@@ -42,7 +42,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -144,8 +144,14 @@ proc run_job {job} {
             }]
         }
         block {
+            # block:A+B runs A then B in one job: they share build/block's merged views
+            set failed 0
+            foreach design [split $lab +] { incr failed [run_job block_one:$design] }
+            return [expr {$failed > 0}]
+        }
+        block_one {
             set design $lab
-            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics and with our merged CDL; OpenSTA tt/ss with routed parasitics; Icarus on the routed netlist" {
+            return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics and with our merged CDL; OpenSTA tt/ss with routed parasitics, timing-clean; Yosys equivalence with the RTL; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
                 puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
                 set log [::hv::slurp [file join $::root build block $design.flow.log]]
@@ -156,6 +162,8 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
                 expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                expect {[regexp -line {^HV_STA OK} $out]} "the routed block is not timing-clean (setup at tt, hold, slew, capacitance):\n$out"
+                expect {[regexp -line {^HV_EQUIV PASS} $out]} "the routed netlist is not proven equivalent to its RTL:\n$out"
                 # the merged CDL is an LVS source for the routed block too
                 source [file join $::root lib check cdl.tcl]
                 set bad [::hv::check_cdl_block $design]
