@@ -24,7 +24,8 @@ proc expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 # the verdict (PASS/FAIL/none) of the line of `hulvet check` output that starts with `step`
 proc verdict {out step} {
     foreach line [split $out \n] {
-        if {[string match "$step*" [string range $line 5 end]]} { return [string range $line 0 3] }
+        # progress lines ("     step ...") carry no verdict
+        if {[regexp {^(PASS|FAIL) } $line] && [string match "$step*" [string range $line 5 end]]} { return [string range $line 0 3] }
     }
     return none
 }
@@ -42,7 +43,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -96,18 +97,20 @@ proc run_job {job} {
                 lassign [hulvet start $lab --force] rc out
                 expect {$rc == 0} $out
             }]
-            incr bad [test "$lab: the empty skeleton is DRC-clean but fails LVS and function" {
+            incr bad [test "$lab: the empty skeleton is DRC-clean but fails LVS and function, and scores 0 (nothing of the student's to judge)" {
                 lassign [hulvet check $lab] rc out
                 expect {$rc == 1} $out
                 expect {[verdict $out "Magic DRC"] eq "PASS" && [verdict $out "KLayout DRC"] eq "PASS"} $out
                 expect {[verdict $out "LVS"] eq "FAIL" && [verdict $out "function tt"] eq "FAIL"} $out
+                expect {[string match "*grade: 0/100 FAIL*" $out]} "the untouched skeleton won points:\n$out"
+                lassign [hulvet list] rc out
+                expect {[regexp -line "^$lab .*last grade 0/100 FAIL" $out]} $out
             }]
-            incr bad [test "$lab: the reference gets full marks, and hulvet list shows it" {
-                file copy -force [::hv::build_dir cells $cell $cell.mag] $wd/$cell.mag
-                lassign [hulvet check $lab] rc out
+            incr bad [test "$lab: the reference (--file) gets full marks, and leaves the student's recorded grade alone" {
+                lassign [hulvet check $lab --file [::hv::build_dir cells $cell $cell.mag]] rc out
                 expect {$rc == 0 && [string match "*grade: 100/100 PASS*" $out]} $out
                 lassign [hulvet list] rc out
-                expect {[regexp -line "^$lab .*last grade 100/100" $out]} $out
+                expect {[regexp -line "^$lab .*last grade 0/100 FAIL" $out]} "--file changed work/$lab/grade.txt:\n$out"
             }]
             return [expr {$bad > 0}]
         }
@@ -196,18 +199,23 @@ proc run_job {job} {
         }
         kitxor {
             source [file join $::root lib check kitxor.tcl]
-            return [test "no hu cell equals a kit cell (XOR of diff, poly, li1, met1 against every kit cell of its width); a kit copy would be caught" {
+            return [test "no hu cell equals a kit cell (XOR of the diff, poly, li1, met1 core in four orientations against every kit cell of the same diff and poly areas); a kit copy, shifted, mirrored or padded by a site, is caught" {
                 set gds [lmap c [::hv::cell_names] { string cat [::hv::ensure_ref $c] / $c.gds }]
                 lassign [::hv::check_kitxor $gds] bad rows
                 expect {![llength $bad]} [join $bad \n]
                 foreach r $rows { puts "     [join $r]" }
-                # control: the kit's own inv_1, copied into build/ only, must be flagged
-                set copy [::hv::build_dir test kitcopy.gds]
-                file mkdir [file dirname $copy]
-                ::hv::run klayout -b -r [file join $::root tests kitcopy.py] \
-                    -rd kit=[::hv::pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd cell=sky130_fd_sc_hd__inv_1 -rd out=$copy
-                lassign [::hv::check_kitxor $copy] bad rows
-                expect {[string match "*equals sky130_fd_sc_hd__inv_1*" $bad]} "a copy of the kit's inv_1 was not caught: $rows"
+                # control: the kit's own cells, copied into build/ only (as drawn, shifted,
+                # mirrored, padded by a site), must each be flagged
+                foreach {kc mode} {sky130_fd_sc_hd__inv_1 plain sky130_fd_sc_hd__inv_1 shift
+                                   sky130_fd_sc_hd__mux2_1 mirror sky130_fd_sc_hd__nand2_1 pad} {
+                    set copy [::hv::build_dir test kitcopy_$mode.gds]
+                    file mkdir [file dirname $copy]
+                    ::hv::run klayout -b -r [file join $::root tests kitcopy.py] \
+                        -rd kit=[::hv::pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd cell=$kc -rd out=$copy -rd mode=$mode
+                    lassign [::hv::check_kitxor $copy] bad rows
+                    expect {[string match "*equals $kc*" $bad]} "a $mode copy of the kit's $kc was not caught: $rows"
+                    puts "     $mode copy of $kc caught: [join $rows]"
+                }
             }]
         }
         lvs-size {
@@ -229,7 +237,102 @@ proc run_job {job} {
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
-                expect {$rc == 1 && [string match "*pin A is not on its track*" $out]} $out
+                expect {$rc == 1 && [string match "*pin A is not on its plan point*" $out]} $out
+                expect {[regexp {grade: (\d+)/100 FAIL} $out -> g] && $g < 100} "a failed pin check must cost points:\n$out"
+            }]
+        }
+        pin-plan {
+            return [test "every lab's reference covers its own pin-plan points; a pin on another grid point fails" {
+                foreach n [::hv::lab_names] {
+                    set l [::hv::lab $n]
+                    if {[dict exists $l block]} continue
+                    set c [dict get $l cell]
+                    set bad [::hv::check_pins [::hv::build_dir cells $c $c.mag] [::hv::lab_pin_plan $l]]
+                    expect {![llength $bad]} "$n: the reference misses its plan: $bad"
+                }
+                set d [::hv::build_dir test pinplan]; file mkdir $d
+                set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
+                # A's label one pitch right: still li1, still on the grid (0.85, ...), not on its plan point
+                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 138 143 172 333 0 A} mag2
+                expect {$mag2 ne $mag} "the reference's A label moved: update this test"
+                ::hv::spit $d/hu_inv_1.mag $mag2
+                set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
+                expect {[string match "*pin A is not on its plan point*" $bad]} "a pin off its plan point passed: $bad"
+                # run alone, the check says FAIL and exits 1
+                ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
+                set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]
+                expect {$::hv::rc == 1 && [string match "FAIL*" $out]} "pins.tcl alone: rc $::hv::rc: $out"
+            }]
+        }
+        outline {
+            return [test "a cell half a site wider fails the outline check (layout and LEF); the references pass" {
+                foreach c [::hv::cell_names] {
+                    set r [::hv::ensure_ref $c]
+                    set l [::hv::cell_lab_of $c]
+                    set bad [::hv::check_size $r/$c.mag [expr {$l eq "" ? "" : [::hv::getdef $l sites ""]}]]
+                    lappend bad {*}[::hv::check_lefsize $r/$c.lef] {*}[::hv::check_lefsize [file join $::root cells $c $c.lef]]
+                    expect {![llength $bad]} "$c: $bad"
+                }
+                set d [::hv::build_dir test outline]; file delete -force $d; file mkdir $d
+                file copy [file join $::root tests cases and2 half_site_wider.mag] $d/hu_and2_1.mag
+                ::hv::views $d hu_and2_1
+                set bad [::hv::check_size $d/hu_and2_1.mag 7]
+                expect {[string match "*7.50 sites*" $bad]} "a 7.5-site cell passed: $bad"
+                expect {[string match "*7.50 sites wide*" [::hv::check_lefsize $d/hu_and2_1.lef]]} "its LEF SIZE passed"
+            }]
+        }
+        alone {
+            return [test "each check run alone says FAIL and exits 1 on a broken and2 (drc, kdrc, lvs, sim with the lab's bench, tapdc), PASS and 0 on the reference" {
+                set tcl [file join $::root lib check]
+                set ref [::hv::build_dir cells hu_and2_1]
+                foreach {what mag} [list good $ref/hu_and2_1.mag spacing [file join $::root tests cases and2 li_spacing_cut.mag] \
+                                         open [file join $::root tests cases and2 no_inverter_gate_pcon.mag]] {
+                    set d [::hv::build_dir test alone $what]
+                    file delete -force $d; file mkdir $d
+                    file copy $mag $d/hu_and2_1.mag
+                    ::hv::views $d hu_and2_1
+                    ::hv::check_ext $d hu_and2_1
+                    set runs [dict create \
+                        drc [list $tcl/drc.tcl $d hu_and2_1 hu_inv_1] kdrc [list $tcl/kdrc.tcl $d hu_and2_1 hu_inv_1] \
+                        lvs [list $tcl/lvs.tcl $d hu_and2_1 [file join $::root cells hu_and2_1 hu_and2_1.spice]] \
+                        sim [list $tcl/sim.tcl $d and2]]
+                    set want [dict create good {drc 0 kdrc 0 lvs 0 sim 0} spacing {drc 1 kdrc 1} open {lvs 1 sim 1}]
+                    dict for {check rc} [dict get $want $what] {
+                        set out [::hv::run tclsh {*}[dict get $runs $check]]
+                        expect {$::hv::rc == $rc} "$check alone on $what: exit $::hv::rc, wanted $rc:\n$out"
+                        expect {[regexp -line [expr {$rc ? {^FAIL} : {^PASS}}] $out]} "$check alone on $what says:\n$out"
+                    }
+                }
+                # the tap with an li1 strip from rail to rail: current flows, tapdc alone says FAIL
+                source [file join $::root tests damage.tcl]
+                set d [::hv::build_dir test alone tap]
+                file delete -force $d; file mkdir $d
+                foreach {what rc} {good 0 short 1} {
+                    set t [::hv::slurp [::hv::build_dir cells hu_tap_1 hu_tap_1.mag]]
+                    if {$what eq "short"} { set t [mag_add $t locali {20 0 54 476}] }
+                    file delete -force $d; file mkdir $d
+                    ::hv::spit $d/hu_tap_1.mag $t
+                    ::hv::views $d hu_tap_1
+                    ::hv::check_ext $d hu_tap_1
+                    set out [::hv::run tclsh $tcl/tapdc.tcl $d hu_tap_1]
+                    expect {$::hv::rc == $rc} "tapdc alone on the $what tap: exit $::hv::rc, wanted $rc: $out"
+                }
+            }]
+        }
+        sweep-rules {
+            return [test "lab ccs_sweep's rules can fail: a table whose only CLA-larger row is the library's (lib) fails the CLA-larger rule" {
+                source [file join $::root labs ccs_sweep sweep.tcl]
+                # every row clean; tp by name so the choice is the fastest
+                proc row {tp} { dict create drc_slice 0 drc_mux {} lvs PASS worst [dict create settled 1 tp_ps $tp] }
+                set d {}; set tp 500
+                foreach {name v} $::sw::variants { dict set d $name [row [expr {$name eq "c2ps1" ? 100 : [incr tp]}]] }
+                set r [::sw::rules $d $::sw::variants]
+                set fails [lmap {p m} $r {expr {$p ? [continue] : $m}}]
+                expect {![llength $fails]} "the committed sizings fail on a clean table: $fails"
+                set equal {e1 {{1 0.42} {1 0.42}} e2 {{2 0.42} {2 0.42}} e4 {{4 0.42} {4 0.42}} e1p {{1 0.575} {1 0.575}} \
+                           e2p {{2 0.575} {2 0.575}} c2ps1 {{1 0.42} {1 0.42}} lib {{2 0.42} lib}}
+                set fails [lmap {p m} [::sw::rules $d $equal] {expr {$p ? [continue] : $m}}]
+                expect {[llength $fails] == 1 && [string match "a CLA-larger*" [lindex $fails 0]]} "equal sizings plus lib: $fails"
             }]
         }
         bad-mag {

@@ -4,11 +4,11 @@ set cell {
     function    {full adder: SUM = A ^ B ^ CIN, COUT = majority(A, B, CIN)}
     sites       25
     pins {
-        B     input   0.51 1.19
-        A     input   3.91 1.19
-        COUT  output  5.27 1.19
-        SUM   output  8.33 1.19
-        CIN   input  10.37 1.19
+        B     input   0.51 0.85
+        A     input   4.25 1.19
+        COUT  output  5.61 1.19
+        SUM   output  9.01 1.19
+        CIN   input  11.05 1.19
     }
     top_load_pf 0.13
     kit         sky130_fd_sc_hd__fa_1

@@ -5,9 +5,9 @@ set cell {
     sites       23
     pins {
         B     input   0.51 1.19
-        A     input   4.59 1.19
+        A     input   4.59 0.85
         X     output  6.97 1.19
-        C     input   9.69 1.19
+        C     input   9.69 0.85
     }
     top_load_pf 0.035
     kit         sky130_fd_sc_hd__xor3_1

@@ -216,41 +216,53 @@ proc ::sw::report {results out wall} {
 # ---------------------------------------------------------------- grade
 # The rules of labs/ccs_sweep/lab_sweep.tcl on the last sweep's results.
 proc ::sw::grade {} {
-    set lab {}
-    source [file join $::sw::here lab_sweep.tcl]
     set f [::hv::build_dir sweep results.tcl]
     if {![file exists $f]} { puts "FAIL no sweep results: run tclsh labs/ccs_sweep/sweep.tcl"; return 0 }
-    set d [::hv::slurp $f]
     set ok 1
-    proc line {pass msg} { upvar ok ok; if {!$pass} { set ok 0 }; puts "[expr {$pass ? "PASS" : "FAIL"}] $msg" }
-    set best ""; set bt 1e99; set has_min 0; set has_larger 0; set n 0
-    foreach {name v} $::sw::variants {
-        if {![dict exists $d $name]} { line 0 "$name: not run"; continue }
-        set r [dict get $d $name]
-        if {[dict exists $r error]} { line 0 "$name: [dict get $r error]"; continue }
-        set drc [expr {[dict get $r drc_slice] + [llength [lsearch -all -inline -not -regexp [dict get $r drc_mux] { 0$}]]}]
-        set good [expr {$drc == 0 && [dict get $r lvs] eq "PASS" && [dict get $r worst settled]}]
-        line $good [format "%s: DRC %d, LVS %s, worst case %s, tp %.0f ps" $name $drc [dict get $r lvs] \
-            [expr {[dict get $r worst settled] ? "settles" : "does not settle"}] [dict get $r worst tp_ps]]
-        if {!$good} continue
-        incr n
-        lassign $v cla ccs
-        if {$ccs ne "lib" && $cla eq {1 0.42} && $ccs eq {1 0.42}} { set has_min 1 }
-        if {$ccs eq "lib" || [lindex $cla 0] * [lindex $cla 1] > [lindex $ccs 0] * [lindex $ccs 1]} { set has_larger 1 }
-        if {[dict get $r worst tp_ps] < $bt} { set bt [dict get $r worst tp_ps]; set best $name }
-    }
-    line [expr {$n >= [dict get $lab min_variants]}] "$n clean sizings (at least [dict get $lab min_variants])"
-    line $has_min "all-equal minimum sizing present"
-    line $has_larger "a CLA-larger-than-CCS sizing present"
-    set c [dict get $lab choice]
-    if {[dict exists $d $c] && ![dict exists $d $c error]} {
-        set tc [dict get $d $c worst tp_ps]
-        line [expr {$tc <= $bt * (1 + [dict get $lab choice_margin])}] \
-            [format "choice %s: tp %.0f ps, best %s %.0f ps (margin %.0f%%)" $c $tc $best $bt [expr {100 * [dict get $lab choice_margin]}]]
-    } else {
-        line 0 "choice $c: not in the sweep"
+    foreach {pass msg} [rules [::hv::slurp $f] $::sw::variants] {
+        if {!$pass} { set ok 0 }
+        puts "[expr {$pass ? "PASS" : "FAIL"}] $msg"
     }
     return $ok
+}
+
+# The rules on results `d` of sizings `variants`: a list {pass message ...}.
+# The row "lib" is the library's own slice, not a sizing of the student's: it
+# counts toward no rule but the clean-run line of its own.
+proc ::sw::rules {d variants} {
+    set lab {}
+    source [file join $::sw::here lab_sweep.tcl]
+    set out {}
+    set best ""; set bt 1e99; set has_min 0; set has_larger 0; set n 0
+    foreach {name v} $variants {
+        if {![dict exists $d $name]} { lappend out 0 "$name: not run"; continue }
+        set r [dict get $d $name]
+        if {[dict exists $r error]} { lappend out 0 "$name: [dict get $r error]"; continue }
+        set drc [expr {[dict get $r drc_slice] + [llength [lsearch -all -inline -not -regexp [dict get $r drc_mux] { 0$}]]}]
+        set good [expr {$drc == 0 && [dict get $r lvs] eq "PASS" && [dict get $r worst settled]}]
+        lappend out $good [format "%s: DRC %d, LVS %s, worst case %s, tp %.0f ps" $name $drc [dict get $r lvs] \
+            [expr {[dict get $r worst settled] ? "settles" : "does not settle"}] [dict get $r worst tp_ps]]
+        if {!$good} continue
+        lassign $v cla ccs
+        if {$ccs eq "lib"} continue
+        incr n
+        if {$cla eq {1 0.42} && $ccs eq {1 0.42}} { set has_min 1 }
+        # a mux's strength: the total TG width NF x (0.42 n + WP p)
+        if {[lindex $cla 0] * (0.42 + [lindex $cla 1]) > [lindex $ccs 0] * (0.42 + [lindex $ccs 1]) + 1e-9} { set has_larger 1 }
+        if {[dict get $r worst tp_ps] < $bt} { set bt [dict get $r worst tp_ps]; set best $name }
+    }
+    lappend out [expr {$n >= [dict get $lab min_variants]}] "$n clean sizings of yours (at least [dict get $lab min_variants]; the lib row not counted)"
+    lappend out $has_min "all-equal minimum sizing present"
+    lappend out $has_larger "a CLA-larger-than-CCS sizing present (the lib row not counted)"
+    set c [dict get $lab choice]
+    if {[dict exists $d $c] && ![dict exists $d $c error] && $best ne ""} {
+        set tc [dict get $d $c worst tp_ps]
+        lappend out [expr {$tc <= $bt * (1 + [dict get $lab choice_margin])}] \
+            [format "choice %s: tp %.0f ps, best %s %.0f ps (margin %.0f%%)" $c $tc $best $bt [expr {100 * [dict get $lab choice_margin]}]]
+    } else {
+        lappend out 0 "choice $c: not in the sweep"
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- main

@@ -31,7 +31,11 @@ proc ::hv::drc_arrangement {dir top insts widths} {
 
 if {[info script] eq $::argv0} {
     lassign $argv dir cell
+    set total 0
     foreach {name n errs} [::hv::check_drc [file normalize $dir] $cell [lrange $argv 2 end]] {
         puts "$name: $n errors"; foreach e $errs { puts "  $e" }
+        incr total $n
     }
+    puts [expr {$total ? "FAIL $total errors" : "PASS"}]
+    exit [expr {$total > 0}]
 }

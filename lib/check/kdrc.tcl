@@ -41,7 +41,11 @@ proc ::hv::kdrc_arrangement {dir top insts widths gds} {
 
 if {[info script] eq $::argv0} {
     lassign $argv dir cell
+    set total 0
     foreach {name n errs} [::hv::check_kdrc [file normalize $dir] $cell [lrange $argv 2 end]] {
         puts "$name: $n errors $errs"
+        incr total $n
     }
+    puts [expr {$total ? "FAIL $total errors" : "PASS"}]
+    exit [expr {$total > 0}]
 }

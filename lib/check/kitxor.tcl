@@ -1,6 +1,8 @@
-# Check: no hu cell equals a kit cell. KLayout XOR of diffusion, poly, li1 and
-# met1 against every sky130_fd_sc_hd cell of the same width (read from the kit,
-# never copied); each cell's closest match must differ by some area.
+# Check: no hu cell equals a kit cell, wherever it sits. KLayout XOR of the device
+# core (diffusion, poly, li1 and met1 inside the diffusion+poly box, moved to the
+# origin) in all four orientations against every sky130_fd_sc_hd cell whose
+# diffusion and poly areas are the same (read from the kit, never copied): a kit
+# cell shifted, mirrored or padded by sites is still caught (lib/klayout/kitxor.py).
 # Alone: tclsh lib/check/kitxor.tcl CELL ...   (built into build/cells/ first)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
@@ -17,7 +19,7 @@ proc ::hv::check_kitxor {gds} {
     set bad {}
     foreach r $rows {
         lassign $r c w kit n area
-        if {$n > 0 && $area <= 0} { lappend bad "$c equals $kit in diffusion, poly, li1 and met1" }
+        if {$n > 0 && $area <= 0} { lappend bad "$c equals $kit in diffusion, poly, li1 and met1 (placement aside)" }
     }
     if {[llength $rows] != [llength $gds]} { lappend bad "the XOR reported [llength $rows] of [llength $gds] cells" }
     list $bad $rows

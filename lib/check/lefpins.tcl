@@ -1,4 +1,5 @@
-# Check: a cell's LEF against its layout. SIZE equals the cell's FIXED_BBOX; every
+# Check: a cell's LEF against its layout. SIZE equals the cell's FIXED_BBOX and is a
+# whole number of sites by one row on SITE hu_site; every
 # signal pin of the layout is a LEF PIN; every RECT of a pin lies on li1 of the
 # layout (li1 drawn alone or inside a contact) and touches that pin's port label.
 # Alone: tclsh lib/check/lefpins.tcl CELL.lef CELL.mag
@@ -49,9 +50,21 @@ proc ::hv::covered {rect rects} {
     return ""
 }
 
+# The LEF outline a placer reads: SITE hu_site, SIZE a whole number of sites by one row.
+proc ::hv::check_lefsize {lef} {
+    set t [slurp $lef]
+    set bad {}
+    if {![regexp -line {^\s*SITE\s+(\S+)\s*;} $t -> site] || $site ne $::T::site} { lappend bad "SITE is not $::T::site" }
+    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} { return [concat $bad [list "no SIZE"]] }
+    set n [expr {$w / $::T::site_w}]
+    if {abs($n - round($n)) > 1e-6} { lappend bad [format "SIZE %s BY %s is %.2f sites wide, not a whole number" $w $h $n] }
+    if {abs($h - $::T::row_h) > 1e-6} { lappend bad "SIZE $w BY $h is not one row ($::T::row_h) high" }
+    return $bad
+}
+
 proc ::hv::check_lefpins {lef mag} {
     lassign [lef_pins $lef] size pins
-    set bad {}
+    set bad [check_lefsize $lef]
     regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
     set want [list [format %.3f [expr {$w * $::T::grid}]] [format %.3f [expr {$h * $::T::grid}]]]
     if {[lmap v $size {format %.3f $v}] ne $want} { lappend bad "LEF SIZE $size is not the cell's $want" }

@@ -57,4 +57,5 @@ if {[info script] eq $::argv0} {
     lassign $argv dir cell schem
     lassign [::hv::check_lvs [file normalize $dir] $cell [file normalize $schem]] ok why report
     puts "[expr {$ok ? "PASS" : "FAIL"}] $why ($report)"
+    exit [expr {!$ok}]
 }

@@ -1,6 +1,7 @@
 # Check: every pin of the lab's pin plan is a port label on li1 (locali) whose
-# shape holds a point of the template's pin grid; rails are met1 ports.
-# Alone: tclsh lib/check/pins.tcl MAG PINPLAN
+# shape covers the plan's own point (x, y) of the template's pin grid (the point a
+# router reaches the pin at); rails are met1 ports.
+# Alone: tclsh lib/check/pins.tcl MAG PINPLAN (exit 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
 # pin plan: lines "NAME DIRECTION X Y" (X Y a grid point, cell coordinates)
@@ -29,13 +30,16 @@ proc ::hv::mag_ports {mag} {
     return $ports
 }
 
-proc ::hv::on_grid {rect} {
-    lassign $rect x1 y1 x2 y2
-    set p $::T::pitch; set o $::T::pin_org
-    set gx [expr {ceil(($x1 - $o) / $p - 1e-6) * $p + $o}]
-    if {$gx > $x2 + 1e-6} { return 0 }
-    foreach y $::T::pin_rows { if {$y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} { return 1 } }
+# The plan's point is a point of the grid: x = pin_org + i * pitch, y a pin row.
+proc ::hv::on_pin_grid {x y} {
+    set i [expr {($x - $::T::pin_org) / $::T::pitch}]
+    if {abs($i - round($i)) > 1e-6 || $i < 0} { return 0 }
+    foreach r $::T::pin_rows { if {abs($y - $r) < 1e-6} { return 1 } }
     return 0
+}
+proc ::hv::covers {rect x y} {
+    lassign $rect x1 y1 x2 y2
+    expr {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6 && $y >= $y1 - 1e-6 && $y <= $y2 + 1e-6}
 }
 
 # Returns a list of problems (empty = pass).
@@ -47,14 +51,15 @@ proc ::hv::check_pins {mag plan} {
     }
     dict for {name spec} $plan {
         if {![dict exists $ports $name]} { lappend bad "pin $name is missing: label it on li1 as a port, as the pin plan says"; continue }
+        lassign $spec dir x y
+        if {![on_pin_grid $x $y]} { lappend bad "the plan's point ($x, $y) of pin $name is not on the pin grid"; continue }
         set ok 0
         foreach shape [dict get $ports $name] {
             lassign $shape layer rect
-            if {$layer eq "locali" && [on_grid $rect]} { set ok 1 }
+            if {$layer eq "locali" && [covers $rect $x $y]} { set ok 1 }
         }
         if {!$ok} {
-            lassign $spec dir x y
-            lappend bad "pin $name is not on its track: its li1 label must cover a grid point such as ($x, $y)"
+            lappend bad "pin $name is not on its plan point: its li1 label must cover ($x, $y)"
         }
     }
     return $bad
@@ -64,4 +69,5 @@ if {[info script] eq $::argv0} {
     lassign $argv mag plan
     set bad [::hv::check_pins $mag [::hv::pin_plan $plan]]
     puts [expr {[llength $bad] ? "FAIL [join $bad {; }]" : "PASS"}]
+    exit [expr {[llength $bad] > 0}]
 }

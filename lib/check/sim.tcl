@@ -2,7 +2,7 @@
 # to the extracted netlist with R and C; each output must settle to the value the
 # cell's Verilog model gives, within `swing` of the rail (fraction of VDD) by the
 # end of the vector's period.
-# Alone: tclsh lib/check/sim.tcl DIR CELL VERILOG [CORNER]
+# Alone: tclsh lib/check/sim.tcl DIR LAB [CORNER] (the lab's bench; exit 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join [file dirname [info script]] truth.tcl]
 source [file join [file dirname [info script]] bench.tcl]
@@ -82,15 +82,23 @@ proc ::hv::sim_verdict {res truth vdd swing} {
     list [expr {[llength $bad] == 0}] $bad [expr {$n ? $leak / $n * $vdd * 1e9 : 0}]
 }
 
+# Alone, on the lab's own cell, Verilog model and bench (labs/LAB/bench.tcl):
+#   tclsh lib/check/sim.tcl DIR LAB [CORNER]    DIR holds CELL_pex.spice; exit 1 on FAIL
 if {[info script] eq $::argv0} {
-    lassign $argv dir cell vfile corner
+    if {[llength $argv] < 2} { puts stderr "usage: tclsh lib/check/sim.tcl DIR LAB \[CORNER\]"; exit 2 }
+    lassign $argv dir name corner
     if {$corner eq ""} { set corner tt_025C_1v80 }
-    set dir [file normalize $dir]
-    set truth [::hv::truth_table [file normalize $vfile] $cell $dir]
-    set vdd [dict get $::T::corners $corner vdd]
-    set opts {period_ns 2 slew_ns 0.05 load_ff 5}
-    set net $dir/${cell}_pex.spice
-    set res [::hv::run_bench $dir sim $corner [list $net] [list [::hv::sim_fragment $net $cell $truth $vdd $opts]]]
-    lassign [::hv::sim_verdict $res $truth $vdd 0.1] ok bad leak
+    if {[catch {
+        set lab [::hv::lab $name]
+        set cell [dict get $lab cell]
+        set opts [dict get $lab bench]
+        set dir [file normalize $dir]
+        set truth [::hv::truth_table [file join [::hv::cells_dir] $cell $cell.v] $cell $dir]
+        set vdd [dict get [::hv::corner $corner] vdd]
+        set net $dir/${cell}_pex.spice
+        set res [::hv::run_bench $dir sim $corner [list $net] [list [::hv::sim_fragment $net $cell $truth $vdd $opts]]]
+        lassign [::hv::sim_verdict $res $truth $vdd [dict get $opts swing]] ok bad leak
+    } msg]} { puts stderr "sim: $msg"; exit 2 }
     puts "[expr {$ok ? "PASS" : "FAIL"}] $corner leakage [format %.3f $leak] nW $bad"
+    exit [expr {!$ok}]
 }

@@ -1,6 +1,7 @@
 # Check for cells with no logic (tap, later fill): a DC test on the extracted
 # netlist with R and C. With VPWR at VDD and VGND at 0, the cell may draw no
-# more than `limit` amps (no leakage path), and it must hold no device.
+# more than `limit` amps (no leakage path), and it must hold no device. Rails
+# that extract as one net (a short) fail with current "inf".
 # Alone: tclsh lib/check/tapdc.tcl DIR CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join [file dirname [info script]] bench.tcl]
@@ -8,6 +9,10 @@ source [file join [file dirname [info script]] bench.tcl]
 proc ::hv::check_tapdc {dir cell {limit 1e-12}} {
     set net $dir/${cell}_pex.spice
     set devs [regexp -all -line {^X} [slurp $dir/$cell.spice]]
+    # rails shorted together extract as one net: no VPWR-to-VGND path to measure, a FAIL
+    set ports [subckt_ports $net $cell]
+    # (a tap's rails extract under their body names VPB, VNB: either name counts)
+    if {"VPWR" ni $ports && "VPB" ni $ports || "VGND" ni $ports && "VNB" ni $ports} { return [list 0 $devs inf] }
     set frag [dict create netlist "Vt t_vdd 0 1.8\n[instance t $net $cell [rails_map t t_vdd]]\n" \
         meas [list ".meas tran t_i FIND i(vt) AT=0.9n"] stop 1]
     set res [run_bench $dir dc tt_025C_1v80 [list $net] [list $frag]]
@@ -18,5 +23,6 @@ proc ::hv::check_tapdc {dir cell {limit 1e-12}} {
 if {[info script] eq $::argv0} {
     lassign $argv dir cell
     lassign [::hv::check_tapdc [file normalize $dir] $cell] ok devs i
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $devs devices, [format %.3g $i] A from VPWR at 1.8 V"
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $devs devices, [expr {$i eq "inf" ? "VPWR and VGND are one net (shorted)" : "[format %.3g $i] A from VPWR at 1.8 V"}]"
+    exit [expr {!$ok}]
 }

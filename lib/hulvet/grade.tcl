@@ -1,5 +1,5 @@
 # hulvet start / check / compare / ref, over the one-job checks in lib/check/.
-foreach f {drc kdrc ext lvs truth bench sim energy pins} {
+foreach f {drc kdrc ext lvs truth bench sim energy pins lefpins} {
     source [file join $::hv::root lib check $f.tcl]
 }
 source [file join $::hv::root lib hulvet grade_block.tcl]
@@ -91,14 +91,76 @@ proc ::hv::ref_figures {lab} {
     }]
 }
 
-# One graded line; adds to the caller's points and all.
+# Progress: a line before a step starts (the step's own line then says how long it took).
+proc ::hv::starting {name} {
+    variable step_t0 [clock milliseconds]
+    say [format "     %-28s ..." $name]
+}
+
+# One graded line: verdict, name, points won of the step's points, time, detail.
+# Adds to the caller's points and all. A caller whose `exercised` is 0 (the
+# student's geometry holds nothing the check could judge, e.g. no device drawn)
+# wins no points: a check that judged nothing is worth nothing.
 proc ::hv::step {name pts ok detail} {
     upvar points points all all
-    say [format "%-4s %-28s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
-    if {$ok} { incr points $pts } else { set all 0 }
+    upvar exercised exercised
+    variable step_t0
+    set won [expr {$ok && (![info exists exercised] || $exercised) ? $pts : 0}]
+    if {$ok && $won < $pts} { append detail " (nothing of yours to judge: no points)" }
+    set t [expr {[info exists step_t0] ? [format "%5.1f s" [expr {([clock milliseconds] - $step_t0) / 1000.0}]] : ""}]
+    say [format "%-4s %-28s %3d/%-3d %7s  %s" [expr {$ok ? "PASS" : "FAIL"}] $name $won $pts $t $detail]
+    unset -nocomplain step_t0
+    incr points $won
+    if {!$ok} { set all 0 }
+}
+
+# The cell's outline: FIXED_BBOX at the origin, one row high, a whole number of
+# sites (a placer puts cells only on the site grid), the record's sites wide.
+proc ::hv::check_size {mag sites} {
+    if {![regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} [slurp $mag] -> x1 y1 x2 y2]} {
+        return [list "no FIXED_BBOX: keep the skeleton's boundary"]
+    }
+    set bad {}
+    set w [expr {($x2 - $x1) * $::T::grid}]; set h [expr {($y2 - $y1) * $::T::grid}]
+    if {$x1 != 0 || $y1 != 0} { lappend bad "the boundary starts at ([expr {$x1 * $::T::grid}], [expr {$y1 * $::T::grid}]), not at the origin" }
+    if {abs($h - $::T::row_h) > 1e-6} { lappend bad [format "height %.3f um is not the row's %.2f um" $h $::T::row_h] }
+    set n [expr {$w / $::T::site_w}]
+    if {abs($n - round($n)) > 1e-6} {
+        lappend bad [format "width %.3f um is %.2f sites: a cell is a whole number of %.2f um sites" $w $n $::T::site_w]
+    } elseif {$sites ne "" && round($n) != $sites} {
+        lappend bad [format "width %.3f um is %d sites, the pin plan's cell is %d" $w [expr {round($n)}] $sites]
+    }
+    return $bad
+}
+
+# A block's own wiring: paint of the top cell beyond the skeleton's port pads (a
+# pad is a rect inside the span of the port labels it touches; abutting pads merge).
+proc ::hv::block_wired {mag} {
+    set text [slurp $mag]
+    set pads [lmap {- a b c d} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) } $text] {list $a $b $c $d}]
+    set on 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l ni {labels properties end checkpaint}}]; continue }
+        if {[string match use* $line]} { set on 0 }
+        if {!$on || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} continue
+        set span {}
+        foreach p $pads {
+            lassign $p a b c d
+            if {$a > $x2 || $c < $x1 || $b > $y2 || $d < $y1} continue
+            set span [expr {$span eq "" ? $p : [list [expr {min($a, [lindex $span 0])}] [expr {min($b, [lindex $span 1])}] \
+                [expr {max($c, [lindex $span 2])}] [expr {max($d, [lindex $span 3])}]]}]
+        }
+        if {$span eq ""} { return 1 }
+        lassign $span a b c d
+        if {$x1 < $a || $y1 < $b || $x2 > $c || $y2 > $d} { return 1 }
+    }
+    return 0
 }
 
 # Grade a .mag. Prints one line per check; returns {points all_passed}.
+# Points: pins 5, outline 5, Magic DRC 15, kit deck 10, extraction 5, LVS 20,
+# function 10 + 10 and energy/delay 20 (a cell without an arc: function 20 + 20);
+# every check is worth points, so any FAIL keeps the grade below 100, the pass mark.
 proc ::hv::check_mag {lab mag} {
     set cell [dict get $lab cell]
     set b [dict get $lab bench]
@@ -109,28 +171,42 @@ proc ::hv::check_mag {lab mag} {
     file delete -force $dir
     file mkdir $dir
     file copy $mag $dir/$cell.mag
+    starting "load, GDS, LEF"
     views $dir $cell
     set points 0; set all 1
-    set report {}
+    # extracted first: a cell with no device drawn wins no points for its geometry
+    starting "extraction (R and C)"
+    set e [check_ext $dir $cell]
+    set exercised [expr {[dict get $e devices] > 0}]
+    step "extraction (R and C)" 5 $exercised \
+        "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
+
     set bad [check_pins $dir/$cell.mag [lab_pin_plan $lab]]
-    step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
+    step "pins on the plan" 5 [expr {![llength $bad]}] [join $bad {; }]
+    set bad [check_size $dir/$cell.mag [getdef $lab sites ""]]
+    set bad [concat $bad [lmap p [check_lefsize $dir/$cell.lef] {string cat "LEF: " $p}]]
+    step "outline (whole sites)" 5 [expr {![llength $bad]}] \
+        [expr {[llength $bad] ? [join $bad {; }] : [format "%.2f x %.2f um, [getdef $lab sites ?] sites" [cell_width $dir/$cell.mag] $::T::row_h]}]
 
     set n [dict get $lab neighbours]
+    starting "Magic DRC (full)"
     set d [check_drc $dir $cell $n]
-    step "Magic DRC (full)" 20 [expr {[lindex $d 1] == 0 && [lindex $d 4] == 0}] \
+    step "Magic DRC (full)" 15 [expr {[lindex $d 1] == 0 && [lindex $d 4] == 0}] \
         [format "tap|cell|tap %d errors, abutment array %d errors %s" [lindex $d 1] [lindex $d 4] [lrange [concat [lindex $d 2] [lindex $d 5]] 0 1]]
+    starting "KLayout DRC (kit deck)"
     set k [check_kdrc $dir $cell $n]
-    step "KLayout DRC (kit deck)" 15 [expr {[lindex $k 1] == 0 && [lindex $k 4] == 0}] \
+    step "KLayout DRC (kit deck)" 10 [expr {[lindex $k 1] == 0 && [lindex $k 4] == 0}] \
         [format "tap|cell|tap %d, abutment array %d %s" [lindex $k 1] [lindex $k 4] [lsort -unique [concat [lindex $k 2] [lindex $k 5]]]]
-    set e [check_ext $dir $cell]
-    step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
-        "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
+    starting "LVS (netgen)"
     lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
     step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
+    starting "reference figures"
     set ref [ref_figures $lab]
+    unset -nocomplain ::hv::step_t0
     set fig {}
     set has_arc [llength [dict get $lab arc]]
-    foreach corner [dict keys $::T::corners] pts [expr {$has_arc ? {15 10} : {25 20}}] {
+    foreach corner [dict keys $::T::corners] pts [expr {$has_arc ? {10 10} : {20 20}}] {
+        starting "function $corner"
         if {[catch {measure $lab $dir $cell $corner} f]} {
             step "function $corner" $pts 0 $f; continue
         }
@@ -152,11 +228,20 @@ proc ::hv::check_mag {lab mag} {
     list $points $all
 }
 
+# The grade: every check passes (100/100) or FAIL with fewer points. Only a
+# grade of the lab's own work file (work/LAB/CELL.mag) is kept for `hulvet list`:
+# --file grades any file (the reference, a test case) without touching your record.
 proc ::hv::check {name file} {
     set lab [lab $name]
-    if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
+    set own [file normalize [file join [work_dir $name] [dict get $lab cell].mag]]
+    if {$file eq ""} { set file $own }
+    if {[file isdirectory $file]} { fail "--file $file is a folder: give the .mag file" }
+    set t0 [clock milliseconds]
     lassign [expr {[dict exists $lab block] ? [check_block $lab [file normalize $file]] : [check_mag $lab [file normalize $file]]}] points all
-    say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
-    if {[file isdirectory [work_dir $name]]} { spit [file join [work_dir $name] grade.txt] "$points/100" }
+    # a FAIL never reads as a pass mark, whatever the points
+    if {!$all && $points >= 100} { set points 99 }
+    set verdict [expr {$all ? "PASS" : "FAIL"}]
+    say [format "grade: %d/100 %s (pass: every check; %.0f s)" $points $verdict [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {[file normalize $file] eq $own} { spit [file join [work_dir $name] grade.txt] "$points/100 $verdict" }
     return $all
 }

@@ -81,8 +81,10 @@ proc ::hv::check_block {lab mag} {
     if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
     set dir [block_workdir $lab $mag check]
     set points 0; set all 1
+    # an unwired placement wins no points (the placement and ports are given)
+    set exercised [block_wired $dir/$cell.mag]
     set bad [check_block_pins $dir/$cell.mag [block_pin_plan [dict get $lab dir]/pins.txt]]
-    step "pins where the plan says" 0 [expr {![llength $bad]}] [join $bad {; }]
+    step "pins where the plan says" 5 [expr {![llength $bad]}] [join $bad {; }]
 
     set widths [dict create $cell [cell_width $dir/$cell.mag]]
     set gds [dict create $cell $dir/$cell.gds]
@@ -93,14 +95,14 @@ proc ::hv::check_block {lab mag} {
     }
     step "Magic DRC (full)" 15 [expr {[lindex $dr 1] == 0 && [lindex $dr 4] == 0}] \
         [format "slice %d errors, two stacked %d errors %s" [lindex $dr 1] [lindex $dr 4] [lrange [concat [lindex $dr 2] [lindex $dr 5]] 0 1]]
-    step "KLayout DRC (kit deck)" 15 [expr {[lindex $kr 1] == 0 && [lindex $kr 4] == 0}] \
+    step "KLayout DRC (kit deck)" 10 [expr {[lindex $kr 1] == 0 && [lindex $kr 4] == 0}] \
         [format "slice %d, two stacked %d %s" [lindex $kr 1] [lindex $kr 4] [lsort -unique [concat [lindex $kr 2] [lindex $kr 5]]]]
     # an unwired or broken block may stop Magic's extresist: the step says so and
     # LVS still runs on the device netlist
     if {[catch {check_ext $dir $cell} e]} {
-        step "extraction (R and C)" 0 0 $e
+        step "extraction (R and C)" 5 0 $e
     } else {
-        step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
+        step "extraction (R and C)" 5 [expr {[dict get $e devices] > 0}] \
             "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
     }
     if {![file exists $dir/$cell.spice]} { fail "magic could not extract $cell.mag: open it in magic and check it loads" }
@@ -118,14 +120,14 @@ proc ::hv::check_block {lab mag} {
     # the worst case against the reference's, both extracted and measured alike
     set ref [block_ref_figures $lab]
     if {![file exists $net]} {
-        step "worst case (tt)" 20 0 "not simulated: no R+C netlist"
+        step "worst case (tt)" 15 0 "not simulated: no R+C netlist"
     } elseif {[catch {slice_worst $net $cell $vfile tt_025C_1v80} w] || ![dict get $w settled]} {
-        step "worst case (tt)" 20 0 "A=F B=1 CIN=0 does not switch and settle: [expr {[dict exists $w tp_ps] ? "outputs off their rails" : $w}]"
+        step "worst case (tt)" 15 0 "A=F B=1 CIN=0 does not switch and settle: [expr {[dict exists $w tp_ps] ? "outputs off their rails" : $w}]"
     } else {
         set tb [expr {[dict get $ref tp_ps] * [dict get $lab budget_tpd]}]
         set eb [expr {[dict get $ref energy_fj] * [dict get $lab budget_energy]}]
         set ok [expr {[dict get $w tp_ps] <= $tb && [dict get $w energy_fj] <= $eb}]
-        step "worst case (tt)" 20 $ok [format "tp %.1f ps (budget %.1f), energy per period %.1f fJ (budget %.1f), PDP %.3g J, EDP %.3g Js" \
+        step "worst case (tt)" 15 $ok [format "tp %.1f ps (budget %.1f), energy per period %.1f fJ (budget %.1f), PDP %.3g J, EDP %.3g Js" \
             [dict get $w tp_ps] $tb [dict get $w energy_fj] $eb [dict get $w pdp_j] [dict get $w edp_js]]
     }
     list $points $all

@@ -23,9 +23,9 @@ slowest edge reaches 1.5 ns) need a buffer after X.
 | pin | direction | li1 grid point (x, y um) | shape |
 |---|---|---|---|
 | B | input | 0.51, 1.19 | stage-1 data strap (TG sources and the B inverter's gate via metal1) |
-| A | input | 4.59, 1.19 | contact strip of the A inverter's gate |
+| A | input | 4.59, 0.85 | contact strip of the A inverter's gate |
 | X | output | 6.97, 1.19 | stage-2 output strap |
-| C | input | 9.69, 1.19 | contact strip of the C inverter's gate |
+| C | input | 9.69, 0.85 | contact strip of the C inverter's gate |
 | VPWR, VGND | supply rails (met1) | | |
 | VPB, VNB | nwell, pwell bodies | | |
 
