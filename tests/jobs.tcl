@@ -41,6 +41,8 @@ proc broken_cases {lab} {
     return $rows
 }
 
+# Jobs run by name only, not yet in make test: `seams` fails today (hu_tap_1's
+# implants at a row seam, issue 13; see the job) and joins phase2_jobs when the tap is fixed.
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
     set jobs {sweep lvs-size pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
@@ -187,6 +189,25 @@ proc run_job {job} {
                 puts "     [llength $insts] instances; Magic DRC $n, KLayout deck $k"
                 expect {$n == 0} "Magic DRC: $n errors: [join $errs \n]"
                 expect {$k == 0} "KLayout deck: $k errors: $rules"
+            }]
+        }
+        seams {
+            source [file join $::root lib check kdrc.tcl]
+            return [test "every two cells meet corner to corner across both row seams, in both diagonals (a tap beside a cell below, a cell beside a tap above): kit KLayout deck 0" {
+                set d [::hv::build_dir test seams]
+                file delete -force $d; file mkdir $d
+                set widths {}; set gds {}
+                foreach c [::hv::cell_names] {
+                    set rd [::hv::ensure_ref $c]
+                    dict set widths $c [::hv::cell_width $rd/$c.mag]
+                    dict set gds $c $rd/$c.gds
+                }
+                set k 0
+                foreach insts [::hv::seam_arrangements [::hv::cell_names] $widths] {
+                    lassign [::hv::kdrc_arrangement $d seams[incr k] $insts $widths $gds] n rules
+                    puts "     set $k: [llength $insts] instances; KLayout deck $n $rules"
+                    expect {$n == 0} "KLayout deck on seam set $k: $n errors: $rules"
+                }
             }]
         }
         chain {

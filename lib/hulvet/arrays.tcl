@@ -111,3 +111,57 @@ proc ::hv::arrangement_mag {insts widths} {
     }
     append t "<< end >>\n"
 }
+
+# Corners across a row seam: every ordered pair of cells (A, B) meets corner to
+# corner across both shared rails, in both diagonals. Cells stand in slots whose
+# edges line up in all three rows (each slot one fill site wider than the wider
+# of its two cells, so the other two cells at each corner are fill, which
+# carries the logic cells' wells and implants): in the first set the middle (upright) row holds A at
+# the right end of slot k and the flipped rows above and below hold B at the
+# left end of slot k+1, so A's top-right and bottom-right corners meet B's
+# corners at the slot edge (a tap of one row beside a cell, a cell beside a tap
+# of the flipped row); the second set swaps the ends (the other diagonal).
+# Returns a list of arrangements (one per set), each a list of instances.
+proc ::hv::seam_arrangements {cells widths} {
+    set pairs {}
+    foreach a $cells { foreach b $cells { lappend pairs $a $b } }
+    set H $::T::row_h
+    set sets {}
+    foreach mid_at {right left} {
+        set insts {}; set x 0.0
+        set prev_b ""
+        foreach {a b} [concat $pairs [list "" ""]] {
+            # slot: the middle row's a, the outer rows' previous b
+            set w 0.0
+            foreach c [list $a $prev_b] { if {$c ne ""} { set w [expr {max($w, [dict get $widths $c])}] } }
+            if {$w == 0.0} break
+            set w [expr {$w + $::T::site_w}]
+            foreach {c y0 fy at} [list $a 0 0 $mid_at $prev_b $H 1 [expr {$mid_at eq "right" ? "left" : "right"}] \
+                                       $prev_b [expr {-$H}] 1 [expr {$mid_at eq "right" ? "left" : "right"}]] {
+                set cw [expr {$c eq "" ? 0.0 : [dict get $widths $c]}]
+                set cx [expr {$at eq "right" ? $x + $w - $cw : $x}]
+                set fx [expr {$at eq "right" ? $x : $x + $cw}]
+                if {$c ne ""} { lappend insts [list $c [format %.3f $cx] $y0 0 $fy] }
+                lappend insts {*}[fill_run $fx [expr {$w - $cw}] $y0 $fy $widths]
+            }
+            set x [expr {$x + $w}]
+            set prev_b $b
+        }
+        lappend sets $insts
+    }
+    return $sets
+}
+# Fill cells covering len um from x in row y0 (widest first).
+proc ::hv::fill_run {x len y0 fy widths} {
+    set out {}
+    set sites [expr {round($len / $::T::site_w)}]
+    foreach n {8 4 2 1} {
+        while {$sites >= $n} {
+            set c hu_fill_$n
+            lappend out [list $c [format %.3f $x] $y0 0 $fy]
+            set x [expr {$x + [dict get $widths $c]}]
+            incr sites -$n
+        }
+    }
+    return $out
+}
