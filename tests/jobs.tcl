@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 # implants at a row seam, issue 13; see the job) and joins phase2_jobs when the tap is fixed.
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size views-tolerance pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -354,6 +354,24 @@ proc run_job {job} {
                            e2p {{2 0.575} {2 0.575}} c2ps1 {{1 0.42} {1 0.42}} lib {{2 0.42} lib}}
                 set fails [lmap {p m} [::sw::rules $d $equal] {expr {$p ? [continue] : $m}}]
                 expect {[llength $fails] == 1 && [string match "a CLA-larger*" [lindex $fails 0]]} "equal sizings plus lib: $fails"
+            }]
+        }
+        views-tolerance {
+            source [file join $::root lib check views.tcl]
+            return [test "the views check holds every Liberty entry to its own quantity's tolerance: hu_inv_1's smallest cell_fall 1% off is caught (the old table-wide 0.1%-of-largest allowance passed it)" {
+                set lib [::hv::slurp [file join $::root cells hu_inv_1 hu_inv_1__tt_025C_1v80.lib]]
+                expect {[::hv::lib_difference $lib $lib] eq ""} "the committed Liberty differs from itself"
+                regexp {cell_fall \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $lib -> table
+                set vals [regexp -all -inline {[0-9.]+(?:e-?[0-9]+)?} $table]
+                set small [tcl::mathfunc::min {*}$vals]; set big [tcl::mathfunc::max {*}$vals]
+                set moved [format %.6g [expr {$small * 1.01}]]
+                expect {$small * 0.01 < 1e-3 * $big} "the damage is not inside the old allowance: update this test"
+                set i [string first $table $lib]
+                set t2 [string map [list $small $moved] $table]
+                set damaged [string replace $lib $i [expr {$i + [string length $table] - 1}] $t2]
+                expect {$damaged ne $lib} "the damage changed nothing"
+                set why [::hv::lib_difference $damaged $lib]
+                expect {[string match "cell_fall *" $why]} "a cell_fall entry 1% off passed: '$why'"
             }]
         }
         bad-mag {

@@ -1,38 +1,57 @@
 # Check: the committed views of a cell equal freshly regenerated ones.
 #   LEF and Verilog: identical text.  Liberty: identical text apart from numbers,
-#   every number within 0.1% of the fresh one, or within 1e-6 of the library's
-#   units (1 fs, 1 aF, 1 aJ, 1 fW: below what the benches resolve), and inside a
-#   table within 0.1% of the table's largest value (internal power near zero is
-#   a difference of two energies) - ngspice's threaded sums move the 5th digit
-#   from run to run; and one arc (the first
-#   cell_rise at input slew 0.1225 ns, load index 4) re-simulated within 10% of the
-#   committed table, named on its own so a hand-edited delay is reported as such.
+#   and every number within the tolerance of its quantity (::hv::view_tolerance),
+#   entry by entry (no table-wide allowance); and one arc (the first cell_rise at
+#   input slew 0.1225 ns, load index 4) re-simulated within 10% of the committed
+#   table, named on its own so a hand-edited delay is reported as such.
 # Alone: tclsh lib/check/views.tcl CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
-# Liberty texts equal but for numbers; each number within 0.1% of the fresh one
-# or 1e-6 of the library's units, and inside a table within 0.1% of that table's
-# largest magnitude (an internal power near zero is a difference of two energies,
-# and carries their noise).
-proc ::hv::same_numbers {a b} {
-    set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    if {[regsub -all $num $a # ] ne [regsub -all $num $b #]} { return 0 }
-    set tables_a [regexp -all -inline {values\([^;]*\);} $a]
-    set tables_b [regexp -all -inline {values\([^;]*\);} $b]
-    foreach ta $tables_a tb $tables_b {
-        set ys [regexp -all -inline $num $tb]
-        set big [tcl::mathfunc::max 0 {*}[lmap y $ys {expr {abs($y)}}]]
-        foreach x [regexp -all -inline $num $ta] y $ys {
-            if {abs($x - $y) > max(1e-6, 1e-3 * abs($y), 1e-3 * $big)} { return 0 }
-        }
+# Tolerance per quantity {relative absolute}: a number passes within either.
+# Measured run to run (two regenerations of hu_inv_1 and hu_mux2_tg_1, tt and ss,
+# one-thread ngspice, 2026-12-16): every number identical. Committed against a
+# fresh run: delays, transitions, capacitances and leakage identical; internal
+# power up to 2.3e-4 relative, 1.8e-6 pJ absolute (an internal power near zero is
+# the difference of two energies). Delays, transitions, capacitances, leakage:
+# the printed precision (6 significant digits: 1e-5 relative; 1e-6 absolute = 1 fs,
+# 1 aF, 1e-6 nW). Internal power: 1e-3 relative or 1e-5 pJ (10 aJ), about 5x the
+# spread seen.
+namespace eval ::hv {
+    variable view_tolerance {
+        cell_rise {1e-5 1e-6}  cell_fall {1e-5 1e-6}  rise_transition {1e-5 1e-6}  fall_transition {1e-5 1e-6}
+        rise_power {1e-3 1e-5} fall_power {1e-3 1e-5}
+        other {1e-5 1e-6}
     }
-    regsub -all {values\([^;]*\);} $a {} ra
-    regsub -all {values\([^;]*\);} $b {} rb
-    foreach x [regexp -all -inline $num $ra] y [regexp -all -inline $num $rb] {
-        if {abs($x - $y) > max(1e-6, 1e-3 * abs($y))} { return 0 }
-    }
-    return 1
 }
+
+# The numbers of a Liberty text, each with its quantity: a table's group name
+# (cell_rise, rise_power, ...) or "other" (attributes, indices, leakage, caps).
+proc ::hv::lib_quantities {text} {
+    set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    set out {}
+    set group other
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)\s*\(} $line -> g]} { set group $g }
+        # a table's rows: the values( line and the quoted rows continuing it
+        set q [expr {[regexp {^\s*(values\(|")} $line] ? $group : "other"}]
+        foreach n [regexp -all -inline $num $line] { lappend out $q $n }
+        if {[regexp {^\s*\}} $line] && ![regexp {^\s*(values|")} $line]} { set group other }
+    }
+    return $out
+}
+
+# Liberty texts equal but for numbers, each number within its quantity's tolerance.
+# Returns "" or the first difference found.
+proc ::hv::lib_difference {a b} {
+    set num {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    if {[regsub -all $num $a #] ne [regsub -all $num $b #]} { return "the text (not only numbers) differs" }
+    foreach {q x} [lib_quantities $a] {- y} [lib_quantities $b] {
+        lassign [dict get $::hv::view_tolerance $q] rel abs
+        if {abs($x - $y) > max($abs, $rel * abs($y))} { return "$q $x against $y (tolerance $rel relative, $abs absolute)" }
+    }
+    return ""
+}
+proc ::hv::same_numbers {a b} { expr {[lib_difference $a $b] eq ""} }
 
 proc ::hv::first_arc_value {libtext} {
     if {![regexp {cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $libtext -> vals]} { return "" }
@@ -66,7 +85,8 @@ proc ::hv::compare_views {src fresh} {
             } elseif {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
                 lappend bad "$f: the re-simulated arc gives $cb ns, the committed table says $ca ns (more than 10% apart)"
             }
-            if {![same_numbers $a $b]} { lappend bad "$f differs from a fresh regeneration by more than 0.1% (make views)" }
+            set why [lib_difference $a $b]
+            if {$why ne ""} { lappend bad "$f differs from a fresh regeneration: $why (make views)" }
         } elseif {$a ne $b} {
             lappend bad "$f differs from a fresh regeneration (make views)"
         }
