@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 # implants at a row seam, issue 13; see the job) and joins phase2_jobs when the tap is fixed.
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size views-tolerance pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -372,6 +372,33 @@ proc run_job {job} {
                 expect {$damaged ne $lib} "the damage changed nothing"
                 set why [::hv::lib_difference $damaged $lib]
                 expect {[string match "cell_fall *" $why]} "a cell_fall entry 1% off passed: '$why'"
+            }]
+        }
+        energy-supplies {
+            source [file join $::root lib check energy.tcl]
+            return [test "energy counts every supply (inputs driven by real inverters): hu_mux2_tg_1 S->X draws most of its energy through its drivers, not its VPWR; input capacitance is gate charge alone (hu_fa_tg_1 A: the least of its input states)" {
+                foreach {lab what} {tg_mux mux fa_tg fa} {
+                    set l [::hv::lab $lab]; set c [dict get $l cell]
+                    set d [::hv::build_dir test energy $lab]
+                    file delete -force $d; file mkdir $d
+                    file copy [::hv::build_dir cells $c $c.mag] $d/$c.mag
+                    ::hv::check_ext $d $c
+                    set truth [::hv::truth_table [file join $::root cells $c $c.v] $c $d]
+                    lassign [dict get $l arc] in out
+                    set res [::hv::run_bench $d energy tt_025C_1v80 [list $d/${c}_pex.spice] \
+                        [list [::hv::energy_fragment $d/${c}_pex.spice $c $truth 1.8 [dict get $l bench] $in $out]]]
+                    set f [::hv::energy_figures $res 1.8]
+                    puts [format "     %s %s->%s: %.2f fJ per transition, %.2f of it from VPWR; Cin %.2f fF" $c $in $out \
+                        [dict get $f energy_fj] [dict get $f energy_vpwr_fj] [dict get $f cin_ff]]
+                    if {$what eq "mux"} {
+                        # the old figure was the VPWR share alone
+                        expect {[dict get $f energy_fj] > 2 * [dict get $f energy_vpwr_fj]} "the drivers' share is missing: $f"
+                    } else {
+                        set qs [lmap k [dict keys $res e_qin_*] {expr {abs([dict get $res $k]) / 1.8e-15}}]
+                        expect {[llength $qs] == 4 && abs([dict get $f cin_ff] - [tcl::mathfunc::min {*}$qs]) < 1e-9} "Cin is not the least state's: $qs"
+                        expect {[tcl::mathfunc::max {*}$qs] > 1.2 * [dict get $f cin_ff]} "no state charges the load through the pin: $qs"
+                    }
+                }
             }]
         }
         bad-mag {

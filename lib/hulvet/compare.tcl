@@ -68,7 +68,8 @@ proc ::hv::compare_table {lab rows} {
     set t [format "%-28s %9s %9s %9s %10s %10s\n" who "area um2" "Cin fF" "tpd ps" "energy fJ" "leak pW"]
     foreach r $rows { append t [format "%-28s %9s %9s %9s %10s %10s\n" {*}[fmt_row $r]] }
     set b [dict get $lab bench]
-    append t "tt_025C_1v80, arc [expr {[llength [dict get $lab arc]] ? [join [dict get $lab arc] ->] : "none"}], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns; all extracted with R and C by the same Magic flow"
+    append t "tt_025C_1v80, arc [expr {[llength [dict get $lab arc]] ? [join [dict get $lab arc] ->] : "none"}], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns; all extracted with R and C by the same Magic flow.\n"
+    append t "Every input driven by an inverter (hu_inv_1): tpd from the driver's input, energy per transition from every supply (the drivers' included), Cin the pin's gate charge alone"
 }
 
 proc ::hv::compare {name file} {

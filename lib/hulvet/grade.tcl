@@ -74,6 +74,11 @@ proc ::hv::measured_once {lab file script} {
     set cache $rd/$file
     set newest [file mtime $rd/$cell.gds]
     foreach f {lab.tcl bench.tcl} { set newest [expr {max($newest, [file mtime [dict get $lab dir]/$f])}] }
+    # and the benches that measure it (a changed bench is a new measurement)
+    foreach f {energy.tcl sim.tcl bench.tcl slice.tcl} {
+        set p [file join $::hv::root lib check $f]
+        if {[file exists $p]} { set newest [expr {max($newest, [file mtime $p])}] }
+    }
     if {[file exists $cache] && [file mtime $cache] >= $newest} { return [slurp $cache] }
     if {![file exists $rd/${cell}_pex.spice] || [file mtime $rd/${cell}_pex.spice] < [file mtime $rd/$cell.gds]} {
         check_ext $rd $cell
