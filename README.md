@@ -29,11 +29,34 @@ on this 8-core machine about a quarter of that.
 |---|---|
 | `hulvet list` | every lab, one line each, with your last grade |
 | `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
-| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`): pins on the li1 grid; Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; extraction with R and C; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. Prints PASS/FAIL per check, a grade out of 100, exits 0 only if all pass |
+| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
 | `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
 | `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
+
+## Grading
+
+Points per check (`lib/hulvet/grade.tcl`): extraction 5, pins on the plan 5, outline 5, Magic DRC 15,
+kit deck 10, LVS 20, function tt 10 and ss 10, energy and delay 20 (a cell without an arc, tie:
+function 20 and 20); the block lab (ccs4): pins 5, Magic DRC 15, kit deck 10, extraction 5, LVS 20,
+function 15 and 15, worst case 15. The pass mark is every check passing (100/100); every check is
+worth points, so a FAIL always grades below 100. A check that judged nothing of the student's wins
+no points: a cell with no device drawn (the untouched skeleton) or a block with no wiring of the
+student's scores 0, though its DRC passes. `hulvet list` shows the last grade of `work/LAB/` with
+its verdict; `--file` never writes it.
+
+Delay and energy (`lib/check/energy.tcl`): every input of the cell, and of its kit twin in
+`hulvet compare`, is driven by an inverter (the extracted hu_inv_1) whose input gets the bench's
+slew, and the cell and all its drivers share one supply. tpd runs from the toggling driver's input to
+the output (50% to 50%, rise and fall averaged); energy per transition is the charge from that
+supply times VDD, less what the toggling driver draws with nothing on its output, so a TG cell's
+output charge taken through its data and select inputs is counted; the input capacitance is the
+charge into the pin over its rising edge, with the other inputs in the state that draws least (the
+TG behind the pin off: gate charge alone, not the load charged through it). Budgets are ratios to the
+reference measured the same way. Each check also runs alone (`tclsh lib/check/X.tcl ...`, sim and
+energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS or FAIL and exits
+1 on FAIL.
 
 ## For the library's engineers
 
