@@ -410,14 +410,47 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "a missing lab and a missing tool: one line each" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy: one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
                 set ::env(PATH) [file dirname [auto_execok tclsh]]
                 lassign [hulvet check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]] rc out
+                # a start that fails (no magic) leaves no work/LAB behind
+                set wd [file join $::env(HULVET_WORK) errors]
+                set ::env(HULVET_WORK) $wd
+                lassign [hulvet start inv] rc2 out2
                 set ::env(PATH) $path
                 expect {$rc == 2 && [string match "hulvet: * is not installed*" $out]} $out
+                expect {$rc2 == 2 && ![file exists $wd/inv]} "a failed start left work/inv: $rc2 $out2"
+                foreach {args want} {
+                    {check inv --file}          "hulvet: --file needs*"
+                    {check inv --bogus}         "hulvet: '--bogus' is not an option*"
+                    {check}                     "hulvet check needs a lab*"
+                    {frobnicate inv}            "hulvet: no command*"
+                } {
+                    lassign [hulvet {*}$args] rc out
+                    expect {$rc == 2 && [string match $want $out] && ![string match "*while executing*" $out]} "hulvet $args: $rc $out"
+                }
+                lassign [hulvet check inv --file $::root] rc out
+                expect {$rc == 2 && [string match "hulvet: --file * is a folder*" $out]} $out
+                foreach args {{--help} {help} {check --help} {check inv --help}} {
+                    lassign [hulvet {*}$args] rc out
+                    expect {$rc == 0 && [string match "usage: hulvet*check LAB*" $out]} "hulvet $args: $rc $out"
+                }
+                # through a symlink, as on PATH
+                set link [::hv::build_dir test hulvet-link]
+                file delete $link; file link -symbolic $link [file join $::root bin hulvet]
+                set out [::hv::run tclsh $link list]
+                expect {!$::hv::rc && [regexp -line {^inv } $out]} "hulvet through a symlink: $out"
+                # --force keeps the old work as a dated copy
+                lassign [hulvet start inv] rc out
+                ::hv::spit $wd/inv/mine.txt keep
+                lassign [hulvet start inv --force] rc out
+                set kept [glob -nocomplain $wd/inv.*/mine.txt]
+                expect {$rc == 0 && [llength $kept] == 1} "--force kept no dated copy: $out"
+                lassign [hulvet magic inv --print] rc out
+                expect {$rc == 0 && [string match "*magic -rcfile */sky130A.magicrc hu_inv_1.mag*" $out]} "hulvet magic: $out"
             }]
         }
         views {

@@ -11,21 +11,68 @@ proc ::hv::start {name force} {
     set wd [work_dir $name]
     set cell [dict get $lab cell]
     if {[file exists $wd] && !$force} {
-        fail "work/$name already exists: your work is kept. 'hulvet start $name --force' starts over (and overwrites it)"
+        fail "work/$name already exists: your work is kept. 'hulvet start $name --force' starts over (the old work/$name is kept as a dated copy)"
+    }
+    if {[file exists $wd]} {
+        set keep $wd.[clock format [clock seconds] -format %Y%m%d-%H%M%S]
+        file rename $wd $keep
+        say "your old work is kept in [file tail [file dirname $keep]]/[file tail $keep]"
     }
     file mkdir $wd
-    if {[dict exists $lab block]} {
-        start_block $lab $wd
-    } else {
-        write_pin_plan $lab $wd/pins.txt
-        set log [magic [file join $::hv::root lib magic skeleton.tcl] $wd \
-            [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN $wd/pins.txt]]
+    # a start that fails leaves no half-made work/LAB behind (start again would refuse it)
+    if {[catch {
+        if {[dict exists $lab block]} {
+            start_block $lab $wd
+        } else {
+            write_pin_plan $lab $wd/pins.txt
+            set log [magic [file join $::hv::root lib magic skeleton.tcl] $wd \
+                [list ROOT $::hv::root CELL $cell SITES [dict get $lab sites] PLAN $wd/pins.txt]]
+        }
+        if {![file exists $wd/$cell.mag]} { fail "magic could not write the skeleton of $cell" }
+        set copy [expr {[dict exists $lab block] ? {pins.txt bench.tcl} : {bench.tcl}}]
+        foreach f $copy { file copy -force [dict get $lab dir]/$f $wd/$f }
+    } err opts]} {
+        file delete -force $wd
+        return -options $opts $err
     }
-    if {![file exists $wd/$cell.mag]} { fail "magic could not write the skeleton of $cell" }
-    set copy [expr {[dict exists $lab block] ? {pins.txt bench.tcl} : {bench.tcl}}]
-    foreach f $copy { file copy -force [dict get $lab dir]/$f $wd/$f }
     say "work/$name/: $cell.mag (skeleton), pins.txt (pin plan), bench.tcl (load, slew, budgets)"
-    say "[expr {[dict exists $lab block] ? "Wire the placed cells of" : "Draw the devices in"}] $cell.mag with magic, then run: hulvet check $name"
+    if {![dict exists $lab block]} {
+        say "Pin plan (each pin's li1 label must cover its point, um from the cell's lower left):"
+        foreach {n d x y} [dict get $lab pins] { say [format "  %-5s %-6s (%s, %s)" $n $d $x $y] }
+        say "Devices the LVS expects (cells/$cell/$cell.spice):"
+        foreach line [device_lines [file join [cells_dir] $cell $cell.spice]] { say "  $line" }
+    }
+    say "[expr {[dict exists $lab block] ? "Wire the placed cells of" : "Draw the devices in"}] $cell.mag: hulvet magic $name (opens it with the kit's technology), then: hulvet check $name"
+}
+
+# The schematic's devices, one line each: name, type, W and L (and m), nets.
+proc ::hv::device_lines {spice} {
+    set out {}
+    foreach line [split [regsub -all {\n\+} [slurp $spice] { }] \n] {
+        if {![regexp -nocase {^X(\S+)\s+(.*)$} $line -> n rest]} continue
+        set words [split [string trim $rest]]
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        if {$model eq ""} continue
+        set nets [lrange $words 0 [expr {[lsearch $words $model] - 1}]]
+        set params [lsearch -all -inline -regexp $words {^(w|l|m|nf)=}]
+        lappend out [format "%-5s %-14s %-22s drain gate source body: %s" $n [string map {sky130_fd_pr__ {}} $model] [join $params] [join $nets]]
+    }
+    return $out
+}
+
+# Magic on the student's cell with the kit's technology (magicrc), in work/LAB.
+proc ::hv::open_magic {name print} {
+    set lab [lab $name]
+    set wd [work_dir $name]
+    set cell [dict get $lab cell]
+    if {![file exists $wd/$cell.mag]} { fail "no work/$name/$cell.mag: 'hulvet start $name' makes one" }
+    set cmd [list magic -rcfile [pdk]/libs.tech/magic/sky130A.magicrc $cell.mag]
+    say "cd $wd && [join $cmd]"
+    if {$print} return
+    need magic
+    set here [pwd]; cd $wd
+    catch {exec {*}$cmd <@stdin >@stdout 2>@stderr}
+    cd $here
 }
 
 # Extract and simulate one cell (dir/cell.mag) at one corner: function, delay,
