@@ -41,11 +41,9 @@ proc broken_cases {lab} {
     return $rows
 }
 
-# Jobs run by name only, not yet in make test: `seams` fails today (hu_tap_1's
-# implants at a row seam, issue 13; see the job) and joins phase2_jobs when the tap is fixed.
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 kitxor block:ccs8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell]} { lappend jobs nologic:$cell }
     }
