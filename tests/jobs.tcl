@@ -261,13 +261,34 @@ proc run_job {job} {
             }]
         }
         pin-plan {
-            return [test "every lab's reference covers its own pin-plan points; a pin on another grid point fails" {
+            return [test "every lab's reference covers its own pin-plan points; in every lab, an input label moved to another grid point of its own li1 fails; alone, the check exits 1" {
                 foreach n [::hv::lab_names] {
                     set l [::hv::lab $n]
                     if {[dict exists $l block]} continue
                     set c [dict get $l cell]
-                    set bad [::hv::check_pins [::hv::build_dir cells $c $c.mag] [::hv::lab_pin_plan $l]]
+                    set mag [::hv::slurp [::hv::build_dir cells $c $c.mag]]
+                    set plan [::hv::lab_pin_plan $l]
+                    set bad [::hv::check_pins [::hv::build_dir cells $c $c.mag] $plan]
                     expect {![llength $bad]} "$n: the reference misses its plan: $bad"
+                    # the first pin whose label spans another grid row: shrink the label onto that row
+                    set moved ""
+                    dict for {pin spec} $plan {
+                        lassign $spec dir px py
+                        if {![regexp -line "^rlabel locali (\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line x1 y1 x2 y2]} continue
+                        foreach r $::T::pin_rows {
+                            set ri [expr {round($r / $::T::grid)}]
+                            if {abs($r - $py) < 1e-6 || $ri - 6 < $y1 || $ri + 6 > $y2} continue
+                            set moved [string map [list $line "rlabel locali $x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
+                            break
+                        }
+                        if {$moved ne ""} break
+                    }
+                    if {$moved eq ""} { puts "     $n: no label spans a second grid row (nothing to move)"; continue }
+                    set d [::hv::build_dir test pinplan $n]; file mkdir $d
+                    ::hv::spit $d/$c.mag $moved
+                    set bad [::hv::check_pins $d/$c.mag $plan]
+                    expect {[string match "*pin $pin is not on its plan point*" $bad]} "$n: $pin's label off its plan point passed: $bad"
+                    puts "     $n: $pin moved off ($px, $py): caught"
                 }
                 set d [::hv::build_dir test pinplan]; file mkdir $d
                 set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
@@ -284,7 +305,7 @@ proc run_job {job} {
             }]
         }
         outline {
-            return [test "a cell half a site wider fails the outline check (layout and LEF); the references pass" {
+            return [test "every cell's reference passes the outline check (layout and LEF); every lab's reference stretched half a site fails it" {
                 foreach c [::hv::cell_names] {
                     set r [::hv::ensure_ref $c]
                     set l [::hv::cell_lab_of $c]
@@ -292,12 +313,26 @@ proc run_job {job} {
                     lappend bad {*}[::hv::check_lefsize $r/$c.lef] {*}[::hv::check_lefsize [file join $::root cells $c $c.lef]]
                     expect {![llength $bad]} "$c: $bad"
                 }
-                set d [::hv::build_dir test outline]; file delete -force $d; file mkdir $d
-                file copy [file join $::root tests cases and2 half_site_wider.mag] $d/hu_and2_1.mag
-                ::hv::views $d hu_and2_1
-                set bad [::hv::check_size $d/hu_and2_1.mag 7]
-                expect {[string match "*7.50 sites*" $bad]} "a 7.5-site cell passed: $bad"
-                expect {[string match "*7.50 sites wide*" [::hv::check_lefsize $d/hu_and2_1.lef]]} "its LEF SIZE passed"
+                foreach n [::hv::lab_names] {
+                    set l [::hv::lab $n]
+                    if {[dict exists $l block]} continue
+                    set c [dict get $l cell]
+                    set d [::hv::build_dir test outline $n]; file delete -force $d; file mkdir $d
+                    # every coordinate at the right edge moves half a site right (boundary, rails, wells, implants)
+                    set mag [::hv::slurp [::hv::build_dir cells $c $c.mag]]
+                    regexp {FIXED_BBOX 0 0 (\d+) } $mag -> w
+                    set w2 [expr {$w + round($::T::site_w / 2 / $::T::grid)}]
+                    set out {}
+                    foreach line [split $mag \n] {
+                        if {[regexp {^(rect|rlabel|string)} $line]} { set line [regsub -all "(^| )${w}( |\$)" $line "\\1${w2}\\2"] }
+                        lappend out $line
+                    }
+                    ::hv::spit $d/$c.mag [join $out \n]
+                    ::hv::views $d $c
+                    set bad [::hv::check_size $d/$c.mag [dict get $l sites]]
+                    expect {[string match "*.50 sites*" $bad]} "$n: a cell half a site wider passed: $bad"
+                    expect {[string match "*.50 sites wide*" [::hv::check_lefsize $d/$c.lef]]} "$n: its LEF SIZE passed"
+                }
             }]
         }
         alone {
