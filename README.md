@@ -8,11 +8,11 @@ Magic, netgen, ngspice, KLayout and Icarus. The user's request is `../shared/SPE
     make setup && make ref LAB=inv && bin/hulvet check inv --file build/cells/hu_inv_1/hu_inv_1.mag   # the main job: the reference, graded
     make test                              # the full check; CI (.ci/run) runs exactly this
 
-A student's round: `bin/hulvet start inv`, draw `work/inv/hu_inv_1.mag` in Magic, `bin/hulvet check inv`.
+A student's round: `bin/hulvet start inv` (prints the pin plan and the devices LVS expects), `bin/hulvet magic inv` (opens `work/inv/hu_inv_1.mag` in Magic with the kit's technology; `--print` prints the command), draw, `bin/hulvet check inv`. `bin/hulvet help` lists the commands; hulvet may be put on PATH as a symlink.
 
-`make setup` downloads nothing: it checks that the tools and the kit are where the
-machine keeps them (`PDK_ROOT` must point at the folder holding `sky130A`) and prints
-their versions. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
+`make setup` downloads nothing: it checks that the tools (Magic, netgen, ngspice, KLayout, Icarus
+iverilog and vvp, Tcl, OpenROAD, OpenSTA `sta`, Yosys) and the kit are where the machine keeps them
+(`PDK_ROOT` must point at the folder holding `sky130A`) and prints each one's version. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
 Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
 one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
@@ -28,7 +28,8 @@ on this 8-core machine about a quarter of that.
 | command | what it does |
 |---|---|
 | `hulvet list` | every lab, one line each, with your last grade |
-| `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
+| `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`, and prints the pin plan and the schematic's devices (type, W, L, nets); refuses if `work/inv` exists, unless `--force`, which keeps the old work as `work/inv.YYYYMMDD-HHMMSS`; a start that fails leaves nothing behind |
+| `hulvet magic inv` | opens `work/inv/hu_inv_1.mag` in Magic with the kit's magicrc (`--print`: only prints the command) |
 | `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
