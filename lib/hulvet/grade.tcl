@@ -285,6 +285,7 @@ proc ::hv::check_mag {lab mag} {
 # --file grades any file (the reference, a test case) without touching your record.
 proc ::hv::check {name file} {
     set lab [lab $name]
+    variable heartbeat 1
     set own [file normalize [file join [work_dir $name] [dict get $lab cell].mag]]
     if {$file eq ""} { set file $own }
     if {[file isdirectory $file]} { fail "--file $file is a folder: give the .mag file" }

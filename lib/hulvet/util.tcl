@@ -29,13 +29,46 @@ proc ::hv::spit {path text} {
 }
 
 # Run a tool, return its combined output; a non-zero exit is kept in ::hv::rc.
+# With ::hv::heartbeat set (hulvet check), a tool that runs long says so every
+# 10 s, so that a student never watches a silent screen.
 proc ::hv::run {args} {
     variable rc 0
+    variable heartbeat
+    if {[info exists heartbeat] && $heartbeat} { return [run_beating {*}$args] }
     if {[catch {exec {*}$args </dev/null 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 1 }
     }
     return $out
+}
+proc ::hv::run_beating {args} {
+    variable rc 0
+    variable run_out ""
+    variable run_done 0
+    set t0 [clock seconds]
+    set chan [open |[concat $args [list </dev/null 2>@1]] r]
+    fconfigure $chan -blocking 0 -translation auto
+    fileevent $chan readable [list apply {{chan} {
+        append ::hv::run_out [read $chan]
+        if {[eof $chan]} { set ::hv::run_done 1 }
+    }} $chan]
+    while {!$run_done} {
+        set tick [after 10000 {set ::hv::run_done 2}]
+        vwait ::hv::run_done
+        after cancel $tick
+        if {$run_done == 2} {
+            set run_done 0
+            puts [format "     ... %s still running (%d s)" [file tail [lindex $args 0]] [expr {[clock seconds] - $t0}]]
+            flush stdout
+        }
+    }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} msg opts]} {
+        set code [dict get $opts -errorcode]
+        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code end] : 0}]
+        if {![string is integer -strict $rc]} { set rc 1 }
+    }
+    return [string trimright $run_out \n]
 }
 
 # Magic in batch: script runs with HU_* variables from the dict `vars`.
