@@ -443,7 +443,7 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy: one line each, no traceback" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat: one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
@@ -451,6 +451,7 @@ proc run_job {job} {
                 lassign [hulvet check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]] rc out
                 # a start that fails (no magic) leaves no work/LAB behind
                 set wd [file join $::env(HULVET_WORK) errors]
+                file delete -force $wd
                 set ::env(HULVET_WORK) $wd
                 lassign [hulvet start inv] rc2 out2
                 set ::env(PATH) $path
@@ -484,6 +485,11 @@ proc run_job {job} {
                 expect {$rc == 0 && [llength $kept] == 1} "--force kept no dated copy: $out"
                 lassign [hulvet magic inv --print] rc out
                 expect {$rc == 0 && [string match "*magic -rcfile */sky130A.magicrc hu_inv_1.mag*" $out]} "hulvet magic: $out"
+                # while grading, a tool silent for more than 10 s is announced, and its exit code kept
+                set f [::hv::build_dir test heartbeat.tcl]
+                ::hv::spit $f "source [list [file join $::root lib hulvet base.tcl]]\nset ::hv::heartbeat 1\nputs \"out=\[::hv::run sh -c {sleep 11; echo done; exit 3}\] rc=\$::hv::rc\""
+                set out [::hv::run tclsh $f]
+                expect {[string match "*sh still running (10 s)*out=done rc=3*" $out]} "no heartbeat: $out"
             }]
         }
         views {
