@@ -51,11 +51,11 @@ above 0.52 / 0.785 is reached by fingers.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_and2_1 | 7.66 | 1.93 | 138.3 | 25.46 | 5.36 |
-| sky130_fd_sc_hd__and2_1 | 6.26 | 1.54 | 161.1 | 22.34 | 4.14 |
+| hu_and2_1 | 7.66 | 1.44 | 184.4 | 28.91 | 5.36 |
+| sky130_fd_sc_hd__and2_1 | 6.26 | 1.16 | 202.8 | 25.12 | 4.14 |
 
 Timing and power over 7 slews x 7 loads: hu_and2_1__tt_025C_1v80.lib and hu_and2_1__ss_100C_1v60.lib (make views).

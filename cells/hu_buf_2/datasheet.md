@@ -69,11 +69,11 @@ energy at this load. See sweep.md.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 15 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 15 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_buf_2 | 7.66 | 2.01 | 151.8 | 41.85 | 5.5 |
-| sky130_fd_sc_hd__buf_2 | 5.0 | 1.75 | 150.6 | 38.25 | 4.18 |
+| hu_buf_2 | 7.66 | 2.02 | 199.6 | 45.36 | 5.5 |
+| sky130_fd_sc_hd__buf_2 | 5.0 | 1.76 | 195.5 | 41.36 | 4.18 |
 
 Timing and power over 7 slews x 7 loads: hu_buf_2__tt_025C_1v80.lib and hu_buf_2__ss_100C_1v60.lib (make views).

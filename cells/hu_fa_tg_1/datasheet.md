@@ -57,11 +57,11 @@ transistors").
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> COUT, load 9 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> COUT, load 9 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_fa_tg_1 | 27.37 | 9.48 | 170.0 | 30.5 | 13.27 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 6.97 | 336.5 | 54.99 | 8.75 |
+| hu_fa_tg_1 | 27.37 | 6.18 | 322.2 | 71.53 | 13.25 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 6.98 | 441.7 | 66.79 | 8.75 |
 
 Timing and power over 7 slews x 7 loads: hu_fa_tg_1__tt_025C_1v80.lib and hu_fa_tg_1__ss_100C_1v60.lib (make views).

@@ -30,11 +30,11 @@ reports/template.md.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_1 | 3.28 | 2.11 | 93.4 | 15.75 | 1.38 |
-| sky130_fd_sc_hd__inv_1 | 3.75 | 2.42 | 75.5 | 16.23 | 1.46 |
+| hu_inv_1 | 3.28 | 2.11 | 141.4 | 19.5 | 1.38 |
+| sky130_fd_sc_hd__inv_1 | 3.75 | 2.42 | 126.9 | 20.51 | 1.46 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_1__tt_025C_1v80.lib and hu_inv_1__ss_100C_1v60.lib (make views).

@@ -36,11 +36,11 @@ cost no extra area here.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_2 | 4.38 | 3.93 | 91.0 | 30.19 | 2.75 |
-| sky130_fd_sc_hd__inv_2 | 3.75 | 4.7 | 73.7 | 31.03 | 2.92 |
+| hu_inv_2 | 4.38 | 3.94 | 159.5 | 36.95 | 2.75 |
+| sky130_fd_sc_hd__inv_2 | 3.75 | 4.7 | 150.0 | 39.0 | 2.92 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_2__tt_025C_1v80.lib and hu_inv_2__ss_100C_1v60.lib (make views).

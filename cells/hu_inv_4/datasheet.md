@@ -37,11 +37,11 @@ cost no extra area here.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 31 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 31 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_4 | 6.57 | 7.65 | 92.5 | 58.66 | 5.5 |
-| sky130_fd_sc_hd__inv_4 | 6.26 | 9.6 | 76.7 | 60.91 | 5.83 |
+| hu_inv_4 | 6.57 | 7.65 | 200.7 | 71.18 | 5.5 |
+| sky130_fd_sc_hd__inv_4 | 6.26 | 9.6 | 203.3 | 76.22 | 5.83 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_4__tt_025C_1v80.lib and hu_inv_4__ss_100C_1v60.lib (make views).

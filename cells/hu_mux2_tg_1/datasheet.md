@@ -46,11 +46,11 @@ contacted beyond the strip, which sets the width at 8 sites.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc S -> X, load 4 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc S -> X, load 4 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_mux2_tg_1 | 8.76 | 3.74 | 87.0 | 3.71 | 6.11 |
-| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.5 | 279.5 | 22.08 | 6.64 |
+| hu_mux2_tg_1 | 8.76 | 2.9 | 185.5 | 19.45 | 6.11 |
+| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.51 | 344.5 | 28.1 | 6.64 |
 
 Timing and power over 7 slews x 7 loads: hu_mux2_tg_1__tt_025C_1v80.lib and hu_mux2_tg_1__ss_100C_1v60.lib (make views).

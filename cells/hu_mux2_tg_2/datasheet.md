@@ -44,11 +44,11 @@ enclose them by 0.08 along y (li.5) where neighbouring strips are only 0.43 um a
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc S -> X, load 6 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc S -> X, load 6 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_mux2_tg_2 | 10.95 | 5.59 | 86.5 | 5.31 | 10.17 |
-| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.5 | 295.7 | 25.4 | 6.64 |
+| hu_mux2_tg_2 | 10.95 | 3.53 | 238.0 | 31.7 | 10.17 |
+| sky130_fd_sc_hd__mux2_1 | 11.26 | 3.51 | 360.8 | 31.42 | 6.64 |
 
 Timing and power over 7 slews x 7 loads: hu_mux2_tg_2__tt_025C_1v80.lib and hu_mux2_tg_2__ss_100C_1v60.lib (make views).

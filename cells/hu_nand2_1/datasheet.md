@@ -45,11 +45,11 @@ here is a single finger, one device row each, as the 2.38 um template allows.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_nand2_1 | 4.38 | 2.12 | 110.9 | 16.28 | 1.37 |
-| sky130_fd_sc_hd__nand2_1 | 3.75 | 2.48 | 89.8 | 16.99 | 1.45 |
+| hu_nand2_1 | 4.38 | 1.53 | 158.7 | 20.08 | 1.37 |
+| sky130_fd_sc_hd__nand2_1 | 3.75 | 1.77 | 141.3 | 21.39 | 1.45 |
 
 Timing and power over 7 slews x 7 loads: hu_nand2_1__tt_025C_1v80.lib and hu_nand2_1__ss_100C_1v60.lib (make views).

@@ -38,11 +38,11 @@ the inverter's pfet, which is what the two 0.78 fingers give.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_nor2_1 | 6.57 | 3.56 | 110.9 | 19.88 | 2.76 |
-| sky130_fd_sc_hd__nor2_1 | 3.75 | 2.44 | 127.1 | 18.48 | 1.49 |
+| hu_nor2_1 | 6.57 | 3.2 | 178.1 | 25.99 | 2.76 |
+| sky130_fd_sc_hd__nor2_1 | 3.75 | 2.17 | 180.1 | 22.76 | 1.49 |
 
 Timing and power over 7 slews x 7 loads: hu_nor2_1__tt_025C_1v80.lib and hu_nor2_1__ss_100C_1v60.lib (make views).

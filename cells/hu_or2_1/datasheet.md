@@ -45,11 +45,11 @@ three-fold size belongs to a drive-2 or drive-4 variant (three or more fingers).
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_or2_1 | 9.85 | 3.44 | 145.4 | 29.72 | 4.28 |
-| sky130_fd_sc_hd__or2_1 | 6.26 | 1.46 | 202.3 | 22.81 | 2.93 |
+| hu_or2_1 | 9.85 | 3.25 | 212.7 | 35.54 | 4.28 |
+| sky130_fd_sc_hd__or2_1 | 6.26 | 1.34 | 244.1 | 25.43 | 2.93 |
 
 Timing and power over 7 slews x 7 loads: hu_or2_1__tt_025C_1v80.lib and hu_or2_1__ss_100C_1v60.lib (make views).

@@ -80,11 +80,11 @@ template allows (nfet 0.42 < 0.52, pfet 0.78 < 0.785).
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_xor3_tg_1 | 25.18 | 3.88 | 332.1 | 41.68 | 10.73 |
-| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.38 | 346.9 | 58.72 | 15.6 |
+| hu_xor3_tg_1 | 25.18 | 3.75 | 432.2 | 47.85 | 10.73 |
+| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.41 | 399.0 | 62.87 | 15.6 |
 
 Timing and power over 7 slews x 7 loads: hu_xor3_tg_1__tt_025C_1v80.lib and hu_xor3_tg_1__ss_100C_1v60.lib (make views).
