@@ -24,7 +24,8 @@ proc expect {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 # the verdict (PASS/FAIL/none) of the line of `hulvet check` output that starts with `step`
 proc verdict {out step} {
     foreach line [split $out \n] {
-        if {[string match "$step*" [string range $line 5 end]]} { return [string range $line 0 3] }
+        # progress lines ("     step ...") carry no verdict
+        if {[regexp {^(PASS|FAIL) } $line] && [string match "$step*" [string range $line 5 end]]} { return [string range $line 0 3] }
     }
     return none
 }
@@ -42,7 +43,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep lvs-size pin-off bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -99,18 +100,20 @@ proc run_job {job} {
                 lassign [hulvet start $lab --force] rc out
                 expect {$rc == 0} $out
             }]
-            incr bad [test "$lab: the empty skeleton is DRC-clean but fails LVS and function" {
+            incr bad [test "$lab: the empty skeleton is DRC-clean but fails LVS and function, and scores 0 (nothing of the student's to judge)" {
                 lassign [hulvet check $lab] rc out
                 expect {$rc == 1} $out
                 expect {[verdict $out "Magic DRC"] eq "PASS" && [verdict $out "KLayout DRC"] eq "PASS"} $out
                 expect {[verdict $out "LVS"] eq "FAIL" && [verdict $out "function tt"] eq "FAIL"} $out
+                expect {[string match "*grade: 0/100 FAIL*" $out]} "the untouched skeleton won points:\n$out"
+                lassign [hulvet list] rc out
+                expect {[regexp -line "^$lab .*last grade 0/100 FAIL" $out]} $out
             }]
-            incr bad [test "$lab: the reference gets full marks, and hulvet list shows it" {
-                file copy -force [::hv::build_dir cells $cell $cell.mag] $wd/$cell.mag
-                lassign [hulvet check $lab] rc out
+            incr bad [test "$lab: the reference (--file) gets full marks, and leaves the student's recorded grade alone" {
+                lassign [hulvet check $lab --file [::hv::build_dir cells $cell $cell.mag]] rc out
                 expect {$rc == 0 && [string match "*grade: 100/100 PASS*" $out]} $out
                 lassign [hulvet list] rc out
-                expect {[regexp -line "^$lab .*last grade 100/100" $out]} $out
+                expect {[regexp -line "^$lab .*last grade 0/100 FAIL" $out]} "--file changed work/$lab/grade.txt:\n$out"
             }]
             return [expr {$bad > 0}]
         }
@@ -201,6 +204,25 @@ proc run_job {job} {
                 expect {$k == 0} "KLayout deck: $k errors: $rules"
             }]
         }
+        seams {
+            source [file join $::root lib check kdrc.tcl]
+            return [test "every two cells meet corner to corner across both row seams, in both diagonals (a tap beside a cell below, a cell beside a tap above): kit KLayout deck 0" {
+                set d [::hv::build_dir test seams]
+                file delete -force $d; file mkdir $d
+                set widths {}; set gds {}
+                foreach c [::hv::cell_names] {
+                    set rd [::hv::ensure_ref $c]
+                    dict set widths $c [::hv::cell_width $rd/$c.mag]
+                    dict set gds $c $rd/$c.gds
+                }
+                set k 0
+                foreach insts [::hv::seam_arrangements [::hv::cell_names] $widths] {
+                    lassign [::hv::kdrc_arrangement $d seams[incr k] $insts $widths $gds] n rules
+                    puts "     set $k: [llength $insts] instances; KLayout deck $n $rules"
+                    expect {$n == 0} "KLayout deck on seam set $k: $n errors: $rules"
+                }
+            }]
+        }
         chain {
             source [file join $::root lib check chain.tcl]
             return [test "OpenSTA on our Liberty agrees within 10% with ngspice on the same extracted chain" {
@@ -211,18 +233,23 @@ proc run_job {job} {
         }
         kitxor {
             source [file join $::root lib check kitxor.tcl]
-            return [test "no hu cell equals a kit cell (XOR of diff, poly, li1, met1 against every kit cell of its width); a kit copy would be caught" {
+            return [test "no hu cell equals a kit cell (XOR of the diff, poly, li1, met1 core in four orientations against every kit cell of the same diff and poly areas); a kit copy, shifted, mirrored or padded by a site, is caught" {
                 set gds [lmap c [::hv::cell_names] { string cat [::hv::ensure_ref $c] / $c.gds }]
                 lassign [::hv::check_kitxor $gds] bad rows
                 expect {![llength $bad]} [join $bad \n]
                 foreach r $rows { puts "     [join $r]" }
-                # control: the kit's own inv_1, copied into build/ only, must be flagged
-                set copy [::hv::build_dir test kitcopy.gds]
-                file mkdir [file dirname $copy]
-                ::hv::run klayout -b -r [file join $::root tests kitcopy.py] \
-                    -rd kit=[::hv::pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd cell=sky130_fd_sc_hd__inv_1 -rd out=$copy
-                lassign [::hv::check_kitxor $copy] bad rows
-                expect {[string match "*equals sky130_fd_sc_hd__inv_1*" $bad]} "a copy of the kit's inv_1 was not caught: $rows"
+                # control: the kit's own cells, copied into build/ only (as drawn, shifted,
+                # mirrored, padded by a site), must each be flagged
+                foreach {kc mode} {sky130_fd_sc_hd__inv_1 plain sky130_fd_sc_hd__inv_1 shift
+                                   sky130_fd_sc_hd__mux2_1 mirror sky130_fd_sc_hd__nand2_1 pad} {
+                    set copy [::hv::build_dir test kitcopy_$mode.gds]
+                    file mkdir [file dirname $copy]
+                    ::hv::run klayout -b -r [file join $::root tests kitcopy.py] \
+                        -rd kit=[::hv::pdk]/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds -rd cell=$kc -rd out=$copy -rd mode=$mode
+                    lassign [::hv::check_kitxor $copy] bad rows
+                    expect {[string match "*equals $kc*" $bad]} "a $mode copy of the kit's $kc was not caught: $rows"
+                    puts "     $mode copy of $kc caught: [join $rows]"
+                }
             }]
         }
         lvs-size {
@@ -244,7 +271,182 @@ proc run_job {job} {
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
-                expect {$rc == 1 && [string match "*pin A is not on its track*" $out]} $out
+                expect {$rc == 1 && [string match "*pin A is not on its plan point*" $out]} $out
+                expect {[regexp {grade: (\d+)/100 FAIL} $out -> g] && $g < 100} "a failed pin check must cost points:\n$out"
+            }]
+        }
+        pin-plan {
+            return [test "every lab's reference covers its own pin-plan points; in every lab, an input label moved to another grid point of its own li1 fails; alone, the check exits 1" {
+                foreach n [::hv::lab_names] {
+                    set l [::hv::lab $n]
+                    if {[dict exists $l block]} continue
+                    set c [dict get $l cell]
+                    set mag [::hv::slurp [::hv::build_dir cells $c $c.mag]]
+                    set plan [::hv::lab_pin_plan $l]
+                    set bad [::hv::check_pins [::hv::build_dir cells $c $c.mag] $plan]
+                    expect {![llength $bad]} "$n: the reference misses its plan: $bad"
+                    # the first pin whose label spans another grid row: shrink the label onto that row
+                    set moved ""
+                    dict for {pin spec} $plan {
+                        lassign $spec dir px py
+                        if {![regexp -line "^rlabel locali (\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line x1 y1 x2 y2]} continue
+                        foreach r $::T::pin_rows {
+                            set ri [expr {round($r / $::T::grid)}]
+                            if {abs($r - $py) < 1e-6 || $ri - 6 < $y1 || $ri + 6 > $y2} continue
+                            set moved [string map [list $line "rlabel locali $x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
+                            break
+                        }
+                        if {$moved ne ""} break
+                    }
+                    if {$moved eq ""} { puts "     $n: no label spans a second grid row (nothing to move)"; continue }
+                    set d [::hv::build_dir test pinplan $n]; file mkdir $d
+                    ::hv::spit $d/$c.mag $moved
+                    set bad [::hv::check_pins $d/$c.mag $plan]
+                    expect {[string match "*pin $pin is not on its plan point*" $bad]} "$n: $pin's label off its plan point passed: $bad"
+                    puts "     $n: $pin moved off ($px, $py): caught"
+                }
+                set d [::hv::build_dir test pinplan]; file mkdir $d
+                set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
+                # A's label one pitch right: still li1, still on the grid (0.85, ...), not on its plan point
+                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 138 143 172 333 0 A} mag2
+                expect {$mag2 ne $mag} "the reference's A label moved: update this test"
+                ::hv::spit $d/hu_inv_1.mag $mag2
+                set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
+                expect {[string match "*pin A is not on its plan point*" $bad]} "a pin off its plan point passed: $bad"
+                # run alone, the check says FAIL and exits 1
+                ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
+                set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]
+                expect {$::hv::rc == 1 && [string match "FAIL*" $out]} "pins.tcl alone: rc $::hv::rc: $out"
+            }]
+        }
+        outline {
+            return [test "every cell's reference passes the outline check (layout and LEF); every lab's reference stretched half a site fails it" {
+                foreach c [::hv::cell_names] {
+                    set r [::hv::ensure_ref $c]
+                    set l [::hv::cell_lab_of $c]
+                    set bad [::hv::check_size $r/$c.mag [expr {$l eq "" ? "" : [::hv::getdef $l sites ""]}]]
+                    lappend bad {*}[::hv::check_lefsize $r/$c.lef] {*}[::hv::check_lefsize [file join $::root cells $c $c.lef]]
+                    expect {![llength $bad]} "$c: $bad"
+                }
+                foreach n [::hv::lab_names] {
+                    set l [::hv::lab $n]
+                    if {[dict exists $l block]} continue
+                    set c [dict get $l cell]
+                    set d [::hv::build_dir test outline $n]; file delete -force $d; file mkdir $d
+                    # every coordinate at the right edge moves half a site right (boundary, rails, wells, implants)
+                    set mag [::hv::slurp [::hv::build_dir cells $c $c.mag]]
+                    regexp {FIXED_BBOX 0 0 (\d+) } $mag -> w
+                    set w2 [expr {$w + round($::T::site_w / 2 / $::T::grid)}]
+                    set out {}
+                    foreach line [split $mag \n] {
+                        if {[regexp {^(rect|rlabel|string)} $line]} { set line [regsub -all "(^| )${w}( |\$)" $line "\\1${w2}\\2"] }
+                        lappend out $line
+                    }
+                    ::hv::spit $d/$c.mag [join $out \n]
+                    ::hv::views $d $c
+                    set bad [::hv::check_size $d/$c.mag [dict get $l sites]]
+                    expect {[string match "*.50 sites*" $bad]} "$n: a cell half a site wider passed: $bad"
+                    expect {[string match "*.50 sites wide*" [::hv::check_lefsize $d/$c.lef]]} "$n: its LEF SIZE passed"
+                }
+            }]
+        }
+        alone {
+            return [test "each check run alone says FAIL and exits 1 on a broken and2 (drc, kdrc, lvs, sim with the lab's bench, tapdc), PASS and 0 on the reference" {
+                set tcl [file join $::root lib check]
+                set ref [::hv::build_dir cells hu_and2_1]
+                foreach {what mag} [list good $ref/hu_and2_1.mag spacing [file join $::root tests cases and2 li_spacing_cut.mag] \
+                                         open [file join $::root tests cases and2 no_inverter_gate_pcon.mag]] {
+                    set d [::hv::build_dir test alone $what]
+                    file delete -force $d; file mkdir $d
+                    file copy $mag $d/hu_and2_1.mag
+                    ::hv::views $d hu_and2_1
+                    ::hv::check_ext $d hu_and2_1
+                    set runs [dict create \
+                        drc [list $tcl/drc.tcl $d hu_and2_1 hu_inv_1] kdrc [list $tcl/kdrc.tcl $d hu_and2_1 hu_inv_1] \
+                        lvs [list $tcl/lvs.tcl $d hu_and2_1 [file join $::root cells hu_and2_1 hu_and2_1.spice]] \
+                        sim [list $tcl/sim.tcl $d and2]]
+                    set want [dict create good {drc 0 kdrc 0 lvs 0 sim 0} spacing {drc 1 kdrc 1} open {lvs 1 sim 1}]
+                    dict for {check rc} [dict get $want $what] {
+                        set out [::hv::run tclsh {*}[dict get $runs $check]]
+                        expect {$::hv::rc == $rc} "$check alone on $what: exit $::hv::rc, wanted $rc:\n$out"
+                        expect {[regexp -line [expr {$rc ? {^FAIL} : {^PASS}}] $out]} "$check alone on $what says:\n$out"
+                    }
+                }
+                # the tap with an li1 strip from rail to rail: current flows, tapdc alone says FAIL
+                source [file join $::root tests damage.tcl]
+                set d [::hv::build_dir test alone tap]
+                file delete -force $d; file mkdir $d
+                foreach {what rc} {good 0 short 1} {
+                    set t [::hv::slurp [::hv::build_dir cells hu_tap_1 hu_tap_1.mag]]
+                    if {$what eq "short"} { set t [mag_add $t locali {20 0 54 476}] }
+                    file delete -force $d; file mkdir $d
+                    ::hv::spit $d/hu_tap_1.mag $t
+                    ::hv::views $d hu_tap_1
+                    ::hv::check_ext $d hu_tap_1
+                    set out [::hv::run tclsh $tcl/tapdc.tcl $d hu_tap_1]
+                    expect {$::hv::rc == $rc} "tapdc alone on the $what tap: exit $::hv::rc, wanted $rc: $out"
+                }
+            }]
+        }
+        sweep-rules {
+            return [test "lab ccs_sweep's rules can fail: a table whose only CLA-larger row is the library's (lib) fails the CLA-larger rule" {
+                source [file join $::root labs ccs_sweep sweep.tcl]
+                # every row clean; tp by name so the choice is the fastest
+                proc row {tp} { dict create drc_slice 0 drc_mux {} lvs PASS worst [dict create settled 1 tp_ps $tp] }
+                set d {}; set tp 500
+                foreach {name v} $::sw::variants { dict set d $name [row [expr {$name eq "c2ps1" ? 100 : [incr tp]}]] }
+                set r [::sw::rules $d $::sw::variants]
+                set fails [lmap {p m} $r {expr {$p ? [continue] : $m}}]
+                expect {![llength $fails]} "the committed sizings fail on a clean table: $fails"
+                set equal {e1 {{1 0.42} {1 0.42}} e2 {{2 0.42} {2 0.42}} e4 {{4 0.42} {4 0.42}} e1p {{1 0.575} {1 0.575}} \
+                           e2p {{2 0.575} {2 0.575}} c2ps1 {{1 0.42} {1 0.42}} lib {{2 0.42} lib}}
+                set fails [lmap {p m} [::sw::rules $d $equal] {expr {$p ? [continue] : $m}}]
+                expect {[llength $fails] == 1 && [string match "a CLA-larger*" [lindex $fails 0]]} "equal sizings plus lib: $fails"
+            }]
+        }
+        views-tolerance {
+            source [file join $::root lib check views.tcl]
+            return [test "the views check holds every Liberty entry to its own quantity's tolerance: hu_inv_1's smallest cell_fall 1% off is caught (the old table-wide 0.1%-of-largest allowance passed it)" {
+                set lib [::hv::slurp [file join $::root cells hu_inv_1 hu_inv_1__tt_025C_1v80.lib]]
+                expect {[::hv::lib_difference $lib $lib] eq ""} "the committed Liberty differs from itself"
+                regexp {cell_fall \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $lib -> table
+                set vals [regexp -all -inline {[0-9.]+(?:e-?[0-9]+)?} $table]
+                set small [tcl::mathfunc::min {*}$vals]; set big [tcl::mathfunc::max {*}$vals]
+                set moved [format %.6g [expr {$small * 1.01}]]
+                expect {$small * 0.01 < 1e-3 * $big} "the damage is not inside the old allowance: update this test"
+                set i [string first $table $lib]
+                set t2 [string map [list $small $moved] $table]
+                set damaged [string replace $lib $i [expr {$i + [string length $table] - 1}] $t2]
+                expect {$damaged ne $lib} "the damage changed nothing"
+                set why [::hv::lib_difference $damaged $lib]
+                expect {[string match "cell_fall *" $why]} "a cell_fall entry 1% off passed: '$why'"
+            }]
+        }
+        energy-supplies {
+            source [file join $::root lib check energy.tcl]
+            return [test "energy counts every supply (inputs driven by real inverters): hu_mux2_tg_1 S->X draws most of its energy through its drivers, not its VPWR; input capacitance is gate charge alone (hu_fa_tg_1 A: the least of its input states)" {
+                foreach {lab what} {tg_mux mux fa_tg fa} {
+                    set l [::hv::lab $lab]; set c [dict get $l cell]
+                    set d [::hv::build_dir test energy $lab]
+                    file delete -force $d; file mkdir $d
+                    file copy [::hv::build_dir cells $c $c.mag] $d/$c.mag
+                    ::hv::check_ext $d $c
+                    set truth [::hv::truth_table [file join $::root cells $c $c.v] $c $d]
+                    lassign [dict get $l arc] in out
+                    set res [::hv::run_bench $d energy tt_025C_1v80 [list $d/${c}_pex.spice] \
+                        [list [::hv::energy_fragment $d/${c}_pex.spice $c $truth 1.8 [dict get $l bench] $in $out]]]
+                    set f [::hv::energy_figures $res 1.8]
+                    puts [format "     %s %s->%s: %.2f fJ per transition, %.2f of it from VPWR; Cin %.2f fF" $c $in $out \
+                        [dict get $f energy_fj] [dict get $f energy_vpwr_fj] [dict get $f cin_ff]]
+                    if {$what eq "mux"} {
+                        # the old figure was the VPWR share alone
+                        expect {[dict get $f energy_fj] > 2 * [dict get $f energy_vpwr_fj]} "the drivers' share is missing: $f"
+                    } else {
+                        set qs [lmap k [dict keys $res e_qin_*] {expr {abs([dict get $res $k]) / 1.8e-15}}]
+                        expect {[llength $qs] == 4 && abs([dict get $f cin_ff] - [tcl::mathfunc::min {*}$qs]) < 1e-9} "Cin is not the least state's: $qs"
+                        expect {[tcl::mathfunc::max {*}$qs] > 1.2 * [dict get $f cin_ff]} "no state charges the load through the pin: $qs"
+                    }
+                }
             }]
         }
         bad-mag {
@@ -256,14 +458,53 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "a missing lab and a missing tool: one line each" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat: one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
                 set ::env(PATH) [file dirname [auto_execok tclsh]]
                 lassign [hulvet check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]] rc out
+                # a start that fails (no magic) leaves no work/LAB behind
+                set wd [file join $::env(HULVET_WORK) errors]
+                file delete -force $wd
+                set ::env(HULVET_WORK) $wd
+                lassign [hulvet start inv] rc2 out2
                 set ::env(PATH) $path
                 expect {$rc == 2 && [string match "hulvet: * is not installed*" $out]} $out
+                expect {$rc2 == 2 && ![file exists $wd/inv]} "a failed start left work/inv: $rc2 $out2"
+                foreach {args want} {
+                    {check inv --file}          "hulvet: --file needs*"
+                    {check inv --bogus}         "hulvet: '--bogus' is not an option*"
+                    {check}                     "hulvet check needs a lab*"
+                    {frobnicate inv}            "hulvet: no command*"
+                } {
+                    lassign [hulvet {*}$args] rc out
+                    expect {$rc == 2 && [string match $want $out] && ![string match "*while executing*" $out]} "hulvet $args: $rc $out"
+                }
+                lassign [hulvet check inv --file $::root] rc out
+                expect {$rc == 2 && [string match "hulvet: --file * is a folder*" $out]} $out
+                foreach args {{--help} {help} {check --help} {check inv --help}} {
+                    lassign [hulvet {*}$args] rc out
+                    expect {$rc == 0 && [string match "usage: hulvet*check LAB*" $out]} "hulvet $args: $rc $out"
+                }
+                # through a symlink, as on PATH
+                set link [::hv::build_dir test hulvet-link]
+                file delete $link; file link -symbolic $link [file join $::root bin hulvet]
+                set out [::hv::run tclsh $link list]
+                expect {!$::hv::rc && [regexp -line {^inv } $out]} "hulvet through a symlink: $out"
+                # --force keeps the old work as a dated copy
+                lassign [hulvet start inv] rc out
+                ::hv::spit $wd/inv/mine.txt keep
+                lassign [hulvet start inv --force] rc out
+                set kept [glob -nocomplain $wd/inv.*/mine.txt]
+                expect {$rc == 0 && [llength $kept] == 1} "--force kept no dated copy: $out"
+                lassign [hulvet magic inv --print] rc out
+                expect {$rc == 0 && [string match "*magic -rcfile */sky130A.magicrc hu_inv_1.mag*" $out]} "hulvet magic: $out"
+                # while grading, a tool silent for more than 10 s is announced, and its exit code kept
+                set f [::hv::build_dir test heartbeat.tcl]
+                ::hv::spit $f "source [list [file join $::root lib hulvet base.tcl]]\nset ::hv::heartbeat 1\nputs \"out=\[::hv::run sh -c {sleep 11; echo done; exit 3}\] rc=\$::hv::rc\""
+                set out [::hv::run tclsh $f]
+                expect {[string match "*sh still running (10 s)*out=done rc=3*" $out]} "no heartbeat: $out"
             }]
         }
         views {

@@ -85,13 +85,7 @@ proc ::hv::check_seq {lab mag} {
     list $points $all
 }
 
-# ::hv::check of a clocked cell's lab (the one-line dispatch in grade.tcl)
-proc ::hv::check_seq_lab {lab file} {
-    lassign [check_seq $lab [file normalize $file]] points all
-    say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
-    if {[file isdirectory [work_dir [dict get $lab name]]]} { spit [file join [work_dir [dict get $lab name]] grade.txt] "$points/100" }
-    return $all
-}
+
 
 # hulvet ref of a clocked cell's lab: views into build/cells/CELL/views, figures.
 proc ::hv::ref_seq {lab} {

@@ -8,11 +8,11 @@ Magic, netgen, ngspice, KLayout and Icarus. The user's request is `../shared/SPE
     make setup && make ref LAB=inv && bin/hulvet check inv --file build/cells/hu_inv_1/hu_inv_1.mag   # the main job: the reference, graded
     make test                              # the full check; CI (.ci/run) runs exactly this
 
-A student's round: `bin/hulvet start inv`, draw `work/inv/hu_inv_1.mag` in Magic, `bin/hulvet check inv`.
+A student's round: `bin/hulvet start inv` (prints the pin plan and the devices LVS expects), `bin/hulvet magic inv` (opens `work/inv/hu_inv_1.mag` in Magic with the kit's technology; `--print` prints the command), draw, `bin/hulvet check inv`. `bin/hulvet help` lists the commands; hulvet may be put on PATH as a symlink.
 
-`make setup` downloads nothing: it checks that the tools and the kit are where the
-machine keeps them (`PDK_ROOT` must point at the folder holding `sky130A`) and prints
-their versions. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
+`make setup` downloads nothing: it checks that the tools (Magic, netgen, ngspice, KLayout, Icarus
+iverilog and vvp, Tcl, OpenROAD, OpenSTA `sta`, Yosys) and the kit are where the machine keeps them
+(`PDK_ROOT` must point at the folder holding `sky130A`) and prints each one's version. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
 Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
 one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
@@ -70,19 +70,43 @@ views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 | command | what it does |
 |---|---|
 | `hulvet list` | every lab, one line each, with your last grade |
-| `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`; refuses if `work/inv` exists, unless `--force` |
-| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`): pins on the li1 grid; Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; extraction with R and C; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. Prints PASS/FAIL per check, a grade out of 100, exits 0 only if all pass |
+| `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`, and prints the pin plan and the schematic's devices (type, W, L, nets); refuses if `work/inv` exists, unless `--force`, which keeps the old work as `work/inv.YYYYMMDD-HHMMSS`; a start that fails leaves nothing behind |
+| `hulvet magic inv` | opens `work/inv/hu_inv_1.mag` in Magic with the kit's magicrc (`--print`: only prints the command) |
+| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
 | `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
 | `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
+
+## Grading
+
+Points per check (`lib/hulvet/grade.tcl`): extraction 5, pins on the plan 5, outline 5, Magic DRC 15,
+kit deck 10, LVS 20, function tt 10 and ss 10, energy and delay 20 (a cell without an arc, tie:
+function 20 and 20); the block lab (ccs4): pins 5, Magic DRC 15, kit deck 10, extraction 5, LVS 20,
+function 15 and 15, worst case 15. The pass mark is every check passing (100/100); every check is
+worth points, so a FAIL always grades below 100. A check that judged nothing of the student's wins
+no points: a cell with no device drawn (the untouched skeleton) or a block with no wiring of the
+student's scores 0, though its DRC passes. `hulvet list` shows the last grade of `work/LAB/` with
+its verdict; `--file` never writes it.
+
+Delay and energy (`lib/check/energy.tcl`): every input of the cell, and of its kit twin in
+`hulvet compare`, is driven by an inverter (the extracted hu_inv_1) whose input gets the bench's
+slew, and the cell and all its drivers share one supply. tpd runs from the toggling driver's input to
+the output (50% to 50%, rise and fall averaged); energy per transition is the charge from that
+supply times VDD, less what the toggling driver draws with nothing on its output, so a TG cell's
+output charge taken through its data and select inputs is counted; the input capacitance is the
+charge into the pin over its rising edge, with the other inputs in the state that draws least (the
+TG behind the pin off: gate charge alone, not the load charged through it). Budgets are ratios to the
+reference measured the same way. Each check also runs alone (`tclsh lib/check/X.tcl ...`, sim and
+energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS or FAIL and exits
+1 on FAIL.
 
 ## For the library's engineers
 
 | command | what it does |
 |---|---|
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
-| `make check-views` | the committed views equal a fresh regeneration (Liberty numbers at 4 significant digits), and the first arc re-simulates within 10% of its table |
+| `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |

@@ -23,9 +23,9 @@ slowest edge reaches 1.5 ns) need a buffer after X.
 | pin | direction | li1 grid point (x, y um) | shape |
 |---|---|---|---|
 | B | input | 0.51, 1.19 | stage-1 data strap (TG sources and the B inverter's gate via metal1) |
-| A | input | 4.59, 1.19 | contact strip of the A inverter's gate |
+| A | input | 4.59, 0.85 | contact strip of the A inverter's gate |
 | X | output | 6.97, 1.19 | stage-2 output strap |
-| C | input | 9.69, 1.19 | contact strip of the C inverter's gate |
+| C | input | 9.69, 0.85 | contact strip of the C inverter's gate |
 | VPWR, VGND | supply rails (met1) | | |
 | VPB, VNB | nwell, pwell bodies | | |
 
@@ -80,11 +80,11 @@ template allows (nfet 0.42 < 0.52, pfet 0.78 < 0.785).
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_xor3_tg_1 | 25.18 | 3.88 | 332.1 | 41.68 | 10.73 |
-| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.38 | 346.9 | 58.72 | 15.6 |
+| hu_xor3_tg_1 | 25.18 | 3.75 | 432.2 | 47.85 | 10.73 |
+| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.41 | 399.0 | 62.87 | 15.6 |
 
 Timing and power over 7 slews x 7 loads: hu_xor3_tg_1__tt_025C_1v80.lib and hu_xor3_tg_1__ss_100C_1v60.lib (make views).
