@@ -57,7 +57,8 @@ proc ::hv::rails_map {prefix supply} {
 # section of sky130.lib.spice (the corner's parameters, models_global) with only
 # those fets' subcircuits, copied verbatim: the same model text, so the same
 # numbers (bench outputs compared identical), loaded in 0.2 s. Anything else
-# (another device, a netlist that includes more files) gets the whole library.
+# (another device, a .lib inside a netlist) gets the whole library; an included
+# netlist is read for its devices.
 # Written once per kit, corner and device set under build/models/.
 proc ::hv::model_line {lib texts} {
     set pdk [pdk]
@@ -65,8 +66,14 @@ proc ::hv::model_line {lib texts} {
     set full ".lib $comb/sky130.lib.spice $lib"
     if {[info exists ::env(HULVET_FULL_MODELS)]} { return $full }
     set devs {}
-    foreach t $texts {
-        if {[regexp -line -nocase {^\s*\.(include|lib)\s} $t]} { return $full }
+    # an included netlist (a fragment's driver cell) is scanned in turn; a .lib is not followed
+    while {[llength $texts]} {
+        set texts [lassign $texts t]
+        if {[regexp -line -nocase {^\s*\.lib\s} $t]} { return $full }
+        foreach {- f} [regexp -all -line -nocase -inline {^\s*\.include\s+"?([^"\s]+)} $t] {
+            if {![file exists $f]} { return $full }
+            lappend texts [slurp $f]
+        }
         lappend devs {*}[regexp -all -inline {sky130_fd_pr__\w+} $t]
     }
     set devs [lsort -unique $devs]
