@@ -332,3 +332,67 @@ proc ::hu::wire {layer w x1 y1 x2 y2} {
     rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
         [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
 }
+
+# ---- sequential cells (issue 11, branch seqb: pulsed latch, pulse generator, MS-TG flop) ----
+
+# A transmission-gate pair on one strip with split gate columns (no diffusion
+# crossing): contacts c1 | column a | c2 | column b | c3, the same three nets on
+# the nfet and pfet rows, every device W. Column a's nfet half leaves by a poly
+# arm at ylo to a pad left of the strip (x0 - 0.215), its pfet half by a pad on
+# the column at yhi; column b's pfet half by a pad on the column at yhi, its
+# nfet half by an arm at ylo to a pad right of the strip (x0 + 1.905).
+# Both column pads carry a met1 via; the arm pads are poly + cut only (their
+# li is the caller's). c1, c2, c3 are full-height li strips.
+# Returns a dict of x positions: c1 c2 c3 a b (column pad centres) al ar (arm pads).
+proc ::hu::tg_pair {x0 W ylo yhi} {
+    set c1 [expr {$x0 + 0.125}]; set xa [expr {$x0 + 0.39}]
+    set c2 [expr {$x0 + 0.805}]; set xb [expr {$x0 + 1.07}]
+    set c3 [expr {$x0 + 1.485}]
+    set al [expr {$x0 - 0.215}]; set ar [expr {$x0 + 1.905}]
+    set py1 [expr {$::T::n_bot - 0.13}]; set py2 [expr {$::T::p_top + 0.13}]
+    fets n $x0 [expr {$x0 + 1.61}] $W [list $xa $xb]
+    fets p $x0 [expr {$x0 + 1.61}] $W [list $xa $xb]
+    foreach xg [list $xa $xb] {
+        rect poly $xg $py1 [expr {$xg + $::T::L}] [expr {$ylo + 0.075}]
+        rect poly $xg [expr {$yhi - 0.135}] [expr {$xg + $::T::L}] $py2
+        gcon [expr {$xg + 0.075}] $yhi up 1
+    }
+    rect poly $al [expr {$ylo - 0.075}] [expr {$xa + $::T::L}] [expr {$ylo + 0.075}]
+    pcon $al $ylo
+    rect poly $xb [expr {$ylo - 0.075}] $ar [expr {$ylo + 0.075}]
+    pcon $ar $ylo
+    foreach c [list $c1 $c2 $c3] {
+        dcon n $c $::T::ncon_y
+        dcon p $c $::T::pcon_y
+        li [expr {$c - 0.085}] 0.255 [expr {$c + 0.085}] 2.125
+    }
+    dict create c1 $c1 c2 $c2 c3 $c3 a [expr {$xa + 0.075}] b [expr {$xb + 0.075}] al $al ar $ar
+}
+
+# An inverter on its own strip, x = left diffusion edge: rail contacts on the
+# left, output on the right (a full-height li strip), the input pad in the gap
+# over the rail column at height gy, li pad 0.17 x 0.33 on it.
+# Gate length L (a slower stage of a delay chain draws it longer). Returns {xpad xout}.
+proc ::hu::chain_inv {x wn wp gy {L 0.15}} {
+    set xr [expr {$x + 0.125}]; set g [expr {$x + 0.265}]
+    set xo [expr {$g + $L + 0.055 + 0.085}]
+    set x2 [expr {$xo + 0.125}]
+    fets n $x $x2 $wn {}
+    rect scnfet $g $::T::n_bot [expr {$g + $L}] [expr {$::T::n_bot + $wn}]
+    fets p $x $x2 $wp {}
+    rect scpfethvt $g [expr {$::T::p_top - $wp}] [expr {$g + $L}] $::T::p_top
+    rect poly $g [expr {$::T::n_bot - 0.13}] [expr {$g + $L}] [expr {$::T::p_top + 0.13}]
+    set xp [expr {$xr - 0.04}]
+    pcon $xp $gy
+    rect poly $xp [expr {$gy - 0.135}] [expr {$g + $L}] [expr {$gy + 0.135}]
+    li [expr {$xp - 0.085}] [expr {$gy - 0.165}] [expr {$xp + 0.085}] [expr {$gy + 0.165}]
+    cut ndc $xr $::T::ncon_y; to_rail $xr $::T::ncon_y
+    cut pdc $xr $::T::pcon_y; to_rail $xr $::T::pcon_y
+    dcon n $xo $::T::ncon_y
+    dcon p $xo $::T::pcon_y
+    li [expr {$xo - 0.085}] 0.255 [expr {$xo + 0.085}] 2.125
+    list $xp $xo
+}
+
+# li -> met2 via stack at (x, y): mcon with its met1 pad and via1 with its met2 pad.
+proc ::hu::to_m2 {x y} { vias $x $y li metal2 h }
