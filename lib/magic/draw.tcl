@@ -371,20 +371,21 @@ proc ::hu::tg_pair {x0 W ylo yhi} {
 
 # An inverter on its own strip, x = left diffusion edge: rail contacts on the
 # left, output on the right (a full-height li strip), the input pad in the gap
-# over the rail column at height gy, li pad 0.17 x 0.33 on it.
+# over the rail column at height gy, li pad 0.17 x 0.33 on it. mirror 1 puts
+# the output on the left and the rail column (and the pad) on the right.
 # Gate length L (a slower stage of a delay chain draws it longer). Returns {xpad xout}.
-proc ::hu::chain_inv {x wn wp gy {L 0.15}} {
-    set xr [expr {$x + 0.125}]; set g [expr {$x + 0.265}]
-    set xo [expr {$g + $L + 0.055 + 0.085}]
-    set x2 [expr {$xo + 0.125}]
+proc ::hu::chain_inv {x wn wp gy {L 0.15} {mirror 0}} {
+    set xa [expr {$x + 0.125}]; set g [expr {$x + 0.265}]
+    set xb [expr {$g + $L + 0.055 + 0.085}]
+    set x2 [expr {$xb + 0.125}]
+    if {$mirror} { set xr $xb; set xo $xa; set xp [expr {$xr + 0.04}] } else { set xr $xa; set xo $xb; set xp [expr {$xr - 0.04}] }
     fets n $x $x2 $wn {}
     rect scnfet $g $::T::n_bot [expr {$g + $L}] [expr {$::T::n_bot + $wn}]
     fets p $x $x2 $wp {}
     rect scpfethvt $g [expr {$::T::p_top - $wp}] [expr {$g + $L}] $::T::p_top
     rect poly $g [expr {$::T::n_bot - 0.13}] [expr {$g + $L}] [expr {$::T::p_top + 0.13}]
-    set xp [expr {$xr - 0.04}]
     pcon $xp $gy
-    rect poly $xp [expr {$gy - 0.135}] [expr {$g + $L}] [expr {$gy + 0.135}]
+    rect poly [expr {min($xp, $g)}] [expr {$gy - 0.135}] [expr {max($xp, $g + $L)}] [expr {$gy + 0.135}]
     li [expr {$xp - 0.085}] [expr {$gy - 0.165}] [expr {$xp + 0.085}] [expr {$gy + 0.165}]
     cut ndc $xr $::T::ncon_y; to_rail $xr $::T::ncon_y
     cut pdc $xr $::T::pcon_y; to_rail $xr $::T::pcon_y
