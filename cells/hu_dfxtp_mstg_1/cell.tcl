@@ -3,6 +3,7 @@
 set cell {
     function    {D flip-flop, rising edge: Q <= D at CLK rise (static master-slave transmission gates)}
     kind        seq
+    clock       CLK
     sites       22
     pins {
         CLK   input   0.51 1.19

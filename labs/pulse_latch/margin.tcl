@@ -29,8 +29,10 @@ VIN in 0 pulse(0 $vdd 0.5n 50p 50p 1.5n 3n)
         ".meas tran tck when v(clk)=$h rise=2" \
         ".meas tran tp when v(p)=$h rise=2"]
     set res [run_bench $dir pgen $corner [list $pnet $lnet $inv] [list [dict create netlist $text meas $meas stop 6]]]
-    dict create width_ps [expr {1e12 * [getdef $res pw -1]}] peak_v [getdef $res pmax 0] \
-        delay_ps [expr {1e12 * ([getdef $res tp 0] - [getdef $res tck 0])}]
+    # a pulse that never crosses half VDD has no width and no delay
+    set crossed [expr {[dict exists $res pw] && [dict exists $res tp]}]
+    dict create width_ps [expr {$crossed ? 1e12 * [dict get $res pw] : 0}] peak_v [getdef $res pmax 0] \
+        delay_ps [expr {$crossed ? 1e12 * ([dict get $res tp] - [dict get $res tck]) : "none"}]
 }
 
 # Narrowest GATE pulse (ps, 50% width) that writes the latch both ways at corner.
@@ -89,6 +91,7 @@ proc ::hv::pulse_margin {dir pgen latch inv ratio} {
     set peak [dict get $fig $ss peak_v]
     set vdd [dict get [corner $ss] vdd]
     set ok [expr {$pw >= $ratio * $minw && $peak > 0.9 * $vdd}]
+    if {$pw == 0} { set pw 0.0 }
     set text [format "pulse at %s %.0f ps (peak %.2f V), latch written by >= %d ps: ratio %.2f, needs >= %.2f" \
         $ss $pw $peak $minw [expr {$pw / double($minw)}] $ratio]
     list [expr {$ok ? "PASS" : "FAIL"}] $text $fig
