@@ -8,6 +8,6 @@ set cell {
         CLK   input   0.51 1.19
         P     output  5.61 1.53
     }
-    top_load_pf 0.02
+    top_load_pf 0.006
     kit         {}
 }
