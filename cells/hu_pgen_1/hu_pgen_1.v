@@ -15,6 +15,7 @@ module hu_pgen_1 (P, CLK);
     end
     specify
         // BEGIN generated delays
+        (posedge CLK => (P +: 1'b1)) = (0.1371, 0.1371);
         // END generated delays
     endspecify
 endmodule

@@ -374,7 +374,8 @@ proc ::hv::write_views_pulse {cell into} {
     set vfile [file join [cells_dir] $cell $cell.v]
     set spec [pulse_specify $into/${cell}__tt_025C_1v80.lib $cell]
     set v [slurp $vfile]
-    regsub {(// BEGIN generated delays[^\n]*\n).*?(\s*// END generated delays)} $v "\\1$spec\\2" v
+    # the block's lines, then the END marker on its own line (a fixed point: regenerating gives the same text)
+    regsub {(// BEGIN generated delays[^\n]*\n).*?([ \t]*// END generated delays)} $v "\\1$spec\n\\2" v
     spit $into/$cell.v $v
 }
 

@@ -45,7 +45,7 @@ proc ::hv::specify_from_lib {libfile} {
 # What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
-    if {[cell_kind $cell] eq "seq"} { fail "$cell is a clocked cell: lib/check/seqlib.tcl characterizes it (write_views_seq)" }
+    if {[cell_kind $cell] in {seq latch pgen}} { fail "$cell is a clocked cell: lib/check/seqlib.tcl (flops) or labs/pulse_latch/liberty.tcl (latch, pgen) characterizes it" }
     set rd [ensure_ref $cell]
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]
@@ -62,6 +62,11 @@ proc ::hv::char_inputs {cell} {
 proc ::hv::write_views {cell into} {
     # a clocked cell (record kind seq) has its own characterization
     if {[cell_kind $cell] eq "seq"} { return [write_views_seq $cell $into] }
+    # the pulsed pair's latch and pulse generator (kind latch | pgen)
+    if {[cell_kind $cell] in {latch pgen}} {
+        source [file join $::hv::root labs pulse_latch liberty.tcl]
+        return [write_views_pulse $cell $into]
+    }
     set rd [ensure_ref $cell]
     file copy -force $rd/$cell.lef $into/$cell.lef
     set in [char_inputs $cell]
