@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797427228
+timestamp 1797429087
 << checkpaint >>
 rect -1260 -1308 3744 1784
 << nwell >>
