@@ -10,7 +10,7 @@ set cell {
         D     input   1.53 1.19
         Q     output  9.69 1.19
     }
-    top_load_pf 0.08
+    top_load_pf 0.012
     kit         sky130_fd_sc_hd__dfxtp_1
     kit_pins    {CLK CLK D D Q Q}
 }
