@@ -45,7 +45,9 @@ proc ::hv::specify_from_lib {libfile} {
 # What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
-    if {[cell_kind $cell] in {seq latch pgen}} { fail "$cell is a clocked cell: lib/check/seqlib.tcl (flops) or labs/pulse_latch/liberty.tcl (latch, pgen) characterizes it" }
+    # a clocked cell is characterized by lib/check/seqlib.tcl (write_views_seq) or,
+    # the pulsed pair's latch and pgen, by labs/pulse_latch/liberty.tcl, not here
+    if {[cell_kind $cell] in {seq latch pgen}} { return {} }
     set rd [ensure_ref $cell]
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]
