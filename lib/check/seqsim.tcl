@@ -27,7 +27,7 @@ namespace eval ::hv {
 
 # The function sequence: events {t_ns pin value} and the sample times (ns, just
 # before each rising edge and at the end), for clock period P.
-proc ::hv::seq_sequence {pins P} {
+proc ::hv::seq_sequence {pins P {glitch {0.15 0.35}}} {
     lassign $pins clk d q rst
     set ev {}; set samples {}
     set t 0.0
@@ -55,7 +55,7 @@ proc ::hv::seq_sequence {pins P} {
         set fall [expr {$t + $len}]
         if {$c eq "glitch"} {
             # D flips and returns while CLK is high: the flop must ignore it
-            lappend ev [list [expr {$rise + 0.15 * $P}] $d [expr {1 - $dv}]] [list [expr {$rise + 0.35 * $P}] $d $dv]
+            lappend ev [list [expr {$rise + [lindex $glitch 0] * $P}] $d [expr {1 - $dv}]] [list [expr {$rise + [lindex $glitch 1] * $P}] $d $dv]
         }
         if {$c eq "clear"} {
             lappend ev [list [expr {$rise + 0.2 * $P}] $rst 0] [list [expr {$fall + 0.3 * $P}] $rst 1]
@@ -192,7 +192,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     set text [seq_driver_wrappers $drv]
     set meas {}
     # --- function (ideal sources, the cell's own pins)
-    lassign [seq_sequence $pins $P] ev samples stop
+    lassign [seq_sequence $pins $P [getdef $opts glitch {0.15 0.35}]] ev samples stop
     set map [rails_map f f_vdd]
     append text "Vf_vdd f_vdd 0 $vdd\n"
     foreach p [list $clk $d {*}[expr {$rst eq "" ? {} : [list $rst]}]] {
@@ -223,7 +223,9 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     set tmax ""
     if {$corner eq "ss_100C_1v60"} {
         # --- margin: for each period, store 0 / 1 at 1 ns, one period T, check Q
-        foreach T $seq_periods_ns i [lsearch -all $seq_periods_ns *] {
+        # a static cell's bench may stop the sweep at its bound (margin_max_ns)
+        set periods [lsearch -all -inline -not -exact [lmap T $seq_periods_ns {expr {$T <= [getdef $opts margin_max_ns 1e9] ? $T : "-"}}] -]
+        foreach T $periods i [lsearch -all $periods *] {
             foreach val {0 1} {
                 set n m${i}_$val
                 set m [rails_map $n m_vdd]
@@ -279,7 +281,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     if {$corner eq "ss_100C_1v60"} {
         # the longest period that holds both values, and the first that loses one
         set held ""; set lost ""
-        foreach T $seq_periods_ns i [lsearch -all $seq_periods_ns *] {
+        foreach T $periods i [lsearch -all $periods *] {
             set x0 [getdef $res m${i}_0_x ""]; set x1 [getdef $res m${i}_1_x ""]
             if {$x0 ne "" && $x1 ne "" && $x0 < $h && $x1 > $h} { if {$lost eq ""} { set held $T } } elseif {$lost eq ""} { set lost $T }
         }

@@ -4,6 +4,7 @@ proc ::hv::ref {name} {
     set lab [lab $name]
     if {[dict exists $lab block]} { return [ref_block $lab] }
     if {[lab_is_seq $lab]} { return [ref_seq $lab] }
+    if {[lab_is_pulse $lab]} { return [ref_pulse $lab] }
     foreach cell [dict get $lab cells] {
         set rd [ensure_ref $cell 1]
         check_ext $rd $cell
@@ -78,6 +79,7 @@ proc ::hv::compare {name file} {
     if {![file exists $file]} { say "(no student cell at $file: comparing the reference with the kit only)" }
     if {[dict exists $lab block]} { return [compare_block $lab $file] }
     if {[lab_is_seq $lab]} { return [compare_seq $lab $file] }
+    if {[lab_is_pulse $lab]} { return [compare_pulse $lab $file] }
     say [compare_table $lab [compare_rows $lab $file]]
 }
 

@@ -4,6 +4,7 @@ foreach f {drc kdrc ext lvs truth bench sim energy pins} {
 }
 source [file join $::hv::root lib hulvet grade_block.tcl]
 source [file join $::hv::root lib hulvet grade_seq.tcl]
+source [file join $::hv::root labs pulse_latch grade.tcl]
 
 proc ::hv::say {args} { puts [join $args]; flush stdout }
 
@@ -157,6 +158,7 @@ proc ::hv::check {name file} {
     set lab [lab $name]
     if {$file eq ""} { set file [file join [work_dir $name] [dict get $lab cell].mag] }
     if {[lab_is_seq $lab]} { return [check_seq_lab $lab $file] }
+    if {[lab_is_pulse $lab]} { return [check_pulse_lab $lab $file] }
     lassign [expr {[dict exists $lab block] ? [check_block $lab [file normalize $file]] : [check_mag $lab [file normalize $file]]}] points all
     say "grade: $points/100 [expr {$all ? "PASS" : "FAIL"}]"
     if {[file isdirectory [work_dir $name]]} { spit [file join [work_dir $name] grade.txt] "$points/100" }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797427076
+timestamp 1797430664
 << checkpaint >>
 rect -1260 -1308 2548 1784
 << nwell >>
