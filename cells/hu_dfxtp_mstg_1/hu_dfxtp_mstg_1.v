@@ -10,6 +10,8 @@ module hu_dfxtp_mstg_1 (Q, CLK, D);
     always @(posedge CLK) Q <= D;
     specify
         // BEGIN generated delays
+        (posedge CLK => (Q +: D)) = (0.2302, 0.2382);
+        $setuphold(posedge CLK, D, 0.4000, 0.0187);
         // END generated delays
     endspecify
 endmodule
