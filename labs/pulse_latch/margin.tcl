@@ -82,7 +82,6 @@ proc ::hv::pulse_margin {dir pgen latch inv ratio} {
     foreach corner [dict keys $::T::corners] {
         set p [pulse_width $dir $pgen $latch $inv $corner]
         dict set fig $corner $p
-        puts "pulse $corner: $p"
     }
     set ss [lindex [dict keys $::T::corners] end]
     set minw [latch_min_write $dir $latch $inv $ss]
