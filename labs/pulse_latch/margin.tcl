@@ -43,6 +43,7 @@ proc ::hv::latch_min_write {dir latch inv corner {edge_ps 60}} {
     set r [rails_map X vdd]
     set widths {}
     for {set w 10} {$w <= 200} {incr w 10} { lappend widths $w }
+    for {set w 225} {$w <= 500} {incr w 25} { lappend widths $w }
     set e [expr {$edge_ps / 0.8}]
     # D: 0 until 1 ns, 1 from 1 ns to 3 ns, 0 after; pulses at 1.3 ns (write 1)
     # and 3.3 ns (write 0); a full-width pulse at 0.2 ns starts every latch at 0

@@ -20,9 +20,14 @@ set kf [::hv::seq_measure $kd sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 $b [::hv::pu
 set llib [::hv::slurp [file join [::hv::cells_dir] hu_dlxtp_pulse_1 hu_dlxtp_pulse_1__tt_025C_1v80.lib]]
 set plib [::hv::slurp [file join [::hv::cells_dir] hu_pgen_1 hu_pgen_1__tt_025C_1v80.lib]]
 proc entry {text type edge row col} {
-    set chunk [lindex [regexp -all -inline "timing_type : $type;.*?${edge}_constraint \[^;\]*?values\\((\[^;\]*)\\);" $text] 1]
-    set rows [regexp -all -inline {"[^"]*"} $chunk]
-    lindex [split [string map {" " "" \" ""} [lindex $rows $row]] ,] $col
+    foreach chunk [lrange [split [string map [list "timing () \x7b" \x01] $text] \x01] 1 end] {
+        if {![string match "*timing_type : $type;*" $chunk]} { continue }
+        set i [string first "${edge}_constraint" $chunk]
+        regexp {values\(([^;]*)\);} [string range $chunk $i end] -> vals
+        set rows [regexp -all -inline {"[^"]*"} $vals]
+        return [lindex [split [string map {" " "" \" ""} [lindex $rows $row]] ,] $col]
+    }
+    error "no $type in the Liberty"
 }
 regexp {cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $plib -> vals
 set dP [lindex [split [string map {" " "" \" ""} [lindex [regexp -all -inline {"[^"]*"} $vals] 2]] ,] 0]
@@ -49,7 +54,7 @@ append t [format "| hu_pgen_1 + hu_dlxtp_pulse_1 | %.2f | %.0f | %.0f | %.0f | %
 append t [format "| sky130_fd_sc_hd__dfxtp_1 | %.2f | %.0f | - | - | %.1f | %.1f | %.1f | %.1f |\n" [::hv::cell_area $kd/sky130_fd_sc_hd__dfxtp_1.mag] [dict get $kf clkq_ps] \
     [dict get $kf e0_fj] [dict get $kf e50_fj] [dict get $kf e0_cell_fj] [dict get $kf e50_cell_fj]]
 append t "\nThe pulse and the margin (labs/pulse_latch/margin.tcl): [lindex [dict get $fig margin] 1]; the pulse is [format %.0f [dict get [lindex [dict get $fig margin] 2] tt_025C_1v80 width_ps]] ps wide at tt.\n\n"
-append t "The latches alone: the narrowest GATE pulse (50% width, 60 ps edges) that writes both values at ss_100C_1v60, D from a hu_inv_1 set up 0.3 ns before (10 ps steps).\n\n| cell | area um2 | narrowest write pulse at ss ps |\n|---|---|---|\n"
+append t "The latches alone: the narrowest GATE pulse (50% width, 60 ps edges) that writes both values at ss_100C_1v60, D from a hu_inv_1 set up 0.3 ns before (10 ps steps to 200 ps, 25 ps above).\n\n| cell | area um2 | narrowest write pulse at ss ps |\n|---|---|---|\n"
 foreach {who a w} $rows { append t [format "| %s | %.2f | %d |\n" $who $a $w] }
 ::hv::spit [file join $::hv::root reports pulse_latch.md] $t
 puts $t
