@@ -4,6 +4,7 @@ foreach f {drc kdrc ext lvs truth bench sim energy pins lefpins} {
 }
 source [file join $::hv::root lib hulvet grade_block.tcl]
 source [file join $::hv::root lib hulvet grade_seq.tcl]
+source [file join $::hv::root labs pulse_latch grade.tcl]
 
 proc ::hv::say {args} { puts [join $args]; flush stdout }
 
@@ -291,7 +292,7 @@ proc ::hv::check {name file} {
     if {[file isdirectory $file]} { fail "--file $file is a folder: give the .mag file" }
     set t0 [clock milliseconds]
     timing_start
-    set kind [expr {[lab_is_seq $lab] ? "check_seq" : ([dict exists $lab block] ? "check_block" : "check_mag")}]
+    set kind [expr {[lab_is_seq $lab] ? "check_seq" : [lab_is_pulse $lab] ? "check_pulse" : [dict exists $lab block] ? "check_block" : "check_mag"}]
     lassign [$kind $lab [file normalize $file]] points all
     # a FAIL never reads as a pass mark, whatever the points
     if {!$all && $points >= 100} { set points 99 }

@@ -45,8 +45,9 @@ proc ::hv::specify_from_lib {libfile} {
 # What characterizing CELL needs: {build_dir verilog top_load_pf}, extracted
 # and up to date; {} for a cell with no logic (tap, fill).
 proc ::hv::char_inputs {cell} {
-    # a clocked cell is characterized by lib/check/seqlib.tcl (write_views_seq), not here
-    if {[cell_kind $cell] eq "seq"} { return {} }
+    # a clocked cell is characterized by lib/check/seqlib.tcl (write_views_seq) or,
+    # the pulsed pair's latch and pgen, by labs/pulse_latch/liberty.tcl, not here
+    if {[cell_kind $cell] in {seq latch pgen}} { return {} }
     set rd [ensure_ref $cell]
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]
@@ -61,6 +62,11 @@ proc ::hv::char_inputs {cell} {
 proc ::hv::write_views {cell into} {
     # a clocked cell (record kind seq) has its own characterization
     if {[cell_kind $cell] eq "seq"} { return [write_views_seq $cell $into] }
+    # the pulsed pair's latch and pulse generator (kind latch | pgen)
+    if {[cell_kind $cell] in {latch pgen}} {
+        source [file join $::hv::root labs pulse_latch liberty.tcl]
+        return [write_views_pulse $cell $into]
+    }
     set rd [ensure_ref $cell]
     file copy -force $rd/$cell.lef $into/$cell.lef
     set in [char_inputs $cell]
