@@ -58,6 +58,12 @@ proc phase2_jobs {} {
         swap hu_mux2_tg_1 {S A0}   swap hu_nand2_1 {A B}   swap hu_mux2_tg_2 {S A1}
         cut hu_mux2_tg_1 0   cut hu_or2_1 2
         lefpin hu_inv_1 A     lefpin hu_nand2_1 B     lefpin hu_mux2_tg_1 S
+        spacing hu_nand3_1 {}   spacing hu_xor2_1 {}   spacing hu_inv_8 {}
+        contact hu_nor3_1 {}    contact hu_xnor2_1 {}  contact hu_buf_1 {}   contact hu_a22oi_1 {}
+        swap hu_nand3_1 {A C}   swap hu_and3_1 {A C}   swap hu_a21oi_1 {A1 A2}   swap hu_mux2i_1 {A0 A1}
+        swap hu_o21ai_1 {A1 B1} swap hu_o22ai_1 {A1 A2}
+        cut hu_nor2_2 0   cut hu_o21ai_1 0
+        lefpin hu_or3_1 A   lefpin hu_mux2i_1 S   lefpin hu_buf_4 X
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }
