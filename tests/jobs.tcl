@@ -329,8 +329,7 @@ proc run_job {job} {
             return [test "every cell's reference passes the outline check (layout and LEF); every lab's reference stretched half a site fails it" {
                 foreach c [::hv::cell_names] {
                     set r [::hv::ensure_ref $c]
-                    set l [::hv::cell_lab_of $c]
-                    set bad [::hv::check_size $r/$c.mag [expr {$l eq "" ? "" : [::hv::getdef $l sites ""]}]]
+                    set bad [::hv::check_size $r/$c.mag [::hv::getdef [::hv::cell_record $c] sites ""]]
                     lappend bad {*}[::hv::check_lefsize $r/$c.lef] {*}[::hv::check_lefsize [file join $::root cells $c $c.lef]]
                     expect {![llength $bad]} "$c: $bad"
                 }

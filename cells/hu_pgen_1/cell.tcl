@@ -5,7 +5,7 @@ set cell {
     kind        pgen
     sites       14
     pins {
-        CLK   input   0.51 1.19
+        CLK   input   0.51 1.53
         P     output  5.61 1.53
     }
     top_load_pf 0.006

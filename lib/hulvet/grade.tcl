@@ -290,6 +290,8 @@ proc ::hv::check {name file} {
     set own [file normalize [file join [work_dir $name] [dict get $lab cell].mag]]
     if {$file eq ""} { set file $own }
     if {[file isdirectory $file]} { fail "--file $file is a folder: give the .mag file" }
+    # before any progress line, so a file that is no layout is one line
+    if {[file isfile $file]} { need_mag $file }
     set t0 [clock milliseconds]
     timing_start
     set kind [expr {[lab_is_seq $lab] ? "check_seq" : [lab_is_pulse $lab] ? "check_pulse" : [dict exists $lab block] ? "check_block" : "check_mag"}]

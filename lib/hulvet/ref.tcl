@@ -62,9 +62,14 @@ proc ::hv::subcells_of {src} {
     return {}
 }
 
+# A file that is not a Magic layout: one line the student can act on.
+proc ::hv::need_mag {file} {
+    set f [open $file]; set head [gets $f]; close $f
+    if {$head ne "magic"} { fail "[file tail $file] does not load in magic: it is not a Magic layout file (save it from magic)" }
+}
+
 proc ::hv::views {dir cell} {
-    set f [open $dir/$cell.mag]; set head [gets $f]; close $f
-    if {$head ne "magic"} { fail "$cell.mag does not load in magic: it is not a Magic layout file (save it from magic)" }
+    need_mag $dir/$cell.mag
     set log [magic [file join $::hv::root lib magic views.tcl] $dir [list CELL $cell]]
     if {[regexp {HU_ERROR ([^\n]*)} $log -> msg] || ![file exists $dir/$cell.gds]} {
         fail "$cell.mag does not load in magic: open it with magic and save it again"

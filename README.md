@@ -128,9 +128,18 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | ccs4 | hu_ccs4 | the 4-bit TG conditional carry-select slice (block lab: wire the placed cells); `reports/ccs4.md` sets it beside the same adder of kit cells and the document's figures |
 | ccs_sweep | hu_ccs4 variants | the CLA_MUX / CCS_MUX sizing sweep (`make sweep`; `reports/ccs_sweep.md`) |
 | tspc_dff | hu_dfxtp_tspc_1 | the TSPC rising-edge flip-flop (single-phase clock, 11 devices, 10 sites); graded on function at tt and ss against its Verilog model, energy per clock cycle at 0% and 50% data activity (every supply: CLK through hu_buf_2, D through hu_inv_1) and the value it holds for a 1 us clock period at ss 100C; `reports/sequentials.md` |
+| mstg_dff | hu_dfxtp_mstg_1 | the static master-slave transmission-gate flip-flop, the baseline; graded as tspc_dff |
+| pulse_latch | hu_pgen_1 + hu_dlxtp_pulse_1 | pulse generator and the pulsed latch it drives, graded together; the margin: the generator's pulse at ss against the narrowest pulse that writes the latch (`reports/pulse_latch.md`) |
+| nand3, nor3, and3, or3 | hu_nand3_1, hu_nor3_1, hu_and3_1, hu_or3_1 | three-input gates in the kit twin's sites |
+| nand2x2, nor2x2 | hu_nand2_2, hu_nor2_2 | two-input gates at double drive |
+| xor2, xnor2 | hu_xor2_1, hu_xnor2_1 | restoring XOR/XNOR (NOR2 into AOI21, NAND2 into OAI21) |
+| a21oi, o21ai, a22oi, o22ai | hu_a21oi_1, hu_o21ai_1, hu_a22oi_1, hu_o22ai_1 | AND-OR-invert and OR-AND-invert gates |
+| ha | hu_ha_1 | half adder (the kit's pin names, so Yosys maps onto it) |
+| mux2i | hu_mux2i_1 | restoring inverting 2:1 mux (drawn from the rails, not a pass gate) |
+| buf1, buf4, buf8, clkbuf4, inv8 | hu_buf_1/4/8, hu_clkbuf_4, hu_inv_8 | buffers and inverters for timing repair; the clock tree's buffer |
 
-Cells with no lab: `hu_tap_1` (two-site well tap) and `hu_fill_1/2/4/8`; `make test` gives them a DC
-test (no device, no current between the rails) and abuts them in flipped rows. Each lab's
+Cells with no lab: `hu_tap_1` (two-site well tap), `hu_fill_1/2/4/8` and the MOS decaps `hu_decap_4/8`; `make test` gives them a DC
+test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows. Each lab's
 `tests/cases/LAB/README.md` lists its broken answers and the checks each must fail.
 
 ## The block (OpenROAD): any RTL onto hulvet
