@@ -66,28 +66,8 @@ proc ::hv::pulse_ref_figures {lab} {
 proc ::hv::check_pulse {lab mag} {
     set cell [dict get $lab cell]
     set b [dict get $lab bench]
-    foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
-    if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
-    set dir [build_dir check [dict get $lab name].[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $mag $dir/$cell.mag
-    views $dir $cell
     set points 0; set all 1
-    set bad [check_pins $dir/$cell.mag [lab_pin_plan $lab]]
-    step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
-    set n [dict get $lab neighbours]
-    set d [check_drc $dir $cell $n]
-    step "Magic DRC (full)" 15 [expr {[lindex $d 1] == 0 && [lindex $d 4] == 0}] \
-        [format "tap|cell|tap %d errors, abutment array %d errors %s" [lindex $d 1] [lindex $d 4] [lrange [concat [lindex $d 2] [lindex $d 5]] 0 1]]
-    set k [check_kdrc $dir $cell $n]
-    step "KLayout DRC (kit deck)" 10 [expr {[lindex $k 1] == 0 && [lindex $k 4] == 0}] \
-        [format "tap|cell|tap %d, abutment array %d %s" [lindex $k 1] [lindex $k 4] [lsort -unique [concat [lindex $k 2] [lindex $k 5]]]]
-    set e [check_ext $dir $cell]
-    step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
-        "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
-    lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
-    step "LVS (netgen)" 15 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
+    set dir [check_layout $lab $mag]
     set ref [pulse_ref_figures $lab]
     set fig [pulse_measure $lab $dir]
     foreach corner [dict keys $::T::corners] {
@@ -101,14 +81,14 @@ proc ::hv::check_pulse {lab mag} {
     if {[dict get $f ok] && [dict exists $f e50_fj]} {
         set r [dict get $ref $tt]; set x [dict get $b budget_energy]
         set ok [expr {[dict get $f e0_fj] <= $x * [dict get $r e0_fj] && [dict get $f e50_fj] <= $x * [dict get $r e50_fj]}]
-        step "energy per cycle (tt)" 20 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
+        step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
             [dict get $f e0_fj] [expr {$x * [dict get $r e0_fj]}] [dict get $f e50_fj] [expr {$x * [dict get $r e50_fj]}] \
             [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
     } else {
-        step "energy per cycle (tt)" 20 0 "not measured: the pair does not work at tt"
+        step "energy per cycle (tt)" 10 0 "not measured: the pair does not work at tt"
     }
     lassign [dict get $fig margin] v text
-    step "pulse margin (ss 100C)" 20 [expr {$v eq "PASS"}] $text
+    step "pulse margin (ss 100C)" 10 [expr {$v eq "PASS"}] $text
     list $points $all
 }
 

@@ -213,9 +213,12 @@ proc ::hv::block_wired {mag} {
 # Points: pins 5, outline 5, Magic DRC 15, kit deck 10, extraction 5, LVS 20,
 # function 10 + 10 and energy/delay 20 (a cell without an arc: function 20 + 20);
 # every check is worth points, so any FAIL keeps the grade below 100, the pass mark.
-proc ::hv::check_mag {lab mag} {
+# What every cell lab grades first, the same for combinational and clocked
+# cells: load, extraction, pins, outline, Magic DRC, the kit deck, LVS (60 points).
+# Sets the caller's points, all and exercised; returns the check's folder.
+proc ::hv::check_layout {lab mag} {
+    upvar points points all all exercised exercised
     set cell [dict get $lab cell]
-    set b [dict get $lab bench]
     foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
     if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
     # one folder per run, so that several checks may run at once
@@ -225,7 +228,6 @@ proc ::hv::check_mag {lab mag} {
     file copy $mag $dir/$cell.mag
     starting "load, GDS, LEF"
     views $dir $cell
-    set points 0; set all 1
     # extracted first: a cell with no device drawn wins no points for its geometry
     starting "extraction (R and C)"
     set e [check_ext $dir $cell]
@@ -252,6 +254,14 @@ proc ::hv::check_mag {lab mag} {
     starting "LVS (netgen)"
     lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
     step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
+    return $dir
+}
+
+proc ::hv::check_mag {lab mag} {
+    set cell [dict get $lab cell]
+    set b [dict get $lab bench]
+    set points 0; set all 1
+    set dir [check_layout $lab $mag]
     starting "reference figures"
     set ref [ref_figures $lab]
     timing_mark "(the reference's figures)"

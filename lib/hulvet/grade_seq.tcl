@@ -24,28 +24,8 @@ proc ::hv::seq_ref_figures {lab} {
 proc ::hv::check_seq {lab mag} {
     set cell [dict get $lab cell]
     set b [dict get $lab bench]
-    foreach tool {magic klayout netgen ngspice iverilog vvp} { need $tool }
-    if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
-    set dir [build_dir check [dict get $lab name].[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $mag $dir/$cell.mag
-    views $dir $cell
     set points 0; set all 1
-    set bad [check_pins $dir/$cell.mag [lab_pin_plan $lab]]
-    step "pins on li1 grid" 0 [expr {![llength $bad]}] [join $bad {; }]
-    set n [dict get $lab neighbours]
-    set d [check_drc $dir $cell $n]
-    step "Magic DRC (full)" 15 [expr {[lindex $d 1] == 0 && [lindex $d 4] == 0}] \
-        [format "tap|cell|tap %d errors, abutment array %d errors %s" [lindex $d 1] [lindex $d 4] [lrange [concat [lindex $d 2] [lindex $d 5]] 0 1]]
-    set k [check_kdrc $dir $cell $n]
-    step "KLayout DRC (kit deck)" 10 [expr {[lindex $k 1] == 0 && [lindex $k 4] == 0}] \
-        [format "tap|cell|tap %d, abutment array %d %s" [lindex $k 1] [lindex $k 4] [lsort -unique [concat [lindex $k 2] [lindex $k 5]]]]
-    set e [check_ext $dir $cell]
-    step "extraction (R and C)" 0 [expr {[dict get $e devices] > 0}] \
-        "[dict get $e devices] devices, [dict get $e resistors] R, [dict get $e capacitors] C"
-    lassign [check_lvs $dir $cell [file join [cells_dir] $cell $cell.spice]] ok why rpt
-    step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, sizes included" : "[join $why {, }] (see $rpt)"}]
+    set dir [check_layout $lab $mag]
     set ref [seq_ref_figures $lab]
     set fig {}
     foreach corner [dict keys $::T::corners] {
@@ -64,11 +44,11 @@ proc ::hv::check_seq {lab mag} {
         set f [dict get $fig $tt]; set r [dict get $ref $tt]
         set x [dict get $b budget_energy]
         set ok [expr {[dict get $f e0_fj] <= $x * [dict get $r e0_fj] && [dict get $f e50_fj] <= $x * [dict get $r e50_fj]}]
-        step "energy per cycle (tt)" 20 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
+        step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
             [dict get $f e0_fj] [expr {$x * [dict get $r e0_fj]}] [dict get $f e50_fj] [expr {$x * [dict get $r e50_fj]}] \
             [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
     } else {
-        step "energy per cycle (tt)" 20 0 "not measured: the cell does not work at tt"
+        step "energy per cycle (tt)" 10 0 "not measured: the cell does not work at tt"
     }
     # the hold margin (ss): the bound is a period the value must survive
     set ss ss_100C_1v60
@@ -76,11 +56,11 @@ proc ::hv::check_seq {lab mag} {
     if {[dict exists $fig $ss held_ns]} {
         set held [dict get $fig $ss held_ns]
         set ok [expr {$held ne "" && $held >= $bound}]
-        step "hold margin (ss 100C)" 15 $ok [format "holds 0 and 1 for a clock period of %s (lowest frequency %s); bound: %.0f ns (%s MHz)" \
+        step "hold margin (ss 100C)" 10 $ok [format "holds 0 and 1 for a clock period of %s (lowest frequency %s); bound: %.0f ns (%s MHz)" \
             [expr {$held eq "" ? "none tried (lost at 10 ns)" : "$held ns"}] \
             [expr {$held eq "" ? "-" : [format "%.3g MHz" [dict get $fig $ss fmin_mhz]]}] $bound [dict get $b hold_fmin_mhz]]
     } else {
-        step "hold margin (ss 100C)" 15 0 "not measured: the cell does not simulate at ss"
+        step "hold margin (ss 100C)" 10 0 "not measured: the cell does not simulate at ss"
     }
     list $points $all
 }
