@@ -52,11 +52,11 @@ pfet drains on met1.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_a21oi_1 | 4.38 | 1.92 | 176.3 | 18.14 | 1.42 |
-| sky130_fd_sc_hd__a21oi_1 | 5.0 | 2.55 | 152.3 | 19.52 | 1.51 |
+| hu_a21oi_1 | 4.38 | 1.45 | 223.2 | 21.59 | 1.42 |
+| sky130_fd_sc_hd__a21oi_1 | 5.0 | 1.89 | 206.3 | 24.03 | 1.51 |
 
 Timing and power over 7 slews x 7 loads: hu_a21oi_1__tt_025C_1v80.lib and hu_a21oi_1__ss_100C_1v60.lib (make views).

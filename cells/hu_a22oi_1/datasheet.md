@@ -63,11 +63,11 @@ Y runs down the gap and along the nfet strip to its nfet contact. All on li1.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_a22oi_1 | 6.57 | 1.85 | 168.4 | 20.16 | 1.79 |
-| sky130_fd_sc_hd__a22oi_1 | 7.51 | 2.48 | 164.9 | 23.17 | 1.9 |
+| hu_a22oi_1 | 6.57 | 1.42 | 214.5 | 23.52 | 1.79 |
+| sky130_fd_sc_hd__a22oi_1 | 7.51 | 1.82 | 217.7 | 27.57 | 1.9 |
 
 Timing and power over 7 slews x 7 loads: hu_a22oi_1__tt_025C_1v80.lib and hu_a22oi_1__ss_100C_1v60.lib (make views).

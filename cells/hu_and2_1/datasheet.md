@@ -55,7 +55,7 @@ tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_and2_1 | 7.66 | 1.44 | 184.4 | 28.91 | 5.36 |
+| hu_and2_1 | 7.66 | 1.44 | 184.4 | 28.91 | 5.38 |
 | sky130_fd_sc_hd__and2_1 | 6.26 | 1.16 | 202.8 | 25.12 | 4.14 |
 
 Timing and power over 7 slews x 7 loads: hu_and2_1__tt_025C_1v80.lib and hu_and2_1__ss_100C_1v60.lib (make views).

@@ -48,11 +48,11 @@ and saves no site. The two sources share one contact column to each rail.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_buf_1 | 4.38 | 1.93 | 133.6 | 20.8 | 2.75 |
-| sky130_fd_sc_hd__buf_1 | 3.75 | 2.05 | 129.8 | 21.0 | 2.76 |
+| hu_buf_1 | 4.38 | 1.94 | 179.0 | 24.24 | 2.75 |
+| sky130_fd_sc_hd__buf_1 | 3.75 | 2.05 | 176.7 | 24.62 | 2.76 |
 
 Timing and power over 7 slews x 7 loads: hu_buf_1__tt_025C_1v80.lib and hu_buf_1__ss_100C_1v60.lib (make views).

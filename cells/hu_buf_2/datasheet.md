@@ -73,7 +73,7 @@ tt_025C_1v80, extracted with R and C, arc A -> X, load 15 fF, input slew 0.05 ns
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_buf_2 | 7.66 | 2.02 | 199.6 | 45.36 | 5.5 |
-| sky130_fd_sc_hd__buf_2 | 5.0 | 1.76 | 195.5 | 41.36 | 4.18 |
+| hu_buf_2 | 7.66 | 2.02 | 199.6 | 45.36 | 5.51 |
+| sky130_fd_sc_hd__buf_2 | 5.0 | 1.76 | 195.5 | 41.36 | 4.21 |
 
 Timing and power over 7 slews x 7 loads: hu_buf_2__tt_025C_1v80.lib and hu_buf_2__ss_100C_1v60.lib (make views).

@@ -51,11 +51,11 @@ met1.2). The jumper stays in the left half; the pins are on li1.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 31 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 31 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_buf_4 | 6.57 | 1.92 | 190.8 | 71.91 | 6.88 |
-| sky130_fd_sc_hd__buf_4 | 7.51 | 2.4 | 169.5 | 76.54 | 7.29 |
+| hu_buf_4 | 6.57 | 1.93 | 237.8 | 75.27 | 6.87 |
+| sky130_fd_sc_hd__buf_4 | 7.51 | 2.41 | 222.2 | 80.69 | 7.35 |
 
 Timing and power over 7 slews x 7 loads: hu_buf_4__tt_025C_1v80.lib and hu_buf_4__ss_100C_1v60.lib (make views).

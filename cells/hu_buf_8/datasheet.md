@@ -47,11 +47,11 @@ The four X drain columns are joined by an li1 bar above the poly bars
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 61 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 61 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_buf_8 | 12.04 | 3.73 | 191.1 | 140.66 | 13.73 |
-| sky130_fd_sc_hd__buf_8 | 15.01 | 6.94 | 148.6 | 154.74 | 16.02 |
+| hu_buf_8 | 12.04 | 3.74 | 259.3 | 146.8 | 13.77 |
+| sky130_fd_sc_hd__buf_8 | 15.01 | 6.97 | 252.1 | 165.42 | 16.07 |
 
 Timing and power over 7 slews x 7 loads: hu_buf_8__tt_025C_1v80.lib and hu_buf_8__ss_100C_1v60.lib (make views).

@@ -52,11 +52,11 @@ give. The kit's clkbuf_4 balances its delays to 0.1%.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 31 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 31 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_clkbuf_4 | 6.57 | 1.79 | 194.1 | 70.25 | 6.72 |
-| sky130_fd_sc_hd__clkbuf_4 | 7.51 | 2.11 | 183.7 | 73.26 | 6.92 |
+| hu_clkbuf_4 | 6.57 | 1.79 | 239.7 | 73.4 | 6.72 |
+| sky130_fd_sc_hd__clkbuf_4 | 7.51 | 2.11 | 233.7 | 76.94 | 6.92 |
 
 Timing and power over 7 slews x 7 loads: hu_clkbuf_4__tt_025C_1v80.lib and hu_clkbuf_4__ss_100C_1v60.lib (make views).

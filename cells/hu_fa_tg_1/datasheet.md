@@ -61,7 +61,7 @@ tt_025C_1v80, extracted with R and C, arc A -> COUT, load 9 fF, input slew 0.05 
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_fa_tg_1 | 27.37 | 6.18 | 322.2 | 71.53 | 13.25 |
+| hu_fa_tg_1 | 27.37 | 6.18 | 322.2 | 71.53 | 13.36 |
 | sky130_fd_sc_hd__fa_1 | 20.02 | 6.98 | 441.7 | 66.79 | 8.75 |
 
 Timing and power over 7 slews x 7 loads: hu_fa_tg_1__tt_025C_1v80.lib and hu_fa_tg_1__ss_100C_1v60.lib (make views).

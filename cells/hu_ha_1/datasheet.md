@@ -66,11 +66,11 @@ found routable in li1 and met1 inside 10 sites; 11 sites still leave the cell
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> COUT, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> COUT, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_ha_1 | 12.04 | 3.2 | 192.9 | 51.7 | 6.86 |
-| sky130_fd_sc_hd__ha_1 | 12.51 | 3.11 | 203.3 | 46.74 | 8.75 |
+| hu_ha_1 | 12.04 | 3.17 | 259.8 | 57.01 | 6.85 |
+| sky130_fd_sc_hd__ha_1 | 12.51 | 3.12 | 263.9 | 52.15 | 8.75 |
 
 Timing and power over 7 slews x 7 loads: hu_ha_1__tt_025C_1v80.lib and hu_ha_1__ss_100C_1v60.lib (make views).

@@ -41,7 +41,7 @@ tt_025C_1v80, extracted with R and C, arc A -> Y, load 31 fF, input slew 0.05 ns
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_4 | 6.57 | 7.65 | 200.7 | 71.18 | 5.5 |
-| sky130_fd_sc_hd__inv_4 | 6.26 | 9.6 | 203.3 | 76.22 | 5.83 |
+| hu_inv_4 | 6.57 | 7.65 | 200.7 | 71.18 | 5.51 |
+| sky130_fd_sc_hd__inv_4 | 6.26 | 9.6 | 203.3 | 76.22 | 5.78 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_4__tt_025C_1v80.lib and hu_inv_4__ss_100C_1v60.lib (make views).

@@ -43,11 +43,11 @@ joined by an li1 bar above the poly bar (hu::drain_column, hu::shared_sources).
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 61 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 61 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_8 | 9.85 | 14.94 | 95.7 | 115.25 | 11.04 |
-| sky130_fd_sc_hd__inv_8 | 11.26 | 19.15 | 75.9 | 120.56 | 11.7 |
+| hu_inv_8 | 9.85 | 14.94 | 278.0 | 138.47 | 11.0 |
+| sky130_fd_sc_hd__inv_8 | 11.26 | 19.12 | 295.7 | 149.2 | 11.64 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_8__tt_025C_1v80.lib and hu_inv_8__ss_100C_1v60.lib (make views).

@@ -50,11 +50,11 @@ and A1 pads; Sb reaches its pfet drain and S joins its two pads on met1.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc S -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc S -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_mux2i_1 | 7.66 | 4.14 | 211.6 | 22.84 | 3.16 |
-| sky130_fd_sc_hd__mux2i_1 | 10.01 | 4.58 | 208.5 | 27.61 | 3.67 |
+| hu_mux2i_1 | 7.66 | 4.12 | 283.5 | 29.81 | 3.16 |
+| sky130_fd_sc_hd__mux2i_1 | 10.01 | 4.58 | 287.2 | 35.32 | 3.67 |
 
 Timing and power over 7 slews x 7 loads: hu_mux2i_1__tt_025C_1v80.lib and hu_mux2i_1__ss_100C_1v60.lib (make views).

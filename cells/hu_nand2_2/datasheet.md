@@ -49,3 +49,14 @@ FO4 load the cell is slower than the kit twin by about that ratio (measured by
 kit's 5 sites.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nand2_2 | 5.47 | 2.72 | 177.3 | 39.21 | 2.75 |
+| sky130_fd_sc_hd__nand2_2 | 6.26 | 3.39 | 169.6 | 41.36 | 2.91 |
+
+Timing and power over 7 slews x 7 loads: hu_nand2_2__tt_025C_1v80.lib and hu_nand2_2__ss_100C_1v60.lib (make views).

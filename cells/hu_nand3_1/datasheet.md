@@ -52,3 +52,14 @@ under the middle VPWR strap.
 Minimum widths in SKY130 are 0.42 um for both devices (diff/tap.2).
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nand3_1 | 4.38 | 1.45 | 176.4 | 20.81 | 1.03 |
+| sky130_fd_sc_hd__nand3_1 | 5.0 | 1.77 | 161.8 | 22.95 | 1.09 |
+
+Timing and power over 7 slews x 7 loads: hu_nand3_1__tt_025C_1v80.lib and hu_nand3_1__ss_100C_1v60.lib (make views).

@@ -43,3 +43,14 @@ the kit's 2.72 um row gives its pfets 1.00 um. A wider pull-up needs a second
 pair of stacks and four more gates, past the kit's 5 sites.
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nor2_2 | 5.47 | 2.49 | 211.9 | 38.35 | 2.82 |
+| sky130_fd_sc_hd__nor2_2 | 6.26 | 4.14 | 212.3 | 44.77 | 2.98 |
+
+Timing and power over 7 slews x 7 loads: hu_nor2_2__tt_025C_1v80.lib and hu_nor2_2__ss_100C_1v60.lib (make views).

@@ -45,3 +45,14 @@ above the VGND rail's met1), which climbs the right column to the pfet Y drain.
 Minimum widths in SKY130 are 0.42 um for both devices (diff/tap.2).
 
 <!-- figures -->
+
+## Measured (make report)
+
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
+
+| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
+|---|---|---|---|---|---|
+| hu_nor3_1 | 4.38 | 1.33 | 251.8 | 20.04 | 1.41 |
+| sky130_fd_sc_hd__nor3_1 | 5.0 | 2.26 | 251.8 | 25.71 | 1.48 |
+
+Timing and power over 7 slews x 7 loads: hu_nor3_1__tt_025C_1v80.lib and hu_nor3_1__ss_100C_1v60.lib (make views).

@@ -48,11 +48,11 @@ contact up the right edge on met1 to the pfet drain between A1 and B1.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_o21ai_1 | 4.38 | 1.92 | 183.2 | 17.97 | 1.73 |
-| sky130_fd_sc_hd__o21ai_1 | 5.0 | 2.32 | 163.2 | 20.44 | 1.79 |
+| hu_o21ai_1 | 4.38 | 1.33 | 229.6 | 21.43 | 1.73 |
+| sky130_fd_sc_hd__o21ai_1 | 5.0 | 2.14 | 215.2 | 24.58 | 1.79 |
 
 Timing and power over 7 slews x 7 loads: hu_o21ai_1__tt_025C_1v80.lib and hu_o21ai_1__ss_100C_1v60.lib (make views).

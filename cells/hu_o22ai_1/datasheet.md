@@ -68,11 +68,11 @@ B1's and B2's contacts and ends on its nfet contact.
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A1 -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_o22ai_1 | 6.57 | 1.88 | 199.5 | 19.37 | 2.11 |
-| sky130_fd_sc_hd__o22ai_1 | 6.26 | 2.32 | 181.0 | 23.56 | 2.22 |
+| hu_o22ai_1 | 6.57 | 1.3 | 246.0 | 22.78 | 2.11 |
+| sky130_fd_sc_hd__o22ai_1 | 6.26 | 2.14 | 233.5 | 27.7 | 2.22 |
 
 Timing and power over 7 slews x 7 loads: hu_o22ai_1__tt_025C_1v80.lib and hu_o22ai_1__ss_100C_1v60.lib (make views).

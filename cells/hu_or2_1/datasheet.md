@@ -49,7 +49,7 @@ tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_or2_1 | 9.85 | 3.25 | 212.7 | 35.54 | 4.28 |
+| hu_or2_1 | 9.85 | 3.25 | 212.7 | 35.54 | 4.26 |
 | sky130_fd_sc_hd__or2_1 | 6.26 | 1.34 | 244.1 | 25.43 | 2.93 |
 
 Timing and power over 7 slews x 7 loads: hu_or2_1__tt_025C_1v80.lib and hu_or2_1__ss_100C_1v60.lib (make views).

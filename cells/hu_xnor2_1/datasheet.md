@@ -49,11 +49,11 @@ hu_xor2_1). A, B and n2's nfet end contact cross on met1. The core is
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> Y, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_xnor2_1 | 7.66 | 4.17 | 167.3 | 16.92 | 3.48 |
-| sky130_fd_sc_hd__xnor2_1 | 8.76 | 4.45 | 165.9 | 20.67 | 3.65 |
+| hu_xnor2_1 | 7.66 | 3.07 | 241.9 | 24.12 | 3.48 |
+| sky130_fd_sc_hd__xnor2_1 | 8.76 | 4.47 | 241.6 | 28.26 | 3.63 |
 
 Timing and power over 7 slews x 7 loads: hu_xnor2_1__tt_025C_1v80.lib and hu_xnor2_1__ss_100C_1v60.lib (make views).

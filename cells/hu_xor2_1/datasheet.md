@@ -58,11 +58,11 @@ gap to the kit's delay below (a target not met: UNMET.md).
 
 ## Measured (make report)
 
-tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. The kit cell is extracted and simulated by the same flow.
+tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns. Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. The kit cell is extracted and simulated by the same flow.
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_xor2_1 | 7.66 | 3.36 | 271.2 | 27.7 | 2.88 |
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 4.37 | 213.0 | 26.72 | 2.42 |
+| hu_xor2_1 | 7.66 | 3.04 | 339.0 | 32.88 | 2.88 |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 4.32 | 287.3 | 34.03 | 2.42 |
 
 Timing and power over 7 slews x 7 loads: hu_xor2_1__tt_025C_1v80.lib and hu_xor2_1__ss_100C_1v60.lib (make views).

@@ -85,6 +85,6 @@ tt_025C_1v80, extracted with R and C, arc A -> X, load 8 fF, input slew 0.05 ns.
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
 | hu_xor3_tg_1 | 25.18 | 3.75 | 432.2 | 47.85 | 10.73 |
-| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.41 | 399.0 | 62.87 | 15.6 |
+| sky130_fd_sc_hd__xor3_1 | 23.77 | 2.41 | 399.0 | 62.87 | 15.59 |
 
 Timing and power over 7 slews x 7 loads: hu_xor3_tg_1__tt_025C_1v80.lib and hu_xor3_tg_1__ss_100C_1v60.lib (make views).
