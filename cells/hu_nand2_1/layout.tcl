@@ -17,17 +17,20 @@ hu::gate 0.83
 # B: pad over the left end column, bridged to its gate; pin on li1 out to x 0.17
 hu::gpad 0.32 $gy [expr {$gy - 0.165}] [expr {$gy + 0.165}]
 hu::rect poly 0.32 [expr {$gy - 0.165}] 0.55 [expr {$gy + 0.165}]
-hu::pin B input 0.15 0.715 0.405 1.665
+hu::pin B input 0.15 0.715 0.405 1.245
 # A: pad over the right end column; pin on li1 out to x 1.19 (0.17 above Y's foot)
 hu::gpad 1.06 $gy [expr {$gy - 0.165}] [expr {$gy + 0.165}]
 hu::rect poly 0.83 [expr {$gy - 0.165}] 1.06 [expr {$gy + 0.165}]
-hu::pin A input 0.975 0.80 1.195 1.665
-# sources to the rails: the B nfet's, both pfets'
+hu::pin A input 0.975 0.80 1.195 1.245
+# sources to the rails: the B nfet's; both pfets' through two cuts each (a pdc is
+# 585 ohm in the kit's extraction: one cut made the rise 10% slower), the strap
+# from 0.08 below the second cut (li.5), 0.17 above the pins (li.3)
 hu::cut ndc 0.26 $T::ncon_y
 hu::to_rail 0.26 $T::ncon_y
 foreach x {0.26 1.12} {
     hu::cut pdc $x $T::pcon_y
-    hu::to_rail $x $T::pcon_y
+    hu::cut pdc $x 1.58
+    hu::li [expr {$x - 0.085}] 1.415 [expr {$x + 0.085}] $T::row_h
 }
 # Y: the shared pfet drain (two cuts) straight down the middle between the pads,
 # over the stack node, and along the nfet contact row to the A nfet drain;
