@@ -1,33 +1,38 @@
 # hu_tie_1: constant HI and LO through devices, never a bare rail.
 # The pfet (source VPWR, gate LO) drives HI; the nfet (source VGND, gate HI)
-# drives LO: each holds the other's gate, a stable pair. Four sites.
-# nfet on the left (gate 0.615), pfet on the right (gate 1.075), so each gate
-# contact sits on the side of the net that drives it.
+# drives LO: each holds the other's gate, a stable pair. Three sites (the kit
+# twin's). The two strips overlap in x by their drain columns (x 0.69):
+#   nfet strip 0.135 .. 0.815: VGND | HI | LO
+#   pfet strip 0.565 .. 1.245:        HI | LO | VPWR
+# Each gate contact sits in the gap over the far end of the other strip, as far
+# out as npc.2 lets it (cut 0.235 from the cell edge), so that LO climbs on the
+# right and HI falls on the left without crossing.
 hu::begin hu_tie_1
-hu::fets n 0.35 1.03 0.42 0.615
-hu::fets p 0.81 1.49 0.42 1.075
-# nfet gate (HI): contact left, poly up from below the nfet
-hu::gate 0.615 {} 1.17
-hu::pcon 0.435 $T::gcon_y
-hu::rect poly 0.435 [expr {$T::gcon_y - 0.135}] 0.765 [expr {$T::gcon_y + 0.135}]
-# pfet gate (LO): contact right, poly down from above the pfet
-hu::gate 1.075 0.9 {}
-hu::pcon 1.255 $T::gcon_y
-hu::rect poly 1.075 [expr {$T::gcon_y - 0.135}] 1.255 [expr {$T::gcon_y + 0.135}]
+set gy $T::gcon_y
+hu::fets n 0.135 0.815 0.42 0.40
+hu::fets p 0.565 1.245 0.42 0.83
+# nfet gate (HI): poly up from below the nfet to its pad over the VGND column
+hu::gate 0.40 {} [expr {$gy + 0.165}]
+hu::gpad 0.32 $gy [expr {$gy - 0.165}] [expr {$gy + 0.165}]
+hu::rect poly 0.32 [expr {$gy - 0.165}] 0.55 [expr {$gy + 0.165}]
+# pfet gate (LO): poly down from above the pfet to its pad over the VPWR column
+hu::gate 0.83 [expr {$gy - 0.165}] {}
+hu::gpad 1.06 $gy [expr {$gy - 0.165}] [expr {$gy + 0.165}]
+hu::rect poly 0.83 [expr {$gy - 0.165}] 1.06 [expr {$gy + 0.165}]
 # sources to the rails
-hu::cut ndc 0.475 $T::ncon_y
-hu::to_rail 0.475 $T::ncon_y
-hu::cut pdc 1.365 $T::pcon_y
-hu::to_rail 1.365 $T::pcon_y
-# LO: nfet drain, across under HI to the pfet gate contact
-hu::cut ndc 0.905 $T::ncon_y
-hu::pin LO output 0.82 0.255 0.99 1.12
-hu::li 0.82 0.95 1.42 1.12
-hu::li 0.74 0.255 1.07 0.545
-# HI: pfet drain, down and across over LO to the nfet gate contact
-hu::cut pdc 0.935 $T::pcon_y
-hu::pin HI output 0.85 1.29 1.02 2.125
-hu::li 0.77 1.84 1.1 2.125
-hu::li 0.35 1.29 1.02 1.46
-hu::li 0.35 0.87 0.52 1.46
+hu::cut ndc 0.26 $T::ncon_y
+hu::to_rail 0.26 $T::ncon_y
+hu::cut pdc 1.12 $T::pcon_y
+hu::to_rail 1.12 $T::pcon_y
+# LO: the nfet drain along the contact row and up the right to the pfet gate's pad;
+# the row reaches 0.63 so that a via at the pin point (0.85, 0.51) sits on li1
+hu::cut ndc 0.69 $T::ncon_y
+hu::pin LO output 0.525 0.255 1.145 0.63
+hu::li 0.975 0.255 1.145 [expr {$gy + 0.165}]
+# HI: the pfet drain down the middle and across to the nfet gate's pad on the left
+hu::cut pdc 0.69 $T::pcon_y
+hu::li 0.525 1.835 0.855 2.125
+hu::li 0.605 1.37 0.775 2.125
+hu::pin HI output 0.235 1.37 0.775 1.665
+hu::li 0.235 [expr {$gy - 0.165}] 0.405 1.665
 hu::finish
