@@ -8,8 +8,8 @@ module hu_nand2_1 (Y, A, B);
     nand (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.1030, 0.0745);
-        (B => Y) = (0.1136, 0.0789);
+        (A => Y) = (0.0990, 0.0746);
+        (B => Y) = (0.1089, 0.0788);
         // END generated delays
     endspecify
 endmodule
