@@ -60,7 +60,26 @@ proc ::hv::pex_correct {c_text rc_text ground} {
         }
         lappend out $line
     }
-    list [join $out \n] $scale
+    list [join [canonical_caps $out] \n] $scale
+}
+
+# ext2spice writes the coupling capacitors in a different order from run to run
+# (same set, other names); the order changes ngspice's sums in the last digits,
+# enough to move an internal-power entry of the Liberty past its tolerance. One
+# order (by nodes, then value) and names C0.. make the same layout give the same netlist.
+proc ::hv::canonical_caps {lines} {
+    set caps {}; set out {}; set at -1
+    foreach line $lines {
+        if {[regexp {^C\S*\s+(\S+\s+\S+\s+\S+)(.*)$} $line -> body rest]} {
+            if {$at < 0} { set at [llength $out] }
+            lappend caps "$body$rest"
+        } else {
+            lappend out $line
+        }
+    }
+    if {$at < 0} { return $out }
+    set i -1
+    linsert $out $at {*}[lmap c [lsort $caps] {string cat C [incr i] " " $c}]
 }
 
 # Extraction is keyed on its inputs: the layout (CELL.mag and every .mag it
