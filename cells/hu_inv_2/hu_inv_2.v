@@ -8,7 +8,7 @@ module hu_inv_2 (Y, A);
     not (Y, A);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0680, 0.0391);
+        (A => Y) = (0.0680, 0.0390);
         // END generated delays
     endspecify
 endmodule

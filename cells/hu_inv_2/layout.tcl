@@ -1,25 +1,23 @@
 # hu_inv_2: two fingers per device, each the template's widest (Wn 0.52, Wp 0.78),
-# S G D G S on one diffusion strip: the drain between the gates is shared,
-# both sources go to the rails, the drain column is Y.
+# in the kit twin's three sites: S G D G S on one strip per device row at the
+# contacted pitch (0.43), 0.135 from each edge (diff/tap.3 0.27 across the seam),
+# so the strip fills the cell. The gate contact sits in the gap over the left
+# source column, moved right until its npc is 0.135 from the edge (npc.2 0.27
+# against a mirrored neighbour) and its li1 stays 0.19 from the drain column;
+# one poly bar as tall as its pad (no notch beside it) ties both gates.
 hu::begin hu_inv_2
-set gates {0.615 1.045}
-hu::fets n 0.35 1.46 0.52 $gates
-hu::fets p 0.35 1.46 0.78 $gates
+set cols {0.26 0.69 1.12}
+set gates {0.40 0.83}
+set gy $T::gcon_y
+hu::fets n 0.135 1.245 0.52 $gates
+hu::fets p 0.135 1.245 0.78 $gates
 foreach g $gates { hu::gate $g }
-# input on the left; one poly bar in the gap ties both gates to the contact
-hu::pcon 0.435 $T::gcon_y
-hu::rect poly 0.435 [expr {$T::gcon_y - 0.135}] 1.195 [expr {$T::gcon_y + 0.135}]
-hu::pin A input 0.35 0.715 0.52 1.665
-# sources to the rails
-foreach x {0.475 1.335} {
-    hu::cut ndc $x $T::ncon_y
-    hu::to_rail $x $T::ncon_y
-    hu::cut pdc $x $T::pcon_y
-    hu::to_rail $x $T::pcon_y
-}
-# the shared drain: Y strip over its cuts (li.5)
-hu::cut ndc 0.905 $T::ncon_y
-hu::cut pdc 0.905 $T::pcon_y
-hu::cut pdc 0.905 1.58
-hu::pin Y output 0.74 0.255 1.07 2.125
+hu::pcon_v 0.33 $gy
+hu::rect poly 0.33 [expr {$gy - 0.165}] [expr {[lindex $gates end] + $T::L}] [expr {$gy + 0.165}]
+hu::shared_sources [list [lindex $cols 0] [lindex $cols 2]]
+hu::drain_column [lindex $cols 1]
+# pins fill the gap between the sources' rail straps (li.3 0.17 to them), A out
+# to the x = 0.17 track, Y widened onto x = 0.85
+hu::pin A input 0.165 0.715 0.415 1.665
+hu::pin Y output 0.605 0.715 0.935 1.665
 hu::finish

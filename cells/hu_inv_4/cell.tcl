@@ -2,9 +2,9 @@
 # Liberty (top of the load index) and layout (hu::begin) read them.
 set cell {
     function    {Y = !A}
-    sites       6
+    sites       5
     pins {
-        A     input   0.51 1.19
+        A     input   0.17 1.19
         Y     output  0.85 1.19
     }
     top_load_pf 0.4

@@ -8,7 +8,7 @@ module hu_inv_4 (Y, A);
     not (Y, A);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0557, 0.0330);
+        (A => Y) = (0.0554, 0.0327);
         // END generated delays
     endspecify
 endmodule
