@@ -1,147 +1,136 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797387440
+timestamp 1797440250
 << checkpaint >>
-rect -1260 -1308 1628 1784
+rect -1260 -1308 1536 1784
 << nwell >>
-rect 0 228 368 514
+rect 0 228 276 514
 << pwell >>
-rect 0 0 368 228
+rect 0 0 276 228
 << scnmos >>
-rect 123 47 153 151
-rect 209 47 239 151
+rect 80 47 110 151
+rect 166 47 196 151
 << scpmoshvt >>
-rect 123 273 153 429
-rect 209 273 239 429
+rect 80 273 110 429
+rect 166 273 196 429
 << ndiff >>
-rect 164 59 198 93
-rect 70 93 123 151
-rect 70 59 78 93
-rect 112 59 123 93
-rect 70 47 123 59
-rect 153 93 209 151
-rect 153 59 164 93
-rect 198 59 209 93
-rect 153 47 209 59
-rect 239 93 292 151
-rect 239 59 250 93
-rect 284 59 292 93
-rect 239 47 292 59
+rect 27 93 80 151
+rect 27 59 35 93
+rect 69 59 80 93
+rect 27 47 80 59
+rect 110 47 166 151
+rect 196 93 249 151
+rect 196 59 207 93
+rect 241 59 249 93
+rect 196 47 249 59
 << pdiff >>
-rect 70 417 123 429
-rect 70 383 78 417
-rect 112 383 123 417
-rect 70 273 123 383
-rect 153 417 209 429
-rect 153 383 164 417
-rect 198 383 209 417
-rect 153 333 209 383
-rect 153 299 164 333
-rect 198 299 209 333
-rect 153 273 209 299
-rect 239 417 292 429
-rect 239 383 250 417
-rect 284 383 292 417
-rect 239 273 292 383
+rect 27 417 80 429
+rect 27 383 35 417
+rect 69 383 80 417
+rect 27 273 80 383
+rect 110 417 166 429
+rect 110 383 121 417
+rect 155 383 166 417
+rect 110 333 166 383
+rect 110 299 121 333
+rect 155 299 166 333
+rect 110 273 166 299
+rect 196 417 249 429
+rect 196 383 207 417
+rect 241 383 249 417
+rect 196 273 249 383
 << ndiffc >>
-rect 78 59 112 93
-rect 250 59 284 93
+rect 35 59 69 93
+rect 207 59 241 93
 << pdiffc >>
-rect 78 383 112 417
-rect 164 383 198 417
-rect 164 299 198 333
-rect 250 383 284 417
+rect 35 383 69 417
+rect 121 383 155 417
+rect 121 299 155 333
+rect 207 383 241 417
 << poly >>
-rect 123 429 153 455
-rect 209 429 239 455
-rect 123 234 153 273
-rect 209 234 239 273
-rect 54 224 239 234
-rect 54 190 70 224
-rect 104 190 239 224
-rect 54 180 239 190
-rect 123 151 153 180
-rect 209 151 239 180
-rect 123 21 153 47
-rect 209 21 239 47
+rect 80 429 110 455
+rect 166 429 196 455
+rect 80 240 110 273
+rect 166 240 196 273
+rect 39 224 196 240
+rect 39 190 49 224
+rect 83 190 196 224
+rect 39 174 196 190
+rect 80 151 110 174
+rect 166 151 196 174
+rect 80 21 110 47
+rect 166 21 196 47
 << polycont >>
-rect 70 190 104 224
+rect 49 190 83 224
 << locali >>
-rect 164 59 198 93
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
-rect 247 459 305 493
-rect 339 459 368 493
-rect 78 417 112 459
-rect 78 367 112 383
-rect 148 417 214 425
-rect 148 383 164 417
-rect 198 383 214 417
-rect 148 333 214 383
-rect 250 417 284 459
-rect 250 367 284 383
-rect 70 224 104 333
-rect 70 143 104 190
-rect 148 299 164 333
-rect 198 299 214 333
-rect 78 93 112 109
-rect 78 17 112 59
-rect 148 93 214 299
-rect 148 59 164 93
-rect 198 59 214 93
-rect 148 51 214 59
-rect 250 93 284 109
-rect 250 17 284 59
+rect 247 459 276 493
+rect 35 417 69 459
+rect 35 367 69 383
+rect 105 417 171 425
+rect 105 383 121 417
+rect 155 383 171 417
+rect 105 367 171 383
+rect 207 417 241 459
+rect 207 367 241 383
+rect 121 333 155 367
+rect 33 224 83 333
+rect 33 190 49 224
+rect 33 143 83 190
+rect 155 299 187 333
+rect 121 143 187 299
+rect 121 109 155 143
+rect 35 93 69 109
+rect 35 17 69 59
+rect 105 51 171 109
+rect 207 93 241 109
+rect 207 17 241 59
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
-rect 247 -17 305 17
-rect 339 -17 368 17
+rect 247 -17 276 17
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
 rect 213 459 247 493
-rect 305 459 339 493
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
-rect 305 -17 339 17
 << metal1 >>
-rect 0 493 368 524
+rect 0 493 276 524
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
-rect 247 459 305 493
-rect 339 459 368 493
-rect 0 428 368 459
-rect 0 17 368 48
+rect 247 459 276 493
+rect 0 428 276 459
+rect 0 17 276 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
-rect 247 -17 305 17
-rect 339 -17 368 17
-rect 0 -48 368 -17
+rect 247 -17 276 17
+rect 0 -48 276 -17
 << labels >>
-rlabel metal1 0 -48 368 48 0 VGND
+rlabel metal1 0 -48 276 48 0 VGND
 port 1 nsew ground bidirectional
-rlabel metal1 0 428 368 524 0 VPWR
+rlabel metal1 0 428 276 524 0 VPWR
 port 2 nsew power bidirectional
-rlabel nwell 0 228 368 476 0 VPB
+rlabel nwell 0 228 276 476 0 VPB
 port 3 nsew power bidirectional
-rlabel pwell 0 0 368 228 0 VNB
+rlabel pwell 0 0 276 228 0 VNB
 port 4 nsew ground bidirectional
-rlabel locali 70 143 104 333 0 A
+rlabel locali 33 143 83 333 0 A
 port 5 nsew signal input
-rlabel locali 148 51 214 425 0 Y
+rlabel locali 121 143 187 333 0 Y
 port 6 nsew signal output
 << properties >>
-string MASKHINTS_NSDM 0 0 368 176
-string MASKHINTS_PSDM 0 247 368 476
-string MASKHINTS_HVTP 0 236 368 476
-string MASKHINTS_STDCELL 0 0 368 476
-string FIXED_BBOX 0 0 368 476
+string MASKHINTS_NSDM 0 0 276 176
+string MASKHINTS_PSDM 0 247 276 476
+string MASKHINTS_HVTP 0 236 276 476
+string MASKHINTS_STDCELL 0 0 276 476
+string FIXED_BBOX 0 0 276 476
 string LEFclass CORE
 string LEFsite hu_site
 string LEFsymmetry X Y
