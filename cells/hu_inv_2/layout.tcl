@@ -11,6 +11,8 @@ set gates {0.40 0.83}
 set gy $T::gcon_y
 hu::fets n 0.135 1.245 0.52 $gates
 hu::fets p 0.135 1.245 0.78 $gates
+# the strip is nearer the edges than diff/tap.8's 0.18: nwell 0.045 past each edge
+hu::nwell_past_edges 0.135 1.245
 foreach g $gates { hu::gate $g }
 hu::pcon_v 0.33 $gy
 hu::rect poly 0.33 [expr {$gy - 0.165}] [expr {[lindex $gates end] + $T::L}] [expr {$gy + 0.165}]

@@ -12,6 +12,8 @@ set gates {0.43 0.86 1.29 1.72}
 set gy $T::gcon_y
 hu::fets n 0.165 2.135 0.52 $gates
 hu::fets p 0.165 2.135 0.78 $gates
+# the strip is nearer the edges than diff/tap.8's 0.18: nwell 0.015 past each edge
+hu::nwell_past_edges 0.165 2.135
 foreach g $gates { hu::gate $g }
 hu::pcon_v 0.35 $gy
 hu::rect poly 0.35 [expr {$gy - 0.165}] [expr {[lindex $gates end] + $T::L}] [expr {$gy + 0.165}]

@@ -693,3 +693,18 @@ proc ::hu::chain_inv {x wn wp gy {L 0.15} {mirror 0}} {
 
 # li -> met2 via stack at (x, y): mcon with its met1 pad and via1 with its met2 pad.
 proc ::hu::to_m2 {x y} { vias $x $y li metal2 h }
+
+# ---- redraw1 (issue 14: hu_inv_2, hu_inv_4 redrawn to the kit twins' sites) ----
+
+# The nwell band run on past the cell's left or right edge, as far as diff/tap.8
+# (nwell 0.18 around pdiff) asks for a pfet strip from x1 to x2 that lies nearer
+# that edge. In a row the neighbour's band (the same heights in every cell, taps
+# and fill included) already does it; at a bare row end (the block flow places no
+# end cap) nothing else would. The kit's cells run their nwell 0.19 past both edges.
+proc ::hu::nwell_past_edges {x1 x2} {
+    variable width
+    set enc 0.18
+    lassign $::T::nwell y1 y2
+    if {$x1 < $enc - 1e-9} { rect nwell [expr {$x1 - $enc}] $y1 0 $y2 }
+    if {$width - $x2 < $enc - 1e-9} { rect nwell $width $y1 [expr {$x2 + $enc}] $y2 }
+}

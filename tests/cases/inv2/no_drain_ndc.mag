@@ -1,11 +1,13 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797440250
+timestamp 1797441876
 << checkpaint >>
-rect -1260 -1308 1536 1784
+rect -1260 1774 1536 1784
+rect -1269 -1032 1545 1774
+rect -1260 -1308 1536 -1032
 << nwell >>
-rect 0 228 276 514
+rect -9 228 285 514
 << pwell >>
 rect 0 0 276 228
 << scnmos >>

@@ -1,11 +1,13 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797440295
+timestamp 1797441877
 << checkpaint >>
-rect -1260 -1308 1720 1784
+rect -1260 1774 1720 1784
+rect -1263 -1032 1723 1774
+rect -1260 -1308 1720 -1032
 << nwell >>
-rect 0 228 460 514
+rect -3 228 463 514
 << pwell >>
 rect 0 0 460 228
 << scnmos >>

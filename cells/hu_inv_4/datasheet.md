@@ -4,18 +4,40 @@ Inverter, four fingers per device. Function: `Y = !A`.
 
 | pin | direction | li1 pin-grid point (um) |
 |---|---|---|
-| A | input | (0.51, 1.19) |
-| Y | output | (0.85, 1.19); drain columns at x 0.905 and 1.765 |
+| A | input | (0.17, 1.19) |
+| Y | output | (0.85, 1.19); drain columns at x 0.72 and 1.58 |
 | VPWR, VGND | power (met1 rails) | |
 | VPB, VNB | bodies (nwell, pwell; tied by hu_tap_1) | |
 
-Size: 6 sites, 2.76 x 2.38 um = 6.57 um2.
+Size: 5 sites, 2.30 x 2.38 um = 5.47 um2, 0.875x the kit twin sky130_fd_sc_hd__inv_4
+(5 sites of 2.72 um rows, 6.26 um2).
 
 Transistors: 4 x pfet_01v8_hvt W 0.78 L 0.15 (total 3.12), 4 x nfet_01v8 W 0.52 L 0.15
 (total 2.08), laid out S G D G S G D G S on one diffusion strip per device: every inner contact
 is shared by two fingers, the three sources strap to the rails, the two drain columns
 are joined on li1 by a bar crossing the middle source column between its rail straps,
 and one poly bar in the gap between the devices ties the four gates to the contact under A.
+
+## Layout (issue 14: redrawn from 6 sites to the kit twin's 5)
+
+The first release drew the strip with the gate contact left of it (x 0.435) and the
+diffusion from x 0.35, which took a sixth site. Now the five contact columns sit at the
+0.43 um contacted pitch (x 0.29 ... 2.01) and the strip 0.165 from each edge (at least
+diff/tap.3's half, 0.135, to any neighbour's diffusion): 1.97 um of strip in 2.30. The
+source straps leave the gap between the device rows free, so the gate contact sits there
+over the left source column, at x 0.35: its cut 0.265 from the edge (npc.2: its npc keeps
+at least 0.135 from the edge, 0.27 from a mirrored neighbour's) and its li1 0.2 from the
+first drain column (li.3). One poly bar as tall as the contact's pad ties the four gates.
+A is that li1 widened out to the x 0.17 track, Y the first drain column widened onto
+x 0.85, both 0.17 from the rail straps; the drain columns are joined at y 1.37 .. 1.54.
+Devices and schematic are unchanged.
+
+The pfet strip lies 0.165 from each edge, nearer than diff/tap.8's 0.18 of nwell around
+pdiff: in a row the neighbour's nwell band (the same heights in every cell, taps and fill
+included) encloses it, but the block flow places no end cap, and at a bare row end
+nothing would (the first routed ccs8 put hu_inv_4 at a row's end: Magic diff/tap.8, 8
+boxes). So the nwell band runs on 0.015 past both edges (`hu::nwell_past_edges`), as
+the kit's cells run theirs 0.19 past; the LEF's VPB port shows it.
 
 ## Sizing
 
