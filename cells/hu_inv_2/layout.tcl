@@ -2,8 +2,8 @@
 # in the kit twin's three sites: S G D G S on one strip per device row at the
 # contacted pitch (0.43), 0.135 from each edge (diff/tap.3 0.27 across the seam),
 # so the strip fills the cell. The gate contact sits in the gap over the left
-# source column, moved right until its npc is 0.135 from the edge (npc.2 0.27
-# against a mirrored neighbour) and its li1 stays 0.19 from the drain column;
+# source column, its cut 0.245 from the edge (the npc 0.1 around it keeps npc.2's
+# 0.27 to a mirrored neighbour's) and its li1 0.19 from the drain column;
 # one poly bar as tall as its pad (no notch beside it) ties both gates.
 hu::begin hu_inv_2
 set cols {0.26 0.69 1.12}

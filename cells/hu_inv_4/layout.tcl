@@ -1,11 +1,11 @@
 # hu_inv_4: four fingers per device, each the template's widest (Wn 0.52, Wp 0.78),
 # in the kit twin's five sites: S G D G S G D G S on one strip per device row at
 # the contacted pitch (0.43), 0.165 from each edge (diff/tap.3 0.27 across the
-# seam). The gate contact sits in the gap over the left source column, its npc
-# 0.135 from the edge (npc.2 0.27 against a mirrored neighbour) and its li1 0.2
-# from the first drain column; one poly bar as tall as its pad ties the four gates.
-# The two drain columns are joined on li1 in the gap between the middle source's
-# rail straps.
+# seam). The gate contact sits in the gap over the left source column, its cut
+# 0.265 from the edge (the npc 0.1 around it keeps npc.2's 0.27 to a mirrored
+# neighbour's) and its li1 0.2 from the first drain column; one poly bar as tall
+# as its pad ties the four gates. The two drain columns are joined on li1 in the
+# gap between the middle source's rail straps.
 hu::begin hu_inv_4
 set cols {0.29 0.72 1.15 1.58 2.01}
 set gates {0.43 0.86 1.29 1.72}

@@ -26,8 +26,8 @@ gate 0.15) and the strip 0.135 from each edge (diff/tap.3 0.27 to any neighbour'
 diffusion, the library's smallest edge distance): 0.135 + 0.04 + 3 x 0.17 + 4 x 0.055 +
 2 x 0.15 + 0.04 + 0.135 = 1.38 um, exactly three sites. The source straps leave the gap
 between the device rows free, so the gate contact sits there over the left source
-column, at x 0.33: its cut no nearer the edge than 0.235 (npc.2: the npc around it
-keeps 0.135 from the edge, 0.27 from a mirrored neighbour's) and its li1 0.19 from the
+column, at x 0.33: its cut 0.245 from the edge (npc.2: the npc Magic draws 0.1 around
+it must keep 0.27 from a mirrored neighbour's, so the cut no nearer than 0.235) and its li1 0.19 from the
 drain column (li.3). One poly bar as tall as the contact's pad (0.33: a shorter bar
 leaves a notch beside the pad) ties both gates. A is that li1 widened out to the x 0.17
 track, Y the drain column widened onto x 0.85, both 0.17 from the rail straps.
@@ -46,7 +46,11 @@ row seam, the inner ends by the implant and nwell bands every cell shares and by
 gate contact's spacings in the gap, tech/template.tcl), and the contacted pitch of 0.43
 fits exactly two fingers in 1.38 um, so the cell keeps 80% of
 the kit's inv_2 device width (1.04 / 1.56 um against 1.30 / 2.00 um). At the same load
-it is the slower of the two (below).
+it is the slower of the two (below: 159.5 ps against 150.0, 1.06x, at the lab's 16 fF), so
+the issue's speed target (no slower than the kit twin) is not met and cannot be in three
+sites; energy per transition is 0.95x the kit's. The first release's 4-site cell measured
+the same on this bench (4.38 um2, 159.5 ps, 36.95 fJ: reports/cells.md at 182597c):
+three sites cost no speed.
 
 ## Sizing
 
@@ -72,7 +76,7 @@ tt_025C_1v80, extracted with R and C, arc A -> Y, load 16 fF, input slew 0.05 ns
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_2 | 4.38 | 3.94 | 159.5 | 36.95 | 2.75 |
+| hu_inv_2 | 3.28 | 3.95 | 159.5 | 37.01 | 2.75 |
 | sky130_fd_sc_hd__inv_2 | 3.75 | 4.7 | 150.0 | 39.0 | 2.92 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_2__tt_025C_1v80.lib and hu_inv_2__ss_100C_1v60.lib (make views).

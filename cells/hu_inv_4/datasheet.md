@@ -25,12 +25,15 @@ diffusion from x 0.35, which took a sixth site. Now the five contact columns sit
 0.43 um contacted pitch (x 0.29 ... 2.01) and the strip 0.165 from each edge (at least
 diff/tap.3's half, 0.135, to any neighbour's diffusion): 1.97 um of strip in 2.30. The
 source straps leave the gap between the device rows free, so the gate contact sits there
-over the left source column, at x 0.35: its cut 0.265 from the edge (npc.2: its npc keeps
-at least 0.135 from the edge, 0.27 from a mirrored neighbour's) and its li1 0.2 from the
+over the left source column, at x 0.35: its cut 0.265 from the edge (npc.2: the npc Magic
+draws 0.1 around it must keep 0.27 from a mirrored neighbour's) and its li1 0.2 from the
 first drain column (li.3). One poly bar as tall as the contact's pad ties the four gates.
 A is that li1 widened out to the x 0.17 track, Y the first drain column widened onto
 x 0.85, both 0.17 from the rail straps; the drain columns are joined at y 1.37 .. 1.54.
 Devices and schematic are unchanged.
+The first release's 6-site cell measured 6.57 um2, 200.7 ps, 71.18 fJ on this bench
+(reports/cells.md at 182597c); five sites give 200.4 ps and 71.19 fJ (below), against the
+kit's inv_4 at 203.3 ps and 76.22 fJ.
 
 The pfet strip lies 0.165 from each edge, nearer than diff/tap.8's 0.18 of nwell around
 pdiff: in a row the neighbour's nwell band (the same heights in every cell, taps and fill
@@ -63,7 +66,7 @@ tt_025C_1v80, extracted with R and C, arc A -> Y, load 31 fF, input slew 0.05 ns
 
 | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|
-| hu_inv_4 | 6.57 | 7.65 | 200.7 | 71.18 | 5.51 |
+| hu_inv_4 | 5.47 | 7.66 | 200.4 | 71.19 | 5.5 |
 | sky130_fd_sc_hd__inv_4 | 6.26 | 9.6 | 203.3 | 76.22 | 5.78 |
 
 Timing and power over 7 slews x 7 loads: hu_inv_4__tt_025C_1v80.lib and hu_inv_4__ss_100C_1v60.lib (make views).
