@@ -47,7 +47,9 @@ initialize_floorplan -site $::T::site \
     -core_area [list $mx $my [expr {$mx + $cw}] [expr {$my + $ch}]]
 hv_tracks
 place_pins -hor_layers met3 -ver_layers met2
-tapcell -distance $::T::tap_pitch -tapcell_master $::HV_TAP
+# a tap closes both ends of every row: a logic cell's pdiff may lie nearer than
+# diff/tap.8's 0.18 nwell enclosure to its edge, which only a neighbour covers
+tapcell -distance $::T::tap_pitch -tapcell_master $::HV_TAP -endcap_master $::HV_TAP
 stamp floorplan
 
 # power: met1 rails on the row edges (the cells' own rails), met4 straps

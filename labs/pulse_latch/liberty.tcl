@@ -366,7 +366,8 @@ proc ::hv::write_views_pulse {cell into} {
     set maxcap [dict get [cell_record $cell] top_load_pf]
     set proc [expr {[cell_kind $cell] eq "latch" ? "characterize_latch" : "characterize_pgen"}]
     foreach corner [dict keys $::T::corners] {
-        lassign [$proc $rd $cell $corner $maxcap] file wall
+        set key [seq_char_key $rd $cell $corner $maxcap [list [file join $::hv::root labs pulse_latch liberty.tcl]]]
+        lassign [keyed_char $rd/${cell}__$corner.lib $key [list ::hv::$proc $rd $cell $corner $maxcap]] file wall
         file copy -force $file $into/[file tail $file]
         puts [format "%-16s %-14s %5.1f s in ngspice" $cell $corner $wall]
         spit [build_dir char_times $cell.$corner] $wall

@@ -299,7 +299,33 @@ proc ::hv::seq_result {res name} {
     return $v
 }
 
+# A characterization keyed on its inputs, as ::hv::characterize is (lib/check/lib.tcl):
+# FILE already written for the same KEY is returned with the wall time it took then
+# (make ref's, reused by make test's views job); otherwise CMD writes it: {file wall}.
+proc ::hv::keyed_char {file key cmd} {
+    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
+        return [list $file [lindex [slurp $file.key] 1]]
+    }
+    file delete $file.key
+    set res [uplevel 1 $cmd]
+    spit $file.key [list $key [lindex $res 1]]
+    return $res
+}
+# the inputs of a clocked cell's characterization: netlist, layout, record, corner,
+# indices, models and the characterizing code (EXTRA: further files of it)
+proc ::hv::seq_char_key {dir cell corner maxcap {extra {}}} {
+    variable slews; variable seq_cslews; variable seq_dslews
+    set here [file join $::hv::root lib check]
+    hash [list $cell [corner $corner] $maxcap $slews $seq_cslews $seq_dslews [files_key [list $dir/${cell}_pex.spice $dir/$cell.mag \
+        [file join [cells_dir] $cell cell.tcl] $here/seqlib.tcl $here/bench.tcl {*}$extra \
+        [pdk]/libs.tech/combined/sky130.lib.spice [pdk]/libs.tech/combined/continuous/models_fet.spice]]]
+}
 proc ::hv::characterize_seq {dir cell corner maxcap} {
+    keyed_char $dir/${cell}__$corner.lib [seq_char_key $dir $cell $corner $maxcap] \
+        [list ::hv::characterize_seq_run $dir $cell $corner $maxcap]
+}
+
+proc ::hv::characterize_seq_run {dir cell corner maxcap} {
     variable slews; variable seq_cslews; variable seq_dslews
     set pins [seq_pins $cell]
     lassign $pins clk d q rst

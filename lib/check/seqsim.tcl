@@ -220,7 +220,11 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         lappend meas ".meas tran cq_r TRIG v(e50_clk) VAL=$h RISE=[expr {[first_edge $bits 1] + 1}] TD=${tw}n TARG v(e50_$q) VAL=$h RISE=1 TD=${tw}n" \
                      ".meas tran cq_f TRIG v(e50_clk) VAL=$h RISE=[expr {[first_edge $bits 0] + 1}] TD=${tw}n TARG v(e50_$q) VAL=$h FALL=1 TD=${tw}n"
     }
-    set tmax ""
+    # tt: a 10 ps step bound instead of the 2 ps default (72 ns of three driven
+    # flops took 44 s, now 13 s); against 2 ps, measured on hu_dfxtp_tspc_1: CLK->Q
+    # within 0.07%, each supply's charge per 32 cycles within 0.13% (the clock
+    # source's own within 1.2%), far inside the 10% energy budget
+    set tmax [expr {$corner eq "tt_025C_1v80" ? 0.01 : ""}]
     if {$corner eq "ss_100C_1v60"} {
         # --- margin: for each period, store 0 / 1 at 1 ns, one period T, check Q
         # a static cell's bench may stop the sweep at its bound (margin_max_ns)

@@ -122,10 +122,14 @@ proc ::hv::measured_once {lab file script} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
     set ext [check_ext $rd $cell]
-    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl hulvet/grade.tcl hulvet/grade_block.tcl} { file join $::hv::root lib $f }]
+    # the measuring code (the clocked benches and a lab's own scripts included)
+    # and the drivers' netlists: a change to any of them measures again
+    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl check/seqsim.tcl
+        hulvet/grade.tcl hulvet/grade_block.tcl hulvet/grade_seq.tcl} { file join $::hv::root lib $f }]
+    set drivers [lmap c {hu_inv_1 hu_buf_2} { expr {[file exists [build_dir cells $c ${c}_pex.spice]] ? [build_dir cells $c ${c}_pex.spice] : [continue]} }]
     set vfile [file join [cells_dir] $cell $cell.v]
-    set key [hash [list $script [files_key [concat $rd/${cell}_pex.spice [dict get $lab dir]/lab.tcl [dict get $lab dir]/bench.tcl \
-        [expr {[file exists $vfile] ? $vfile : {}}] $code]]]]
+    set key [hash [list $script [files_key [concat $rd/${cell}_pex.spice [lsort [glob [dict get $lab dir]/*.tcl]] \
+        [expr {[file exists $vfile] ? $vfile : {}}] $code $drivers]]]]
     set cache $rd/$file
     if {[file exists $cache] && [file exists $cache.key] && [slurp $cache.key] eq $key} { return [slurp $cache] }
     set fig [apply [list {rd cell} $script ::hv] $rd $cell]
