@@ -2,30 +2,27 @@
 
 One row per stated target that is not met today. `.ci/run` prints this file on every run; no
 release is cut while it holds a row. A row leaves only when a run the repo can repeat meets it.
+Cell figures: reports/cells.md (`make report`: tt, every input driven by hu_inv_1, every supply
+counted, each cell and its kit twin extracted by the same flow, at the lab's load). Area is
+compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x its area.
 
 | figure | target | measured | where |
 |---|---|---|---|
-| make test, clean clone, 2 cores (`taskset -c 0,1`) | <= 60 min (issue 15: <= 30 min at the first release's content) | 64.7 min | issue 15, measured at f9ea7e4 |
-| hulvet check fa_tg, 2 cores | < 60 s | 314 s | issue 15 |
-| hulvet check ccs4, 2 cores | < 120 s | 327 s | issue 15 |
-| characterization of a two-input gate, one corner, one core | < 20 s | 105 s (hu_nand2_1 tt, loaded) | reports/cells.md |
-| hu_inv_2 area / sky130_fd_sc_hd__inv_2 | <= 0.875 | 1.17 (4 sites vs 3) | issue 14, reports/cells.md |
-| hu_inv_4 area / inv_4 | <= 0.875 | 1.05 | issue 14 |
-| hu_buf_2 area / buf_2 | <= 0.875 | 1.53 | issue 14 |
-| hu_nand2_1 area / nand2_1 | <= 0.875 | 1.17 | issue 14 |
-| hu_nor2_1 area / nor2_1 | <= 0.875 | 1.75 | issue 14 |
-| hu_and2_1 area / and2_1 | <= 0.875 | 1.23 | issue 14 |
-| hu_or2_1 area / or2_1 | <= 0.875 | 1.58 | issue 14 |
-| hu_mux2_tg_2 area / mux2_1 | <= 0.875 | 0.97 | issue 14 |
-| hu_xor3_tg_1 area / xor3_1 | <= 0.875 | 1.06 | issue 14 |
-| hu_fa_tg_1 area / fa_1 | <= 0.875 | 1.37 | issue 14 |
-| hu_tie_1 area / conb_1 | <= 0.875 | 1.17 | issue 14 |
-| hu_inv_1 tpd / inv_1 (lab bench, 8 fF) | <= 1.0 | 1.24 (93.4 / 75.5 ps) | reports/cells.md |
-| hu_inv_2 tpd / inv_2 | <= 1.0 | 1.23 (91.0 / 73.7 ps) | reports/cells.md |
-| hu_inv_4 tpd / inv_4 | <= 1.0 | 1.21 (92.5 / 76.7 ps) | reports/cells.md |
-| hu_nand2_1 tpd / nand2_1 | <= 1.0 | 1.24 (110.9 / 89.8 ps) | reports/cells.md |
-| hu_buf_2 tpd / buf_2 | <= 1.0 | 1.01 (151.8 / 150.6 ps) | reports/cells.md |
-| block ccs8 core area / the same adder on sky130hd | <= 0.875 | 1.98 (1313.8 / 664.4 um2) | reports/block.md |
-| RTL on hulvet vs sky130hd: logic area, worst path at tt | area <= 0.875x, no slower | 8x8 multiplier 1.77x area, 6% slower; 32-bit ALU 1.19x, 32% slower | issue 14 (no flow in the repo yet: issue 12) |
-| sequential cells (TSPC, pulsed latch, MS-TG) | TSPC flop <= 12 um2, energy <= 0.5x dfxtp_1 at 0% activity | not built | issue 11 |
-| registered 8-bit adder block | routed, core ~2000 um2 or less, min period <= 2.5 ns | not built | issue 12 |
+| make test, clean clone, 2 cores (`taskset -c 0,1`) | <= 60 min; issue 15: <= 30 min at the first release's content | MEASURE | README, issue 15 |
+| hulvet check ccs4, 2 cores | < 120 s | MEASURE | issue 15 |
+| hu_and2_1 area / and2_1 | <= 0.875 (5 sites) | 1.22 (7 sites: the document's NAND2 + 2-finger inverter, lab and2, slice ccs4) | issue 14, reports/cells.md |
+| hu_or2_1 area / or2_1 | <= 0.875 (5 sites) | 1.57 (9 sites: the document's NOR2 + inverter) | issue 14 |
+| hu_buf_2 area / buf_2 | <= 0.875 (4 sites) | 1.53 (7 sites: the document's square-root fan-out sizing) | issue 14 |
+| hu_buf_1 area / buf_1 | <= 0.875 (3 sites) | 1.17 (4 sites) | issue 14 |
+| hu_nor2_1 area / nor2_1 | <= 0.875 (3 sites) | 1.75 (6 sites: the document's doubled pull-up) | issue 14 |
+| hu_o22ai_1 area / o22ai_1 | <= 0.875 (5 sites) | 1.05 (6 sites) | issue 14 |
+| hu_ha_1 area / ha_1 | <= 0.875 (10 sites) | 0.96 (11 sites) | issue 14 |
+| hu_mux2_tg_2 area / mux2_1 | <= 0.875 (9 sites) | 0.97 (10 sites) | issue 14 |
+| hu_xor3_tg_1 area / xor3_1 | <= 0.875 (19 sites) | 1.06 (23 sites) | issue 14 |
+| hu_fa_tg_1 area / fa_1 | <= 0.875 (16 sites) | 1.37 (25 sites: the document's 20T TG adder) | issue 14 |
+| hu_dfxtp_mstg_1 area / dfxtp_1 | <= 0.875 | 1.20 (22 sites, 24.08 um2) | issue 11 |
+| tpd / kit twin, tt, at the lab's load | <= 1.0 | xor2_1 1.18, inv_1 1.11, nand2_1 1.09, nand3_1 1.09, xor3_tg_1 1.08, a21oi_1 1.08, buf_4 1.07, o21ai_1 1.07, inv_2 1.06, o22ai_1 1.05, nand2_2 1.05, buf_8 1.03, clkbuf_4 1.03, buf_2 1.02, buf_1 1.01, xnor2_1 1.001 | issue 14, reports/cells.md |
+| hu_dfxtp_tspc_1 energy per cycle at 0% activity, every supply / dfxtp_1 | <= 0.5 | 0.71 (57.1 / 80.3 fJ; the cell's own supply alone 0.18) | issue 11, reports/sequentials.md |
+| block core area / the same RTL on sky130hd | <= 0.875 | ccs8 2.11, mult8 1.66, ctrl 1.40, radd8 1.37, counter 1.14, fsm 1.08 (adder16 0.82 met) | issue 12/14, reports/block.md |
+| block worst path at tt / sky130hd | <= 1.0 | ctrl 1.65, adder16 1.10 | issue 12/14, reports/block.md |
+| registered 8-bit adder (radd8) core area | about 2000 um2 (the kit's) | 2414 um2 (1.37x hd's 1764) | issue 12, reports/block.md |
