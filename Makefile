@@ -1,4 +1,4 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/)
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/) | make datasheets
 SHELL := /bin/bash
 LAB   ?= inv
 # row cells (a block's layout places other cells: hu::subcells)
@@ -56,6 +56,7 @@ report:
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
 	@$(MAKE) -s -f block/Makefile report
+	@tclsh lib/hulvet/datasheet.tcl
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches
 .PHONY: sequentials
@@ -65,11 +66,17 @@ sequentials:
 clean:
 	rm -rf build
 
-# a PNG of every built cell, for the datasheets (build/pictures/, not committed)
+# a PNG of every cell with a datasheet (build/pictures/, KLayout, the kit's colours;
+# make datasheets commits the small ones beside their datasheet)
 .PHONY: pictures
-pictures: $(CELLS:%=picture-%)
-picture-%:
-	@mkdir -p build/pictures
-	@tclsh lib/hulvet/build_cell.tcl $* >/dev/null
-	@klayout -b -r lib/klayout/picture.py -rd gds=build/cells/$*/$*.gds -rd png=build/pictures/$*.png \
-	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp && echo build/pictures/$*.png
+pictures:
+	@tclsh lib/hulvet/datasheet.tcl --pictures
+
+# the generated part of every cells/CELL/datasheet.md: picture, pins, truth or state
+# table, measured tt and ss beside the kit twin (lib/hulvet/datasheet.tcl; make report
+# runs it too). check-datasheets: the committed static parts equal a regeneration
+.PHONY: datasheets check-datasheets
+datasheets:
+	@tclsh lib/hulvet/datasheet.tcl
+check-datasheets:
+	@tclsh lib/hulvet/datasheet.tcl --check

@@ -43,7 +43,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor datasheets block:ccs8+radd8 chain library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -235,6 +235,37 @@ proc run_job {job} {
                 lassign [::hv::check_chain] bad msg
                 puts "     $msg"
                 expect {![llength $bad]} [join $bad \n]
+            }]
+        }
+        datasheets {
+            source [file join $::root lib hulvet datasheet.tcl]
+            return [test "every datasheet's generated part (layout picture, pin diagram, truth or state table from the model) equals a regeneration and holds a measured section; a flipped truth-table row, a pin given the wrong direction and a changed picture are each caught" {
+                set cells [::ds::cells]
+                ::ds::pictures $cells
+                set bad {}
+                foreach c $cells { foreach b [::ds::check $c] { lappend bad "$c: $b" } }
+                expect {![llength $bad]} [join $bad \n]
+                puts "     [llength $cells] datasheets equal a regeneration"
+                # damaged copies of one datasheet (the committed files are never touched)
+                set c hu_nand2_1
+                set text [::hv::slurp [::ds::sheet_file $c]]
+                foreach {what from to} {
+                    "a flipped truth-table row" "| 1 | 1 | 0 |" "| 1 | 1 | 1 |"
+                    "pin A given as an output"  "| A | input |" "| A | output |"
+                } {
+                    set damaged [string map [list $from $to] $text]
+                    expect {$damaged ne $text} "the damage '$what' found nothing to change in $c's datasheet"
+                    set found [::ds::check $c $damaged]
+                    expect {[llength $found]} "$what in $c's datasheet was not caught"
+                    puts "     $what: caught ([lindex $found 0])"
+                }
+                set png [::hv::build_dir test datasheet_$c.png]
+                file mkdir [file dirname $png]
+                file copy -force [file join [::hv::cells_dir] $c $c.png] $png
+                set f [open $png ab]; puts -nonewline $f x; close $f
+                set found [::ds::check $c $text $png]
+                expect {[llength $found]} "a changed picture of $c was not caught"
+                puts "     a changed picture: caught ([lindex $found 0])"
             }]
         }
         kitxor {

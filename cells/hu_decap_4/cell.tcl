@@ -2,6 +2,7 @@
 set cell {
     function    {decap: MOS capacitors between the rails, no logic}
     kind        decap
+    kit         sky130_fd_sc_hd__decap_4
     sites       4
     pins {}
 }

@@ -2,6 +2,7 @@
 set cell {
     function    {well tap: p+ tap to VGND, n+ tap in the nwell to VPWR}
     kind        tap
+    kit         sky130_fd_sc_hd__tapvpwrvgnd_1
     sites       2
     pins {}
 }

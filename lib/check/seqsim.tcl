@@ -204,7 +204,10 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     set k 0
     foreach s $samples { lappend meas ".meas tran fs_$k FIND v(f_$q) AT=${s}n"; incr k }
     set tend $stop
-    if {$corner eq "tt_025C_1v80"} {
+    # energy and CLK->Q are graded at tt; a datasheet (opts energy_every_corner 1)
+    # measures them at every corner on the same bench
+    set energy_here [expr {$corner eq "tt_025C_1v80" || [getdef $opts energy_every_corner 0]}]
+    if {$energy_here} {
         # --- energy: 4 warm-up cycles, then 32 measured
         set bits [seq_random_bits [dict get $opts seed] 32 16]
         set warm 4
@@ -262,7 +265,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         incr k
     }
     set fig [dict create ok [expr {![llength $bad]}] bad $bad wall_s [dict get $res _wall_s]]
-    if {$corner eq "tt_025C_1v80"} {
+    if {$energy_here} {
         # h0, h1: D held 0, held 1 (0% activity is their mean); e50: 50%
         foreach n {h0 h1 e50} {
             set e 0.0

@@ -6,16 +6,18 @@
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join [file dirname [info script]] bench.tcl]
 
-proc ::hv::check_tapdc {dir cell {limit 1e-12}} {
+proc ::hv::check_tapdc {dir cell {limit 1e-12} {corner tt_025C_1v80}} {
     set net $dir/${cell}_pex.spice
     set devs [regexp -all -line {^X} [slurp $dir/$cell.spice]]
     # rails shorted together extract as one net: no VPWR-to-VGND path to measure, a FAIL
     set ports [subckt_ports $net $cell]
     # (a tap's rails extract under their body names VPB, VNB: either name counts)
     if {"VPWR" ni $ports && "VPB" ni $ports || "VGND" ni $ports && "VNB" ni $ports} { return [list 0 $devs inf] }
-    set frag [dict create netlist "Vt t_vdd 0 1.8\n[instance t $net $cell [rails_map t t_vdd]]\n" \
+    # (a datasheet reads the same current at every corner, at the corner's VDD)
+    set vdd [expr {$corner eq "tt_025C_1v80" ? 1.8 : [dict get [corner $corner] vdd]}]
+    set frag [dict create netlist "Vt t_vdd 0 $vdd\n[instance t $net $cell [rails_map t t_vdd]]\n" \
         meas [list ".meas tran t_i FIND i(vt) AT=0.9n"] stop 1]
-    set res [run_bench $dir dc tt_025C_1v80 [list $net] [list $frag]]
+    set res [run_bench $dir dc $corner [list $net] [list $frag]]
     set i [expr {abs([dict get $res t_i])}]
     # a decap (record kind decap) may hold devices, each a MOS capacitor: drain and
     # source on one rail, gate on the other

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# make report: every lab's reference next to its kit twin (reports/cells.md), and
-# each cell's datasheet figures (below the "<!-- figures -->" line of its datasheet.md),
-# all measured now by the repo's own flow. One lab per job, in parallel.
+# make report: every lab's reference next to its kit twin (reports/cells.md), measured
+# now by the repo's own flow. One lab per job, in parallel. (Each cell's datasheet
+# figures: lib/hulvet/datasheet.tcl, which make report runs after this.)
 source [file join [file dirname [file normalize [info script]]] base.tcl]
 source [file join $::hv::root lib hulvet grade.tcl]
 source [file join $::hv::root lib hulvet compare.tcl]
@@ -10,24 +10,6 @@ proc lab_figures {name} {
     set lab [::hv::lab $name]
     set rows [::hv::compare_rows $lab ""]
     ::hv::spit [::hv::build_dir report $name.txt] [list $rows]
-}
-
-proc datasheet_figures {lab rows} {
-    set cell [dict get $lab cell]
-    set b [dict get $lab bench]
-    set t "\n## Measured (make report)\n\n"
-    append t "tt_025C_1v80, extracted with R and C, arc [expr {[llength [dict get $lab arc]] ? [join [dict get $lab arc] { -> }] : "none"}], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns. "
-    append t "Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. "
-    append t "The kit cell is extracted and simulated by the same flow.\n\n"
-    append t "| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |\n|---|---|---|---|---|---|\n"
-    foreach r $rows {
-        set r [::hv::fmt_row $r]
-        if {[lindex $r 0] eq "reference"} { lset r 0 $cell }
-        append t "| [join $r { | }] |\n"
-    }
-    set lib [file join [::hv::cells_dir] $cell ${cell}__tt_025C_1v80.lib]
-    if {[file exists $lib]} { append t "\nTiming and power over 7 slews x 7 loads: ${cell}__tt_025C_1v80.lib and ${cell}__ss_100C_1v60.lib (make views).\n" }
-    return $t
 }
 
 if {[lindex $argv 0] eq "--lab"} { lab_figures [lindex $argv 1]; exit 0 }
@@ -50,14 +32,6 @@ foreach l $labs {
     set kit [::hv::fmt_row [lindex $rows end]]
     lset kit 0 [string map {sky130_fd_sc_hd__ {}} [lindex $kit 0]]
     append md "| $l | [dict get $lab cell] | [join $ours { | }] | [join $kit { | }] |\n"
-    set ds [file join [::hv::cells_dir] [dict get $lab cell] datasheet.md]
-    if {[file exists $ds]} {
-        set text [::hv::slurp $ds]
-        set cut [string first "<!-- figures -->" $text]
-        if {$cut >= 0} {
-            ::hv::spit $ds "[string range $text 0 [expr {$cut + 15}]]\n[datasheet_figures $lab $rows]"
-        }
-    }
 }
 append md "\n## Characterization wall time (ngspice, one session per cell and corner, from the last make views, make ref or make test on this machine, so times under whatever else ran: hu_inv_1 alone takes about 1.4 s per corner, hu_nand2_1 4 s)\n\n"
 append md "| cell | [join [dict keys $::T::corners] { s | }] s |\n|---|[string repeat ---| [dict size $::T::corners]]\n"

@@ -127,20 +127,5 @@ foreach c [seq_cells] {
             [expr {$v <= $lim ? "yes" : "no (UNMET.md)"}]]
     }
 }
-# each cell's datasheet: its row and its twin's, below "<!-- figures -->"
-set head [lindex [split $md \n] [lsearch [split $md \n] "| cell | area*"]]
-foreach c [seq_cells] {
-    set ds [file join [::hv::cells_dir] $c datasheet.md]
-    if {![file exists $ds] || ![dict exists $rows $c]} continue
-    set text [::hv::slurp $ds]
-    set cut [string first "<!-- figures -->" $text]
-    if {$cut < 0} continue
-    set lines [split $md \n]
-    set lines [lrange $lines 0 [lsearch $lines "## Targets*"]]
-    set mine [lsearch -all -inline -regexp $lines "^\\| ($c|[dict get [::hv::cell_record $c] kit])( |\\|)"]
-    set t "\n## Measured (make report, make sequentials)\n\nThe same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).\n\n"
-    append t "$head\n|---|---|---|---|---|---|---|---|---|---|\n[join $mine \n]\n"
-    ::hv::spit $ds "[string range $text 0 [expr {$cut + 15}]]\n$t"
-}
 ::hv::spit [file join $::hv::root reports sequentials.md] $md
 puts "reports/sequentials.md"
