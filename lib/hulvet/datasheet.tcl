@@ -23,6 +23,9 @@
 #   tclsh lib/hulvet/datasheet.tcl CELL ...         those cells, all sections
 #   tclsh lib/hulvet/datasheet.tcl --static [CELL ...]  pictures, pins, function; the
 #                                                   measured section kept as committed
+#   tclsh lib/hulvet/datasheet.tcl --render [CELL ...]  as --static, and the measured section
+#                                                   written again from the last measurement
+#                                                   in build/datasheet/ (none is re-run)
 #   tclsh lib/hulvet/datasheet.tcl --check [CELL ...]   committed static sections and
 #                                                   pictures equal a regeneration; exit 1 on FAIL
 #   tclsh lib/hulvet/datasheet.tcl --pictures [CELL ...]  build/pictures/CELL.png only
@@ -31,6 +34,7 @@ source [file join $::hv::root lib hulvet grade.tcl]
 source [file join $::hv::root lib hulvet compare.tcl]
 source [file join $::hv::root lib check slice.tcl]
 source [file join $::hv::root lib check tapdc.tcl]
+source [file join $::hv::root lib hulvet datasheet_measure.tcl]
 
 namespace eval ::ds {
     # a picture is committed beside its datasheet when at most this size
@@ -134,7 +138,7 @@ proc ::ds::pin_section {cell} {
     set H $::T::row_h
     if {![llength $pins]} {
         append t "No signal pin: VPWR and VGND are the met1 rails (y 0 and [fmt2 $H] um, 0.48 um wide), VPB and VNB the nwell and pwell bodies.\n"
-        append t "Outline [dict get $rec sites] sites: [fmt2 $w] x [fmt2 $H] um.\n"
+        append t "Outline: [dict get $rec sites] [expr {[dict get $rec sites] == 1 ? "site" : "sites"}], [fmt2 $w] x [fmt2 $H] um.\n"
         return $t
     }
     # the li1 grid: x = 0.17 + 0.34 i inside the cell, y = 0.17 + 0.34 j, j = 1..5
@@ -144,7 +148,7 @@ proc ::ds::pin_section {cell} {
     for {set j 5} {$j >= 1} {incr j -1} { lappend ys [fmt2 [expr {0.17 + 0.34 * $j}]] }
     set at {}
     foreach {n d x y} $pins { dict lappend at "[fmt2 $x] [fmt2 $y]" $n }
-    set cw [expr {max(4, [tcl::mathfunc::max {*}[lmap {n d x y} $pins {string length $n}]]) + 1}]
+    set cw [expr {[tcl::mathfunc::max {*}[lmap s [concat $xs [lmap {n d x y} $pins {set n}]] {string length $s}]] + 1}]
     set line [string repeat = [expr {$cw * [llength $xs]}]]
     set d "y um \\ x um [string trimright [join [lmap x $xs {format %-${cw}s $x}] {}]]\n"
     append d [format "%-11s %s VPWR (met1 rail)\n" [fmt2 $H] $line]
@@ -322,166 +326,8 @@ proc ::ds::function_section {cell} {
     }
 }
 
-# ---------------------------------------------------------------- measured
-# Each unit is measured in its own folder, on copies of the extracted netlists
-# (the kit's twins are shared between labs with different benches).
-proc ::ds::workdir {unit who dir cell} {
-    set wd [::hv::build_dir datasheet [string map {: _} $unit] $who]
-    file delete -force $wd; file mkdir $wd
-    foreach f [list $cell.mag ${cell}_pex.spice $cell.spice] {
-        if {[file exists $dir/$f]} { file copy $dir/$f $wd/$f }
-    }
-    return $wd
-}
-
-proc ::ds::corners {} { dict keys $::T::corners }
-
-# logic and tie: the lab's arc on its bench (::hv::measure), ours and the twin
-proc ::ds::measure_logic {unit lab} {
-    set cell [dict get $lab cell]
-    set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
-    set kit [dict get $lab kit]
-    set todo [list $cell [workdir $unit ours $rd $cell] $cell {}]
-    if {$kit ne ""} { lappend todo $kit [workdir $unit kit [::hv::kit_dir $kit] $kit] $kit [dict get $lab kit_pins] }
-    set rows {}
-    foreach corner [corners] {
-        foreach {who dir c pm} $todo {
-            set f [::hv::measure $lab $dir $c $corner "" $pm]
-            lappend rows [dict merge $f [dict create corner $corner who $who area [::hv::cell_area $dir/$c.mag]]]
-        }
-    }
-    return $rows
-}
-
-# clocked cells: lib/check/seqsim.tcl's bench of the lab, energy at every corner
-proc ::ds::measure_seq {unit lab} {
-    set cell [dict get $lab cell]
-    set b [dict merge [dict get $lab bench] {energy_every_corner 1}]
-    set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
-    set kit [dict get $lab kit]
-    set vfile [file join [::hv::cells_dir] $cell $cell.v]
-    set pm {}
-    foreach {a k} [dict get $lab kit_pins] { dict set pm $a $k }
-    set todo [list $cell [workdir $unit ours $rd $cell] $cell {} $kit [workdir $unit kit [::hv::kit_dir $kit] $kit] $kit $pm]
-    set rows {}
-    foreach corner [corners] {
-        foreach {who dir c p} $todo {
-            set f [::hv::seq_measure $dir $c $corner $b $vfile $p [::hv::seq_pins $cell]]
-            lappend rows [dict merge $f [dict create corner $corner who $who area [::hv::cell_area $dir/$c.mag]]]
-        }
-    }
-    return $rows
-}
-
-# the pulse lab: the pair (pgen + latch) as a flop, and the kit flop it replaces
-proc ::ds::measure_pulse {unit lab} {
-    dict set lab bench [dict merge [dict get $lab bench] {energy_every_corner 1}]
-    set b [dict get $lab bench]
-    set rd [::hv::ensure_ref hu_pgen_1]; ::hv::check_ext $rd hu_pgen_1
-    set wd [workdir $unit ours $rd hu_pgen_1]
-    set fig [::hv::pulse_measure $lab $wd]
-    set area [expr {[::hv::cell_area $rd/hu_pgen_1.mag] + [::hv::cell_area [::hv::ensure_ref [dict get $lab partner]]/[dict get $lab partner].mag]}]
-    set kit sky130_fd_sc_hd__dfxtp_1
-    set kd [workdir $unit kit [::hv::kit_dir $kit] $kit]
-    set rows {}
-    foreach corner [corners] {
-        lappend rows [dict merge [dict get $fig $corner] [dict create corner $corner who "hu_pgen_1 + [dict get $lab partner]" area $area]]
-        set f [::hv::seq_measure $kd $kit $corner $b [::hv::pulse_pair_model] {} {CLK D Q {}}]
-        lappend rows [dict merge $f [dict create corner $corner who $kit area [::hv::cell_area $kd/$kit.mag]]]
-    }
-    list $rows [dict get $fig margin]
-}
-
-# a block: its lab's worst case (lib/check/slice.tcl), the kit-cell adder beside it
-proc ::ds::measure_block {unit lab} {
-    set cell [dict get $lab cell]
-    set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
-    set vfile [file join [::hv::cells_dir] $cell $cell.v]
-    set kitnet [file join [dict get $lab dir] [dict get $lab kit].spice]
-    set rows {}
-    foreach corner [corners] {
-        set f [::hv::slice_worst $rd/${cell}_pex.spice $cell $vfile $corner]
-        lappend rows [dict merge $f [dict create corner $corner who $cell area [::hv::cell_area $rd/$cell.mag]]]
-        set f [::hv::slice_worst $kitnet [dict get $lab kit] $vfile $corner]
-        lappend rows [dict merge $f [dict create corner $corner who "[dict get $lab kit] (kit cells)" area [lindex [::hv::slice_cell_area $kitnet] 0]]]
-    }
-    return $rows
-}
-
-# tap, fill, decap: the current between the rails (and a decap's capacitance),
-# ours and the record's kit twin, extracted alike
-proc ::ds::measure_nologic {cell} {
-    set rec [::hv::cell_record $cell]
-    set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
-    set todo [list $cell [workdir cell:$cell ours $rd $cell]]
-    set kit [::hv::getdef $rec kit ""]
-    if {$kit ne ""} { lappend todo $kit [workdir cell:$cell kit [::hv::kit_dir $kit] $kit] }
-    set rows {}
-    foreach corner [corners] {
-        foreach {who dir} $todo {
-            lassign [::hv::check_tapdc $dir $who 1e-12 $corner] ok devs i
-            set r [dict create corner $corner who $who area [::hv::cell_area $dir/$who.mag] devices $devs rail_a $i]
-            if {[dict get $rec kind] eq "decap"} { dict set r cap_ff [decap_cap $dir $who $corner] }
-            lappend rows $r
-        }
-    }
-    return $rows
-}
-
-# a decap's capacitance between the rails: the charge of a 0 -> VDD ramp of VPWR
-# over VDD (as cells/hu_decap_4/measure_cap.tcl's C_avg)
-proc ::ds::decap_cap {dir cell corner} {
-    set net $dir/${cell}_pex.spice
-    set vdd [dict get [::hv::corner $corner] vdd]
-    set nl "Vfull f_vdd 0 PWL(0 0 0.5n 0 1.5n $vdd)\n[::hv::instance f $net $cell [::hv::rails_map f f_vdd]]\n"
-    set res [::hv::run_bench $dir decap_cap $corner [list $net] [list [dict create netlist $nl meas [list ".meas tran q_full INTEG i(vfull) FROM=0.5n TO=3n"] stop 3]]]
-    expr {abs([dict get $res q_full]) / $vdd * 1e15}
-}
-
-proc ::ds::measure_unit {unit} {
-    lassign [split $unit :] what name
-    if {$what eq "cell"} { return [dict create kind nologic rows [measure_nologic $name]] }
-    set lab [::hv::lab $name]
-    if {[dict exists $lab block]} { return [dict create kind block rows [measure_block $unit $lab]] }
-    if {[::hv::lab_is_seq $lab]} { return [dict create kind seq rows [measure_seq $unit $lab]] }
-    if {[::hv::lab_is_pulse $lab]} {
-        lassign [measure_pulse $unit $lab] rows margin
-        return [dict create kind pulse rows $rows margin $margin]
-    }
-    dict create kind logic rows [measure_logic $unit $lab]
-}
-
-proc ::ds::unit_file {unit} { ::hv::build_dir datasheet [string map {: _} $unit].txt }
-
-# The key of everything a unit's figures depend on: the builds of its cells, of the
-# input drivers and of a block's subcells (their build keys: layout, record,
-# template, drawing code), its Verilog models, its lab and bench, the kit twin's
-# layout and the measuring code. A unit whose key is unchanged is not re-measured.
-proc ::ds::unit_key {unit} {
-    lassign [split $unit :] what name
-    set files [glob [file join $::hv::root lib check *.tcl] [file join $::hv::root lib hulvet *.tcl] [file join $::hv::root tech *.tcl]]
-    if {$what eq "cell"} {
-        set cells [list $name]; set kits [list [::hv::getdef [::hv::cell_record $name] kit ""]]
-    } else {
-        set lab [::hv::lab $name]
-        set cells [dict get $lab cells]; set kits [list [::hv::getdef $lab kit ""]]
-        lappend files {*}[glob -type f [file join [dict get $lab dir] *]]
-        if {[::hv::lab_is_pulse $lab]} { lappend kits sky130_fd_sc_hd__dfxtp_1 }
-    }
-    set builds {}
-    foreach c [concat $cells hu_inv_1 hu_buf_2 hu_dfxtp_mstg_1] {
-        set v [file join [::hv::cells_dir] $c $c.v]
-        if {[file exists $v]} { lappend files $v }
-        lappend builds [::hv::slurp [file join [::hv::ensure_ref $c] build.key]]
-    }
-    foreach k $kits {
-        set m [::hv::pdk]/libs.ref/sky130_fd_sc_hd/mag/$k.mag
-        if {[file exists $m]} { lappend files $m }
-    }
-    ::hv::hash [list [::hv::files_key $files] $builds]
-}
-
-proc ::ds::f {v fmt} { expr {$v eq "" || $v eq "-" ? "-" : [format $fmt $v]} }
+# (if, not expr: expr would turn "5.00" back into the number 5.0)
+proc ::ds::f {v fmt} { if {$v eq "" || $v eq "-"} { return - }; format $fmt $v }
 
 # a row's verdict of the function at its corner, if it failed
 proc ::ds::who {r} {
@@ -492,15 +338,22 @@ proc ::ds::who {r} {
 }
 
 proc ::ds::measured_section {cell m} {
+    set t [measured_tables $cell $m]
+    set libs [lsort [glob -nocomplain -tails -directory [file join [::hv::cells_dir] $cell] ${cell}__*.lib]]
+    if {[llength $libs]} { append t "\nTiming and power over 7 slews x 7 loads at each corner: [join $libs {, }] (make views).\n" }
+    return $t
+}
+
+proc ::ds::measured_tables {cell m} {
     set rows [dict get $m rows]
     set k [dict get $m kind]
     set t "## Measured at tt and ss (make datasheets)\n\n"
     switch -- $k {
         logic {
-            set lab [::hv::cell_lab_of $cell]
+            set lab [expr {[dict exists $m lab] ? [dict get $m lab] : [lab_of $cell]}]
             set b [dict get $lab bench]
             set arc [dict get $lab arc]
-            append t "Lab [dict get $lab name]'s bench (labs/[dict get $lab name]/bench.tcl), each cell extracted with R and C by the same Magic flow: "
+            append t "Lab [dict get $lab name]'s bench (labs/[file tail [dict get $lab dir]]/bench.tcl), each cell extracted with R and C by the same Magic flow: "
             if {[llength $arc]} {
                 append t "arc [join $arc { -> }], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns; every input driven by an inverter (hu_inv_1, extracted): "
                 append t "tpd from the driver's input (rise and fall averaged), energy per transition from every supply (the drivers' included), input cap the pin's gate charge alone; leakage the mean over the input states (lib/check/energy.tcl, sim.tcl).\n\n"
@@ -509,12 +362,12 @@ proc ::ds::measured_section {cell m} {
             }
             append t "| corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |\n|---|---|---|---|---|---|---|\n"
             foreach r $rows {
-                append t "| [dict get $r corner] | [who $r] | [f [dict get $r area] %.2f] | [f [::hv::getdef $r cin_ff -] %.2f] | [f [::hv::getdef $r tpd_ps -] %.1f] | [f [::hv::getdef $r energy_fj -] %.2f] | [f [::hv::getdef $r leak_pw -] %.2f] |\n"
+                append t "| [dict get $r corner] | [who $r] | [f [dict get $r area] %.2f] | [f [::hv::getdef $r cin_ff -] %.2f] | [f [::hv::getdef $r tpd_ps -] %.1f] | [f [::hv::getdef $r energy_fj -] %.2f] | [f [::hv::getdef $r leak_pw -] %.3g] |\n"
             }
             append t [ratios $rows {area tpd_ps energy_fj leak_pw} {area tpd energy leakage}]
         }
         seq - pulse {
-            set lab [::hv::cell_lab_of $cell]
+            set lab [expr {[dict exists $m lab] ? [dict get $m lab] : [lab_of $cell]}]
             set b [dict get $lab bench]
             append t "Lab [dict get $lab name]'s bench (lib/check/seqsim.tcl): [dict get $b period_ns] ns clock through hu_buf_2, D through hu_inv_1, [dict get $b load_ff] fF on Q, each cell extracted with R and C by the same Magic flow. "
             append t "CLK->Q at the cell's pins (mean of Q's first rise and fall); energy per clock cycle over 32 cycles after 4 warm-up cycles, 0% data activity (mean of D held 0 and held 1) and 50% (seed [dict get $b seed]), \"all\" from every supply (the cell's, the drivers' and the sources driving them), \"cell\" its own supply alone; "
@@ -532,14 +385,14 @@ proc ::ds::measured_section {cell m} {
             append t "\nSetup and hold (tt, by bisection): reports/sequentials.md and the committed Liberty.\n"
         }
         block {
-            set lab [::hv::cell_lab_of $cell]
+            set lab [expr {[dict exists $m lab] ? [dict get $m lab] : [lab_of $cell]}]
             set sb [::hv::slice_bench]
             append t "Lab [dict get $lab name]'s worst case (lib/check/slice.tcl, labs/[dict get $lab name]/bench.tcl): A=F B=1 CIN=0 and back, period T = [dict get $sb worst_T_ns] ns, [dict get $sb load_ff] fF on every output, at each corner's own VDD; "
             append t "tp the larger of COUT's and the slowest sum's (tPLH + tPHL)/2, Pav = VDD/T x the supply charge over T, PDP = Pav x tp, EDP = PDP x tp. "
             append t "Ours extracted with R and C; [dict get $lab kit] is the same adder of sky130_fd_sc_hd cells as a schematic (no parasitics), as in reports/ccs4.md.\n\n"
-            append t "| corner | adder | area um2 | tPLH ps | tPHL ps | tp ps (output) | E/cycle fJ | Pav uW | PDP J | EDP Js |\n|---|---|---|---|---|---|---|---|---|---|\n"
+            append t "| corner | adder | area um2 | tPLH ps (that output) | tPHL ps | tp ps (output) | E/cycle fJ | Pav uW | PDP J | EDP Js |\n|---|---|---|---|---|---|---|---|---|---|\n"
             foreach r $rows {
-                append t "| [dict get $r corner] | [who $r] | [f [dict get $r area] %.2f] | [f [dict get $r COUT_tplh_ps] %.1f] | [f [dict get $r COUT_tphl_ps] %.1f] | [f [dict get $r tp_ps] %.1f] ([dict get $r tp_output]) | [f [dict get $r energy_fj] %.1f] | [f [dict get $r pav_uw] %.2f] | [f [dict get $r pdp_j] %.3e] | [f [dict get $r edp_js] %.3e] |\n"
+                append t "| [dict get $r corner] | [who $r] | [f [dict get $r area] %.2f] | [f [dict get $r [dict get $r tp_output]_tplh_ps] %.1f] | [f [dict get $r [dict get $r tp_output]_tphl_ps] %.1f] | [f [dict get $r tp_ps] %.1f] ([dict get $r tp_output]) | [f [dict get $r energy_fj] %.1f] | [f [dict get $r pav_uw] %.2f] | [f [dict get $r pdp_j] %.3e] | [f [dict get $r edp_js] %.3e] |\n"
             }
             append t [ratios $rows {area tp_ps energy_fj} {area tp energy}]
         }
@@ -550,7 +403,7 @@ proc ::ds::measured_section {cell m} {
             append t ". The kit twin is the record's `kit`.\n\n"
             append t "| corner | cell | area um2 | devices | rail current A |[expr {$decap ? " C fF | C per area fF/um2 |" : ""}]\n|---|---|---|---|---|[expr {$decap ? "---|---|" : ""}]\n"
             foreach r $rows {
-                append t "| [dict get $r corner] | [dict get $r who] | [f [dict get $r area] %.2f] | [dict get $r devices] | [expr {[dict get $r rail_a] eq "inf" ? "shorted" : [format %.3g [dict get $r rail_a]]}] |"
+                append t "| [dict get $r corner] | [dict get $r who] | [f [dict get $r area] %.2f] | [dict get $r devices] | [if {[dict get $r rail_a] eq "inf"} { list shorted } else { format %.3g [dict get $r rail_a] }] |"
                 if {$decap} { append t " [f [dict get $r cap_ff] %.2f] | [format %.2f [expr {[dict get $r cap_ff] / [dict get $r area]}]] |" }
                 append t "\n"
             }
@@ -567,7 +420,8 @@ proc ::ds::ratios {rows keys names} {
         if {[dict get $a corner] ne [dict get $b corner]} continue
         set vals [lmap k $keys {
             set x [::hv::getdef $a $k ""]; set y [::hv::getdef $b $k ""]
-            expr {$x eq "" || $y eq "" || $x eq "-" || $y eq "-" || $y == 0 ? "-" : [format %.2f [expr {$x / $y}]]}
+            if {$x eq "" || $y eq "" || $x eq "-" || $y eq "-" || $y == 0} { set v - } else { set v [format %.2f [expr {$x / $y}]] }
+            set v
         }]
         append t "| [dict get $a corner] | [dict get $a who] / [dict get $b who] | [join $vals { | }] |\n"
     }
@@ -683,8 +537,9 @@ if {[info script] eq $::argv0} {
             foreach c $cells {
                 set u [::ds::unit $c]
                 if {$u ni $units} { lappend units $u }
+                set kit [::hv::getdef [::hv::cell_record $c] kit ""]
                 set lab [::hv::cell_lab_of $c]
-                set kit [expr {$lab eq "" ? [::hv::getdef [::hv::cell_record $c] kit ""] : [::hv::getdef $lab kit ""]}]
+                if {$lab ne ""} { set kit [::hv::getdef $lab kit ""] }
                 if {$kit ne "" && [string match sky130_fd_sc_hd__* $kit] && $kit ni $kits} { lappend kits $kit }
             }
             if {"sky130_fd_sc_hd__dfxtp_1" ni $kits && [lsearch $units lab:pulse_latch] >= 0} { lappend kits sky130_fd_sc_hd__dfxtp_1 }
@@ -692,10 +547,15 @@ if {[info script] eq $::argv0} {
             set prep [concat [lmap c $cells {list tclsh [info script] --prepare cell $c}] [lmap k $kits {list tclsh [info script] --prepare kit $k}]]
             ::hv::pool $prep {apply {{cmd text clean} { if {[string trim $text] ne ""} { puts -nonewline $text } }}}
             ::hv::pool [lmap u $units {list tclsh [info script] --measure $u}] {apply {{cmd text clean} { puts -nonewline $text }}}
+        }
+        if {$mode in {all render}} {
+            # render: the measured sections again from the last measurements in
+            # build/datasheet/ (after a change to the page layout only)
+            set failed {}
             foreach c $cells {
                 set f [::ds::unit_file [::ds::unit $c]]
-                if {![file exists $f]} { lappend failed $c; continue }
                 # (a unit whose measuring failed has deleted its old figures)
+                if {![file exists $f]} { lappend failed $c; continue }
                 dict set measured $c [::ds::measured_section $c [::hv::slurp $f]]
             }
         }

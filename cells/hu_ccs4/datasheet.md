@@ -23,7 +23,7 @@ cells and the document's figures: reports/ccs4.md (make report).
 
 ![hu_ccs4 layout](../../build/pictures/hu_ccs4.png)
 
-build/pictures/hu_ccs4.png (larger than the 40 KB a committed picture may be: `make pictures` draws it): KLayout, the kit's layer colours (sky130A.lyp), nwell, diff, tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, via3, met4; 120 pixels per um.
+build/pictures/hu_ccs4.png (larger than the 48 KB a committed picture may be: `make pictures` draws it): KLayout, the kit's layer colours (sky130A.lyp), nwell, diff, tap, poly, licon, li1, mcon, met1, via, met2, via2, met3, via3, met4; 120 pixels per um.
 
 ## Pins
 
@@ -50,7 +50,7 @@ From the lab's pin plan (labs/ccs4/pins.txt): each pin is a port label on its la
 
 ## Truth table
 
-Every input vector of the Verilog model (hu_ccs4.v) run in Icarus (lib/check/truth.tcl): the function the extracted layout is checked against at tt and ss.
+Every input vector of the Verilog model (hu_ccs4.v) run in Icarus (lib/check/truth.tcl): the function the extracted layout is checked against.
 
 <details><summary>512 rows</summary>
 
@@ -573,4 +573,18 @@ Every input vector of the Verilog model (hu_ccs4.v) run in Icarus (lib/check/tru
 
 <!-- measured -->
 
+## Measured at tt and ss (make datasheets)
 
+Lab ccs4's worst case (lib/check/slice.tcl, labs/ccs4/bench.tcl): A=F B=1 CIN=0 and back, period T = 8 ns, 4 fF on every output, at each corner's own VDD; tp the larger of COUT's and the slowest sum's (tPLH + tPHL)/2, Pav = VDD/T x the supply charge over T, PDP = Pav x tp, EDP = PDP x tp. Ours extracted with R and C; kit_ccs4 is the same adder of sky130_fd_sc_hd cells as a schematic (no parasitics), as in reports/ccs4.md.
+
+| corner | adder | area um2 | tPLH ps (that output) | tPHL ps | tp ps (output) | E/cycle fJ | Pav uW | PDP J | EDP Js |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | hu_ccs4 | 319.68 | 1025.1 | 1153.3 | 1089.2 (S3) | 515.6 | 64.45 | 7.020e-14 | 7.646e-23 |
+| tt_025C_1v80 | kit_ccs4 (kit cells) | 262.75 | 472.4 | 941.1 | 706.8 (COUT) | 359.8 | 44.97 | 3.178e-14 | 2.246e-23 |
+| ss_100C_1v60 | hu_ccs4 | 319.68 | 1683.5 | 1990.3 | 1836.9 (S3) | 410.3 | 51.29 | 9.421e-14 | 1.731e-22 |
+| ss_100C_1v60 | kit_ccs4 (kit cells) | 262.75 | 774.8 | 1575.5 | 1175.2 (COUT) | 281.7 | 35.21 | 4.138e-14 | 4.863e-23 |
+
+| corner | ratio to the kit twin | area | tp | energy |
+|---|---|---|---|---|
+| tt_025C_1v80 | hu_ccs4 / kit_ccs4 (kit cells) | 1.22 | 1.54 | 1.43 |
+| ss_100C_1v60 | hu_ccs4 / kit_ccs4 (kit cells) | 1.22 | 1.56 | 1.46 |
