@@ -172,9 +172,15 @@ proc ::ds::pin_section {cell} {
 # most significant column, from lib/check/truth.tcl's vectors.
 proc ::ds::truth_section {cell vfile} {
     set dir [::hv::build_dir datasheet $cell]; file mkdir $dir
-    lassign [::hv::truth_table $vfile $cell $dir] ins outs rows
-    set n [llength $ins]
     set t "## Truth table\n\n"
+    # a wide block (a 16-bit adder has 33 inputs) is not enumerated: its model's equations
+    set n [llength [dict get [::hv::verilog_ports $vfile $cell] inputs]]
+    if {$n > 12} {
+        append t "[expr {1 << $n}] input vectors, too many to list: the Verilog model's function ($cell.v), which the extracted layout is checked against:\n\n```\n"
+        foreach {- a} [regexp -all -inline -line {^\s*(assign\s.*)$} [::hv::slurp $vfile]] { append t "[string trim $a]\n" }
+        return "$t```\n"
+    }
+    lassign [::hv::truth_table $vfile $cell $dir] ins outs rows
     append t "Every input vector of the Verilog model ($cell.v) run in Icarus (lib/check/truth.tcl): the function the extracted layout is checked against.\n\n"
     if {!$n} {
         append t "No input.\n\n| [join $outs { | }] |\n|[string repeat ---| [llength $outs]]\n"
@@ -377,7 +383,12 @@ proc ::ds::measured_tables {cell m} {
             }
             append t "| corner | cell | area um2 | CLK->Q ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | holds for a period of (ss) |\n|---|---|---|---|---|---|---|---|---|\n"
             foreach r $rows {
-                set held [expr {[dict get $r corner] eq "ss_100C_1v60" ? ([::hv::getdef $r held_ns ""] eq "" ? "lost at 10 ns" : "[dict get $r held_ns] ns") : ""}]
+                set longest [tcl::mathfunc::min [lindex $::hv::seq_periods_ns end] [::hv::getdef $b margin_max_ns 1e9]]
+                set held ""
+                if {[dict get $r corner] eq "ss_100C_1v60"} {
+                    set h [::hv::getdef $r held_ns ""]
+                    set held [expr {$h eq "" ? "lost at 10 ns" : ($h >= $longest ? ">= $h ns (the longest tried)" : "$h ns")}]
+                }
                 append t "| [dict get $r corner] | [who $r] | [f [dict get $r area] %.2f] | [f [::hv::getdef $r clkq_ps -] %.0f] | [f [::hv::getdef $r e0_fj -] %.1f] | [f [::hv::getdef $r e50_fj -] %.1f] | [f [::hv::getdef $r e0_cell_fj -] %.1f] | [f [::hv::getdef $r e50_cell_fj -] %.1f] | $held |\n"
             }
             append t [ratios $rows {area clkq_ps e0_fj e50_fj} {area CLK->Q {E 0%} {E 50%}}]
@@ -502,6 +513,13 @@ if {[info script] eq $::argv0} {
                 if {$what eq "kit"} { ::hv::kit_dir $name } else { ::hv::check_ext [::hv::ensure_ref $name] $name }
                 exit 0
             }
+            seqsession {
+                # one session of a clocked cell's measurement (run in parallel by --measure)
+                lassign $argv unit who corner part
+                file delete [::ds::session_file $unit $who $corner $part]
+                ::ds::seq_session $unit $who $corner $part
+                exit 0
+            }
             measure {
                 set unit [lindex $argv 0]
                 set key [::ds::unit_key $unit]
@@ -543,6 +561,14 @@ if {[info script] eq $::argv0} {
                 if {$kit ne "" && [string match sky130_fd_sc_hd__* $kit] && $kit ni $kits} { lappend kits $kit }
             }
             if {"sky130_fd_sc_hd__dfxtp_1" ni $kits && [lsearch $units lab:pulse_latch] >= 0} { lappend kits sky130_fd_sc_hd__dfxtp_1 }
+            # the longest first (clocked and pulse benches, blocks: tens of minutes on a
+            # loaded machine), so the short ones fill in around them
+            set long {}; set short {}
+            foreach u $units {
+                set c [lindex [lmap c $cells {expr {[::ds::unit $c] eq $u ? $c : [continue]}}] 0]
+                if {[::ds::kind $c] in {seq latch pgen block}} { lappend long $u } else { lappend short $u }
+            }
+            set units [concat $long $short]
             set failed {}
             set prep [concat [lmap c $cells {list tclsh [info script] --prepare cell $c}] [lmap k $kits {list tclsh [info script] --prepare kit $k}]]
             ::hv::pool $prep {apply {{cmd text clean} { if {[string trim $text] ne ""} { puts -nonewline $text } }}}

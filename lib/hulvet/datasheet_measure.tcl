@@ -34,23 +34,72 @@ proc ::ds::measure_logic {unit lab} {
 }
 
 # clocked cells: lib/check/seqsim.tcl's bench of the lab, energy at every corner
+# clocked cells: lib/check/seqsim.tcl's bench of the lab at every corner, ours and
+# the twin, each session its own process (in parallel). At tt one session holds the
+# function and the energy; at another corner the energy runs in a session of its
+# own (margin sweep off) and the function with the hold-period sweep in another: in
+# one transient the energy copies ride along the sweep's 100 us and made the TSPC
+# flop's ss session take over 17 CPU minutes instead of 16 s.
 proc ::ds::measure_seq {unit lab} {
-    set cell [dict get $lab cell]
-    set b [dict merge [dict get $lab bench] {energy_every_corner 1}]
-    set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
-    set kit [dict get $lab kit]
-    set vfile [file join [::hv::cells_dir] $cell $cell.v]
-    set pm {}
-    foreach {a k} [dict get $lab kit_pins] { dict set pm $a $k }
-    set todo [list $cell [workdir $unit ours $rd $cell] $cell {} $kit [workdir $unit kit [::hv::kit_dir $kit] $kit] $kit $pm]
+    set jobs {}
+    foreach corner [corners] {
+        foreach who {ours kit} {
+            if {$corner eq "tt_025C_1v80"} { lappend jobs [list $who $corner all] } else { lappend jobs [list $who $corner energy] [list $who $corner margin] }
+        }
+    }
+    set ::ds::session_log ""
+    ::hv::pool [lmap j $jobs {list tclsh [file join $::hv::root lib hulvet datasheet.tcl] --seqsession $unit {*}$j}] \
+        {apply {{cmd text clean} { append ::ds::session_log $text }}}
     set rows {}
     foreach corner [corners] {
-        foreach {who dir c p} $todo {
-            set f [::hv::seq_measure $dir $c $corner $b $vfile $p [::hv::seq_pins $cell]]
-            lappend rows [dict merge $f [dict create corner $corner who $who area [::hv::cell_area $dir/$c.mag]]]
+        foreach who {ours kit} {
+            set parts [expr {$corner eq "tt_025C_1v80" ? {all} : {margin energy}}]
+            set r {}
+            foreach part $parts {
+                set f [session_file $unit $who $corner $part]
+                if {![file exists $f]} { ::hv::fail "the $who $corner $part session of $unit measured nothing: $::ds::session_log" }
+                set s [::hv::slurp $f]
+                if {$r eq ""} { set r $s; continue }
+                # the energy session adds its energy and CLK->Q; both verdicts count
+                foreach k {clkq_ps e0_fj e50_fj e0_cell_fj e50_cell_fj h0_fj h1_fj e50_fj h0_cell_fj h1_cell_fj e50_cell_fj} {
+                    if {[dict exists $s $k]} { dict set r $k [dict get $s $k] }
+                }
+                dict set r ok [expr {[dict get $r ok] && [dict get $s ok]}]
+                dict set r bad [concat [dict get $r bad] [dict get $s bad]]
+            }
+            lappend rows $r
         }
     }
     return $rows
+}
+
+proc ::ds::session_file {unit who corner part} {
+    ::hv::build_dir datasheet [string map {: _} $unit] ${who}_${corner}_$part.row
+}
+
+# One session of a clocked cell's unit: who ours|kit, part all|energy|margin.
+proc ::ds::seq_session {unit who corner part} {
+    lassign [split $unit :] what name
+    set lab [expr {$what eq "lab" ? [::hv::lab $name] : [lab_of $name]}]
+    set cell [dict get $lab cell]
+    set b [dict get $lab bench]
+    switch -- $part {
+        all    { set b [dict merge $b {energy_every_corner 1}] }
+        energy { set b [dict merge $b {energy_every_corner 1 margin_max_ns 0}] }
+    }
+    set vfile [file join [::hv::cells_dir] $cell $cell.v]
+    if {$who eq "ours"} {
+        set rd [::hv::ensure_ref $cell]; ::hv::check_ext $rd $cell
+        set c $cell; set pm {}
+    } else {
+        set c [dict get $lab kit]; set rd [::hv::kit_dir $c]
+        set pm {}
+        foreach {a k} [dict get $lab kit_pins] { dict set pm $a $k }
+    }
+    set dir [workdir $unit ${who}_${corner}_$part $rd $c]
+    set f [::hv::seq_measure $dir $c $corner $b $vfile $pm [::hv::seq_pins $cell]]
+    set f [dict merge $f [dict create corner $corner who $c area [::hv::cell_area $dir/$c.mag]]]
+    ::hv::spit [session_file $unit $who $corner $part] $f
 }
 
 # the pulse lab: the pair (pgen + latch) as a flop, and the kit flop it replaces

@@ -108,11 +108,64 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and, last, `make datasheets` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
-| `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
+| `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
+| `make datasheets` | regenerates the generated part of every `cells/CELL/datasheet.md` (see Datasheets); `make report` runs it too; `make check-datasheets` checks the committed static parts alone |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
+
+## Datasheets
+
+Every folder of `cells/` with a `datasheet.md` (logic, sequential and pulse cells, tie, tap,
+fill, decap, and the block hu_ccs4) has a hand-written part above the line `<!-- figures -->`,
+never touched by a tool, and below it a part that `make datasheets` (lib/hulvet/datasheet.tcl)
+writes from the cell's record (`cell.tcl`), its Verilog model, its layout and its lab, so a
+cell added later gets its datasheet without an edit to the generator (a datasheet with no
+marker line gets one at its end):
+
+- Layout: a PNG drawn by KLayout (lib/klayout/picture.py) in the kit's layer colours and
+  stipples (`sky130A.lyp`), showing nwell, diff, tap, poly, licon, li1, mcon and met1 (a block
+  also via to met4), the rails' labels and a cross with its name at each pin's li1 grid point
+  of the record, at one scale for every cell (120 pixels per um). A picture of at most 48 KB is
+  committed beside the datasheet (`cells/CELL/CELL.png`); a larger one (the block) is linked
+  from `build/pictures/`, where `make pictures` draws it.
+- Pins: the pin diagram (the record's li1 grid with each pin at its point, the rails above and
+  below) and a table of pins and directions; a block's pins from its lab's `pins.txt`.
+- Function: a combinational cell's truth table, every vector of its Verilog model run in
+  Icarus (lib/check/truth.tcl; more than 32 rows fold into a details block, and a model with
+  more than 12 inputs is given by its `assign` equations instead); a clocked cell's state table (CLK edge or level, D, RESET_B
+  where the record names one, -> Q), a latch's (GATE, D -> Q) and the pulse generator's
+  (CLK event -> P), each row written from the record's pins and run through the model from
+  both stored values ("Q (holds)" where Q keeps it); tap, fill and decap: no logic.
+- Measured at tt and ss beside the kit twin, on the cell's lab bench, each extracted with R
+  and C by the same flow: logic cells and tie by lib/check/energy.tcl and sim.tcl (area, input
+  cap, tpd, energy per transition from every supply, leakage); clocked cells by
+  lib/check/seqsim.tcl (CLK->Q, energy per cycle at 0% and 50% activity, all supplies and the
+  cell's own, measured at both corners, and the hold period at ss); the pulse pair as the flop
+  it replaces beside dfxtp_1, with its margin; the block by lib/check/slice.tcl's worst case
+  (tp, E/cycle, Pav, PDP, EDP) beside the same adder of kit cells; tap, fill, decap: the current
+  between the rails and a decap's capacitance beside the record's `kit`. Then the ratios to the
+  twin at each corner.
+
+`make datasheets` (or `tclsh lib/hulvet/datasheet.tcl [CELL ...]`) builds and extracts what is
+missing (the kit twins once, before the labs that share them), measures one lab or lab-less
+cell per job in parallel, in its own folder under `build/datasheet/`, and rewrites the
+datasheets; a lab whose inputs (its cells' builds, models, bench, the kit twin, the measuring
+code in lib/check/ and lib/hulvet/datasheet_measure.tcl) are unchanged is not measured again.
+`--static` rewrites the picture, pins and function only and keeps the measured section;
+`--render` also writes the measured section again from the last measurements in
+`build/datasheet/` (after a change to the page layout alone); `--check` (`make check-datasheets`, and make test's job `datasheets`) checks that the
+committed picture, pins and function equal a regeneration and that a measured section is
+there, and exits 1 on FAIL; the job also damages copies (a flipped truth-table row, a pin given
+the wrong direction, a changed picture), each of which must be caught. The measured section is
+not re-measured by make test: measuring the whole library took about 72 CPU minutes here
+(65.9 for the first full run, 119 min wall on a machine loaded 30-49 on 8 cores; the clocked
+and pulse labs are most of it: each seqsim session is minutes, and the TSPC lab was measured
+again, 6.1 CPU min, once its ss session was split: with the energy copies riding along the
+100 us hold sweep one transient ran over 17 CPU minutes, the sweep alone takes 16 s), while
+the check costs 6.9 CPU s for all 44 datasheets (14 s wall, one KLayout process for every
+picture). After a change to a cell, its record or its bench, run `make datasheets` and commit.
 
 ## The labs
 
