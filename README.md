@@ -134,8 +134,8 @@ marker line gets one at its end):
   below) and a table of pins and directions; a block's pins from its lab's `pins.txt`.
 - Function: a combinational cell's truth table, every vector of its Verilog model run in
   Icarus (lib/check/truth.tcl; more than 32 rows fold into a details block, and a model with
-  more than 12 inputs is given by its `assign` equations instead); a clocked cell's state table (CLK edge or level, D, RESET_B
-  where the record names one, -> Q), a latch's (GATE, D -> Q) and the pulse generator's
+  more than 12 inputs is given by its `assign` equations instead); a clocked cell's state
+  table (CLK edge or level, D, RESET_B where the record names one, -> Q), a latch's (GATE, D -> Q) and the pulse generator's
   (CLK event -> P), each row written from the record's pins and run through the model from
   both stored values ("Q (holds)" where Q keeps it); tap, fill and decap: no logic.
 - Measured at tt and ss beside the kit twin, on the cell's lab bench, each extracted with R
@@ -146,7 +146,9 @@ marker line gets one at its end):
   it replaces beside dfxtp_1, with its margin; the block by lib/check/slice.tcl's worst case
   (tp, E/cycle, Pav, PDP, EDP) beside the same adder of kit cells; tap, fill, decap: the current
   between the rails and a decap's capacitance beside the record's `kit`. Then the ratios to the
-  twin at each corner.
+  twin at each corner. A cell no lab grades (a variant added later) is measured on a stand-in
+  built from its record: a clocked cell on lab tspc_dff's bench, a logic cell on lab inv's with
+  its first input and output as the arc. Setup and hold stay in reports/sequentials.md.
 
 `make datasheets` (or `tclsh lib/hulvet/datasheet.tcl [CELL ...]`) builds and extracts what is
 missing (the kit twins once, before the labs that share them), measures one lab or lab-less
@@ -155,9 +157,10 @@ datasheets; a lab whose inputs (its cells' builds, models, bench, the kit twin, 
 code in lib/check/ and lib/hulvet/datasheet_measure.tcl) are unchanged is not measured again.
 `--static` rewrites the picture, pins and function only and keeps the measured section;
 `--render` also writes the measured section again from the last measurements in
-`build/datasheet/` (after a change to the page layout alone); `--check` (`make check-datasheets`, and make test's job `datasheets`) checks that the
-committed picture, pins and function equal a regeneration and that a measured section is
-there, and exits 1 on FAIL; the job also damages copies (a flipped truth-table row, a pin given
+`build/datasheet/` (after a change to the page layout alone); `--check` (`make
+check-datasheets`, and make test's job `datasheets`) checks that the committed picture (byte
+for byte: another KLayout version may draw other bytes, then run `make datasheets`), pins and
+function equal a regeneration and that a measured section is there, and exits 1 on FAIL; the job also damages copies (a flipped truth-table row, a pin given
 the wrong direction, a changed picture), each of which must be caught. The measured section is
 not re-measured by make test: measuring the whole library took about 72 CPU minutes here
 (65.9 for the first full run, 119 min wall on a machine loaded 30-49 on 8 cores; the clocked
