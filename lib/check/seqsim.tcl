@@ -204,7 +204,10 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     set k 0
     foreach s $samples { lappend meas ".meas tran fs_$k FIND v(f_$q) AT=${s}n"; incr k }
     set tend $stop
-    if {$corner eq "tt_025C_1v80"} {
+    # energy and CLK->Q are graded at tt; a datasheet (opts energy_every_corner 1)
+    # measures them at every corner on the same bench
+    set energy_here [expr {$corner eq "tt_025C_1v80" || [getdef $opts energy_every_corner 0]}]
+    if {$energy_here} {
         # --- energy: 4 warm-up cycles, then 32 measured
         set bits [seq_random_bits [dict get $opts seed] 32 16]
         set warm 4
@@ -220,11 +223,11 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         lappend meas ".meas tran cq_r TRIG v(e50_clk) VAL=$h RISE=[expr {[first_edge $bits 1] + 1}] TD=${tw}n TARG v(e50_$q) VAL=$h RISE=1 TD=${tw}n" \
                      ".meas tran cq_f TRIG v(e50_clk) VAL=$h RISE=[expr {[first_edge $bits 0] + 1}] TD=${tw}n TARG v(e50_$q) VAL=$h FALL=1 TD=${tw}n"
     }
-    # tt: a 10 ps step bound instead of the 2 ps default (72 ns of three driven
-    # flops took 44 s, now 13 s); against 2 ps, measured on hu_dfxtp_tspc_1: CLK->Q
-    # within 0.07%, each supply's charge per 32 cycles within 0.13% (the clock
-    # source's own within 1.2%), far inside the 10% energy budget
-    set tmax [expr {$corner eq "tt_025C_1v80" ? 0.01 : ""}]
+    # energy: a 10 ps step bound instead of the 2 ps default (72 ns of three driven
+    # flops took 44 s, now 13 s); against 2 ps, measured on hu_dfxtp_tspc_1 at tt:
+    # CLK->Q within 0.07%, each supply's charge per 32 cycles within 0.13% (the
+    # clock source's own within 1.2%), far inside the 10% energy budget
+    set tmax [expr {$energy_here ? 0.01 : ""}]
     if {$corner eq "ss_100C_1v60"} {
         # --- margin: for each period, store 0 / 1 at 1 ns, one period T, check Q
         # a static cell's bench may stop the sweep at its bound (margin_max_ns)
@@ -245,8 +248,9 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
             }
         }
         append text "Vm_vdd m_vdd 0 $vdd\n"
-        # edges are breakpoints; between them only leakage moves
-        set tmax 20
+        # edges are breakpoints; between them only leakage moves (a datasheet
+        # measures energy at ss in a run of its own: margin_max_ns 0)
+        if {$tmax eq ""} { set tmax 20 }
     }
     set frag [dict create netlist $text meas $meas stop $tend]
     if {$tmax ne ""} { dict set frag tmax $tmax }
@@ -266,7 +270,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         incr k
     }
     set fig [dict create ok [expr {![llength $bad]}] bad $bad wall_s [dict get $res _wall_s]]
-    if {$corner eq "tt_025C_1v80"} {
+    if {$energy_here} {
         # h0, h1: D held 0, held 1 (0% activity is their mean); e50: 50%
         foreach n {h0 h1 e50} {
             set e 0.0
