@@ -158,13 +158,6 @@ proc m2 {r x1 y1 x2 y2} { hu::wire metal2 0.14 $x1 [Y $r $y1] $x2 [Y $r $y2] }
 # met3 / met4 wires in absolute coordinates
 proc m3 {x1 y1 x2 y2} { hu::wire metal3 0.40 $x1 $y1 $x2 $y2 }
 proc m4 {x1 y1 x2 y2} { hu::wire metal4 0.40 $x1 $y1 $x2 $y2 }
-proc pinlabel {name layer x1 y1 x2 y2 dir {use signal}} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    port class $dir
-    port use $use
-}
 
 # pin points (x absolute, y in the cell's frame); h/v = pad orientation.
 # Each li1 pin gets mcon + via1 where its met1 pad keeps 0.14 from the cell's
@@ -224,7 +217,7 @@ for {set r 0} {$r < $NR} {incr r} {
     m2 $r 0 1.85 $xS 1.85
     foreach {p y} {A 0.55 B 1.45 S 1.85} {
         set yy [Y $r $y]
-        pinlabel $p$r metal2 0 [expr {$yy - 0.07}] 0.14 [expr {$yy + 0.07}] [expr {$p eq "S" ? "output" : "input"}]
+        hu::block_port $p$r metal2 0 [expr {$yy - 0.07}] 0.14 [expr {$yy + 0.07}] [expr {$p eq "S" ? "output" : "input"}]
     }
     # -- CCS mux: select CINB (met3 column), data pads, output up to met3
     stk $r $sS 0.93 metal1 metal3
@@ -245,7 +238,7 @@ for {set r 0} {$r < $NR} {incr r} {
     } else {
         # COUT: met3 from the met4 via to the top edge, 0.60 wide for met3.6
         hu::rect metal3 [expr {$xC - 0.30}] [expr {$y4 - 0.20}] [expr {$xC + 0.30}] [expr {$NR * $H}]
-        pinlabel COUT metal3 [expr {$xC - 0.20}] [expr {$NR * $H - 0.20}] [expr {$xC + 0.20}] [expr {$NR * $H}] output
+        hu::block_port COUT metal3 [expr {$xC - 0.20}] [expr {$NR * $H - 0.20}] [expr {$xC + 0.20}] [expr {$NR * $H}] output
     }
     if {$r > 0} {
         # -- CLA muxes
@@ -286,7 +279,7 @@ for {set r 0} {$r < $NR} {incr r} {
 # ---- row 0: buffer, G0 / P0 to the CCS mux and up to row 1's CLA selects ----
 # CIN: met3 from the bottom edge to XOR0.C, met4 on to the buffer input
 hu::rect metal3 [expr {$xC - 0.20}] 0 [expr {$xC + 0.20}] 1.30
-pinlabel CIN metal3 [expr {$xC - 0.20}] 0 [expr {$xC + 0.20}] 0.20 input
+hu::block_port CIN metal3 [expr {$xC - 0.20}] 0 [expr {$xC + 0.20}] 0.20 input
 hu::vias $xC 1.10 metal3 metal4
 m4 $xC 1.10 $bA 1.10
 stk 0 $bA 1.10 li metal4
@@ -322,7 +315,7 @@ foreach {net xs} [list VPWR [g5 [expr {$X(tap2) + 0.22}]] VGND [g5 [expr {$X(tap
             hu::pad via1 $xs [expr {$k * $H}] 0.26 0.26
         }
     }
-    pinlabel $net metal2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $top inout \
+    hu::block_port $net metal2 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] $top inout \
         [expr {$net eq "VPWR" ? "power" : "ground"}]
 }
 units internal

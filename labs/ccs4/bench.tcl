@@ -22,9 +22,18 @@
 # on the extracted slice, 64 vectors, 1e-3 reads them within 1.6 mV of 1e-4 (the
 # band is 90 mV at tt) with 0.54x the time points; 512 vectors: 182 s -> about
 # 105 s, single thread. A simulator setting, not a pass/fail tolerance.
+# fn_chgtol: ngspice chgtol of the function and settle runs (default 1e-14 C).
+# Measured on the extracted slice, 64 vectors at tt: 1e-13 takes 9% fewer Newton
+# iterations (5730 against 6299) and reads every settled value within 1.8 mV of
+# 1e-14 (the band is 90 mV at tt); trtol 10 or a tmax of 0.4-1 ns saved 3-16%
+# more but moved settled values up to 7-15 mV, so they were left out. Again a
+# simulator setting, not a pass/fail tolerance.
+# vectors_tt, vectors_ss: the function sets at tt (all 512) and ss (every carry
+# ripple of at least 2 bits, both ways: lib/check/slice.tcl slice_vectors).
 # worst_T_ns: the period T of eq. 27 for the worst case: one rise and one fall of
 # B0 (A=F B=1 CIN=0 and back), each half T/2 = 4 ns, the ss step (the worst case
 # is the slowest vector at ss). Pav scales as 1/T; the energy per cycle does not.
+# worst_tmax_ns: largest time step of the worst-case run (its edges are timed).
 # Lowest supply: 0.1 V steps from 1.8 V, tt 25 C, outputs within 10% of the rail
 # after vmin_period_ns per vector. Near threshold the answer depends on the time
 # allowed (stand-in, measured: 20 ns per vector -> 1.0 V, 200 ns -> 0.8 V,
@@ -39,7 +48,11 @@ set bench {
     settle_probe_ns 6
     tmax_ns         0.2
     fn_reltol       1e-3
+    fn_chgtol       1e-13
+    vectors_tt      all
+    vectors_ss      carry
     worst_T_ns      8
+    worst_tmax_ns   0.01
     vmin_swing      0.10
     vmin_period_ns  1000
     vmin_supplies   {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3}

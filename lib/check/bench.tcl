@@ -177,8 +177,9 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
     foreach line [split $out \n] {
         if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} [string trim $line] -> k v]} { dict set res [string tolower $k] $v }
     }
+    # kept, so a caller can name what ngspice said when a measure is missing
+    spit $dir/bench_${tag}_$corner.log $out
     if {[dict size $res] == 1} {
-        spit $dir/bench_${tag}_$corner.log $out
         fail "ngspice measured nothing for $tag at $corner (see $dir/bench_${tag}_$corner.log)"
     }
     return $res

@@ -1,53 +1,92 @@
-# Check and measure a 4-bit CCS slice (lab ccs4, cells/hu_ccs4): function of
-# all 512 vectors, the document's worst-case figures (ccs_tg_adder_4bit eq. 26-29)
-# and the lowest working supply. The netlist is an argument, so the same bench
-# runs on the extracted slice, on a stand-in (the schematic with each cell bound
-# to its own extracted R+C netlist) and on the kit-cell adder labs/ccs4/kit_ccs4.spice.
-# Numbers (load, slew, periods, swings) come from labs/ccs4/bench.tcl.
+# Check and measure a CCS adder of 4-bit slices (lab ccs4, cells/hu_ccs4; lab
+# ccs16, cells/hu_ccs16: four slices chained): function against the Verilog
+# model, the document's worst-case figures (ccs_tg_adder_4bit eq. 26-29) and the
+# lowest working supply. The netlist is an argument, so the same bench runs on
+# the extracted adder, on a stand-in (the schematic with each cell bound to its
+# own extracted R+C netlist) and on the kit-cell adders labs/ccsN/kit_ccsN.spice.
+# Numbers (load, slew, periods, swings, vector sets) come from labs/ccsW/bench.tcl,
+# W the adder's width (its A inputs).
 #
 # Alone:
-#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER [--vectors all|carry]
+#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER [--vectors all|carry|lean] [--dict]
 #       function check; prints PASS/FAIL, vector count, wall time
-#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --worst
+#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --worst [--dict]
 #       worst-case tPLH, tPHL, tp, Pav, PDP, EDP at the corner's own VDD
 #   tclsh lib/check/slice.tcl NETLIST CELL VERILOG tt_025C_1v80 --vmin
 #       lowest working supply (tt models, 25 C)
-#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --settle
-#       slowest settling time into the swing band over all 512 vectors (sets period_ns)
+#   tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --settle [--vectors ...]
+#       slowest settling time into the swing band over a vector set (sets period_ns)
 #   tclsh lib/check/slice.tcl --standin SCHEMATIC OUT [PEXROOT]
 #       writes the stand-in: the schematic's instances bound to PEXROOT/CELL/CELL_pex.spice
 #       (PEXROOT defaults to build/cells)
 #   tclsh lib/check/slice.tcl --report OURS KIT VERILOG [OUT] [STANDIN]
-#       measures both netlists at every corner and writes reports/ccs4.md
-# Vector k sets input i (Verilog inputs in sorted order: A0..A3 B0..B3 CIN) to bit i of k.
+#       measures both netlists at every corner and writes reports/ccsW.md
+# --dict prints the result as one line `HV_DICT {...}` (slice_parallel reads it).
+# Vector k sets input i (Verilog inputs in sorted order: A0.. B.. CIN) to bit i of k.
 if {![namespace exists ::hv]} { source [file join [file dirname [file normalize [info script]]] .. hulvet base.tcl] }
 source [file join [file dirname [file normalize [info script]]] truth.tcl]
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
-proc ::hv::slice_bench {} {
-    set bench {}
-    source [file join $::hv::root labs ccs4 bench.tcl]
-    return $bench
-}
-
-# Files the deck includes: the netlist, and the kit's cell library by path when
-# the netlist uses kit cells (never copied into the repository).
-proc ::hv::slice_includes {netlist} {
-    set inc [list $netlist]
-    if {[regexp {sky130_fd_sc_hd__} [slurp $netlist]]} {
-        lappend inc [pdk]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    }
-    return $inc
-}
-
-# Truth table from the Verilog (Icarus). The module is CELL if the file has one,
+# The Verilog module the netlist is checked against: CELL if the file has one,
 # else the file's only module (kit_ccs4 is checked against hu_ccs4.v).
-proc ::hv::slice_truth {vfile cell dir} {
+proc ::hv::slice_module {vfile cell} {
     set v [slurp $vfile]
     if {![regexp "module\\s+$cell\\M" $v]} {
         if {![regexp {module\s+(\w+)} $v -> cell]} { fail "[file tail $vfile] has no module" }
     }
-    truth_table $vfile $cell $dir
+    return $cell
+}
+proc ::hv::slice_ins {vfile cell} {
+    dict get [verilog_ports $vfile [slice_module $vfile $cell]] inputs
+}
+# Bits of the adder: its A inputs.
+proc ::hv::slice_width {ins} { llength [lsearch -all -regexp $ins {^A\d+$}] }
+
+# The bench of the lab of a W-bit adder (labs/ccsW/bench.tcl).
+proc ::hv::slice_bench {{width 4}} {
+    set f [file join $::hv::root labs ccs$width bench.tcl]
+    if {![file exists $f]} { fail "no bench for a $width-bit adder (labs/ccs$width/bench.tcl)" }
+    set bench {}
+    source $f
+    return $bench
+}
+proc ::hv::slice_outs {width} {
+    concat COUT [lmap i [lseq_n $width] {string cat S $i}]
+}
+proc ::hv::lseq_n {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
+
+# Files the deck includes: the netlist, the definitions of the subcircuits it
+# uses but does not define (a kit adder of kit_ccs4 slices: labs/*/NAME.spice),
+# and the kit's cell library by path when they use kit cells (never copied into
+# the repository).
+proc ::hv::slice_includes {netlist} {
+    set inc [slice_sources $netlist]
+    if {[regexp {sky130_fd_sc_hd__} [join [lmap f $inc {slurp $f}]]]} {
+        lappend inc [pdk]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    }
+    return $inc
+}
+proc ::hv::slice_sources {netlist} {
+    set files [list $netlist]; set todo [list $netlist]
+    while {[llength $todo]} {
+        set todo [lassign $todo f]
+        set text [regsub -all {\n\+} [slurp $f] { }]
+        set defined [lmap {- n} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $text] {set n}]
+        foreach {- c} [regexp -all -inline -line {^X\S+[ \t][^\n]*[ \t](\S+)[ \t]*$} $text] {
+            if {$c in $defined || [string match sky130_* $c]} continue
+            set def [lindex [glob -nocomplain [file join $::hv::root labs * $c.spice]] 0]
+            if {$def ne "" && $def ni $files} { lappend files $def; lappend todo $def }
+        }
+    }
+    return $files
+}
+
+# Truth table from the Verilog (Icarus): every vector of a small adder, else the
+# vectors of the sequence `ks` only (a 16-bit adder has 2^33).
+proc ::hv::slice_truth {vfile cell dir {ks {}}} {
+    set cell [slice_module $vfile $cell]
+    if {[llength [slice_ins $vfile $cell]] <= 12} { return [truth_table $vfile $cell $dir] }
+    truth_vectors $vfile $cell $dir $ks
 }
 
 # ---------------------------------------------------------------- stand-in
@@ -85,7 +124,7 @@ proc ::hv::slice_standin {schem out {pexroot ""}} {
 # Bits of vector k as A, B, CIN (by pin name, from the truth table's input order).
 proc ::hv::slice_abc {ins k} {
     set a 0; set b 0
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {$i < [slice_width $ins]} {incr i} {
         set a [expr {$a | ((($k >> [lsearch $ins A$i]) & 1) << $i)}]
         set b [expr {$b | ((($k >> [lsearch $ins B$i]) & 1) << $i)}]
     }
@@ -93,20 +132,24 @@ proc ::hv::slice_abc {ins k} {
 }
 proc ::hv::slice_k {ins a b c} {
     set k [expr {$c << [lsearch $ins CIN]}]
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {$i < [slice_width $ins]} {incr i} {
         set k [expr {$k | ((($a >> $i) & 1) << [lsearch $ins A$i]) | ((($b >> $i) & 1) << [lsearch $ins B$i])}]
     }
     return $k
+}
+proc ::hv::slice_hex {ins k} {
+    set w [expr {([slice_width $ins] + 3) / 4}]
+    format "A=%0${w}X B=%0${w}X CIN=%d" {*}[slice_abc $ins $k]
 }
 
 # Longest carry ripple of (a, b, cin): the number of propagate bits (a^b) a carry
 # passes through after the bit that makes it (CIN, or a generate bit a&b).
 # Returns {length source}: source -1 is CIN, else the generate bit; length -1: no carry.
-proc ::hv::slice_ripple {a b c} {
+proc ::hv::slice_ripple {a b c {width 4}} {
     set best -1; set src -2
     set cur [expr {$c ? 0 : -1}]; set cs -1
     if {$c} { set best 0; set src -1 }
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {$i < $width} {incr i} {
         set x [expr {($a >> $i) & 1}]; set y [expr {($b >> $i) & 1}]
         if {$x && $y} { set cur 0; set cs $i } elseif {$x ^ $y} { if {$cur >= 0} { incr cur } } else { set cur -1 }
         if {$cur > $best} { set best $cur; set src $cs }
@@ -114,19 +157,36 @@ proc ::hv::slice_ripple {a b c} {
     list $best $src
 }
 
-# The vector sequence: `all` = 0..511 in order; `carry` = every vector whose carry
-# ripples through at least 2 bits (128 of them, the worst case A=F B=1 CIN=0
-# among them), each entered from and left to its predecessor: the same vector with
-# the carry's source switched off (CIN=0, or the generate bit's B cleared, or both
-# its A and B when a lower carry would still reach it), so the ripple happens in
-# both directions: pred, v, pred (consecutive equal steps merged).
+# The vector sequences.
+# `all`: 0 .. 2^n-1 in order (a small adder only).
+# `carry`: every vector whose carry ripples through at least 2 bits (128 of the
+# 4-bit slice, the worst case A=F B=1 CIN=0 among them), each entered from and
+# left to its predecessor: the same vector with the carry's source switched off
+# (CIN=0, or the generate bit's B cleared, or both its A and B when a lower carry
+# would still reach it), so the ripple happens in both directions. Vectors that
+# share a predecessor follow each other (pred, v1, pred, v2, pred, ...): every
+# pred -> v and v -> pred transition is there, in 356 steps instead of 384.
+# `lean` (an adder of 4-bit slices, any width; W bits, F = all ones):
+#   F+1 and back         the worst case: bit 0's generate through all W bits, both ways
+#   CIN of F+0 up, down  the full ripple from CIN, both ways: every slice's carry
+#                        select (CCS muxes) switches between its C0 and C1 chains
+#   F + 1<<4s, back      slice s's bit-0 generate through its C0 chain and every slice above
+#   F - 1<<4s, CIN=1     slice s's bit-0 propagate drops with its carry in at 1: its C1
+#                        chain falls and rises; the slices above see their carry in toggle
+#   0+F, CIN up, down    the ripple on B's propagates (every B input switches)
+#   A..A+A..A, 5..5+5..5+1  a generate at every odd, then every even bit (every AND)
+# `lean-carry`: the carry ripples of `lean` only (its first four rows), for ss.
 proc ::hv::slice_vectors {ins mode} {
-    if {$mode eq "all"} { set s {}; for {set k 0} {$k < 512} {incr k} { lappend s $k }; return $s }
-    if {$mode ne "carry"} { fail "--vectors all|carry, not $mode" }
-    set seq {}
-    for {set k 0} {$k < 512} {incr k} {
+    set n [llength $ins]
+    set W [slice_width $ins]
+    if {$mode in {all carry} && $n > 12} { fail "--vectors $mode enumerates 2^$n vectors: a $W-bit adder takes --vectors lean" }
+    if {$mode eq "all"} { set s {}; for {set k 0} {$k < (1 << $n)} {incr k} { lappend s $k }; return $s }
+    if {$mode in {lean lean-carry}} { return [lmap abc [slice_lean_abc $W [expr {$mode eq "lean-carry"}]] {slice_k $ins {*}$abc}] }
+    if {$mode ne "carry"} { fail "--vectors all|carry|lean|lean-carry, not $mode" }
+    set groups {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
         lassign [slice_abc $ins $k] a b c
-        lassign [slice_ripple $a $b $c] len src
+        lassign [slice_ripple $a $b $c $W] len src
         if {$len < 2} continue
         if {$src == -1} { set p [slice_k $ins $a $b 0] } else {
             # carry into the source bit
@@ -138,9 +198,26 @@ proc ::hv::slice_vectors {ins mode} {
             set m [expr {1 << $src}]
             set p [expr {$cin ? [slice_k $ins [expr {$a & ~$m}] [expr {$b & ~$m}] $c] : [slice_k $ins $a [expr {$b & ~$m}] $c]}]
         }
-        foreach s [list $p $k $p] { if {[lindex $seq end] ne $s} { lappend seq $s } }
+        dict lappend groups $p $k
+    }
+    set seq {}
+    dict for {p vs} $groups {
+        foreach v $vs { foreach s [list $p $v $p] { if {[lindex $seq end] ne $s} { lappend seq $s } } }
     }
     return $seq
+}
+proc ::hv::slice_lean_abc {W {carry_only 0}} {
+    set F [expr {(1 << $W) - 1}]
+    set rep {}
+    foreach nib {5 10} { set x 0; for {set i 0} {$i < $W} {incr i 4} { set x [expr {$x | ($nib << $i)}] }; lappend rep $x }
+    lassign $rep five ten
+    set s [list {0 0 0} [list $F 0 0] [list $F 1 0] [list $F 0 0] [list $F 0 1] [list $F 0 0]]
+    for {set i 4} {$i < $W} {incr i 4} { lappend s [list $F [expr {1 << $i}] 0] [list $F 0 0] }
+    lappend s [list $F 0 1]
+    for {set i 0} {$i < $W} {incr i 4} { lappend s [list [expr {$F & ~(1 << $i)}] 0 1] [list $F 0 1] }
+    if {$carry_only} { return $s }
+    lappend s [list 0 $F 1] [list 0 $F 0] [list 0 $F 1] [list $ten $ten 0] [list $five $five 1] {0 0 0}
+    return $s
 }
 
 # PWL of input bit `bit` over the vector sequence, `period` ns per step, `tr` 0-100%.
@@ -158,7 +235,7 @@ proc ::hv::slice_pwl {seq bit period tr vdd} {
     return "PWL([join $pts])"
 }
 
-# The slice with its inputs on PWL sources (0-100% edge = slew/0.8), every output
+# The adder with its inputs on PWL sources (0-100% edge = slew/0.8), every output
 # on load_ff, its own supply Vs. Only the nodes the bench reads are saved.
 proc ::hv::slice_dut {netlist cell truth seq vdd b period {p s}} {
     lassign $truth ins outs rows
@@ -179,6 +256,23 @@ proc ::hv::slice_dut {netlist cell truth seq vdd b period {p s}} {
     append text "[instance $p $netlist $cell $map]\n.save [join $save]\n"
     # KLU sparse solver: the same answers, half the matrix factor time of the default
     append text ".option klu\n"
+    # 1 Tohm from every node to ground: a net with no DC path (a floating scrap of
+    # metal, only capacitors) made the operating point singular and the whole run
+    # void. 1.8 pA a node at most: settled values move by 2 uV (64 vectors, measured)
+    append text ".option rshunt=1e12\n"
+}
+
+# What ngspice said when a run ended without its measures (the run's log): one line.
+proc ::hv::slice_ngspice_error {log} {
+    if {![file exists $log]} { return "ngspice left no log" }
+    set t [slurp $log]
+    if {[regexp {singular matrix:\s+check node (\S+)} $t -> node]} {
+        set why "singular matrix at node $node (a net with no path to a supply or input)"
+    } elseif {[regexp -line {(Timestep too small[^\n]*)} $t -> why]} {
+    } elseif {[regexp -line {^Error: ((?!measure)[^\n]*)} $t -> why]} {
+    } elseif {[regexp -line {(doAnalyses:[^\n]*)} $t -> why]} {
+    } else { set why "it stopped before the end of the transient" }
+    return "ngspice: [string trim $why] (see $log)"
 }
 
 # ---------------------------------------------------------------- function
@@ -191,30 +285,31 @@ proc ::hv::slice_fn_fragment {netlist cell truth seq vdd b period} {
         foreach o $outs { lappend meas ".meas tran f_${o}_$j FIND v(s_$o) AT=[format %.4f $t]n" }
         incr j
     }
-    # settled values only: the simulator's reltol of the function runs is the bench's
-    # fn_reltol (run_bench sets 1e-4; a later .option wins)
-    dict create netlist "[slice_dut $netlist $cell $truth $seq $vdd $b $period].option reltol=[dict get $b fn_reltol]\n" meas $meas \
-        stop [expr {[llength $seq] * $period}] tmax [dict get $b tmax_ns]
+    # settled values only: the simulator's reltol and chgtol of the function runs are
+    # the bench's fn_reltol and fn_chgtol (run_bench sets reltol 1e-4; a later .option wins)
+    dict create netlist "[slice_dut $netlist $cell $truth $seq $vdd $b $period].option reltol=[dict get $b fn_reltol] chgtol=[dict get $b fn_chgtol]\n" \
+        meas $meas stop [expr {[llength $seq] * $period}] tmax [dict get $b tmax_ns]
 }
 
 # Each step's outputs near the end of the step must be within `swing` of the rail
-# Icarus gives for that vector.
-proc ::hv::slice_fn_verdict {res truth seq vdd swing} {
+# Icarus gives for that vector. A run that ended early (no value from some step
+# on) is one line naming ngspice's error (`why`, from the run's log).
+proc ::hv::slice_fn_verdict {res truth seq vdd swing {why ""}} {
     lassign $truth ins outs rows
-    set bad {}; set j 0
+    set bad {}; set j 0; set first ""
     foreach k $seq {
         set want [dict get $rows $k]
         foreach o $outs {
             set key [string tolower f_${o}_$j]
-            if {![dict exists $res $key]} { lappend bad "step $j: $o not measured"; continue }
+            if {![dict exists $res $key]} { if {$first eq ""} { set first $j }; continue }
             set v [dict get $res $key]; set w [dict get $want $o]
             if {!($w eq "1" ? $v >= (1 - $swing) * $vdd : ($w eq "0" ? $v <= $swing * $vdd : 0))} {
-                lassign [slice_abc $ins $k] a b c
-                lappend bad [format "step %d A=%X B=%X CIN=%d: %s = %.3f V, want %s" $j $a $b $c $o $v $w]
+                lappend bad [format "step %d %s: %s = %.3f V, want %s" $j [slice_hex $ins $k] $o $v $w]
             }
         }
         incr j
     }
+    if {$first ne ""} { set bad [linsert $bad 0 "no value from step $first on: $why"] }
     list [expr {![llength $bad]}] $bad
 }
 
@@ -224,30 +319,42 @@ proc ::hv::slice_dir {netlist corner what} {
     return $d
 }
 
+# A run of the bench in one ngspice session; a run that measured nothing fails
+# with ngspice's own error.
+proc ::hv::slice_run {dir tag corner netlist frag} {
+    if {[catch {run_bench $dir $tag $corner [slice_includes $netlist] [list $frag]} res]} {
+        fail "[slice_ngspice_error $dir/bench_${tag}_$corner.log]"
+    }
+    return $res
+}
+
 # One ngspice session: every step of the sequence in one transient.
 proc ::hv::slice_function {netlist cell vfile corner mode} {
-    set b [slice_bench]
+    set ins [slice_ins $vfile $cell]
+    set b [slice_bench [slice_width $ins]]
     set dir [slice_dir $netlist $corner fn]
-    set truth [slice_truth $vfile $cell $dir]
+    set seq [slice_vectors $ins $mode]
+    set truth [slice_truth $vfile $cell $dir $seq]
     set vdd [dict get [corner $corner] vdd]
-    set seq [slice_vectors [lindex $truth 0] $mode]
     set period [dict get $b [expr {[string match ss* $corner] ? "period_ss_ns" : "period_ns"}]]
-    set res [run_bench $dir fn $corner [slice_includes $netlist] \
-        [list [slice_fn_fragment $netlist $cell $truth $seq $vdd $b $period]]]
-    lassign [slice_fn_verdict $res $truth $seq $vdd [dict get $b swing]] ok bad
+    set res [slice_run $dir fn $corner $netlist [slice_fn_fragment $netlist $cell $truth $seq $vdd $b $period]]
+    lassign [slice_fn_verdict $res $truth $seq $vdd [dict get $b swing] [slice_ngspice_error $dir/bench_fn_$corner.log]] ok bad
     dict create ok $ok bad $bad steps [llength $seq] unique [llength [lsort -unique $seq]] \
         period_ns $period wall_s [dict get $res _wall_s]
 }
 
-# Settling: all 512 vectors at a long period; for each step and output, the last
-# time the output crosses the edge of its final rail's band, from the step's start.
-proc ::hv::slice_settle {netlist cell vfile corner} {
-    set b [slice_bench]
+# Settling: a vector set (all of a small adder) at a long period; for each step and
+# output, the last time the output crosses the edge of its final rail's band, from
+# the step's start.
+proc ::hv::slice_settle {netlist cell vfile corner {mode ""}} {
+    set ins [slice_ins $vfile $cell]
+    set b [slice_bench [slice_width $ins]]
+    if {$mode eq ""} { set mode [expr {[llength $ins] <= 12 ? "all" : "lean"}] }
     set dir [slice_dir $netlist $corner settle]
-    set truth [slice_truth $vfile $cell $dir]
+    set seq [slice_vectors $ins $mode]
+    set truth [slice_truth $vfile $cell $dir $seq]
     lassign $truth ins outs rows
     set vdd [dict get [corner $corner] vdd]
-    set seq [slice_vectors $ins all]
     set P [dict get $b settle_probe_ns]
     set sw [dict get $b swing]
     set meas {}; set j 0
@@ -261,56 +368,63 @@ proc ::hv::slice_settle {netlist cell vfile corner} {
         }
         incr j
     }
-    set frag [dict create netlist "[slice_dut $netlist $cell $truth $seq $vdd $b $P].option reltol=[dict get $b fn_reltol]\n" meas $meas stop [expr {512 * $P}] tmax [dict get $b tmax_ns]]
-    set res [run_bench $dir settle $corner [slice_includes $netlist] [list $frag]]
+    set frag [dict create netlist "[slice_dut $netlist $cell $truth $seq $vdd $b $P].option reltol=[dict get $b fn_reltol] chgtol=[dict get $b fn_chgtol]\n" \
+        meas $meas stop [expr {[llength $seq] * $P}] tmax [dict get $b tmax_ns]]
+    set res [slice_run $dir settle $corner $netlist $frag]
     set worst 0.0; set at ""
     dict for {key v} $res {
         if {![regexp {^z_(\w+)_(\d+)$} $key -> o j]} continue
         set t [expr {$v - $j * $P * 1e-9}]
-        if {$t > $worst} { set worst $t; lassign [slice_abc $ins [lindex $seq $j]] a bb c; set at [format "A=%X B=%X CIN=%d after A=%X B=%X CIN=%d, %s" $a $bb $c {*}[slice_abc $ins [lindex $seq [expr {$j - 1}]]] [string toupper $o]] }
+        if {$t > $worst} { set worst $t; set at "[slice_hex $ins [lindex $seq $j]] after [slice_hex $ins [lindex $seq [expr {$j - 1}]]], [string toupper $o]" }
     }
-    dict create settle_ns [expr {$worst * 1e9}] at $at probe_ns $P wall_s [dict get $res _wall_s]
+    dict create settle_ns [expr {$worst * 1e9}] at $at probe_ns $P steps [llength $seq] wall_s [dict get $res _wall_s]
 }
 
 # ---------------------------------------------------------------- worst case
-# A=F B=1 CIN=0 and back: B0 rises at t1 (A=F B=0 -> A=F B=1: COUT rises, every
-# sum falls) and falls at t1 + T/2 (the reverse). Figures (eq. 26-29):
+# A=all ones B=1 CIN=0 and back: B0 rises at t1 (A=F.. B=0 -> B=1: COUT rises,
+# every sum falls) and falls at t1 + T/2 (the reverse). Figures (eq. 26-29):
 #   tPLH, tPHL  50% of B0 to 50% of the output (COUT: PLH on B0 rise; sums: PHL on B0 rise)
-#   tp   = (tPLH + tPHL) / 2 for COUT and for the slowest sum; the slice's tp is the larger
-#   Pav  = VDD / T * integral of the slice's supply current over T (one rise, one fall)
+#   tp   = (tPLH + tPHL) / 2 for COUT and for the slowest sum; the adder's tp is the larger
+#   Pav  = VDD / T * integral of the adder's supply current over T (one rise, one fall)
 #   PDP  = Pav * tp, EDP = PDP * tp
 proc ::hv::slice_worst {netlist cell vfile corner} {
-    set b [slice_bench]
+    set ins [slice_ins $vfile $cell]
+    set W [slice_width $ins]
+    set b [slice_bench $W]
     set dir [slice_dir $netlist $corner worst]
-    set truth [slice_truth $vfile $cell $dir]
-    lassign $truth ins outs rows
     set vdd [dict get [corner $corner] vdd]
     set T [dict get $b worst_T_ns]
     set h [expr {$T / 2.0}]
     # three steps of T/2: the reverse vector (settles from the operating point), the
     # worst case, the reverse again; the window is the last two
-    set k0 [slice_k $ins 15 0 0]; set k1 [slice_k $ins 15 1 0]
+    set F [expr {(1 << $W) - 1}]
+    set k0 [slice_k $ins $F 0 0]; set k1 [slice_k $ins $F 1 0]
     set seq [list $k0 $k1 $k0]
+    set truth [slice_truth $vfile $cell $dir $seq]
+    lassign $truth ins outs rows
     set t1 $h; set t2 [expr {2 * $h}]; set t3 [expr {3 * $h}]
     set m [expr {$vdd / 2.0}]
     set meas [list ".meas tran w_q INTEG i(vs) FROM=${t1}n TO=${t3}n"]
+    set wouts [slice_outs $W]
     # 50% crossing times by WHEN (last crossing within the half: glitches before it count as delay)
-    foreach o {COUT S0 S1 S2 S3} {
+    foreach o $wouts {
         lappend meas ".meas tran w_${o}_r WHEN v(s_$o)=$m CROSS=LAST FROM=${t1}n TO=${t2}n" \
                      ".meas tran w_${o}_f WHEN v(s_$o)=$m CROSS=LAST FROM=${t2}n TO=${t3}n" \
                      ".meas tran w_${o}_v1 FIND v(s_$o) AT=[expr {$t2 - 0.01}]n" \
                      ".meas tran w_${o}_v2 FIND v(s_$o) AT=[expr {$t3 - 0.01}]n"
     }
     lappend meas ".meas tran w_in_r WHEN v(s_B0)=$m RISE=1" ".meas tran w_in_f WHEN v(s_B0)=$m FALL=1"
-    set frag [dict create netlist [slice_dut $netlist $cell $truth $seq $vdd $b $h] meas $meas stop $t3 tmax 0.01]
-    set res [run_bench $dir worst $corner [slice_includes $netlist] [list $frag]]
-    foreach k {w_in_r w_in_f w_q} { if {![dict exists $res $k]} { fail "worst case: $k not measured" } }
+    set frag [dict create netlist [slice_dut $netlist $cell $truth $seq $vdd $b $h] meas $meas stop $t3 tmax [dict get $b worst_tmax_ns]]
+    set res [slice_run $dir worst $corner $netlist $frag]
+    foreach k {w_in_r w_in_f w_q} {
+        if {![dict exists $res $k]} { fail "worst case: $k not measured; [slice_ngspice_error $dir/bench_worst_$corner.log]" }
+    }
     set tin_r [dict get $res w_in_r]; set tin_f [dict get $res w_in_f]
     set fig [dict create corner $corner vdd $vdd T_ns $T wall_s [dict get $res _wall_s] \
         load_ff [dict get $b load_ff] slew_ns [dict get $b slew_ns]]
     # settled values: the worst case's and the reverse's outputs (swing band)
     set sw [dict get $b swing]; set ok 1
-    foreach o {COUT S0 S1 S2 S3} {
+    foreach o $wouts {
         foreach {key kk} [list w_${o}_v1 $k1 w_${o}_v2 $k0] {
             set want [dict get $rows $kk $o]; set key [string tolower $key]
             if {![dict exists $res $key]} { set ok 0; continue }
@@ -321,7 +435,7 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
     dict set fig settled $ok
     # per output: tPLH, tPHL in ps
     set best_sum ""; set best_tp -1
-    foreach o {COUT S0 S1 S2 S3} {
+    foreach o $wouts {
         set r [getdef $res [string tolower w_${o}_r] ""]; set f [getdef $res [string tolower w_${o}_f] ""]
         if {$r eq "" || $f eq ""} { fail "worst case: $o did not switch" }
         # COUT rises on B0 rise (PLH), the sums fall on it (PHL)
@@ -348,21 +462,27 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
 # ---------------------------------------------------------------- lowest supply
 # tt models, 25 C; VDD from 1.8 V down in 0.1 V steps (alterparam vdd; reset; tran
 # in one session). Vectors: the worst case and its reverse plus a few carry
-# vectors (the CIN ripple and a 2-bit ripple), vmin_period_ns each. A supply
+# vectors (the CIN ripple and a 2-bit ripple), vmin_period_ns each; a wider adder
+# repeats each 4-bit pattern in every slice (the worst case keeps B=1). A supply
 # works when every output at the end of every step is within vmin_swing of the
 # rail Icarus gives. The lowest supply is the last of the unbroken run of working
 # supplies from 1.8 V down.
 proc ::hv::slice_vmin {netlist cell vfile} {
     set corner tt_025C_1v80
-    set b [slice_bench]
+    set ins [slice_ins $vfile $cell]
+    set W [slice_width $ins]
+    set b [slice_bench $W]
     set dir [slice_dir $netlist $corner vmin]
-    set truth [slice_truth $vfile $cell $dir]
-    lassign $truth ins outs rows
     set P [dict get $b vmin_period_ns]
     set seq {}
     foreach {a bb c} {15 0 0  15 1 0  15 0 0  0 0 0  15 0 1  0 0 0  15 0 1  15 0 0  6 2 0  0 0 0  5 10 1  10 5 0  15 15 1  0 0 0} {
-        lappend seq [slice_k $ins $a $bb $c]
+        set ra 0; set rb 0
+        for {set i 0} {$i < $W} {incr i 4} { set ra [expr {$ra | ($a << $i)}]; set rb [expr {$rb | ($bb << $i)}] }
+        if {$a == 15 && $bb == 1} { set rb 1 }
+        lappend seq [slice_k $ins $ra $rb $c]
     }
+    set truth [slice_truth $vfile $cell $dir $seq]
+    lassign $truth ins outs rows
     set tr [expr {[dict get $b slew_ns] / 0.8}]
     # PWL levels in {vdd}: alterparam re-scales the inputs with the supply
     set map [rails_map s s_vdd]
@@ -375,7 +495,7 @@ proc ::hv::slice_vmin {netlist cell vfile} {
         append text "Vs_$i s_$i 0 $pwl\n"
     }
     foreach o $outs { dict set map $o s_$o; append text "Cs_$o s_$o 0 [dict get $b load_ff]f\n"; lappend save v(s_$o) }
-    append text "[instance s $netlist $cell $map]\n.save [join $save]\n.option klu\n"
+    append text "[instance s $netlist $cell $map]\n.save [join $save]\n.option klu rshunt=1e12\n"
     set vs [dict get $b vmin_supplies]
     set ctl ""
     foreach v $vs {
@@ -413,14 +533,46 @@ proc ::hv::slice_vmin {netlist cell vfile} {
     dict create vmin $lowest per $per period_ns $P steps [llength $seq] wall_s [dict get $res _wall_s]
 }
 
+# ---------------------------------------------------------------- in parallel
+# Runs of the bench, each its own process and one ngspice session (the models
+# loaded once per run), `nproc` at a time in the order given (longest first):
+# a check's function runs at tt and ss and its worst case go side by side.
+# runs: list of {fn CORNER MODE} or {worst CORNER}. Returns, in the same order,
+# a list of {ok RESULT cpu_s wall_s} with ok 0 and RESULT the error line if the
+# run failed. `progress` (optional) is called with the run and its wall seconds as each ends.
+proc ::hv::slice_parallel {netlist cell vfile runs {progress ""}} {
+    set cmds {}
+    foreach r $runs {
+        lassign $r what corner mode
+        set cmd [list [info nameofexecutable] [file join $::hv::root lib check slice.tcl] $netlist $cell $vfile $corner --dict]
+        lappend cmd {*}[expr {$what eq "worst" ? "--worst" : [list --vectors $mode]}]
+        lappend cmds $cmd
+    }
+    variable slice_par [dict create]
+    pool $cmds [list apply {{cmds runs progress cmd out clean} {
+        set i [lsearch -exact $cmds $cmd]
+        if {[regexp -line {^HV_DICT (.*)$} $out -> d]} { set r [list 1 $d] } elseif {[regexp -line {^FAIL (.*)$} $out -> e]} {
+            set r [list 0 $e]
+        } else { set r [list 0 "the run printed no result: [string range $out end-300 end]"] }
+        lappend r $::hv::pool_last_cpu $::hv::pool_last_s
+        dict set ::hv::slice_par $i $r
+        if {$progress ne ""} { {*}$progress [lindex $runs $i] $::hv::pool_last_s }
+    } ::hv} $cmds $runs $progress]
+    lmap i [lseq_n [llength $runs]] { dict get $slice_par $i }
+}
+
 # ---------------------------------------------------------------- area
 # Sum of the instances' cell widths x row height, from the cells' LEF
-# (ours: cells/CELL/CELL.lef, 2.38 um rows; kit: the kit's LEF, 2.72 um rows).
+# (ours: cells/CELL/CELL.lef, 2.38 um rows; kit: the kit's LEF, 2.72 um rows);
+# an instance of a slice (hu_ccs4, kit_ccs4) counts the cells of its schematic.
 proc ::hv::slice_cell_area {netlist} {
     set text [slurp $netlist]
-    # a flat extracted slice has no cell instances: count its schematic's cells
+    # a flat extracted adder has no cell instances: count its schematic's cells
     set sch [file join [cells_dir] [slice_subckt_name $netlist] [slice_subckt_name $netlist].spice]
     if {![regexp -line {^X\S+[ \t][^\n]*[ \t]hu_\S+[ \t]*$} $text] && [file exists $sch]} { set text [slurp $sch] }
+    slice_area_of $text
+}
+proc ::hv::slice_area_of {text} {
     set kit [pdk]/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
     set total 0.0; set n 0
     foreach {- c} [regexp -all -inline -line {^X\S+[ \t][^\n]*[ \t](\S+)[ \t]*$} $text] {
@@ -428,9 +580,13 @@ proc ::hv::slice_cell_area {netlist} {
             if {![info exists ::hv::kitlef]} { set ::hv::kitlef [slurp $kit] }
             set at [string first "MACRO $c\n" $::hv::kitlef]
             if {$at < 0 || ![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [string range $::hv::kitlef $at [expr {$at + 2000}]] -> w h]} { fail "no $c in the kit LEF" }
+        } elseif {[file exists [set lef [file join [cells_dir] $c $c.lef]]] && [regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [slurp $lef] -> w h]} {
         } else {
-            set lef [file join [cells_dir] $c $c.lef]
-            if {![file exists $lef] || ![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [slurp $lef] -> w h]} { continue }
+            set sub [lindex [glob -nocomplain [file join [cells_dir] $c $c.spice] [file join $::hv::root labs * $c.spice]] 0]
+            if {$sub eq ""} continue
+            lassign [slice_area_of [slurp $sub]] a m
+            set total [expr {$total + $a}]; incr n $m
+            continue
         }
         set total [expr {$total + $w * $h}]; incr n
     }
@@ -455,9 +611,12 @@ proc ::hv::slice_doc_line {pattern} {
 }
 
 proc ::hv::slice_measure_all {netlist cell vfile} {
+    set ins [slice_ins $vfile $cell]
+    set b [slice_bench [slice_width $ins]]
     set r {}
     foreach corner [dict keys $::T::corners] {
-        dict set r $corner fn [slice_function $netlist $cell $vfile $corner [expr {[string match ss* $corner] ? "carry" : "all"}]]
+        set mode [getdef $b [expr {[string match ss* $corner] ? "vectors_ss" : "vectors_tt"}] ""]
+        dict set r $corner fn [slice_function $netlist $cell $vfile $corner $mode]
         dict set r $corner worst [slice_worst $netlist $cell $vfile $corner]
     }
     dict set r vmin [slice_vmin $netlist $cell $vfile]
@@ -469,7 +628,9 @@ proc ::hv::slice_measure_all {netlist cell vfile} {
 # whose cells are their own extracted R+C netlists, like for like with the kit's
 # schematic adder.
 proc ::hv::slice_report {ours kit vfile out {standin ""} {ours_area ""} {ours_label ""}} {
-    set b [slice_bench]
+    set W [slice_width [slice_ins $vfile [slice_subckt_name $ours]]]
+    set b [slice_bench $W]
+    set F [format %X [expr {(1 << $W) - 1}]]
     set R [dict create ours [slice_measure_all $ours [slice_subckt_name $ours] $vfile]]
     set whos {ours}
     if {$standin ne ""} {
@@ -484,11 +645,12 @@ proc ::hv::slice_report {ours kit vfile out {standin ""} {ours_area ""} {ours_la
     if {$ours_area eq "" && [file exists $lef] && [regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [slurp $lef] -> w h]} {
         set ours_area [format "%.2f (layout %s x %s um)" [expr {$w * $h}] $w $h]
     }
-    set md "# Lab ccs4: the 4-bit CCS slice, measured\n\n"
+    set what [expr {$W == 4 ? "the 4-bit CCS slice" : "the $W-bit CCS adder ([expr {$W / 4}] 4-bit slices chained, ccs_tg_adder_4bit section 4.7)"}]
+    set md "# Lab ccs$W: $what, measured\n\n"
     append md "Written by `tclsh lib/check/slice.tcl --report` ([clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]).\n\n"
-    append md "Bench (labs/ccs4/bench.tcl): every output loaded with [dict get $b load_ff] fF, inputs ideal PWL with [dict get $b slew_ns] ns 10-90% edges; "
-    append md "worst case A=F B=1 CIN=0 and its reverse (B0 toggles), period T = [dict get $b worst_T_ns] ns (one rise and one fall); "
-    append md "tp = (tPLH + tPHL)/2 (eq. 26), Pav = VDD/T * integral of the slice's supply current over T (eq. 27), PDP = Pav*tp (eq. 28), EDP = PDP*tp (eq. 29). "
+    append md "Bench (labs/ccs$W/bench.tcl): every output loaded with [dict get $b load_ff] fF, inputs ideal PWL with [dict get $b slew_ns] ns 10-90% edges; "
+    append md "worst case A=$F B=1 CIN=0 and its reverse (B0 toggles), period T = [dict get $b worst_T_ns] ns (one rise and one fall); "
+    append md "tp = (tPLH + tPHL)/2 (eq. 26), Pav = VDD/T * integral of the adder's supply current over T (eq. 27), PDP = Pav*tp (eq. 28), EDP = PDP*tp (eq. 29). "
     append md "tp of an adder is the larger of COUT's (B0 edge to COUT) and the slowest sum's (B0 edge to that sum). "
     append md "tt = tt models, 25 C, 1.80 V (the 1.8 V figures); ss = ss models, 100 C, at its own corner voltage 1.60 V.\n\n"
     append md "- ours: $ours_label\n"
@@ -521,11 +683,19 @@ proc ::hv::slice_report {ours kit vfile out {standin ""} {ours_area ""} {ours_la
     append md "\nOur cells' areas: sum of their LEF widths x 2.38 um rows; the kit's: sum of widths x 2.72 um rows (kit LEF).\n"
     append md "Lowest supply: VDD from 1.8 V down in 0.1 V steps, tt models, 25 C, [dict get $b vmin_period_ns] ns per vector, every output within [expr {round([dict get $b vmin_swing] * 100)}]% of its rail.\n\n"
     append md "## The document's 0.18 um figures (context only: another process, schematic/C-only extraction, unknown load and period)\n\nQuoted from shared/docs/ccs_tg_adder_4bit.txt:\n\n"
-    foreach p {{^Worst Case Delay} {^Power Consumption} {^Lowest Voltage Supply} {^Area\s} {^Supply \(V\)} {^1\.8\s} {^1\.6\s} {^0\.8\s} {^Table 5}} {
+    set quotes [expr {$W == 4 ? {{^Worst Case Delay} {^Power Consumption} {^Lowest Voltage Supply} {^Area\s} {^Supply \(V\)} {^1\.8\s} {^1\.6\s} {^0\.8\s} {^Table 5}}
+                              : {{^4\.7 Entire 16-bit Layout} {^The 16-bit layout can easily} {^Worst Case Delay} {^Power Consumption} {^Area\s} {^Supply Voltage} {^The worst-case delay happens}}}]
+    foreach p $quotes {
         lassign [slice_doc_line $p] n line
+        if {[string length $line] > 400} { set line "[string range $line 0 396]..." }
         append md "- line $n: `$line`\n"
     }
-    append md "\n(Table 5's Power column is in uW: 34.1 uW x 463 ps = 1.579e-14 J, its PD column.)\n\n## Run times (wall, one ngspice session each)\n\n"
+    if {$W == 4} {
+        append md "\n(Table 5's Power column is in uW: 34.1 uW x 463 ps = 1.579e-14 J, its PD column.)\n"
+    } else {
+        append md "\n(The document gives the $W-bit adder's worst delay, power and area only: no PDP or EDP, no period or load. Its power is the 16-bit figure of Table 4, in uW; PDP = Pav x tp of its own figures would be 110 uW x 1.10 ns = 1.21e-13 J, EDP 1.33e-22 Js, computed here from the quoted lines, not given there.)\n"
+    }
+    append md "\n## Run times (wall, one ngspice session each)\n\n"
     foreach who $whos {
         foreach corner [dict keys $::T::corners] {
             append md [format "- %s %s: function %.1f s, worst case %.1f s\n" $who $corner \
@@ -564,28 +734,32 @@ if {[info script] eq $::argv0} {
         lassign $argv net cell vfile corner
         set net [file normalize $net]; set vfile [file normalize $vfile]
         if {$corner eq ""} { set corner tt_025C_1v80 }
-        set mode [expr {[string match ss* $corner] ? "carry" : "all"}]
-        set what fn
+        set b [::hv::slice_bench [::hv::slice_width [::hv::slice_ins $vfile $cell]]]
+        set mode [::hv::getdef $b [expr {[string match ss* $corner] ? "vectors_ss" : "vectors_tt"}] ""]
+        set what fn; set asdict 0; set smode ""
         set rest [lrange $argv 4 end]
         for {set i 0} {$i < [llength $rest]} {incr i} {
             switch -- [lindex $rest $i] {
-                --vectors { set mode [lindex $rest [incr i]] }
+                --vectors { set mode [lindex $rest [incr i]]; set smode $mode }
                 --worst { set what worst } --vmin { set what vmin } --settle { set what settle }
+                --dict { set asdict 1 }
                 default { ::hv::fail "unknown option [lindex $rest $i]" }
             }
         }
         switch $what {
             fn {
                 set r [::hv::slice_function $net $cell $vfile $corner $mode]
+                if {$asdict} { puts "HV_DICT $r"; exit 0 }
                 puts [format "%s %s function: %d steps (%d distinct vectors, --vectors %s) at %s ns, load %s fF; ngspice %.1f s" \
                     [expr {[dict get $r ok] ? "PASS" : "FAIL"}] $corner [dict get $r steps] [dict get $r unique] $mode \
-                    [dict get $r period_ns] [dict get [::hv::slice_bench] load_ff] [dict get $r wall_s]]
+                    [dict get $r period_ns] [dict get $b load_ff] [dict get $r wall_s]]
                 foreach l [lrange [dict get $r bad] 0 9] { puts "  $l" }
                 if {[llength [dict get $r bad]] > 10} { puts "  ... [llength [dict get $r bad]] wrong outputs in all" }
                 exit [expr {![dict get $r ok]}]
             }
             worst {
                 set r [::hv::slice_worst $net $cell $vfile $corner]
+                if {$asdict} { puts "HV_DICT $r"; exit 0 }
                 dict for {k v} $r { puts [format "  %-14s %s" $k [expr {[string is double -strict $v] && ![string is integer -strict $v] ? [format %.4g $v] : $v}]] }
                 puts "[expr {[dict get $r settled] ? "PASS" : "FAIL"}] $corner worst case ngspice [dict get $r wall_s] s"
                 exit [expr {![dict get $r settled]}]
@@ -597,9 +771,9 @@ if {[info script] eq $::argv0} {
                 exit [expr {[dict get $r vmin] eq ""}]
             }
             settle {
-                set r [::hv::slice_settle $net $cell $vfile $corner]
-                puts [format "%s slowest settling %.3f ns (%s), probe period %s ns; ngspice %.1f s" $corner \
-                    [dict get $r settle_ns] [dict get $r at] [dict get $r probe_ns] [dict get $r wall_s]]
+                set r [::hv::slice_settle $net $cell $vfile $corner $smode]
+                puts [format "%s slowest settling %.3f ns (%s) over %d steps, probe period %s ns; ngspice %.1f s" $corner \
+                    [dict get $r settle_ns] [dict get $r at] [dict get $r steps] [dict get $r probe_ns] [dict get $r wall_s]]
             }
         }
     } e]} {

@@ -47,6 +47,37 @@ proc ::hv::truth_table {vfile cell dir} {
     list $ins $outs $rows
 }
 
+# The same rows for the listed vectors only (an adder of 33 inputs is never
+# enumerated): vector k sets input i to bit i of k, as above.
+proc ::hv::truth_vectors {vfile cell dir ks} {
+    need iverilog
+    set p [verilog_ports $vfile $cell]
+    set ins [dict get $p inputs]; set outs [dict get $p outputs]
+    set ks [lsort -unique $ks]
+    set tb "`timescale 1ns/1ps\nmodule tb;\nreg \[[expr {[llength $ins] - 1}]:0\] k;\n"
+    foreach o $outs { append tb "wire $o;\n" }
+    set b 0
+    set conn [lmap i $ins { set x ".$i (k\[$b\])"; incr b; set x }]
+    append tb "$cell dut ([join [concat $conn [lmap x $outs {string cat .$x ( $x )}]] {, }]);\ninitial begin\n"
+    foreach k $ks {
+        append tb "  k = [llength $ins]'d$k; #10 \$display(\"V $k[string repeat { %b} [llength $outs]]\", [join $outs {, }]);\n"
+    }
+    append tb "end\nendmodule\n"
+    spit $dir/tbv_$cell.v $tb
+    set log [run iverilog -o $dir/tbv_$cell.vvp $dir/tbv_$cell.v $vfile]
+    if {$::hv::rc} { fail "the Verilog model of $cell does not compile: $log" }
+    set rows {}
+    foreach line [split [run vvp -n $dir/tbv_$cell.vvp] \n] {
+        if {[regexp {^V (\d+) (.*)$} $line -> k vals]} {
+            set d {}
+            foreach o $outs v $vals { dict set d $o $v }
+            lappend rows $k $d
+        }
+    }
+    if {[llength $rows] != 2 * [llength $ks]} { fail "the Verilog model of $cell gave [expr {[llength $rows]/2}] of [llength $ks] vectors" }
+    list $ins $outs $rows
+}
+
 if {[info script] eq $::argv0} {
     lassign $argv vfile cell
     puts [::hv::truth_table [file normalize $vfile] $cell [file normalize .]]

@@ -41,12 +41,16 @@ proc ::hv::block_subcells {cell} {
 
 # Skeleton: the reference's placement (its `use` lines) and the pin plan's ports,
 # no wiring. The placed cells' .mag files go beside it so magic opens it.
+# A placement lab (lab.tcl `task place`, ccs16) gives the ports and the cells to
+# place, no placement: placing them is the student's work.
 proc ::hv::start_block {lab wd} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
     foreach c [block_subcells $cell] { file copy -force $rd/$c.mag $wd/$c.mag }
     set uses {}
-    foreach block [regexp -all -inline {use [^\n]*\n(?:[^\n<u][^\n]*\n)*} [slurp $rd/$cell.mag]] { append uses $block }
+    if {[getdef $lab task wire] eq "wire"} {
+        foreach block [regexp -all -inline {use [^\n]*\n(?:[^\n<u][^\n]*\n)*} [slurp $rd/$cell.mag]] { append uses $block }
+    }
     regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $rd/$cell.mag] -> w h
     spit $wd/$cell.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n$uses<< end >>\n"
     set log [magic [file join $::hv::root lib magic skeleton_block.tcl] $wd \
@@ -81,8 +85,9 @@ proc ::hv::check_block {lab mag} {
     if {![file exists $mag]} { fail "no $mag: 'hulvet start [dict get $lab name]' makes one" }
     set dir [block_workdir $lab $mag check]
     set points 0; set all 1
-    # an unwired placement wins no points (the placement and ports are given)
-    set exercised [block_wired $dir/$cell.mag]
+    # an unwired placement wins no points (the placement and ports are given); in a
+    # placement lab, a block that places nothing
+    set exercised [expr {[getdef $lab task wire] eq "place" ? [regexp -line {^use } [slurp $dir/$cell.mag]] : [block_wired $dir/$cell.mag]}]
     set bad [check_block_pins $dir/$cell.mag [block_pin_plan [dict get $lab dir]/pins.txt]]
     step "pins where the plan says" 5 [expr {![llength $bad]}] [join $bad {; }]
 
@@ -111,9 +116,25 @@ proc ::hv::check_block {lab mag} {
     step "LVS (netgen)" 20 $ok [expr {$ok ? "matches the schematic, every cell and size" : "[join $why {, }] (see $rpt)"}]
     set vfile [file join [cells_dir] $cell $cell.v]
     set net $dir/${cell}_pex.spice
-    foreach corner [dict keys $::T::corners] mode {all carry} pts {15 15} {
+    # function at tt and ss and the worst case: one ngspice session each, side by
+    # side (as many at once as there are cores), longest first
+    set modes [list [getdef $b vectors_tt all] [getdef $b vectors_ss carry]]
+    if {[file exists $net]} {
+        set runs [list [list fn tt_025C_1v80 [lindex $modes 0]] [list fn ss_100C_1v60 [lindex $modes 1]] [list worst tt_025C_1v80]]
+        starting "function tt and ss, worst case ([llength $runs] ngspice sessions, [expr {min([nproc], [llength $runs])}] at a time)"
+        set R [slice_parallel $net $cell $vfile $runs [list apply {{run s} {
+            ::hv::say [format "     ... %s %s done (%.0f s)" [expr {[lindex $run 0] eq "fn" ? "function" : "worst case"}] [lindex $run 1] $s]
+        }}]]
+        timing_mark "ngspice, [expr {min([nproc], [llength $runs])}] at a time:"
+        foreach run $runs r $R {
+            lassign $r - - cpu wall
+            lappend ::hv::timings [list "  [expr {[lindex $run 0] eq "fn" ? "function" : "worst case"}] [lindex $run 1]" $wall $cpu]
+        }
+    }
+    foreach corner [dict keys $::T::corners] mode $modes pts {15 15} i {0 1} {
         if {![file exists $net]} { step "function $corner" $pts 0 "not simulated: no R+C netlist"; continue }
-        if {[catch {slice_function $net $cell $vfile $corner $mode} f]} { step "function $corner" $pts 0 $f; continue }
+        lassign [lindex $R $i] ran f
+        if {!$ran} { step "function $corner" $pts 0 $f; continue }
         step "function $corner" $pts [dict get $f ok] [expr {[dict get $f ok] \
             ? "[dict get $f unique] vectors ([dict get $f steps] steps, $mode) settle as the Verilog model says" \
             : [join [lrange [dict get $f bad] 0 3] {; }]}]
@@ -122,8 +143,8 @@ proc ::hv::check_block {lab mag} {
     set ref [block_ref_figures $lab]
     if {![file exists $net]} {
         step "worst case (tt)" 15 0 "not simulated: no R+C netlist"
-    } elseif {[catch {slice_worst $net $cell $vfile tt_025C_1v80} w] || ![dict get $w settled]} {
-        step "worst case (tt)" 15 0 "A=F B=1 CIN=0 does not switch and settle: [expr {[dict exists $w tp_ps] ? "outputs off their rails" : $w}]"
+    } elseif {![lindex $R 2 0] || ![dict get [set w [lindex $R 2 1]] settled]} {
+        step "worst case (tt)" 15 0 "A=F.. B=1 CIN=0 does not switch and settle: [expr {[lindex $R 2 0] ? "outputs off their rails" : [lindex $R 2 1]}]"
     } else {
         set tb [expr {[dict get $ref tp_ps] * [dict get $lab budget_tpd]}]
         set eb [expr {[dict get $ref energy_fj] * [dict get $lab budget_energy]}]

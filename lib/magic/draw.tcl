@@ -693,3 +693,14 @@ proc ::hu::chain_inv {x wn wp gy {L 0.15} {mirror 0}} {
 
 # li -> met2 via stack at (x, y): mcon with its met1 pad and via1 with its met2 pad.
 proc ::hu::to_m2 {x y} { vias $x $y li metal2 h }
+
+# ---------------------------------------------------------------- blocks of placed cells (branch ccs)
+# A block's port: label NAME on LAYER over the box (um), port class DIR and use USE.
+# The box must lie on paint of that layer (the block's own wire or pad).
+proc ::hu::block_port {name layer x1 y1 x2 y2 dir {use signal}} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port class $dir
+    port use $use
+}

@@ -11,6 +11,9 @@ foreach line [split [read $f] \n] {
     if {$line eq ""} continue
     lassign $line name dir layer x y
     lassign $pad($layer) hx hy
+    # a supply sits on a vertical strap beside the other's: its pad stands upright
+    # (lying, the VPWR and VGND pads of hu_ccs4 overlapped and shorted the rails)
+    if {$name in {VPWR VGND}} { lassign [list $hy $hx] hx hy }
     # keep the pad inside the cell's boundary
     lassign $env(HU_BBOX) - - bw bh
     set bw [expr {$bw * 0.005}]; set bh [expr {$bh * 0.005}]

@@ -8,7 +8,7 @@ muxes, 4 CCS muxes with their select buffer, 4 three-input XORs. Its bench is
 adder it is compared with is `kit_ccs4.spice` here. (lab.tcl is the
 integrator's.)
 
-    tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER [--vectors all|carry]   # function
+    tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER [--vectors all|carry|lean] # function
     tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --worst                 # eq. 26-29
     tclsh lib/check/slice.tcl NETLIST CELL VERILOG tt_025C_1v80 --vmin            # lowest supply
     tclsh lib/check/slice.tcl NETLIST CELL VERILOG CORNER --settle                # sets period_ns
@@ -47,11 +47,22 @@ to the bits of k.
     worst case, is one of them), each entered from and left back to its
     predecessor (the same vector with the carry's source switched off: CIN=0,
     or the generate bit's B cleared, or its A and B both when a lower carry
-    still reaches it), so every ripple happens rising and falling: 384 steps,
-    228 distinct vectors.
+    still reaches it), so every ripple happens rising and falling. Vectors
+    that share a predecessor follow one another (pred, v1, pred, v2, pred,
+    ...): every pred -> v and v -> pred transition is there in 356 steps
+    (384 when each vector had its own pred, v, pred), 228 distinct vectors.
   - No per-vector leakage copies (sim.tcl's copy per vector would be 512
     slices); only the outputs, inputs and supply current are saved; KLU solver
-    (`.option klu`: half the matrix factor time, same answers).
+    (`.option klu`: half the matrix factor time, same answers); chgtol 1e-13
+    (bench.tcl `fn_chgtol`: 9% fewer Newton iterations, settled values within
+    1.8 mV); `.option rshunt=1e12` on every run, so a net with no DC path (a
+    floating scrap of metal) no longer makes the operating point singular and
+    voids the run (settled values move by 2 uV). A run that still ends early
+    names ngspice's own error from its log (`build/slice/.../bench_*.log`).
+  - `hulvet check` runs the tt and ss function sessions and the worst case
+    side by side, each its own process and one ngspice session (the models
+    loaded once per session), as many at once as there are cores
+    (`slice_parallel`).
   - Periods measured (`--settle`: all 512 vectors at a long probe period, the
     last crossing into the 5% band after each step's edge). Extracted slice
     (build/cells/hu_ccs4/hu_ccs4_pex.spice as of 05:43 UTC, 33.58 x 9.52 um):
