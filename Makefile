@@ -55,6 +55,8 @@ report:
 	@tclsh labs/ccs_sweep/sweep.tcl
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
+	@$(HULVET) ref ccs16 >/dev/null
+	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs16/hu_ccs16_pex.spice labs/ccs16/kit_ccs16.spice cells/hu_ccs16/hu_ccs16.v reports/ccs16.md
 	@$(MAKE) -s -f block/Makefile report
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches

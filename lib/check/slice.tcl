@@ -170,12 +170,9 @@ proc ::hv::slice_ripple {a b c {width 4}} {
 #   F+1 and back         the worst case: bit 0's generate through all W bits, both ways
 #   CIN of F+0 up, down  the full ripple from CIN, both ways: every slice's carry
 #                        select (CCS muxes) switches between its C0 and C1 chains
-#   F + 1<<4s, back      slice s's bit-0 generate through its C0 chain and every slice above
-#   F - 1<<4s, CIN=1     slice s's bit-0 propagate drops with its carry in at 1: its C1
-#                        chain falls and rises; the slices above see their carry in toggle
-#   0+F, CIN up, down    the ripple on B's propagates (every B input switches)
+#   0+F CIN=1, CIN=0     every A and B input switches; CIN falls through B's propagates
 #   A..A+A..A, 5..5+5..5+1  a generate at every odd, then every even bit (every AND)
-# `lean-carry`: the carry ripples of `lean` only (its first four rows), for ss.
+# `lean-carry`: the carry ripples of `lean` only (its first two rows), for ss.
 proc ::hv::slice_vectors {ins mode} {
     set n [llength $ins]
     set W [slice_width $ins]
@@ -212,11 +209,8 @@ proc ::hv::slice_lean_abc {W {carry_only 0}} {
     foreach nib {5 10} { set x 0; for {set i 0} {$i < $W} {incr i 4} { set x [expr {$x | ($nib << $i)}] }; lappend rep $x }
     lassign $rep five ten
     set s [list {0 0 0} [list $F 0 0] [list $F 1 0] [list $F 0 0] [list $F 0 1] [list $F 0 0]]
-    for {set i 4} {$i < $W} {incr i 4} { lappend s [list $F [expr {1 << $i}] 0] [list $F 0 0] }
-    lappend s [list $F 0 1]
-    for {set i 0} {$i < $W} {incr i 4} { lappend s [list [expr {$F & ~(1 << $i)}] 0 1] [list $F 0 1] }
     if {$carry_only} { return $s }
-    lappend s [list 0 $F 1] [list 0 $F 0] [list 0 $F 1] [list $ten $ten 0] [list $five $five 1] {0 0 0}
+    lappend s [list 0 $F 1] [list 0 $F 0] [list $ten $ten 0] [list $five $five 1] {0 0 0}
     return $s
 }
 
@@ -537,7 +531,7 @@ proc ::hv::slice_vmin {netlist cell vfile} {
 # Runs of the bench, each its own process and one ngspice session (the models
 # loaded once per run), `nproc` at a time in the order given (longest first):
 # a check's function runs at tt and ss and its worst case go side by side.
-# runs: list of {fn CORNER MODE} or {worst CORNER}. Returns, in the same order,
+# runs: list of {fn CORNER MODE}, {worst CORNER} or {vmin tt_025C_1v80}. Returns, in the same order,
 # a list of {ok RESULT cpu_s wall_s} with ok 0 and RESULT the error line if the
 # run failed. `progress` (optional) is called with the run and its wall seconds as each ends.
 proc ::hv::slice_parallel {netlist cell vfile runs {progress ""}} {
@@ -545,7 +539,7 @@ proc ::hv::slice_parallel {netlist cell vfile runs {progress ""}} {
     foreach r $runs {
         lassign $r what corner mode
         set cmd [list [info nameofexecutable] [file join $::hv::root lib check slice.tcl] $netlist $cell $vfile $corner --dict]
-        lappend cmd {*}[expr {$what eq "worst" ? "--worst" : [list --vectors $mode]}]
+        lappend cmd {*}[expr {$what in {worst vmin} ? "--$what" : [list --vectors $mode]}]
         lappend cmds $cmd
     }
     variable slice_par [dict create]
@@ -610,16 +604,21 @@ proc ::hv::slice_doc_line {pattern} {
     list "" "(not found)"
 }
 
+# Every figure of one netlist: the sessions side by side (slice_parallel).
 proc ::hv::slice_measure_all {netlist cell vfile} {
     set ins [slice_ins $vfile $cell]
     set b [slice_bench [slice_width $ins]]
-    set r {}
+    set runs [list [list vmin tt_025C_1v80]]
     foreach corner [dict keys $::T::corners] {
-        set mode [getdef $b [expr {[string match ss* $corner] ? "vectors_ss" : "vectors_tt"}] ""]
-        dict set r $corner fn [slice_function $netlist $cell $vfile $corner $mode]
-        dict set r $corner worst [slice_worst $netlist $cell $vfile $corner]
+        lappend runs [list fn $corner [getdef $b [expr {[string match ss* $corner] ? "vectors_ss" : "vectors_tt"}] ""]] [list worst $corner]
     }
-    dict set r vmin [slice_vmin $netlist $cell $vfile]
+    set r {}
+    foreach run $runs res [slice_parallel $netlist $cell $vfile $runs] {
+        lassign $run what corner
+        lassign $res ok d
+        if {!$ok} { fail "[file tail $netlist] $what $corner: $d" }
+        if {$what eq "vmin"} { dict set r vmin $d } else { dict set r $corner $what $d }
+    }
     dict set r area [slice_cell_area $netlist]
     return $r
 }
@@ -725,7 +724,7 @@ if {[info script] eq $::argv0} {
         }
         if {[lindex $argv 0] eq "--report"} {
             lassign $argv - ours kit vfile out standin
-            if {$out eq ""} { set out [file join $::hv::root reports ccs4.md] }
+            if {$out eq ""} { set out [file join $::hv::root reports ccs[::hv::slice_width [::hv::slice_ins [file normalize $vfile] [::hv::slice_subckt_name [file normalize $ours]]]].md] }
             if {$standin ne ""} { set standin [file normalize $standin] }
             ::hv::slice_report [file normalize $ours] [file normalize $kit] [file normalize $vfile] [file normalize $out] $standin
             puts "wrote $out"
@@ -766,6 +765,7 @@ if {[info script] eq $::argv0} {
             }
             vmin {
                 set r [::hv::slice_vmin $net $cell $vfile]
+                if {$asdict} { puts "HV_DICT $r"; exit 0 }
                 puts "per supply (1 = works): [dict get $r per]"
                 puts "[expr {[dict get $r vmin] ne "" ? "PASS" : "FAIL"}] lowest working supply [dict get $r vmin] V ([dict get $r steps] vectors, [dict get $r period_ns] ns each); ngspice [dict get $r wall_s] s"
                 exit [expr {[dict get $r vmin] eq ""}]

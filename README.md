@@ -75,6 +75,7 @@ views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 | `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
+| `hulvet start ccs16`, `hulvet check ccs16` | the 16-bit lab: the adder's ports (`pins.txt`) and the built slice `hu_ccs4` with its cells; you place four slices so that rails, wells and the carries (COUT on CIN, met3 at x 10.655) join by abutment. Graded as ccs4: pins, Magic DRC and the kit deck (the adder and two stacked: 32 bits), extraction, LVS slice by slice with sizes, a lean vector set at tt (11 steps) and its carry ripples at ss (6 steps) on the R+C extraction (every slice's carry select and the full 16-bit ripple both ways, the worst case among them: `labs/ccs16/README.md`), and the worst case A=FFFF B=0001 CIN=0 within 10% of the reference's delay and energy |
 | `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
 | `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
 
@@ -108,7 +109,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
@@ -126,6 +127,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | fa_tg | hu_fa_tg_1 | the 20-transistor TG full adder |
 | tie | hu_tie_1 | HI and LO through a cross-held pair (its function check is its DC test) |
 | ccs4 | hu_ccs4 | the 4-bit TG conditional carry-select slice (block lab: wire the placed cells); `reports/ccs4.md` sets it beside the same adder of kit cells and the document's figures |
+| ccs16 | hu_ccs16 | the document's 16-bit adder (section 4.7): four hu_ccs4 slices chained by abutment (placement lab); `reports/ccs16.md` sets it beside the 16-bit adder of kit cells and the document's 16-bit figures |
 | ccs_sweep | hu_ccs4 variants | the CLA_MUX / CCS_MUX sizing sweep (`make sweep`; `reports/ccs_sweep.md`) |
 | tspc_dff | hu_dfxtp_tspc_1 | the TSPC rising-edge flip-flop (single-phase clock, 11 devices, 10 sites); graded on function at tt and ss against its Verilog model, energy per clock cycle at 0% and 50% data activity (every supply: CLK through hu_buf_2, D through hu_inv_1) and the value it holds for a 1 us clock period at ss 100C; `reports/sequentials.md` |
 | mstg_dff | hu_dfxtp_mstg_1 | the static master-slave transmission-gate flip-flop, the baseline; graded as tspc_dff |
