@@ -174,7 +174,7 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
     set out [run ngspice -b $deckf]
     cd $here
     set res [dict create _wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    foreach line [split $out \n] {
+    foreach line [split [spice_unsplice $out] \n] {
         if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} [string trim $line] -> k v]} { dict set res [string tolower $k] $v }
     }
     # kept, so a caller can name what ngspice said when a measure is missing
@@ -183,6 +183,16 @@ proc ::hv::run_bench {dir tag corner netlists fragments} {
         fail "ngspice measured nothing for $tag at $corner (see $dir/bench_${tag}_$corner.log)"
     }
     return $res
+}
+
+# ngspice's stdout reaches us block-buffered and its stderr unbuffered, in one
+# stream: a note written between two blocks lands inside a line of results
+# ("HU Note: Starting dynamic gmin stepping\n...\nv18_s5_12 1.8", seen in a supply
+# sweep of hu_ccs16, where that value was then lost). Notes and warnings are
+# whole stderr lines: cut them out wherever they fall.
+proc ::hv::spice_unsplice {out} {
+    regsub -all {(?:Note|Warning): [^\n]*\n} $out {} out
+    return $out
 }
 
 # The same session, driven by a .control script that prints "HU name value" lines.
@@ -213,7 +223,7 @@ proc ::hv::run_control {dir tag corner netlists text ctl {second ""} {more {}}} 
     set out [run ngspice -b $deckf]
     cd $here
     set res [dict create _wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    foreach {- k v} [regexp -all -inline -line {^HU (\S+) (\S+)} $out] {
+    foreach {- k v} [regexp -all -inline -line {^HU (\S+) (\S+)} [spice_unsplice $out]] {
         if {[string is double -strict $v]} { dict set res [string tolower $k] $v }
     }
     if {[dict size $res] == 1} {

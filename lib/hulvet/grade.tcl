@@ -44,7 +44,9 @@ proc ::hv::start {name force} {
         say "Devices the LVS expects (cells/$cell/$cell.spice):"
         foreach line [device_lines [file join [cells_dir] $cell $cell.spice]] { say "  $line" }
     }
-    say "[expr {[dict exists $lab block] ? "Wire the placed cells of" : "Draw the devices in"}] $cell.mag: hulvet magic $name (opens it with the kit's technology), then: hulvet check $name"
+    set todo [expr {![dict exists $lab block] ? "Draw the devices in" : ([getdef $lab task wire] eq "place" \
+        ? "Place the cells beside it ([join [lrange [block_subcells $cell] 0 0]]) in" : "Wire the placed cells of")}]
+    say "$todo $cell.mag: hulvet magic $name (opens it with the kit's technology), then: hulvet check $name"
 }
 
 # The schematic's devices, one line each: name, type, W and L (and m), nets.

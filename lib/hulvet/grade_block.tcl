@@ -119,7 +119,11 @@ proc ::hv::check_block {lab mag} {
     # function at tt and ss and the worst case: one ngspice session each, side by
     # side (as many at once as there are cores), longest first
     set modes [list [getdef $b vectors_tt all] [getdef $b vectors_ss carry]]
-    if {[file exists $net]} {
+    # a block holding nothing of the student's (the untouched skeleton) cannot work:
+    # its function and worst case fail without minutes of simulating it
+    set why_not [expr {![file exists $net] ? "not simulated: no R+C netlist" \
+        : (!$exercised ? "not simulated: the block holds nothing of yours ([expr {[getdef $lab task wire] eq "place" ? "no cell placed" : "no wiring"}])" : "")}]
+    if {$why_not eq ""} {
         set runs [list [list fn tt_025C_1v80 [lindex $modes 0]] [list fn ss_100C_1v60 [lindex $modes 1]] [list worst tt_025C_1v80]]
         starting "function tt and ss, worst case ([llength $runs] ngspice sessions, [expr {min([nproc], [llength $runs])}] at a time)"
         set R [slice_parallel $net $cell $vfile $runs [list apply {{run s} {
@@ -132,7 +136,7 @@ proc ::hv::check_block {lab mag} {
         }
     }
     foreach corner [dict keys $::T::corners] mode $modes pts {15 15} i {0 1} {
-        if {![file exists $net]} { step "function $corner" $pts 0 "not simulated: no R+C netlist"; continue }
+        if {$why_not ne ""} { step "function $corner" $pts 0 $why_not; continue }
         lassign [lindex $R $i] ran f
         if {!$ran} { step "function $corner" $pts 0 $f; continue }
         step "function $corner" $pts [dict get $f ok] [expr {[dict get $f ok] \
@@ -140,12 +144,12 @@ proc ::hv::check_block {lab mag} {
             : [join [lrange [dict get $f bad] 0 3] {; }]}]
     }
     # the worst case against the reference's, both extracted and measured alike
-    set ref [block_ref_figures $lab]
-    if {![file exists $net]} {
-        step "worst case (tt)" 15 0 "not simulated: no R+C netlist"
+    if {$why_not ne ""} {
+        step "worst case (tt)" 15 0 $why_not
     } elseif {![lindex $R 2 0] || ![dict get [set w [lindex $R 2 1]] settled]} {
         step "worst case (tt)" 15 0 "A=F.. B=1 CIN=0 does not switch and settle: [expr {[lindex $R 2 0] ? "outputs off their rails" : [lindex $R 2 1]}]"
     } else {
+        set ref [block_ref_figures $lab]
         set tb [expr {[dict get $ref tp_ps] * [dict get $lab budget_tpd]}]
         set eb [expr {[dict get $ref energy_fj] * [dict get $lab budget_energy]}]
         set ok [expr {[dict get $w tp_ps] <= $tb && [dict get $w energy_fj] <= $eb}]

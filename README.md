@@ -45,6 +45,36 @@ wall times are higher than CPU times):
   per table point (as lctime and CharLib): `tclsh lib/check/perpoint.tcl CELL`, in reports/cells.md.
 - DRC: one Magic session checks both arrangements; one KLayout process (lib/klayout/kdrc.rb)
   assembles them 100 um apart and runs the kit deck once, on one thread: 14 s -> 5 s per check.
+- Lab ccs4 (`hulvet check ccs4`, target 120 s wall on 2 cores): the function runs at tt and ss and
+  the worst case now run side by side, each its own process and one ngspice session
+  (lib/check/slice.tcl `slice_parallel`, as many at once as there are cores), so the check's wall is
+  about the longest session plus the layout steps instead of their sum. Measured where the time
+  goes (`.option acct`): 40% Newton matrix load (the BSIM4 devices), 40% KLU factorization (3147
+  equations, 48782 non-zeroes after fill-in), about 24 time points and 4 iterations per 2.5 ns step.
+  ngspice options tried on 64 vectors, the same deck side by side: chgtol 1e-13 -9% iterations,
+  settled values within 1.8 mV (kept, `fn_chgtol` in labs/ccs4/bench.tcl); tmax 0.4-1 ns -8 to
+  -10%, trtol 10 -3%, both together -23%, but settled values moved 7-15 mV (left out); bypass,
+  vntol, abstol, gmin: nothing; the Sparse solver 5x slower than KLU. The ss carry set is entered
+  grouped by predecessor (pred, v1, pred, v2, ...): 356 steps instead of 384, every pred -> v and
+  v -> pred transition kept. Whole runs, old and new decks side by side on the same extraction:
+  tt 50419 -> 46272 iterations (-8.2%), 136.8 -> 130.2 CPU s, settled values within 3.5 mV of the
+  old (2560 values; the band is 90 mV); ss 44103 -> 40162 (-8.9%), 131.4 -> 122.0 CPU s, within
+  1.0 mV on the same transitions. Worst case 1089.2 -> 1088.9 ps, 515.6 -> 515.7 fJ (rshunt below).
+  Not met: the check is CPU-bound. `taskset -c 2,3 bin/hulvet check ccs4 --file
+  build/cells/hu_ccs4/hu_ccs4.mag`, before: 300 CPU s, 799 s wall (tt 141, ss 136, worst 12 CPU s
+  one after the other; load about 14 on 8 cores); after: 322 CPU s without the reference's figures,
+  617 s wall (tt 158, ss 137, worst 14 side by side; load about 34: the CPU seconds of the same deck
+  grow with the load, hence the side-by-side comparison above). Two cores cannot go below total
+  CPU / 2, about 130 s on an idle machine; splitting a corner's vectors over two sessions does not
+  lower that bound and would break the request's one session per lab. A per-vector stop time was
+  not used: every step keeps the bench's period, so a slower layout is judged as before.
+  A block holding nothing of the student's (the untouched skeleton of make test's flow job) is no
+  longer simulated: its function and worst-case steps fail at once, "not simulated: the block holds
+  nothing of yours" (flow:ccs4 spent about 130 CPU s simulating 23 unwired cells).
+  `.option rshunt=1e12` on every slice run: a floating scrap of metal (tests/cases/ccs4/
+  met2_spacing_cut.mag) made the operating point singular and every measure "not measured"; now it
+  simulates (same figures as the reference), and a run that still ends early names ngspice's error
+  from its log (e.g. `ngspice: singular matrix at node ...`, `ngspice: unknown subckt: ...`).
 - Builds are keyed on a hash of all their inputs (reference build, extraction, characterization, a
   reference's figures: sources, scripts and the measuring code): make test never builds the same
   thing twice, and a change to any input (the measuring code included) rebuilds what depends on it.
@@ -58,7 +88,8 @@ wall times are higher than CPU times):
 | `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 134.7 (223, loaded) |
 | characterization hu_nand2_1, tt | 22.8 | 4.0 |
 | characterization hu_fa_tg_1, tt (6 arcs) | 105 (with the trimmed models) | 62.5 (63.7) |
-| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice) |
+| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice); now tt, ss (356 steps) and the worst case side by side, 8-9% fewer Newton iterations each: 617 s wall, 322 CPU at load 34 (before, same day: 799 s, 300 CPU at load 14) |
+| `hulvet check ccs16`, 2 cores (the reference) | | 102 CPU, 163 s wall under load (tt 11 steps 31, ss 6 steps 22, worst case 30 CPU s side by side) |
 
 make test jobs as measured on this branch (CPU s, `tclsh tests/run.tcl --job NAME`, 2 at a time, loaded
 machine): flow:ccs4 351, case:ccs4:cinb_cut 345, case:ccs4:carry_via_missing 300, sweep 280,
