@@ -70,7 +70,7 @@ wall times are higher than CPU times):
   not used: every step keeps the bench's period, so a slower layout is judged as before.
   A block holding nothing of the student's (the untouched skeleton of make test's flow job) is no
   longer simulated: its function and worst-case steps fail at once, "not simulated: the block holds
-  nothing of yours" (flow:ccs4 spent about 130 CPU s simulating 23 unwired cells).
+  nothing of yours" (flow:ccs4 378 -> 230 CPU s, the same day: 148 CPU s went to simulating 23 unwired cells).
   `.option rshunt=1e12` on every slice run: a floating scrap of metal (tests/cases/ccs4/
   met2_spacing_cut.mag) made the operating point singular and every measure "not measured"; now it
   simulates (same figures as the reference), and a run that still ends early names ngspice's error

@@ -62,3 +62,22 @@ make test jobs to about 12 CPU minutes; cut to stay near 6 (brief of issue 16).
   5.5 ns (tt) and 8 ns (ss), read at 98%: 1.47x and 1.39x, as ccs4 keeps about 1.4x.
 - Worst case: B0 toggles with A=FFFF, CIN=0; each half T/2 = 8 ns (the ss
   period: the worst case is the slowest vector at ss), T = 16 ns.
+- Run under lab ccs4's simulator settings (fn_reltol 1e-3, fn_chgtol 1e-13,
+  tmax 0.2 ns, rshunt 1e12); the worst case with a 0.05 ns step bound
+  (bench.tcl: 0.01 ns read tp 13 ps lower, 0.46%, at 3.7x the CPU).
+
+## Cost (make test jobs, CPU s: `taskset -c 2-7 tclsh tests/run.tcl --job NAME`, machine at load 30+)
+
+| job | CPU s |
+|---|---|
+| ref:ccs16 (build, extraction with R and C: 8268 R, 5910 C, the reference's worst case) | 31-36 |
+| flow:ccs16 (start; the untouched skeleton, not simulated; the reference at 100/100) | 110 |
+| case:ccs16:carry_link_cut.mag | 118 |
+| case:ccs16:met3_seam_spacing.mag | 121 |
+| cdl:hu_ccs16 | 5 |
+| all | about 385 (6.4 min) |
+
+A check of the reference (`taskset -c 6,7 bin/hulvet check ccs16 --file
+build/cells/hu_ccs16/hu_ccs16.mag`): 102 CPU s, 163 s wall on 2 loaded cores:
+function tt 31, ss 22 and the worst case 30 CPU s side by side; Magic DRC
+6, KLayout 5, extraction 8.
