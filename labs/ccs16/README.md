@@ -70,12 +70,12 @@ make test jobs to about 12 CPU minutes; cut to stay near 6 (brief of issue 16).
 
 | job | CPU s |
 |---|---|
-| ref:ccs16 (build, extraction with R and C: 8268 R, 5910 C, the reference's worst case) | 31-36 |
-| flow:ccs16 (start; the untouched skeleton, not simulated; the reference at 100/100) | 110 |
-| case:ccs16:carry_link_cut.mag | 118 |
-| case:ccs16:met3_seam_spacing.mag | 121 |
+| ref:ccs16 (build, extraction with R and C: 8268 R, 5910 C, the reference's worst case) | 31 |
+| flow:ccs16 (start; the untouched skeleton, not simulated; the reference at 100/100) | 112 |
+| case:ccs16:carry_link_cut.mag | 99 |
+| case:ccs16:met3_seam_spacing.mag | 104 |
 | cdl:hu_ccs16 | 5 |
-| all | about 385 (6.4 min) |
+| all | 351 (5.9 min) |
 
 A check of the reference (`taskset -c 6,7 bin/hulvet check ccs16 --file
 build/cells/hu_ccs16/hu_ccs16.mag`): 102 CPU s, 163 s wall on 2 loaded cores:
