@@ -91,7 +91,7 @@ wall times are higher than CPU times):
 | `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice); now tt, ss (356 steps) and the worst case side by side, 8-9% fewer Newton iterations each: 617 s wall, 322 CPU at load 34 (before, same day: 799 s, 300 CPU at load 14) |
 | `hulvet check ccs16`, 2 cores (the reference) | | 102 CPU, 163 s wall under load (tt 11 steps 31, ss 6 steps 22, worst case 30 CPU s side by side) |
 
-make test jobs of the CCS labs at ff6b9a5 (CPU s, `taskset -c 2-7 tclsh tests/run.tcl --job NAME`, 3 at
+make test jobs of the CCS labs at 280cf87, the code of the tip (CPU s, `taskset -c 2-7 tclsh tests/run.tcl --job NAME`, 3 at
 a time, load 34-39 on 8 cores): flow:ccs4 271, case:ccs4:cinb_cut 286, case:ccs4:carry_via_missing
 288, case:ccs4:met2_spacing_cut 282 (it now simulates in full), compare:ccs4 28, sweep 176, ref:ccs4 11,
 ref:ccs16 31, flow:ccs16 112, case:ccs16:* 99 and 104, cdl:hu_ccs16 5.
