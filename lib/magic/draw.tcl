@@ -699,12 +699,23 @@ proc ::hu::to_m2 {x y} { vias $x $y li metal2 h }
 # The nwell band run on past the cell's left or right edge, as far as diff/tap.8
 # (nwell 0.18 around pdiff) asks for a pfet strip from x1 to x2 that lies nearer
 # that edge. In a row the neighbour's band (the same heights in every cell, taps
-# and fill included) already does it; at a bare row end (the block flow places no
-# end cap) nothing else would. The kit's cells run their nwell 0.19 past both edges.
+# and fill included) already does it; at a bare row end (a flow without end caps;
+# ours caps every row with a tap) nothing else would. The kit's cells run their nwell 0.19 past both edges.
 proc ::hu::nwell_past_edges {x1 x2} {
     variable width
     set enc 0.18
     lassign $::T::nwell y1 y2
     if {$x1 < $enc - 1e-9} { rect nwell [expr {$x1 - $enc}] $y1 0 $y2 }
     if {$width - $x2 < $enc - 1e-9} { rect nwell $width $y1 [expr {$x2 + $enc}] $y2 }
+}
+
+# ---------------------------------------------------------------- blocks of placed cells (branch ccs)
+# A block's port: label NAME on LAYER over the box (um), port class DIR and use USE.
+# The box must lie on paint of that layer (the block's own wire or pad).
+proc ::hu::block_port {name layer x1 y1 x2 y2 dir {use signal}} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    port class $dir
+    port use $use
 }

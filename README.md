@@ -45,6 +45,36 @@ wall times are higher than CPU times):
   per table point (as lctime and CharLib): `tclsh lib/check/perpoint.tcl CELL`, in reports/cells.md.
 - DRC: one Magic session checks both arrangements; one KLayout process (lib/klayout/kdrc.rb)
   assembles them 100 um apart and runs the kit deck once, on one thread: 14 s -> 5 s per check.
+- Lab ccs4 (`hulvet check ccs4`, target 120 s wall on 2 cores): the function runs at tt and ss and
+  the worst case now run side by side, each its own process and one ngspice session
+  (lib/check/slice.tcl `slice_parallel`, as many at once as there are cores), so the check's wall is
+  about the longest session plus the layout steps instead of their sum. Measured where the time
+  goes (`.option acct`): 40% Newton matrix load (the BSIM4 devices), 40% KLU factorization (3147
+  equations, 48782 non-zeroes after fill-in), about 24 time points and 4 iterations per 2.5 ns step.
+  ngspice options tried on 64 vectors, the same deck side by side: chgtol 1e-13 -9% iterations,
+  settled values within 1.8 mV (kept, `fn_chgtol` in labs/ccs4/bench.tcl); tmax 0.4-1 ns -8 to
+  -10%, trtol 10 -3%, both together -23%, but settled values moved 7-15 mV (left out); bypass,
+  vntol, abstol, gmin: nothing; the Sparse solver 5x slower than KLU. The ss carry set is entered
+  grouped by predecessor (pred, v1, pred, v2, ...): 356 steps instead of 384, every pred -> v and
+  v -> pred transition kept. Whole runs, old and new decks side by side on the same extraction:
+  tt 50419 -> 46272 iterations (-8.2%), 136.8 -> 130.2 CPU s, settled values within 3.5 mV of the
+  old (2560 values; the band is 90 mV); ss 44103 -> 40162 (-8.9%), 131.4 -> 122.0 CPU s, within
+  1.0 mV on the same transitions. Worst case 1089.2 -> 1088.9 ps, 515.6 -> 515.7 fJ (rshunt below).
+  Not met: the check is CPU-bound. `taskset -c 2,3 bin/hulvet check ccs4 --file
+  build/cells/hu_ccs4/hu_ccs4.mag`, before: 300 CPU s, 799 s wall (tt 141, ss 136, worst 12 CPU s
+  one after the other; load about 14 on 8 cores); after: 322 CPU s without the reference's figures,
+  617 s wall (tt 158, ss 137, worst 14 side by side; load about 34: the CPU seconds of the same deck
+  grow with the load, hence the side-by-side comparison above). Two cores cannot go below total
+  CPU / 2, about 130 s on an idle machine; splitting a corner's vectors over two sessions does not
+  lower that bound and would break the request's one session per lab. A per-vector stop time was
+  not used: every step keeps the bench's period, so a slower layout is judged as before.
+  A block holding nothing of the student's (the untouched skeleton of make test's flow job) is no
+  longer simulated: its function and worst-case steps fail at once, "not simulated: the block holds
+  nothing of yours" (flow:ccs4 378 -> 230 CPU s, the same day: 148 CPU s went to simulating 23 unwired cells).
+  `.option rshunt=1e12` on every slice run: a floating scrap of metal (tests/cases/ccs4/
+  met2_spacing_cut.mag) made the operating point singular and every measure "not measured"; now it
+  simulates (same figures as the reference), and a run that still ends early names ngspice's error
+  from its log (e.g. `ngspice: singular matrix at node ...`, `ngspice: unknown subckt: ...`).
 - Builds are keyed on a hash of all their inputs (reference build, extraction, characterization, a
   reference's figures: sources, scripts and the measuring code): make test never builds the same
   thing twice, and a change to any input (the measuring code included) rebuilds what depends on it.
@@ -58,10 +88,14 @@ wall times are higher than CPU times):
 | `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 134.7 (223, loaded) |
 | characterization hu_nand2_1, tt | 22.8 | 4.0 |
 | characterization hu_fa_tg_1, tt (6 arcs) | 105 (with the trimmed models) | 62.5 (63.7) |
-| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice) |
+| `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice); now tt, ss (356 steps) and the worst case side by side, 8-9% fewer Newton iterations each: 617 s wall, 322 CPU at load 34 (before, same day: 799 s, 300 CPU at load 14) |
+| `hulvet check ccs16`, 2 cores (the reference) | | 102 CPU, 163 s wall under load (tt 11 steps 31, ss 6 steps 22, worst case 30 CPU s side by side) |
 
-make test jobs as measured on this branch (CPU s, `tclsh tests/run.tcl --job NAME`, 2 at a time, loaded
-machine): flow:ccs4 351, case:ccs4:cinb_cut 345, case:ccs4:carry_via_missing 300, sweep 280,
+make test jobs of the CCS labs at 280cf87, the code of the tip (CPU s, `taskset -c 2-7 tclsh tests/run.tcl --job NAME`, 3 at
+a time, load 34-39 on 8 cores): flow:ccs4 271, case:ccs4:cinb_cut 286, case:ccs4:carry_via_missing
+288, case:ccs4:met2_spacing_cut 282 (it now simulates in full), compare:ccs4 28, sweep 176, ref:ccs4 11,
+ref:ccs16 31, flow:ccs16 112, case:ccs16:* 99 and 104, cdl:hu_ccs16 5.
+Earlier on this branch: flow:ccs4 351, case:ccs4:cinb_cut 345, case:ccs4:carry_via_missing 300, sweep 280,
 block:ccs8 126, ref:fa_tg 135, ref:xor3 43, flow:fa_tg 31, case:fa_tg:* 18-22, flow:nand2 19,
 views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 
@@ -75,6 +109,7 @@ views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 | `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
+| `hulvet start ccs16`, `hulvet check ccs16` | the 16-bit lab: the adder's ports (`pins.txt`) and the built slice `hu_ccs4` with its cells; you place four slices so that rails, wells and the carries (COUT on CIN, met3 at x 10.655) join by abutment. Graded as ccs4: pins, Magic DRC and the kit deck (the adder and two stacked: 32 bits), extraction, LVS slice by slice with sizes, a lean vector set at tt (11 steps) and its carry ripples at ss (6 steps) on the R+C extraction (every slice's carry select and the full 16-bit ripple both ways, the worst case among them: `labs/ccs16/README.md`), and the worst case A=FFFF B=0001 CIN=0 within 10% of the reference's delay and energy |
 | `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
 | `make ref LAB=inv` | rebuilds the reference from source into `build/cells/`: `.mag`, GDS, LEF, extracted netlists (devices only, and with R and C), and `views/`: LEF, tt and ss Liberty, Verilog with generated specify |
 
@@ -108,7 +143,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and, last, `make datasheets` |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and, last, `make datasheets` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
@@ -182,6 +217,7 @@ picture). After a change to a cell, its record or its bench, run `make datasheet
 | fa_tg | hu_fa_tg_1 | the 20-transistor TG full adder |
 | tie | hu_tie_1 | HI and LO through a cross-held pair (its function check is its DC test) |
 | ccs4 | hu_ccs4 | the 4-bit TG conditional carry-select slice (block lab: wire the placed cells); `reports/ccs4.md` sets it beside the same adder of kit cells and the document's figures |
+| ccs16 | hu_ccs16 | the document's 16-bit adder (section 4.7): four hu_ccs4 slices chained by abutment (placement lab); `reports/ccs16.md` sets it beside the 16-bit adder of kit cells and the document's 16-bit figures |
 | ccs_sweep | hu_ccs4 variants | the CLA_MUX / CCS_MUX sizing sweep (`make sweep`; `reports/ccs_sweep.md`) |
 | tspc_dff | hu_dfxtp_tspc_1 | the TSPC rising-edge flip-flop (single-phase clock, 11 devices, 10 sites); graded on function at tt and ss against its Verilog model, energy per clock cycle at 0% and 50% data activity (every supply: CLK through hu_buf_2, D through hu_inv_1) and the value it holds for a 1 us clock period at ss 100C; `reports/sequentials.md` |
 | mstg_dff | hu_dfxtp_mstg_1 | the static master-slave transmission-gate flip-flop, the baseline; graded as tspc_dff |
