@@ -397,8 +397,12 @@ proc ::ds::measured_tables {cell m} {
         }
         block {
             set lab [expr {[dict exists $m lab] ? [dict get $m lab] : [lab_of $cell]}]
-            set sb [::hv::slice_bench]
-            append t "Lab [dict get $lab name]'s worst case (lib/check/slice.tcl, labs/[dict get $lab name]/bench.tcl): A=F B=1 CIN=0 and back, period T = [dict get $sb worst_T_ns] ns, [dict get $sb load_ff] fF on every output, at each corner's own VDD; "
+            # the adder's width from its lab (ccs4, ccs16): its bench and its worst case
+            set width [expr {[regexp {^ccs(\d+)$} [dict get $lab name] -> n] ? $n : 4}]
+            set sb [::hv::slice_bench $width]
+            set digits [expr {$width / 4}]
+            set wa [string repeat F $digits]; set wb "[string repeat 0 [expr {$digits - 1}]]1"
+            append t "Lab [dict get $lab name]'s worst case (lib/check/slice.tcl, labs/[dict get $lab name]/bench.tcl): A=$wa B=$wb CIN=0 and back, period T = [dict get $sb worst_T_ns] ns, [dict get $sb load_ff] fF on every output, at each corner's own VDD; "
             append t "tp the larger of COUT's and the slowest sum's (tPLH + tPHL)/2, Pav = VDD/T x the supply charge over T, PDP = Pav x tp, EDP = PDP x tp. "
             append t "Ours extracted with R and C; [dict get $lab kit] is the same adder of sky130_fd_sc_hd cells as a schematic (no parasitics), as in reports/ccs4.md.\n\n"
             append t "| corner | adder | area um2 | tPLH ps (that output) | tPHL ps | tp ps (output) | E/cycle fJ | Pav uW | PDP J | EDP Js |\n|---|---|---|---|---|---|---|---|---|---|\n"
