@@ -56,6 +56,30 @@ namespace eval ::T {
     variable pfet_fast sky130_fd_pr__pfet_01v8
     variable L         0.15
 
+    # The speed cells (hu_hs_*: pfet_01v8, no hvtp over their pfets). Every other
+    # cell carries hvtp up to the nwell seam, so a hole opened to that seam meets
+    # a flipped neighbour's hole corner to corner (hvtp.2) wherever two speed
+    # cells stand diagonally, at any site offset. A speed cell therefore keeps
+    # hvtp (1) as a bar across the nwell seam, mirror-symmetric about it like
+    # the nwell's top (2.19 .. 2.57): 0.38 tall alone (hvtp.1: the top row of a
+    # block, a cell between taps), coincident with a flipped speed cell's bar,
+    # inside a flipped hvt cell's band; and (2) as the band's full height in a
+    # strip 0.38 wide at its left and right edges, so that every neighbour's
+    # band meets hvtp of its own height (a bar meeting a band joins it through
+    # a 0.19 neck: hvtp.1, measured in tap|cell|tap) and a lone strip is wide
+    # enough (hvtp.1). Its pfet gates keep 0.18 below the bar and beside the
+    # strips (hvtp.4); their diffusion grows up from p_bot_min.
+    variable hvtp_fast      {2.19 2.57}
+    variable hvtp_fast_edge 0.38
+    variable hvtp_clear     0.18        ;# hvtp.3 / hvtp.4: pfet gate to hvtp edge
+    variable p_top_fast     2.01        ;# bar bottom - hvtp_clear: widest pfet finger 0.65
+    variable pcon_y_fast    1.865       ;# top contact row: 0.06 pdiff overlap below p_top_fast (licon.5c)
+    # lvt devices do not fit: lvtn.9 asks 0.38 from every hvtp (the bar, the
+    # neighbours' bands), poly.1b L >= 0.35 for pfet_01v8_lvt, and an nfet
+    # under lvtn must end 0.37 from the pwell seam (lvtn.4b 0.18 + half of
+    # lvtn.2 to a flipped speed cell's lvtn): W <= 0.385, below the models'
+    # smallest nfet_01v8_lvt bin (0.42). reports/speed.md has the figures.
+
     # Routing tracks (offset pitch) per layer, for the tech LEF and OpenROAD.
     variable tracks {
         li1  {0.17 0.34  0.17 0.34}

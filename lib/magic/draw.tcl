@@ -693,3 +693,39 @@ proc ::hu::chain_inv {x wn wp gy {L 0.15} {mirror 0}} {
 
 # li -> met2 via stack at (x, y): mcon with its met1 pad and via1 with its met2 pad.
 proc ::hu::to_m2 {x y} { vias $x $y li metal2 h }
+
+# ---- speed cells (branch speed: hu_hs_*, pfet_01v8 without hvtp; tech/template.tcl) ----
+
+# The speed cell's hvtp in place of the band hu::begin set: the bar across the
+# nwell seam over the whole width and the band's height at both edges
+# (T::hvtp_fast, T::hvtp_fast_edge). Call right after hu::begin.
+proc ::hu::speed_hvtp {} {
+    variable hints
+    variable width
+    lassign $::T::hvtp fy1 fy2
+    lassign $::T::hvtp_fast by1 by2
+    set e $::T::hvtp_fast_edge
+    set rects [list 0 [i $by1] [i $width] [i $by2] \
+                    0 [i $fy1] [i $e] [i $fy2] \
+                    [i [expr {$width - $e}]] [i $fy1] [i $width] [i $fy2]]
+    lset hints [expr {[lsearch -exact $hints HVTP] + 1}] $rects
+}
+
+# A row of pfet_01v8 fingers (scpfet) on one strip, x1..x2, W wide, growing up
+# from p_bot_min; gates a list of left x of each L-long gate. Refuses a gate
+# within hvtp_clear of the hvtp the speed cell keeps (hu::speed_hvtp): the bar
+# above, the edge strips beside (hvtp.4: neither deck checks it). Returns {y1 y2}.
+proc ::hu::pfets_fast {x1 x2 W gates} {
+    variable width
+    set y1 $::T::p_bot_min; set y2 [expr {$y1 + $W}]
+    if {$y2 > $::T::p_top_fast + 1e-9} { error "pfet_01v8 W=$W reaches above p_top_fast ($::T::p_top_fast): hvtp.4 to the bar" }
+    set lo [expr {$::T::hvtp_fast_edge + $::T::hvtp_clear}]
+    foreach g $gates {
+        if {$g < $lo - 1e-9 || $g + $::T::L > $width - $lo + 1e-9} {
+            error "pfet_01v8 gate at x $g within $::T::hvtp_clear of the edge strip of hvtp (hvtp.4)"
+        }
+    }
+    rect pdiff $x1 $y1 $x2 $y2
+    foreach g $gates { rect scpfet $g $y1 [expr {$g + $::T::L}] $y2 }
+    list $y1 $y2
+}
