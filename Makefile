@@ -1,4 +1,4 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/)
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/) | make speed
 SHELL := /bin/bash
 LAB   ?= inv
 # row cells (a block's layout places other cells: hu::subcells)
@@ -50,12 +50,18 @@ cdl:
 
 report:
 	@tclsh lib/hulvet/template_report.tcl
+	@tclsh lib/hulvet/speed_report.tcl
 	@tclsh lib/hulvet/report.tcl
 	@tclsh lib/hulvet/seq_report.tcl
 	@tclsh labs/ccs_sweep/sweep.tcl
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
 	@$(MAKE) -s -f block/Makefile report
+
+# reports/speed.md: every speed cell (hu_hs_*) beside its hvt twin at tt and ss
+.PHONY: speed
+speed:
+	@tclsh lib/hulvet/speed_report.tcl
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches
 .PHONY: sequentials

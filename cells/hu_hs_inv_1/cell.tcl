@@ -10,5 +10,5 @@ set cell {
     top_load_pf 0.15
     kit         sky130_fd_sc_hd__inv_1
     kit_pins    {A A Y Y}
-    hvt         hu_inv_1
+    hvt_twin    hu_inv_1
 }

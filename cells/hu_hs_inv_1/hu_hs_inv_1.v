@@ -8,7 +8,7 @@ module hu_hs_inv_1 (Y, A);
     not (Y, A);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0993, 0.0530);
+        (A => Y) = (0.0857, 0.0522);
         // END generated delays
     endspecify
 endmodule

@@ -3,6 +3,8 @@
 # (lines "NAME DIR X Y"); no devices.
 source [file join $env(HU_ROOT) lib magic draw.tcl]
 hu::begin $env(HU_CELL) $env(HU_SITES)
+# a speed cell (its record names its hvt twin) keeps hvtp as the seam bar and edge strips
+if {[dict exists [hu::record $env(HU_CELL)] hvt_twin]} { hu::speed_hvtp }
 set f [open $env(HU_PLAN)]
 foreach line [split [read $f] \n] {
     set line [string trim [regsub {#.*} $line {}]]
