@@ -64,6 +64,8 @@ proc phase2_jobs {} {
         swap hu_o21ai_1 {A1 B1} swap hu_o22ai_1 {A1 A2}
         cut hu_nor2_2 0   cut hu_o21ai_1 0
         lefpin hu_or3_1 A   lefpin hu_mux2i_1 S   lefpin hu_buf_4 X
+        spacing hu_hs_inv_1 {}  contact hu_hs_inv_1 {}  lefpin hu_hs_inv_1 A
+        spacing hu_hs_buf_2 {}  contact hu_hs_buf_2 {}  lefpin hu_hs_buf_2 X
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }

@@ -8,7 +8,7 @@ module hu_hs_buf_2 (X, A);
     buf (X, A);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1073, 0.1433);
+        (A => X) = (0.0967, 0.1229);
         // END generated delays
     endspecify
 endmodule
