@@ -13,6 +13,9 @@
 #            and sizing on the Liberty, as ORFS maps sky130hd), -D = the period, dont_use below
 #   ties     hilomap onto hu_tie_1 (HI, LO)
 # dont_use for ABC (HV_DONT_USE overrides; glob patterns):
+#   hu_hs_*  the speed cells (pfet_01v8): 74x the leakage of their hvt twins at tt
+#     (reports/speed.md) for 7-9% of delay; a design asks for them by name (HV_DONT_USE
+#     without them), never by default.
 #   hu_mux2_tg_*, hu_xor3_tg_*  their data inputs are transmission-gate terminals: the
 #     driver charges the cell's output load through the TG, while the Liberty (characterized
 #     with ideal input ramps) states one fixed input capacitance, and their outputs are
@@ -45,7 +48,7 @@ proc cell_pins {c} {
     lmap {- p} [regexp -all -inline {\spin \("?(\w+)"?\)} $body] {set p}
 }
 set dont_use [expr {[info exists ::env(HV_DONT_USE)] ? $::env(HV_DONT_USE) :
-    "hu_mux2_tg_* hu_xor3_tg_* hu_fa_tg_* hu_ha_* hu_tie_*"}]
+    "hu_mux2_tg_* hu_xor3_tg_* hu_fa_tg_* hu_ha_* hu_tie_* hu_hs_*"}]
 set fa [lsearch -inline -glob $cells hu_fa_*]
 set ha [lsearch -inline -glob $cells hu_ha_*]
 set tie [lsearch -inline -glob $cells hu_tie_*]
