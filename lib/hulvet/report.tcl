@@ -8,8 +8,19 @@ source [file join $::hv::root lib hulvet compare.tcl]
 
 proc lab_figures {name} {
     set lab [::hv::lab $name]
-    set rows [::hv::compare_rows $lab ""]
+    set rows [concat [twin_rows $lab] [::hv::compare_rows $lab ""]]
     ::hv::spit [::hv::build_dir report $name.txt] [list $rows]
+}
+
+# A speed cell's hvt twin (its record's hvt_twin) on the same bench, as a first row
+proc twin_rows {lab} {
+    set rec [::hv::cell_record [dict get $lab cell]]
+    if {![dict exists $rec hvt_twin]} { return {} }
+    set twin [dict get $rec hvt_twin]
+    set rd [::hv::ensure_ref $twin]
+    ::hv::check_ext $rd $twin
+    set f [::hv::measure $lab $rd $twin tt_025C_1v80]
+    list [list $twin [::hv::cell_area $rd/$twin.mag] {*}[lmap k {cin_ff tpd_ps energy_fj leak_pw} {::hv::getdef $f $k -}]]
 }
 
 proc datasheet_figures {lab rows} {
@@ -18,7 +29,7 @@ proc datasheet_figures {lab rows} {
     set t "\n## Measured (make report)\n\n"
     append t "tt_025C_1v80, extracted with R and C, arc [expr {[llength [dict get $lab arc]] ? [join [dict get $lab arc] { -> }] : "none"}], load [dict get $b load_ff] fF, input slew [dict get $b slew_ns] ns. "
     append t "Every input is driven by an inverter (hu_inv_1, extracted): tpd from the driver's input, energy per transition from every supply (the drivers' included: a TG cell takes its output charge through its inputs), input cap from the pin's gate charge alone. "
-    append t "The kit cell is extracted and simulated by the same flow.\n\n"
+    append t "The kit cell is extracted and simulated by the same flow[expr {[llength $rows] > 2 ? ", and so is the hvt cell this speed cell varies (both corners: reports/speed.md)" : ""}].\n\n"
     append t "| cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |\n|---|---|---|---|---|---|\n"
     foreach r $rows {
         set r [::hv::fmt_row $r]
@@ -31,6 +42,18 @@ proc datasheet_figures {lab rows} {
 }
 
 if {[lindex $argv 0] eq "--lab"} { lab_figures [lindex $argv 1]; exit 0 }
+# one lab's datasheet alone (make report does every lab's): tclsh lib/hulvet/report.tcl --datasheet LAB
+if {[lindex $argv 0] eq "--datasheet"} {
+    set lab [::hv::lab [lindex $argv 1]]
+    set rows [concat [twin_rows $lab] [::hv::compare_rows $lab ""]]
+    set ds [file join [::hv::cells_dir] [dict get $lab cell] datasheet.md]
+    set text [::hv::slurp $ds]
+    set cut [string first "<!-- figures -->" $text]
+    if {$cut < 0} { puts stderr "[file tail $ds] has no <!-- figures --> line"; exit 1 }
+    ::hv::spit $ds "[string range $text 0 [expr {$cut + 15}]]\n[datasheet_figures $lab $rows]"
+    puts $ds
+    exit 0
+}
 
 # cell labs (a block lab's report is its own: reports/ccs4.md)
 set labs [lmap l [::hv::lab_names] {expr {[dict exists [::hv::lab $l] block] || [::hv::lab_is_seq [::hv::lab $l]] || [::hv::lab_is_pulse [::hv::lab $l]] ? [continue] : $l}}]

@@ -712,12 +712,15 @@ proc ::hu::speed_hvtp {} {
 }
 
 # A row of pfet_01v8 fingers (scpfet) on one strip, x1..x2, W wide, growing up
-# from p_bot_min; gates a list of left x of each L-long gate. Refuses a gate
-# within hvtp_clear of the hvtp the speed cell keeps (hu::speed_hvtp): the bar
-# above, the edge strips beside (hvtp.4: neither deck checks it). Returns {y1 y2}.
-proc ::hu::pfets_fast {x1 x2 W gates} {
+# from y1 (p_bot_min unless given); gates a list of left x of each L-long gate.
+# Refuses a strip below p_bot_min or a gate within hvtp_clear of the hvtp the
+# speed cell keeps (hu::speed_hvtp): the bar above, the edge strips beside
+# (hvtp.4: neither deck checks it). Returns {y1 y2}.
+proc ::hu::pfets_fast {x1 x2 W gates {y1 ""}} {
     variable width
-    set y1 $::T::p_bot_min; set y2 [expr {$y1 + $W}]
+    if {$y1 eq ""} { set y1 $::T::p_bot_min }
+    if {$y1 < $::T::p_bot_min - 1e-9} { error "pfet_01v8 strip starts below p_bot_min" }
+    set y2 [expr {$y1 + $W}]
     if {$y2 > $::T::p_top_fast + 1e-9} { error "pfet_01v8 W=$W reaches above p_top_fast ($::T::p_top_fast): hvtp.4 to the bar" }
     set lo [expr {$::T::hvtp_fast_edge + $::T::hvtp_clear}]
     foreach g $gates {
@@ -728,4 +731,119 @@ proc ::hu::pfets_fast {x1 x2 W gates} {
     rect pdiff $x1 $y1 $x2 $y2
     foreach g $gates { rect scpfet $g $y1 [expr {$g + $::T::L}] $y2 }
     list $y1 $y2
+}
+
+# The select inverter of the speed TG muxes at the cell's left edge: one 0.42
+# finger each at gate x 0.615, the pfet_01v8 with its top at p_top_fast; S pad
+# at (0.435, gy) with a met1 via, S pin above it (stopping 0.17 below the pfet
+# source's strap, li.3); SB = the drain column at x 0.905 with a via at (0.905, ysb).
+proc ::hu::speed_select_inverter {gy ysb} {
+    set W 0.42
+    set yp1 [expr {$::T::p_top_fast - $W}]
+    fets n 0.35 1.03 $W 0.615
+    pfets_fast 0.35 1.03 $W 0.615 $yp1
+    gate 0.615 "" [expr {$::T::p_top_fast + 0.13}]
+    pcon 0.435 $gy
+    rect poly 0.435 [expr {$gy - 0.135}] 0.765 [expr {$gy + 0.135}]
+    via1 0.435 $gy
+    cut ndc 0.475 $::T::ncon_y
+    to_rail 0.475 $::T::ncon_y
+    cut pdc 0.475 $::T::pcon_y_fast
+    to_rail 0.475 $::T::pcon_y_fast
+    li 0.35 0.715 0.52 [expr {$gy + 0.165}]
+    pin S input 0.35 [expr {$gy + 0.085}] 0.52 [expr {$::T::pcon_y_fast - 0.165 - 0.17}]
+    dcon n 0.905 $::T::ncon_y
+    dcon p 0.905 $::T::pcon_y_fast
+    li 0.82 0.255 0.99 [expr {$::T::pcon_y_fast + 0.125}]
+    via1 0.905 $ysb
+}
+
+# The speed TG mux X = S ? A1 : A0 (hu_hs_mux2_tg_1: nf 1, hu_hs_mux2_tg_2: nf 2),
+# on hu_mux2_tg_2's frame (its layout.tcl describes the TG strip, the arms and the
+# met1 tracks) with every device 0.42 and the pfet_01v8 row 1.59 .. 2.01, its top
+# at p_top_fast: the gap between the rows is then too short for a gate pad under
+# the pfets (licon.9 + psdm.5a) above an arm of the same column (poly.2), so both
+# top-half pairs leave on poly arms (S to the inverter's gate column, SB to a
+# contact beyond the strip, 0.215 of space past the pfet corner, licon.9 + psdm.5a)
+# and no column carries a pad. Labels A0, X, A1 on the middle three verticals.
+proc ::hu::speed_tg_mux {nf} {
+    set W 0.42
+    set L $::T::L
+    set ylo 0.93                    ;# low arms and contacts (licon.14: 0.19 above the nfets)
+    set yhi 1.405                   ;# a-pair S arm (poly.2 0.21 above the low arms' pads)
+    set yhb 1.42                    ;# b-pair SB arm and its contact
+    set ymS $ylo; set ymB 1.81; set ymX 0.50
+    set ync 0.42; set ypc $::T::pcon_y_fast
+    set yp1 [expr {$::T::p_top_fast - $W}]
+    set py1 [expr {$::T::n_bot - 0.13}]
+    set py2 [expr {$::T::p_top_fast + 0.13}]
+    # verticals: outer gaps 0.68, inner 0.43; nets X / A0 alternating towards the middle
+    set nets {}
+    for {set i 0} {$i <= 2 * $nf} {incr i} {
+        lappend nets [expr {$i <= $nf ? (($nf - $i) % 2 ? "A0" : "X") : (($i - $nf) % 2 ? "A1" : "X")}]
+    }
+    set xs {}; set gs {}
+    set x 1.48
+    set last [expr {2 * $nf}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lappend xs $x
+        if {$i == $last} break
+        if {$i == 0} {
+            lappend gs [expr {$x + 0.265}]; set x [expr {$x + 0.68}]
+        } elseif {$i == $last - 1} {
+            set x [expr {$x + 0.68}]; lappend gs [expr {$x - 0.415}]
+        } else {
+            lappend gs [expr {$x + 0.14}]; set x [expr {$x + 0.43}]
+        }
+    }
+    set xs [lmap v $xs {expr {round($v / 0.005) * 0.005}}]
+    set gs [lmap v $gs {expr {round($v / 0.005) * 0.005}}]
+    set ag [lrange $gs 0 [expr {$nf - 1}]]; set bg [lrange $gs $nf end]
+    set xe [expr {[lindex $xs end] + 0.125}]
+    set xr [expr {$xe + 0.315}]
+    speed_select_inverter $ylo $ymB
+    pcon 1.14 $ylo
+    li 0.82 [expr {$ylo - 0.165}] 1.225 [expr {$ylo + 0.165}]
+    set ga [lindex $ag end]; set gb [lindex $bg 0]
+    fets n 1.355 $xe $W $gs
+    pfets_fast 1.355 $xe $W $gs $yp1
+    # a-pair: bottom halves SB (arm to the contact at 1.14), top halves S (arm to
+    # the inverter's gate column)
+    foreach g $ag {
+        rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}]
+        rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2
+    }
+    rect poly 1.14 [expr {$ylo - 0.075}] [expr {$ga + $L}] [expr {$ylo + 0.075}]
+    rect poly 0.615 [expr {$yhi - 0.075}] [expr {$ga + $L}] [expr {$yhi + 0.075}]
+    # b-pair: top halves SB and bottom halves S, each by an arm to a contact beyond the strip
+    foreach g $bg {
+        rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2
+        rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}]
+    }
+    rect poly $gb [expr {$yhb - 0.075}] $xr [expr {$yhb + 0.075}]
+    gcon $xr $yhb up 1
+    rect poly $gb [expr {$ylo - 0.075}] $xr [expr {$ylo + 0.075}]
+    gcon $xr $ylo right 1
+    # diffusion contacts, the verticals, their labels; X joined on met1
+    set xX {}
+    set i 0
+    foreach x $xs net $nets {
+        cut ndc $x $ync
+        cut pdc $x $ypc
+        if {$net eq "X"} { via1 $x $ymX; lappend xX $x }
+        li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
+        if {$i == $nf || ($net ne "X" && abs($i - $nf) == 1)} {
+            pin $net [expr {$net eq "X" ? "output" : "input"}] [expr {$x - 0.085}] 0.715 [expr {$x + 0.085}] 1.665
+        }
+        incr i
+    }
+    m1 [lindex $xX 0] $ymX [lindex $xX end] $ymX
+    if {[llength $xX] == 1} {
+        # a lone via1 pad is below met1.6 (0.083 um2): 0.29 x 0.29, grown upwards
+        rect metal1 [expr {$xX - 0.145}] [expr {$ymX - 0.115}] [expr {$xX + 0.145}] [expr {$ymX + 0.175}]
+    }
+    # S low track (inverter gate -> b-pair contact), SB high track down to its contact
+    m1 0.435 $ymS $xr $ymS
+    m1 0.905 $ymB $xr $ymB
+    m1 $xr $yhb $xr $ymB
 }

@@ -4,7 +4,9 @@ Each speed cell against the hvt cell it varies, on the speed cell's lab bench (l
 
 | corner | speed cell | hvt twin | lab | area um2 | Cin fF | tpd ps | energy fJ | leak pW | twin Cin fF | twin tpd ps | twin energy fJ | twin leak pW | tpd speed/hvt | energy speed/hvt | leak speed/hvt |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | hu_hs_buf_2 | hu_buf_2 | buf_hs | 7.66 | 1.90 | 180.9 | 43.95 | 409.19 | 2.02 | 199.6 | 45.36 | 5.51 | 0.906 | 0.969 | 74.3 |
 | tt_025C_1v80 | hu_hs_inv_1 | hu_inv_1 | inv_hs | 3.28 | 1.98 | 131.4 | 19.02 | 102.30 | 2.11 | 141.4 | 19.50 | 1.38 | 0.929 | 0.976 | 74.3 |
+| ss_100C_1v60 | hu_hs_buf_2 | hu_buf_2 | buf_hs | 7.66 | 1.87 | 255.3 | 34.89 | 2926.56 | 1.97 | 288.4 | 35.95 | 10.74 | 0.885 | 0.971 | 273 |
 | ss_100C_1v60 | hu_hs_inv_1 | hu_inv_1 | inv_hs | 3.28 | 1.95 | 183.2 | 15.10 | 732.28 | 2.06 | 201.1 | 15.46 | 3.42 | 0.911 | 0.977 | 214 |
 
 ## The devices (drain current of one finger, |Vgs| = |Vds| = VDD on, Vgs = 0 off; gmin 1e-15)
