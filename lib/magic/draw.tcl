@@ -833,7 +833,11 @@ proc ::hu::speed_tg_mux {nf} {
         if {$net eq "X"} { via1 $x $ymX; lappend xX $x }
         li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
         if {$i == $nf || ($net ne "X" && abs($i - $nf) == 1)} {
-            pin $net [expr {$net eq "X" ? "output" : "input"}] [expr {$x - 0.085}] 0.715 [expr {$x + 0.085}] 1.665
+            # a strip whose 0.17 holds no pin grid point is widened to the nearest one
+            set x1 [expr {$x - 0.085}]; set x2 [expr {$x + 0.085}]
+            set g [expr {0.17 + 0.34 * round(($x - 0.17) / 0.34)}]
+            if {$g < $x1 - 1e-6} { set x1 [expr {$g - 0.005}] } elseif {$g > $x2 + 1e-6} { set x2 [expr {$g + 0.005}] }
+            pin $net [expr {$net eq "X" ? "output" : "input"}] $x1 0.715 $x2 1.665
         }
         incr i
     }
