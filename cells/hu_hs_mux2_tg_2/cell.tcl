@@ -9,7 +9,7 @@ set cell {
         X     output  2.55 1.19
         A1    input   2.89 1.19
     }
-    top_load_pf 0.14
+    top_load_pf 0.16
     kit         sky130_fd_sc_hd__mux2_1
     kit_pins    {A0 A0 A1 A1 S S X X}
     hvt_twin    hu_mux2_tg_2
