@@ -32,7 +32,9 @@ foreach short {@MODELS@} {
     property "-circuit2 $short" parallel {w add}
     property "-circuit2 $short" tolerance {w 0.01} {l 0.01}
     property "-circuit2 $short" delete as ad ps pd mult sa sb sd nf nrd nrs area perim topography
-    equate classes "-circuit1 sky130_fd_pr__$short" "-circuit2 $short"
+    # a merged CDL defines devices (pfet_01v8 of the speed cells) a block may not
+    # use: netgen stops the setup at an equate with no such class in the layout
+    if {[lsearch $cells1 sky130_fd_pr__$short] >= 0} { equate classes "-circuit1 sky130_fd_pr__$short" "-circuit2 $short" }
 }
 }]
     spit $dir/cdl_setup.tcl $s
