@@ -66,6 +66,9 @@ proc phase2_jobs {} {
         lefpin hu_or3_1 A   lefpin hu_mux2i_1 S   lefpin hu_buf_4 X
         spacing hu_hs_inv_1 {}  contact hu_hs_inv_1 {}  lefpin hu_hs_inv_1 A
         spacing hu_hs_buf_2 {}  contact hu_hs_buf_2 {}  lefpin hu_hs_buf_2 X
+        spacing hu_hs_mux2_tg_1 {}  contact hu_hs_mux2_tg_1 {}  swap hu_hs_mux2_tg_1 {S A0}
+        cut hu_hs_mux2_tg_1 2  lefpin hu_hs_mux2_tg_1 S
+        swap hu_hs_mux2_tg_2 {S A1}  cut hu_hs_mux2_tg_2 2  lefpin hu_hs_mux2_tg_2 S
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }
