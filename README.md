@@ -111,6 +111,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
+| `make speed` | `reports/speed.md`: every speed cell (a record with `hvt_twin`) beside its hvt twin on the speed cell's lab bench at tt and ss (area, Cin, tpd, energy per transition from every supply with driven inputs, leakage), and the on/off currents of the devices behind the choice; `make report` runs it too |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
 
@@ -137,6 +138,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | ha | hu_ha_1 | half adder (the kit's pin names, so Yosys maps onto it) |
 | mux2i | hu_mux2i_1 | restoring inverting 2:1 mux (drawn from the rails, not a pass gate) |
 | buf1, buf4, buf8, clkbuf4, inv8 | hu_buf_1/4/8, hu_clkbuf_4, hu_inv_8 | buffers and inverters for timing repair; the clock tree's buffer |
+| inv_hs, buf_hs, tg_mux_hs, tg_mux2_hs | hu_hs_inv_1, hu_hs_buf_2, hu_hs_mux2_tg_1, hu_hs_mux2_tg_2 | the speed variants (pfet_01v8) of the adder's critical-path cells: same function, pins and outline as their hvt twins; see "The speed cells" |
 
 Cells with no lab: `hu_tap_1` (two-site well tap), `hu_fill_1/2/4/8` and the MOS decaps `hu_decap_4/8`; `make test` gives them a DC
 test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows. Each lab's
@@ -175,7 +177,29 @@ edges with li1 under them and an mcon at every site centre, pins on li1 covering
 the cell-relative 0.34 um grid (x = 0.17 + 0.34 i; y = 0.51 ... 1.87). Widest single
 fingers: nfet 0.52 um, pfet 0.785 um (poly.2 across a flipped row seam). Taps are separate
 two-site cells (`hu_tap_1`) every 14 um (LU.2/LU.3 allow 15 um). Devices: nfet_01v8 and
-pfet_01v8_hvt; pfet_01v8 is the speed option.
+pfet_01v8_hvt; pfet_01v8 is the speed option (the hu_hs_* cells: hvtp as a seam bar and
+edge strips, pfet gates below 2.01).
+
+## The speed cells (hu_hs_*)
+
+The kit ships its speed cells as a library of their own beside sky130_fd_sc_hd:
+sky130_fd_sc_hs, the same cell names under another library prefix. hulvet is one library
+whose every tool finds its cells as `hu_*`, so the speed cells take the library tag after
+the prefix: `hu_hs_inv_1` is hu_inv_1 of the speed flavour, as `sky130_fd_sc_hs__inv_1` is
+`sky130_fd_sc_hd__inv_1`'s. They keep the twin's function, pins, pin plan and sites (a
+placer swaps one for the other) and their record names the twin (`hvt_twin`). Each has its
+lab (`inv_hs`, `buf_hs`, `tg_mux_hs`, `tg_mux2_hs`), broken answers and every view.
+
+Devices: pfet_01v8 (standard Vt) instead of pfet_01v8_hvt, nfet_01v8 as everywhere. The
+template's hvtp band runs in every cell up to the nwell seam; a speed cell keeps hvtp only
+as a bar across that seam (2.19 to 2.57) and as the band's full height in 0.38 um strips at
+both edges, with every pfet gate 0.18 clear of both (tech/template.tcl says why each number;
+the library and seams jobs prove it against every neighbour). The pfet therefore ends at
+y 2.01: 0.65 um per finger at most (hvt: 0.785). The speed cells are 7-9% faster at tt and
+9-13% at ss; the inverter and buffer leak 74 times more at tt, the TG muxes 1.5-2.2 times
+(reports/speed.md), so the block flow never picks them unless a design asks (block/synth.tcl's dont_use, block/platform.tcl's resizer list). No lvt device
+fits the template (lvtn.9, poly.1b and the models' bins: tech/template.tcl, reports/speed.md).
+hu_xor3_tg_1 and hu_fa_tg_1 have no speed variant yet.
 
 ## Known tool facts we work around
 
