@@ -1,5 +1,6 @@
 # Check: the kit's KLayout deck (sky130A_mr.drc, FEOL + BEOL + off-grid) on the
-# GDS of the same arrangements as drc.tcl, assembled from each cell's own GDS.
+# GDS of the same arrangements as drc.tcl, assembled from each cell's own GDS, and
+# our hvtp.3 / hvtp.4 rules the deck lacks (lib/klayout/hvtp.drc).
 # Alone: tclsh lib/check/kdrc.tcl DIR CELL [NEIGHBOUR ...]   (DIR holds CELL.gds)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
@@ -43,15 +44,17 @@ proc ::hv::kdrc_arrangements {dir top arrs widths gds} {
         }
     }
     spit $dir/$top.txt [join $lines \n]
-    file delete $dir/$top.gds $dir/$top.lyrdb
+    file delete $dir/$top.gds $dir/$top.lyrdb $dir/$top.hvtp.lyrdb
     # one deck thread: make test runs one job per core
     set log [run klayout -b -r [file join $::hv::root lib klayout kdrc.rb] -rd list=$dir/$top.txt -rd out=$dir/$top.gds \
         -rd deck=[pdk]/libs.tech/klayout/drc/sky130A_mr.drc -rd report=$dir/$top.lyrdb -rd thr=1]
     if {![file exists $dir/$top.gds]} { spit $dir/$top.log $log; fail "klayout could not assemble $top (see $dir/$top.log)" }
     if {![file exists $dir/$top.lyrdb]} { spit $dir/$top.log $log; fail "the KLayout deck wrote no report for $top (see $dir/$top.log)" }
+    if {![file exists $dir/$top.hvtp.lyrdb]} { spit $dir/$top.log $log; fail "lib/klayout/hvtp.drc wrote no report for $top (see $dir/$top.log)" }
     set found [dict create]
     dict for {name insts} $arrs { dict set found $name {0 {}} }
-    foreach {item} [regexp -all -inline {<item>.*?</item>} [slurp $dir/$top.lyrdb]] {
+    # the kit deck's items and those of our hvtp.3 / hvtp.4 rules (lib/klayout/hvtp.drc)
+    foreach {item} [regexp -all -inline {<item>.*?</item>} "[slurp $dir/$top.lyrdb][slurp $dir/$top.hvtp.lyrdb]"] {
         regexp {<category>'?([^<']+)'?</category>} $item -> rule
         regexp {<cell>([^<]*)</cell>} $item -> where
         dict for {name insts} $arrs {

@@ -36,3 +36,7 @@ lay.write($out)
 $input = $out
 $feol = "1"; $beol = "1"; $offgrid = "1"
 RBA::Macro::new($deck).run
+# then our hvtp.3 / hvtp.4 rules (lib/klayout/hvtp.drc), which the kit deck lacks, into
+# a second report beside the first (REPORT with .hvtp.lyrdb for .lyrdb)
+$report = $report.sub(/\.lyrdb$/, "") + ".hvtp.lyrdb"
+RBA::Macro::new(File.join(File.dirname(__FILE__), "hvtp.drc")).run

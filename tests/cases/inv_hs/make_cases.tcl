@@ -33,4 +33,10 @@ foreach layer {ndiff locali} { set open [add $open $layer $cut] }
 
 # 3. The A pin widened right to 0.07 um from the Y strip (x 0.74; li.3 asks 0.17).
 ::hv::spit $casedir/li_spacing_cut.mag [add $mag locali [box 0.52 0.80 0.67 1.40]]
-puts "wrote hvt_pfet.mag no_output_ndc.mag li_spacing_cut.mag"
+# 4. The left edge strip of hvtp widened from 0.38 to 0.60 (the MASKHINTS_HVTP
+#    property): 0.015 from the pfet gate at x 0.615 (hvtp.4 asks 0.18). Magic and
+#    LVS see no hint; only our hvtp rules beside the kit deck do.
+set hv "0 [u 1.18] [u 0.38] [u 2.38]"
+if {[string first " $hv " $mag] < 0} { error "no left hvtp strip in $cell" }
+::hv::spit $casedir/hvtp_strip_wide.mag [string map [list " $hv " " 0 [u 1.18] [u 0.60] [u 2.38] "] $mag]
+puts "wrote hvt_pfet.mag no_output_ndc.mag li_spacing_cut.mag hvtp_strip_wide.mag"

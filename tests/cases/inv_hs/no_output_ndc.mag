@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442175
+timestamp 1797443250
 << checkpaint >>
 rect -1260 -1308 1536 1784
 << nwell >>
