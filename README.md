@@ -72,7 +72,7 @@ views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 | `hulvet list` | every lab, one line each, with your last grade |
 | `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`, and prints the pin plan and the schematic's devices (type, W, L, nets); refuses if `work/inv` exists, unless `--force`, which keeps the old work as `work/inv.YYYYMMDD-HHMMSS`; a start that fails leaves nothing behind |
 | `hulvet magic inv` | opens `work/inv/hu_inv_1.mag` in Magic with the kit's magicrc (`--print`: only prints the command) |
-| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
+| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements, with our hvtp.3 / hvtp.4 rules that the deck lacks (`lib/klayout/hvtp.drc`); netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
 | `make ref LAB=ccs_sweep` (`make sweep`) | the document's Table 2 after extraction: 12 CLA/CCS mux sizings, each a generated layout of the slice, DRC 0, LVS with sizes, worst case measured; writes `reports/ccs_sweep.md` and grades the lab's rules (`labs/ccs_sweep/`) |
@@ -166,7 +166,7 @@ reports/block.md. `block/README.md` has the details, the figures and what is sti
 - `cells/CELL/`: everything about one cell: `cell.tcl` (its facts, written once: function, sites, pin plan, top of the Liberty load index, kit twin; `hu::begin`, the lab, the skeleton, the student's `pins.txt` and the characterization read it), `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
 - `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
