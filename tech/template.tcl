@@ -74,11 +74,17 @@ namespace eval ::T {
     variable hvtp_clear     0.18        ;# hvtp.3 / hvtp.4: pfet gate to hvtp edge
     variable p_top_fast     2.01        ;# bar bottom - hvtp_clear: widest pfet finger 0.65
     variable pcon_y_fast    1.865       ;# top contact row: 0.06 pdiff overlap below p_top_fast (licon.5c)
-    # lvt devices do not fit: lvtn.9 asks 0.38 from every hvtp (the bar, the
-    # neighbours' bands), poly.1b L >= 0.35 for pfet_01v8_lvt, and an nfet
-    # under lvtn must end 0.37 from the pwell seam (lvtn.4b 0.18 + half of
-    # lvtn.2 to a flipped speed cell's lvtn): W <= 0.385, below the models'
-    # smallest nfet_01v8_lvt bin (0.42). reports/speed.md has the figures.
+    # No lvt device fits. pfet_01v8_lvt: lvtn must keep 0.38 from every hvtp
+    # (lvtn.9), here the bar at 2.19 and the neighbours' bands, and enclose the
+    # gate by 0.18 (lvtn.4b): gate top <= 1.63, W <= 0.27 from p_bot_min, under
+    # the 0.42 minimum; its L must also be >= 0.35 (poly.1b). nfet_01v8_lvt with
+    # its gate at n_bot: the lvtn edge must lie within 0.055 of the pwell seam
+    # (lvtn.4b to its own gate 0.235 above, lvtn.3a to a flipped neighbour's gate
+    # 0.235 below), so a flipped speed cell's lvtn meets it in a neck of 0.11 at
+    # most, or corner to corner (lvtn.1a / lvtn.2 ask 0.38). Stopping 0.19 short
+    # of the seam instead (half of lvtn.2) leaves the gate 0.37 to n_top_max:
+    # W <= 0.385, a width the kit's models do not cover (ngspice stops:
+    # reports/speed.md).
 
     # Routing tracks (offset pitch) per layer, for the tech LEF and OpenROAD.
     variable tracks {
