@@ -69,6 +69,7 @@ proc phase2_jobs {} {
         spacing hu_hs_mux2_tg_1 {}  contact hu_hs_mux2_tg_1 {}  swap hu_hs_mux2_tg_1 {S A0}
         cut hu_hs_mux2_tg_1 2  lefpin hu_hs_mux2_tg_1 S
         swap hu_hs_mux2_tg_2 {S A1}  cut hu_hs_mux2_tg_2 2  lefpin hu_hs_mux2_tg_2 S
+        spacing hu_hs_xor3_tg_1 {}  contact hu_hs_xor3_tg_1 {}  swap hu_hs_xor3_tg_1 {A B}  lefpin hu_hs_xor3_tg_1 C
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }
