@@ -14,7 +14,7 @@
 #   ties     hilomap onto hu_tie_1 (HI, LO)
 # dont_use for ABC (HV_DONT_USE overrides; glob patterns):
 #   hu_hs_*  the speed cells (pfet_01v8): up to 74x the leakage of their hvt twins at tt
-#     (the inverter and buffer; the TG muxes 1.5-2.2x) for 7-9% of delay (reports/speed.md);
+#     (the inverter and buffer; the XOR 62x, the TG muxes 1.5-2.2x) for 7-9% of delay (reports/speed.md);
 #     a design asks for them by name (HV_DONT_USE without them), never by default.
 #   hu_mux2_tg_*, hu_xor3_tg_*  their data inputs are transmission-gate terminals: the
 #     driver charges the cell's output load through the TG, while the Liberty (characterized

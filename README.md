@@ -138,7 +138,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | ha | hu_ha_1 | half adder (the kit's pin names, so Yosys maps onto it) |
 | mux2i | hu_mux2i_1 | restoring inverting 2:1 mux (drawn from the rails, not a pass gate) |
 | buf1, buf4, buf8, clkbuf4, inv8 | hu_buf_1/4/8, hu_clkbuf_4, hu_inv_8 | buffers and inverters for timing repair; the clock tree's buffer |
-| inv_hs, buf_hs, tg_mux_hs, tg_mux2_hs | hu_hs_inv_1, hu_hs_buf_2, hu_hs_mux2_tg_1, hu_hs_mux2_tg_2 | the speed variants (pfet_01v8) of the adder's critical-path cells: same function, pins and outline as their hvt twins; see "The speed cells" |
+| inv_hs, buf_hs, tg_mux_hs, tg_mux2_hs, xor3_hs | hu_hs_inv_1, hu_hs_buf_2, hu_hs_mux2_tg_1, hu_hs_mux2_tg_2, hu_hs_xor3_tg_1 | the speed variants (pfet_01v8) of the adder's critical-path cells: same function, pins and outline as their hvt twins; see "The speed cells" |
 
 Cells with no lab: `hu_tap_1` (two-site well tap), `hu_fill_1/2/4/8` and the MOS decaps `hu_decap_4/8`; `make test` gives them a DC
 test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows. Each lab's
@@ -188,7 +188,7 @@ whose every tool finds its cells as `hu_*`, so the speed cells take the library 
 the prefix: `hu_hs_inv_1` is hu_inv_1 of the speed flavour, as `sky130_fd_sc_hs__inv_1` is
 `sky130_fd_sc_hd__inv_1`'s. They keep the twin's function, pins, pin plan and sites (a
 placer swaps one for the other) and their record names the twin (`hvt_twin`). Each has its
-lab (`inv_hs`, `buf_hs`, `tg_mux_hs`, `tg_mux2_hs`), broken answers and every view.
+lab (`inv_hs`, `buf_hs`, `tg_mux_hs`, `tg_mux2_hs`, `xor3_hs`), broken answers and every view.
 
 Devices: pfet_01v8 (standard Vt) instead of pfet_01v8_hvt, nfet_01v8 as everywhere. The
 template's hvtp band runs in every cell up to the nwell seam; a speed cell keeps hvtp only
@@ -196,10 +196,11 @@ as a bar across that seam (2.19 to 2.57) and as the band's full height in 0.38 u
 both edges, with every pfet gate 0.18 clear of both (tech/template.tcl says why each number;
 the library and seams jobs prove it against every neighbour). The pfet therefore ends at
 y 2.01: 0.65 um per finger at most (hvt: 0.785). The speed cells are 7-9% faster at tt and
-9-13% at ss; the inverter and buffer leak 74 times more at tt, the TG muxes 1.5-2.2 times
-(reports/speed.md), so the block flow never picks them unless a design asks (block/synth.tcl's dont_use, block/platform.tcl's resizer list). No lvt device
+9-13% at ss; the inverter and buffer leak 74 times more at tt, the XOR 62 times, the TG
+muxes 1.5-2.2 times (reports/speed.md), so the block flow never picks them unless a design asks (block/synth.tcl's dont_use, block/platform.tcl's resizer list). No lvt device
 fits the template (lvtn.9, poly.1b and the models' bins: tech/template.tcl, reports/speed.md).
-hu_xor3_tg_1 and hu_fa_tg_1 have no speed variant yet.
+hu_fa_tg_1 has no speed variant yet: its inverters' input strips run up to y 1.665, where a
+speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redrawing.
 
 ## Known tool facts we work around
 
