@@ -1,4 +1,4 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/) | make datasheets
+# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/) | make datasheets | make speed
 SHELL := /bin/bash
 LAB   ?= inv
 # row cells (a block's layout places other cells: hu::subcells)
@@ -50,6 +50,7 @@ cdl:
 
 report:
 	@tclsh lib/hulvet/template_report.tcl
+	@tclsh lib/hulvet/speed_report.tcl
 	@tclsh lib/hulvet/report.tcl
 	@tclsh lib/hulvet/seq_report.tcl
 	@tclsh labs/ccs_sweep/sweep.tcl
@@ -59,6 +60,11 @@ report:
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs16/hu_ccs16_pex.spice labs/ccs16/kit_ccs16.spice cells/hu_ccs16/hu_ccs16.v reports/ccs16.md
 	@$(MAKE) -s -f block/Makefile report
 	@tclsh lib/hulvet/datasheet.tcl
+
+# reports/speed.md: every speed cell (hu_hs_*) beside its hvt twin at tt and ss
+.PHONY: speed
+speed:
+	@tclsh lib/hulvet/speed_report.tcl
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches
 .PHONY: sequentials

@@ -56,6 +56,36 @@ namespace eval ::T {
     variable pfet_fast sky130_fd_pr__pfet_01v8
     variable L         0.15
 
+    # The speed cells (hu_hs_*: pfet_01v8, no hvtp over their pfets). Every other
+    # cell carries hvtp up to the nwell seam, so a hole opened to that seam meets
+    # a flipped neighbour's hole corner to corner (hvtp.2) wherever two speed
+    # cells stand diagonally, at any site offset. A speed cell therefore keeps
+    # hvtp (1) as a bar across the nwell seam, mirror-symmetric about it like
+    # the nwell's top (2.19 .. 2.57): 0.38 tall alone (hvtp.1: the top row of a
+    # block, a cell between taps), coincident with a flipped speed cell's bar,
+    # inside a flipped hvt cell's band; and (2) as the band's full height in a
+    # strip 0.38 wide at its left and right edges, so that every neighbour's
+    # band meets hvtp of its own height (a bar meeting a band joins it through
+    # a 0.19 neck: hvtp.1, measured in tap|cell|tap) and a lone strip is wide
+    # enough (hvtp.1). Its pfet gates keep 0.18 below the bar and beside the
+    # strips (hvtp.4); their diffusion grows up from p_bot_min.
+    variable hvtp_fast      {2.19 2.57}
+    variable hvtp_fast_edge 0.38
+    variable hvtp_clear     0.18        ;# hvtp.3 / hvtp.4: pfet gate to hvtp edge
+    variable p_top_fast     2.01        ;# bar bottom - hvtp_clear: widest pfet finger 0.65
+    variable pcon_y_fast    1.865       ;# top contact row: 0.06 pdiff overlap below p_top_fast (licon.5c)
+    # No lvt device fits. pfet_01v8_lvt: lvtn must keep 0.38 from every hvtp
+    # (lvtn.9), here the bar at 2.19 and the neighbours' bands, and enclose the
+    # gate by 0.18 (lvtn.4b): gate top <= 1.63, W <= 0.27 from p_bot_min, under
+    # the 0.42 minimum; its L must also be >= 0.35 (poly.1b). nfet_01v8_lvt with
+    # its gate at n_bot: the lvtn edge must lie within 0.055 of the pwell seam
+    # (lvtn.4b to its own gate 0.235 above, lvtn.3a to a flipped neighbour's gate
+    # 0.235 below), so a flipped speed cell's lvtn meets it in a neck of 0.11 at
+    # most, or corner to corner (lvtn.1a / lvtn.2 ask 0.38). Stopping 0.19 short
+    # of the seam instead (half of lvtn.2) leaves the gate 0.37 to n_top_max:
+    # W <= 0.385, a width the kit's models do not cover (ngspice stops:
+    # reports/speed.md).
+
     # Routing tracks (offset pitch) per layer, for the tech LEF and OpenROAD.
     variable tracks {
         li1  {0.17 0.34  0.17 0.34}

@@ -8,8 +8,19 @@ source [file join $::hv::root lib hulvet compare.tcl]
 
 proc lab_figures {name} {
     set lab [::hv::lab $name]
-    set rows [::hv::compare_rows $lab ""]
+    set rows [concat [twin_rows $lab] [::hv::compare_rows $lab ""]]
     ::hv::spit [::hv::build_dir report $name.txt] [list $rows]
+}
+
+# A speed cell's hvt twin (its record's hvt_twin) on the same bench, as a first row
+proc twin_rows {lab} {
+    set rec [::hv::cell_record [dict get $lab cell]]
+    if {![dict exists $rec hvt_twin]} { return {} }
+    set twin [dict get $rec hvt_twin]
+    set rd [::hv::ensure_ref $twin]
+    ::hv::check_ext $rd $twin
+    set f [::hv::measure $lab $rd $twin tt_025C_1v80]
+    list [list $twin [::hv::cell_area $rd/$twin.mag] {*}[lmap k {cin_ff tpd_ps energy_fj leak_pw} {::hv::getdef $f $k -}]]
 }
 
 if {[lindex $argv 0] eq "--lab"} { lab_figures [lindex $argv 1]; exit 0 }

@@ -719,3 +719,296 @@ proc ::hu::block_port {name layer x1 y1 x2 y2 dir {use signal}} {
     port class $dir
     port use $use
 }
+
+# ---- speed cells (branch speed: hu_hs_*, pfet_01v8 without hvtp; tech/template.tcl) ----
+
+# The speed cell's hvtp in place of the band hu::begin set: the bar across the
+# nwell seam over the whole width and the band's height at both edges
+# (T::hvtp_fast, T::hvtp_fast_edge). Call right after hu::begin.
+proc ::hu::speed_hvtp {} {
+    variable hints
+    variable width
+    lassign $::T::hvtp fy1 fy2
+    lassign $::T::hvtp_fast by1 by2
+    set e $::T::hvtp_fast_edge
+    set rects [list 0 [i $by1] [i $width] [i $by2] \
+                    0 [i $fy1] [i $e] [i $fy2] \
+                    [i [expr {$width - $e}]] [i $fy1] [i $width] [i $fy2]]
+    lset hints [expr {[lsearch -exact $hints HVTP] + 1}] $rects
+}
+
+# A row of pfet_01v8 fingers (scpfet) on one strip, x1..x2, W wide, growing up
+# from y1 (p_bot_min unless given); gates a list of left x of each L-long gate.
+# Refuses a strip below p_bot_min or a gate within hvtp_clear of the hvtp the
+# speed cell keeps (hu::speed_hvtp): the bar above, the edge strips beside
+# (hvtp.4: neither deck checks it). Returns {y1 y2}.
+proc ::hu::pfets_fast {x1 x2 W gates {y1 ""}} {
+    variable width
+    if {$y1 eq ""} { set y1 $::T::p_bot_min }
+    if {$y1 < $::T::p_bot_min - 1e-9} { error "pfet_01v8 strip starts below p_bot_min" }
+    set y2 [expr {$y1 + $W}]
+    if {$y2 > $::T::p_top_fast + 1e-9} { error "pfet_01v8 W=$W reaches above p_top_fast ($::T::p_top_fast): hvtp.4 to the bar" }
+    set lo [expr {$::T::hvtp_fast_edge + $::T::hvtp_clear}]
+    foreach g $gates {
+        if {$g < $lo - 1e-9 || $g + $::T::L > $width - $lo + 1e-9} {
+            error "pfet_01v8 gate at x $g within $::T::hvtp_clear of the edge strip of hvtp (hvtp.4)"
+        }
+    }
+    rect pdiff $x1 $y1 $x2 $y2
+    foreach g $gates { rect scpfet $g $y1 [expr {$g + $::T::L}] $y2 }
+    list $y1 $y2
+}
+
+# The select inverter of the speed TG muxes at the cell's left edge: one 0.42
+# finger each at gate x 0.615, the pfet_01v8 with its top at p_top_fast; S pad
+# at (0.435, gy) with a met1 via, S pin above it (stopping 0.17 below the pfet
+# source's strap, li.3); SB = the drain column at x 0.905 with a via at (0.905, ysb).
+proc ::hu::speed_select_inverter {gy ysb} {
+    set W 0.42
+    set yp1 [expr {$::T::p_top_fast - $W}]
+    fets n 0.35 1.03 $W 0.615
+    pfets_fast 0.35 1.03 $W 0.615 $yp1
+    gate 0.615 "" [expr {$::T::p_top_fast + 0.13}]
+    pcon 0.435 $gy
+    rect poly 0.435 [expr {$gy - 0.135}] 0.765 [expr {$gy + 0.135}]
+    via1 0.435 $gy
+    cut ndc 0.475 $::T::ncon_y
+    to_rail 0.475 $::T::ncon_y
+    cut pdc 0.475 $::T::pcon_y_fast
+    to_rail 0.475 $::T::pcon_y_fast
+    li 0.35 0.715 0.52 [expr {$gy + 0.165}]
+    pin S input 0.35 [expr {$gy + 0.085}] 0.52 [expr {$::T::pcon_y_fast - 0.165 - 0.17}]
+    dcon n 0.905 $::T::ncon_y
+    dcon p 0.905 $::T::pcon_y_fast
+    li 0.82 0.255 0.99 [expr {$::T::pcon_y_fast + 0.125}]
+    via1 0.905 $ysb
+}
+
+# The speed TG mux X = S ? A1 : A0 (hu_hs_mux2_tg_1: nf 1, hu_hs_mux2_tg_2: nf 2),
+# on hu_mux2_tg_2's frame (its layout.tcl describes the TG strip, the arms and the
+# met1 tracks) with every device 0.42 and the pfet_01v8 row 1.59 .. 2.01, its top
+# at p_top_fast: the gap between the rows is then too short for a gate pad under
+# the pfets (licon.9 + psdm.5a) above an arm of the same column (poly.2), so both
+# top-half pairs leave on poly arms (S to the inverter's gate column, SB to a
+# contact beyond the strip, 0.215 of space past the pfet corner, licon.9 + psdm.5a)
+# and no column carries a pad. Labels A0, X, A1 on the middle three verticals.
+proc ::hu::speed_tg_mux {nf} {
+    set W 0.42
+    set L $::T::L
+    set ylo 0.93                    ;# low arms and contacts (licon.14: 0.19 above the nfets)
+    set yhi 1.405                   ;# a-pair S arm (poly.2 0.21 above the low arms' pads)
+    set yhb 1.42                    ;# b-pair SB arm and its contact
+    set ymS $ylo; set ymB 1.81; set ymX 0.50
+    set ync 0.42; set ypc $::T::pcon_y_fast
+    set yp1 [expr {$::T::p_top_fast - $W}]
+    set py1 [expr {$::T::n_bot - 0.13}]
+    set py2 [expr {$::T::p_top_fast + 0.13}]
+    # verticals: outer gaps 0.68, inner 0.43; nets X / A0 alternating towards the middle
+    set nets {}
+    for {set i 0} {$i <= 2 * $nf} {incr i} {
+        lappend nets [expr {$i <= $nf ? (($nf - $i) % 2 ? "A0" : "X") : (($i - $nf) % 2 ? "A1" : "X")}]
+    }
+    set xs {}; set gs {}
+    set x 1.48
+    set last [expr {2 * $nf}]
+    for {set i 0} {$i <= $last} {incr i} {
+        lappend xs $x
+        if {$i == $last} break
+        if {$i == 0} {
+            lappend gs [expr {$x + 0.265}]; set x [expr {$x + 0.68}]
+        } elseif {$i == $last - 1} {
+            set x [expr {$x + 0.68}]; lappend gs [expr {$x - 0.415}]
+        } else {
+            lappend gs [expr {$x + 0.14}]; set x [expr {$x + 0.43}]
+        }
+    }
+    set xs [lmap v $xs {expr {round($v / 0.005) * 0.005}}]
+    set gs [lmap v $gs {expr {round($v / 0.005) * 0.005}}]
+    set ag [lrange $gs 0 [expr {$nf - 1}]]; set bg [lrange $gs $nf end]
+    set xe [expr {[lindex $xs end] + 0.125}]
+    set xr [expr {$xe + 0.315}]
+    speed_select_inverter $ylo $ymB
+    pcon 1.14 $ylo
+    li 0.82 [expr {$ylo - 0.165}] 1.225 [expr {$ylo + 0.165}]
+    set ga [lindex $ag end]; set gb [lindex $bg 0]
+    fets n 1.355 $xe $W $gs
+    pfets_fast 1.355 $xe $W $gs $yp1
+    # a-pair: bottom halves SB (arm to the contact at 1.14), top halves S (arm to
+    # the inverter's gate column)
+    foreach g $ag {
+        rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}]
+        rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2
+    }
+    rect poly 1.14 [expr {$ylo - 0.075}] [expr {$ga + $L}] [expr {$ylo + 0.075}]
+    rect poly 0.615 [expr {$yhi - 0.075}] [expr {$ga + $L}] [expr {$yhi + 0.075}]
+    # b-pair: top halves SB and bottom halves S, each by an arm to a contact beyond the strip
+    foreach g $bg {
+        rect poly $g [expr {$yhi - 0.075}] [expr {$g + $L}] $py2
+        rect poly $g $py1 [expr {$g + $L}] [expr {$ylo + 0.075}]
+    }
+    rect poly $gb [expr {$yhb - 0.075}] $xr [expr {$yhb + 0.075}]
+    gcon $xr $yhb up 1
+    rect poly $gb [expr {$ylo - 0.075}] $xr [expr {$ylo + 0.075}]
+    gcon $xr $ylo right 1
+    # diffusion contacts, the verticals, their labels; X joined on met1
+    set xX {}
+    set i 0
+    foreach x $xs net $nets {
+        cut ndc $x $ync
+        cut pdc $x $ypc
+        if {$net eq "X"} { via1 $x $ymX; lappend xX $x }
+        li [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
+        if {$i == $nf || ($net ne "X" && abs($i - $nf) == 1)} {
+            # a strip whose 0.17 holds no pin grid point is widened to the nearest one
+            set x1 [expr {$x - 0.085}]; set x2 [expr {$x + 0.085}]
+            set g [expr {0.17 + 0.34 * round(($x - 0.17) / 0.34)}]
+            if {$g < $x1 - 1e-6} { set x1 [expr {$g - 0.005}] } elseif {$g > $x2 + 1e-6} { set x2 [expr {$g + 0.005}] }
+            pin $net [expr {$net eq "X" ? "output" : "input"}] $x1 0.715 $x2 1.665
+        }
+        incr i
+    }
+    m1 [lindex $xX 0] $ymX [lindex $xX end] $ymX
+    if {[llength $xX] == 1} {
+        # a lone via1 pad is below met1.6 (0.083 um2): 0.29 x 0.29, grown upwards
+        rect metal1 [expr {$xX - 0.145}] [expr {$ymX - 0.115}] [expr {$xX + 0.145}] [expr {$ymX + 0.175}]
+    }
+    # S low track (inverter gate -> b-pair contact), SB high track down to its contact
+    m1 0.435 $ymS $xr $ymS
+    m1 0.905 $ymB $xr $ymB
+    m1 $xr $yhb $xr $ymB
+}
+
+# ---- hu_xor3_tg_1 and its speed variant hu_hs_xor3_tg_1 (branch speed: the layout of
+# hu_xor3_tg_1 moved here unchanged, the pfets switched by `speed`) ----
+
+# A pair of transmission gates with split,
+# crossed gates between three li1 straps at x0 (left data), x0+d (shared output),
+# x0+2d (right data). nfets sit next to the left strap of each half, pfets next
+# to the right strap; each gate stub ends in a poly contact in the gap at
+# gcon_y, 0.42 from its strap. Returns the x of the four contacts
+# {n_left p_left n_right p_right} (the n_left/p_right pair and the
+# p_left/n_right pair are the two gate nets).
+proc ::hu::xor_tg_pair {x0 d py2} {
+    set L $::T::L
+    set g $::T::gcon_y
+    set res {}
+    foreach c [list $x0 [expr {$x0 + $d}]] {
+        set cr [expr {$c + $d}]
+        # nfet stub next to the left strap, rising to its contact
+        set gn [expr {$c + 0.14}]
+        ::hu::gate $gn [expr {$::T::n_bot - 0.13}] $g
+        set pn [expr {$c + 0.42}]
+        ::hu::pcon $pn $g
+        ::hu::rect poly $gn [expr {$g - 0.135}] $pn [expr {$g + 0.135}]
+        # pfet stub next to the right strap, falling to its contact
+        set gp [expr {$cr - 0.14 - $L}]
+        ::hu::gate $gp $g $py2
+        set pp [expr {$cr - 0.42}]
+        ::hu::pcon $pp $g
+        ::hu::rect poly $pp [expr {$g - 0.135}] [expr {$gp + $L}] [expr {$g + 0.135}]
+        lappend res $pn $pp
+    }
+    return $res
+}
+
+# The three-input TG XOR of hu_xor3_tg_1 (its layout.tcl describes the plan): two
+# stages, each an island of a TG pair, the data inverter and the select inverter.
+# speed 0: pfet_01v8_hvt fingers of 0.78 (hu_xor3_tg_1); speed 1: pfet_01v8 of 0.65
+# under the speed cell's hvtp bar (hu_hs_xor3_tg_1). Draws pins B, A, C, X.
+proc ::hu::xor3_tg {speed} {
+    set Wn 0.42             ;# SKY130 minimum (document: 0.22)
+    # pfets ~2 x Wn as the document asks: the template's widest finger, 0.78 for
+    # pfet_01v8_hvt, 0.65 for the speed cell's pfet_01v8 (below its hvtp bar)
+    set Wp  [expr {$speed ? 0.65 : 0.78}]
+    set pcy [expr {$speed ? $::T::pcon_y_fast : $::T::pcon_y}]
+    set ptop [expr {$speed ? $::T::p_top_fast : $::T::p_top}]
+    set py2 [expr {$ptop + 0.13}]          ;# pfet gate stubs end 0.13 past the diffusion (poly.8)
+    # metal1 tracks (pitch 0.37 = 0.23 + 0.14), all >= 0.14 from the rails' met1:
+    set yd  0.665           ;# data input to its inverter (B, P)
+    set ys  $::T::gcon_y      ;# select (A, C)
+    set ysb 1.405           ;# select bar (Ab, Cb)
+    set yp  1.775           ;# P from stage 1 to stage 2
+    set d 1.44              ;# strap to strap across one TG half
+    set dx 5.13             ;# stage 2 = stage 1 shifted by dx
+    set g $::T::gcon_y
+
+
+    # x of the straps/contacts in stage 1 (stage 2 adds dx)
+    set c0 0.51                             ;# B  | P
+    set c2 [expr {$c0 + $d}]                ;# P  | X
+    set c4 [expr {$c2 + $d}]                ;# Bb | Pb
+    set gi [expr {$c4 + 0.14}]              ;# inverter of the data input (B | P)
+    set vs [expr {$gi + $::T::L / 2 + 0.65}]  ;# VGND / VPWR contacts
+    set gs [expr {$vs + 0.65 - $::T::L / 2}]  ;# inverter of the select (A | C)
+    set ce [expr {$gs + $::T::L + 0.14}]      ;# Ab | Cb
+
+    foreach {stage din sel} {0 B A 1 P C} {
+        set o [expr {$stage * $dx}]
+        set x0 [expr {$c0 + $o}]; set x2 [expr {$c2 + $o}]; set x4 [expr {$c4 + $o}]
+        set xi [expr {$gi + $o}]; set xv [expr {$vs + $o}]; set xs [expr {$gs + $o}]; set xe [expr {$ce + $o}]
+        set l [expr {$x0 - 0.125}]; set r [expr {$xe + 0.125}]
+        # diffusion: TG halves (gates drawn by tg_pair) and the two inverters
+        set nx1 [expr {$x0 + 0.14}]; set nx2 [expr {$x2 + 0.14}]
+        set px1 [expr {$x2 - 0.14 - $::T::L}]; set px2 [expr {$x4 - 0.14 - $::T::L}]
+        # Full width only 0.25 around each gate (poly.7); elsewhere the diffusion is
+        # a strip just enclosing the contact row, so the long source/drain runs
+        # between a strap and a far gate add little junction capacitance.
+        foreach gx [list $nx1 $nx2 $xi $xs] {
+            hu::fets n [expr {$gx - 0.25}] [expr {$gx + $::T::L + 0.25}] $Wn [list $gx]
+        }
+        foreach gx [list $px1 $px2 $xi $xs] {
+            if {$speed} {
+                hu::pfets_fast [expr {$gx - 0.25}] [expr {$gx + $::T::L + 0.25}] $Wp [list $gx]
+            } else {
+                hu::fets p [expr {$gx - 0.25}] [expr {$gx + $::T::L + 0.25}] $Wp [list $gx]
+            }
+        }
+        hu::rect ndiff $l $::T::n_bot $r [expr {$::T::ncon_y + 0.145}]
+        hu::rect pdiff $l [expr {$pcy - 0.145}] $r $ptop
+        lassign [hu::xor_tg_pair $x0 $d $py2] pn1 pp1 pn2 pp2
+        # inverters: full gates, contacts pulled into the VGND/VPWR column
+        hu::gate $xi "" $py2
+        hu::gate $xs "" $py2
+        set pi [expr {$xv - 0.35}]; set ps [expr {$xv + 0.35}]
+        hu::pcon $pi $g
+        hu::rect poly $xi [expr {$g - 0.135}] $pi [expr {$g + 0.135}]
+        hu::pcon $ps $g
+        hu::rect poly $ps [expr {$g - 0.135}] [expr {$xs + $::T::L}] [expr {$g + 0.135}]
+        # diffusion contacts
+        foreach x [list $x0 $x2 $x4 $xv $xe] {
+            hu::cut ndc $x $::T::ncon_y
+            hu::cut pdc $x $pcy
+        }
+        hu::to_rail $xv $::T::ncon_y
+        hu::to_rail $xv $pcy
+        # li1 straps joining n and p: data in, TG output, inverted data, inverted select
+        foreach x [list $x0 $x2 $x4 $xe] {
+            hu::li [expr {$x - 0.165}] 0.255 [expr {$x + 0.165}] 2.125
+        }
+        # gate contacts' li1: select stubs (via on the select track), select-bar
+        # stubs (via on the select-bar track), data inverter input (data track)
+        hu::li [expr {$pn1 - 0.085}] 0.87 [expr {$pn1 + 0.085}] [expr {$ysb + 0.085}]
+        hu::li [expr {$pp2 - 0.085}] 0.87 [expr {$pp2 + 0.085}] [expr {$ysb + 0.085}]
+        hu::li [expr {$pp1 - 0.085}] 0.87 [expr {$pp1 + 0.085}] 1.2
+        hu::li [expr {$pn2 - 0.085}] 0.87 [expr {$pn2 + 0.085}] 1.2
+        hu::li [expr {$pi - 0.085}] [expr {$yd - 0.085}] [expr {$pi + 0.085}] 1.2
+        # metal1 tracks
+        foreach x [list $pp1 $pn2 $ps] { hu::via1 $x $ys }
+        hu::m1h $pp1 $ps $ys
+        foreach x [list $pn1 $pp2 $xe] { hu::via1 $x $ysb }
+        hu::m1h $pn1 $xe $ysb
+        foreach x [list $x0 $pi] { hu::via1 $x $yd }
+        hu::m1h $x0 $pi $yd
+        # select input pin: the contact strip of its inverter
+        hu::pin $sel input [expr {$ps - 0.085}] 0.715 [expr {$ps + 0.085}] 1.665
+    }
+    # P: stage-1 output strap to the stage-2 data strap
+    set pa $c2; set pb [expr {$c0 + $dx}]
+    hu::via1 $pa $yp
+    hu::via1 $pb $yp
+    hu::m1h $pa $pb $yp
+    # pins on the straps: B the stage-1 data strap, X the stage-2 output strap
+    hu::pin B input [expr {$c0 - 0.165}] 0.255 [expr {$c0 + 0.165}] 2.125
+    set xx [expr {$c2 + $dx}]
+    hu::pin X output [expr {$xx - 0.165}] 0.255 [expr {$xx + 0.165}] 2.125
+}

@@ -106,7 +106,7 @@ views:CELL 0.1-1.5 once phase 1 made the views, library 14, kitxor 10.
 | `hulvet list` | every lab, one line each, with your last grade |
 | `hulvet start inv` | copies into `work/inv/` a skeleton `.mag` (boundary, rails, wells, implants, pin labels on the pin plan, no devices), the pin plan `pins.txt` and the bench `bench.tcl`, and prints the pin plan and the schematic's devices (type, W, L, nets); refuses if `work/inv` exists, unless `--force`, which keeps the old work as `work/inv.YYYYMMDD-HHMMSS`; a start that fails leaves nothing behind |
 | `hulvet magic inv` | opens `work/inv/hu_inv_1.mag` in Magic with the kit's magicrc (`--print`: only prints the command) |
-| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements; netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
+| `hulvet check inv` | grades `work/inv/hu_inv_1.mag` (or `--file X.mag`, which records nothing in `work/`): extraction with R and C; pins on the plan's own points; the outline (a whole number of sites, the plan's width, one row high; LEF SIZE and SITE likewise); Magic DRC (full) between taps and in a 3-row abutment array; the kit's KLayout deck on the same arrangements, with our hvtp.3 / hvtp.4 rules that the deck lacks (`lib/klayout/hvtp.drc`); netgen LVS against the hand-written schematic (sizes included); ngspice function at tt and ss against the Verilog model (run in Icarus); delay and energy against the reference's within the lab's budget. A progress line before each step, then PASS/FAIL with its points and time; a grade out of 100; exits 0 only if all pass (see Grading) |
 | `hulvet compare inv` | your cell, the reference and `sky130_fd_sc_hd__inv_1`, each extracted by the same Magic flow and run on the same bench: area, input cap, delay, energy, leakage |
 | `hulvet start ccs4`, `hulvet check ccs4` | the block lab: the 4-bit CCS slice `hu_ccs4` arrives placed (23 cells and taps in four rows) with its pin ports; you wire it (met2 in rows, met3 between rows, met4 for long horizontals). Graded: pins on the plan, Magic DRC and the kit deck on the slice and on two slices stacked (8 bits, carry by abutment), LVS cell by cell with sizes, all 512 vectors at tt and every carry-ripple vector (both directions) at ss on the R+C extraction, and the worst case A=F B=1 CIN=0 within 10% of the reference's delay and energy |
 | `hulvet start ccs16`, `hulvet check ccs16` | the 16-bit lab: the adder's ports (`pins.txt`) and the built slice `hu_ccs4` with its cells; you place four slices so that rails, wells and the carries (COUT on CIN, met3 at x 10.655) join by abutment. Graded as ccs4: pins, Magic DRC and the kit deck (the adder and two stacked: 32 bits), extraction, LVS slice by slice with sizes, a lean vector set at tt (11 steps) and its carry ripples at ss (6 steps) on the R+C extraction (every slice's carry select and the full 16-bit ripple both ways, the worst case among them: `labs/ccs16/README.md`), and the worst case A=FFFF B=0001 CIN=0 within 10% of the reference's delay and energy |
@@ -146,6 +146,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and, last, `make datasheets` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
+| `make speed` | `reports/speed.md`: every speed cell (a record with `hvt_twin`) beside its hvt twin on the speed cell's lab bench at tt and ss (area, Cin, tpd, energy per transition from every supply with driven inputs, leakage), and the on/off currents of the devices behind the choice; `make report` runs it too |
 | `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
 | `make datasheets` | regenerates the generated part of every `cells/CELL/datasheet.md` (see Datasheets); `make report` runs it too; `make check-datasheets` checks the committed static parts alone |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
@@ -229,6 +230,7 @@ picture). After a change to a cell, its record or its bench, run `make datasheet
 | ha | hu_ha_1 | half adder (the kit's pin names, so Yosys maps onto it) |
 | mux2i | hu_mux2i_1 | restoring inverting 2:1 mux (drawn from the rails, not a pass gate) |
 | buf1, buf4, buf8, clkbuf4, inv8 | hu_buf_1/4/8, hu_clkbuf_4, hu_inv_8 | buffers and inverters for timing repair; the clock tree's buffer |
+| inv_hs, buf_hs, tg_mux_hs, tg_mux2_hs, xor3_hs | hu_hs_inv_1, hu_hs_buf_2, hu_hs_mux2_tg_1, hu_hs_mux2_tg_2, hu_hs_xor3_tg_1 | the speed variants (pfet_01v8) of the adder's critical-path cells: same function, pins and outline as their hvt twins; see "The speed cells" |
 
 Cells with no lab: `hu_tap_1` (two-site well tap), `hu_fill_1/2/4/8` and the MOS decaps `hu_decap_4/8`; `make test` gives them a DC
 test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows. Each lab's
@@ -256,7 +258,7 @@ reports/block.md. `block/README.md` has the details, the figures and what is sti
 - `cells/CELL/`: everything about one cell: `cell.tcl` (its facts, written once: function, sites, pin plan, top of the Liberty load index, kit twin; `hu::begin`, the lab, the skeleton, the student's `pins.txt` and the characterization read it), `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
 - `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
@@ -267,7 +269,30 @@ edges with li1 under them and an mcon at every site centre, pins on li1 covering
 the cell-relative 0.34 um grid (x = 0.17 + 0.34 i; y = 0.51 ... 1.87). Widest single
 fingers: nfet 0.52 um, pfet 0.785 um (poly.2 across a flipped row seam). Taps are separate
 two-site cells (`hu_tap_1`) every 14 um (LU.2/LU.3 allow 15 um). Devices: nfet_01v8 and
-pfet_01v8_hvt; pfet_01v8 is the speed option.
+pfet_01v8_hvt; pfet_01v8 is the speed option (the hu_hs_* cells: hvtp as a seam bar and
+edge strips, pfet gates below 2.01).
+
+## The speed cells (hu_hs_*)
+
+The kit ships its speed cells as a library of their own beside sky130_fd_sc_hd:
+sky130_fd_sc_hs, the same cell names under another library prefix. hulvet is one library
+whose every tool finds its cells as `hu_*`, so the speed cells take the library tag after
+the prefix: `hu_hs_inv_1` is hu_inv_1 of the speed flavour, as `sky130_fd_sc_hs__inv_1` is
+`sky130_fd_sc_hd__inv_1`'s. They keep the twin's function, pins, pin plan and sites (a
+placer swaps one for the other) and their record names the twin (`hvt_twin`). Each has its
+lab (`inv_hs`, `buf_hs`, `tg_mux_hs`, `tg_mux2_hs`, `xor3_hs`), broken answers and every view.
+
+Devices: pfet_01v8 (standard Vt) instead of pfet_01v8_hvt, nfet_01v8 as everywhere. The
+template's hvtp band runs in every cell up to the nwell seam; a speed cell keeps hvtp only
+as a bar across that seam (2.19 to 2.57) and as the band's full height in 0.38 um strips at
+both edges, with every pfet gate 0.18 clear of both (tech/template.tcl says why each number;
+the library and seams jobs prove it against every neighbour). The pfet therefore ends at
+y 2.01: 0.65 um per finger at most (hvt: 0.785). The speed cells are 7-9% faster at tt and
+9-13% at ss; the inverter and buffer leak 74 times more at tt, the XOR 62 times, the TG
+muxes 1.5-2.2 times (reports/speed.md), so the block flow never picks them unless a design asks (block/synth.tcl's dont_use, block/platform.tcl's resizer list). No lvt device
+fits the template (lvtn.9, poly.1b and the models' bins: tech/template.tcl, reports/speed.md).
+hu_fa_tg_1 has no speed variant yet: its inverters' input strips run up to y 1.665, where a
+speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redrawing.
 
 ## Known tool facts we work around
 
