@@ -35,7 +35,8 @@ check-views: $(CELLS:%=check-views-%)
 check-views-%:
 	@tclsh lib/check/views.tcl $*
 
-# Liberty at the extra corners of tech/corners.tcl (build/corners/, run with -j)
+# Liberty of every cell that has one at the extra corners of tech/corners.tcl, the clocked
+# cells through their own characterization (build/corners/, run with -j; lib/hulvet/corners.tcl)
 .PHONY: corners
 corners: $(CELLS:%=corners-%)
 	@tclsh lib/hulvet/corners.tcl --merge
@@ -56,6 +57,7 @@ report:
 	@$(HULVET) ref ccs4 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs4/hu_ccs4_pex.spice labs/ccs4/kit_ccs4.spice cells/hu_ccs4/hu_ccs4.v reports/ccs4.md
 	@$(MAKE) -s -f block/Makefile report
+	@$(MAKE) -s -f block/Makefile corners-sta
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches
 .PHONY: sequentials

@@ -31,10 +31,10 @@ foreach c $cells {
 }
 spit $out/cells.lef "${lef}END LIBRARY\n"
 
-# Liberty: the first file's header (everything before its first cell group),
-# renamed, then every file's cell group(s); the headers must agree.
+# Liberty: every cell's file at the corner as one library group (lib/hulvet/libmerge.tcl)
+source $root/lib/hulvet/libmerge.tcl
 foreach corner {tt_025C_1v80 ss_100C_1v60} tag {tt ss} {
-    set head ""; set body ""; set missing {}; set templates [dict create]
+    set files {}; set missing {}
     foreach c $cells {
         set f $root/cells/$c/${c}__$corner.lib
         if {![file exists $f]} {
@@ -42,24 +42,9 @@ foreach corner {tt_025C_1v80 ss_100C_1v60} tag {tt ss} {
             if {[file exists $root/cells/$c/$c.spice]} { lappend missing $c }
             continue
         }
-        set d [slurp $f]
-        set i [string first "\n    cell (" $d]
-        set j [string last "\n\}" $d]
-        if {$i < 0 || $j < 0} { error "merge: cannot split $f" }
-        set h [string range $d 0 $i]
-        regsub {^library \("[^"]*"\)} $h "library (\"hulvet_$tag\")" h
-        # comments aside, the headers must agree; their table templates are merged by name
-        # (a sequential cell brings templates of its own: constraint tables, power by slew)
-        regsub -all {\n\s*/\*[^\n]*\*/} $h {} h
-        foreach {t - name} [regexp -all -inline {\n    (lu_table_template|power_lut_template) \("([^"]+)"\) \{[^{}]*\}} $h] {
-            if {![dict exists $templates $name]} { dict set templates $name $t
-            } elseif {[dict get $templates $name] ne $t} { error "merge: $f template $name differs" }
-        }
-        regsub -all {\n    (lu_table_template|power_lut_template) \("[^"]+"\) \{[^{}]*\}} $h {} h
-        if {$head eq ""} { set head $h } elseif {$h ne $head} { error "merge: $f header differs" }
-        append body [string range $d [expr {$i + 1}] $j]
+        lappend files $f
     }
-    spit $out/hulvet_$tag.lib "[string trimright $head][join [dict values $templates] {}]\n$body\}\n"
+    spit $out/hulvet_$tag.lib [::hv::merge_liberty $files hulvet_$tag]
     if {[llength $missing]} { puts stderr "merge: WARNING logic cells without $corner Liberty yet: $missing" }
 }
 puts "build/block/cells.lef ($src LEF), hulvet_tt.lib, hulvet_ss.lib ([llength $cells] cells)"

@@ -68,7 +68,7 @@ proc ::hv::pulse_maxcap {res keys loads} {
 # Circuit 1, per slew x load (alterparam): gr/gf GATE rises at t1 onto a D that
 # differs from the stored Q (Q 0->1, 1->0); dr/df D edges at t1 while GATE is
 # high (transparent); s0/s1 a GATE pulse with D = Q (GATE's own power).
-proc ::hv::latch_deck_tables {net cell vdd loads} {
+proc ::hv::latch_deck_tables {net cell vdd loads {window 1.0}} {
     variable slews
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set fast 0.0167
@@ -108,8 +108,8 @@ proc ::hv::latch_deck_tables {net cell vdd loads} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
-            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd}]
+            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
+            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
             set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T1@ $t1 @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nalterparam tone=$t1\nreset\n"
@@ -210,7 +210,7 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
     set c [corner $corner]; set vdd [dict get $c vdd]; set V $vdd
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [latch_deck_tables $net $cell $vdd $loads] text ctl
+    lassign [latch_deck_tables $net $cell $vdd $loads [corner_window $corner]] text ctl
     lassign [latch_deck_bisect $net $cell $vdd] text2 ctl2
     set f 0.0167
     set states [list \
@@ -277,7 +277,7 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
 
 # ---- the pulse generator --------------------------------------------------------
 # Circuit 1, per slew x load: CLK rises at t1 (P pulses), falls at t2 (P stays low).
-proc ::hv::pgen_deck_tables {net cell vdd loads slews} {
+proc ::hv::pgen_deck_tables {net cell vdd loads slews {window 1.0}} {
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set text ".param sl=0.05 cl=1e-15 w=8 tone=1\nVp p_vdd 0 $vdd\n"
     append text "Vp_clk p_clk 0 [seq_pwl [list 0 0 tone 0 "tone+sl*1e9/0.6" $vdd "tone+w" $vdd "tone+w+sl*1e9/0.6" 0]]\n"
@@ -296,7 +296,7 @@ proc ::hv::pgen_deck_tables {net cell vdd loads slews} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.5 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
+            set W [expr {1.5 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
             set t1 1.0; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T1@ $t1 @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nalterparam tone=$t1\nreset\n"
@@ -318,7 +318,7 @@ proc ::hv::characterize_pgen {dir cell corner maxcap} {
     set c [corner $corner]; set vdd [dict get $c vdd]; set V $vdd
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [pgen_deck_tables $net $cell $vdd $loads $slews] text ctl
+    lassign [pgen_deck_tables $net $cell $vdd $loads $slews [corner_window $corner]] text ctl
     lassign [pulse_deck_leak $net $cell $vdd [list lk0 [dict create CLK {0 0}] lk1 [dict create CLK [list 0 0 0.05 0 0.0667 $V]]]] text3 ctl3
     set res [run_control $dir pgenchar_$cell $corner [list $net] $text "set noaskquit\n$ctl\nsource @LEAK@\n$ctl3" $text3]
     set idx1 "index_1(\"[join $slews {, }]\");"

@@ -13,6 +13,8 @@ proc ::hv::corner {name} {
     }
     fail "no corner $name in tech/corners.tcl"
 }
+# How much longer than at the graded corners a characterization lets an edge run there.
+proc ::hv::corner_window {name} { getdef [corner $name] window 1.0 }
 
 # Jobs run in parallel one per core, so each ngspice runs one thread: its
 # OpenMP threads would otherwise outnumber the cores and spin against each other.

@@ -50,7 +50,7 @@ proc ::hv::arcs {truth} {
 # Leakage: one instance per input state in one more circuit (operating point).
 # Returns {arcs leak post}: arcs a list of {netlist points} (points: the
 # control text of each point), leak the leakage circuit, post its control text.
-proc ::hv::char_deck {netlist cell truth vdd loads} {
+proc ::hv::char_deck {netlist cell truth vdd loads {window 1.0}} {
     variable slews
     lassign $truth ins outs rows
     # each edge gets a window long enough for its ramp and the slowest output
@@ -99,7 +99,7 @@ proc ::hv::char_deck {netlist cell truth vdd loads} {
                 set r [expr {$s / 0.6}]
                 # the top load is chosen per drive (its 20-80% edge near 2 ns at
                 # tt): the output's share of the window scales with c / top
-                set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
+                set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
                 set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
                 set pmap [list @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
                 set ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nreset\n"
@@ -236,7 +236,7 @@ proc ::hv::characterize_run {dir cell vfile corner maxcap} {
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [char_deck $net $cell $truth $vdd $loads] arcs leak post
+    lassign [char_deck $net $cell $truth $vdd $loads [corner_window $corner]] arcs leak post
     set res [char_session $dir char_$cell $corner $net $arcs $leak $post]
     set idx1 "index_1(\"[join $slews {, }]\");"
     set idx2 "index_2(\"[join $loads {, }]\");"

@@ -54,7 +54,7 @@ proc ::hv::seq_pwl {pts} {
 # ---- circuit 1: the 7 x 7 tables -------------------------------------------
 # Each instance: a fast init clock pulse (0.05-0.35 ns) stores Q0, then the
 # measured CLK rise at t1 (1 ns, later for heavy loads) with ramp sl/0.6, CLK high for w, falls, low for w.
-proc ::hv::seq_deck_tables {net cell pins vdd loads} {
+proc ::hv::seq_deck_tables {net cell pins vdd loads {window 1.0}} {
     variable slews
     lassign $pins clk d q rst
     # t1 (the measured edge) waits for the init pulse's Q to settle into the load
@@ -117,8 +117,8 @@ proc ::hv::seq_deck_tables {net cell pins vdd loads} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
-            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd}]
+            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
+            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
             set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T1@ $t1 @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nalterparam tone=$t1\nreset\n"
@@ -307,7 +307,7 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
     set vdd [dict get $c vdd]
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [seq_deck_tables $net $cell $pins $vdd $loads] text ctl
+    lassign [seq_deck_tables $net $cell $pins $vdd $loads [corner_window $corner]] text ctl
     lassign [seq_deck_bisect $net $cell $pins $vdd] text2 ctl2 tests
     # circuit 3 beside the deck, with the same models and options as the others
     lassign [seq_deck_leak $net $cell $pins $vdd] text3 ctl3

@@ -1,50 +1,127 @@
 #!/usr/bin/env tclsh
-# make corners: Liberty of every cell at the extra corners of tech/corners.tcl,
-# under build/corners/CORNER/ (not committed), and one merged library per corner
-# that OpenSTA must read cleanly.
-#   tclsh lib/hulvet/corners.tcl CELL [CORNER ...]   characterize one cell
-#   tclsh lib/hulvet/corners.tcl --merge              merge and read each corner
+# make corners: the Liberty of every cell that has one, at the extra corners of
+# tech/corners.tcl, each cell through its own characterization (dispatched on its
+# record's kind, as lib/hulvet/views.tcl does: logic lib/check/lib.tcl, seq
+# lib/check/seqlib.tcl, latch and pgen labs/pulse_latch/liberty.tcl), into
+# build/corners/CORNER/ (not committed); then one merged library per corner,
+# build/corners/hulvet__CORNER.lib, that OpenSTA must read with no warning and that
+# must hold every cell with a committed Liberty.
+#   tclsh lib/hulvet/corners.tcl CELL [CORNER ...]      characterize one cell
+#   tclsh lib/hulvet/corners.tcl --merge [CORNER ...]   merge, check and read each corner
+# Each characterization is keyed on its inputs: a second run only merges.
 source [file join [file dirname [file normalize [info script]]] views.tcl]
 source [file join $::hv::root lib check sta.tcl]
+source [file join $::hv::root labs pulse_latch liberty.tcl]
+source [file join $::hv::root lib hulvet libmerge.tcl]
 
-proc ::hv::corner_dir {corner} { build_dir corners $corner }
+# where the per-corner files and merged libraries go (make test points it elsewhere)
+namespace eval ::hv { variable corners_root "" }
+proc ::hv::corners_root {} { variable corners_root; expr {$corners_root eq "" ? [build_dir corners] : $corners_root} }
+proc ::hv::corner_dir {corner} { file join [corners_root] $corner }
 
+# The characterization of each kind of clocked cell (the others: lib/check/lib.tcl).
+namespace eval ::hv {
+    variable clocked_char {seq characterize_seq latch characterize_latch pgen characterize_pgen}
+}
+
+# CELL's Liberty at CORNER: {file ngspice_wall_s}, or {} for a cell with none (tap,
+# fill, decap: no output).
+proc ::hv::characterize_corner {cell corner} {
+    variable clocked_char
+    set kind [cell_kind $cell]
+    if {![dict exists $clocked_char $kind]} {
+        set in [char_inputs $cell]
+        if {![llength $in]} { return {} }
+        lassign $in rd vfile maxcap
+        return [characterize $rd $cell $vfile $corner $maxcap]
+    }
+    # a clocked cell: keyed as lib.tcl keys the others (netlist, layout, record,
+    # corner, load index, the characterization's code and the models)
+    set rd [ensure_ref $cell]
+    check_ext $rd $cell
+    set maxcap [dict get [cell_record $cell] top_load_pf]
+    set here [file join $::hv::root lib check]
+    set key [hash [list $cell $kind [corner $corner] $maxcap [files_key [list $rd/${cell}_pex.spice $rd/$cell.mag \
+        [file join [cells_dir] $cell cell.tcl] $here/seqlib.tcl $here/lib.tcl $here/bench.tcl \
+        [file join $::hv::root labs pulse_latch liberty.tcl] \
+        [pdk]/libs.tech/combined/sky130.lib.spice [pdk]/libs.tech/combined/continuous/models_fet.spice]]]]
+    set file $rd/${cell}__$corner.lib
+    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
+        return [list $file [lindex [slurp $file.key] 1]]
+    }
+    file delete $file.key
+    set res [[dict get $clocked_char $kind] $rd $cell $corner $maxcap]
+    spit $file.key [list $key [lindex $res 1]]
+    return $res
+}
+
+# Characterize CELL at each corner into build/corners/CORNER/; a fresh run leaves
+# its wall and CPU seconds (ngspice and every tool it ran) in CELL.time beside it.
 proc ::hv::char_extra {cell corners} {
-    set in [char_inputs $cell]
-    if {![llength $in]} { return }
-    lassign $in rd vfile maxcap
     foreach corner $corners {
-        lassign [characterize $rd $cell $vfile $corner $maxcap] file wall
-        file mkdir [corner_dir $corner]
-        file copy -force $file [corner_dir $corner]/[file tail $file]
-        puts [format "%-16s %-14s %5.1f s in ngspice" $cell $corner $wall]
+        set lib [build_dir cells $cell ${cell}__$corner.lib]
+        set before [expr {[file exists $lib] ? [file mtime $lib] : -1}]
+        set t0 [clock milliseconds]; set cpu0 [cpu_s]
+        set res [characterize_corner $cell $corner]
+        if {![llength $res]} { return }
+        lassign $res file wall
+        set dir [corner_dir $corner]
+        file mkdir $dir
+        file copy -force $file $dir/[file tail $file]
+        if {[file mtime $file] != $before} {
+            set cpu [expr {[cpu_s] - $cpu0}]
+            spit $dir/$cell.time [list [expr {([clock milliseconds] - $t0) / 1000.0}] $cpu]
+            puts [format "%-18s %-14s %6.1f s in ngspice, CPU %6.1f s" $cell $corner $wall $cpu]
+        } else {
+            puts [format "%-18s %-14s current" $cell $corner]
+        }
     }
 }
 
-# One library group per corner from the per-cell files (their headers agree).
+# The cells a corner's library must hold: every cell with a committed graded Liberty.
+proc ::hv::liberty_cells {} {
+    set first [lindex [dict keys $::T::corners] 0]
+    lmap c [cell_names] { expr {[file exists [file join [cells_dir] $c ${c}__$first.lib]] ? $c : [continue]} }
+}
+
+# One library group per corner from the per-cell files; a cell with a committed
+# Liberty but none at the corner fails the merge.
 proc ::hv::merge_corner {corner} {
-    set head ""; set body ""
-    foreach f [lsort [glob -nocomplain [corner_dir $corner]/hu_*__$corner.lib]] {
-        set d [slurp $f]
-        set i [string first "\n    cell (" $d]; set j [string last "\n\}" $d]
-        set h [string range $d 0 $i]
-        regsub {^library \("[^"]*"\)} $h "library (\"hulvet__$corner\")" h
-        if {$head eq ""} { set head $h } elseif {$h ne $head} { fail "[file tail $f]: its header differs from the other cells' at $corner" }
-        append body [string range $d [expr {$i + 1}] $j]
+    set files {}; set missing {}
+    foreach c [liberty_cells] {
+        set f [corner_dir $corner]/${c}__$corner.lib
+        if {[file exists $f]} { lappend files $f } else { lappend missing $c }
     }
-    if {$head eq ""} { fail "no Liberty at $corner yet: make corners" }
-    set out [build_dir corners hulvet__$corner.lib]
-    spit $out "$head$body\}\n"
+    if {[llength $missing]} { fail "$corner: no Liberty of [join $missing {, }] (make corners characterizes them)" }
+    if {[catch {merge_liberty $files hulvet__$corner} text]} { fail $text }
+    set out [file join [corners_root] hulvet__$corner.lib]
+    spit $out $text
     return $out
+}
+
+# The CPU and wall seconds the last fresh characterization of each cell took at a corner.
+proc ::hv::corner_times {corner} {
+    set n 0; set wall 0.0; set cpu 0.0
+    foreach c [liberty_cells] {
+        set f [corner_dir $corner]/$c.time
+        if {![file exists $f]} continue
+        lassign [slurp $f] w u
+        incr n; set wall [expr {$wall + $w}]; set cpu [expr {$cpu + $u}]
+    }
+    list $n $wall $cpu
 }
 
 if {[info script] eq $::argv0} {
     if {[lindex $argv 0] eq "--merge"} {
+        set corners [lrange $argv 1 end]
+        if {![llength $corners]} { set corners [dict keys $::T::extra_corners] }
         set bad 0
-        foreach corner [dict keys $::T::extra_corners] {
+        foreach corner $corners {
             if {[catch {::hv::merge_corner $corner} f]} { puts "FAIL $f"; set bad 1; continue }
             set why [::hv::check_sta_read [list $f]]
-            puts "[expr {[llength $why] ? "FAIL" : "ok  "}] $f [join $why {; }]"
+            lassign [::hv::corner_times $corner] n wall cpu
+            puts [format "%s %s: %d cells; characterization CPU %.0f s (%d cells' last fresh runs) %s" \
+                [expr {[llength $why] ? "FAIL" : "ok  "}] $f [llength [::hv::liberty_cells]] $cpu $n [join $why {; }]]
             if {[llength $why]} { set bad 1 }
         }
         exit $bad
