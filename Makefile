@@ -36,12 +36,22 @@ check-views-%:
 	@tclsh lib/check/views.tcl $*
 
 # Liberty of every cell that has one at the extra corners of tech/corners.tcl, the clocked
-# cells through their own characterization (build/corners/, run with -j; lib/hulvet/corners.tcl)
+# cells through their own characterization (build/corners/, lib/hulvet/corners.tcl). One
+# job per cell and corner (run with -j), after the cell's build and extraction; the clocked
+# cells first, then the others by schematic size: the long sessions start first.
+EXTRA_CORNERS := $(shell echo 'source tech/corners.tcl; puts [dict keys $$::T::extra_corners]' | tclsh)
+CLOCKED_CELLS := $(filter $(CELLS),$(notdir $(patsubst %/cell.tcl,%,$(shell grep -lE '^\s*kind\s+(seq|latch|pgen)\b' cells/hu_*/cell.tcl))))
+BY_SIZE       := $(filter $(CELLS),$(notdir $(basename $(shell ls -S cells/hu_*/hu_*.spice))))
+CORNER_CELLS  := $(CLOCKED_CELLS) $(filter-out $(CLOCKED_CELLS),$(BY_SIZE)) $(filter-out $(BY_SIZE),$(CELLS))
 .PHONY: corners
-corners: $(CELLS:%=corners-%)
+corners: $(foreach c,$(CORNER_CELLS),$(foreach k,$(EXTRA_CORNERS),corners-$(c)@$(k)))
 	@tclsh lib/hulvet/corners.tcl --merge
-corners-%:
-	@tclsh lib/hulvet/corners.tcl $*
+# corners-CELL (every extra corner) or corners-CELL@CORNER
+.SECONDEXPANSION:
+corners-%: corner-prep-$$(firstword $$(subst @, ,$$*))
+	@tclsh lib/hulvet/corners.tcl $(subst @, ,$*)
+corner-prep-%:
+	@tclsh lib/hulvet/corners.tcl --prep $*
 
 # CDL of every cell with a schematic (and the device-free tap, fill): cells/CELL/CELL.cdl,
 # merged into build/cdl/hulvet.cdl (checked by tclsh lib/check/cdl.tcl)

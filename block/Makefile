@@ -93,6 +93,33 @@ sta: pnr
 	@DESIGN=$(DESIGN) sta -no_init -exit block/sta.tcl > $(B)/$(DESIGN).sta.log 2>&1; rc=$$?; \
 	  grep '^HV_STA' $(B)/$(DESIGN).sta.log; exit $$rc
 
+# OpenSTA of the routed block at all five corners of tech/corners.tcl, after `all`:
+# tt and ss from the committed views (build/block/hulvet_tt.lib, _ss.lib), the extra
+# corners from `make corners` (build/corners/hulvet__CORNER.lib; characterized here when
+# not current). What each corner signs off (fails on) and what it only reports:
+# tech/corners.tcl sta_signoff. Log: build/block/DESIGN.sta_corners.log.
+EXTRA_CORNERS := $(shell echo 'source tech/corners.tcl; puts [dict keys $$::T::extra_corners]' | tclsh)
+CORNER_JOBS   ?= 6
+sta-corners:
+	@mkdir -p $(B)
+	@$(MAKE) -s -f Makefile -j$(CORNER_JOBS) corners >$(B)/corners.log 2>&1 || { tail -20 $(B)/corners.log; echo "block: make corners failed, see $(B)/corners.log"; exit 1; }
+	@test -f $(B)/$(DESIGN)_routed.v -a -f $(B)/$(DESIGN).spef || { echo "block: $(DESIGN) is not routed: make -f block/Makefile all DESIGN=$(DESIGN) first"; exit 1; }
+	@DESIGN=$(DESIGN) HV_STA_CORNERS="tt_025C_1v80 $(B)/hulvet_tt.lib ss_100C_1v60 $(B)/hulvet_ss.lib $(foreach c,$(EXTRA_CORNERS),$(c) build/corners/hulvet__$(c).lib)" \
+	  sta -no_init -exit block/sta.tcl > $(B)/$(DESIGN).sta_corners.log 2>&1; rc=$$?; \
+	  grep -E '^HV_STA( |_CORNER)' $(B)/$(DESIGN).sta_corners.log; exit $$rc
+# reports/corners.md: the five-corner table of CORNER_DESIGNS. corners-report routes them
+# first (all); corners-sta uses the routed blocks build/block holds (make report runs it
+# after the block report routed every design). A design failing a sign-off still gets its
+# row, and the target then fails.
+CORNER_DESIGNS ?= ccs8 radd8
+.PHONY: sta-corners corners-sta corners-report
+corners-report:
+	@for d in $(CORNER_DESIGNS); do $(MAKE) -s -f block/Makefile all DESIGN=$$d || exit 1; done
+	@$(MAKE) -s -f block/Makefile corners-sta
+corners-sta:
+	@rc=0; for d in $(CORNER_DESIGNS); do echo "== $$d"; $(MAKE) -s -f block/Makefile sta-corners DESIGN=$$d || rc=1; done; \
+	  tclsh block/corners_report.tcl $(CORNER_DESIGNS) || rc=1; exit $$rc
+
 # Icarus on the routed netlist with the cells' models (block/sim.tcl, block/DESIGN_tb.v)
 sim: pnr
 	@tclsh block/sim.tcl $(DESIGN)

@@ -9,8 +9,10 @@
 # (in->out, in->reg, reg->reg, reg->out), the minimum period (period - worst setup slack),
 # the worst hold slack with a clock, and the max-slew / max-cap violations against the
 # Liberty's limits. Fails (exit 1) if any endpoint is unconstrained, any net lacks
-# parasitics, a file is missing, setup slack at tt or hold slack at any corner is negative,
-# or any slew or capacitance limit is violated.
+# parasitics, a file is missing, or a corner fails what it signs off (tech/corners.tcl
+# sta_signoff: setup at tt; hold, slew and capacitance at every corner); the rest is
+# reported only. HV_STA_CORNERS names each corner as tech/corners.tcl does, or tt / ss for
+# the graded corners (their `lib`). `make -f block/Makefile sta-corners` runs all five.
 # The sky130hd comparison (make -f block/Makefile hd) runs this same script with
 # HV_STA_CORNERS "tt LIB", HV_STA_NETLIST, HV_STA_SPEF set to ORFS's results.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -19,6 +21,16 @@ set design [expr {[info exists ::env(DESIGN)] ? $::env(DESIGN) : "ccs8"}]
 proc fail {msg} { puts "HV_STA FAIL $msg"; exit 1 }
 proc env {name default} { expr {[info exists ::env($name)] && $::env($name) ne "" ? $::env($name) : $default} }
 set corners [env HV_STA_CORNERS [list tt $b/hulvet_tt.lib ss $b/hulvet_ss.lib]]
+# what each corner signs off (the graded corners also by their short name)
+source $root/tech/corners.tcl
+proc signoff {corner} {
+    if {[dict exists $::T::sta_signoff $corner]} { return [dict get $::T::sta_signoff $corner] }
+    dict for {name c} $::T::corners {
+        if {[dict get $c lib] eq $corner && [dict exists $::T::sta_signoff $name]} { return [dict get $::T::sta_signoff $name] }
+    }
+    fail "corner $corner has no line in tech/corners.tcl's sta_signoff"
+}
+foreach c [dict keys $corners] { signoff $c }
 set netlist [env HV_STA_NETLIST $b/${design}_routed.v]
 set spef    [env HV_STA_SPEF $b/$design.spef]
 foreach f [list {*}[dict values $corners] $netlist $spef] {
@@ -82,6 +94,7 @@ foreach corner [dict keys $corners] {
     set w [worst $corner]
     if {$w eq ""} { fail "$corner: no timing path" }
     lassign $w d from to slack
+    set critical [list $d $from $to]
     puts [format "HV_STA %s critical path %.3f ns  %s -> %s  (slack %.3f ns at %.1f ns)" $corner $d $from $to $slack $hv_period]
     foreach {g sel} $groups {
         set w [worst $corner {*}$sel]
@@ -89,28 +102,46 @@ foreach corner [dict keys $corners] {
         lassign $w d from to s
         puts [format "HV_STA %s %s %.3f ns  %s -> %s  (slack %.3f ns)" $corner $g $d $from $to $s]
     }
-    if {$hv_clock ne ""} { puts [format "HV_STA %s min period %.3f ns (%.1f MHz)" $corner [expr {$hv_period - $slack}] [expr {1000.0 / ($hv_period - $slack)}]] }
-    if {$corner eq "tt" && $slack < 0} {
-        # the hd comparison only measures (HV_STA_MEASURE=1): its figure is the min period
-        if {[env HV_STA_MEASURE 0]} { puts "HV_STA note: tt setup slack $slack ns at $hv_period ns (measured, not checked)" } else {
-            set ok 0; puts "HV_STA FAIL tt setup slack $slack ns at $hv_period ns"
+    set minper [expr {$hv_period - $slack}]
+    if {$hv_clock ne ""} { puts [format "HV_STA %s min period %.3f ns (%.1f MHz)" $corner $minper [expr {1000.0 / $minper}]] }
+    set role [signoff $corner]
+    if {$slack < 0} {
+        if {"setup" ni $role} {
+            puts "HV_STA note: $corner setup slack $slack ns at $hv_period ns (this corner reports setup, it does not sign it off)"
+        } elseif {[env HV_STA_MEASURE 0]} {
+            # the hd comparison only measures (HV_STA_MEASURE=1): its figure is the min period
+            puts "HV_STA note: $corner setup slack $slack ns at $hv_period ns (measured, not checked)"
+        } else {
+            set ok 0; puts "HV_STA FAIL $corner setup slack $slack ns at $hv_period ns"
         }
     }
+    set hs ""
     if {[llength $regs]} {
-        set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
         set hp [find_timing_paths -corner $corner -path_delay min -group_path_count 1 -sort_by_slack]
         set hs [sta::time_sta_ui [[lindex $hp 0] slack]]
-        puts [format "HV_STA %s worst hold slack %.3f ns" $corner $hs]
-        if {$hs < 0} { set ok 0; puts "HV_STA FAIL $corner hold slack $hs ns" }
+        set hpins [[[lindex $hp 0] path] pins]
+        puts [format "HV_STA %s worst hold slack %.3f ns  %s -> %s" $corner $hs [get_full_name [lindex $hpins end]] [get_full_name [lindex $hpins 0]]]
+        if {$hs < 0} {
+            if {"hold" in $role} { set ok 0; puts "HV_STA FAIL $corner hold slack $hs ns" } else { puts "HV_STA note: $corner hold slack $hs ns (reported only)" }
+        }
     }
+    # this corner's max-slew and max-cap violators against its own Liberty's limits
+    # (the body runs in with_output_to_variable's own scope: the corner goes in by value)
+    sta::with_output_to_variable v [list report_check_types -corner $corner -max_slew -max_capacitance -violators -max_count 100000]
+    set nv [regexp -all {\(VIOLATED\)} $v]
+    if {$nv} {
+        puts $v
+        if {"limits" in $role} { set ok 0; puts "HV_STA FAIL $corner: $nv max-slew or max-cap violations" } else { puts "HV_STA note: $corner: $nv max-slew or max-cap violations (reported only)" }
+    }
+    # one line per corner for reports (block/corners_report.tcl)
+    lassign $critical d from to
+    puts [format "HV_STA_CORNER %s critical %.3f %s -> %s setup_slack %.3f min_period %.3f hold_slack %s limit_violations %d signs_off %s" \
+        $corner $d $from $to $slack $minper [expr {$hs eq "" ? "-" : [format %.3f $hs]}] $nv [join $role ,]]
     report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 3
 }
 set nslew [sta::max_slew_violation_count]
 set ncap  [sta::max_capacitance_violation_count]
 puts "HV_STA slew/cap violations: $nslew max-slew, $ncap max-cap (Liberty limits, every corner)"
-if {$nslew || $ncap} {
-    set ok 0
-    report_check_types -max_slew -max_capacitance -violators
-}
+if {$nslew || $ncap} { report_check_types -max_slew -max_capacitance -violators }
 puts "HV_STA [expr {$ok ? "OK" : "FAIL"}]"
 exit [expr {!$ok}]

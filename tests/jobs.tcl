@@ -43,7 +43,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor block:ccs8+radd8 chain corners library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -156,6 +156,7 @@ proc run_job {job} {
             # block:A+B runs A then B in one job: they share build/block's merged views
             set failed 0
             foreach design [split $lab +] { incr failed [run_job block_one:$design] }
+            if {"ccs8" in [split $lab +]} { incr failed [run_job block_signoff:ccs8] }
             return [expr {$failed > 0}]
         }
         block_one {
@@ -177,6 +178,26 @@ proc run_job {job} {
                 source [file join $::root lib check cdl.tcl]
                 set bad [::hv::check_cdl_block $design]
                 expect {![llength $bad]} [join $bad \n]
+            }]
+        }
+        block_signoff {
+            set design $lab
+            return [test "block/sta.tcl signs off what tech/corners.tcl says: routed $design at a 0.5 ns period fails setup at tt, is reported only at ss_100C_1v60 (setup is signed off at tt); a corner's Liberty with every max_capacitance cut to 0.1 fF fails its limits; a corner with no sign-off line is refused" {
+                set b [file join $::root build block]
+                set ::env(DESIGN) $design
+                set lowcap [::hv::build_dir test sta_lowcap_ff_n40C_1v95.lib]
+                file mkdir [file dirname $lowcap]
+                ::hv::spit $lowcap [regsub -all {max_capacitance : [0-9.e-]+;} [::hv::slurp $b/hulvet_tt.lib] {max_capacitance : 0.0001;}]
+                foreach {period corners rc want} [list 0.5 "tt $b/hulvet_tt.lib" 1 {^HV_STA FAIL tt setup slack -} \
+                        0.5 "ss_100C_1v60 $b/hulvet_ss.lib" 0 {^HV_STA note: ss_100C_1v60 setup slack -.*does not sign it off} \
+                        10 "ff_n40C_1v95 $lowcap" 1 {^HV_STA FAIL ff_n40C_1v95: \d+ max-slew or max-cap violations} \
+                        10 "xx_999C_9v99 $b/hulvet_ss.lib" 1 {^HV_STA FAIL corner xx_999C_9v99 has no line}] {
+                    set ::env(HV_PERIOD) $period
+                    set ::env(HV_STA_CORNERS) $corners
+                    set out [::hv::run sta -no_init -exit [file join $::root block sta.tcl]]
+                    expect {$::hv::rc == $rc && [regexp -line $want $out]} "HV_STA_CORNERS=$corners: exit $::hv::rc, wanted $rc and '$want':\n[join [regexp -all -inline -line {^HV_STA.*$} $out] \n]"
+                }
+                unset ::env(HV_STA_CORNERS) ::env(HV_PERIOD)
             }]
         }
         sweep {
@@ -235,6 +256,41 @@ proc run_job {job} {
                 lassign [::hv::check_chain] bad msg
                 puts "     $msg"
                 expect {![llength $bad]} [join $bad \n]
+            }]
+        }
+        corners {
+            source [file join $::root lib hulvet corners.tcl]
+            return [test "make corners' machinery at ff_n40C_1v95: hu_inv_1 (lib.tcl) and the clocked hu_dfxtp_tspc_1 (seqlib.tcl, dispatched on its kind) characterized, merged into one library that OpenSTA reads with no warning, each faster than at tt; a corner library missing a cell with a Liberty view, or mixing in another corner's file, is refused" {
+                set corner ff_n40C_1v95
+                set ::hv::corners_root [::hv::build_dir test corners]
+                file delete -force $::hv::corners_root
+                set files {}
+                foreach c {hu_inv_1 hu_dfxtp_tspc_1} {
+                    ::hv::char_extra $c [list $corner]
+                    lappend files [::hv::corner_dir $corner]/${c}__$corner.lib
+                    expect {[file exists [lindex $files end]]} "no $corner Liberty of $c"
+                }
+                set lib [file join $::hv::corners_root hulvet__$corner.lib]
+                ::hv::spit $lib [::hv::merge_liberty $files hulvet__$corner]
+                set why [::hv::check_sta_read [list $lib]]
+                expect {![llength $why]} "OpenSTA on the merged $corner library: [join $why {; }]"
+                set text [::hv::slurp $lib]
+                expect {[regexp {nom_voltage : 1.95;} $text] && [regexp {nom_temperature : -40;} $text]} "the merged library does not state $corner's conditions"
+                # the specify point (0.053 ns, 5 fF): faster at ff -40 C 1.95 V than at tt, rise and fall
+                foreach c {hu_inv_1 hu_dfxtp_tspc_1} f $files {
+                    set tt [file join $::root cells $c ${c}__tt_025C_1v80.lib]
+                    set spec [expr {[::hv::cell_kind $c] eq "seq" ? "seq_specify" : "specify_from_lib"}]
+                    set args [expr {$spec eq "seq_specify" ? [list $c] : {}}]
+                    regexp {\) = \(([0-9.]+), ([0-9.]+)\)} [::hv::$spec $f {*}$args] -> fr ff
+                    regexp {\) = \(([0-9.]+), ([0-9.]+)\)} [::hv::$spec $tt {*}$args] -> tr tf
+                    puts "     $c rise/fall at 0.053 ns, 5 fF: $corner $fr / $ff ns, tt $tr / $tf ns"
+                    expect {$fr < $tr && $ff < $tf} "$c is not faster at $corner than at tt: $fr/$ff against $tr/$tf ns"
+                }
+                # damages: the corner's library lacks every other cell with a Liberty view; a
+                # tt file among the ff ones has another corner's header
+                expect {[catch {::hv::merge_corner $corner} e] && [string match "*no Liberty of *hu_nand2_1*" $e]} "a corner library missing cells was merged: $e"
+                set mixed [list [lindex $files 0] [file join $::root cells hu_dfxtp_tspc_1 hu_dfxtp_tspc_1__tt_025C_1v80.lib]]
+                expect {[catch {::hv::merge_liberty $mixed x} e] && [string match "*header differs*" $e]} "a tt file merged into the $corner library: $e"
             }]
         }
         kitxor {

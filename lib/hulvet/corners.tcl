@@ -6,9 +6,13 @@
 # build/corners/CORNER/ (not committed); then one merged library per corner,
 # build/corners/hulvet__CORNER.lib, that OpenSTA must read with no warning and that
 # must hold every cell with a committed Liberty.
+#   tclsh lib/hulvet/corners.tcl --prep CELL            build and extract the cell (once)
 #   tclsh lib/hulvet/corners.tcl CELL [CORNER ...]      characterize one cell
 #   tclsh lib/hulvet/corners.tcl --merge [CORNER ...]   merge, check and read each corner
-# Each characterization is keyed on its inputs: a second run only merges.
+# Each cell and corner characterizes in its own folder, build/corners/work/CORNER/CELL/
+# (a copy of the extracted netlist and layout), so make -j runs one cell's corners at
+# once (a clocked cell's session is long); each is keyed on its inputs: a second run
+# only merges.
 source [file join [file dirname [file normalize [info script]]] views.tcl]
 source [file join $::hv::root lib check sta.tcl]
 source [file join $::hv::root labs pulse_latch liberty.tcl]
@@ -24,21 +28,50 @@ namespace eval ::hv {
     variable clocked_char {seq characterize_seq latch characterize_latch pgen characterize_pgen}
 }
 
-# CELL's Liberty at CORNER: {file ngspice_wall_s}, or {} for a cell with none (tap,
-# fill, decap: no output).
+# The cell built and extracted: its build folder (make corners runs this once per
+# cell before its corners, which then only read it).
+proc ::hv::corner_prep {cell} {
+    set rd [ensure_ref $cell]
+    check_ext $rd $cell
+    return $rd
+}
+
+# CELL's folder at CORNER: the extracted netlist and layout copied from its build; a
+# Liberty that the build folder already holds for the corner comes along with its key
+# (characterize takes it only if the key still matches the inputs).
+proc ::hv::corner_work {cell corner rd} {
+    set w [file join [corners_root] work $corner $cell]
+    file mkdir $w
+    foreach f [list $cell.mag ${cell}_pex.spice] { file copy -force $rd/$f $w/$f }
+    set lib ${cell}__$corner.lib
+    if {![file exists $w/$lib.key] && [file exists $rd/$lib.key] && [file exists $rd/$lib]} {
+        file copy -force $rd/$lib $w/$lib; file copy -force $rd/$lib.key $w/$lib.key
+    }
+    return $w
+}
+
+# CELL's Liberty at CORNER: {file ngspice_wall_s fresh}, or {} for a cell with none
+# (tap, fill, decap: no output); fresh is 0 when the inputs' key found it current.
 proc ::hv::characterize_corner {cell corner} {
+    set w [file join [corners_root] work $corner $cell]
+    set keyf $w/${cell}__$corner.lib.key
+    set before [expr {[file exists $keyf] ? [slurp $keyf] : ""}]
+    set res [characterize_corner_run $cell $corner]
+    if {![llength $res]} { return {} }
+    lappend res [expr {[slurp $keyf] ne $before}]
+}
+proc ::hv::characterize_corner_run {cell corner} {
     variable clocked_char
     set kind [cell_kind $cell]
     if {![dict exists $clocked_char $kind]} {
         set in [char_inputs $cell]
         if {![llength $in]} { return {} }
         lassign $in rd vfile maxcap
-        return [characterize $rd $cell $vfile $corner $maxcap]
+        return [characterize [corner_work $cell $corner $rd] $cell $vfile $corner $maxcap]
     }
     # a clocked cell: keyed as lib.tcl keys the others (netlist, layout, record,
     # corner, load index, the characterization's code and the models)
-    set rd [ensure_ref $cell]
-    check_ext $rd $cell
+    set rd [corner_work $cell $corner [corner_prep $cell]]
     set maxcap [dict get [cell_record $cell] top_load_pf]
     set here [file join $::hv::root lib check]
     set key [hash [list $cell $kind [corner $corner] $maxcap [files_key [list $rd/${cell}_pex.spice $rd/$cell.mag \
@@ -59,16 +92,14 @@ proc ::hv::characterize_corner {cell corner} {
 # its wall and CPU seconds (ngspice and every tool it ran) in CELL.time beside it.
 proc ::hv::char_extra {cell corners} {
     foreach corner $corners {
-        set lib [build_dir cells $cell ${cell}__$corner.lib]
-        set before [expr {[file exists $lib] ? [file mtime $lib] : -1}]
         set t0 [clock milliseconds]; set cpu0 [cpu_s]
         set res [characterize_corner $cell $corner]
         if {![llength $res]} { return }
-        lassign $res file wall
+        lassign $res file wall fresh
         set dir [corner_dir $corner]
         file mkdir $dir
         file copy -force $file $dir/[file tail $file]
-        if {[file mtime $file] != $before} {
+        if {$fresh} {
             set cpu [expr {[cpu_s] - $cpu0}]
             spit $dir/$cell.time [list [expr {([clock milliseconds] - $t0) / 1000.0}] $cpu]
             puts [format "%-18s %-14s %6.1f s in ngspice, CPU %6.1f s" $cell $corner $wall $cpu]
@@ -112,6 +143,10 @@ proc ::hv::corner_times {corner} {
 }
 
 if {[info script] eq $::argv0} {
+    if {[lindex $argv 0] eq "--prep"} {
+        if {[catch {::hv::corner_prep [lindex $argv 1]} e]} { puts stderr "corners [lindex $argv 1]: $e"; exit 1 }
+        exit 0
+    }
     if {[lindex $argv 0] eq "--merge"} {
         set corners [lrange $argv 1 end]
         if {![llength $corners]} { set corners [dict keys $::T::extra_corners] }

@@ -70,6 +70,12 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
   hold slack, and max-slew / max-cap violations; fails on an unconstrained endpoint, an
   unannotated net, negative setup slack at tt, negative hold slack at any corner, or any
   slew/cap violation. No design-specific names.
+- `sta-corners` (after `all`): block/sta.tcl at all five corners of tech/corners.tcl, tt and
+  ss from the committed Liberty, ff_n40C_1v95, ss_n40C_1v60 and ff_100C_1v95 from `make
+  corners` (run first; cached when current). Each corner signs off what tech/corners.tcl's
+  `sta_signoff` says (setup at tt; hold, max slew and max cap at every corner) and reports the
+  rest; one `HV_STA_CORNER` line per corner. `corners-sta` runs it for ccs8 and radd8
+  (CORNER_DESIGNS) and writes reports/corners.md; `corners-report` routes them first.
 - `equiv` (block/equiv.tcl): Yosys, both sides flattened with the cells' own models
   (cells/*/CELL.v), `equiv_make` (ports and same-named registers), `equiv_simple -seq 5`,
   `equiv_induct -seq 5`, `equiv_status -assert`. Every run also checks a damaged copy of the
