@@ -125,10 +125,12 @@ proc ::hv::latch_deck_tables {net cell vdd loads {window 1.0}} {
 # Circuit 2: setup_falling / hold_falling of D against GATE's fall and the
 # narrowest GATE pulse, by bisection inside the session (as seq_deck_bisect).
 # GATE opens at tc = 2 ns for 1 ns; tf50 is the 50% point of its fall.
-proc ::hv::latch_deck_bisect {net cell vdd} {
+# window widens the search and moves GATE later, as seq_deck_bisect.
+proc ::hv::latch_deck_bisect {net cell vdd {window 1.0}} {
     variable seq_cslews; variable seq_dslews; variable seq_pw_slew; variable seq_bisect
     set V $vdd; set fast 0.0167
-    set tc 2.0; set tend [expr {$tc + 3.0}]; set stop [expr {$tend + 0.1}]
+    set span [expr {0.8 * $window}]
+    set tc [expr {2.0 * $window}]; set tend [expr {$tc + 3.0}]; set stop [expr {$tend + 0.1}]
     set text "* constraint circuit\n.option reltol=1e-3\nVt_vdd t_vdd 0 $V\n"
     set tests {}; set k 0
     set add {{k gp dp want name lo hi} {
@@ -149,10 +151,10 @@ proc ::hv::latch_deck_bisect {net cell vdd} {
                 set d0 [expr {$dir eq "rise" ? 0 : $V}]; set d1 [expr {$V - $d0}]
                 set want [expr {$dir eq "rise" ? 1 : 0}]
                 # setup: D reaches its new value p before GATE's fall; Q must keep it
-                apply $add $k $gp [list 0 $d0 "$f50-p$k-0.5*$dr" $d0 "$f50-p$k+0.5*$dr" $d1] $want setup_${dir}_${ci}_$di -0.8 0.8
+                apply $add $k $gp [list 0 $d0 "$f50-p$k-0.5*$dr" $d0 "$f50-p$k+0.5*$dr" $d1] $want setup_${dir}_${ci}_$di -$span $span
                 incr k
                 # hold: D leaves the value the open latch took p after GATE's fall; Q keeps it
-                apply $add $k $gp [list 0 $d1 "$f50+p$k-0.5*$dr" $d1 "$f50+p$k+0.5*$dr" $d0] $want hold_${dir}_${ci}_$di -0.8 0.8
+                apply $add $k $gp [list 0 $d1 "$f50+p$k-0.5*$dr" $d1 "$f50+p$k+0.5*$dr" $d0] $want hold_${dir}_${ci}_$di -$span $span
                 incr k
             }
         }
@@ -211,7 +213,8 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
     lassign [latch_deck_tables $net $cell $vdd $loads [corner_window $corner]] text ctl
-    lassign [latch_deck_bisect $net $cell $vdd] text2 ctl2
+    set span [expr {0.8 * [corner_window $corner]}]
+    lassign [latch_deck_bisect $net $cell $vdd [corner_window $corner]] text2 ctl2
     set f 0.0167
     set states [list \
         lk00 [dict create GATE {0 0} D {0 0}] \
@@ -250,7 +253,7 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
         append L "            timing () {\n                related_pin : \"GATE\";\n                timing_type : ${type}_falling;\n"
         foreach edge {rise fall} {
             set rows {}
-            foreach ci {0 1 2} { lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di]}] {, }]\"" }
+            foreach ci {0 1 2} { lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di $span]}] {, }]\"" }
             append L "                ${edge}_constraint (\"vio_3x2\") {\n                    $cidx\n                    values([join $rows {, }]);\n                }\n"
         }
         append L "            }\n"

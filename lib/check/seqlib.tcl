@@ -165,11 +165,15 @@ proc ::hv::seq_deck_leak {net cell pins vdd} {
 # ---- circuit 2: constraints by bisection, pulse widths, leakage --------------
 # Every test instance k has a parameter p$k (ns) and runs in the same transient;
 # the control loop halves [lo, hi] of each: hi passes, lo fails.
-proc ::hv::seq_deck_bisect {net cell pins vdd} {
+# window (tech/corners.tcl) widens the constraints' search, +-0.8 ns at the graded
+# corners, and moves the tested clock edge later by as much (a slow corner's setup
+# with slow edges passes 0.8 ns: hu_dfxtp_tspc_1 at ss_n40C_1v60).
+proc ::hv::seq_deck_bisect {net cell pins vdd {window 1.0}} {
     variable seq_cslews; variable seq_dslews; variable seq_pw_slew; variable seq_bisect
     lassign $pins clk d q rst
     set V $vdd; set h [expr {$vdd / 2}]
-    set tc 2.0; set tend [expr {$tc + 2.5}]; set stop [expr {$tend + 0.1}]
+    set span [expr {0.8 * $window}]
+    set tc [expr {2.0 * $window}]; set tend [expr {$tc + 2.5}]; set stop [expr {$tend + 0.1}]
     set fast 0.0167
     # pass/fail at a point needs no 1e-4 accuracy: the halvings resolve 6 ps
     set text "* constraint circuit\n.option reltol=1e-3\n"
@@ -196,22 +200,22 @@ proc ::hv::seq_deck_bisect {net cell pins vdd} {
                 set want [expr {$dir eq "rise" ? 1 : 0}]
                 # setup: the data edge p before the clock (50% to 50%); Q takes the new value
                 set dp [list 0 $d0 "$c50-p$k-0.5*$dr" $d0 "$c50-p$k+0.5*$dr" $d1]
-                apply $add $k $V setup_${dir}_${ci}_$di $clk $d $q $rst [list 0 $V] [seq_clkw $V $fast $tc $cr] $dp $want [list $c50] -0.8 0.8 1
+                apply $add $k $V setup_${dir}_${ci}_$di $clk $d $q $rst [list 0 $V] [seq_clkw $V $fast $tc $cr] $dp $want [list $c50] -$span $span 1
                 incr k
                 # hold: the data edge p after the clock; Q keeps the value before it
                 # (stored first as the opposite, so Q switches at the tested edge)
                 set dp [list 0 $d1 0.5 $d1 [expr {0.5 + $fast}] $d0 "$c50+p$k-0.5*$dr" $d0 "$c50+p$k+0.5*$dr" $d1]
-                apply $add $k $V hold_${dir}_${ci}_$di $clk $d $q $rst [list 0 $V] [seq_clkw $V $fast $tc $cr] $dp [expr {1 - $want}] [list $c50] -0.8 0.8 1
+                apply $add $k $V hold_${dir}_${ci}_$di $clk $d $q $rst [list 0 $V] [seq_clkw $V $fast $tc $cr] $dp [expr {1 - $want}] [list $c50] -$span $span 1
                 incr k
             }
             if {$rst ne ""} {
                 # recovery: RESET_B rises p before the clock; D = 1 must be stored
                 set rv [list 0 0 "$c50-p$k-0.5*$dr" 0 "$c50-p$k+0.5*$dr" $V]
-                apply $add $k $V recovery_rise_${ci}_$di $clk $d $q $rst $rv [seq_clkw $V $fast $tc $cr] [list 0 $V] 1 [list $c50] -0.8 0.8 1
+                apply $add $k $V recovery_rise_${ci}_$di $clk $d $q $rst $rv [seq_clkw $V $fast $tc $cr] [list 0 $V] 1 [list $c50] -$span $span 1
                 incr k
                 # removal: RESET_B rises p after the clock; Q must stay cleared
                 apply $add $k $V removal_rise_${ci}_$di $clk $d $q $rst [list 0 0 "$c50+p$k-0.5*$dr" 0 "$c50+p$k+0.5*$dr" $V] \
-                    [seq_clkw $V $fast $tc $cr] [list 0 $V] 0 {} -0.8 0.8 0
+                    [seq_clkw $V $fast $tc $cr] [list 0 $V] 0 {} -$span $span 0
                 incr k
             }
         }
@@ -290,12 +294,14 @@ proc ::hv::seq_values {res key scale {offset {}} {rows 7} {cols 7}} {
     return "values([join $out ", \\\n                        "]);"
 }
 
-# The bisected figure of a test (ns): the passing end.
-proc ::hv::seq_result {res name} {
+# The bisected figure of a test (ns): the passing end; widest: the top of its search
+# (default: 0.8 for a constraint, 1.5 for a pulse width).
+proc ::hv::seq_result {res name {widest ""}} {
     set m [string tolower $name]
     if {![dict exists $res $m]} { fail "characterization lost $name" }
     set v [dict get $res $m]
-    if {abs($v - 0.8) < 1e-9 || abs($v - 1.5) < 1e-9} { fail "$name did not pass even at its widest setting: the cell does not store" }
+    set tops [expr {$widest eq "" ? {0.8 1.5} : [list $widest]}]
+    if {[llength [lmap t $tops {expr {abs($v - $t) < 1e-9 ? 1 : [continue]}}]]} { fail "$name did not pass even at its widest setting: the cell does not store" }
     return $v
 }
 
@@ -308,7 +314,8 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
     lassign [seq_deck_tables $net $cell $pins $vdd $loads [corner_window $corner]] text ctl
-    lassign [seq_deck_bisect $net $cell $pins $vdd] text2 ctl2 tests
+    set span [expr {0.8 * [corner_window $corner]}]
+    lassign [seq_deck_bisect $net $cell $pins $vdd [corner_window $corner]] text2 ctl2 tests
     # circuit 3 beside the deck, with the same models and options as the others
     lassign [seq_deck_leak $net $cell $pins $vdd] text3 ctl3
     set c3 $dir/seqchar_${cell}_${corner}_3.spice
@@ -378,7 +385,7 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
         foreach edge {rise fall} {
             set rows {}
             foreach ci {0 1 2} {
-                lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di]}] {, }]\""
+                lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di $span]}] {, }]\""
             }
             append L "                ${edge}_constraint (\"vio_3x2\") {\n                    $cidx\n                    values([join $rows {, }]);\n                }\n"
         }
@@ -393,7 +400,7 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
         foreach type {recovery removal} {
             set rows {}
             foreach ci {0 1 2} {
-                lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_rise_${ci}_$di]}] {, }]\""
+                lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_rise_${ci}_$di $span]}] {, }]\""
             }
             append L "            timing () {\n                related_pin : \"$clk\";\n                timing_type : ${type}_rising;\n"
             append L "                rise_constraint (\"vio_3x2\") {\n                    $cidx\n                    values([join $rows {, }]);\n                }\n            }\n"
