@@ -47,18 +47,18 @@ proc ::hv::corner_work {cell corner rd} {
     if {![file exists $w/$lib.key] && [file exists $rd/$lib.key] && [file exists $rd/$lib]} {
         file copy -force $rd/$lib $w/$lib; file copy -force $rd/$lib.key $w/$lib.key
     }
+    # the key as it stands before characterizing: a run that rewrites it was fresh
+    variable key_before [expr {[file exists $w/$lib.key] ? [slurp $w/$lib.key] : ""}]
     return $w
 }
 
 # CELL's Liberty at CORNER: {file ngspice_wall_s fresh}, or {} for a cell with none
 # (tap, fill, decap: no output); fresh is 0 when the inputs' key found it current.
 proc ::hv::characterize_corner {cell corner} {
-    set w [file join [corners_root] work $corner $cell]
-    set keyf $w/${cell}__$corner.lib.key
-    set before [expr {[file exists $keyf] ? [slurp $keyf] : ""}]
+    variable key_before ""
     set res [characterize_corner_run $cell $corner]
     if {![llength $res]} { return {} }
-    lappend res [expr {[slurp $keyf] ne $before}]
+    lappend res [expr {[slurp [lindex $res 0].key] ne $key_before}]
 }
 proc ::hv::characterize_corner_run {cell corner} {
     variable clocked_char
@@ -88,12 +88,28 @@ proc ::hv::characterize_corner_run {cell corner} {
     return $res
 }
 
+# One process at a time per cell and corner (two makes may run at once): the lock
+# holds the owner's pid; a lock whose owner is gone is taken over.
+proc ::hv::corner_lock {cell corner} {
+    set lock [file join [corners_root] work $corner $cell.lock]
+    file mkdir [file dirname $lock]
+    while {[catch {open $lock {WRONLY CREAT EXCL}} ch]} {
+        if {[catch {slurp $lock} owner] || ($owner ne "" && ![file exists /proc/$owner])} { file delete $lock; continue }
+        after 5000
+    }
+    puts -nonewline $ch [pid]; close $ch
+    return $lock
+}
+
 # Characterize CELL at each corner into build/corners/CORNER/; a fresh run leaves
 # its wall and CPU seconds (ngspice and every tool it ran) in CELL.time beside it.
 proc ::hv::char_extra {cell corners} {
     foreach corner $corners {
+        set lock [corner_lock $cell $corner]
         set t0 [clock milliseconds]; set cpu0 [cpu_s]
-        set res [characterize_corner $cell $corner]
+        set code [catch {characterize_corner $cell $corner} res opts]
+        file delete $lock
+        if {$code} { return -options $opts $res }
         if {![llength $res]} { return }
         lassign $res file wall fresh
         set dir [corner_dir $corner]
