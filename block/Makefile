@@ -97,16 +97,22 @@ sta: pnr
 # tt and ss from the committed views (build/block/hulvet_tt.lib, _ss.lib), the extra
 # corners from `make corners` (build/corners/hulvet__CORNER.lib; characterized here when
 # not current). What each corner signs off (fails on) and what it only reports:
-# tech/corners.tcl sta_signoff. Log: build/block/DESIGN.sta_corners.log.
+# tech/corners.tcl sta_signoff. Log: build/block/DESIGN.sta_corners.log. If make corners
+# fails (build/block/corners.log), the design is still timed on the cells each corner's
+# library has (OpenSTA refuses a design cell a corner lacks) and the target fails.
 EXTRA_CORNERS := $(shell echo 'source tech/corners.tcl; puts [dict keys $$::T::extra_corners]' | tclsh)
 CORNER_JOBS   ?= 6
 sta-corners:
 	@mkdir -p $(B)
-	@$(MAKE) -s -f Makefile -j$(CORNER_JOBS) corners >$(B)/corners.log 2>&1 || { tail -20 $(B)/corners.log; echo "block: make corners failed, see $(B)/corners.log"; exit 1; }
+	@$(MAKE) -k -s -f Makefile -j$(CORNER_JOBS) corners >$(B)/corners.log 2>&1; rc=$$?; \
+	  tclsh lib/hulvet/corners.tcl --merge >>$(B)/corners.log 2>&1 || rc=1; echo $$rc >$(B)/corners.rc; \
+	  grep -E '^(FAIL|corners )' $(B)/corners.log; true
 	@test -f $(B)/$(DESIGN)_routed.v -a -f $(B)/$(DESIGN).spef || { echo "block: $(DESIGN) is not routed: make -f block/Makefile all DESIGN=$(DESIGN) first"; exit 1; }
+	@for c in $(EXTRA_CORNERS); do test -f build/corners/hulvet__$$c.lib || { echo "block: no build/corners/hulvet__$$c.lib (make corners failed: $(B)/corners.log)"; exit 1; }; done
 	@DESIGN=$(DESIGN) HV_STA_CORNERS="tt_025C_1v80 $(B)/hulvet_tt.lib ss_100C_1v60 $(B)/hulvet_ss.lib $(foreach c,$(EXTRA_CORNERS),$(c) build/corners/hulvet__$(c).lib)" \
 	  sta -no_init -exit block/sta.tcl > $(B)/$(DESIGN).sta_corners.log 2>&1; rc=$$?; \
-	  grep -E '^HV_STA( |_CORNER)' $(B)/$(DESIGN).sta_corners.log; exit $$rc
+	  grep -E '^(HV_STA( |_CORNER)|Error)' $(B)/$(DESIGN).sta_corners.log; \
+	  if [ "$$(cat $(B)/corners.rc)" != 0 ]; then echo "HV_STA FAIL make corners did not complete (named above; $(B)/corners.log): OpenSTA refuses a cell a corner lacks, so $(DESIGN) was timed on the cells it has"; rc=1; fi; exit $$rc
 # reports/corners.md: the five-corner table of CORNER_DESIGNS. corners-report routes them
 # first (all); corners-sta uses the routed blocks build/block holds (make report runs it
 # after the block report routed every design). A design failing a sign-off still gets its

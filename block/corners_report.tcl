@@ -65,6 +65,19 @@ foreach design $argv {
         append out "| $c | $d | $from -> $to | $s | [expr {[regexp {clock} $cons] ? $p : "-"}] | $h | $n | $v |\n"
     }
 }
+# the corner libraries as the last make corners left them (sta-corners runs it first)
+set clog [file join $root build block corners.log]
+if {![file exists $clog]} { die "no $clog: make -f block/Makefile sta-corners first" }
+set clog [::hv::slurp $clog]
+set fails [regexp -all -inline -line {^(?:FAIL |corners ).*$} $clog]
+append out "\n## The corner libraries\n\n"
+if {![llength $fails]} {
+    append out "\`make corners\` completed: every cell with a Liberty view at every extra corner, each merged library read by OpenSTA with no warning.\n"
+} else {
+    set bad 1
+    append out "\`make corners\` did NOT complete; the designs above were timed on the cells each corner has (OpenSTA refuses a design cell a corner's library lacks, so none of these is used by them):\n\n"
+    foreach l $fails { append out "    [string map [list $root/ {}] $l]\n" }
+}
 # what make corners spent per extra corner (the last fresh characterization of each cell)
 append out "\n## make corners\n\nCharacterization of every cell with a Liberty view at each extra corner (\`make corners\`,\none ngspice session per cell and corner; CPU = user + sys of ngspice and the tools each\ncell's run started, summed over the cells; a cell's first corner includes its build and\nextraction when they were not current):\n\n| corner | cells | CPU s | wall s, summed |\n|---|---|---|---|\n"
 foreach corner [dict keys $::T::extra_corners] {

@@ -288,9 +288,11 @@ proc run_job {job} {
                 }
                 # damages: the corner's library lacks every other cell with a Liberty view; a
                 # tt file among the ff ones has another corner's header
-                expect {[catch {::hv::merge_corner $corner} e] && [string match "*no Liberty of *hu_nand2_1*" $e]} "a corner library missing cells was merged: $e"
+                set refused [catch {::hv::merge_corner $corner} e]
+                expect {$refused && [string match "*no Liberty of *hu_nand2_1*" $e]} "a corner library missing cells was merged: $e"
                 set mixed [list [lindex $files 0] [file join $::root cells hu_dfxtp_tspc_1 hu_dfxtp_tspc_1__tt_025C_1v80.lib]]
-                expect {[catch {::hv::merge_liberty $mixed x} e] && [string match "*header differs*" $e]} "a tt file merged into the $corner library: $e"
+                set refused [catch {::hv::merge_liberty $mixed x} e]
+                expect {$refused && [string match "*header differs*" $e]} "a tt file merged into the $corner library: $e"
             }]
         }
         kitxor {

@@ -25,7 +25,28 @@ proc ::hv::corner_dir {corner} { file join [corners_root] $corner }
 
 # The characterization of each kind of clocked cell (the others: lib/check/lib.tcl).
 namespace eval ::hv {
-    variable clocked_char {seq characterize_seq latch characterize_latch pgen characterize_pgen}
+    variable clocked_char {seq characterize_seq latch characterize_latch pgen characterize_pgen_corner}
+}
+
+# The pulse generator at an extra corner. A slow CLK edge eats the pulse, so the pulse
+# lab's characterization stops the CLK slews at pgen_max_slew, its CLK max_transition.
+# Where even that slew leaves a runt at some load (P never reaches 80%: hu_pgen_1 at
+# 0.65 ns into 6 fF at ff_n40C_1v95, ss_n40C_1v60 and ff_100C_1v95), the slews stop at
+# the last one that gave a whole pulse at every load, and max_transition with them.
+proc ::hv::characterize_pgen_corner {dir cell corner maxcap} {
+    variable pgen_max_slew
+    set saved $pgen_max_slew
+    set slew $pgen_max_slew
+    while 1 {
+        set pgen_max_slew $slew
+        set code [catch {characterize_pgen $dir $cell $corner $maxcap} res opts]
+        set pgen_max_slew $saved
+        if {!$code} { return $res }
+        if {![regexp {(?:lost |key ")(?:dr|sr|sf|pw)_(\d+)_\d+} $res -> i] || $i == 0} { return -options $opts $res }
+        puts [format "%-18s %-14s a runt at CLK slew %.4g ns: the slews stop at %.4g ns" $cell $corner \
+            [lindex [geometric 0.01 $slew 7] $i] [lindex [geometric 0.01 $slew 7] [expr {$i - 1}]]]
+        set slew [lindex [geometric 0.01 $slew 7] [expr {$i - 1}]]
+    }
 }
 
 # The cell built and extracted: its build folder (make corners runs this once per
@@ -77,13 +98,21 @@ proc ::hv::characterize_corner_run {cell corner} {
     set key [hash [list $cell $kind [corner $corner] $maxcap [files_key [list $rd/${cell}_pex.spice $rd/$cell.mag \
         [file join [cells_dir] $cell cell.tcl] $here/seqlib.tcl $here/lib.tcl $here/bench.tcl \
         [file join $::hv::root labs pulse_latch liberty.tcl] \
+        {*}[expr {$kind eq "pgen" ? [list [file join $::hv::root lib hulvet corners.tcl]] : {}}] \
         [pdk]/libs.tech/combined/sky130.lib.spice [pdk]/libs.tech/combined/continuous/models_fet.spice]]]]
     set file $rd/${cell}__$corner.lib
     if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
         return [list $file [lindex [slurp $file.key] 1]]
     }
-    file delete $file.key
-    set res [[dict get $clocked_char $kind] $rd $cell $corner $maxcap]
+    # a session that failed on these very inputs fails again at once (it is minutes long)
+    if {[file exists $file.failed] && [lindex [slurp $file.failed] 0] eq $key} {
+        fail "[lindex [slurp $file.failed] 1] (the last run on these inputs, [file tail $file].failed)"
+    }
+    file delete $file.key $file.failed
+    if {[catch {[dict get $clocked_char $kind] $rd $cell $corner $maxcap} res opts]} {
+        spit $file.failed [list $key $res]
+        return -options $opts $res
+    }
     spit $file.key [list $key [lindex $res 1]]
     return $res
 }
@@ -131,18 +160,23 @@ proc ::hv::liberty_cells {} {
     lmap c [cell_names] { expr {[file exists [file join [cells_dir] $c ${c}__$first.lib]] ? $c : [continue]} }
 }
 
-# One library group per corner from the per-cell files; a cell with a committed
-# Liberty but none at the corner fails the merge.
+# One library group per corner from the per-cell files. A cell with a committed
+# Liberty but none at the corner fails the merge; the library of the cells that have
+# one is still written, saying which are missing (block/sta.tcl refuses a design that
+# uses a cell its corner's library lacks).
 proc ::hv::merge_corner {corner} {
     set files {}; set missing {}
     foreach c [liberty_cells] {
         set f [corner_dir $corner]/${c}__$corner.lib
         if {[file exists $f]} { lappend files $f } else { lappend missing $c }
     }
-    if {[llength $missing]} { fail "$corner: no Liberty of [join $missing {, }] (make corners characterizes them)" }
     if {[catch {merge_liberty $files hulvet__$corner} text]} { fail $text }
+    if {[llength $missing]} {
+        regsub {\{\n} $text "\x7b\n    /* incomplete: no [join $missing {, }] */\n" text
+    }
     set out [file join [corners_root] hulvet__$corner.lib]
     spit $out $text
+    if {[llength $missing]} { fail "$corner: no Liberty of [join $missing {, }] (make corners characterizes them; $out holds the others)" }
     return $out
 }
 
@@ -168,11 +202,16 @@ if {[info script] eq $::argv0} {
         if {![llength $corners]} { set corners [dict keys $::T::extra_corners] }
         set bad 0
         foreach corner $corners {
-            if {[catch {::hv::merge_corner $corner} f]} { puts "FAIL $f"; set bad 1; continue }
+            if {[catch {::hv::merge_corner $corner} f]} {
+                puts "FAIL $f"; set bad 1
+                # the library of the cells it has, as OpenSTA reads it
+                set f [file join [::hv::corners_root] hulvet__$corner.lib]
+                if {![file exists $f]} continue
+            }
             set why [::hv::check_sta_read [list $f]]
             lassign [::hv::corner_times $corner] n wall cpu
-            puts [format "%s %s: %d cells; characterization CPU %.0f s (%d cells' last fresh runs) %s" \
-                [expr {[llength $why] ? "FAIL" : "ok  "}] $f [llength [::hv::liberty_cells]] $cpu $n [join $why {; }]]
+            puts [format "%s %s: %d cells, read by OpenSTA; characterization CPU %.0f s (%d cells' last fresh runs) %s" \
+                [expr {[llength $why] ? "FAIL" : "ok  "}] $f [regexp -all {\n    cell \(} [::hv::slurp $f]] $cpu $n [join $why {; }]]
             if {[llength $why]} { set bad 1 }
         }
         exit $bad

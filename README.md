@@ -108,8 +108,8 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
-| `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md`; then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (after `make corners`) |
+| `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
@@ -156,6 +156,44 @@ hold, slew or cap), and a Yosys equivalence proof of the routed netlist against 
 radd8 (two CCS slices between TSPC registers); `make -f block/Makefile report` runs every
 design of block/designs/ through our flow and through ORFS sky130hd and writes
 reports/block.md. `block/README.md` has the details, the figures and what is still open.
+
+## Corners
+
+`tech/corners.tcl` has one line per corner. The graded corners (tt_025C_1v80, ss_100C_1v60)
+are characterized into the committed Liberty and graded in every lab; the extra corners
+(ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) by `make corners` into `build/corners/` (not
+committed). A line's `window` lets edges run longer than at the graded corners: at
+ss_n40C_1v60 the cold hvt pull-ups are slow (hu_a22oi_1's top-load rise 7.1 ns against
+5.1 ns at ss_100C_1v60; hu_a21oi_1's did not finish in the graded window, and
+hu_dfxtp_tspc_1's setup of a falling D with 0.65 ns edges passes the graded +-0.8 ns
+search), so it characterizes with `window 2`: twice the edge window, a +-1.6 ns constraint
+search with the clock edge moved as far. The graded corners' decks are unchanged (same
+text, checked by sha1 before and after).
+
+- `make corners -j6` (lib/hulvet/corners.tcl): every cell with a Liberty view, each through
+  its own characterization, dispatched on its record's kind as `lib/hulvet/views.tcl` does
+  (logic: lib/check/lib.tcl; `seq`: lib/check/seqlib.tcl; `latch`, `pgen`: the pulse lab's
+  labs/pulse_latch/liberty.tcl; tap, fill and decap have none). A cell that lands later
+  (hu_dfrtp_tspc_1, a speed variant) is picked up with no edit. One make job per cell and
+  corner, each in its own folder `build/corners/work/CORNER/CELL/` (a copy of the extracted
+  netlist and layout; one process per folder at a time), the clocked cells first; each is
+  keyed on its inputs (netlist, layout, record, corner, code, models), so a second run only
+  merges. Then one library per corner, `build/corners/hulvet__CORNER.lib`
+  (lib/hulvet/libmerge.tcl, the same merge block/merge.tcl uses for tt and ss): it fails if
+  a cell with a committed Liberty has no file at the corner or a header disagrees, and
+  OpenSTA must read it with no warning. `tclsh lib/hulvet/corners.tcl CELL [CORNER]`
+  characterizes one cell.
+- `make -f block/Makefile sta-corners DESIGN=...` (after `all`): block/sta.tcl on the routed
+  netlist and its parasitics at all five corners (tt and ss from the committed Liberty, the
+  others from `make corners`, run first). What each corner signs off is tech/corners.tcl's
+  `sta_signoff`: setup at tt only (a block's period is its tt figure, as the labs grade
+  delay at tt; ss gives the slow corners' minimum period, reported); hold at every corner (a
+  hold violation fails at any clock period; the fast corners, with short clock-to-Q and fast
+  data paths, are where it bites); max slew and max capacitance at every corner against that
+  corner's own Liberty. `make -f block/Makefile corners-sta` (part of `make report`) runs it
+  on ccs8 and radd8 and writes `reports/corners.md`; `corners-report` routes them first.
+
+@CORNER_TIMES@
 
 ## Where things are
 
