@@ -57,17 +57,12 @@ proc ::hv::corner_prep {cell} {
     return $rd
 }
 
-# CELL's folder at CORNER: the extracted netlist and layout copied from its build; a
-# Liberty that the build folder already holds for the corner comes along with its key
-# (characterize takes it only if the key still matches the inputs).
+# CELL's folder at CORNER: the extracted netlist and layout copied from its build.
 proc ::hv::corner_work {cell corner rd} {
     set w [file join [corners_root] work $corner $cell]
     file mkdir $w
     foreach f [list $cell.mag ${cell}_pex.spice] { file copy -force $rd/$f $w/$f }
     set lib ${cell}__$corner.lib
-    if {![file exists $w/$lib.key] && [file exists $rd/$lib.key] && [file exists $rd/$lib]} {
-        file copy -force $rd/$lib $w/$lib; file copy -force $rd/$lib.key $w/$lib.key
-    }
     # the key as it stands before characterizing: a run that rewrites it was fresh
     variable key_before [expr {[file exists $w/$lib.key] ? [slurp $w/$lib.key] : ""}]
     return $w

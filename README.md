@@ -108,7 +108,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
-| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md`; then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (after `make corners`) |
+| `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md`; then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first) |
 | `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
@@ -193,7 +193,47 @@ text, checked by sha1 before and after).
   corner's own Liberty. `make -f block/Makefile corners-sta` (part of `make report`) runs it
   on ccs8 and radd8 and writes `reports/corners.md`; `corners-report` routes them first.
 
-@CORNER_TIMES@
+What it costs (CPU = user + sys of ngspice and every tool, measured on this machine while
+other engineers' jobs kept it at load 30-36 on 8 cores, so wall times are 7-12x the CPU):
+`make corners` is 2384 CPU s over the 107 cell-corner characterizations that complete
+(ff_n40C_1v95 888 s, ss_n40C_1v60 699 s, ff_100C_1v95 797 s; `tclsh lib/hulvet/corners.tcl
+--merge` sums them from build/corners/CORNER/CELL.time), plus the one that fails (below):
+the `sta-corners` run that repeated it took 293 CPU s in all. The longest single jobs:
+hu_dfxtp_mstg_1 284-288 s per corner, hu_dfxtp_tspc_1 95-142 s, hu_dlxtp_pulse_1 93-126 s,
+hu_fa_tg_1 65-93 s, hu_pgen_1 12-20 s (two sessions each); hu_inv_1 1.4-1.9 s. Shared as it was, `-j6` (with a second make of
+`-j4` on the combinational cells beside it) took about an hour of wall time, in pieces; it
+was never timed from nothing in one run. The five-corner STA
+itself is seconds: `make -f block/Makefile corners-sta` (both designs; every corner
+library current, each design's `sta-corners` re-checking the 129 cached cell-corner jobs)
+7.5 s wall, 11.4 CPU s; `make corners` with only hu_pgen_1 to redo, 37.5 s wall, 50 CPU s. Routing the two designs first (`all`): ccs8 201 CPU s
+(1667 s wall, shared), radd8 192 CPU s (1987 s wall).
+
+make test's share (its budget is 2 cores for 60 minutes, and it is close to it): the whole
+`make corners` (about 45 CPU minutes) and the five-corner STA of ccs8 (which needs its 13
+cells at three corners, 496 CPU s) stay out of it, in `make corners` and `make report`.
+make test runs two cheap jobs that can fail:
+`corners` (hu_inv_1 and the clocked hu_dfxtp_tspc_1, through their kinds' own
+characterization, at ff_n40C_1v95 from nothing; merged; OpenSTA reads it with no warning and
+its conditions are the corner's; each cell faster there than at tt at the specify point; a
+corner library lacking a cell with a committed Liberty, and one mixing in a tt file, are
+refused): 119 CPU s (690 s wall, shared), nearly all the flop's session; and
+`block_signoff:ccs8` inside the block job (block/sta.tcl on the routed ccs8: a 0.5 ns period
+fails setup at tt and is only reported at ss_100C_1v60; a corner Liberty with every
+max_capacitance cut to 0.1 fF fails its limits; a corner with no sign-off line is refused):
+4 s.
+
+Found at the extra corners (reports/corners.md; not yet met, see the lead's UNMET.md):
+hu_dfxtp_mstg_1 has no Liberty at ss_n40C_1v60: with 7.1 fF on Q (and 12 fF) the
+characterization's 0.3 ns initial clock pulse does not store D = 0 (measured: Q falls only
+to 0.80 V and is back at 1.55 V by 4 ns), so the table's measured edge finds no Q to switch
+and `make corners` fails at that corner, naming it (the fix: an initial pulse that scales
+with the corner's window, as the constraint search does, and one more 290 s session); radd8 fails its
+ss_n40C_1v60 sign-off on max slew (four restoring-buffer inputs, TG outputs of the slice,
+reach 1.66-1.71 ns against 1.5 ns: the flow repairs slew with the tt and ss_100C_1v60
+Liberty only). ccs8 is clean at all five corners; radd8's hold holds at every corner (0.281
+and 0.289 ns at the fast corners, 0.020 ns at ss_n40C_1v60). hu_pgen_1 at the three extra
+corners turns a 0.65 ns CLK edge into a runt at 6 fF, so there its CLK slews stop at 0.3245
+ns (its max_transition there).
 
 ## Where things are
 

@@ -53,6 +53,7 @@ Constraints: clock clk 3.0 ns; input delay 0.6 ns, transition 0.05 ns on 17 inpu
 `make corners` did NOT complete; the designs above were timed on the cells each corner has (OpenSTA refuses a design cell a corner's library lacks, so none of these is used by them):
 
     corners hu_dfxtp_mstg_1: key "sr_0_5" not known in dictionary (the last run on these inputs, hu_dfxtp_mstg_1__ss_n40C_1v60.lib.failed)
+    FAIL ss_n40C_1v60: no Liberty of hu_dfxtp_mstg_1 (make corners characterizes them; build/corners/hulvet__ss_n40C_1v60.lib holds the others)
 
 ## make corners
 
@@ -63,6 +64,6 @@ extraction when they were not current):
 
 | corner | cells | CPU s | wall s, summed |
 |---|---|---|---|
-| ff_n40C_1v95 | 29 of 36 | 847 | 9480 |
-| ss_n40C_1v60 | 28 of 36 | 645 | 6960 |
-| ff_100C_1v95 | 29 of 36 | 756 | 8381 |
+| ff_n40C_1v95 | 36 of 36 | 888 | 9729 |
+| ss_n40C_1v60 | 35 of 36 | 699 | 7276 |
+| ff_100C_1v95 | 36 of 36 | 797 | 8624 |
