@@ -216,7 +216,8 @@ make test runs two cheap jobs that can fail:
 characterization, at ff_n40C_1v95 from nothing; merged; OpenSTA reads it with no warning and
 its conditions are the corner's; each cell faster there than at tt at the specify point; a
 corner library lacking a cell with a committed Liberty, and one mixing in a tt file, are
-refused): 119 CPU s (690 s wall, shared), nearly all the flop's session; and
+refused): 96 CPU s, 123 s wall (on the loaded machine 119 CPU s, 690 s wall), nearly all
+the flop's session; and
 `block_signoff:ccs8` inside the block job (block/sta.tcl on the routed ccs8: a 0.5 ns period
 fails setup at tt and is only reported at ss_100C_1v60; a corner Liberty with every
 max_capacitance cut to 0.1 fF fails its limits; a corner with no sign-off line is refused):
