@@ -35,12 +35,23 @@ check-views: $(CELLS:%=check-views-%)
 check-views-%:
 	@tclsh lib/check/views.tcl $*
 
-# Liberty at the extra corners of tech/corners.tcl (build/corners/, run with -j)
+# Liberty of every cell that has one at the extra corners of tech/corners.tcl, the clocked
+# cells through their own characterization (build/corners/, lib/hulvet/corners.tcl). One
+# job per cell and corner (run with -j), after the cell's build and extraction; the clocked
+# cells first, then the others by schematic size: the long sessions start first.
+EXTRA_CORNERS := $(shell echo 'source tech/corners.tcl; puts [dict keys $$::T::extra_corners]' | tclsh)
+CLOCKED_CELLS := $(filter $(CELLS),$(notdir $(patsubst %/cell.tcl,%,$(shell grep -lE '^\s*kind\s+(seq|latch|pgen)\b' cells/hu_*/cell.tcl))))
+BY_SIZE       := $(filter $(CELLS),$(notdir $(basename $(shell ls -S cells/hu_*/hu_*.spice))))
+CORNER_CELLS  := $(CLOCKED_CELLS) $(filter-out $(CLOCKED_CELLS),$(BY_SIZE)) $(filter-out $(BY_SIZE),$(CELLS))
 .PHONY: corners
-corners: $(CELLS:%=corners-%)
+corners: $(foreach c,$(CORNER_CELLS),$(foreach k,$(EXTRA_CORNERS),corners-$(c)@$(k)))
 	@tclsh lib/hulvet/corners.tcl --merge
-corners-%:
-	@tclsh lib/hulvet/corners.tcl $*
+# corners-CELL (every extra corner) or corners-CELL@CORNER
+.SECONDEXPANSION:
+corners-%: corner-prep-$$(firstword $$(subst @, ,$$*))
+	@tclsh lib/hulvet/corners.tcl $(subst @, ,$*)
+corner-prep-%:
+	@tclsh lib/hulvet/corners.tcl --prep $*
 
 # CDL of every cell with a schematic (and the device-free tap, fill): cells/CELL/CELL.cdl,
 # merged into build/cdl/hulvet.cdl (checked by tclsh lib/check/cdl.tcl)
@@ -59,6 +70,7 @@ report:
 	@$(HULVET) ref ccs16 >/dev/null
 	@tclsh lib/check/slice.tcl --report build/cells/hu_ccs16/hu_ccs16_pex.spice labs/ccs16/kit_ccs16.spice cells/hu_ccs16/hu_ccs16.v reports/ccs16.md
 	@$(MAKE) -s -f block/Makefile report
+	@$(MAKE) -s -f block/Makefile corners-sta
 	@tclsh lib/hulvet/datasheet.tcl
 
 # reports/speed.md: every speed cell (hu_hs_*) beside its hvt twin at tt and ss

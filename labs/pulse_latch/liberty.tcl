@@ -68,7 +68,7 @@ proc ::hv::pulse_maxcap {res keys loads} {
 # Circuit 1, per slew x load (alterparam): gr/gf GATE rises at t1 onto a D that
 # differs from the stored Q (Q 0->1, 1->0); dr/df D edges at t1 while GATE is
 # high (transparent); s0/s1 a GATE pulse with D = Q (GATE's own power).
-proc ::hv::latch_deck_tables {net cell vdd loads} {
+proc ::hv::latch_deck_tables {net cell vdd loads {window 1.0}} {
     variable slews
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set fast 0.0167
@@ -108,8 +108,8 @@ proc ::hv::latch_deck_tables {net cell vdd loads} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
-            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd}]
+            set W [expr {1.0 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
+            set t1 [expr {1.0 + 4.5 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
             set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T1@ $t1 @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nalterparam tone=$t1\nreset\n"
@@ -125,10 +125,12 @@ proc ::hv::latch_deck_tables {net cell vdd loads} {
 # Circuit 2: setup_falling / hold_falling of D against GATE's fall and the
 # narrowest GATE pulse, by bisection inside the session (as seq_deck_bisect).
 # GATE opens at tc = 2 ns for 1 ns; tf50 is the 50% point of its fall.
-proc ::hv::latch_deck_bisect {net cell vdd} {
+# window widens the search and moves GATE later, as seq_deck_bisect.
+proc ::hv::latch_deck_bisect {net cell vdd {window 1.0}} {
     variable seq_cslews; variable seq_dslews; variable seq_pw_slew; variable seq_bisect
     set V $vdd; set fast 0.0167
-    set tc 2.0; set tend [expr {$tc + 3.0}]; set stop [expr {$tend + 0.1}]
+    set span [expr {0.8 * $window}]
+    set tc [expr {2.0 * $window}]; set tend [expr {$tc + 3.0}]; set stop [expr {$tend + 0.1}]
     set text "* constraint circuit\n.option reltol=1e-3\nVt_vdd t_vdd 0 $V\n"
     set tests {}; set k 0
     set add {{k gp dp want name lo hi} {
@@ -149,10 +151,10 @@ proc ::hv::latch_deck_bisect {net cell vdd} {
                 set d0 [expr {$dir eq "rise" ? 0 : $V}]; set d1 [expr {$V - $d0}]
                 set want [expr {$dir eq "rise" ? 1 : 0}]
                 # setup: D reaches its new value p before GATE's fall; Q must keep it
-                apply $add $k $gp [list 0 $d0 "$f50-p$k-0.5*$dr" $d0 "$f50-p$k+0.5*$dr" $d1] $want setup_${dir}_${ci}_$di -0.8 0.8
+                apply $add $k $gp [list 0 $d0 "$f50-p$k-0.5*$dr" $d0 "$f50-p$k+0.5*$dr" $d1] $want setup_${dir}_${ci}_$di -$span $span
                 incr k
                 # hold: D leaves the value the open latch took p after GATE's fall; Q keeps it
-                apply $add $k $gp [list 0 $d1 "$f50+p$k-0.5*$dr" $d1 "$f50+p$k+0.5*$dr" $d0] $want hold_${dir}_${ci}_$di -0.8 0.8
+                apply $add $k $gp [list 0 $d1 "$f50+p$k-0.5*$dr" $d1 "$f50+p$k+0.5*$dr" $d0] $want hold_${dir}_${ci}_$di -$span $span
                 incr k
             }
         }
@@ -210,8 +212,9 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
     set c [corner $corner]; set vdd [dict get $c vdd]; set V $vdd
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [latch_deck_tables $net $cell $vdd $loads] text ctl
-    lassign [latch_deck_bisect $net $cell $vdd] text2 ctl2
+    lassign [latch_deck_tables $net $cell $vdd $loads [corner_window $corner]] text ctl
+    set span [expr {0.8 * [corner_window $corner]}]
+    lassign [latch_deck_bisect $net $cell $vdd [corner_window $corner]] text2 ctl2
     set f 0.0167
     set states [list \
         lk00 [dict create GATE {0 0} D {0 0}] \
@@ -250,7 +253,7 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
         append L "            timing () {\n                related_pin : \"GATE\";\n                timing_type : ${type}_falling;\n"
         foreach edge {rise fall} {
             set rows {}
-            foreach ci {0 1 2} { lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di]}] {, }]\"" }
+            foreach ci {0 1 2} { lappend rows "\"[join [lmap di {0 1} {format %.6g [seq_result $res ${type}_${edge}_${ci}_$di $span]}] {, }]\"" }
             append L "                ${edge}_constraint (\"vio_3x2\") {\n                    $cidx\n                    values([join $rows {, }]);\n                }\n"
         }
         append L "            }\n"
@@ -277,7 +280,7 @@ proc ::hv::characterize_latch {dir cell corner maxcap} {
 
 # ---- the pulse generator --------------------------------------------------------
 # Circuit 1, per slew x load: CLK rises at t1 (P pulses), falls at t2 (P stays low).
-proc ::hv::pgen_deck_tables {net cell vdd loads slews} {
+proc ::hv::pgen_deck_tables {net cell vdd loads slews {window 1.0}} {
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set text ".param sl=0.05 cl=1e-15 w=8 tone=1\nVp p_vdd 0 $vdd\n"
     append text "Vp_clk p_clk 0 [seq_pwl [list 0 0 tone 0 "tone+sl*1e9/0.6" $vdd "tone+w" $vdd "tone+w+sl*1e9/0.6" 0]]\n"
@@ -296,7 +299,7 @@ proc ::hv::pgen_deck_tables {net cell vdd loads slews} {
     foreach s $slews i {0 1 2 3 4 5 6} {
         foreach c $loads j {0 1 2 3 4 5 6} {
             set r [expr {$s / 0.6}]
-            set W [expr {1.5 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd}]
+            set W [expr {1.5 + 2 * $r + 9.0 * $c / [lindex $loads end] * 1.8 / $vdd * $window}]
             set t1 1.0; set t2 [expr {$t1 + $W}]; set t3 [expr {$t2 + $W}]
             set map [list @T1@ $t1 @T2@ $t2 @T3@ $t3 @P1@ [expr {$t1 + $r + 0.5}] @P2@ [expr {$t2 + $r + 0.5}]]
             append ctl "alterparam sl=${s}e-9\nalterparam cl=${c}e-12\nalterparam w=$W\nalterparam tone=$t1\nreset\n"
@@ -318,7 +321,7 @@ proc ::hv::characterize_pgen {dir cell corner maxcap} {
     set c [corner $corner]; set vdd [dict get $c vdd]; set V $vdd
     set loads [geometric 0.0005 $maxcap 7]
     set net $dir/${cell}_pex.spice
-    lassign [pgen_deck_tables $net $cell $vdd $loads $slews] text ctl
+    lassign [pgen_deck_tables $net $cell $vdd $loads $slews [corner_window $corner]] text ctl
     lassign [pulse_deck_leak $net $cell $vdd [list lk0 [dict create CLK {0 0}] lk1 [dict create CLK [list 0 0 0.05 0 0.0667 $V]]]] text3 ctl3
     set res [run_control $dir pgenchar_$cell $corner [list $net] $text "set noaskquit\n$ctl\nsource @LEAK@\n$ctl3" $text3]
     set idx1 "index_1(\"[join $slews {, }]\");"
