@@ -1,4 +1,4 @@
-# hulvet. make setup | make ref LAB=inv | make test | make views | make check-views | make corners | make report (reports/)
+# hulvet. make setup | make ref LAB=inv | make test | make handout | make views | make check-views | make corners | make report (reports/)
 SHELL := /bin/bash
 LAB   ?= inv
 # row cells (a block's layout places other cells: hu::subcells)
@@ -21,6 +21,18 @@ ref: tech
 .PHONY: sweep
 sweep: tech
 	@tclsh labs/ccs_sweep/sweep.tcl
+
+# a student's tree without the answers (build/handout unless HANDOUT=dir; LABS= a
+# subset, default every lab): labs, skeletons, pin plans, benches, the checks, the
+# kit comparison, grading against labs/LAB/reference.tcl (lib/hulvet/handout.tcl)
+HANDOUT ?= build/handout
+.PHONY: handout references
+handout: tech
+	@tclsh lib/hulvet/handout.tcl $(HANDOUT) $(LABS)
+
+# each lab's reference figures, measured from source, committed for the hand-out
+references: tech
+	@tclsh lib/hulvet/reference.tcl $(LABS)
 
 # make test runs its jobs in parallel itself (one per core)
 test: tech

@@ -67,6 +67,10 @@ proc phase2_jobs {} {
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }
+    # the hand-out: written once for every lab and checked for answers (its
+    # damage included); graded like this tree on a lab of each kind
+    lappend jobs handout
+    foreach lab {nand2 tie tspc_dff pulse_latch} { lappend jobs handout:$lab }
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
@@ -82,6 +86,10 @@ proc run_job {job} {
             return [test "make ref LAB=$lab builds every view" {
                 lassign [hulvet ref $lab] rc out
                 expect {$rc == 0} $out
+                # the figures a hand-out grades against equal this fresh measurement
+                source [file join $::root lib hulvet reference.tcl]
+                set why [::hv::check_reference [::hv::lab $lab]]
+                expect {$why eq ""} $why
                 set block [dict exists [::hv::lab $lab] block]
                 foreach cell [dict get [::hv::lab $lab] cells] {
                     # a block has no Liberty: its worst case is measured instead
@@ -122,6 +130,87 @@ proc run_job {job} {
                 expect {[regexp -line "^$lab .*last grade 0/100 FAIL" $out]} "--file changed work/$lab/grade.txt:\n$out"
             }]
             return [expr {$bad > 0}]
+        }
+        handout {
+            if {$lab ne ""} { return [handout_grades $lab] }
+            return [test "make handout: every lab, no reference layout in the tree (a leaked layout source, reference .mag, renamed source or unneeded given geometry is caught, every lab's); hulvet list, start, ref, compare there; a committed reference figure changed is caught" {
+                set h [::hv::build_dir test handout]
+                set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h]
+                expect {!$::hv::rc && [regexp -line {^PASS} $out]} "make handout:\n$out"
+                puts [join [lmap l [split $out \n] {expr {[string match "*given as geometry*" $l] ? "    $l" : [continue]}}] \n]
+                set out [::hv::run tclsh [file join $::root lib check handout.tcl] $h]
+                expect {!$::hv::rc && [regexp -line {^PASS} $out]} "the leak check alone on the hand-out:\n$out"
+                foreach n [::hv::lab_names] {
+                    expect {[file exists $h/labs/$n/lab.tcl] && [file exists $h/labs/$n/reference.tcl]} "lab $n missing from the hand-out"
+                    foreach c [dict get [::hv::lab $n] cells] {
+                        expect {![file exists $h/cells/$c/layout.tcl]} "cells/$c/layout.tcl ships"
+                    }
+                }
+                # damage: a copy of the tree with every lab's reference .mag (timestamps
+                # changed) under another name, a lab's layout source, a source renamed,
+                # and geometry of an answer that no handed-out lab needs
+                set d [::hv::build_dir test handout-leaky]
+                file delete -force $d; file copy $h $d
+                foreach n [::hv::lab_names] {
+                    set c [dict get [::hv::lab $n] cell]
+                    set mag [regsub -all -line {^timestamp \d+$} [::hv::slurp [::hv::build_dir cells $c $c.mag]] {timestamp 1}]
+                    ::hv::spit $d/labs/$n/answer.mag $mag
+                }
+                file copy [file join $::root cells hu_nand2_1 layout.tcl] $d/cells/hu_nand2_1/layout.tcl
+                file copy [file join $::root cells hu_fa_tg_1 layout.tcl] $d/lib/notes.tcl
+                file mkdir $d/cells/hu_xor2_1/given
+                file copy [::hv::build_dir cells hu_xor2_1 hu_xor2_1.gds] $d/cells/hu_xor2_1/given/hu_xor2_1.gds
+                set out [::hv::run tclsh [file join $::root lib check handout.tcl] $d]
+                expect {$::hv::rc == 1} "the leak check passed a leaky hand-out:\n$out"
+                foreach n [::hv::lab_names] {
+                    set c [dict get [::hv::lab $n] cell]
+                    expect {[regexp -line "^FAIL labs/$n/answer.mag: equals $c's reference $c.mag" $out]} "lab $n's reference .mag under another name not caught:\n$out"
+                }
+                expect {[regexp -line {^FAIL cells/hu_nand2_1/layout.tcl: the layout source} $out]} "layout.tcl not caught:\n$out"
+                expect {[regexp -line {^FAIL lib/notes.tcl: } $out]} "a renamed layout source not caught:\n$out"
+                expect {[regexp -line {^FAIL cells/hu_xor2_1/given/hu_xor2_1.gds} $out]} "unneeded given geometry not caught:\n$out"
+                file delete -force $d
+                # the student's words in the hand-out
+                set ::env(HULVET_WORK) [file join $h work]
+                set hv [file join $h bin hulvet]
+                set out [::hv::run tclsh $hv list]
+                expect {!$::hv::rc && [llength [regexp -all -inline -line {^\S+ } $out]] == [llength [::hv::lab_names]]} "hulvet list in the hand-out:\n$out"
+                set out [::hv::run tclsh $hv ref nand2]
+                expect {$::hv::rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*reference of hu_nand2_1 is not in this tree*" $out]} "hulvet ref in the hand-out:\n$out"
+                # start: the same skeleton, pin plan and bench as here (the block lab's placement too)
+                foreach n {nand2 ccs4} {
+                    set ::env(HULVET_WORK) [file join $h work]
+                    set out [::hv::run tclsh $hv start $n]
+                    expect {!$::hv::rc} "hulvet start $n in the hand-out:\n$out"
+                    set ::env(HULVET_WORK) [::hv::build_dir test handout-here]
+                    file delete -force $::env(HULVET_WORK)/$n
+                    lassign [hulvet start $n] rc out2
+                    expect {$rc == 0} $out2
+                    foreach f [glob -tails -directory $::env(HULVET_WORK)/$n *] {
+                        set a [regsub -all -line {^timestamp \d+$} [::hv::slurp $::env(HULVET_WORK)/$n/$f] {}]
+                        set b [regsub -all -line {^timestamp \d+$} [::hv::slurp [file join $h work $n $f]] {}]
+                        expect {$a eq $b} "hulvet start $n: $f differs in the hand-out"
+                    }
+                    expect {$out eq $out2} "hulvet start $n says otherwise in the hand-out:\n$out\n---\n$out2"
+                }
+                # compare: the reference's row from the committed figures equals this tree's measured one
+                set ::env(HULVET_WORK) [::hv::build_dir test handout-here]
+                lassign [hulvet compare nand2] rc here
+                set ::env(HULVET_WORK) [file join $h work]
+                set there [::hv::run tclsh $hv compare nand2 --file [file join $h work nand2 hu_nand2_1.mag]]
+                expect {$rc == 0 && !$::hv::rc} "hulvet compare:\n$here\n---\n$there"
+                foreach who {reference sky130_fd_sc_hd__nand2_1} {
+                    expect {[regexp -line "^$who .*" $here a] && [regexp -line "^$who .*" $there b] && $a eq $b} "compare's $who row differs:\n$here\n---\n$there"
+                }
+                # a committed figure 0.01% off is caught against the fresh measurement
+                source [file join $::root lib hulvet reference.tcl]
+                set l [::hv::lab nand2]
+                set r [::hv::committed_reference $l]
+                set f [dict get $r figures]
+                dict set f tpd_ps [expr {[dict get $f tpd_ps] * 1.0001}]
+                set why [::hv::figures_difference [dict replace $r figures $f] [::hv::fresh_reference $l]]
+                expect {[string match "figures tpd_ps: *" $why]} "a reference delay 0.01% off passed: '$why'"
+            }]
         }
         case {
             set must [dict get [broken_cases $lab] $file]
@@ -603,4 +692,38 @@ proc run_job {job} {
     }
     puts "FAIL unknown job $job"
     return 1
+}
+
+# The grade lines of `hulvet check` (verdict, step, points; the grade), without
+# times and paths: what must read the same in the hand-out as here.
+proc grade_lines {out} {
+    set lines {}
+    foreach line [split $out \n] {
+        if {[regexp {^(PASS|FAIL) (.{28}) +(\d+/\d+)} $line -> v step pts]} { lappend lines "$v [string trim $step] $pts" }
+        if {[regexp {^(grade: \d+/100 \S+)} $line -> g]} { lappend lines $g }
+    }
+    return $lines
+}
+
+# handout:LAB: a hand-out of LAB alone (make handout LABS=LAB); its reference and
+# every broken answer of tests/cases/LAB graded there and here: the same lines.
+proc handout_grades {lab} {
+    test "hand-out of lab $lab: the reference and every broken answer get the same grade there as here, step by step" {
+        set h [::hv::build_dir test handout-$lab]
+        set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h $lab]
+        expect {!$::hv::rc} "make handout LABS=$lab:\n$out"
+        set cell [dict get [::hv::lab $lab] cell]
+        set answers [list reference [::hv::build_dir cells $cell $cell.mag]]
+        foreach {file -} [broken_cases $lab] { lappend answers $file [file join $::root tests cases $lab $file] }
+        foreach {what mag} $answers {
+            lassign [hulvet check $lab --file $mag] rc here
+            set ::env(HULVET_WORK) [file join $h work]
+            set there [::hv::run tclsh [file join $h bin hulvet] check $lab --file $mag]
+            set rc2 $::hv::rc
+            set ::env(HULVET_WORK) [file join $::root build test-work]
+            set a [grade_lines $here]; set b [grade_lines $there]
+            expect {[llength $a] > 1 && $a eq $b && $rc == $rc2} "$what graded otherwise in the hand-out:\n$here\n---\n$there"
+            puts "     $what: [lindex $a end] in both"
+        }
+    }
 }

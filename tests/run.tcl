@@ -81,7 +81,7 @@ puts "phase 1 took [expr {$t1 - $t00}] s"
 # block lab's checks take minutes and must not start last on an idle machine
 proc job_weight {job} {
     lassign [split $job :] kind lab
-    if {$kind ni {flow case}} { return -1 }
+    if {$kind ni {flow case handout} || $lab eq ""} { return -1 }
     set l [::hv::lab $lab]
     expr {[dict exists $l block] ? 1e9 : [ref_weight $lab]}
 }

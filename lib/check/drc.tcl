@@ -6,8 +6,8 @@ if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .
 proc ::hv::check_drc {dir cell neighbours} {
     set widths [dict create]
     foreach c [lsort -unique [concat hu_tap_1 $neighbours]] {
-        set rd [ensure_ref $c]
-        if {$c ne $cell} { file copy -force $rd/$c.mag $dir/$c.mag }
+        # a neighbour that is the cell itself is the cell under test (no reference needed)
+        if {$c ne $cell} { file copy -force [ensure_ref $c]/$c.mag $dir/$c.mag }
         dict set widths $c [cell_width $dir/$c.mag]
     }
     dict set widths $cell [cell_width $dir/$cell.mag]

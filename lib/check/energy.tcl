@@ -36,12 +36,8 @@ proc ::hv::sensitize {truth in out} {
 # The input driver: hu_inv_1 as built from its source, extracted with R and C,
 # written into dir as subckt hv_driver. Returns the file.
 proc ::hv::driver_netlist {dir} {
-    set rd [ensure_ref hu_inv_1]
-    if {![file exists $rd/hu_inv_1_pex.spice] || [file mtime $rd/hu_inv_1_pex.spice] < [file mtime $rd/hu_inv_1.gds]} {
-        check_ext $rd hu_inv_1
-    }
     set f $dir/hv_driver.spice
-    spit $f [regsub -all {\mhu_inv_1\M} [slurp $rd/hu_inv_1_pex.spice] hv_driver]
+    spit $f [regsub -all {\mhu_inv_1\M} [slurp [ref_pex hu_inv_1]] hv_driver]
     return $f
 }
 

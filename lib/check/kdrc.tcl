@@ -7,6 +7,8 @@ proc ::hv::check_kdrc {dir cell neighbours} {
     need klayout
     set widths [dict create]; set gds [dict create]
     foreach c [lsort -unique [concat hu_tap_1 $neighbours]] {
+        # a neighbour that is the cell itself is the cell under test (set below)
+        if {$c eq $cell} continue
         set rd [ensure_ref $c]
         dict set widths $c [cell_width $rd/$c.mag]
         dict set gds $c $rd/$c.gds

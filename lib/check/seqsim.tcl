@@ -126,11 +126,7 @@ proc ::hv::seq_random_bits {seed n toggles} {
 # Driver netlists (built and extracted once).
 proc ::hv::seq_driver_nets {} {
     variable seq_drivers
-    lmap c $seq_drivers {
-        set rd [ensure_ref $c]
-        if {![file exists $rd/${c}_pex.spice] || [file mtime $rd/${c}_pex.spice] < [file mtime $rd/$c.gds]} { check_ext $rd $c }
-        string cat $rd/${c}_pex.spice
-    }
+    lmap c $seq_drivers { ref_pex $c }
 }
 
 # One instance of the cell driven through hu_buf_2 (CLK) and hu_inv_1 (D) from

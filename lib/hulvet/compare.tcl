@@ -46,18 +46,31 @@ proc ::hv::compare_rows {lab file} {
         check_ext $dir $cell
         lappend todo student $dir $cell {}
     }
-    set rd [ensure_ref $cell]
-    check_ext $rd $cell
-    lappend todo reference $rd $cell {}
+    if {[has_source $cell]} {
+        set rd [ensure_ref $cell]
+        check_ext $rd $cell
+        lappend todo reference $rd $cell {}
+    } else {
+        # a hand-out: the reference's committed figures (measured alike, in the library's tree)
+        lappend todo reference {} $cell {}
+    }
     set kit [dict get $lab kit]
     lappend todo $kit [kit_dir $kit] $kit [dict get $lab kit_pins]
     set rows {}
     foreach {who dir c pinmap} $todo {
+        if {$dir eq ""} {
+            set f [ref_figures $lab]
+            lappend rows [list $who [committed_area $lab $c] {*}[lmap k {cin_ff tpd_ps energy_fj leak_pw} {getdef $f $k -}]]
+            continue
+        }
         set f [measure $lab $dir $c tt_025C_1v80 "" $pinmap]
         lappend rows [list $who [cell_area $dir/$c.mag] {*}[lmap k {cin_ff tpd_ps energy_fj leak_pw} {getdef $f $k -}]]
     }
     return $rows
 }
+
+# A lab cell's area as committed with the lab's reference figures.
+proc ::hv::committed_area {lab cell} { dict get [committed_reference $lab] areas $cell }
 
 # numbers to 2 decimals (delay to 1), "-" where a cell has no such figure
 proc ::hv::fmt_row {r} {
@@ -108,16 +121,21 @@ proc ::hv::compare_block {lab file} {
             lappend todo student $dir/${cell}_pex.spice $cell [cell_area $dir/$cell.mag]
         }
     }
-    set rd [ensure_ref $cell]
-    check_ext $rd $cell
-    lappend todo reference $rd/${cell}_pex.spice $cell [cell_area $rd/$cell.mag]
+    if {[has_source $cell]} {
+        set rd [ensure_ref $cell]
+        check_ext $rd $cell
+        lappend todo reference $rd/${cell}_pex.spice $cell [cell_area $rd/$cell.mag]
+    } else {
+        lappend todo reference {} $cell [committed_area $lab $cell]
+    }
     set kit [dict get $lab kit]
     set kitnet [file join [dict get $lab dir] $kit.spice]
     lappend todo $kit $kitnet $kit [lindex [slice_cell_area $kitnet] 0]
     set vfile [file join [cells_dir] $cell $cell.v]
     set t [format "%-30s %9s %9s %9s %9s %10s %11s\n" who "area um2" "tPLH ps" "tPHL ps" "tp ps" "Pav uW" "PDP J"]
     foreach {who net c area} $todo {
-        if {[catch {slice_worst $net $c $vfile tt_025C_1v80} w]} { append t [format "%-30s %9.1f  does not simulate: %s\n" $who $area $w]; continue }
+        # a hand-out's reference: its committed worst case
+        if {$net eq ""} { set w [block_ref_figures $lab] } elseif {[catch {slice_worst $net $c $vfile tt_025C_1v80} w]} { append t [format "%-30s %9.1f  does not simulate: %s\n" $who $area $w]; continue }
         append t [format "%-30s %9.1f %9.1f %9.1f %9.1f %9.1f %11.3g\n" $who $area [dict get $w COUT_tplh_ps] [dict get $w COUT_tphl_ps] \
             [dict get $w tp_ps] [dict get $w pav_uw] [dict get $w pdp_j]]
     }

@@ -4,7 +4,12 @@ foreach f {drc kdrc ext lvs truth bench sim energy pins lefpins} {
 }
 source [file join $::hv::root lib hulvet grade_block.tcl]
 source [file join $::hv::root lib hulvet grade_seq.tcl]
-source [file join $::hv::root labs pulse_latch grade.tcl]
+# the pulse lab's grading lives with its lab (a hand-out may not hand it out)
+if {[file exists [file join $::hv::root labs pulse_latch grade.tcl]]} {
+    source [file join $::hv::root labs pulse_latch grade.tcl]
+} else {
+    proc ::hv::lab_is_pulse {lab} { return 0 }
+}
 
 proc ::hv::say {args} { puts [join $args]; flush stdout }
 
@@ -120,6 +125,8 @@ proc ::hv::rename_truth {truth pinmap} {
 # the lab and its bench, the cell's Verilog, the script and the measuring code.
 proc ::hv::measured_once {lab file script} {
     set cell [dict get $lab cell]
+    # a hand-out has no reference to measure: the lab's committed figures instead
+    if {![has_source $cell]} { return [committed_figures $lab $file] }
     set rd [ensure_ref $cell]
     set ext [check_ext $rd $cell]
     set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl hulvet/grade.tcl hulvet/grade_block.tcl} { file join $::hv::root lib $f }]

@@ -34,6 +34,8 @@ proc ::hv::check_block_pins {mag plan} {
 
 # The cells a block places (its layout's hu::subcells line).
 proc ::hv::block_subcells {cell} {
+    # a hand-out: the placement's cells, as given (lib/hulvet/handout.tcl)
+    if {![has_source $cell] && [file exists [given_dir $cell]/subcells]} { return [string trim [slurp [given_dir $cell]/subcells]] }
     set src [slurp [file join [cells_dir] $cell layout.tcl]]
     if {![regexp -line {^\s*hu::subcells\s+\{([^\}]*)\}} $src -> subs]} { fail "$cell is not a block (no hu::subcells)" }
     return $subs

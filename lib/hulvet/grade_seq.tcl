@@ -94,9 +94,14 @@ proc ::hv::compare_seq_rows {lab file} {
         check_ext $dir $cell
         lappend todo student $dir $cell {}
     }
-    set rd [ensure_ref $cell]
-    if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
-    lappend todo reference $rd $cell {}
+    if {[has_source $cell]} {
+        set rd [ensure_ref $cell]
+        if {![file exists $rd/${cell}_pex.spice]} { check_ext $rd $cell }
+        lappend todo reference $rd $cell {}
+    } else {
+        # a hand-out: the reference's committed figures at tt (the same bench)
+        lappend todo reference {} $cell {}
+    }
     set kit [dict get $lab kit]
     set pm {}
     foreach {ours theirs} [dict get $lab kit_pins] { dict set pm $ours $theirs }
@@ -104,6 +109,11 @@ proc ::hv::compare_seq_rows {lab file} {
     set vfile [file join [cells_dir] $cell $cell.v]
     set rows {}
     foreach {who dir c pinmap} $todo {
+        if {$dir eq ""} {
+            set f [dict get [seq_ref_figures $lab] tt_025C_1v80]
+            lappend rows [list $who [committed_area $lab $c] {*}[lmap k {clkq_ps e0_fj e50_fj e0_cell_fj e50_cell_fj} {getdef $f $k -}]]
+            continue
+        }
         if {[catch {seq_measure $dir $c tt_025C_1v80 [dict get $lab bench] $vfile $pinmap [seq_pins $cell]} f]} {
             lappend rows [list $who [cell_area $dir/$c.mag] - - - - -]; continue
         }

@@ -77,3 +77,23 @@ proc ::hv::write_pin_plan {lab file} {
     foreach {n d x y} [dict get $lab pins] { append t [format "%-5s %-6s %5s %s\n" $n $d $x $y] }
     spit $file $t
 }
+
+# The reference's figures as committed in labs/LAB/reference.tcl (written by
+# `make references` from a measured run, compared with a fresh one by make test):
+# what a hand-out, which has no reference to measure, grades against. `file`
+# names the measurement (figures_tt.txt, seq_figures.txt, worst_tt.txt, ...).
+proc ::hv::reference_file {lab} { file join [dict get $lab dir] reference.tcl }
+proc ::hv::committed_reference {lab} {
+    set f [reference_file $lab]
+    if {![file exists $f]} { fail "labs/[dict get $lab name]/reference.tcl is missing: this tree has no reference figures to grade against" }
+    set reference {}
+    source $f
+    return $reference
+}
+proc ::hv::committed_figures {lab file} {
+    set r [committed_reference $lab]
+    if {[dict get $r measured] ne $file} {
+        fail "labs/[dict get $lab name]/reference.tcl holds [dict get $r measured], not $file: regenerate it (make references)"
+    }
+    dict get $r figures
+}

@@ -26,7 +26,14 @@ proc ::hv::is_block {cell} {
 # (`force` is kept for callers; the key decides.)
 proc ::hv::ensure_ref {cell {force 0}} {
     set src [file join [cells_dir] $cell layout.tcl]
-    if {![file exists $src]} { fail "no cell $cell in cells/ (hulvet list shows the labs)" }
+    if {![file exists $src]} {
+        # a hand-out (make handout) ships a neighbour or driver built, not its source
+        if {[file isdirectory [given_dir $cell]]} { return [given_ref $cell] }
+        if {[file isdirectory [file join [cells_dir] $cell]]} {
+            fail "the reference of $cell is not in this tree (a hand-out has no reference layout; its labs grade against labs/LAB/reference.tcl)"
+        }
+        fail "no cell $cell in cells/ (hulvet list shows the labs)"
+    }
     set out [build_dir cells $cell]
     set mag [file join $out $cell.mag]
     # A block placing built cells names them in `hu::subcells {...}`: they are
@@ -54,6 +61,48 @@ proc ::hv::ensure_ref {cell {force 0}} {
     file delete -force $out
     if {[catch {file rename $tmp $out}]} { file delete -force $tmp }
     return $out
+}
+
+# A cell whose layout source is here (a hand-out holds none of a lab's answer).
+proc ::hv::has_source {cell} { file exists [file join [cells_dir] $cell layout.tcl] }
+
+# What a hand-out ships of a cell it places beside the student's or drives a
+# bench with, built from source when the hand-out was written (lib/hulvet/handout.tcl):
+# CELL.mag and CELL.gds where its geometry is needed, CELL_pex.spice where only
+# its extraction is; a block's placement (CELL.mag, no wiring) and `subcells`.
+proc ::hv::given_dir {cell} { file join [cells_dir] $cell given }
+
+# The given files copied into build/cells/CELL/, where every check looks for a
+# reference build (keyed on their contents, like a build from source). A block's
+# placed cells are copied in beside it, as ensure_ref does for a built block.
+proc ::hv::given_ref {cell} {
+    set given [given_dir $cell]
+    set files [lsort [glob -nocomplain -type f -directory $given *]]
+    set subs [expr {[file exists $given/subcells] ? [string trim [slurp $given/subcells]] : {}}]
+    set sub_keys {}
+    foreach c $subs { lappend sub_keys $c [slurp [file join [ensure_ref $c] build.key]] }
+    set key [hash [list given $cell [files_key $files] $sub_keys]]
+    set out [build_dir cells $cell]
+    if {[file exists $out/build.key] && [slurp $out/build.key] eq $key} { return $out }
+    set tmp $out.tmp[pid]
+    file delete -force $tmp; file mkdir $tmp
+    foreach c $subs { file copy [file join [build_dir cells $c] $c.mag] $tmp }
+    # the extraction after the GDS, so that nothing takes it for stale
+    foreach f [lsort -command {apply {{a b} { expr {[string match *_pex.spice $a] - [string match *_pex.spice $b]} }}} $files] {
+        if {[file tail $f] ne "subcells"} { file copy $f $tmp; file mtime $tmp/[file tail $f] [clock seconds] }
+    }
+    spit $tmp/build.key $key
+    file delete -force $out
+    if {[catch {file rename $tmp $out}]} { file delete -force $tmp }
+    return $out
+}
+
+# A reference cell's extraction with R and C (built, or given, and extracted once).
+proc ::hv::ref_pex {cell} {
+    set rd [ensure_ref $cell]
+    set pex $rd/${cell}_pex.spice
+    if {![file exists $pex] || ([file exists $rd/$cell.gds] && [file mtime $pex] < [file mtime $rd/$cell.gds])} { check_ext $rd $cell }
+    return $pex
 }
 
 # The cells a layout source places: its `hu::subcells {...}` list (none for a cell).
