@@ -25,10 +25,7 @@ proc ::hv::pulse_pair_model {} { file join [cells_dir] hu_dfxtp_mstg_1 hu_dfxtp_
 
 # The reference latch, extracted (its build is the lab's partner).
 proc ::hv::pulse_partner_net {lab} {
-    set c [dict get $lab partner]
-    set rd [ensure_ref $c]
-    if {![file exists $rd/${c}_pex.spice] || [file mtime $rd/${c}_pex.spice] < [file mtime $rd/$c.gds]} { check_ext $rd $c }
-    return $rd/${c}_pex.spice
+    ref_pex [dict get $lab partner]
 }
 
 # Figures of a pgen (extracted in dir) with the reference latch: the flop
@@ -122,15 +119,22 @@ proc ::hv::compare_pulse {lab file} {
         check_ext $dir hu_pgen_1
         lappend todo "student pair" $dir
     }
-    set rd [ensure_ref hu_pgen_1]
-    if {![file exists $rd/hu_pgen_1_pex.spice]} { check_ext $rd hu_pgen_1 }
-    lappend todo "reference pair" $rd
-    set la [cell_area [ensure_ref hu_dlxtp_pulse_1]/hu_dlxtp_pulse_1.mag]
+    if {[has_source hu_pgen_1]} {
+        set rd [ensure_ref hu_pgen_1]
+        if {![file exists $rd/hu_pgen_1_pex.spice]} { check_ext $rd hu_pgen_1 }
+        lappend todo "reference pair" $rd
+        set la [cell_area [ensure_ref hu_dlxtp_pulse_1]/hu_dlxtp_pulse_1.mag]
+    } else {
+        # a hand-out: the reference pair's committed figures
+        lappend todo "reference pair" {}
+        set la [committed_area $lab hu_dlxtp_pulse_1]
+    }
     set t [format "%-28s %9s %9s %10s %10s %s\n" who "area um2" "CLK->Q ps" "E0% fJ" "E50% fJ" "pulse margin"]
     foreach {who dir} $todo {
-        set f [pulse_measure $lab $dir]
+        set f [expr {$dir eq "" ? [pulse_ref_figures $lab] : [pulse_measure $lab $dir]}]
         set tt [dict get $f tt_025C_1v80]
-        append t [format "%-28s %9.2f %9s %10s %10s %s\n" $who [expr {[cell_area $dir/hu_pgen_1.mag] + $la}] \
+        set pa [expr {$dir eq "" ? [committed_area $lab hu_pgen_1] : [cell_area $dir/hu_pgen_1.mag]}]
+        append t [format "%-28s %9.2f %9s %10s %10s %s\n" $who [expr {$pa + $la}] \
             {*}[lmap k {clkq_ps e0_fj e50_fj} {expr {[dict exists $tt $k] ? [format %.2f [dict get $tt $k]] : "-"}}] [lindex [dict get $f margin] 1]]
     }
     set kit sky130_fd_sc_hd__dfxtp_1
