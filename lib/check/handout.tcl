@@ -15,12 +15,28 @@
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 if {[info commands ::hv::lab_needs] eq ""} { source [file join $::hv::root lib hulvet handout.tcl] }
 
-# A file's fingerprint: a Magic layout without its timestamps (a rebuild changes
-# only those), anything else as it is.
-proc ::hv::leak_print {file} {
-    set f [open $file rb]; set t [read $f]; close $f
-    if {[string match "magic\n*" $t]} { set t [regsub -all -line {^timestamp \d+$} $t {}] }
-    hash $t
+# Files' fingerprints (dict file -> print): a Magic layout without its timestamps
+# (a rebuild changes only those), anything else its bytes' sha1.
+proc ::hv::leak_prints {files} {
+    set prints [dict create]
+    set raw {}
+    foreach file $files {
+        set f [open $file rb]; set head [gets $f]
+        if {$head eq "magic"} {
+            set t [regsub -all -line {^timestamp \d+$} "$head\n[read $f]" {}]
+            dict set prints $file [hash $t]
+        } else {
+            lappend raw $file
+        }
+        close $f
+    }
+    # one sha1sum per 200 files
+    for {set i 0} {$i < [llength $raw]} {incr i 200} {
+        foreach line [split [exec sha1sum {*}[lrange $raw $i [expr {$i + 199}]]] \n] {
+            dict set prints [string range $line 42 end] [string range $line 0 39]
+        }
+    }
+    return $prints
 }
 
 # {bad notes}: bad lists each leak found (every one, not the first).
@@ -41,11 +57,12 @@ proc ::hv::check_handout {dir} {
     set prints [dict create]
     dict for {c owners} $answers {
         set rd [ensure_ref $c]
-        foreach f [concat [glob -nocomplain -directory $rd -types f $c.mag $c.gds $c.lef $c.ext $c.spice ${c}_pex.spice ${c}_rc.spice] \
-                [glob -nocomplain -directory [file join [cells_dir] $c] -types f layout.tcl $c.lef datasheet.md]] {
-            dict set prints [leak_print $f] [list $c [file tail $f]]
-        }
+        set fs [concat [glob -nocomplain -directory $rd -types f $c.mag $c.gds $c.lef $c.ext $c.spice ${c}_pex.spice ${c}_rc.spice] \
+                [glob -nocomplain -directory [file join [cells_dir] $c] -types f layout.tcl $c.lef datasheet.md]]
+        dict for {f p} [leak_prints $fs] { dict set prints $p [list $c [file tail $f]] }
     }
+    set files [split [exec find $dir -type f] \n]
+    set theirs [leak_prints $files]
     # what may ship of an answer: its given files, where a handed-out lab needs them
     set allowed [dict create]
     dict for {c kinds} $needs {
@@ -66,7 +83,7 @@ proc ::hv::check_handout {dir} {
     dict for {c -} $answers {
         foreach s [list .mag .gds .lef .ext _pex.spice] { dict set names $c$s $c }
     }
-    foreach f [exec find $dir -type f] {
+    foreach f $files {
         set rel [string range $f [string length $dir/] end]
         if {[dict exists $allowed $rel]} continue
         set tail [file tail $f]
@@ -78,7 +95,7 @@ proc ::hv::check_handout {dir} {
             lappend bad "$rel: named as a built reference of [dict get $names $tail]"
             continue
         }
-        set p [leak_print $f]
+        set p [dict get $theirs $f]
         if {[dict exists $prints $p]} {
             lassign [dict get $prints $p] c what
             lappend bad "$rel: equals $c's reference $what"

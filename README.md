@@ -7,6 +7,7 @@ Magic, netgen, ngspice, KLayout and Icarus. The user's request is `../shared/SPE
 
     make setup && make ref LAB=inv && bin/hulvet check inv --file build/cells/hu_inv_1/hu_inv_1.mag   # the main job: the reference, graded
     make test                              # the full check; CI (.ci/run) runs exactly this
+    make handout                           # the students' tree, without the answers (build/handout)
 
 A student's round: `bin/hulvet start inv` (prints the pin plan and the devices LVS expects), `bin/hulvet magic inv` (opens `work/inv/hu_inv_1.mag` in Magic with the kit's technology; `--print` prints the command), draw, `bin/hulvet check inv`. `bin/hulvet help` lists the commands; hulvet may be put on PATH as a symlink.
 
@@ -101,6 +102,64 @@ reference measured the same way. Each check also runs alone (`tclsh lib/check/X.
 energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS or FAIL and exits
 1 on FAIL.
 
+## The hand-out: a student's tree without the answers
+
+This tree holds every reference answer (`cells/*/layout.tcl`, and after the first command
+`build/cells/*/*.mag`): give students the hand-out instead.
+
+    make handout [HANDOUT=dir] [LABS="inv nand2 ..."]   # default build/handout, every lab
+
+writes a self-contained tree (`lib/hulvet/handout.tcl`): `bin/hulvet`, `lib/` (the checks),
+`tech/`, each handed-out lab's folder (lab, bench, pin plan, `reference.tcl`), and of every cell
+its record `cell.tcl`, hand-written schematic and Verilog model. It holds no layout source of any
+lab's cell, no built reference, no reference extraction, no LEF or datasheet of a lab's cell, no
+`build/`, `work/` or `tests/`. `hulvet list/start/magic/check/compare` work there; `hulvet ref`
+says in one line that the tree has no reference. What a lab needs of other cells:
+
+- the tap, fill and decap cells are no lab's answer: they ship whole (layout source) and are
+  built in the hand-out exactly as here;
+- a lab's answer needed as a DRC neighbour (most labs place `hu_inv_1` beside the student's
+  cell) or as a placed cell of the block lab (ccs4's muxes, XOR, AND, OR, buffer) ships built
+  from source at hand-out time as `cells/CELL/given/CELL.mag` and `CELL.gds`, no source; one
+  needed only to drive a bench (`hu_inv_1` for every input, `hu_buf_2` for a clock, the pulse
+  lab's latch) ships as its R+C extraction `CELL_pex.spice` alone, which no layout can be made
+  from; the block lab ships its placement (placed cells and outline, no wiring, no ports).
+  Geometry given that way is still an answer of its own lab: the hand-out's README and
+  `make handout` name each one (with every lab: hu_inv_1, hu_inv_2, hu_nand2_1, hu_nand2_2,
+  hu_nand3_1, hu_nor3_1 as neighbours; hu_buf_2, hu_and2_1, hu_or2_1, hu_mux2_tg_1,
+  hu_mux2_tg_2, hu_xor3_tg_1 through ccs4). Hand those labs out first, alone (`LABS=inv`
+  ships no geometry of any lab's cell: its neighbour is itself, though its bench's driver is
+  hu_inv_1's extraction), and the labs that need them afterwards.
+
+Grades there come from the committed figures of the reference instead of a measurement of it:
+`labs/LAB/reference.tcl`, one per lab, holds what the lab's budgets are ratios to (a cell lab's
+tpd, energy, input cap and leakage at tt; a clocked cell's energy per cycle at 0% and 50% and its
+figures at both corners; the block's worst case; the pulse pair's figures and margin) and the
+area of each of the lab's cells (`hulvet compare`). `make references [LABS=...]` writes them from
+a run measured from source (`lib/hulvet/reference.tcl`); make test's `ref:LAB` job measures the
+reference afresh and compares (`tclsh lib/hulvet/reference.tcl --check [LAB]` alone). Tolerance:
+every number within 1e-6 relative (1e-9 absolute near 0), the precision ngspice prints: measured
+run to run (nand2, fa_tg, tg_mux, tie rebuilt, re-extracted and re-measured from nothing, and
+every lab measured by two different states of the grading code), the figures came out identical
+to the last digit. A difference means the reference or its bench changed: regenerate and say why.
+
+`lib/check/handout.tcl DIR` (run by `make handout`, alone: `tclsh lib/check/handout.tcl DIR`,
+exit 1 on FAIL) checks the written tree against every lab of this one: no `build/` or `work/`;
+no `cells/CELL/layout.tcl` of a lab's cell and no file drawing one (`hu::begin CELL`) under any
+name; no file equal to any reference build's `.mag` (timestamps aside), GDS, LEF, `.ext` or
+extraction, or to a lab cell's `layout.tcl`, LEF or datasheet, nor named like one; only the given
+files that the handed-out labs need, recomputed from the labs, are let through, and listed.
+make test: job `handout` writes the hand-out of every lab, runs the check, damages a copy (every
+lab's reference `.mag` under another name with new timestamps, a lab's `layout.tcl`, a layout
+source renamed, geometry of an answer no lab needs) and requires every one caught; it runs
+`hulvet list`, `start` (nand2 and the block lab ccs4: the same skeleton, pin plan and bench as
+here), `ref` and `compare` (the reference and kit rows equal to this tree's) in the hand-out, and
+requires a reference figure 0.01% off to be caught. Jobs `handout:LAB` (nand2, tie, tspc_dff,
+pulse_latch: a cell with an arc, one without, a clocked cell, the pulse pair) write the hand-out
+of that lab alone and grade its reference and every broken answer of `tests/cases/LAB` in both
+trees: the same PASS/FAIL, points and grade on every line. `tclsh tests/run.tcl --job handout:LAB`
+runs it for any lab.
+
 ## For the library's engineers
 
 | command | what it does |
@@ -110,6 +169,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
+| `make handout` | a student's tree without the answers (see "The hand-out" above); `make references` its committed reference figures |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
 | `make pictures` | a PNG of every cell under `build/pictures/` (KLayout, the kit's layer colours) |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
