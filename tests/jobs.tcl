@@ -194,12 +194,13 @@ proc run_job {job} {
                     expect {$out eq $out2} "hulvet start $n says otherwise in the hand-out:\n$out\n---\n$out2"
                 }
                 # compare: the reference's row from the committed figures equals this tree's measured one
-                set ::env(HULVET_WORK) [::hv::build_dir test handout-here]
-                lassign [hulvet compare nand2] rc here
+                # (the student's row: the reference's own layout, in both trees)
+                set ref [::hv::build_dir cells hu_nand2_1 hu_nand2_1.mag]
+                lassign [hulvet compare nand2 --file $ref] rc here
                 set ::env(HULVET_WORK) [file join $h work]
-                set there [::hv::run tclsh $hv compare nand2 --file [file join $h work nand2 hu_nand2_1.mag]]
+                set there [::hv::run tclsh $hv compare nand2 --file $ref]
                 expect {$rc == 0 && !$::hv::rc} "hulvet compare:\n$here\n---\n$there"
-                foreach who {reference sky130_fd_sc_hd__nand2_1} {
+                foreach who {student reference sky130_fd_sc_hd__nand2_1} {
                     expect {[regexp -line "^$who .*" $here a] && [regexp -line "^$who .*" $there b] && $a eq $b} "compare's $who row differs:\n$here\n---\n$there"
                 }
                 # a committed figure 0.01% off is caught against the fresh measurement

@@ -1,0 +1,8 @@
+# Lab o21ai: the reference's figures, measured from cells/hu_o21ai_1/layout.tcl
+# by `make references` (lib/hulvet/reference.tcl). A hand-out (make handout) grades
+# against them; make test re-measures the reference and compares (job ref:o21ai).
+set reference {
+    measured figures_tt.txt
+    figures {tpd_ps 229.57745 energy_fj 21.4313049 cin_ff 1.3343833333333333 energy_vpwr_fj 18.002015999999998 ok 1 bad {} leak_pw 1.730858265}
+    areas {hu_o21ai_1 4.3792}
+}
