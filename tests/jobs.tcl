@@ -1,8 +1,10 @@
 # The test jobs of make test. run_job NAME runs one and prints its verdicts.
 
-proc hulvet {args} {
+proc hulvet {args} { hulvet_in $::root {*}$args }
+# hulvet of another tree (a hand-out): {exit code, output}
+proc hulvet_in {root args} {
     set rc 0
-    if {[catch {exec tclsh [file join $::root bin hulvet] {*}$args </dev/null 2>@1} out opts]} {
+    if {[catch {exec tclsh [file join $root bin hulvet] {*}$args </dev/null 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 1 }
         regsub {\n?child process exited abnormally$} $out {} out
@@ -172,16 +174,15 @@ proc run_job {job} {
                 file delete -force $d
                 # the student's words in the hand-out
                 set ::env(HULVET_WORK) [file join $h work]
-                set hv [file join $h bin hulvet]
-                set out [::hv::run tclsh $hv list]
-                expect {!$::hv::rc && [llength [regexp -all -inline -line {^\S+ } $out]] == [llength [::hv::lab_names]]} "hulvet list in the hand-out:\n$out"
-                set out [::hv::run tclsh $hv ref nand2]
-                expect {$::hv::rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*reference of hu_nand2_1 is not in this tree*" $out]} "hulvet ref in the hand-out:\n$out"
+                lassign [hulvet_in $h list] rc out
+                expect {$rc == 0 && [llength [regexp -all -inline -line {^\S+ } $out]] == [llength [::hv::lab_names]]} "hulvet list in the hand-out:\n$out"
+                lassign [hulvet_in $h ref nand2] rc out
+                expect {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*reference of hu_nand2_1 is not in this tree*" $out]} "hulvet ref in the hand-out:\n$out"
                 # start: the same skeleton, pin plan and bench as here (the block lab's placement too)
                 foreach n {nand2 ccs4} {
                     set ::env(HULVET_WORK) [file join $h work]
-                    set out [::hv::run tclsh $hv start $n]
-                    expect {!$::hv::rc} "hulvet start $n in the hand-out:\n$out"
+                    lassign [hulvet_in $h start $n] rc out
+                    expect {$rc == 0} "hulvet start $n in the hand-out:\n$out"
                     set ::env(HULVET_WORK) [::hv::build_dir test handout-here]
                     file delete -force $::env(HULVET_WORK)/$n
                     lassign [hulvet start $n] rc out2
@@ -198,8 +199,8 @@ proc run_job {job} {
                 set ref [::hv::build_dir cells hu_nand2_1 hu_nand2_1.mag]
                 lassign [hulvet compare nand2 --file $ref] rc here
                 set ::env(HULVET_WORK) [file join $h work]
-                set there [::hv::run tclsh $hv compare nand2 --file $ref]
-                expect {$rc == 0 && !$::hv::rc} "hulvet compare:\n$here\n---\n$there"
+                lassign [hulvet_in $h compare nand2 --file $ref] rc2 there
+                expect {$rc == 0 && $rc2 == 0} "hulvet compare:\n$here\n---\n$there"
                 foreach who {student reference sky130_fd_sc_hd__nand2_1} {
                     expect {[regexp -line "^$who .*" $here a] && [regexp -line "^$who .*" $there b] && $a eq $b} "compare's $who row differs:\n$here\n---\n$there"
                 }
@@ -719,8 +720,7 @@ proc handout_grades {lab} {
         foreach {what mag} $answers {
             lassign [hulvet check $lab --file $mag] rc here
             set ::env(HULVET_WORK) [file join $h work]
-            set there [::hv::run tclsh [file join $h bin hulvet] check $lab --file $mag]
-            set rc2 $::hv::rc
+            lassign [hulvet_in $h check $lab --file $mag] rc2 there
             set ::env(HULVET_WORK) [file join $::root build test-work]
             set a [grade_lines $here]; set b [grade_lines $there]
             expect {[llength $a] > 1 && $a eq $b && $rc == $rc2} "$what graded otherwise in the hand-out:\n$here\n---\n$there"

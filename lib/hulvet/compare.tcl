@@ -2,6 +2,10 @@
 
 proc ::hv::ref {name} {
     set lab [lab $name]
+    # a hand-out may give a lab's cell built (another lab's neighbour), never its source
+    foreach c [dict get $lab cells] {
+        if {![has_source $c]} { fail "the reference of $c is not in this tree (a hand-out has no reference layout; its labs grade against labs/$name/reference.tcl)" }
+    }
     if {[dict exists $lab block]} { return [ref_block $lab] }
     if {[lab_is_seq $lab]} { return [ref_seq $lab] }
     if {[lab_is_pulse $lab]} { return [ref_pulse $lab] }

@@ -31,6 +31,7 @@ proc ::hv::answer_cells {} {
 # What the labs need of other cells: dict cell -> {geometry LABS netlist LABS}.
 #   geometry: DRC neighbours (not the lab's own cell: that is the student's) and a
 #             block's placed cells
+#   placement: a block lab's own cell, placed and unwired (what hulvet start gives)
 #   netlist:  the benches' drivers (hu_inv_1 for every arc, hu_buf_2 for a clock)
 #             and a pulse lab's partner latch
 proc ::hv::lab_needs {labs} {
@@ -39,6 +40,8 @@ proc ::hv::lab_needs {labs} {
         set lab [lab $n]
         set own [dict get $lab cells]
         if {[dict exists $lab block]} {
+            # the block's own placement (no wiring), and the cells it places
+            dict lappend needs [dict get $lab cell] placement $n
             foreach c [block_subcells [dict get $lab cell]] { dict lappend needs $c geometry $n }
             continue
         }
