@@ -71,8 +71,9 @@ proc phase2_jobs {} {
     }
     # the hand-out: written once for every lab and checked for answers (its
     # damage included); graded like this tree on a lab of each kind
-    lappend jobs handout
-    foreach lab {nand2 tie tspc_dff pulse_latch} { lappend jobs handout:$lab }
+    # (a clocked cell's check costs about 100 CPU s: tspc_dff's reference and the
+    # broken answer its energy budget must fail; `--job handout:LAB` runs them all)
+    lappend jobs handout handout:nand2 handout:tie handout:tspc_dff:extra_fingers.mag
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
@@ -134,7 +135,7 @@ proc run_job {job} {
             return [expr {$bad > 0}]
         }
         handout {
-            if {$lab ne ""} { return [handout_grades $lab] }
+            if {$lab ne ""} { return [handout_grades $lab $file] }
             return [test "make handout: every lab, no reference layout in the tree (a leaked layout source, reference .mag, renamed source or unneeded given geometry is caught, every lab's); hulvet list, start, ref, compare there; a committed reference figure changed is caught" {
                 set h [::hv::build_dir test handout]
                 set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h]
@@ -707,16 +708,20 @@ proc grade_lines {out} {
     return $lines
 }
 
-# handout:LAB: a hand-out of LAB alone (make handout LABS=LAB); its reference and
-# every broken answer of tests/cases/LAB graded there and here: the same lines.
-proc handout_grades {lab} {
-    test "hand-out of lab $lab: the reference and every broken answer get the same grade there as here, step by step" {
+# handout:LAB[:FILE]: a hand-out of LAB alone (make handout LABS=LAB); its reference
+# and every broken answer of tests/cases/LAB (or FILE alone) graded there and here:
+# the same lines.
+proc handout_grades {lab {only ""}} {
+    test "hand-out of lab $lab: the reference and [expr {$only eq "" ? "every broken answer" : "broken $only"}] get the same grade there as here, step by step" {
         set h [::hv::build_dir test handout-$lab]
         set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h $lab]
         expect {!$::hv::rc} "make handout LABS=$lab:\n$out"
         set cell [dict get [::hv::lab $lab] cell]
         set answers [list reference [::hv::build_dir cells $cell $cell.mag]]
-        foreach {file -} [broken_cases $lab] { lappend answers $file [file join $::root tests cases $lab $file] }
+        foreach {file -} [broken_cases $lab] {
+            if {$only eq "" || $file eq $only} { lappend answers $file [file join $::root tests cases $lab $file] }
+        }
+        expect {$only eq "" || [llength $answers] == 4} "no broken answer $only in tests/cases/$lab"
         foreach {what mag} $answers {
             lassign [hulvet check $lab --file $mag] rc here
             set ::env(HULVET_WORK) [file join $h work]

@@ -154,11 +154,12 @@ lab's reference `.mag` under another name with new timestamps, a lab's `layout.t
 source renamed, geometry of an answer no lab needs) and requires every one caught; it runs
 `hulvet list`, `start` (nand2 and the block lab ccs4: the same skeleton, pin plan and bench as
 here), `ref` and `compare` (the reference and kit rows equal to this tree's) in the hand-out, and
-requires a reference figure 0.01% off to be caught. Jobs `handout:LAB` (nand2, tie, tspc_dff,
-pulse_latch: a cell with an arc, one without, a clocked cell, the pulse pair) write the hand-out
-of that lab alone and grade its reference and every broken answer of `tests/cases/LAB` in both
-trees: the same PASS/FAIL, points and grade on every line. `tclsh tests/run.tcl --job handout:LAB`
-runs it for any lab.
+requires a reference figure 0.01% off to be caught. Jobs `handout:LAB` write the hand-out of that
+lab alone and grade its reference and every broken answer of `tests/cases/LAB` in both trees: the
+same PASS/FAIL, points and grade on every line (`handout:LAB:FILE.mag`: the reference and that
+answer). make test runs nand2 and tie (a cell with an arc, one without) and tspc_dff with
+extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU s a check);
+`tclsh tests/run.tcl --job handout:LAB` runs any lab.
 
 ## For the library's engineers
 
