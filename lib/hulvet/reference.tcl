@@ -12,10 +12,11 @@ if {![namespace exists ::hv]} { source [file join [file dirname [file normalize 
 if {[info commands ::hv::check_mag] eq ""} { source [file join $::hv::root lib hulvet grade.tcl] }
 
 # Tolerance per quantity {relative absolute}: a number passes within either.
-# Measured run to run (2026-12-16, this machine, one-thread ngspice): every lab's
-# figures measured twice from scratch (build, extraction, benches) came out
-# identical, digit for digit; the figures are ngspice's printed measurements (7
-# significant digits) and sums of them. Delay, energy, capacitance, leakage,
+# Measured run to run (2026-12-16, this machine, one-thread ngspice): nand2, fa_tg,
+# tg_mux and tie measured twice from scratch (build, extraction, benches), every
+# other lab but ccs4 re-measured with its cache removed: identical, digit for
+# digit; the figures are ngspice's printed measurements (7 significant digits)
+# and sums of them. Delay, energy, capacitance, leakage,
 # swing: the printed precision, 1e-6 relative (1e-9 absolute for a value near 0).
 # A difference is a changed reference or bench: regenerate (make references) and
 # say why in the commit.

@@ -139,9 +139,9 @@ area of each of the lab's cells (`hulvet compare`). `make references [LABS=...]`
 a run measured from source (`lib/hulvet/reference.tcl`); make test's `ref:LAB` job measures the
 reference afresh and compares (`tclsh lib/hulvet/reference.tcl --check [LAB]` alone). Tolerance:
 every number within 1e-6 relative (1e-9 absolute near 0), the precision ngspice prints: measured
-run to run (nand2, fa_tg, tg_mux, tie rebuilt, re-extracted and re-measured from nothing, and
-every lab measured by two different states of the grading code), the figures came out identical
-to the last digit. A difference means the reference or its bench changed: regenerate and say why.
+run to run (nand2, fa_tg, tg_mux, tie rebuilt, re-extracted and re-measured from nothing; every
+other lab but ccs4 re-measured with its figures' cache removed; 2026-12-16, one-thread ngspice,
+a machine loaded 30-48 on 8 cores), the figures came out identical to the last digit. A difference means the reference or its bench changed: regenerate and say why.
 
 `lib/check/handout.tcl DIR` (run by `make handout`, alone: `tclsh lib/check/handout.tcl DIR`,
 exit 1 on FAIL) checks the written tree against every lab of this one: no `build/` or `work/`;
