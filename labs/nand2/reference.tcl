@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:nand2).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 158.673 energy_fj 20.0807487 cin_ff 1.5317166666666666 energy_vpwr_fj 16.3699848 ok 1 bad {} leak_pw 1.373928354}
-    areas {hu_nand2_1 4.3792}
+    figures {tpd_ps 154.60035000000002 energy_fj 19.9809297 cin_ff 1.4608333333333332 energy_vpwr_fj 16.41916098 ok 1 bad {} leak_pw 1.3738816575000001}
+    areas {hu_nand2_1 3.2844}
 }

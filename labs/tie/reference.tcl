@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:tie).
 set reference {
     measured figures_tt.txt
-    figures {ok 1 bad {} leak_pw 5.0740739999999996e-5}
-    areas {hu_tie_1 4.3792}
+    figures {ok 1 bad {} leak_pw 0.00019593720000000002}
+    areas {hu_tie_1 3.2844}
 }

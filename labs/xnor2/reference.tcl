@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:xnor2).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 241.8948 energy_fj 24.121584900000002 cin_ff 3.072877777777778 energy_vpwr_fj 16.922529 ok 1 bad {} leak_pw 3.4804152}
+    figures {tpd_ps 241.8948 energy_fj 24.121584900000002 cin_ff 3.072877777777778 energy_vpwr_fj 16.922529 ok 1 bad {} leak_pw 3.4804196999999997}
     areas {hu_xnor2_1 7.6636}
 }
