@@ -62,7 +62,10 @@ proc ::hv::seq_deck_tables {net cell pins vdd loads {window 1.0}} {
     set h [expr {$vdd / 2}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
     set text ".param sl=0.05 cl=1e-15 w=8 tone=1\n"
     set fast 0.0167
-    set clkw [list 0 0 0.05 0 [expr {0.05 + $fast}] $vdd 0.35 $vdd [expr {0.35 + $fast}] 0 \
+    # the first clock pulse stores the starting value; at a slow corner (window > 1)
+    # a static flop's slave needs longer than 0.3 ns to drive the top load
+    set init_end [expr {0.05 + 0.3 * $window}]
+    set clkw [list 0 0 0.05 0 [expr {0.05 + $fast}] $vdd $init_end $vdd [expr {$init_end + $fast}] 0 \
         tone 0 "tone+sl*1e9/0.6" $vdd "tone+w" $vdd "tone+w+sl*1e9/0.6" 0]
     # r: Q 0 -> 1, f: Q 1 -> 0, s0/s1: Q steady (the clock's own power)
     set insts {r {0 1} f {1 0} s0 {0 0} s1 {1 1}}
