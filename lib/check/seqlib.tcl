@@ -78,16 +78,19 @@ proc ::hv::seq_deck_tables {net cell pins vdd loads} {
         append text [instance $n $net $cell $map] \n
     }
     # clear arc: Q = 1 stored, RESET_B falls at t1 with the table's slew, CLK low
+    # (x) and CLK held high after the storing edge (xh: a flop may clear through
+    # other nodes while its clock is high, e.g. a TSPC flop's precharged stage)
     if {$rst ne ""} {
-        set n x
-        set map [rails_map $n ${n}_vdd]
-        append text "V$n ${n}_vdd 0 $vdd\n"
-        append text "V${n}_clk ${n}_clk 0 [seq_pwl [lrange $clkw 0 9]]\n"
-        append text "V${n}_d ${n}_d 0 $vdd\n"
-        append text "V${n}_rb ${n}_rb 0 [seq_pwl [list 0 $vdd tone $vdd "tone+sl*1e9/0.6" 0 "tone+w" 0 "tone+w+sl*1e9/0.6" $vdd]]\n"
-        dict set map $clk ${n}_clk; dict set map $d ${n}_d; dict set map $q ${n}_q; dict set map $rst ${n}_rb
-        append text "C${n}_q ${n}_q 0 'cl'\n"
-        append text [instance $n $net $cell $map] \n
+        foreach n {x xh} cw [list [lrange $clkw 0 9] [lrange $clkw 0 5]] {
+            set map [rails_map $n ${n}_vdd]
+            append text "V$n ${n}_vdd 0 $vdd\n"
+            append text "V${n}_clk ${n}_clk 0 [seq_pwl $cw]\n"
+            append text "V${n}_d ${n}_d 0 $vdd\n"
+            append text "V${n}_rb ${n}_rb 0 [seq_pwl [list 0 $vdd tone $vdd "tone+sl*1e9/0.6" 0 "tone+w" 0 "tone+w+sl*1e9/0.6" $vdd]]\n"
+            dict set map $clk ${n}_clk; dict set map $d ${n}_d; dict set map $q ${n}_q; dict set map $rst ${n}_rb
+            append text "C${n}_q ${n}_q 0 'cl'\n"
+            append text [instance $n $net $cell $map] \n
+        }
     }
     set meas {}
     set v v(r_q)
@@ -108,6 +111,8 @@ proc ::hv::seq_deck_tables {net cell pins vdd loads} {
     if {$rst ne ""} {
         lappend meas "meas tran dx TRIG v(x_rb) VAL=$h FALL=1 TD=${t1}n TARG v(x_q) VAL=$h FALL=1 TD=${t1}n" \
             "meas tran sx TRIG v(x_q) VAL=$hi FALL=1 TD=${t1}n TARG v(x_q) VAL=$lo FALL=1 TD=${t1}n" \
+            "meas tran dxh TRIG v(xh_rb) VAL=$h FALL=1 TD=${t1}n TARG v(xh_q) VAL=$h FALL=1 TD=${t1}n" \
+            "meas tran sxh TRIG v(xh_q) VAL=$hi FALL=1 TD=${t1}n TARG v(xh_q) VAL=$lo FALL=1 TD=${t1}n" \
             "meas tran ex INTEG i(vx) FROM=${t1}n TO=@T2@n" \
             "meas tran prr INTEG i(vx_rb) FROM=@T2@n TO=@P2@n" \
             "meas tran prf INTEG i(vx_rb) FROM=${t1}n TO=@P1@n"
@@ -389,7 +394,8 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
         set crr [apply $cap prr]; set crf [apply $cap prf]
         append L "        pin (\"$rst\") {\n            direction : input;\n            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
         append L "            capacitance : [format %.6g [expr {($crr + $crf) / 2}]];\n            rise_capacitance : [format %.6g $crr];\n            fall_capacitance : [format %.6g $crf];\n"
-        append L "            max_transition : $::hv::max_transition;\n"
+        # as D's: recovery and removal are measured up to the constraint tables' slew
+        append L "            max_transition : [lindex $seq_dslews end];\n"
         foreach type {recovery removal} {
             set rows {}
             foreach ci {0 1 2} {
@@ -415,8 +421,18 @@ proc ::hv::characterize_seq {dir cell corner maxcap} {
     }
     append L "            }\n"
     if {$rst ne ""} {
+        # the clear arc: at each point the slower of the two clock states (dxw, sxw)
+        for {set i 0} {$i < 7} {incr i} {
+            for {set j 0} {$j < 7} {incr j} {
+                set w [expr {[dict exists $res dxh_${i}_$j] && (![dict exists $res dx_${i}_$j]
+                    || [dict get $res dxh_${i}_$j] > [dict get $res dx_${i}_$j]) ? "xh" : "x"}]
+                foreach k {d s} {
+                    if {[dict exists $res ${k}${w}_${i}_$j]} { dict set res ${k}xw_${i}_$j [dict get $res ${k}${w}_${i}_$j] }
+                }
+            }
+        }
         append L "            timing () {\n                related_pin : \"$rst\";\n                timing_type : clear;\n                timing_sense : positive_unate;\n"
-        foreach {grp key} {cell_fall dx fall_transition sx} {
+        foreach {grp key} {cell_fall dxw fall_transition sxw} {
             append L "                $grp (\"del_7x7\") {\n                    $idx1\n                    $idx2\n                    [seq_values $res $key 1e9]\n                }\n"
         }
         append L "            }\n"

@@ -2,14 +2,17 @@
 # session per corner:
 #   function  (every corner) a fixed sequence that stores 0 and 1, holds through
 #             idle cycles (D toggling while CLK is high, the clock stopped low and
-#             stopped high) and clears where the cell has a reset; Q is sampled
+#             stopped high) and, where the cell has a reset, clears while CLK is
+#             high and while it is low (held across an edge, released while CLK
+#             is high: Q stays 0 until the next edge); Q is sampled
 #             before every clock edge and compared with the cell's Verilog model
 #             run in Icarus on the same sequence.
 #   energy    (tt) energy per clock cycle at 0% data activity (D held 0, D held 1:
 #             their mean) and 50% (a fixed-seed shuffle of 16 toggles in 32
 #             cycles), after 4 warm-up cycles: CLK from hu_buf_2, D from hu_inv_1,
 #             counting every supply: the cell's, the drivers' and the ideal sources
-#             that drive the drivers (VDD x the charge they deliver); CLK -> Q
+#             that drive the drivers (VDD x the charge they deliver), and the
+#             source holding RESET_B high where there is one; CLK -> Q
 #             at the cell's pins (mean of the first rise and fall of Q).
 #   margin    (ss) the lowest clock frequency that still holds: after storing 0
 #             (1), one clock period T at 50% duty with D held; the value is lost
@@ -33,7 +36,10 @@ proc ::hv::seq_sequence {pins P {glitch {0.15 0.35}}} {
     set t 0.0
     # cycle list: {D value, what happens} ; each cycle starts with CLK low
     set cycles {1 0 0 1 1 0 1 idle_low 0 idle_high 1 glitch 0 glitch 1 0}
-    if {$rst ne ""} { set cycles [concat $cycles {1 clear 1 1}] }
+    # a reset: cleared while CLK is high (released while it is low), then cleared
+    # while CLK is low, held low across a rising edge with D = 1 and released while
+    # CLK is high: Q must stay 0 until the next edge (an async clear, not a sync one)
+    if {$rst ne ""} { set cycles [concat $cycles {1 clear 1 clear_low 1 1}] }
     set dv 0; set rv 1
     lappend ev [list 0 $clk 0] [list 0 $d 0]
     if {$rst ne ""} { lappend ev [list 0 $rst 1] }
@@ -45,6 +51,7 @@ proc ::hv::seq_sequence {pins P {glitch {0.15 0.35}}} {
             idle_high {}
             glitch {}
             clear {}
+            clear_low {}
         }
         # the clock: low for the first half, high for the second (idle_low: low
         # for 3.5 P; idle_high: the high phase lasts 3.5 P)
@@ -59,6 +66,9 @@ proc ::hv::seq_sequence {pins P {glitch {0.15 0.35}}} {
         }
         if {$c eq "clear"} {
             lappend ev [list [expr {$rise + 0.2 * $P}] $rst 0] [list [expr {$fall + 0.3 * $P}] $rst 1]
+        }
+        if {$c eq "clear_low"} {
+            lappend ev [list [expr {$t + 0.2 * $P}] $rst 0] [list [expr {$rise + 0.25 * $P}] $rst 1]
         }
         lappend ev [list $fall $clk 0]
         set t $fall
@@ -211,7 +221,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         foreach {n dbits} [list h0 [lrepeat 36 0] h1 [lrepeat 36 1] e50 [concat {0 1 0 1} $bits]] {
             append text [seq_driven $n $net $cell $pinmap $pins $vdd $P $dbits $load $tr]
             set t0 [expr {$warm * $P}]; set t1 [expr {($warm + 32) * $P}]
-            foreach src {vc vd} { lappend meas ".meas tran ${n}_$src INTEG i(v${n}_$src) FROM=${t0}n TO=${t1}n" }
+            foreach src [expr {$rst eq "" ? {vc vd} : {vc vd rb}}] { lappend meas ".meas tran ${n}_$src INTEG i(v${n}_$src) FROM=${t0}n TO=${t1}n" }
             foreach src {cs ds} { lappend meas ".meas tran ${n}_$src INTEG par('max(-i(v${n}_$src),0)') FROM=${t0}n TO=${t1}n" }
             set tend [expr {max($tend, $t1 + 0.1)}]
         }
@@ -266,7 +276,7 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         # h0, h1: D held 0, held 1 (0% activity is their mean); e50: 50%
         foreach n {h0 h1 e50} {
             set e 0.0
-            foreach src {vc vd} { set e [expr {$e - [getdef $res ${n}_$src] * $vdd}] }
+            foreach src [expr {$rst eq "" ? {vc vd} : {vc vd rb}}] { set e [expr {$e - [getdef $res ${n}_$src] * $vdd}] }
             foreach src {cs ds} { set e [expr {$e + [getdef $res ${n}_$src] * $vdd}] }
             dict set fig ${n}_fj [expr {$e / 32 * 1e15}]
             # the cell's own supply alone (what its Liberty's power accounts for)

@@ -122,7 +122,8 @@ proc ::hv::measured_once {lab file script} {
     set cell [dict get $lab cell]
     set rd [ensure_ref $cell]
     set ext [check_ext $rd $cell]
-    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl hulvet/grade.tcl hulvet/grade_block.tcl} { file join $::hv::root lib $f }]
+    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl check/seqsim.tcl check/seqlib.tcl
+                      hulvet/grade.tcl hulvet/grade_block.tcl hulvet/grade_seq.tcl} { file join $::hv::root lib $f }]
     set vfile [file join [cells_dir] $cell $cell.v]
     set key [hash [list $script [files_key [concat $rd/${cell}_pex.spice [dict get $lab dir]/lab.tcl [dict get $lab dir]/bench.tcl \
         [expr {[file exists $vfile] ? $vfile : {}}] $code]]]]

@@ -35,7 +35,7 @@ proc ::hv::check_seq {lab mag} {
         }
         dict set fig $corner $f
         step "function $corner" 10 [dict get $f ok] [expr {[dict get $f ok] \
-            ? "stores 0 and 1, holds through idle cycles and D glitches, as the Verilog model says" \
+            ? "stores 0 and 1, holds through idle cycles and D glitches[expr {[lindex [seq_pins $cell] 3] eq "" ? "" : ", clears with CLK high and with CLK low"}], as the Verilog model says" \
             : [join [lrange [dict get $f bad] 0 3] {; }]}]
     }
     # energy per clock cycle (tt), each activity within its budget

@@ -87,30 +87,53 @@ append md "CLK->Q: at the cell's pins, the mean of Q's first rise and fall. Ener
 append md "50% = a fixed-seed shuffle of 16 toggles in 32 cycles (seed [dict get $bench seed]); \"all\" counts every supply (the cell's, the drivers' and the ideal sources driving the drivers), \"cell\" the cell's own supply alone. "
 append md "Setup and hold: bisection on the extracted netlist (the characterization's), the larger of the rising and falling data constraints, clock slew 0.1225 ns, data slew 0.01 ns, "
 append md "passing when Q reaches its value within 1.1 x its settled-data delay. Hold frequency: ss_100C_1v60, after storing 0 and 1, one clock period at 50% duty with D held; "
-append md "the lowest frequency is that of the longest period (decades, 10 ns .. 100 us) after which Q still holds both values (\"<= 0.01\": held at 100 us, the longest tried).\n\n"
-append md "| cell | area um2 | CLK->Q ps | setup ps | hold ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |\n"
-append md "|---|---|---|---|---|---|---|---|---|---|\n"
+append md "the lowest frequency is that of the longest period (decades, 10 ns .. 100 us) after which Q still holds both values (\"<= 0.01\": held at 100 us, the longest tried). "
+append md "Recovery and removal (flops with RESET_B): the same bisection, RESET_B rising before (recovery: D = 1 still stored) or after (removal: Q stays cleared) the clock edge; \"-\": no reset. "
+append md "Each of our cells is followed by its kit twin (a twin shared by two cells is measured once and shown beside each).\n\n"
+append md "| cell | area um2 | CLK->Q ps | setup ps | hold ps | recovery ps | removal ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |\n"
+append md "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 set rows {}
 foreach w $whos {
     set file [::hv::build_dir report seq [string map {: _} $w].txt]
     if {![file exists $file]} { puts stderr "sequentials: $w measured nothing"; continue }
-    set r [::hv::slurp $file]
-    dict set rows $w $r
+    dict set rows $w [::hv::slurp $file]
+}
+# in table order: each cell, then its twin
+set order {}
+foreach c [seq_cells] {
+    lappend order $c
+    set kit [dict get [::hv::cell_record $c] kit]
+    lappend order [lsearch -inline -glob $whos "kit:$kit:*"]
+}
+foreach w $order {
+    if {![dict exists $rows $w]} continue
+    set r [dict get $rows $w]
     set fmin [dict get $r fmin_mhz]
     set last [lindex $::hv::seq_periods_ns end]
     set fs [expr {$fmin eq "" ? "loses a value at 10 ns" : ([dict get $r held_ns] == $last ? "<= [format %.3g $fmin]" : [format %.3g $fmin])}]
     append md "| [dict get $r who][expr {[dict get $r ok] ? "" : " (function FAILS)"}] | [f [dict get $r area] %.2f] | [f [dict get $r clkq_ps] %.0f] | [f [::hv::getdef $r setup_ps ""] %.0f] | [f [::hv::getdef $r hold_ps ""] %.0f] | "
+    append md "[f [::hv::getdef $r recovery_ps ""] %.0f] | [f [::hv::getdef $r removal_ps ""] %.0f] | "
     append md "[f [dict get $r e0_fj] %.1f] | [f [dict get $r e50_fj] %.1f] | [f [dict get $r e0_cell_fj] %.1f] | [f [dict get $r e50_cell_fj] %.1f] | $fs |\n"
 }
 # the issue's targets, against each cell's twin measured here
 append md "\n## Targets (issue 11)\n\n| cell | figure | target | measured | met |\n|---|---|---|---|---|\n"
 # per cell: {figure key factor}: the target is factor x the twin's figure measured here
+# (the reset flop is held to the TSPC flop's factors against its own twin, dfrtp_1)
 set targets {
     hu_dfxtp_tspc_1 {
         "area um2" area 0.6
         "CLK->Q ps" clkq_ps 1.0
         "energy per cycle at 0%, all supplies, fJ" e0_fj 0.5
         "energy per cycle at 0%, the cell's supply, fJ" e0_cell_fj 0.5
+    }
+    hu_dfrtp_tspc_1 {
+        "area um2" area 0.6
+        "CLK->Q ps" clkq_ps 1.0
+        "energy per cycle at 0%, all supplies, fJ" e0_fj 0.5
+        "energy per cycle at 0%, the cell's supply, fJ" e0_cell_fj 0.5
+    }
+    hu_dfxtp_mstg_1 {
+        "area um2" area 0.875
     }
 }
 foreach c [seq_cells] {
@@ -137,9 +160,12 @@ foreach c [seq_cells] {
     if {$cut < 0} continue
     set lines [split $md \n]
     set lines [lrange $lines 0 [lsearch $lines "## Targets*"]]
-    set mine [lsearch -all -inline -regexp $lines "^\\| ($c|[dict get [::hv::cell_record $c] kit])( |\\|)"]
+    set mine {}
+    foreach l [lsearch -all -inline -regexp $lines "^\\| ($c|[dict get [::hv::cell_record $c] kit])( |\\|)"] {
+        if {$l ni $mine} { lappend mine $l }
+    }
     set t "\n## Measured (make report, make sequentials)\n\nThe same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).\n\n"
-    append t "$head\n|---|---|---|---|---|---|---|---|---|---|\n[join $mine \n]\n"
+    append t "$head\n|---|---|---|---|---|---|---|---|---|---|---|---|\n[join $mine \n]\n"
     ::hv::spit $ds "[string range $text 0 [expr {$cut + 15}]]\n$t"
 }
 ::hv::spit [file join $::hv::root reports sequentials.md] $md
