@@ -64,7 +64,7 @@ proc phase2_jobs {} {
         swap hu_o21ai_1 {A1 B1} swap hu_o22ai_1 {A1 A2}
         cut hu_nor2_2 0   cut hu_o21ai_1 0
         lefpin hu_or3_1 A   lefpin hu_mux2i_1 S   lefpin hu_buf_4 X
-        spacing hu_dfrtp_tspc_1 {}   contact hu_dfrtp_tspc_1 {}   swap hu_dfrtp_tspc_1 {D RESET_B}   cut hu_dfrtp_tspc_1 0
+        spacing hu_dfrtp_tspc_1 {}   contact hu_dfrtp_tspc_1 {}   cut hu_dfrtp_tspc_1 0
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }

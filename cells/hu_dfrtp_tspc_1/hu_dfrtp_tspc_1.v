@@ -13,6 +13,10 @@ module hu_dfrtp_tspc_1 (Q, CLK, D, RESET_B);
         else          Q <= D;
     specify
         // BEGIN generated delays
+        (posedge CLK => (Q +: D)) = (0.1898, 0.2232);
+        (negedge RESET_B => (Q +: 1'b0)) = (0.2208, 0.2208);
+        $setuphold(posedge CLK, D, 0.4875, 0.0500);
+        $recrem(posedge RESET_B, posedge CLK, 0.0000, 0.0437);
         // END generated delays
     endspecify
 endmodule

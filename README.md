@@ -107,7 +107,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 |---|---|
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
-| `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
+| `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, recovery and removal where there is a reset, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs_sweep.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), and the measured section of every `datasheet.md` |
 | `make corners` (`-j`) | Liberty of every row cell at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner, each read by OpenSTA. A corner is one line there |
 | `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
@@ -128,6 +128,7 @@ energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS
 | ccs4 | hu_ccs4 | the 4-bit TG conditional carry-select slice (block lab: wire the placed cells); `reports/ccs4.md` sets it beside the same adder of kit cells and the document's figures |
 | ccs_sweep | hu_ccs4 variants | the CLA_MUX / CCS_MUX sizing sweep (`make sweep`; `reports/ccs_sweep.md`) |
 | tspc_dff | hu_dfxtp_tspc_1 | the TSPC rising-edge flip-flop (single-phase clock, 11 devices, 10 sites); graded on function at tt and ss against its Verilog model, energy per clock cycle at 0% and 50% data activity (every supply: CLK through hu_buf_2, D through hu_inv_1) and the value it holds for a 1 us clock period at ss 100C; `reports/sequentials.md` |
+| tspc_dffr | hu_dfrtp_tspc_1 | the TSPC flip-flop with asynchronous active-low reset RESET_B (14 devices, 10 sites: hu_dfxtp_tspc_1's width); graded as tspc_dff, its function sequence also clearing while CLK is high and while it is low (RESET_B released in a high clock phase: Q stays 0 until the next edge); `hulvet compare` sets it beside `sky130_fd_sc_hd__dfrtp_1` |
 | mstg_dff | hu_dfxtp_mstg_1 | the static master-slave transmission-gate flip-flop, the baseline; graded as tspc_dff |
 | pulse_latch | hu_pgen_1 + hu_dlxtp_pulse_1 | pulse generator and the pulsed latch it drives, graded together; the margin: the generator's pulse at ss against the narrowest pulse that writes the latch (`reports/pulse_latch.md`) |
 | nand3, nor3, and3, or3 | hu_nand3_1, hu_nor3_1, hu_and3_1, hu_or3_1 | three-input gates in the kit twin's sites |
