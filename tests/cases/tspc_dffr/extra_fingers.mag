@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797440655
+timestamp 1797448784
 << checkpaint >>
 rect -1260 -1308 2640 1784
 << nwell >>
@@ -420,10 +420,9 @@ rect 184 209 212 342
 rect 847 339 859 342
 rect 893 339 905 373
 rect 847 333 905 339
-rect 280 246 1123 274
+rect 280 246 1138 274
 rect 280 209 308 246
 rect 683 219 741 246
-rect 1095 230 1123 246
 rect 73 203 131 209
 rect 73 169 85 203
 rect 119 169 131 203
@@ -437,7 +436,7 @@ rect 265 169 277 203
 rect 311 169 323 203
 rect 683 185 695 219
 rect 729 185 741 219
-rect 1080 224 1138 230
+rect 1080 224 1138 246
 rect 683 179 741 185
 rect 779 203 837 209
 rect 265 163 323 169

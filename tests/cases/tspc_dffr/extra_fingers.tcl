@@ -20,7 +20,7 @@ proc ::hu::finish {} {
     hu::li 5.46 0.87 5.63 1.20
     hu::via1 5.545 1.035
     hu::m1 3.56 1.30 5.545 1.30
-    hu::m1 5.545 1.30 5.545 1.035
+    hu::rect metal1 5.40 0.92 5.69 1.37   ;# the via's pad up to the track: no notch (met1.2)
     ::hu::finish_ref
 }
 source [file join $env(HU_ROOT) cells hu_dfrtp_tspc_1 layout.tcl]
