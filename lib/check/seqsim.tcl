@@ -68,7 +68,9 @@ proc ::hv::seq_sequence {pins P {glitch {0.15 0.35}}} {
             lappend ev [list [expr {$rise + 0.2 * $P}] $rst 0] [list [expr {$fall + 0.3 * $P}] $rst 1]
         }
         if {$c eq "clear_low"} {
-            lappend ev [list [expr {$t + 0.2 * $P}] $rst 0] [list [expr {$rise + 0.25 * $P}] $rst 1]
+            # 0.4 P to clear before the sample, RESET_B released 0.45 P after the edge
+            # (a clear and a removal slower than the kit's dfrtp_1 at ss still pass)
+            lappend ev [list [expr {$t + 0.05 * $P}] $rst 0] [list [expr {$rise + 0.45 * $P}] $rst 1]
         }
         lappend ev [list $fall $clk 0]
         set t $fall
