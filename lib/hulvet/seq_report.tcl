@@ -160,9 +160,10 @@ foreach c [seq_cells] {
     if {$cut < 0} continue
     set lines [split $md \n]
     set lines [lrange $lines 0 [lsearch $lines "## Targets*"]]
+    # the cell's row, then its twin's (once)
     set mine {}
-    foreach l [lsearch -all -inline -regexp $lines "^\\| ($c|[dict get [::hv::cell_record $c] kit])( |\\|)"] {
-        if {$l ni $mine} { lappend mine $l }
+    foreach who [list $c [dict get [::hv::cell_record $c] kit]] {
+        lappend mine [lsearch -inline -regexp $lines "^\\| ${who}( |\\|)"]
     }
     set t "\n## Measured (make report, make sequentials)\n\nThe same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).\n\n"
     append t "$head\n|---|---|---|---|---|---|---|---|---|---|---|---|\n[join $mine \n]\n"

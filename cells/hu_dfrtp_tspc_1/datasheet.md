@@ -91,3 +91,12 @@ slower than with CLK low (PR2 alone): the table holds the slower of the two at
 each point.
 
 <!-- figures -->
+
+## Measured (make report, make sequentials)
+
+The same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).
+
+| cell | area um2 | CLK->Q ps | setup ps | hold ps | recovery ps | removal ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hu_dfrtp_tspc_1 | 10.95 | 227 | 225 | 75 | -31 | 56 | 58.8 | 71.9 | 9.1 | 17.9 | <= 0.01 |
+| sky130_fd_sc_hd__dfrtp_1 | 25.02 | 382 | 94 | 0 | -212 | 262 | 81.5 | 110.5 | 36.0 | 60.3 | <= 0.01 |

@@ -23,3 +23,12 @@ inputs, Q output; VPWR, VGND, VPB, VNB.
 pads outside the 0.43 um contacted pitch, see the layout's comments).
 
 <!-- figures -->
+
+## Measured (make report, make sequentials)
+
+The same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).
+
+| cell | area um2 | CLK->Q ps | setup ps | hold ps | recovery ps | removal ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hu_dfxtp_mstg_1 | 24.09 | 265 | 125 | 25 | - | - | 74.1 | 100.1 | 16.3 | 35.1 | <= 0.01 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 330 | 81 | 0 | - | - | 80.3 | 108.9 | 34.8 | 58.9 | <= 0.01 |

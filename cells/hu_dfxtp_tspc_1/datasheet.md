@@ -64,7 +64,7 @@ Liberty.
 
 The same benches as reports/sequentials.md (tt, 500 MHz, 6.7 fF on Q; hold frequency at ss_100C_1v60).
 
-| cell | area um2 | CLK->Q ps | setup ps | hold ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |
-|---|---|---|---|---|---|---|---|---|---|
-| hu_dfxtp_tspc_1 | 10.95 | 216 | 162 | 75 | 57.1 | 70.6 | 6.4 | 15.6 | <= 0.01 |
-| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 330 | 81 | 0 | 80.3 | 108.9 | 34.8 | 58.9 | <= 0.01 |
+| cell | area um2 | CLK->Q ps | setup ps | hold ps | recovery ps | removal ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | lowest hold frequency at ss MHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hu_dfxtp_tspc_1 | 10.95 | 216 | 162 | 75 | - | - | 57.1 | 70.6 | 6.4 | 15.6 | <= 0.01 |
+| sky130_fd_sc_hd__dfxtp_1 | 20.02 | 330 | 81 | 0 | - | - | 80.3 | 108.9 | 34.8 | 58.9 | <= 0.01 |
