@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff kitxor datasheets block:ccs8+radd8 chain corners library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -72,6 +72,7 @@ proc phase2_jobs {} {
         cut hu_hs_mux2_tg_1 2  lefpin hu_hs_mux2_tg_1 S
         swap hu_hs_mux2_tg_2 {S A1}  cut hu_hs_mux2_tg_2 2  lefpin hu_hs_mux2_tg_2 S
         spacing hu_hs_xor3_tg_1 {}  contact hu_hs_xor3_tg_1 {}  swap hu_hs_xor3_tg_1 {A B}  lefpin hu_hs_xor3_tg_1 C
+        spacing hu_dfrtp_tspc_1 {}   contact hu_dfrtp_tspc_1 {}   cut hu_dfrtp_tspc_1 0
     } {
         if {$cell in [::hv::cell_names]} { lappend jobs [join [list damage $kind $cell {*}$args] :] }
     }

@@ -133,7 +133,7 @@ proc ::hv::measured_once {lab file script} {
     set ext [check_ext $rd $cell]
     # the measuring code (the clocked benches and a lab's own scripts included)
     # and the drivers' netlists: a change to any of them measures again
-    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl check/seqsim.tcl
+    set code [lmap f {check/bench.tcl check/sim.tcl check/energy.tcl check/truth.tcl check/slice.tcl check/seqsim.tcl check/seqlib.tcl
         hulvet/grade.tcl hulvet/grade_block.tcl hulvet/grade_seq.tcl} { file join $::hv::root lib $f }]
     set drivers [lmap c {hu_inv_1 hu_buf_2} { expr {[file exists [build_dir cells $c ${c}_pex.spice]] ? [build_dir cells $c ${c}_pex.spice] : [continue]} }]
     set vfile [file join [cells_dir] $cell $cell.v]
