@@ -9,7 +9,10 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | figure | target | measured | where |
 |---|---|---|---|
 | make test, clean clone, 2 cores (`taskset -c 0,1`) | <= 60 min; issue 15: <= 30 min at the first release's content | MEASURE | README, issue 15 |
-| hulvet check ccs4, 2 cores | < 120 s | MEASURE | issue 15 |
+| hulvet check ccs4, 2 cores | < 120 s | about 130 s at best: 260-320 CPU s (function tt, ss and the worst case side by side, each one ngspice session of 512 / 356 steps on the R+C slice) | issue 15, labs/ccs4 |
+| characterization session against one ngspice process per point, the same trimmed models | >= 10x less CPU | 2.7x (216x against processes that load the kit's whole sky130.lib.spice, as lctime and CharLib do) | issue 15, reports/cells.md |
+| radd8 max slew at ss_n40C_1v60 (a corner it signs off) | 0 violations | 4 restoring-buffer inputs at 1.66-1.71 ns (limit 1.5): the flow repairs slew with the tt and ss_100C libraries only | issue 16, reports/corners.md |
+| hu_pgen_1 clock max_transition at the three extra corners | 0.6507 ns (as at tt and ss) | 0.3245 ns: a 0.65 ns CLK edge into 6 fF gives a runt pulse | issue 16, make corners |
 | hu_and2_1 area / and2_1 | <= 0.875 (5 sites) | 1.22 (7 sites: the document's NAND2 + 2-finger inverter, lab and2, slice ccs4) | issue 14, reports/cells.md |
 | hu_or2_1 area / or2_1 | <= 0.875 (5 sites) | 1.57 (9 sites: the document's NOR2 + inverter) | issue 14 |
 | hu_buf_2 area / buf_2 | <= 0.875 (4 sites) | 1.53 (7 sites: the document's square-root fan-out sizing) | issue 14 |
@@ -23,6 +26,7 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | hu_dfxtp_mstg_1 area / dfxtp_1 | <= 0.875 | 1.20 (22 sites, 24.08 um2) | issue 11 |
 | tpd / kit twin, tt, at the lab's load | <= 1.0 | xor2_1 1.18, inv_1 1.11, nand2_1 1.09, nand3_1 1.09, xor3_tg_1 1.08, a21oi_1 1.08, buf_4 1.07, o21ai_1 1.07, inv_2 1.06, o22ai_1 1.05, nand2_2 1.05, buf_8 1.03, clkbuf_4 1.03, buf_2 1.02, buf_1 1.01, xnor2_1 1.001 | issue 14, reports/cells.md |
 | hu_dfxtp_tspc_1 energy per cycle at 0% activity, every supply / dfxtp_1 | <= 0.5 | 0.71 (57.1 / 80.3 fJ; the cell's own supply alone 0.18) | issue 11, reports/sequentials.md |
+| hu_dfrtp_tspc_1 energy per cycle at 0% activity, every supply / dfrtp_1 | <= 0.5 | 0.72 (58.8 / 81.5 fJ; the cell's own supply alone 0.25) | issue 11, reports/sequentials.md |
 | block core area / the same RTL on sky130hd | <= 0.875 | ccs8 2.11, mult8 1.66, ctrl 1.40, radd8 1.37, counter 1.14, fsm 1.08 (adder16 0.82 met) | issue 12/14, reports/block.md |
 | block worst path at tt / sky130hd | <= 1.0 | ctrl 1.65, adder16 1.10 | issue 12/14, reports/block.md |
 | registered 8-bit adder (radd8) core area | about 2000 um2 (the kit's) | 2414 um2 (1.37x hd's 1764) | issue 12, reports/block.md |
