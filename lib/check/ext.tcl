@@ -110,9 +110,31 @@ proc ::hv::ext_key {dir cell} {
         [file join $::hv::root lib magic extract.tcl] [pdk]/libs.tech/magic/sky130A.tech]]
 }
 
+# Magic's extresist walks tables keyed by memory addresses: the same hu_ccs16 came
+# out with 8258 to 8268 resistors from run to run, its worst case moving 3e-4. Run
+# with address randomization off (setarch -R), a fixed environment and a working
+# folder whose path has a fixed length, every run lays out memory alike and writes
+# the same netlist (two folders of other path lengths gave 8258 and 8266 before).
+proc ::hv::extract_magic {dir cell} {
+    set work [format "/tmp/hulvet-extract/%08d" [pid]]
+    file delete -force $work; file mkdir $work
+    foreach m [glob -nocomplain $dir/*.mag] { file copy $m $work }
+    set env [list env -i PATH=$::env(PATH) HOME=/tmp LANG=C PDK_ROOT=[file dirname [pdk]] PDK=sky130A HU_CELL=$cell]
+    set fixed [expr {[auto_execok setarch] ne "" ? [list setarch [exec uname -m] -R] : {}}]
+    set here [pwd]; cd $work
+    set log [run {*}$env {*}$fixed magic -dnull -noconsole -rcfile [pdk]/libs.tech/magic/sky130A.magicrc [file join $::hv::root lib magic extract.tcl]]
+    cd $here
+    foreach f [glob -nocomplain -directory $work *] {
+        if {[file extension $f] ne ".mag"} { file copy -force $f $dir }
+    }
+    file delete -force $work
+    return $log
+}
+
 proc ::hv::extract {dir cell} {
     foreach f [glob -nocomplain $dir/*.ext $dir/$cell.spice $dir/${cell}_pex.spice] { file delete $f }
-    set log [magic [file join $::hv::root lib magic extract.tcl] $dir [list CELL $cell]]
+    need magic
+    set log [extract_magic $dir $cell]
     # extresist writes nothing for a cell with no device (tap, fill): R is moot there
     if {![file exists $dir/${cell}_rc.spice] && [file exists $dir/${cell}_c.spice]
         && ![regexp -line {^X} [slurp $dir/${cell}_c.spice]]} {
