@@ -119,13 +119,17 @@ proc ::hv::extract_magic {dir cell} {
     set work [format "/tmp/hulvet-extract/%08d" [pid]]
     file delete -force $work; file mkdir $work
     foreach m [glob -nocomplain $dir/*.mag] { file copy $m $work }
-    set env [list env -i PATH=$::env(PATH) HOME=/tmp LANG=C PDK_ROOT=[file dirname [pdk]] PDK=sky130A HU_CELL=$cell]
+    # the script beside the layout and PATH fixed too: no string of this checkout's
+    # location or of the caller's environment reaches Magic's memory
+    file copy [file join $::hv::root lib magic extract.tcl] $work/extract.tcl
+    set bin [file dirname [auto_execok magic]]
+    set env [list env -i PATH=$bin:/usr/local/bin:/usr/bin:/bin HOME=/tmp LANG=C PDK_ROOT=[file dirname [pdk]] PDK=sky130A HU_CELL=$cell]
     set fixed [expr {[auto_execok setarch] ne "" ? [list setarch [exec uname -m] -R] : {}}]
     set here [pwd]; cd $work
-    set log [run {*}$env {*}$fixed magic -dnull -noconsole -rcfile [pdk]/libs.tech/magic/sky130A.magicrc [file join $::hv::root lib magic extract.tcl]]
+    set log [run {*}$env {*}$fixed magic -dnull -noconsole -rcfile [pdk]/libs.tech/magic/sky130A.magicrc extract.tcl]
     cd $here
     foreach f [glob -nocomplain -directory $work *] {
-        if {[file extension $f] ne ".mag"} { file copy -force $f $dir }
+        if {[file extension $f] ni {.mag .tcl}} { file copy -force $f $dir }
     }
     file delete -force $work
     return $log
