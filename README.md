@@ -442,3 +442,12 @@ speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redr
 - Magic's `extresist` counts port nets' coupling capacitance twice (Magic issue #550):
   `lib/check/ext.tcl` keeps its R network and scales each net's substrate capacitance so the
   net's total equals a C-only extraction of the same layout.
+- Magic's extraction is not repeatable as it stands: `ext2spice` writes the same coupling
+  capacitors in another order from run to run (enough to move an internal-power entry of a
+  Liberty table by 1e-3), and `extresist` walks tables keyed by memory addresses, so a large
+  block's R network changes (hu_ccs16: 8258 to 8268 resistors, its worst case 3e-4).
+  `lib/check/ext.tcl` sorts the capacitors and runs Magic with address randomization off
+  (`setarch -R`), a fixed environment and the script and layout in a folder whose path has a
+  fixed length: two checkouts in folders of different lengths give byte-identical netlists.
+- The detailed router finds no access point on one pin each of nine issue-14 cells (DRT-0073);
+  `block/pin_access.tcl` lists them, and the RTL flow does not use them until they are redrawn.
