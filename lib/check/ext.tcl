@@ -118,7 +118,12 @@ proc ::hv::ext_key {dir cell} {
 proc ::hv::extract_magic {dir cell} {
     set work [format "/tmp/hulvet-extract/%08d" [pid]]
     file delete -force $work; file mkdir $work
-    foreach m [glob -nocomplain $dir/*.mag] { file copy $m $work }
+    # and every timestamp the same: a build writes the time into each .mag (its own and its
+    # uses'), and those numbers alone moved hu_ccs16's network (8262 against 8277 resistors)
+    foreach m [glob -nocomplain $dir/*.mag] {
+        regsub -all -line {^timestamp \d+$} [slurp $m] {timestamp 1000000000} text
+        spit $work/[file tail $m] $text
+    }
     # the script beside the layout and PATH fixed too: no string of this checkout's
     # location or of the caller's environment reaches Magic's memory
     file copy [file join $::hv::root lib magic extract.tcl] $work/extract.tcl
