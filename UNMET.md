@@ -28,6 +28,6 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | tpd / kit twin, tt, at the lab's load | <= 1.0 | xor2_1 1.18, inv_1 1.11, nand2_1 1.09, nand3_1 1.09, xor3_tg_1 1.08, a21oi_1 1.08, buf_4 1.07, o21ai_1 1.07, inv_2 1.06, o22ai_1 1.05, nand2_2 1.05, buf_8 1.03, clkbuf_4 1.03, buf_2 1.02, buf_1 1.01, xnor2_1 1.001 | issue 14, reports/cells.md |
 | hu_dfxtp_tspc_1 energy per cycle at 0% activity, every supply / dfxtp_1 | <= 0.5 | 0.71 (57.1 / 80.3 fJ; the cell's own supply alone 0.18) | issue 11, reports/sequentials.md |
 | hu_dfrtp_tspc_1 energy per cycle at 0% activity, every supply / dfrtp_1 | <= 0.5 | 0.72 (58.8 / 81.5 fJ; the cell's own supply alone 0.25) | issue 11, reports/sequentials.md |
-| block core area / the same RTL on sky130hd | <= 0.875 | ccs8 2.11, mult8 1.66, ctrl 1.40, radd8 1.37, counter 1.14, fsm 1.08 (adder16 0.82 met) | issue 12/14, reports/block.md |
-| block worst path at tt / sky130hd | <= 1.0 | ctrl 1.65, adder16 1.10 | issue 12/14, reports/block.md |
-| registered 8-bit adder (radd8) core area | about 2000 um2 (the kit's) | 2414 um2 (1.37x hd's 1764) | issue 12, reports/block.md |
+| block core area / the same RTL on sky130hd | <= 0.875 | ccs8 2.11, mult8 1.37, ctrl 1.31, radd8 1.28, counter 1.03, fsm 1.01 (adder16 0.82 met) | issue 12/14, reports/block.md |
+| block worst path at tt / sky130hd | <= 1.0 | ctrl 1.50, adder16 1.35 (its 15 restoring buffers are now the narrowest, hu_buf_1), counter 1.004 | issue 12/14, reports/block.md |
+| registered 8-bit adder (radd8) core area | about 2000 um2 (the kit's) | 2255 um2 (1.28x hd's 1764) | issue 12, reports/block.md |
