@@ -209,23 +209,27 @@ proc ::hv::measured_max_cap {res arcs out loads maxtr corner} {
     fail "$out reaches only [format %.2f $slowest] ns at the top load [lindex $loads end] pF: raise top_load_pf in cells/CELL/cell.tcl so max_capacitance is inside the table"
 }
 
-# A characterization is keyed on its inputs (the extracted netlist, the layout
-# for the area, the Verilog, the corner, the load index, the models, this file
-# and the benches it uses): the same inputs return the Liberty already written
-# and the wall time it took then; anything else characterizes again.
+# A characterization keyed on its inputs: FILE already written for the same KEY is
+# returned with the wall time it took then (make ref's, reused by make test's views
+# job); otherwise CMD writes it: {file wall}. Logic cells here, clocked cells in seqlib.tcl.
+proc ::hv::keyed_char {file key cmd} {
+    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
+        return [list $file [lindex [slurp $file.key] 1]]
+    }
+    file delete $file.key
+    set res [uplevel 1 $cmd]
+    spit $file.key [list $key [lindex $res 1]]
+    return $res
+}
+
+# A logic cell's inputs: the extracted netlist, the layout for the area, the Verilog,
+# the corner, the load index, the models, this file and the benches it uses.
 proc ::hv::characterize {dir cell vfile corner maxcap} {
     variable slews
     set here [file join $::hv::root lib check]
     set key [hash [list $cell [corner $corner] $maxcap $slews [files_key [list $dir/${cell}_pex.spice $dir/$cell.mag $vfile \
         $here/lib.tcl $here/bench.tcl $here/truth.tcl [pdk]/libs.tech/combined/sky130.lib.spice [pdk]/libs.tech/combined/continuous/models_fet.spice]]]]
-    set file $dir/${cell}__$corner.lib
-    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
-        return [list $file [lindex [slurp $file.key] 1]]
-    }
-    file delete $file.key
-    set res [characterize_run $dir $cell $vfile $corner $maxcap]
-    spit $file.key [list $key [lindex $res 1]]
-    return $res
+    keyed_char $dir/${cell}__$corner.lib $key [list ::hv::characterize_run $dir $cell $vfile $corner $maxcap]
 }
 
 proc ::hv::characterize_run {dir cell vfile corner maxcap} {

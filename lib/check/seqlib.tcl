@@ -313,18 +313,6 @@ proc ::hv::seq_result {res name {widest ""}} {
     return $v
 }
 
-# A characterization keyed on its inputs, as ::hv::characterize is (lib/check/lib.tcl):
-# FILE already written for the same KEY is returned with the wall time it took then
-# (make ref's, reused by make test's views job); otherwise CMD writes it: {file wall}.
-proc ::hv::keyed_char {file key cmd} {
-    if {[file exists $file] && [file exists $file.key] && [lindex [slurp $file.key] 0] eq $key} {
-        return [list $file [lindex [slurp $file.key] 1]]
-    }
-    file delete $file.key
-    set res [uplevel 1 $cmd]
-    spit $file.key [list $key [lindex $res 1]]
-    return $res
-}
 # the inputs of a clocked cell's characterization: netlist, layout, record, corner,
 # indices, models and the characterizing code (EXTRA: further files of it)
 proc ::hv::seq_char_key {dir cell corner maxcap {extra {}}} {
