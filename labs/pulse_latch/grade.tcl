@@ -76,11 +76,9 @@ proc ::hv::check_pulse {lab mag} {
     set tt tt_025C_1v80
     set f [dict get $fig $tt]
     if {[dict get $f ok] && [dict exists $f e50_fj]} {
-        set r [dict get $ref $tt]; set x [dict get $b budget_energy]
-        set ok [expr {[dict get $f e0_fj] <= $x * [dict get $r e0_fj] && [dict get $f e50_fj] <= $x * [dict get $r e50_fj]}]
+        lassign [within_budgets $lab $f [dict get $ref $tt]] ok lim
         step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
-            [dict get $f e0_fj] [expr {$x * [dict get $r e0_fj]}] [dict get $f e50_fj] [expr {$x * [dict get $r e50_fj]}] \
-            [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
+            {*}[dict get $lim e0_fj] {*}[dict get $lim e50_fj] [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
     } else {
         step "energy per cycle (tt)" 10 0 "not measured: the pair does not work at tt"
     }

@@ -77,6 +77,15 @@ VDI dn 0 pwl(0 $vdd 1n $vdd 1.05n 0 3n 0 3.05n $vdd 20n $vdd)
     return $min
 }
 
+# Where the measured pulse meets its limits (make test's gates job moves it just
+# past and just inside each): its width at ss at least ratio x the narrowest pulse
+# that writes the latch there, and a peak above 90% of VDD (a runt writes nothing).
+proc ::hv::margin_verdict {fig ratio} {
+    set ss [lindex [dict keys $::T::corners] end]
+    set p [dict get $fig $ss]
+    expr {[dict get $p width_ps] >= $ratio * [dict get $fig min_write_ps] && [dict get $p peak_v] > 0.9 * [dict get [corner $ss] vdd]}
+}
+
 # The whole margin test: {verdict text figures}.
 proc ::hv::pulse_margin {dir pgen latch inv ratio} {
     set fig {}
@@ -89,8 +98,7 @@ proc ::hv::pulse_margin {dir pgen latch inv ratio} {
     dict set fig min_write_ps $minw
     set pw [dict get $fig $ss width_ps]
     set peak [dict get $fig $ss peak_v]
-    set vdd [dict get [corner $ss] vdd]
-    set ok [expr {$pw >= $ratio * $minw && $peak > 0.9 * $vdd}]
+    set ok [margin_verdict $fig $ratio]
     if {$pw == 0} { set pw 0.0 }
     set text [format "pulse at %s %.0f ps (peak %.2f V), latch written by >= %d ps: ratio %.2f, needs >= %.2f" \
         $ss $pw $peak $minw [expr {$pw / double($minw)}] $ratio]

@@ -155,6 +155,30 @@ proc ::hv::ref_figures {lab} {
     }]
 }
 
+# Where a measured figure meets its budget, for every lab that grades one (make
+# test's gates job moves the reference just past and just inside each): {figure
+# ratio ...}, each figure of an answer within ratio x the reference's. A cell lab:
+# tpd and energy per transition (bench); a clocked cell or the pulse pair: energy
+# per cycle at 0% and 50% data activity (bench); a block: its worst case (lab.tcl).
+proc ::hv::lab_budgets {lab} {
+    set b [dict get $lab bench]
+    if {[dict exists $lab block]} { return [list tp_ps [dict get $lab budget_tpd] energy_fj [dict get $lab budget_energy]] }
+    if {[lab_is_seq $lab] || [lab_is_pulse $lab]} { return [list e0_fj [dict get $b budget_energy] e50_fj [dict get $b budget_energy]] }
+    # a cell with no input (tie) has no arc to budget
+    if {![llength [dict get $lab arc]]} { return {} }
+    list tpd_ps [dict get $b budget_tpd] energy_fj [dict get $b budget_energy]
+}
+# {ok {figure {measured budget} ...}}: ok when every budgeted figure is within it.
+proc ::hv::within_budgets {lab fig ref} {
+    set ok 1; set lim {}
+    foreach {k ratio} [lab_budgets $lab] {
+        set budget [expr {$ratio * [dict get $ref $k]}]
+        if {!([dict get $fig $k] <= $budget)} { set ok 0 }
+        dict set lim $k [list [dict get $fig $k] $budget]
+    }
+    list $ok $lim
+}
+
 # Progress: a line before a step starts (the step's own line then says how long it took).
 proc ::hv::starting {name} {
     variable step_t0 [clock milliseconds]
@@ -293,11 +317,9 @@ proc ::hv::check_mag {lab mag} {
     if {!$has_arc} {
         # no input, no arc: the function lines above carry these points
     } elseif {$fig ne "" && [dict exists $fig tpd_ps]} {
-        set eb [expr {[dict get $ref energy_fj] * [dict get $b budget_energy]}]
-        set tb [expr {[dict get $ref tpd_ps] * [dict get $b budget_tpd]}]
-        set ok [expr {[dict get $fig energy_fj] <= $eb && [dict get $fig tpd_ps] <= $tb}]
+        lassign [within_budgets $lab $fig $ref] ok lim
         step "energy and delay (tt)" 20 $ok [format "%.2f fJ (budget %.2f), tpd %.1f ps (budget %.1f), load %s fF, slew %s ns" \
-            [dict get $fig energy_fj] $eb [dict get $fig tpd_ps] $tb [dict get $b load_ff] [dict get $b slew_ns]]
+            {*}[dict get $lim energy_fj] {*}[dict get $lim tpd_ps] [dict get $b load_ff] [dict get $b slew_ns]]
     } else {
         step "energy and delay (tt)" 20 0 "not measured: the cell does not simulate"
     }

@@ -152,11 +152,9 @@ proc ::hv::check_block {lab mag} {
         step "worst case (tt)" 15 0 "A=F.. B=1 CIN=0 does not switch and settle: [expr {[lindex $R 2 0] ? "outputs off their rails" : [lindex $R 2 1]}]"
     } else {
         set ref [block_ref_figures $lab]
-        set tb [expr {[dict get $ref tp_ps] * [dict get $lab budget_tpd]}]
-        set eb [expr {[dict get $ref energy_fj] * [dict get $lab budget_energy]}]
-        set ok [expr {[dict get $w tp_ps] <= $tb && [dict get $w energy_fj] <= $eb}]
+        lassign [within_budgets $lab $w $ref] ok lim
         step "worst case (tt)" 15 $ok [format "tp %.1f ps (budget %.1f), energy per period %.1f fJ (budget %.1f), PDP %.3g J, EDP %.3g Js" \
-            [dict get $w tp_ps] $tb [dict get $w energy_fj] $eb [dict get $w pdp_j] [dict get $w edp_js]]
+            {*}[dict get $lim tp_ps] {*}[dict get $lim energy_fj] [dict get $w pdp_j] [dict get $w edp_js]]
     }
     list $points $all
 }

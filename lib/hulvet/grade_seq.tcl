@@ -41,21 +41,18 @@ proc ::hv::check_seq {lab mag} {
     # energy per clock cycle (tt), each activity within its budget
     set tt tt_025C_1v80
     if {[dict exists $fig $tt e50_fj] && [dict get $fig $tt ok]} {
-        set f [dict get $fig $tt]; set r [dict get $ref $tt]
-        set x [dict get $b budget_energy]
-        set ok [expr {[dict get $f e0_fj] <= $x * [dict get $r e0_fj] && [dict get $f e50_fj] <= $x * [dict get $r e50_fj]}]
+        set f [dict get $fig $tt]
+        lassign [within_budgets $lab $f [dict get $ref $tt]] ok lim
         step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
-            [dict get $f e0_fj] [expr {$x * [dict get $r e0_fj]}] [dict get $f e50_fj] [expr {$x * [dict get $r e50_fj]}] \
-            [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
+            {*}[dict get $lim e0_fj] {*}[dict get $lim e50_fj] [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
     } else {
         step "energy per cycle (tt)" 10 0 "not measured: the cell does not work at tt"
     }
     # the hold margin (ss): the bound is a period the value must survive
     set ss ss_100C_1v60
-    set bound [expr {1e3 / [dict get $b hold_fmin_mhz]}]
     if {[dict exists $fig $ss held_ns]} {
         set held [dict get $fig $ss held_ns]
-        set ok [expr {$held ne "" && $held >= $bound}]
+        lassign [hold_verdict $lab [dict get $fig $ss]] ok bound
         step "hold margin (ss 100C)" 10 $ok [format "holds 0 and 1 for a clock period of %s (lowest frequency %s); bound: %.0f ns (%s MHz)" \
             [expr {$held eq "" ? "none tried (lost at 10 ns)" : "$held ns"}] \
             [expr {$held eq "" ? "-" : [format "%.3g MHz" [dict get $fig $ss fmin_mhz]]}] $bound [dict get $b hold_fmin_mhz]]
@@ -66,6 +63,14 @@ proc ::hv::check_seq {lab mag} {
 }
 
 
+
+# The hold margin at ss: the longest period of the sweep that held both values
+# against the period the lab's bench bounds it by (hold_fmin_mhz). {ok bound_ns}
+proc ::hv::hold_verdict {lab fig_ss} {
+    set bound [expr {1e3 / [dict get $lab bench hold_fmin_mhz]}]
+    set held [dict get $fig_ss held_ns]
+    list [expr {$held ne "" && $held >= $bound}] $bound
+}
 
 # hulvet ref of a clocked cell's lab: views into build/cells/CELL/views, figures.
 proc ::hv::ref_seq {lab} {
