@@ -130,3 +130,14 @@ proc damage_libdelay {text} {
     regsub -all {[0-9]*\.[0-9]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {&/2}]]} half
     string replace $text $j $k [subst -nobackslashes -novariables $half]
 }
+
+# the first arc's table entry (the one lib/check/views.tcl re-simulates: cell_rise,
+# fourth slew, fourth load) times factor, nothing else changed
+proc damage_libarc {text factor} {
+    if {![regexp -indices {cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $text -> span]} { error "no cell_rise table" }
+    set row [lindex [regexp -all -inline -indices {"[^"]*"} [string range $text {*}$span]] 3]
+    set at [lmap i $row {expr {$i + [lindex $span 0]}}]
+    set vals [lmap v [split [string trim [string range $text {*}$at] \"] ,] {string trim $v}]
+    lset vals 3 [format %.9g [expr {[lindex $vals 3] * $factor}]]
+    string replace $text {*}$at "\"[join $vals {, }]\""
+}

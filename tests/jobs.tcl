@@ -81,6 +81,8 @@ proc phase2_jobs {} {
     # (a clocked cell's check costs about 100 CPU s: tspc_dff's reference and the
     # broken answer its energy budget must fail; `--job handout:LAB` runs them all)
     lappend jobs handout handout:nand2 handout:tie handout:tspc_dff:extra_fingers.mag
+    # every grading gate just past and just inside its limit (tests/gates.tcl)
+    lappend jobs gates:budgets gates:views gates:reference gates:handout
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
@@ -222,6 +224,7 @@ proc run_job {job} {
                 expect {[string match "figures tpd_ps: *" $why]} "a reference delay 0.01% off passed: '$why'"
             }]
         }
+        gates { return [gate_job $lab] }
         case {
             set must [dict get [broken_cases $lab] $file]
             return [test "$lab: broken $file fails ([join $must {, }])" {
@@ -829,3 +832,5 @@ proc handout_grades {lab {only ""}} {
         }
     }
 }
+
+source [file join $::root tests gates.tcl]

@@ -1,0 +1,261 @@
+# make test's gates:* jobs: every grading gate shown to sit where it is stated.
+# For each gate and each side it has, the reference's own measured figure (the
+# keyed run make test's phase 1 made) is compared by the grader's own proc
+# against a limit moved just past it (1.5%, or one step of a swept quantity),
+# which must FAIL, and just inside it, which must PASS. The limits below are the
+# stated ones (the request, the README), never read back from the code under test:
+# a budget raised to 1.25, a margin lowered to 1.0 or a compare reading another
+# figure fails here. Scales are computed from the figures at run time.
+
+namespace eval ::gate {
+    # "a student passes at or below the reference's energy plus 10%"; the cell
+    # labs' tpd and the blocks' worst case are held to the same 10%
+    variable budget 1.10
+    # a clocked cell holds its value for a 1 us period at ss (1 MHz)
+    variable hold_ns 1000
+    # the pulse at ss at least 1.5 x the narrowest pulse that writes the latch,
+    # its peak above 90% of VDD
+    variable margin 1.5
+    variable peak 0.9
+    # "one arc a cell re-simulates within 10% of its table"
+    variable arc 0.10
+    # committed against fresh, per quantity {relative absolute}: Liberty delays,
+    # transitions, capacitances, leakage 1e-5 / 1e-6; internal power 1e-3 / 1e-5;
+    # a lab's reference figures 1e-6 / 1e-9
+    variable views {cell_rise {1e-5 1e-6} cell_fall {1e-5 1e-6} rise_transition {1e-5 1e-6}
+        fall_transition {1e-5 1e-6} rise_power {1e-3 1e-5} fall_power {1e-3 1e-5} other {1e-5 1e-6}}
+    variable figures {1e-6 1e-9}
+    # how far past (and inside) a limit each case sits
+    variable step 0.015
+}
+
+# The figures each kind of lab must budget: the request's and the README's.
+proc ::gate::budgeted {lab} {
+    if {[dict exists $lab block]} { return {tp_ps energy_fj} }
+    if {[::hv::lab_is_seq $lab] || [::hv::lab_is_pulse $lab]} { return {e0_fj e50_fj} }
+    if {![llength [dict get $lab arc]]} { return {} }
+    return {tpd_ps energy_fj}
+}
+
+# The reference's measured figures that the budgets apply to (at tt).
+proc ::gate::measured {lab} {
+    lassign [::hv::lab_measurement $lab] - fig
+    expr {[dict exists $fig tt_025C_1v80] ? [dict get $fig tt_025C_1v80] : $fig}
+}
+
+# lines "past/inside ..." of the cases; errors name the first case that went wrong
+proc ::gate::expect_verdict {what want got} {
+    if {$want != $got} { error "$what: [expr {$got ? "PASS" : "FAIL"}], wanted [expr {$want ? "PASS" : "FAIL"}]" }
+}
+
+proc gate_job {name} {
+    switch -- $name {
+        budgets { return [gate_budgets] }
+        views { return [gate_views] }
+        reference { return [gate_reference] }
+        handout { return [gate_handout] }
+    }
+    puts "FAIL unknown job gates:$name"
+    return 1
+}
+
+# Every lab's budgets (delay and energy of a cell lab, energy per cycle of the
+# clocked labs and the pulse pair, the blocks' worst case), the clocked labs' hold
+# margin and the pulse margin (width and peak).
+proc gate_budgets {} {
+    test "every lab's budgets, the clocked labs' hold margin and the pulse margin: the reference's measured figure against each limit moved 1.5% past it FAILs, 1.5% inside PASSes (the hold margin: one step of its sweep)" {
+        set n 0
+        foreach name [::hv::lab_names] {
+            set lab [::hv::lab $name]
+            set keys [::gate::budgeted $lab]
+            if {![llength $keys]} continue
+            set fig [::gate::measured $lab]
+            set gated [dict keys [::hv::lab_budgets $lab]]
+            expect {[lsort $gated] eq [lsort $keys]} "$name budgets {$gated}, the request {$keys}"
+            foreach k $keys {
+                foreach {side want} [list past 0 inside 1] {
+                    set x [expr {$side eq "past" ? 1 + $::gate::step : 1 - $::gate::step}]
+                    # the reference moved so that the measured figure sits x times the limit
+                    set ref [dict replace $fig $k [expr {[dict get $fig $k] / ($::gate::budget * $x)}]]
+                    lassign [::hv::within_budgets $lab $fig $ref] ok lim
+                    ::gate::expect_verdict "$name $k $side its budget ([dict get $lim $k])" $want $ok
+                    incr n
+                }
+            }
+            if {[::hv::lab_is_seq $lab]} {
+                # the sweep's step at the stated bound holds; the step below it does not
+                set steps [lsort -real $::hv::seq_periods_ns]
+                set i [lsearch -exact -real $steps $::gate::hold_ns]
+                expect {$i > 0} "$name: the hold sweep {$steps} has no step at the bound $::gate::hold_ns ns, or none below it"
+                set ss [dict get [lindex [::hv::lab_measurement $lab] 1] ss_100C_1v60]
+                foreach {held want} [list [lindex $steps $i] 1 [lindex $steps [expr {$i - 1}]] 0 {} 0] {
+                    lassign [::hv::hold_verdict $lab [dict replace $ss held_ns $held]] ok bound
+                    ::gate::expect_verdict "$name held for '$held' ns against a bound of $bound ns" $want $ok
+                    incr n
+                }
+            }
+            if {[::hv::lab_is_pulse $lab]} {
+                set m [lindex [dict get [lindex [::hv::lab_measurement $lab] 1] margin] 2]
+                set ss [lindex [dict keys $::T::corners] end]
+                set p0 [dict get $m $ss]
+                set minw [dict get $m min_write_ps]
+                set vdd [dict get [::hv::corner $ss] vdd]
+                foreach {side want} [list past 0 inside 1] {
+                    set x [expr {$side eq "past" ? 1 - $::gate::step : 1 + $::gate::step}]
+                    # the width moved, then the peak (the other at the reference's own)
+                    set w [expr {$::gate::margin * $minw * $x}]
+                    set p [expr {$::gate::peak * $vdd * $x}]
+                    ::gate::expect_verdict "$name pulse of $w ps against $minw ps, $side the margin" $want \
+                        [::hv::margin_verdict [dict replace $m $ss [dict replace $p0 width_ps $w]] [dict get $lab bench margin_ratio]]
+                    ::gate::expect_verdict "$name pulse peak $p V, $side 90% of $vdd V" $want \
+                        [::hv::margin_verdict [dict replace $m $ss [dict replace $p0 peak_v $p]] [dict get $lab bench margin_ratio]]
+                    incr n 2
+                }
+            }
+        }
+        puts "     $n cases, each on the side it must"
+    }
+}
+
+# A copy of TEXT with its K-th number (as lib_quantities counts them) set to V.
+proc ::gate::set_number {text k v} {
+    set at [lindex [regexp -all -inline -indices {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $text] $k]
+    string replace $text {*}$at [format %.12g $v]
+}
+
+# The views check: the first arc of every cell's Liberty 10% off its
+# re-simulation, both ways; each Liberty quantity's tolerance, relative and
+# absolute, both ways, on the committed tables.
+proc gate_views {} {
+    source [file join $::root lib check views.tcl]
+    source [file join $::root tests damage.tcl]
+    test "the views check: every cell's first arc 10.15% above and below its re-simulated value is caught, 9.85% is not; every Liberty quantity's tolerance (relative and absolute, up and down) catches an entry moved 1.5% past it and lets one 1.5% inside it through" {
+        set d [::hv::build_dir test gates views]
+        set n 0
+        set entries {}
+        foreach cell [::hv::cell_names] {
+            set f [file join $::root cells $cell ${cell}__tt_025C_1v80.lib]
+            if {![file exists $f]} continue
+            set text [::hv::slurp $f]
+            if {[regexp {cell_rise} $text]} {
+                # "fresh" holds the committed table, "committed" a copy with the arc moved
+                file delete -force $d; file mkdir $d/fresh $d/committed
+                ::hv::spit $d/fresh/[file tail $f] $text
+                foreach {x want} [list [expr {1 + $::gate::arc * (1 + $::gate::step)}] 0 [expr {1 - $::gate::arc * (1 + $::gate::step)}] 0 \
+                                       [expr {1 + $::gate::arc * (1 - $::gate::step)}] 1 [expr {1 - $::gate::arc * (1 - $::gate::step)}] 1] {
+                    ::hv::spit $d/committed/[file tail $f] [damage_libarc $text $x]
+                    set why [::hv::compare_views $d/committed $d/fresh]
+                    ::gate::expect_verdict "$cell's first arc x $x ([join $why {; }])" $want [expr {![string match "*re-simulated arc*" $why]}]
+                    incr n
+                }
+            }
+            # candidates for the tolerance cases: per quantity, an entry where the
+            # relative tolerance is the larger (by 2x) and one where the absolute is
+            set k 0
+            foreach {q v} [::hv::lib_quantities $text] {
+                lassign [dict get $::gate::views $q] rel abs
+                set side [expr {abs($v) * $rel > 2 * $abs ? "relative" : (abs($v) * $rel < $abs / 2 ? "absolute" : "")}]
+                if {$side ne "" && ![dict exists $entries "$q $side"]} { dict set entries "$q $side" [list $cell $f $k $v] }
+                incr k
+            }
+        }
+        file delete -force $d
+        # every quantity's both sides where some committed Liberty has such an entry
+        set none {}
+        dict for {q tol} $::gate::views {
+            lassign $tol rel abs
+            foreach side {relative absolute} {
+                if {![dict exists $entries "$q $side"]} { lappend none "$q $side"; continue }
+                lassign [dict get $entries "$q $side"] cell f k v
+                set text [::hv::slurp $f]
+                set t [expr {$side eq "relative" ? $rel * abs($v) : $abs}]
+                foreach sign {1 -1} {
+                    foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                        set moved [expr {$v + $sign * $x * $t}]
+                        set why [::hv::lib_difference [::gate::set_number $text $k $moved] $text]
+                        ::gate::expect_verdict "$cell $q $v moved to $moved ($side tolerance $t, '$why')" $want [expr {$why eq ""}]
+                        if {!$want} { expect {[string match "$q *" $why]} "$cell $q $v moved to $moved: caught as '$why'" }
+                        incr n
+                    }
+                }
+            }
+        }
+        expect {![llength $none]} "no committed Liberty has an entry to move for: [join $none {, }]"
+        puts "     $n cases, each on the side it must"
+    }
+}
+
+# Every lab's committed reference figures against themselves with one figure
+# moved just past and just inside the 1e-6 relative and 1e-9 absolute tolerance.
+proc ::gate::numbers {v {path {}}} {
+    set num {^[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$}
+    set out {}
+    if {![string is list $v] || [llength $v] % 2 || ![llength $v]} { return {} }
+    foreach {k x} $v {
+        if {[regexp $num $x]} { lappend out [concat $path [list $k]] $x } elseif {[llength $x] > 1} { lappend out {*}[numbers $x [concat $path [list $k]]] }
+    }
+    return $out
+}
+proc gate_reference {} {
+    test "every lab's committed reference figures: a figure moved 1.5% past the tolerance (1e-6 relative, or 1e-9 absolute near 0), up or down, is caught; 1.5% inside it is not" {
+        source [file join $::root lib hulvet reference.tcl]
+        lassign $::gate::figures rel abs
+        set n 0; set sides {}
+        foreach name [::hv::lab_names] {
+            set r [::hv::committed_reference [::hv::lab $name]]
+            set found {}
+            foreach {path v} [::gate::numbers [dict get $r figures] figures] {
+                set side [expr {abs($v) * $rel > 2 * $abs ? "relative" : (abs($v) * $rel < $abs / 2 ? "absolute" : "")}]
+                if {$side eq "" || [dict exists $found $side]} continue
+                dict set found $side 1; dict set sides $side 1
+                set t [expr {$side eq "relative" ? $rel * abs($v) : $abs}]
+                foreach sign {1 -1} {
+                    foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                        set moved [format %.17g [expr {$v + $sign * $x * $t}]]
+                        set why [::hv::figures_difference [dict set r {*}$path $moved] [::hv::committed_reference [::hv::lab $name]]]
+                        set r [::hv::committed_reference [::hv::lab $name]]
+                        ::gate::expect_verdict "$name [join $path] $v moved to $moved ($side, '$why')" $want [expr {$why eq ""}]
+                        if {!$want} { expect {[string match "[join $path]: *" $why]} "$name [join $path] moved: caught as '$why'" }
+                        incr n
+                    }
+                }
+            }
+        }
+        expect {[dict exists $sides relative] && [dict exists $sides absolute]} "no lab's figures exercise both sides: [dict keys $sides]"
+        puts "     $n cases, each on the side it must"
+    }
+}
+
+# The whole path once, in a hand-out of nand2 (its committed reference figures
+# are what it grades against): the reference answer graded against a
+# reference.tcl whose energy, then tpd, is moved so the answer sits 1.5% past its
+# budget (the energy and delay step alone FAILs), then both 1.5% inside (100/100).
+proc gate_handout {} {
+    test "hulvet check nand2 in a hand-out: the reference answer 1.5% past its energy budget, and 1.5% past its tpd budget, fails the energy and delay step alone; 1.5% inside both, 100/100" {
+        set lab [::hv::lab nand2]
+        set cell [dict get $lab cell]
+        set h [::hv::build_dir test gates handout-nand2]
+        set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h nand2]
+        expect {!$::hv::rc} "make handout LABS=nand2:\n$out"
+        set fig [::gate::measured $lab]
+        set r [::hv::committed_reference $lab]
+        set mag [::hv::build_dir cells $cell $cell.mag]
+        set ::env(HULVET_WORK) [file join $h work]
+        foreach {what keys x want} [list energy energy_fj [expr {1 + $::gate::step}] 0 tpd tpd_ps [expr {1 + $::gate::step}] 0 \
+                                         both {energy_fj tpd_ps} [expr {1 - $::gate::step}] 1] {
+            set f [dict get $r figures]
+            foreach k $keys { dict set f $k [expr {[dict get $fig $k] / ($::gate::budget * $x)}] }
+            ::hv::spit $h/labs/nand2/reference.tcl "set reference [list [dict replace $r figures $f]]\n"
+            lassign [hulvet_in $h check nand2 --file $mag] rc got
+            set lines [grade_lines $got]
+            set failed [lmap l $lines {expr {[string match "FAIL *" $l] ? $l : [continue]}}]
+            if {$want} {
+                expect {$rc == 0 && [lindex $lines end] eq "grade: 100/100 PASS"} "$what 1.5% inside its budget:\n$got"
+            } else {
+                expect {$rc == 1 && [llength $failed] == 1 && [string match "FAIL energy and delay (tt)*" [lindex $failed 0]]} "$what 1.5% past its budget:\n$got"
+            }
+            puts "     $what x $x: [lindex $lines end] ([regexp -inline -line {^\S+ +energy and delay.*$} $got])"
+        }
+        set ::env(HULVET_WORK) [file join $::root build test-work]
+    }
+}
