@@ -54,6 +54,7 @@ proc gate_job {name} {
         views { return [gate_views] }
         reference { return [gate_reference] }
         handout { return [gate_handout] }
+        maxcap { return [gate_maxcap] }
     }
     puts "FAIL unknown job gates:$name"
     return 1
@@ -257,5 +258,58 @@ proc gate_handout {} {
             puts "     $what x $x: [lindex $lines end] ([regexp -inline -line {^\S+ +energy and delay.*$} $got])"
         }
         set ::env(HULVET_WORK) [file join $::root build test-work]
+    }
+}
+
+# max_capacitance of every output of every committed Liberty: the load at which
+# its slowest edge (the sharpest input) reaches 1.5 ns. On the committed tables,
+# through the characterization's own interpolation (lib/check/lib.tcl
+# measured_max_cap): the load where that edge is 1.5% past 1.5 ns lies above the
+# limit (refused), the load where it is 1.5% inside lies at or below it (admitted).
+# An output whose edges stay inside at the table's top load keeps that load.
+proc gate_maxcap {} {
+    source [file join $::root lib check lib.tcl]
+    test "every output's max_capacitance in every committed Liberty: a load whose slowest edge is 1.5% past 1.5 ns is above it, one 1.5% inside is not" {
+        set maxtr 1.5
+        set n 0; set top 0; set noarc 0
+        foreach f [lsort [glob [file join $::root cells * *__*.lib]]] {
+            set corner [lindex [split [file rootname [file tail $f]] _] end-2]_[lindex [split [file rootname [file tail $f]] _] end-1]_[lindex [split [file rootname [file tail $f]] _] end]
+            set text [::hv::slurp $f]
+            foreach sec [lrange [regexp -all -inline -indices {\n\s*pin \("[^"]+"\) \{} $text] 0 end] {
+                set start [lindex $sec 0]
+                set rest [string range $text $start end]
+                set next [regexp -indices -start 1 {\n\s*(pin|pg_pin|bus) \(} $rest m]
+                set body [expr {$next ? [string range $rest 0 [lindex $m 0]] : $rest}]
+                if {![regexp {direction : output;} $body] || ![regexp {max_capacitance : ([0-9.eE+-]+);} $body -> mc]} continue
+                regexp {pin \("([^"]+)"\)} $body -> out
+                set arcs {}; set res {}; set loads ""
+                set a 0
+                foreach {- idx2 row0} [regexp -all -inline {(?:rise|fall)_transition \("[^"]*"\) \{\s*index_1\("[^"]*"\);\s*index_2\("([^"]*)"\);\s*values\("([^"]*)"} $body] {
+                    set l [lmap v [split $idx2 ,] {string trim $v}]
+                    expect {$loads eq "" || $loads eq $l} "[file tail $f] $out: tables on different loads"
+                    set loads $l
+                    lappend arcs [list - $out]
+                    foreach v [split $row0 ,] j {0 1 2 3 4 5 6} {
+                        foreach key {s1 s2} { dict set res ${key}_c${a}_0_$j [expr {[string trim $v] * 1e-9}] }
+                    }
+                    incr a
+                }
+                # an output with no arc (tie) has no edge to limit
+                if {![llength $arcs]} { incr noarc; continue }
+                set slowest [tcl::mathfunc::max {*}[lmap k [dict keys $res *_6] {dict get $res $k}]]
+                if {$slowest * 1e9 < $maxtr * (1 - $::gate::step)} {
+                    expect {abs($mc - [lindex $loads end]) <= 1e-4 * [lindex $loads end]} "[file tail $f] $out: its edges stay under $maxtr ns to the top load [lindex $loads end] pF, yet max_capacitance is $mc"
+                    incr top; continue
+                }
+                # past the table's top: that load is above the top, which must then be above the limit
+                if {[catch {::hv::measured_max_cap $res $arcs $out $loads [expr {$maxtr * (1 + $::gate::step)}] $corner} past]} { set past [lindex $loads end] }
+                expect {$past > $mc} "[file tail $f] $out: a load of $past pF or more ([expr {$maxtr * (1 + $::gate::step)}] ns edge) is within max_capacitance $mc"
+                set inside [::hv::measured_max_cap $res $arcs $out $loads [expr {$maxtr * (1 - $::gate::step)}] $corner]
+                expect {$inside <= $mc} "[file tail $f] $out: a load of $inside pF ([expr {$maxtr * (1 - $::gate::step)}] ns edge) is above max_capacitance $mc"
+                incr n 2
+            }
+        }
+        expect {$n > 0} "no output with a max_capacitance to test"
+        puts "     $n cases on [expr {$n / 2}] outputs, each on the side it must; $top outputs keep their table's top load (edges under 1.5 ns there), $noarc have no arc"
     }
 }
