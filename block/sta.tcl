@@ -127,7 +127,7 @@ foreach corner [dict keys $corners] {
     }
     # this corner's max-slew and max-cap violators against its own Liberty's limits
     # (the body runs in with_output_to_variable's own scope: the corner goes in by value)
-    sta::with_output_to_variable v [list report_check_types -corner $corner -max_slew -max_capacitance -violators -max_count 100000]
+    sta::with_output_to_variable v [list report_check_types -corner $corner -max_slew -max_capacitance -violators -max_count 100000 -digits 6]
     set nv [regexp -all {\(VIOLATED\)} $v]
     if {$nv} {
         puts $v

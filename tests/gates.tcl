@@ -55,6 +55,7 @@ proc gate_job {name} {
         reference { return [gate_reference] }
         handout { return [gate_handout] }
         maxcap { return [gate_maxcap] }
+        signoff { return [gate_signoff] }
     }
     puts "FAIL unknown job gates:$name"
     return 1
@@ -313,3 +314,89 @@ proc gate_maxcap {} {
         puts "     $n cases on [expr {$n / 2}] outputs, each on the side it must; $top outputs keep their table's top load (edges under 1.5 ns there), $noarc have no arc"
     }
 }
+
+# block/sta.tcl's sign-off on the routed ccs8 (the block job routes it first): setup
+# slack 0 at tt (a virtual clock, no input or output delay: the slack is the period
+# less the critical path), and a corner's max-capacitance and max-slew limits (every
+# limit of a copy of the tt Liberty set alike, signed off as ff_n40C_1v95).
+proc ::gate::sta {corners {period ""} {design ccs8}} {
+    set ::env(DESIGN) $design
+    set ::env(HV_STA_CORNERS) $corners
+    set ::env(HV_PERIOD) $period
+    set out [::hv::run sta -no_init -exit [file join $::root block sta.tcl]]
+    unset ::env(HV_STA_CORNERS) ::env(HV_PERIOD)
+    list $::hv::rc $out
+}
+# the largest Slew or Cap among the violators sta.tcl prints
+proc ::gate::largest {out} {
+    set vals [lmap {- v} [regexp -all -inline -line {^\S+\s+[-0-9.e]+\s+([-0-9.e]+)\s+[-0-9.e]+ \(VIOLATED\)$} $out] {set v}]
+    if {![llength $vals]} { error "no violator read from:\n$out" }
+    tcl::mathfunc::max {*}$vals
+}
+proc gate_signoff {} {
+    test "block/sta.tcl on the routed ccs8: a period 1.5% under the critical path fails setup at tt, 1.5% over signs off; every max_capacitance (then every max_transition) of a corner's Liberty set 1.5% under the largest load (slew) on a pin fails that corner's limits, 1.5% over signs off" {
+        set b [file join $::root build block]
+        lassign [::gate::sta [list tt $b/hulvet_tt.lib]] rc out
+        expect {[regexp -line {^HV_STA tt critical path ([0-9.]+) ns} $out -> d]} "no critical path:\n$out"
+        foreach {x rc want} [list [expr {1 - $::gate::step}] 1 {^HV_STA FAIL tt setup slack -} [expr {1 + $::gate::step}] 0 {^HV_STA OK}] {
+            set period [format %.4f [expr {$d * $x}]]
+            lassign [::gate::sta [list tt $b/hulvet_tt.lib] $period] got out
+            expect {$got == $rc && [regexp -line $want $out]} "critical path $d ns, period $period ns: exit $got, wanted $rc and '$want':\n[join [regexp -all -inline -line {^HV_STA.*$} $out] \n]"
+        }
+        puts "     setup: critical path $d ns at tt; periods [format %.4f [expr {$d * (1 - $::gate::step)}]] (FAIL) and [format %.4f [expr {$d * (1 + $::gate::step)}]] ns (PASS)"
+        set tt [::hv::slurp $b/hulvet_tt.lib]
+        set lib [::hv::build_dir test gates sta_limits_ff_n40C_1v95.lib]
+        file mkdir [file dirname $lib]
+        foreach {what attr} {load max_capacitance slew max_transition} {
+            # every limit near 0: every pin violates, and the report gives each one's figure
+            ::hv::spit $lib [regsub -all "$attr : \[0-9.e-\]+;" $tt "$attr : 1e-06;"]
+            lassign [::gate::sta [list ff_n40C_1v95 $lib] 10] rc out
+            set top [::gate::largest $out]
+            foreach {x rc want} [list [expr {1 - $::gate::step}] 1 {^HV_STA FAIL ff_n40C_1v95: \\d+ max-slew or max-cap violations} \
+                                     [expr {1 + $::gate::step}] 0 {^HV_STA OK}] {
+                set limit [format %.6g [expr {$top * $x}]]
+                ::hv::spit $lib [regsub -all "$attr : \[0-9.e-\]+;" $tt "$attr : $limit;"]
+                lassign [::gate::sta [list ff_n40C_1v95 $lib] 10] got out
+                expect {$got == $rc && [regexp -line $want $out]} "every $attr $limit against the largest $what $top: exit $got, wanted $rc and '$want':\n[join [regexp -all -inline -line {^HV_STA.*$} $out] \n]"
+            }
+            puts "     $attr: largest $what $top; every limit at [format %.6g [expr {$top * (1 - $::gate::step)}]] (FAIL) and [format %.6g [expr {$top * (1 + $::gate::step)}]] (PASS)"
+        }
+        # hold, on the routed radd8 (its flops): every hold constraint of the corner's
+        # Liberty raised by its worst hold slack 1.5% more and 1.5% less
+        lassign [::gate::sta [list ff_n40C_1v95 $b/hulvet_tt.lib] 10 radd8] rc out
+        expect {$rc == 0 && [regexp -line {^HV_STA ff_n40C_1v95 worst hold slack ([-0-9.]+) ns} $out -> hs] && $hs > 0} "radd8's hold slack:\n$out"
+        foreach {x rc want} [list [expr {1 + $::gate::step}] 1 {^HV_STA FAIL ff_n40C_1v95 hold slack -} [expr {1 - $::gate::step}] 0 {^HV_STA OK}] {
+            set delta [expr {$hs * $x}]
+            ::hv::spit $lib [::gate::raise_hold $tt $delta]
+            lassign [::gate::sta [list ff_n40C_1v95 $lib] 10 radd8] got out
+            expect {$got == $rc && [regexp -line $want $out]} "radd8 with every hold constraint $delta ns higher (worst hold slack $hs ns): exit $got, wanted $rc and '$want':\n[join [regexp -all -inline -line {^HV_STA.*$} $out] \n]"
+        }
+        puts "     hold: radd8's worst hold slack $hs ns; every hold constraint raised by [format %.4f [expr {$hs * (1 + $::gate::step)}]] (FAIL) and [format %.4f [expr {$hs * (1 - $::gate::step)}]] ns (PASS)"
+    }
+}
+# A Liberty text with every value of its hold constraint tables raised by delta (ns).
+proc ::gate::raise_hold {text delta} {
+    set out ""; set at 0
+    foreach m [regexp -all -inline -indices {timing_type : hold_(?:rising|falling);} $text] {
+        set i [lindex $m 0]
+        if {$i < $at} continue
+        # the constraint tables up to the end of this timing group (the next group or pin)
+        if {![regexp -indices -start $i {\n\s*(?:timing \(|pin \(|internal_power \(|cell \()} $text e]} { set e [list [string length $text]] }
+        set end [lindex $e 0]
+        set body [string range $text $i [expr {$end - 1}]]
+        set n 0
+        # from the last, so the earlier places stay where they were
+        foreach v [lreverse [regexp -all -inline -indices {values\([^;]*\);} $body]] {
+            set tab [string range $body {*}$v]
+            regsub -all {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $tab "\[format %.6g \[expr {&+$delta}\]\]" t2
+            set body [string replace $body {*}$v [subst -nobackslashes -novariables $t2]]
+            incr n
+        }
+        if {!$n} { error "a hold group without tables" }
+        append out [string range $text $at [expr {$i - 1}]] $body
+        set at $end
+    }
+    if {$at == 0} { error "no hold constraint in the Liberty" }
+    append out [string range $text $at end]
+}
+

@@ -142,6 +142,49 @@ reference measured the same way. Each check also runs alone (`tclsh lib/check/X.
 energy with the lab's own bench: `tclsh lib/check/sim.tcl DIR LAB`), prints PASS or FAIL and exits
 1 on FAIL.
 
+Where each gate sits (`tests/gates.tcl`, make test's `gates:*` jobs). A broken answer far past
+a limit (tspc_dff's `extra_fingers.mag` at 1.19x its energy budget, pulse_latch's 55 ps runt)
+does not show the limit is where it is stated. Each gate is one proc where the measured figure
+meets its limit, the one the grader calls: `::hv::within_budgets` (with `lab_budgets`: a cell
+lab's tpd and energy per transition, a clocked cell's and the pulse pair's energy per cycle at
+0% and 50%, a block's worst-case delay and energy), `::hv::hold_verdict`, `::hv::margin_verdict`,
+`compare_views` and `lib_difference` (lib/check/views.tcl), `figures_difference`
+(lib/hulvet/reference.tcl), `measured_max_cap` (lib/check/lib.tcl). The jobs take the
+reference's own measured figures (the keyed runs of make test's phase 1, or the committed
+tables) and move the limit so that the figure sits 1.5% past it, which must FAIL, and 1.5%
+inside it, which must PASS, on every side of every gate; the limits are the stated ones, written
+in tests/gates.tcl and never read back from the code under test, so a budget raised to 1.25, a
+margin ratio of 1.0 or a compare that reads another figure fails make test:
+
+- `gates:budgets`, every lab: each budgeted figure alone (the others at the reference's own) against
+  10% (a lab budgeting other figures than the request's also fails); the clocked labs' hold margin
+  against 1 us at ss, one step of its sweep (10 ... 100000 ns): held at 1000 ns passes, at 100 ns
+  or never fails; the pulse pair's width at ss against 1.5 x the narrowest write pulse and its
+  peak against 90% of VDD, each moved 1.5% either way.
+- `gates:handout`, the whole path once: a hand-out of nand2 whose `reference.tcl` is moved, and
+  `hulvet check nand2` of the reference answer there: energy 1.5% past its budget, then tpd, fails
+  the energy and delay step alone (80/100); both 1.5% inside, 100/100.
+- `gates:views`: every cell's first arc 10.15% above and below its re-simulation is caught, 9.85%
+  is not; each Liberty quantity's tolerance (delays, transitions, capacitances, leakage 1e-5
+  relative or 1e-6 absolute; internal power 1e-3 or 1e-5 pJ), relative and absolute, up and down.
+- `gates:reference`: every lab's committed figures, one moved 1.5% past and inside 1e-6 relative
+  and 1e-9 absolute, up and down. (The absolute 1e-9 is unit-blind: a figure in J, ccs16's
+  pdp_j 3.2e-13, passes any change under 1e-9; it follows from the lab's delay and energy,
+  which are held to 1e-6.)
+- `gates:maxcap`: every output's max_capacitance in every committed Liberty: through the
+  characterization's own interpolation on its tables, the load at which the slowest edge is 1.5%
+  past 1.5 ns lies above it, the load 1.5% inside lies within it (an output whose edges stay
+  under 1.5 ns at the table's top load keeps that load, and is checked to).
+- `block_signoff:ccs8` (in the block job): block/sta.tcl on the routed ccs8 at a period 1.5% under
+  its critical path fails setup at tt, 1.5% over passes; every max_capacitance set 1.5% under the
+  largest load on a driver fails the corner's limits, 1.5% over passes; likewise every
+  max_transition against the largest slew.
+
+A student's own answer is measured by a full run (ccs4: about 300 CPU s); moving the answer
+instead of the limit would cost one such run per case, so the cases meet the limit at the
+grader's proc, with the reference's figure as the answer's, and go through `hulvet check`
+end to end only for nand2 (8 CPU s a check).
+
 ## The hand-out: a student's tree without the answers
 
 This tree holds every reference answer (`cells/*/layout.tcl`, and after the first command
