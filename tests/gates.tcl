@@ -37,9 +37,9 @@ proc ::gate::budgeted {lab} {
     return {tpd_ps energy_fj}
 }
 
-# The reference's measured figures that the budgets apply to (at tt).
-proc ::gate::measured {lab} {
-    lassign [::hv::lab_measurement $lab] - fig
+# The reference's measured figures that the budgets apply to (at tt), of its
+# whole measurement (lab_measurement: per corner for a clocked lab or the pair).
+proc ::gate::at_tt {fig} {
     expr {[dict exists $fig tt_025C_1v80] ? [dict get $fig tt_025C_1v80] : $fig}
 }
 
@@ -65,13 +65,15 @@ proc gate_job {name} {
 # clocked labs and the pulse pair, the blocks' worst case), the clocked labs' hold
 # margin and the pulse margin (width and peak).
 proc gate_budgets {} {
+    source [file join $::root lib hulvet reference.tcl]
     test "every lab's budgets, the clocked labs' hold margin and the pulse margin: the reference's measured figure against each limit moved 1.5% past it FAILs, 1.5% inside PASSes (the hold margin: one step of its sweep)" {
         set n 0
         foreach name [::hv::lab_names] {
             set lab [::hv::lab $name]
             set keys [::gate::budgeted $lab]
             if {![llength $keys]} continue
-            set fig [::gate::measured $lab]
+            set all [lindex [::hv::lab_measurement $lab] 1]
+            set fig [::gate::at_tt $all]
             set gated [dict keys [::hv::lab_budgets $lab]]
             expect {[lsort $gated] eq [lsort $keys]} "$name budgets {$gated}, the request {$keys}"
             foreach k $keys {
@@ -89,7 +91,7 @@ proc gate_budgets {} {
                 set steps [lsort -real $::hv::seq_periods_ns]
                 set i [lsearch -exact -real $steps $::gate::hold_ns]
                 expect {$i > 0} "$name: the hold sweep {$steps} has no step at the bound $::gate::hold_ns ns, or none below it"
-                set ss [dict get [lindex [::hv::lab_measurement $lab] 1] ss_100C_1v60]
+                set ss [dict get $all ss_100C_1v60]
                 foreach {held want} [list [lindex $steps $i] 1 [lindex $steps [expr {$i - 1}]] 0 {} 0] {
                     lassign [::hv::hold_verdict $lab [dict replace $ss held_ns $held]] ok bound
                     ::gate::expect_verdict "$name held for '$held' ns against a bound of $bound ns" $want $ok
@@ -97,7 +99,7 @@ proc gate_budgets {} {
                 }
             }
             if {[::hv::lab_is_pulse $lab]} {
-                set m [lindex [dict get [lindex [::hv::lab_measurement $lab] 1] margin] 2]
+                set m [lindex [dict get $all margin] 2]
                 set ss [lindex [dict keys $::T::corners] end]
                 set p0 [dict get $m $ss]
                 set minw [dict get $m min_write_ps]
@@ -233,13 +235,14 @@ proc gate_reference {} {
 # reference.tcl whose energy, then tpd, is moved so the answer sits 1.5% past its
 # budget (the energy and delay step alone FAILs), then both 1.5% inside (100/100).
 proc gate_handout {} {
+    source [file join $::root lib hulvet reference.tcl]
     test "hulvet check nand2 in a hand-out: the reference answer 1.5% past its energy budget, and 1.5% past its tpd budget, fails the energy and delay step alone; 1.5% inside both, 100/100" {
         set lab [::hv::lab nand2]
         set cell [dict get $lab cell]
         set h [::hv::build_dir test gates handout-nand2]
         set out [::hv::run tclsh [file join $::root lib hulvet handout.tcl] $h nand2]
         expect {!$::hv::rc} "make handout LABS=nand2:\n$out"
-        set fig [::gate::measured $lab]
+        set fig [::gate::at_tt [lindex [::hv::lab_measurement $lab] 1]]
         set r [::hv::committed_reference $lab]
         set mag [::hv::build_dir cells $cell $cell.mag]
         set ::env(HULVET_WORK) [file join $h work]

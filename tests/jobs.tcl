@@ -259,6 +259,8 @@ proc run_job {job} {
             set failed 0
             foreach design [split $lab +] { incr failed [run_job block_one:$design] }
             if {"ccs8" in [split $lab +]} { incr failed [run_job block_signoff:ccs8] }
+            # each sign-off limit just past and just inside (tests/gates.tcl)
+            if {"ccs8" in [split $lab +] && "radd8" in [split $lab +]} { incr failed [run_job gates:signoff] }
             return [expr {$failed > 0}]
         }
         block_one {
