@@ -6,3 +6,5 @@ column (a prefix of a line of `hulvet check`) must say FAIL: tests/run.tcl reads
 |---|---|---|
 | extra_fingers.mag | the reference drawn 27 sites wide with two more CLK -> CKN inverters (nfet 0.52, pfet 0.78, the template's widest fingers) in parallel with the clock inverter: DRC-clean and functionally correct, but every cycle charges their gates and drains, more energy than the 10% budget allows (LVS also flags the merged widths) | energy per cycle |
 | d_clk_swapped.mag | the D and CLK labels trade places | LVS, function tt |
+
+Each limit itself (energy per cycle within 10%, the hold period of 1 us at ss) is shown where it sits by make test's gates:budgets (tests/gates.tcl, README: Grading).
