@@ -127,10 +127,13 @@ foreach corner [dict keys $corners] {
     }
     # this corner's max-slew and max-cap violators against its own Liberty's limits
     # (the body runs in with_output_to_variable's own scope: the corner goes in by value)
-    sta::with_output_to_variable v [list report_check_types -corner $corner -max_slew -max_capacitance -violators -max_count 100000 -digits 6]
+    # every pin's check, the violations counted here: -violators (and OpenSTA's
+    # violation counts) drop a capacitance up to about 1 fF over its limit (a fuzzy
+    # compare in farads: 19.07 fF passed a limit of 18.5 fF, 18.0 failed)
+    sta::with_output_to_variable v [list report_check_types -corner $corner -max_slew -max_capacitance -max_count 100000 -digits 6]
     set nv [regexp -all {\(VIOLATED\)} $v]
     if {$nv} {
-        puts $v
+        puts [join [lsearch -all -inline -regexp [split $v \n] {^(max |Pin |-+$|\S+\s.*\(VIOLATED\)$)}] \n]
         if {"limits" in $role} { set ok 0; puts "HV_STA FAIL $corner: $nv max-slew or max-cap violations" } else { puts "HV_STA note: $corner: $nv max-slew or max-cap violations (reported only)" }
     }
     # one line per corner for reports (block/corners_report.tcl)
@@ -142,6 +145,6 @@ foreach corner [dict keys $corners] {
 set nslew [sta::max_slew_violation_count]
 set ncap  [sta::max_capacitance_violation_count]
 puts "HV_STA slew/cap violations: $nslew max-slew, $ncap max-cap (Liberty limits, every corner)"
-if {$nslew || $ncap} { report_check_types -max_slew -max_capacitance -violators }
+if {$nslew || $ncap} { report_check_types -max_slew -max_capacitance -violators -digits 6 }
 puts "HV_STA [expr {$ok ? "OK" : "FAIL"}]"
 exit [expr {!$ok}]

@@ -325,9 +325,13 @@ proc gate_maxcap {} {
 proc ::gate::sta {corners {period ""} {design ccs8}} {
     set ::env(DESIGN) $design
     set ::env(HV_STA_CORNERS) $corners
+    # a clocked design's clock (and period, unless given) as its block/DESIGN.mk says
+    set mk [file join $::root block $design.mk]
+    set ::env(HV_CLOCK) [expr {[file exists $mk] && [regexp -line {^CLOCK\s*\??=\s*(\S+)} [::hv::slurp $mk] -> c] ? $c : ""}]
+    if {$period eq "" && [file exists $mk]} { regexp -line {^PERIOD\s*\??=\s*(\S+)} [::hv::slurp $mk] -> period }
     set ::env(HV_PERIOD) $period
     set out [::hv::run sta -no_init -exit [file join $::root block sta.tcl]]
-    unset ::env(HV_STA_CORNERS) ::env(HV_PERIOD)
+    unset ::env(HV_STA_CORNERS) ::env(HV_PERIOD) ::env(HV_CLOCK)
     list $::hv::rc $out
 }
 # the largest Slew or Cap among the violators sta.tcl prints
@@ -337,7 +341,7 @@ proc ::gate::largest {out} {
     tcl::mathfunc::max {*}$vals
 }
 proc gate_signoff {} {
-    test "block/sta.tcl on the routed ccs8: a period 1.5% under the critical path fails setup at tt, 1.5% over signs off; every max_capacitance (then every max_transition) of a corner's Liberty set 1.5% under the largest load (slew) on a pin fails that corner's limits, 1.5% over signs off" {
+    test "block/sta.tcl on the routed ccs8: a period 1.5% under the critical path fails setup at tt, 1.5% over signs off; every max_capacitance (then every max_transition) of a corner's Liberty set 1.5% under the largest load (slew) on a pin fails that corner's limits, 1.5% over signs off; on the routed radd8, every hold constraint raised by 1.015 (0.985) x its worst hold slack fails (signs off)" {
         set b [file join $::root build block]
         lassign [::gate::sta [list tt $b/hulvet_tt.lib]] rc out
         expect {[regexp -line {^HV_STA tt critical path ([0-9.]+) ns} $out -> d]} "no critical path:\n$out"
@@ -355,7 +359,7 @@ proc gate_signoff {} {
             ::hv::spit $lib [regsub -all "$attr : \[0-9.e-\]+;" $tt "$attr : 1e-06;"]
             lassign [::gate::sta [list ff_n40C_1v95 $lib] 10] rc out
             set top [::gate::largest $out]
-            foreach {x rc want} [list [expr {1 - $::gate::step}] 1 {^HV_STA FAIL ff_n40C_1v95: \\d+ max-slew or max-cap violations} \
+            foreach {x rc want} [list [expr {1 - $::gate::step}] 1 {^HV_STA FAIL ff_n40C_1v95: \d+ max-slew or max-cap violations} \
                                      [expr {1 + $::gate::step}] 0 {^HV_STA OK}] {
                 set limit [format %.6g [expr {$top * $x}]]
                 ::hv::spit $lib [regsub -all "$attr : \[0-9.e-\]+;" $tt "$attr : $limit;"]
@@ -366,12 +370,12 @@ proc gate_signoff {} {
         }
         # hold, on the routed radd8 (its flops): every hold constraint of the corner's
         # Liberty raised by its worst hold slack 1.5% more and 1.5% less
-        lassign [::gate::sta [list ff_n40C_1v95 $b/hulvet_tt.lib] 10 radd8] rc out
+        lassign [::gate::sta [list ff_n40C_1v95 $b/hulvet_tt.lib] {} radd8] rc out
         expect {$rc == 0 && [regexp -line {^HV_STA ff_n40C_1v95 worst hold slack ([-0-9.]+) ns} $out -> hs] && $hs > 0} "radd8's hold slack:\n$out"
         foreach {x rc want} [list [expr {1 + $::gate::step}] 1 {^HV_STA FAIL ff_n40C_1v95 hold slack -} [expr {1 - $::gate::step}] 0 {^HV_STA OK}] {
             set delta [expr {$hs * $x}]
             ::hv::spit $lib [::gate::raise_hold $tt $delta]
-            lassign [::gate::sta [list ff_n40C_1v95 $lib] 10 radd8] got out
+            lassign [::gate::sta [list ff_n40C_1v95 $lib] {} radd8] got out
             expect {$got == $rc && [regexp -line $want $out]} "radd8 with every hold constraint $delta ns higher (worst hold slack $hs ns): exit $got, wanted $rc and '$want':\n[join [regexp -all -inline -line {^HV_STA.*$} $out] \n]"
         }
         puts "     hold: radd8's worst hold slack $hs ns; every hold constraint raised by [format %.4f [expr {$hs * (1 + $::gate::step)}]] (FAIL) and [format %.4f [expr {$hs * (1 - $::gate::step)}]] ns (PASS)"

@@ -175,10 +175,15 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
   characterization's own interpolation on its tables, the load at which the slowest edge is 1.5%
   past 1.5 ns lies above it, the load 1.5% inside lies within it (an output whose edges stay
   under 1.5 ns at the table's top load keeps that load, and is checked to).
-- `block_signoff:ccs8` (in the block job): block/sta.tcl on the routed ccs8 at a period 1.5% under
-  its critical path fails setup at tt, 1.5% over passes; every max_capacitance set 1.5% under the
-  largest load on a driver fails the corner's limits, 1.5% over passes; likewise every
-  max_transition against the largest slew.
+- `gates:signoff` (run by the block job once ccs8 and radd8 are routed): block/sta.tcl on the routed
+  ccs8 at a period 1.5% under its critical path fails setup at tt, 1.5% over signs off; every
+  max_capacitance of a corner's Liberty set 1.5% under the largest load on a pin fails the
+  corner's limits, 1.5% over signs off; likewise every max_transition against the largest slew;
+  on the routed radd8, every hold constraint raised by 1.015 x its worst hold slack fails hold,
+  0.985 x signs off. This case found that the sign-off let a load up to about 1 fF over its
+  max_capacitance through (OpenSTA's `report_check_types -violators` and its violation counts
+  compare capacitance fuzzily in farads: 19.07 fF passed a limit of 18.5 fF); block/sta.tcl
+  now counts the violations of the full report, where every negative slack is marked.
 
 A student's own answer is measured by a full run (ccs4: about 300 CPU s); moving the answer
 instead of the limit would cost one such run per case, so the cases meet the limit at the
