@@ -43,7 +43,7 @@ proc ::gate::at_tt {fig} {
     expr {[dict exists $fig tt_025C_1v80] ? [dict get $fig tt_025C_1v80] : $fig}
 }
 
-# lines "past/inside ..." of the cases; errors name the first case that went wrong
+# A case's verdict (1 PASS, 0 FAIL) against the one it must have: the error names the case.
 proc ::gate::expect_verdict {what want got} {
     if {$want != $got} { error "$what: [expr {$got ? "PASS" : "FAIL"}], wanted [expr {$want ? "PASS" : "FAIL"}]" }
 }
@@ -259,7 +259,7 @@ proc gate_handout {} {
             } else {
                 expect {$rc == 1 && [llength $failed] == 1 && [string match "FAIL energy and delay (tt)*" [lindex $failed 0]]} "$what 1.5% past its budget:\n$got"
             }
-            puts "     $what x $x: [lindex $lines end] ([regexp -inline -line {^\S+ +energy and delay.*$} $got])"
+            puts "     $what x $x: [lindex $lines end] ([lindex [regexp -inline -line {^\S+ +energy and delay.*$} $got] 0])"
         }
         set ::env(HULVET_WORK) [file join $::root build test-work]
     }
