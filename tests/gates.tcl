@@ -56,6 +56,7 @@ proc gate_job {name} {
         handout { return [gate_handout] }
         maxcap { return [gate_maxcap] }
         signoff { return [gate_signoff] }
+        function { return [gate_function] }
     }
     puts "FAIL unknown job gates:$name"
     return 1
@@ -407,3 +408,40 @@ proc ::gate::raise_hold {text delta} {
     append out [string range $text $at end]
 }
 
+
+# The function check's band (lib/check/sim.tcl sim_verdict): every output within
+# the bench's swing of its rail at the end of every vector. On the reference's own
+# settled values at tt (one ngspice run each: nand2, a full-swing output, band 10%;
+# tg_mux, a TG output, 5%), one output wanting 1 and one wanting 0 moved 1.5% past
+# the band's edge FAIL, 1.5% inside it PASS.
+proc gate_function {} {
+    test "the function check's band: a settled 1 and a settled 0 of nand2 and tg_mux's references moved 1.5% past their swing band fail, 1.5% inside pass" {
+        set corner tt_025C_1v80
+        set vdd [dict get $::T::corners $corner vdd]
+        foreach name {nand2 tg_mux} {
+            set lab [::hv::lab $name]
+            set cell [dict get $lab cell]
+            set b [dict get $lab bench]
+            set sw [dict get $b swing]
+            set d [::hv::build_dir test gates function $name]
+            file delete -force $d; file mkdir $d
+            file copy [::hv::build_dir cells $cell ${cell}_pex.spice] $d/${cell}_pex.spice
+            set truth [::hv::truth_table [file join [::hv::cells_dir] $cell $cell.v] $cell $d]
+            set res [::hv::run_bench $d $cell $corner [list $d/${cell}_pex.spice] [list [::hv::sim_fragment $d/${cell}_pex.spice $cell $truth $vdd $b]]]
+            lassign [::hv::sim_verdict $res $truth $vdd $sw] ok bad
+            expect {$ok} "$name: the reference fails its function: $bad"
+            lassign $truth ins outs rows
+            foreach w {1 0} {
+                set key ""
+                foreach {k want} $rows { foreach o $outs { if {$key eq "" && [dict get $want $o] eq $w} { set key [string tolower f_${o}_$k] } } }
+                expect {$key ne ""} "$name: no vector wants $w"
+                foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                    set v [expr {$w ? $vdd * (1 - $sw * $x) : $vdd * $sw * $x}]
+                    lassign [::hv::sim_verdict [dict replace $res $key $v] $truth $vdd $sw] ok bad
+                    ::gate::expect_verdict "$name $key (wants $w, measured [format %.4f [dict get $res $key]] V) at $v V, band $sw of $vdd V ($bad)" $want $ok
+                }
+            }
+            puts "     $name: band [expr {$sw * 100}]% of $vdd V; a 1 at [format %.4f [expr {$vdd * (1 - $sw * (1 + $::gate::step))}]] V and a 0 at [format %.4f [expr {$vdd * $sw * (1 + $::gate::step)}]] V fail, at [format %.4f [expr {$vdd * (1 - $sw * (1 - $::gate::step))}]] and [format %.4f [expr {$vdd * $sw * (1 - $::gate::step)}]] V pass"
+        }
+    }
+}

@@ -82,7 +82,7 @@ proc phase2_jobs {} {
     # broken answer its energy budget must fail; `--job handout:LAB` runs them all)
     lappend jobs handout handout:nand2 handout:tie handout:tspc_dff:extra_fingers.mag
     # every grading gate just past and just inside its limit (tests/gates.tcl)
-    lappend jobs gates:budgets gates:views gates:maxcap gates:reference gates:handout
+    lappend jobs gates:budgets gates:function gates:views gates:maxcap gates:reference gates:handout
     foreach lab [::hv::lab_names] {
         lappend jobs flow:$lab
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }

@@ -148,7 +148,7 @@ does not show the limit is where it is stated. Each gate is one proc where the m
 meets its limit, the one the grader calls: `::hv::within_budgets` (with `lab_budgets`: a cell
 lab's tpd and energy per transition, a clocked cell's and the pulse pair's energy per cycle at
 0% and 50%, a block's worst-case delay and energy), `::hv::hold_verdict`, `::hv::margin_verdict`,
-`compare_views` and `lib_difference` (lib/check/views.tcl), `figures_difference`
+`sim_verdict` (lib/check/sim.tcl), `compare_views` and `lib_difference` (lib/check/views.tcl), `figures_difference`
 (lib/hulvet/reference.tcl), `measured_max_cap` (lib/check/lib.tcl). The jobs take the
 reference's own measured figures (the keyed runs of make test's phase 1, or the committed
 tables) and move the limit so that the figure sits 1.5% past it, which must FAIL, and 1.5%
@@ -161,6 +161,10 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
   against 1 us at ss, one step of its sweep (10 ... 100000 ns): held at 1000 ns passes, at 100 ns
   or never fails; the pulse pair's width at ss against 1.5 x the narrowest write pulse and its
   peak against 90% of VDD, each moved 1.5% either way.
+- `gates:function`: the function check's band (`sim_verdict`: every output within the bench's
+  `swing` of its rail at the end of every vector), on the settled values of one ngspice run of
+  nand2's reference (band 10%) and tg_mux's (a TG output, 5%): a 1 and a 0 moved 1.5% past the
+  band's edge fail, 1.5% inside pass. The band is each lab's own number (bench.tcl), read from it.
 - `gates:handout`, the whole path once: a hand-out of nand2 whose `reference.tcl` is moved, and
   `hulvet check nand2` of the reference answer there: energy 1.5% past its budget, then tpd, fails
   the energy and delay step alone (80/100); both 1.5% inside, 100/100.
