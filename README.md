@@ -189,6 +189,11 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
   compare capacitance fuzzily in farads: 19.07 fF passed a limit of 18.5 fF); block/sta.tcl
   now counts the violations of the full report, where every negative slack is marked.
 
+What they cost (CPU s, user + sys with the tools, `tclsh tests/run.tcl --job NAME` after phase 1,
+load 4-8 on 8 cores): gates:budgets 1.7, gates:function 0.9, gates:views 2.6, gates:maxcap 0.1,
+gates:reference 0.1, gates:handout 23.7 (three checks of nand2), gates:signoff 1.4 (inside the
+block job).
+
 A student's own answer is measured by a full run (ccs4: about 300 CPU s); moving the answer
 instead of the limit would cost one such run per case, so the cases meet the limit at the
 grader's proc, with the reference's figure as the answer's, and go through `hulvet check`
