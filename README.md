@@ -194,6 +194,12 @@ load 4-8 on 8 cores): gates:budgets 1.7, gates:function 0.9, gates:views 2.6, ga
 gates:reference 0.1, gates:handout 23.7 (three checks of nand2), gates:signoff 1.4 (inside the
 block job).
 
+Not shown at their edge: the function band of the clocked benches (Q within 10% of a rail,
+inside lib/check/seqsim.tcl's `seq_measure`) and of the block labs (`slice_fn_verdict`, 5%):
+their settled values come only from a whole run of the bench (a flop's about 30 CPU s, ccs4's
+130 per corner), which make test cannot afford once more per case; the chain job's 10% between
+OpenSTA and ngspice (a library check, not a grade) has no case at its edge either.
+
 A student's own answer is measured by a full run (ccs4: about 300 CPU s); moving the answer
 instead of the limit would cost one such run per case, so the cases meet the limit at the
 grader's proc, with the reference's figure as the answer's, and go through `hulvet check`
