@@ -19,30 +19,33 @@ proc ::hv::geometric {lo hi n} {
     lmap i [lrange {0 1 2 3 4 5 6 7 8 9} 0 $n-1] { format %.5g [expr {$lo * pow($r, $i)}] }
 }
 
-# Arcs {in out sense k}: k = a vector (other inputs) that lets in toggle out.
+# Arcs {in out sense k}: one per input state k (the other inputs' values, in's
+# own bit 0) in which in toggles out, each with its own sense. Every such state
+# is measured and written as a timing group of its own: a table of one state
+# only was up to 5x faster than the others (a mux's S with A0=0, A1=1).
 proc ::hv::arcs {truth} {
     lassign $truth ins outs rows
     set arcs {}
     foreach in $ins {
         set b [lsearch $ins $in]
         foreach out $outs {
-            set senses {}; set first ""
             foreach {k want} $rows {
                 if {($k >> $b) & 1} continue
                 set v0 [dict get $want $out]; set v1 [dict get [dict get $rows [expr {$k | (1 << $b)}]] $out]
                 if {$v0 eq $v1} continue
-                lappend senses [expr {$v1 eq "1" ? "positive_unate" : "negative_unate"}]
-                if {$first eq ""} { set first $k }
+                lappend arcs [list $in $out [expr {$v1 eq "1" ? "positive_unate" : "negative_unate"}] $k]
             }
-            set senses [lsort -unique $senses]
-            if {![llength $senses]} continue
-            lappend arcs [list $in $out [expr {[llength $senses] > 1 ? "non_unate" : [lindex $senses 0]}] $first]
         }
     }
     return $arcs
 }
 
-# One circuit per arc: its instance with its own supply, input ramp and load,
+# Input state k as a Liberty condition ("A&!B"), the pin skip left out.
+proc ::hv::state_expr {ins k {skip ""}} {
+    join [lmap p $ins {expr {$p eq $skip ? [continue] : (($k >> [lsearch $ins $p]) & 1) ? $p : "!$p"}}] &
+}
+
+# One circuit per arc and input state: its instance with its own supply, input ramp and load,
 # driven by the parameters sl and cl; a .control loop walks the 7 x 7 (slew,
 # load) points with alterparam. The arcs are circuits of one session (the
 # models load once), each its own transient: in one shared transient every
@@ -174,8 +177,8 @@ proc ::hv::lib_values {res key a vdd scale {offset {}}} {
     return "values([join $rows ", \\\n                        "]);"
 }
 
-# max_capacitance of an output: the load at which its slowest edge (any arc,
-# driven by the sharpest input slew, so the figure is the cell's own drive)
+# max_capacitance of an output: the load at which its slowest edge (any arc and
+# input state, driven by the sharpest input slew, so the figure is the cell's own drive)
 # reaches max_transition, by linear interpolation in the
 # table. An output with no arc (tie), or whose edges stay faster at an extra
 # corner, keeps the table's top load.
@@ -261,7 +264,7 @@ proc ::hv::characterize_run {dir cell vfile corner maxcap} {
     foreach {k want} $rows {
         set lk [expr {abs([dict get $res lk_l$k]) * $vdd * 1e9}]
         lappend leaks $lk
-        append L "        leakage_power () {\n            value : [format %.6g $lk];\n            when : \"[join [lmap p $ins {expr {(($k >> [lsearch $ins $p]) & 1) ? $p : "!$p"}}] &]\";\n        }\n"
+        append L "        leakage_power () {\n            value : [format %.6g $lk];\n            when : \"[state_expr $ins $k]\";\n        }\n"
     }
     append L "        cell_leakage_power : [format %.6g [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]];\n"
     foreach {pg type} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
@@ -287,11 +290,16 @@ proc ::hv::characterize_run {dir cell vfile corner maxcap} {
                 set up [expr {[dict get [dict get $rows [expr {$k | (1 << $b)}]] $out] eq "1"}]
                 # measurement 1 follows the input's rise, 2 its fall
                 lassign [expr {$up ? {1 2} : {2 1}}] r f
-                append L "            timing () {\n                related_pin : \"$in\";\n                timing_sense : $sense;\n"
+                # an arc with several input states: one group per state, when naming it
+                set when ""
+                if {[llength [lsearch -all -index 0 [lsearch -all -inline -index 1 $arcs $out] $in]] > 1} {
+                    set when "                when : \"[state_expr $ins $k $in]\";\n"
+                }
+                append L "            timing () {\n                related_pin : \"$in\";\n                timing_sense : $sense;\n$when"
                 foreach {grp key} [list cell_rise d$r rise_transition s$r cell_fall d$f fall_transition s$f] {
                     append L "                $grp (\"del_7x7\") {\n                    $idx1\n                    $idx2\n                    [lib_values $res $key $a $vdd 1e9]\n                }\n"
                 }
-                append L "            }\n            internal_power () {\n                related_pin : \"$in\";\n"
+                append L "            }\n            internal_power () {\n                related_pin : \"$in\";\n$when"
                 foreach {grp key} [list rise_power q$r fall_power q$f] {
                     append L "                $grp (\"pwr_7x7\") {\n                    $idx1\n                    $idx2\n                    [lib_values $res $key $a $vdd [expr {-$vdd * 1e12}] $half]\n                }\n"
                 }

@@ -2,8 +2,9 @@
 #   LEF and Verilog: identical text.  Liberty: identical text apart from numbers,
 #   and every number within the tolerance of its quantity (::hv::view_tolerance),
 #   entry by entry (no table-wide allowance); and one arc (the first cell_rise at
-#   input slew 0.1225 ns, load index 4) re-simulated within 10% of the committed
-#   table, named on its own so a hand-edited delay is reported as such.
+#   input slew 0.1225 ns, load index 4, in each of its input states' timing groups)
+#   re-simulated within 10% of the committed table, named on its own so a
+#   hand-edited delay is reported as such.
 # Alone: tclsh lib/check/views.tcl CELL
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 
@@ -53,10 +54,20 @@ proc ::hv::lib_difference {a b} {
 }
 proc ::hv::same_numbers {a b} { expr {[lib_difference $a $b] eq ""} }
 
-proc ::hv::first_arc_value {libtext} {
-    if {![regexp {cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $libtext -> vals]} { return "" }
-    set rows [regexp -all -inline {"[^"]*"} $vals]
-    lindex [split [string trim [lindex $rows 3] \"] ,] 3
+# The first arc's cell_rise at input slew 0.1225 ns, load index 4: one value per
+# timing group of that arc (one group per input state that lets it switch).
+proc ::hv::first_arc_values {libtext} {
+    set first ""; set vals {}
+    foreach {- p rel table} [regexp -all -inline {pin \("(\w+)"\)|related_pin : "(\w+)";|cell_rise \("del_7x7"\) \{[^\}]*?values\(([^;]*)\);} $libtext] {
+        if {$p ne ""} { set pin $p }
+        if {$rel ne ""} { set arc [list $pin $rel] }
+        if {$table eq ""} continue
+        if {$first eq ""} { set first $arc }
+        if {$arc ne $first} continue
+        set rows [regexp -all -inline {"[^"]*"} $table]
+        lappend vals [string trim [lindex [split [string trim [lindex $rows 3] \"] ,] 3]]
+    }
+    return $vals
 }
 
 proc ::hv::check_views {cell} {
@@ -78,11 +89,12 @@ proc ::hv::compare_views {src fresh} {
         if {![file exists $src/$f]} { lappend bad "$f is not committed (make views)"; continue }
         set a [slurp $src/$f]; set b [slurp $fresh/$f]
         if {[string match *.lib $f]} {
-            set ca [first_arc_value $a]; set cb [first_arc_value $b]
-            if {$ca eq "" && $cb eq ""} {
-                # no timing arc (tie): nothing to re-simulate
-            } elseif {$ca eq "" || $cb eq "" || abs($ca - $cb) > 0.1 * abs($cb)} {
-                lappend bad "$f: the re-simulated arc gives $cb ns, the committed table says $ca ns (more than 10% apart)"
+            # every input state of the first arc (no timing arc, a tie: nothing to re-simulate)
+            set ca [first_arc_values $a]; set cb [first_arc_values $b]
+            set apart [expr {[llength $ca] != [llength $cb]}]
+            foreach x $ca y $cb { if {!$apart && abs($x - $y) > 0.1 * abs($y)} { set apart 1 } }
+            if {$apart} {
+                lappend bad "$f: the re-simulated arc gives [join $cb /] ns, the committed table says [join $ca /] ns (more than 10% apart)"
             }
             set why [lib_difference $a $b]
             if {$why ne ""} { lappend bad "$f differs from a fresh regeneration: $why (make views)" }

@@ -21,7 +21,8 @@ proc ::hv::at_load {loads vals} {
     lindex $vals end
 }
 proc ::hv::specify_from_lib {libfile} {
-    set lines {}
+    # each arc (in, out) once: the largest delay over its timing groups (one per input state)
+    set worst [dict create]
     set out ""; set in ""; set sense ""; set group ""; set d {}
     foreach line [split [slurp $libfile] \n] {
         set line [string trim $line]
@@ -34,10 +35,18 @@ proc ::hv::specify_from_lib {libfile} {
         if {[regexp {^(?:values\()?"([^"]*)"} $line -> vals] && $group in {cell_rise cell_fall}} {
             if {[incr row] == 3} { lappend d [format %.4f [at_load $loads [split [string map {" " ""} $vals] ,]]] }
             if {[llength $d] == 2 && $group eq "cell_fall"} {
-                lappend lines "        ($in [expr {$sense eq "non_unate" ? "*>" : "=>"}] $out) = ([join $d {, }]);"
+                set arc [list $in $out]
+                lassign [expr {[dict exists $worst $arc] ? [dict get $worst $arc] : [list $d {}]}] w senses
+                dict set worst $arc [list [lmap a $w b $d {expr {max($a, $b)}}] [lsort -unique [concat $senses $sense]]]
                 set d {}
             }
         }
+    }
+    set lines {}
+    dict for {arc v} $worst {
+        lassign $arc in out; lassign $v w senses
+        set star [expr {[llength $senses] > 1 || $senses eq "non_unate"}]
+        lappend lines "        ($in [expr {$star ? "*>" : "=>"}] $out) = ([join [lmap x $w {format %.4f $x}] {, }]);"
     }
     join $lines \n
 }
