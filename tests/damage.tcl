@@ -121,12 +121,35 @@ proc damage_lefpin {text pin} {
 }
 
 # 6. a Liberty delay halved: the first cell_rise table
-proc damage_libdelay {text} {
-    set i [string first "cell_rise" $text]
-    if {$i < 0} { error "no cell_rise" }
+proc damage_libdelay {text} { damage_libscale $text 0 cell_rise 0.5 }
+
+# every value of the first TABLE (cell_rise, cell_fall, ...) at or after index FROM scaled by FACTOR
+proc damage_libscale {text from table factor} {
+    set i [string first "$table (" $text $from]
+    if {$i < 0} { error "no $table" }
     set j [string first "values(" $text $i]
     set k [string first ");" $text $j]
     set vals [string range $text $j $k]
-    regsub -all {[0-9]*\.[0-9]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {&/2}]]} half
-    string replace $text $j $k [subst -nobackslashes -novariables $half]
+    regsub -all {[0-9]*\.[0-9]+(?:e-?[0-9]+)?} $vals "\[format %.6g \[expr {&*$factor}\]\]" scaled
+    string replace $text $j $k [subst -nobackslashes -novariables $scaled]
+}
+
+# 7. the timing groups of one arc (one per input state) collapsed into the first,
+# its when dropped: one state's table standing for every state
+proc damage_collapse_states {text rel} {
+    set head "            timing () \{\n                related_pin : \"$rel\";\n"
+    set tail "\n            \}\n"
+    set n 0; set i 0
+    while {[set i [string first $head $text $i]] >= 0} {
+        set j [expr {[string first $tail $text $i] + [string length $tail] - 1}]
+        if {[incr n] == 1} {
+            regsub {\n\s*when : "[^"]*";} [string range $text $i $j] {} group
+        } else {
+            set group ""
+        }
+        set text [string replace $text $i $j $group]
+        incr i [string length $group]
+    }
+    if {$n < 2} { error "$rel has $n timing groups: nothing to collapse" }
+    return $text
 }

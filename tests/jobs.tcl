@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
+    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -613,6 +613,45 @@ proc run_job {job} {
                 expect {$damaged ne $lib} "the damage changed nothing"
                 set why [::hv::lib_difference $damaged $lib]
                 expect {[string match "cell_fall *" $why]} "a cell_fall entry 1% off passed: '$why'"
+            }]
+        }
+        lib-states {
+            source [file join $::root lib check libstates.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "Liberty input states: the issue's case points (../shared/cases/c-lib-states) are not more than 10% faster in the table than measured, and every input state of every arc in every logic cell's committed Liberty is held by one timing group with its when and sense; an arc's groups collapsed into one and a table cut below 0.9 x a measured point are each caught" {
+                set rows [::ls::read_points $::ls::points_default]
+                lassign [::ls::check_points $::root $rows] bad lines
+                foreach l $lines { puts "     $l" }
+                expect {![llength $bad]} [join $bad \n]
+                set d [::hv::build_dir test libstates]
+                file delete -force $d; file mkdir $d
+                lassign [::ls::check_all $d] bad n
+                expect {![llength $bad]} [join $bad \n]
+                puts "     $n Liberty files of logic cells: every input state of every arc held by one timing group"
+                # damaged copies (the committed files are never touched): the first row's
+                # arc collapsed into one group without when, as the old writer wrote it;
+                # and the table of the group timing that row's state cut to 0.8 x measured
+                lassign [lindex $rows 0] lib rel out others edge slew load table measured
+                lassign [::ls::check_point $::root [lindex $rows 0]] ok text value when sense
+                set cell [lindex [file split $lib] end-1]
+                set lt [::hv::slurp [file join $::root $lib]]
+                set from [string first "pin (\"$out\")" $lt]
+                set collapsed [string replace $lt $from end [damage_collapse_states [string range $lt $from end] $rel]]
+                set head "related_pin : \"$rel\";\n                timing_sense : $sense;\n[expr {$when eq "" ? "" : "                when : \"$when\";\n"}]"
+                set at [string first $head $lt $from]
+                expect {$at >= 0} "$lib holds no timing group '$head'"
+                set cut [damage_libscale $lt $at $table [expr {0.8 * $measured / $value}]]
+                foreach {what damaged by} [list "$rel -> $out collapsed into one group" $collapsed states "$table of $rel -> $out with $others cut to 0.8 x measured" $cut points] {
+                    set root [file join $d [string map {" " _ ">" "" "." _} $what]]
+                    file mkdir [file dirname [file join $root $lib]]
+                    ::hv::spit [file join $root $lib] $damaged
+                    lassign [::ls::check_points $root [list [lindex $rows 0]]] bad
+                    lassign [::ls::states [file join [::hv::cells_dir] $cell $cell.v] $cell $d] ins st
+                    set bad2 [::ls::check_states [file join $root $lib] $cell $ins $st]
+                    set found [expr {$by eq "states" ? $bad2 : $bad}]
+                    expect {[llength $found]} "$what in $lib was not caught by the $by check"
+                    puts "     $what: caught by the $by check ([lindex $found 0])"
+                }
             }]
         }
         energy-supplies {

@@ -12,7 +12,7 @@ module hu_a21oi_1 (Y, A1, A2, B1);
         // BEGIN generated delays
         (A1 => Y) = (0.1921, 0.0852);
         (A2 => Y) = (0.2272, 0.0894);
-        (B1 => Y) = (0.1355, 0.0542);        // END generated delays
+        (B1 => Y) = (0.2048, 0.0548);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -11,10 +11,10 @@ module hu_a22oi_1 (Y, A1, A2, B1, B2);
     nor (Y, a, b);
     specify
         // BEGIN generated delays
-        (A1 => Y) = (0.1751, 0.0986);
-        (A2 => Y) = (0.2013, 0.1037);
-        (B1 => Y) = (0.1396, 0.0763);
-        (B2 => Y) = (0.1659, 0.0821);
+        (A1 => Y) = (0.2442, 0.0986);
+        (A2 => Y) = (0.2717, 0.1037);
+        (B1 => Y) = (0.2115, 0.0772);
+        (B2 => Y) = (0.2377, 0.0830);
         // END generated delays
     endspecify
 endmodule

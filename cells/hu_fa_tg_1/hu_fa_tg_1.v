@@ -13,12 +13,12 @@ module hu_fa_tg_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     specify
         // BEGIN generated delays
-        (A *> SUM) = (0.3866, 0.2481);
-        (B *> SUM) = (0.2394, 0.1911);
-        (CIN *> SUM) = (0.0500, 0.0491);
-        (A => COUT) = (0.2333, 0.0485);
+        (A *> SUM) = (0.3866, 0.3182);
+        (B *> SUM) = (0.4434, 0.3763);
+        (CIN *> SUM) = (0.1817, 0.1082);
+        (A => COUT) = (0.2333, 0.2483);
         (B => COUT) = (0.2602, 0.3311);
-        (CIN => COUT) = (0.0490, 0.0490);
+        (CIN => COUT) = (0.0498, 0.0490);
         // END generated delays
     endspecify
 endmodule

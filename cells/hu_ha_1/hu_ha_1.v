@@ -11,8 +11,8 @@ module hu_ha_1 (COUT, SUM, A, B);
         // BEGIN generated delays
         (A => COUT) = (0.1770, 0.1668);
         (B => COUT) = (0.1710, 0.1518);
-        (A *> SUM) = (0.1509, 0.1800);
-        (B *> SUM) = (0.1656, 0.1979);        // END generated delays
+        (A *> SUM) = (0.2805, 0.2343);
+        (B *> SUM) = (0.2595, 0.2289);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

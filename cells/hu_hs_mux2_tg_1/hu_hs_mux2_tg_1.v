@@ -11,7 +11,7 @@ module hu_hs_mux2_tg_1 (X, A0, A1, S);
         // BEGIN generated delays
         (A0 => X) = (0.0496, 0.0509);
         (A1 => X) = (0.0545, 0.0480);
-        (S *> X) = (0.1169, 0.0583);
+        (S *> X) = (0.1169, 0.1154);
         // END generated delays
     endspecify
 endmodule

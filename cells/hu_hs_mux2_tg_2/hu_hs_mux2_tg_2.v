@@ -11,7 +11,7 @@ module hu_hs_mux2_tg_2 (X, A0, A1, S);
         // BEGIN generated delays
         (A0 => X) = (0.0337, 0.0430);
         (A1 => X) = (0.0424, 0.0387);
-        (S *> X) = (0.0963, 0.0497);
+        (S *> X) = (0.0963, 0.1279);
         // END generated delays
     endspecify
 endmodule

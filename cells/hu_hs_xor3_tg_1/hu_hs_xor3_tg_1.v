@@ -9,9 +9,9 @@ module hu_hs_xor3_tg_1 (X, A, B, C);
     xor (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A *> X) = (0.3279, 0.1952);
-        (B *> X) = (0.1749, 0.1347);
-        (C *> X) = (0.1338, 0.1253);
+        (A *> X) = (0.3279, 0.2998);
+        (B *> X) = (0.3518, 0.3176);
+        (C *> X) = (0.1614, 0.1374);
         // END generated delays
     endspecify
 endmodule

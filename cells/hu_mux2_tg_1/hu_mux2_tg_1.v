@@ -9,9 +9,9 @@ module hu_mux2_tg_1 (X, A0, A1, S);
     assign X = S ? A1 : A0;
     specify
         // BEGIN generated delays
-        (A0 => X) = (0.0547, 0.0542);
+        (A0 => X) = (0.0548, 0.0542);
         (A1 => X) = (0.0615, 0.0510);
-        (S *> X) = (0.1448, 0.0586);
+        (S *> X) = (0.1448, 0.1355);
         // END generated delays
     endspecify
 endmodule

@@ -9,9 +9,9 @@ module hu_mux2_tg_2 (X, A0, A1, S);
     assign X = S ? A1 : A0;
     specify
         // BEGIN generated delays
-        (A0 => X) = (0.0363, 0.0461);
+        (A0 => X) = (0.0364, 0.0461);
         (A1 => X) = (0.0475, 0.0412);
-        (S *> X) = (0.1221, 0.0498);
+        (S *> X) = (0.1221, 0.1594);
         // END generated delays
     endspecify
 endmodule

@@ -12,7 +12,7 @@ module hu_o21ai_1 (Y, A1, A2, B1);
         // BEGIN generated delays
         (A1 => Y) = (0.2059, 0.0844);
         (A2 => Y) = (0.2221, 0.0959);
-        (B1 => Y) = (0.1029, 0.0731);        // END generated delays
+        (B1 => Y) = (0.1036, 0.0868);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -11,10 +11,10 @@ module hu_o22ai_1 (Y, A1, A2, B1, B2);
     nand (Y, a, b);
     specify
         // BEGIN generated delays
-        (A1 => Y) = (0.2291, 0.0935);
-        (A2 => Y) = (0.2464, 0.1058);
-        (B1 => Y) = (0.1785, 0.0761);
-        (B2 => Y) = (0.1964, 0.0885);
+        (A1 => Y) = (0.2431, 0.1077);
+        (A2 => Y) = (0.2605, 0.1170);
+        (B1 => Y) = (0.1796, 0.0905);
+        (B2 => Y) = (0.1971, 0.0998);
         // END generated delays
     endspecify
 endmodule

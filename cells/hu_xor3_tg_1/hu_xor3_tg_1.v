@@ -9,9 +9,9 @@ module hu_xor3_tg_1 (X, A, B, C);
     xor (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A *> X) = (0.3708, 0.2166);
-        (B *> X) = (0.1989, 0.1437);
-        (C *> X) = (0.1440, 0.1412);
+        (A *> X) = (0.3708, 0.3219);
+        (B *> X) = (0.4062, 0.3516);
+        (C *> X) = (0.1838, 0.1540);
         // END generated delays
     endspecify
 endmodule

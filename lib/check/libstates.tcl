@@ -162,7 +162,8 @@ proc ::ls::read_points {file} {
     return $rows
 }
 
-# One row against the Liberty under root: {ok text}.
+# One row against the Liberty under root: {ok text value when sense}, the last
+# three those of the group that times the row's state.
 proc ::ls::check_point {root row} {
     lassign $row lib rel out others edge slew load table measured
     set values [dict create]
@@ -171,20 +172,20 @@ proc ::ls::check_point {root row} {
     if {![file exists $f]} { return [list 0 "$lib: no such Liberty"] }
     # the input edge and the table's output edge ask for one sense
     set same [expr {($edge eq "rise") == ($table eq "cell_rise")}]
-    set best ""
+    set best ""; set which {}
     foreach g [timing_groups $f] {
         lassign $g cell pin related sense when tables
         if {$pin ne $out || $related ne $rel || ![dict exists $tables $table]} continue
         if {$sense eq (($same) ? "negative_unate" : "positive_unate")} continue
         if {![holds $when $values]} continue
         set v [expr {1e3 * [lookup [dict get $tables $table] $slew $load]}]
-        if {$best eq "" || $v > $best} { set best $v }
+        if {$best eq "" || $v > $best} { set best $v; set which [list $when $sense] }
     }
     set what "$lib $rel->$out $others $edge, $table at $slew ns / $load pF"
     if {$best eq ""} { return [list 0 "$what: no timing group holds that state"] }
     set ok [expr {$best >= 0.9 * $measured}]
     list $ok [format "%s: table %.1f ps, measured %.1f ps (%.2fx)%s" $what $best $measured [expr {$best / $measured}] \
-        [expr {$ok ? "" : ": more than 10% faster than the state it times"}]]
+        [expr {$ok ? "" : ": more than 10% faster than the state it times"}]] $best {*}$which
 }
 
 proc ::ls::check_points {root rows} {
