@@ -94,6 +94,7 @@ wall times are higher than CPU times):
 | `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 134.7 (223, loaded) |
 | characterization hu_nand2_1, tt | 22.8 | 4.0 |
 | characterization hu_fa_tg_1, tt (6 arcs) | 105 (with the trimmed models) | 62.5 (63.7) |
+| characterization, tt, CPU s: hu_nand2_1, hu_mux2_tg_1, hu_xor3_tg_1, hu_fa_tg_1 (issue 21: every input state of an arc its own circuit; two at a time, load 4-9) | 2.6, 6.0, 16.3, 50.5 (one state per arc) | 3.1, 11.9, 60.0, 138.5 (the logic cells' circuits 84 -> 155; hu_fa_tg_1 6 -> 18, hu_xor3_tg_1 3 -> 12) |
 | `hulvet check ccs4`, 2 cores | 327 s (issue 15) | 285 CPU, 468 wall under load (function tt 138, ss 119 CPU s: one transient of 512 / 384 steps on the R+C slice); now tt, ss (356 steps) and the worst case side by side, 8-9% fewer Newton iterations each: 617 s wall, 322 CPU at load 34 (before, same day: 799 s, 300 CPU at load 14) |
 | `hulvet check ccs16`, 2 cores (the reference) | | 102 CPU, 163 s wall under load (tt 11 steps 31, ss 6 steps 22, worst case 30 CPU s side by side) |
 

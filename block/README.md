@@ -133,6 +133,16 @@ input activity 3.29 pJ vs 2.71 pJ (OpenSTA report_power with each side's tt Libe
 routed SPEF: not SPICE, and the Liberty undercounts what our TG cells draw through their
 inputs). Gate-level simulation of our routed netlist: PASS 407 vectors.
 
+These figures and reports/block.md were measured with a Liberty of one input state per arc
+(before issue 21): a non-unate arc timed all four edge pairs with one state's tables, so a
+falling carry through a TG mux's S took the other state's 65.8 ps (143 ps in the carrying
+state A0=0, A1=1) and a rising one that state's 165 ps (106 ps). With one timing group per
+input state (lib/check/lib.tcl), OpenSTA on the same routed netlists (block/sta.tcl with
+HV_STA_CORNERS set to each library): ccs8 tt 1.684 -> 1.498 ns (the critical path moves from
+b[0] -> cout_n to a[0] -> cout_n), ss 2.813 -> 2.552 ns; radd8 min period tt 2.404 -> 2.245 ns,
+critical path at ss 4.161 -> 3.636 ns (clk -> sum_reg_5/D becomes clk -> cout_n). The report
+is not regenerated here (`make -f block/Makefile report`).
+
 Any RTL, as a new user would: /tmp/anyrtl/acc4.v (a 4-bit accumulator into 6 bits, not in
 the repo), `make -f block/Makefile all DESIGN=acc4 RTL=/tmp/anyrtl/acc4.v CLOCK=clk PERIOD=4`:
 23 cells from Yosys, 5 restoring buffers, 0 routing violations, Magic DRC 0, KLayout 0, LVS
