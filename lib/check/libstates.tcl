@@ -224,6 +224,7 @@ proc ::ls::check_states {file cell ins states} {
     set name [file tail $file]
     foreach g $tgs {
         if {[lindex $g 6] ne "combinational"} { lappend bad "$name: [lindex $g 2] -> [lindex $g 1] is a [lindex $g 6] group in a logic cell" }
+        if {![dict exists $states [list [lindex $g 2] [lindex $g 1]]]} { lappend bad "$name: a timing group [lindex $g 2] -> [lindex $g 1], not an input and output of $cell.v" }
     }
     dict for {arc st} $states {
         lassign $arc in out
