@@ -140,8 +140,12 @@ state A0=0, A1=1) and a rising one that state's 165 ps (106 ps). With one timing
 input state (lib/check/lib.tcl), OpenSTA on the same routed netlists (block/sta.tcl with
 HV_STA_CORNERS set to each library): ccs8 tt 1.684 -> 1.498 ns (the critical path moves from
 b[0] -> cout_n to a[0] -> cout_n), ss 2.813 -> 2.552 ns; radd8 min period tt 2.404 -> 2.245 ns,
-critical path at ss 4.161 -> 3.636 ns (clk -> sum_reg_5/D becomes clk -> cout_n). The report
-is not regenerated here (`make -f block/Makefile report`).
+critical path at ss 4.161 -> 3.636 ns (clk -> sum_reg_5/D becomes clk -> cout_n); adder16
+(a ripple of hu_fa_tg_1, whose A -> COUT fall with B=0, CIN=1 is 248 ps at 0.053 ns / 5 fF
+against the 48.5 ps of the one state kept before) tt 4.250 -> 4.521 ns, ss 6.890 -> 7.518 ns;
+counter min period tt 2.624 -> 2.760 ns, ss 4.127 -> 4.144 ns. Yosys and ABC map onto the new
+Liberty (ABC takes the worst of an arc's groups) and both synthesized designs route, pass LVS,
+STA and equivalence. The report is not regenerated here (`make -f block/Makefile report`).
 
 Any RTL, as a new user would: /tmp/anyrtl/acc4.v (a 4-bit accumulator into 6 bits, not in
 the repo), `make -f block/Makefile all DESIGN=acc4 RTL=/tmp/anyrtl/acc4.v CLOCK=clk PERIOD=4`:
