@@ -206,7 +206,7 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 
 | command | what it does |
 |---|---|
-| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge of any arc and input state reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF; an arc's largest over its timing groups). Each input state in which an input switches an output (from the Verilog truth table) is measured and written as its own `timing` and `internal_power` group, with `when` naming the other inputs' values and that state's own `timing_sense`, as the kit splits sky130_fd_sc_hd__mux2_1's S arc: hu_mux2_tg_1 S -> X is `when : "A0&!A1"` negative_unate and `"!A0&A1"` positive_unate (its falling X 143 ps at 0.053 ns / 6.3 fF, which the one table of the first state gave as 65.8 ps); hu_a21oi_1 B1 -> Y three negative_unate groups; an arc of one state (inverters, buffers, nand, nor, and, or) one group without `when`. OpenSTA and ABC time an arc by the largest of its groups (no group is faster than a state it times); OpenSTA's report_power weighs the groups' internal power alike. `tclsh lib/check/libstates.tcl` (make test's lib-states job) reads every committed Liberty with a parser of its own: each state of each arc is held by exactly one group, with its sense, and the measured points of `../shared/cases/c-lib-states/points.txt` are not more than 10% faster in the table |
+| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge of any arc and input state reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF; an arc's largest over its timing groups). Each input state in which an input switches an output (from the Verilog truth table) is measured and written as its own `timing` and `internal_power` group, with `when` naming the other inputs' values and that state's own `timing_sense`, as the kit splits sky130_fd_sc_hd__mux2_1's S arc: hu_mux2_tg_1 S -> X is `when : "A0&!A1"` negative_unate and `"!A0&A1"` positive_unate (its falling X 143 ps at 0.053 ns / 6.3 fF, which the one table of the first state gave as 65.8 ps); hu_a21oi_1 B1 -> Y three negative_unate groups; an arc of one state (inverters, buffers, nand, nor, and, or) one group without `when`. OpenSTA and ABC time an arc by the largest of its groups that gives the edge (no group is faster than a state it times); OpenSTA's report_power gives each internal_power group of an output its related pin's weight (it does not use an output group's `when`), as for the kit's split arcs. `tclsh lib/check/libstates.tcl` (make test's lib-states job) reads every committed Liberty with a parser of its own: each state of each arc is held by exactly one group, with its sense, and the measured points of `../shared/cases/c-lib-states/points.txt` are not more than 10% faster in the table |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table (in each of its input states' groups) |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, recovery and removal where there is a reset, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md`, `reports/speed.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first); and, last, `make datasheets` |

@@ -143,7 +143,8 @@ b[0] -> cout_n to a[0] -> cout_n), ss 2.813 -> 2.552 ns; radd8 min period tt 2.4
 critical path at ss 4.161 -> 3.636 ns (clk -> sum_reg_5/D becomes clk -> cout_n); adder16
 (a ripple of hu_fa_tg_1, whose A -> COUT fall with B=0, CIN=1 is 248 ps at 0.053 ns / 5 fF
 against the 48.5 ps of the one state kept before) tt 4.250 -> 4.521 ns, ss 6.890 -> 7.518 ns;
-counter min period tt 2.624 -> 2.760 ns, ss 4.127 -> 4.144 ns. Yosys and ABC map onto the new
+counter min period tt 2.624 -> 2.760 ns, ss 4.127 -> 4.144 ns. Energy per cycle (block/power.tcl,
+the same netlists): radd8 2.821 -> 2.797 pJ, counter 2.032 -> 2.059 pJ. Yosys and ABC map onto the new
 Liberty (ABC takes the worst of an arc's groups) and both synthesized designs route, pass LVS,
 STA and equivalence. The report is not regenerated here (`make -f block/Makefile report`).
 
