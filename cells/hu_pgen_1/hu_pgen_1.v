@@ -15,7 +15,7 @@ module hu_pgen_1 (P, CLK);
     end
     specify
         // BEGIN generated delays
-        (posedge CLK => (P +: 1'b1)) = (0.1371, 0.1371);
+        (posedge CLK => (P +: 1'b1)) = (0.1413, 0.1413);
         // END generated delays
     endspecify
 endmodule

@@ -14,7 +14,7 @@
 if {![namespace exists ::hv]} { source [file join [file dirname [file normalize [info script]]] .. .. lib hulvet base.tcl] }
 foreach f {bench lib ext} { source [file join $::hv::root lib check $f.tcl] }
 if {![llength [info procs ::hv::seq_pwl]]} { source [file join $::hv::root lib check seqlib.tcl] }
-if {![llength [info procs ::hv::at_load]]} { source [file join $::hv::root lib hulvet views.tcl] }
+if {![llength [info procs ::hv::specify_delay]]} { source [file join $::hv::root lib hulvet views.tcl] }
 
 # The library head both cells share (units, thresholds, templates).
 proc ::hv::pulse_lib_head {cell corner by} {
@@ -383,33 +383,18 @@ proc ::hv::write_views_pulse {cell into} {
     spit $into/$cell.v $v
 }
 
-# The specify lines from the tt Liberty: delays at the third slew and 5 fF
-# (as the other cells), the latch's setup/hold at the middle slews (>= 0).
+# The specify lines from the tt Liberty, each at its stated point (lib/hulvet/views.tcl).
 proc ::hv::pulse_specify {libfile cell} {
-    set lib [slurp $libfile]
     set lines {}
-    set tab {{chunk grp} {
-        if {![regexp "$grp \\(\"\\w+\"\\) \[\x7b\]\[^\x7d\]*?values\\((\[^;\]*)\\);" $chunk -> vals]} { return "" }
-        set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] { split [string map {" " "" \" ""} $r] , }]
-        regexp {index_2\("([^"]*)"\)} $chunk -> idx
-        ::hv::at_load [split [string map {" " ""} $idx] ,] [lindex $rows 2]
-    }}
     set con {}
-    foreach chunk [lrange [split [string map [list "timing () \x7b" \x01] $lib] \x01] 1 end] {
-        regexp {related_pin : "(\w+)";} $chunk -> rel
-        regexp {timing_type : (\w+);} $chunk -> type
+    foreach g [timing_groups [slurp $libfile]] {
+        lassign $g pin rel type sense chunk
+        set r [specify_delay $chunk cell_rise]
         switch $type {
-            rising_edge { lappend lines [format "        (posedge GATE => (Q +: D)) = (%.4f, %.4f);" [apply $tab $chunk cell_rise] [apply $tab $chunk cell_fall]] }
-            combinational { lappend lines [format "        (D => Q) = (%.4f, %.4f);" [apply $tab $chunk cell_rise] [apply $tab $chunk cell_fall]] }
-            combinational_rise { set r [apply $tab $chunk cell_rise]; lappend lines [format "        (posedge CLK => (P +: 1'b1)) = (%.4f, %.4f);" $r $r] }
-            setup_falling - hold_falling {
-                set v {}
-                foreach dir {rise fall} {
-                    regexp "${dir}_constraint \\(\"\\w+\"\\) \[\x7b\]\[^\x7d\]*?values\\((\[^;\]*)\\);" $chunk -> vals
-                    lappend v [lindex [split [string map {" " "" \" ""} [lindex [regexp -all -inline {"[^"]*"} $vals] 1]] ,] 1]
-                }
-                dict set con $type [format %.4f [expr {max(0.0, [tcl::mathfunc::max {*}$v])}]]
-            }
+            rising_edge { lappend lines "        (posedge GATE => (Q +: D)) = ($r, [specify_delay $chunk cell_fall]);" }
+            combinational { lappend lines "        (D => Q) = ($r, [specify_delay $chunk cell_fall]);" }
+            combinational_rise { lappend lines "        (posedge CLK => (P +: 1'b1)) = ($r, $r);" }
+            setup_falling - hold_falling { dict set con $type [specify_limit $chunk] }
         }
     }
     if {[dict exists $con setup_falling]} {

@@ -477,42 +477,21 @@ proc ::hv::characterize_seq_run {dir cell corner maxcap} {
 }
 
 # The specify block of a flop from its tt Liberty: CLK -> Q (and the clear arc)
-# at the third slew and 5 fF, setup/hold (recovery/removal) at the middle
-# clock and data slews. A negative constraint is written as 0 (Icarus and most
-# simulators reject negative limits without extra flags).
+# and setup/hold (recovery/removal), each at its stated point (lib/hulvet/views.tcl).
 proc ::hv::seq_specify {libfile cell} {
     lassign [seq_pins $cell] clk d q rst
-    # one chunk per timing group: {related_pin timing_type text}
-    set groups {}
-    foreach chunk [lrange [split [string map [list "timing () \x7b" \x01] [slurp $libfile]] \x01] 1 end] {
-        regexp {related_pin : "(\w+)";} $chunk -> rel
-        regexp {timing_type : (\w+);} $chunk -> type
-        lappend groups [list $rel $type $chunk]
-    }
-    # a table's value: row `row` of its values, at load 5 fF (delays) or column `col`
-    set table {{chunk grp row col} {
-        if {![regexp "$grp \\(\"\\w+\"\\) \[\x7b\]\[^\x7d\]*?values\\((\[^;\]*)\\);" $chunk -> vals]} { return "" }
-        set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] { split [string map {" " "" \" ""} $r] , }]
-        if {$col ne ""} { return [lindex $rows $row $col] }
-        regexp {index_2\("([^"]*)"\)} $chunk -> idx
-        ::hv::at_load [split [string map {" " ""} $idx] ,] [lindex $rows $row]
-    }}
     set lines {}
-    foreach g $groups {
-        lassign $g rel type chunk
+    foreach g [timing_groups [slurp $libfile]] {
+        lassign $g pin rel type sense chunk
         switch $type {
             rising_edge {
-                lappend lines [format "        (posedge %s => (%s +: %s)) = (%.4f, %.4f);" $clk $q $d \
-                    [apply $table $chunk cell_rise 2 ""] [apply $table $chunk cell_fall 2 ""]]
+                lappend lines "        (posedge $clk => ($q +: $d)) = ([specify_delay $chunk cell_rise], [specify_delay $chunk cell_fall]);"
             }
             clear {
-                set f [apply $table $chunk cell_fall 2 ""]
-                lappend lines [format "        (negedge %s => (%s +: 1'b0)) = (%.4f, %.4f);" $rst $q $f $f]
+                set f [specify_delay $chunk cell_fall]
+                lappend lines "        (negedge $rst => ($q +: 1'b0)) = ($f, $f);"
             }
-            setup_rising - hold_rising - recovery_rising - removal_rising {
-                set v [lmap dir {rise fall} { apply $table $chunk ${dir}_constraint 1 1 }]
-                dict set con $type [format %.4f [expr {max(0.0, [tcl::mathfunc::max {*}[lsearch -all -inline -not $v {}]])}]]
-            }
+            setup_rising - hold_rising - recovery_rising - removal_rising { dict set con $type [specify_limit $chunk] }
         }
     }
     lappend lines "        \$setuphold(posedge $clk, $d, [dict get $con setup_rising], [dict get $con hold_rising]);"

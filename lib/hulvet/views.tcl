@@ -9,35 +9,100 @@ source [file join $::hv::root lib check ext.tcl]
 source [file join $::hv::root lib check lib.tcl]
 source [file join $::hv::root lib check seqlib.tcl]
 
-# Specify delays (rise, fall) of each arc at a stated point of the tt table:
-# input slew 0.053 ns (the third slew), load 5 fF (interpolated linearly
-# between the two loads of the cell's own index around it).
-namespace eval ::hv { variable specify_load_pf 0.005 }
-proc ::hv::at_load {loads vals} {
-    set c $::hv::specify_load_pf
-    foreach l0 [lrange $loads 0 end-1] l1 [lrange $loads 1 end] v0 [lrange $vals 0 end-1] v1 [lrange $vals 1 end] {
-        if {$c <= $l1} { return [expr {$v0 + ($c - $l0) / ($l1 - $l0) * ($v1 - $v0)}] }
-    }
-    lindex $vals end
+# The specify block is read off the tt Liberty at stated points:
+#   delays at 0.053 ns input slew and 5 fF, constraints at 0.1225 ns clock and
+#   0.6507 ns data slew; each table interpolated bilinearly (linear in each index
+#   between its two entries around the point, the end segment beyond an end), so a
+#   table whose index lacks the point (hu_pgen_1's slews) is read where stated.
+namespace eval ::hv {
+    variable specify_load_pf 0.005
+    variable specify_slew_ns 0.053
+    variable specify_constraint_point {0.1225 0.6507}
 }
+# vals over the ascending index idx, linear at x
+proc ::hv::interp1 {idx x vals} {
+    set i 0
+    while {$i < [llength $idx] - 2 && $x > [lindex $idx $i+1]} { incr i }
+    lassign [lrange $idx $i $i+1] x0 x1
+    lassign [lrange $vals $i $i+1] v0 v1
+    # on an entry, its own value (a printed 0.01875 must not become 0.018750000000000003)
+    if {$x == $x0} { return $v0 } elseif {$x == $x1} { return $v1 }
+    expr {$v0 + ($x - $x0) / ($x1 - $x0) * ($v1 - $v0)}
+}
+# A 2-D table (rows over idx1, columns over idx2) at the point (x, y).
+proc ::hv::interp2 {idx1 idx2 rows x y} {
+    set col {}
+    foreach r $rows { lappend col [interp1 $idx2 $y $r] }
+    interp1 $idx1 $x $col
+}
+# The table GRP of a Liberty chunk (one timing group) at the point (x, y), or ""
+# if the chunk has no such table.
+proc ::hv::table_at {chunk grp x y} {
+    if {![regexp "$grp \\(\"\\w+\"\\) \[\x7b\](\[^\x7d\]*)" $chunk -> body]} { return "" }
+    set t {}
+    foreach key {index_1 index_2 values} {
+        regexp "$key\\((\[^;\]*)\\);" $body -> list
+        dict set t $key [lmap r [regexp -all -inline {"[^"]*"} $list] { split [string map {" " "" \" ""} $r] , }]
+    }
+    interp2 [lindex [dict get $t index_1] 0] [lindex [dict get $t index_2] 0] [dict get $t values] $x $y
+}
+# The timing groups of a Liberty text, in order: {pin related_pin timing_type sense chunk},
+# pin being the pin whose group holds the timing group.
+proc ::hv::timing_groups {text} {
+    set out {}
+    set pin ""
+    set chunks [split [string map [list "timing () \x7b" \x01] $text] \x01]
+    foreach {- p} [regexp -all -inline {pin \("(\w+)"\)} [lindex $chunks 0]] { set pin $p }
+    foreach chunk [lrange $chunks 1 end] {
+        set type combinational; set sense ""
+        regexp {related_pin : "(\w+)";} $chunk -> rel
+        regexp {timing_type : (\w+);} $chunk -> type
+        regexp {timing_sense : (\w+);} $chunk -> sense
+        lappend out [list $pin $rel $type $sense $chunk]
+        # the chunk runs on to the next timing group, past any pin header between
+        foreach {- p} [regexp -all -inline {pin \("(\w+)"\)} $chunk] { set pin $p }
+    }
+    return $out
+}
+# A delay table at the specify point (ns, 4 decimals as written).
+proc ::hv::specify_delay {chunk grp} {
+    set v [table_at $chunk $grp $::hv::specify_slew_ns $::hv::specify_load_pf]
+    if {$v eq ""} { return "" }
+    format %.4f $v
+}
+# A constraint's specify limit: the worse of its rise and fall tables at the
+# stated point, never negative (Icarus and most simulators reject negative
+# limits without extra flags).
+proc ::hv::specify_limit {chunk} {
+    lassign $::hv::specify_constraint_point x y
+    set v [lmap dir {rise fall} { table_at $chunk ${dir}_constraint $x $y }]
+    format %.4f [expr {max(0.0, [tcl::mathfunc::max {*}[lsearch -all -inline -not $v {}]])}]
+}
+
+# The specify lines of a logic cell: one per arc (IN => OUT), rise and fall each
+# the LARGEST over the arc's timing groups (one per input state where the
+# Liberty splits an arc by `when`); `*>` where a group is non_unate or the
+# groups' senses differ.
 proc ::hv::specify_from_lib {libfile} {
-    set lines {}
-    set out ""; set in ""; set sense ""; set group ""; set d {}
-    foreach line [split [slurp $libfile] \n] {
-        set line [string trim $line]
-        if {[regexp {^pin \("(\w+)"\)} $line -> p]} { set pin $p }
-        if {[regexp {^direction : output;} $line]} { set out $pin }
-        if {[regexp {^related_pin : "(\w+)";} $line -> in]} { set d {} }
-        if {[regexp {^timing_sense : (\w+);} $line -> sense]} {}
-        if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) } $line -> group]} { set row 0 }
-        if {[regexp {^index_2\("([^"]*)"\)} $line -> idx]} { set loads [split [string map {" " ""} $idx] ,] }
-        if {[regexp {^(?:values\()?"([^"]*)"} $line -> vals] && $group in {cell_rise cell_fall}} {
-            if {[incr row] == 3} { lappend d [format %.4f [at_load $loads [split [string map {" " ""} $vals] ,]]] }
-            if {[llength $d] == 2 && $group eq "cell_fall"} {
-                lappend lines "        ($in [expr {$sense eq "non_unate" ? "*>" : "=>"}] $out) = ([join $d {, }]);"
-                set d {}
-            }
+    set arcs [dict create]
+    foreach g [timing_groups [slurp $libfile]] {
+        lassign $g out in type sense chunk
+        set key [list $in $out]
+        set a [expr {[dict exists $arcs $key] ? [dict get $arcs $key] : {senses {} cell_rise {} cell_fall {}}}]
+        dict lappend a senses $sense
+        foreach grp {cell_rise cell_fall} {
+            set v [table_at $chunk $grp $::hv::specify_slew_ns $::hv::specify_load_pf]
+            if {$v ne ""} { dict lappend a $grp $v }
         }
+        dict set arcs $key $a
+    }
+    set lines {}
+    dict for {key a} $arcs {
+        lassign $key in out
+        set senses [lsort -unique [dict get $a senses]]
+        set op [expr {[llength $senses] == 1 && $senses ne "non_unate" ? "=>" : "*>"}]
+        set d [lmap grp {cell_rise cell_fall} { format %.4f [tcl::mathfunc::max {*}[dict get $a $grp]] }]
+        lappend lines "        ($in $op $out) = ([join $d {, }]);"
     }
     join $lines \n
 }
