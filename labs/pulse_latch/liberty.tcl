@@ -153,8 +153,10 @@ proc ::hv::latch_deck_bisect {net cell vdd {window 1.0}} {
                 # setup: D reaches its new value p before GATE's fall; Q must keep it
                 apply $add $k $gp [list 0 $d0 "$f50-p$k-0.5*$dr" $d0 "$f50-p$k+0.5*$dr" $d1] $want setup_${dir}_${ci}_$di -$span $span
                 incr k
-                # hold: D leaves the value the open latch took p after GATE's fall; Q keeps it
-                apply $add $k $gp [list 0 $d1 "$f50+p$k-0.5*$dr" $d1 "$f50+p$k+0.5*$dr" $d0] $want hold_${dir}_${ci}_$di -$span $span
+                # hold: D leaves the value the open latch took p after GATE's fall; Q keeps it.
+                # The table is named by D's own edge (a rise_constraint: D rises), so D
+                # holds d0 and moves to d1, and Q keeps d0
+                apply $add $k $gp [list 0 $d0 "$f50+p$k-0.5*$dr" $d0 "$f50+p$k+0.5*$dr" $d1] [expr {1 - $want}] hold_${dir}_${ci}_$di -$span $span
                 incr k
             }
         }
