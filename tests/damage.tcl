@@ -130,3 +130,57 @@ proc damage_libdelay {text} {
     regsub -all {[0-9]*\.[0-9]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {&/2}]]} half
     string replace $text $j $k [subst -nobackslashes -novariables $half]
 }
+
+# 7. a specify line's numbers: both swapped ((fall, rise) for (rise, fall)), or
+#    the which-th (0 or 1) scaled by factor; the line is named by its path text
+#    as written, e.g. "(A => Y)" or "$setuphold(posedge CLK, D"
+proc damage_specify {text path how {which 0} {factor 1}} {
+    set i [string first $path $text]
+    if {$i < 0} { error "no specify line $path" }
+    set j [string first ";" $text $i]
+    set line [string range $text $i $j]
+    if {![regexp {^(.*[(,]\s*)([-0-9.]+),\s*([-0-9.]+)(\);)$} $line -> head a b tail]} { error "no two numbers in $line" }
+    if {$how eq "swap"} {
+        if {$a == $b} { error "$path has rise = fall: a swap changes nothing" }
+        set new "$head$b, $a$tail"
+    } else {
+        set v [list $a $b]
+        lset v $which [format %.4f [expr {[lindex $v $which] * $factor}]]
+        set new "$head[join $v {, }]$tail"
+    }
+    string replace $text $i $j $new
+}
+
+# 8. a Liberty entry of the first timing group of timing_type TYPE: table TAB
+#    scaled by factor, or tables TAB and TAB2 swapped (their values), or a pin
+#    attribute (TYPE "") scaled
+proc damage_lib {text type tab {factor 1} {tab2 ""}} {
+    if {$type eq ""} {
+        if {![regexp -indices "$tab : (\[0-9.\]+);" $text -> r]} { error "no $tab" }
+        return [string replace $text {*}$r [format %.4f [expr {[string range $text {*}$r] * $factor}]]]
+    }
+    set g [string first "timing_type : $type;" $text]
+    if {$g < 0} { error "no timing group $type" }
+    set end [string first "timing () \{" $text $g]
+    if {$end < 0} { set end [string length $text] }
+    set span {{text g end tab} {
+        set t [string first "$tab (" $text $g]
+        if {$t < 0 || $t > $end} { error "no $tab table in the $tab group" }
+        set v [string first "values(" $text $t]
+        list $v [string first ");" $text $v]
+    }}
+    lassign [apply $span $text $g $end $tab] v0 v1
+    if {$tab2 ne ""} {
+        lassign [apply $span $text $g $end $tab2] w0 w1
+        set a [string range $text $v0 $v1]; set b [string range $text $w0 $w1]
+        if {$a eq $b} { error "$tab and $tab2 are equal: a swap changes nothing" }
+        # the later span first, so the earlier one's indices hold
+        if {$w0 > $v0} {
+            return [string replace [string replace $text $w0 $w1 $a] $v0 $v1 $b]
+        }
+        return [string replace [string replace $text $v0 $v1 $b] $w0 $w1 $a]
+    }
+    set vals [string range $text $v0 $v1]
+    regsub -all {[-]?[0-9]*\.?[0-9]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {&*$factor}]]} scaled
+    string replace $text $v0 $v1 [subst -nobackslashes -novariables $scaled]
+}

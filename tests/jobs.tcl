@@ -45,7 +45,12 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners}
+    # every clocked cell's Liberty against its own sweep (the longest before the short jobs)
+    foreach cell [::hv::cell_names] {
+        if {[::hv::getdef [::hv::cell_record $cell] kind ""] in {seq latch pgen}} { lappend jobs seqcheck:$cell }
+    }
+    lappend jobs specify library
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -595,6 +600,91 @@ proc run_job {job} {
                            e2p {{2 0.575} {2 0.575}} c2ps1 {{1 0.42} {1 0.42}} lib {{2 0.42} lib}}
                 set fails [lmap {p m} [::sw::rules $d $equal] {expr {$p ? [continue] : $m}}]
                 expect {[llength $fails] == 1 && [string match "a CLA-larger*" [lindex $fails 0]]} "equal sizings plus lib: $fails"
+            }]
+        }
+        specify {
+            source [file join $::root lib check specify.tcl]
+            source [file join $::root lib hulvet views.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "every specify line of every cell equals its tt Liberty read independently (lib/check/specify.tcl); the writer's lines for a hand-made Liberty with two groups per arc are the hand-worked ones; a swapped edge, a halved setup, a doubled hold, the third row for the stated slew, a sense, a missing line and one group read alone are caught" {
+                lassign [::lc::check_cells [::hv::cell_names]] n bad
+                expect {![llength $bad]} [join $bad \n]
+                puts "     $n cells' specify blocks equal their Liberty"
+                expect {$n > 0} "no cell was checked"
+                set case [file join $::root tests cases specify]
+                set lib $case/hu_when_2__tt_025C_1v80.lib
+                set want [lmap l [regexp -all -inline -line {^\s*\(.*;$} [::hv::slurp $case/hu_when_2.v]] {string trim $l}]
+                set got [lmap l [split [::hv::specify_from_lib $lib] \n] {string trim $l}]
+                expect {$got eq $want} "the writer on $lib: [join $got { }], by hand: [join $want { }]"
+                set why [::lc::check_specify $case/hu_when_2.v $lib hu_when_2]
+                expect {![llength $why]} [join $why \n]
+                set d [::hv::build_dir test damage specify]
+                file delete -force $d; file mkdir $d
+                foreach {cell what damage} {
+                    hu_inv_1 "(fall, rise) for (rise, fall)" {damage_specify $v "(A => Y)" swap}
+                    hu_dfxtp_tspc_1 "CLK->Q (fall, rise)" {damage_specify $v "(posedge CLK => (Q +: D))" swap}
+                    hu_dfxtp_tspc_1 "setup halved" {damage_specify $v "\$setuphold(posedge CLK, D" scale 0 0.5}
+                    hu_dfxtp_mstg_1 "hold doubled" {damage_specify $v "\$setuphold(posedge CLK, D" scale 1 2}
+                    hu_dfrtp_tspc_1 "recovery and removal swapped" {damage_specify $v "\$recrem(posedge RESET_B, posedge CLK" swap}
+                    hu_dfrtp_tspc_1 "the clear arc left out" {regsub -line {^.*\(negedge RESET_B.*\n} $v ""}
+                    hu_dlxtp_pulse_1 "D->Q (fall, rise)" {damage_specify $v "(D => Q)" swap}
+                    hu_pgen_1 "the slew index's third row (0.0402 ns) for 0.053 ns: 0.1371" {damage_specify [damage_specify $v "(posedge CLK => (P +: 1'b1))" scale 0 0.97] "(posedge CLK => (P +: 1'b1))" scale 1 0.97}
+                    hu_fa_tg_1 "a delay 1% off" {damage_specify $v "(B => COUT)" scale 1 1.01}
+                    hu_fa_tg_1 "a non_unate arc as =>" {string map {"(A *> SUM)" "(A => SUM)"} $v}
+                    hu_when_2 "the first group alone" {damage_specify $v "(A *> Y)" scale 1 [expr {0.0992 / 0.1292}]}
+                    hu_when_2 "the smaller group of each edge" {damage_specify [damage_specify $v "(A *> Y)" scale 0 [expr {0.1452 / 0.186}]] "(A *> Y)" scale 1 [expr {0.0992 / 0.1292}]}
+                } {
+                    set dir [expr {$cell eq "hu_when_2" ? $case : [file join $::root cells $cell]}]
+                    set v [::hv::slurp $dir/$cell.v]
+                    set damaged [eval $damage]
+                    expect {$damaged ne $v} "$cell, $what: the damage changed nothing"
+                    ::hv::spit $d/$cell.v $damaged
+                    set why [::lc::check_specify $d/$cell.v $dir/${cell}__tt_025C_1v80.lib $cell]
+                    expect {[llength $why]} "$cell, $what: not caught"
+                    puts "     $cell, $what: caught ([lindex $why 0])"
+                }
+            }]
+        }
+        seqcheck {
+            set cell $lab
+            source [file join $::root lib check seqcheck.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "$cell: every entry type of its tt Liberty within tolerance of an independent ngspice sweep of its extraction (lib/check/seqcheck.tcl); a halved setup, a doubled hold, swapped rise/fall constraints and delays, a halved pulse width each caught" {
+                set lib [::hv::slurp [file join $::root cells $cell ${cell}__tt_025C_1v80.lib]]
+                lassign [::sq::measure $cell] figures wall
+                lassign [::sq::judge $lib $cell $figures] lines bad
+                foreach l $lines { puts "     $l" }
+                expect {![llength $bad]} [join $bad \n]
+                # damaged copies of the Liberty, judged on the same sweep: each entry
+                # type the cell has, with a value large enough for its tolerance
+                set kind [lindex [::sq::cell_info $lib $cell] 0]
+                set damages [dict get {
+                    ff {setup_rising fall_constraint 0.5 "" "setup halved"
+                        hold_rising rise_constraint 2 "" "hold doubled"
+                        setup_rising rise_constraint 1 fall_constraint "setup rise and fall swapped"
+                        hold_rising rise_constraint 1 fall_constraint "hold rise and fall swapped"
+                        rising_edge cell_rise 1 cell_fall "CLK->Q rise and fall swapped"
+                        rising_edge fall_transition 2 "" "a transition doubled"
+                        "" min_pulse_width_high 0.5 "" "min_pulse_width_high halved"
+                        "" min_pulse_width_low 2 "" "min_pulse_width_low doubled"}
+                    latch {setup_falling fall_constraint 0.5 "" "setup halved"
+                        setup_falling rise_constraint 1 fall_constraint "setup rise and fall swapped"
+                        hold_falling rise_constraint 1 fall_constraint "hold rise and fall swapped"
+                        rising_edge cell_rise 1 cell_fall "GATE->Q rise and fall swapped"
+                        combinational cell_fall 0.5 "" "D->Q fall halved"
+                        "" min_pulse_width_high 0.5 "" "min_pulse_width_high halved"}
+                    pgen {combinational_rise cell_rise 0.5 "" "CLK->P halved"
+                        combinational_rise rise_transition 2 "" "its transition doubled"}
+                } $kind]
+                if {[regexp {timing_type : clear;} $lib]} {
+                    lappend damages removal_rising rise_constraint 2 "" "removal doubled" clear cell_fall 0.5 "" "the clear's delay halved"
+                }
+                foreach {type tab factor tab2 what} $damages {
+                    set damaged [damage_lib $lib $type $tab $factor $tab2]
+                    lassign [::sq::judge $damaged $cell $figures] - why
+                    expect {[llength $why]} "$what: not caught"
+                    puts "     $what: caught ([lindex $why 0])"
+                }
             }]
         }
         views-tolerance {
