@@ -9,19 +9,21 @@
 #   setup, hold, recovery, removal (rise_constraint and fall_constraint: the
 #     constrained pin's own edge), at (clock slew, data slew) = (0.01, 0.01) and
 #     (0.1225, 0.6507): one copy of the cell per step, the data edge (50%) moved
-#     in 4 ps steps over +-40 ps of the table's value, all in one transient.
+#     in 4 ps steps over +-24 ps of the table's value, all in one transient (a
+#     value beyond that is reported as such, and fails).
 #     A step passes where Q takes the value it should (setup, recovery: the new
 #     one; hold: the one before the data edge) with CLK->Q at most 1.1 x the
-#     delay of a copy whose data settled 1.2 ns before, and keeps it; for a
-#     latch and for removal, where Q keeps what it has, the value at the end.
+#     delay of a copy whose data moved 0.8 ns before, and still has it at the end
+#     of the window (below); for a latch and for removal, the value at the end.
 #     The figure is the lowest step from which every later step passes; it must
 #     be within 10 ps of the table (the table's own search resolves 6 ps).
 #   min_pulse_width_high/low: the pulse (50% to 50%, 0.053 ns edges, the specify
 #     slew) swept likewise; writing 1 and writing 0, the wider; within 10 ps.
 #   CLK->Q / GATE->Q / D->Q / RESET_B->Q / CLK->P cell_rise, cell_fall and their
 #     transitions at the table's first (slew, load) and at (6th slew, 5th load):
-#     within 3% or 3 ps (the same netlist and models; measured agreement is
-#     given in the README). A clear's delay is the slower of CLK low and high.
+#     within 3% or 3 ps (the same netlist and models: measured within 2.5 ps, the
+#     README). A clear's delay is the slower of CLK low and high, its transition
+#     that state's.
 # Alone: tclsh lib/check/seqcheck.tcl CELL   (exit 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [file normalize [info script]]] .. hulvet base.tcl] }
 source [file join $::hv::root lib check bench.tcl]
@@ -31,26 +33,33 @@ source [file join $::hv::root lib check specify.tcl]
 namespace eval ::sq {
     variable corner tt_025C_1v80
     variable step 0.004
-    variable reach 8
+    variable reach 6
     variable con_points {{0.01 0.01} {0.1225 0.6507}}
     variable pw_slew 0.053
     variable con_tol 0.010
     variable del_tol {0.03 0.003}
     # edges not under test, ns (20-80%)
     variable fast 0.01
-    # largest time step, ns: a 25 ps edge needs points inside it for its 20-80% time
-    variable tmax_sweep 0.005
+    # largest time step, ns: a 25 ps edge needs points inside it for its 20-80% time;
+    # the sweeps read only crossings and end values (hu_dfxtp_tspc_1: 5, 10 and 20 ps
+    # give the same figures but one, a step apart at 10 ps)
+    variable tmax_sweep 0.02
     variable tmax_delay 0.002
     # the timeline (50% points, ns): a storing edge, its return, a preparing data
     # change, the tested edge; a settled reference's data moves `settled` before;
-    # Q is read `tail` after the tested edge. The delay circuit's edges are slower
+    # The delay circuit's edges are slower
     # (up to 0.65 ns, a 1.08 ns ramp): its timeline is `stretch` times as long.
     variable t_store 0.3
-    variable t_back 1.2
-    variable t_prep 1.6
+    variable t_back 1.0
+    variable t_prep 1.2
     variable t_test 2.4
     variable settled 0.8
-    variable tail 1.4
+    # where Q must still hold its value: as the Liberty's entries are defined (the
+    # README), 2.5 ns after the tested clock edge starts, for a latch 3 ns after GATE
+    # opens. The dynamic TSPC nodes make the figures move with it (hu_dfrtp_tspc_1's
+    # hold of a falling D at (0.01, 0.01): -0.120 ns read 0.5 ns after the edge,
+    # -0.100 at 1.4, -0.092 at 2.5, -0.080 at 9 ns)
+    variable window {ff 2.5 latch 3.0}
     variable stretch 2.0
 }
 
@@ -154,17 +163,20 @@ proc ::sq::circuit {net cell vdd copies} {
 # A swept test: one copy per step p (make p -> {waves want}), Q loaded with 5 fF.
 # rule delay: Q crosses 50% toward want no later than 1.1 x the settled copy's
 # CLK->Q and ends there; rule end: Q ends at want. Returns {fragment test}.
-proc ::sq::sweep_test {id net cell q vdd center cr make rule} {
+proc ::sq::sweep_test {id net cell q vdd center cr make rule tend} {
     variable step; variable reach; variable settled; variable t_test
     set h [expr {$vdd / 2}]
     set copies {}; set meas {}; set steps {}
-    set tend [expr {$t_test + $cr / 2 + $::sq::tail}]
     set td [expr {$t_test - $cr / 2}]
     for {set j -$reach} {$j <= $reach} {incr j} {
         set p [expr {$center + $j * $step}]
         lassign [{*}$make $p] waves want
-        # a pulse narrower than its own edges is no pulse: not a step
-        if {"" in [dict values $waves]} continue
+        # a pulse narrower than its own edges is no pulse: not a step; any other
+        # step the timeline cannot hold is an error, never a silent gap
+        if {"" in [dict values $waves]} {
+            if {$rule eq "pulse"} continue
+            ::hv::fail "test $id: the step at $p ns does not fit the timeline (lib/check/seqcheck.tcl)"
+        }
         lappend steps $p
         set n ${id}_[llength $steps]
         lappend copies [list $n $waves 5f]
@@ -203,6 +215,7 @@ proc ::sq::sweep_figure {res t vdd} {
         lappend pass $ok
     }
     set steps [dict get $t steps]
+    if {![llength $steps]} { ::hv::fail "test $id has no step its edges allow" }
     if {![lindex $pass end]} { return [list [lindex $steps end] high] }
     set j [expr {[llength $pass] - 1}]
     while {$j > 0 && [lindex $pass $j-1]} { incr j -1 }
@@ -228,6 +241,9 @@ proc ::sq::tests {info entries net cell vdd} {
         set store [list $t_store $cs $V $t_back $cs 0]
         set held [expr {$rst eq "" ? {} : [list $rst "PWL(0 $V)"]}]
         set tests {}
+        # the window opens with the tested edge's ramp (a latch's constraints: GATE's opening, 1 ns before)
+        set opens [expr {$t_test - $cr / 2 - ($kind eq "latch" && [string match *_constraint $grp] ? 1.0 : 0.0)}]
+        set tend [expr {$opens + [::hv::getdef $::sq::window $kind 0.0]}]
         switch $kind:$type {
             ff:setup_rising {
                 # D takes the new value (rise: 1) p before the clock
@@ -271,13 +287,13 @@ proc ::sq::tests {info entries net cell vdd} {
                     lappend tests [list apply {{clk d held V clkw tt tp fast val p} {
                         list [dict create {*}$held $clk [::sq::wave 0 [string map [list @P@ [expr {$tt + $p}]] $clkw]] \
                             $d [::sq::wave [expr {(1 - $val) * $V}] [list $tp $fast [expr {$val * $V}]]]] $val
-                    }} $clk $d $held $V $clkw $t_test $t_prep $fast $val] end
+                    }} $clk $d $held $V $clkw $t_test $t_prep $fast $val] pulse
                 }
             }
         }
         set i 0
         foreach {make rule} $tests {
-            lassign [sweep_test t[incr k] $net $cell $q $vdd $value $cr $make $rule] f t
+            lassign [sweep_test t[incr k] $net $cell $q $vdd $value $cr $make $rule $tend] f t
             lappend frags $f; dict set t entry $e
             lappend swept $t
         }
@@ -350,17 +366,13 @@ proc ::sq::measure {cell} {
     lassign [tests $info [entries [lindex $info end]] $net $cell $vdd] frags swept delays
     set res [::hv::run_bench $dir seqcheck $corner [list $net] $frags]
     set figures [dict create]
-    foreach t $swept {
-        set key [lrange [dict get $t entry] 0 3]
-        lassign [sweep_figure $res $t $vdd] fig why
-        if {[dict exists $figures $key]} {
-            # a pulse width: the wider of writing 1 and writing 0
-            lassign [dict get $figures $key] f0 w0
-            if {$w0 ne "ok" && $w0 ne "edge"} { continue }
-            if {$why ne "ok" && $why ne "edge" || $fig > $f0} { dict set figures $key [list $fig $why] }
-        } else {
-            dict set figures $key [list $fig $why]
-        }
+    set both [dict create]
+    foreach t $swept { dict lappend both [lrange [dict get $t entry] 0 3] [sweep_figure $res $t $vdd] }
+    dict for {key runs} $both {
+        # a pulse width: the wider of writing 1 and writing 0 (a test that never
+        # passes decides; one that passes everywhere is at most its lowest step)
+        set high [lsearch -inline -index 1 $runs high]
+        dict set figures $key [expr {$high ne "" ? $high : [lindex [lsort -real -index 0 $runs] end]}]
     }
     foreach t $delays {
         set key [lrange [dict get $t entry] 0 3]

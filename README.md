@@ -205,8 +205,10 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 
 | command | what it does |
 |---|---|
-| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (delays: tt table at 0.053 ns input slew, interpolated at 5 fF) |
+| `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge reaches 1.5 ns) and the specify block of `CELL.v` (see "The specify block" below) |
 | `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table |
+| `tclsh lib/check/specify.tcl [CELL ...]` | every line of each committed specify block against the committed tt Liberty, read by a parser and an interpolation of its own (not the writer's); exits 1 on FAIL (make test's job `specify`) |
+| `tclsh lib/check/seqcheck.tcl CELL` | a clocked cell's committed tt Liberty against an independent ngspice sweep of its extraction; exits 1 on FAIL (make test's jobs `seqcheck:CELL`); see "Checking the views against something else" below |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, recovery and removal where there is a reset, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md`, `reports/speed.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first); and, last, `make datasheets` |
 | `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
@@ -216,6 +218,75 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 | `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
 | `make datasheets` | regenerates the generated part of every `cells/CELL/datasheet.md` (see Datasheets); `make report` runs it too; `make check-datasheets` checks the committed static parts alone |
 | `make tech` | `build/tech/hulvet.tlef` (the kit's tech LEF with our SITE and tracks) and `build/tech/tracks.tcl` (OpenROAD `make_tracks`) |
+
+## The specify block
+
+`make views` writes the block between `// BEGIN generated delays` and `// END generated delays`
+of `cells/CELL/CELL.v` from the cell's committed tt Liberty (lib/hulvet/views.tcl; the
+clocked cells' lines in lib/check/seqlib.tcl and labs/pulse_latch/liberty.tcl, through the
+same table reader `::hv::table_at`):
+
+- a delay is its table at 0.053 ns input slew and 5 fF, interpolated bilinearly (linear in
+  slew between the two slews of the index around 0.053 ns, linear in load likewise): a
+  table whose slew index lacks 0.053 ns (hu_pgen_1's, 0.0402 and 0.0807) is interpolated,
+  not read off a row; `(IN => OUT) = (cell_rise, cell_fall)`;
+- an arc with several timing groups for one related pin (one per input state, `when`) is
+  one line whose rise and fall are each the LARGEST over its groups at that point; `*>`
+  where a group is non_unate or the groups' senses differ, `=>` otherwise
+  (tests/cases/specify: a hand-made Liberty and the lines worked out by hand);
+- a flop: `(posedge CLK => (Q +: D)) = (cell_rise, cell_fall)` of its rising_edge group, a
+  clear `(negedge RESET_B => (Q +: 1'b0)) = (cell_fall, cell_fall)`, `$setuphold(posedge
+  CLK, D, SETUP, HOLD)` and `$recrem(posedge RESET_B, posedge CLK, RECOVERY, REMOVAL)`, each
+  limit the larger of its rise and fall constraint at 0.1225 ns clock and 0.6507 ns data
+  slew, 0 if negative; the latch likewise with `posedge GATE`, `(D => Q)` and `negedge
+  GATE`; the pulse generator `(posedge CLK => (P +: 1'b1)) = (cell_rise, cell_rise)`. No
+  `$width` line is written (min_pulse_width stays in the Liberty).
+
+## Checking the views against something else
+
+`make check-views` compares the committed views with the same generator's output: it
+cannot see a generator that is wrong the same way twice (a swapped edge, a halved
+constraint). Two checks read the views with nothing of the generator's code:
+
+- `specify` (lib/check/specify.tcl): every specify line of every cell against the tt
+  Liberty, by a Liberty parser and a bilinear interpolation of its own, by the rules above
+  (the edge order, the stated points, the largest group, the sense); every expected line
+  must be there and nothing else, each number within the 4 decimals' rounding (5e-5 ns).
+  make test's job `specify` (0.2 s) also runs the writer on the hand-made two-group
+  Liberty and catches twelve damaged blocks (a (fall, rise) swap, a halved setup, a
+  doubled hold, recovery and removal swapped, the clear line left out, the third slew row
+  read for 0.053 ns, 1% off, a non_unate arc as `=>`, one group read alone).
+- `seqcheck:CELL` (lib/check/seqcheck.tcl), one job per clocked cell (hu_dfxtp_tspc_1,
+  hu_dfrtp_tspc_1, hu_dfxtp_mstg_1, the latch hu_dlxtp_pulse_1, the pulse generator
+  hu_pgen_1): an ngspice deck of its own on the cell's R+C extraction at tt_025C_1v80, one
+  session, one circuit per test. Every entry type the Liberty has: setup, hold, recovery,
+  removal (rise_constraint and fall_constraint, each named by the constrained pin's own
+  edge) at (clock slew, data slew) (0.01, 0.01) and (0.1225, 0.6507): one copy of the cell
+  per step, the data edge's 50% point stepped 4 ps over +-24 ps of the table's value, all
+  in one transient; a step passes where Q takes the value it should with CLK->Q at most 1.1
+  x the delay of a copy whose data moved 0.8 ns before, and holds it to the end of the
+  window (a latch's and a removal's: the value alone); the figure is the lowest step from
+  which every later step passes, within 10 ps of the table (the characterization resolves
+  6 ps, the sweep 4 ps). min_pulse_width_high/low: the pulse (50%-50%, 0.053 ns edges)
+  swept likewise, writing 1 and 0, the wider; within 10 ps. CLK->Q, GATE->Q, D->Q,
+  RESET_B->Q and CLK->P cell_rise, cell_fall and their transitions at the table's first
+  point and at its 6th slew and 5th load (a clear: the slower of CLK low and high): within
+  3% or 3 ps. The job then judges damaged copies of the Liberty on the same sweep, each of
+  which must be caught: setup halved, hold doubled, setup and hold rise/fall swapped,
+  CLK->Q rise/fall swapped, a transition doubled, a pulse width halved or doubled (a
+  latch: its setup, hold, GATE->Q and D->Q likewise; the reset flop: removal doubled and
+  the clear's delay halved).
+
+The window, and why it matters: a constraint holds when Q still has its value at the end
+of the Liberty's own window, 2.5 ns after the tested clock edge starts (a latch: 3 ns
+after GATE opens). The TSPC flops are dynamic, and near the boundary Q keeps moving long
+after the edge, so the figure depends on that choice: hu_dfrtp_tspc_1's hold of a falling
+D at (0.01, 0.01) reads -0.120 ns when Q is read 0.5 ns after the edge, -0.100 at 1.4 ns,
+-0.092 at 2.5 ns and -0.080 at 9 ns (its min_pulse_width_low 0.159, 0.139, 0.131, 0.119
+ns). The Liberty's figures hold for that 2.5 ns window only; a longer clock period than
+the window is not covered by them.
+
+@@MEASURED@@
 
 ## Datasheets
 
@@ -404,8 +475,8 @@ ns (its max_transition there).
 - `cells/CELL/`: everything about one cell: `cell.tcl` (its facts, written once: function, sites, pin plan, top of the Liberty load index, kit twin; `hu::begin`, the lab, the skeleton, the student's `pins.txt` and the characterization read it), `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
-- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved), each of which must be caught.
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `lefpins` (LEF against layout), `sta` (OpenSTA reads the Liberty).
+- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved, a specify line swapped or scaled, a Liberty table scaled or two of them swapped), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
 ## The template (tech/template.tcl)
