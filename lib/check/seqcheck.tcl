@@ -41,18 +41,18 @@ namespace eval ::sq {
     # edges not under test, ns (20-80%)
     variable fast 0.01
     # largest time step, ns: a 25 ps edge needs points inside it for its 20-80% time;
-    # the sweeps read only crossings and end values (hu_dfxtp_tspc_1: 5, 10 and 20 ps
-    # give the same figures but one, a step apart at 10 ps)
-    variable tmax_sweep 0.02
+    # the sweeps: hu_dfxtp_mstg_1's hold at (0.1225, 0.6507) is 0.0107 ns at 5 and
+    # 10 ps, 0.0067 at 20 ps
+    variable tmax_sweep 0.01
     variable tmax_delay 0.002
     # the timeline (50% points, ns): a storing edge, its return, a preparing data
-    # change, the tested edge; a settled reference's data moves `settled` before;
-    # The delay circuit's edges are slower
-    # (up to 0.65 ns, a 1.08 ns ramp): its timeline is `stretch` times as long.
-    variable t_store 0.3
-    variable t_back 1.0
-    variable t_prep 1.2
-    variable t_test 2.4
+    # change, the tested edge; a settled reference's data moves `settled` before.
+    # The delay circuit's edges are slower (up to 0.65 ns, a 1.08 ns ramp): its own.
+    variable t_store 0.2
+    variable t_back 0.7
+    variable t_prep 0.85
+    variable t_test 2.0
+    variable delay_timeline {0.6 2.0 2.4 4.8}
     variable settled 0.8
     # where Q must still hold its value: as the Liberty's entries are defined (the
     # README), 2.5 ns after the tested clock edge starts, for a latch 3 ns after GATE
@@ -60,7 +60,6 @@ namespace eval ::sq {
     # hold of a falling D at (0.01, 0.01): -0.120 ns read 0.5 ns after the edge,
     # -0.100 at 1.4, -0.092 at 2.5, -0.080 at 9 ns)
     variable window {ff 2.5 latch 3.0}
-    variable stretch 2.0
 }
 
 # ---- what the Liberty says -----------------------------------------------------
@@ -300,7 +299,7 @@ proc ::sq::tests {info entries net cell vdd} {
     }
     # the delays: one circuit, a copy per entry point and output edge (and clock state)
     set copies {}; set meas {}; set made [dict create]
-    foreach v {store back prep test} { set d$v [expr {[set t_$v] * $::sq::stretch}] }
+    lassign $::sq::delay_timeline dstore dback dprep dtest
     set h [expr {$V / 2}]; set lo [expr {0.2 * $V}]; set hi [expr {0.8 * $V}]
     set j 0
     foreach e $entries {
@@ -381,7 +380,7 @@ proc ::sq::measure {cell} {
         set best ""
         foreach n [dict get $t copies] {
             if {![dict exists $res x_$n] || ![dict exists $res s_$n]} { ::hv::fail "[lindex $key 0] at ([lindex $key 2], [lindex $key 3]): Q did not switch" }
-            set dl [expr {[dict get $res x_$n] * 1e9 - $::sq::t_test * $::sq::stretch}]
+            set dl [expr {[dict get $res x_$n] * 1e9 - [lindex $::sq::delay_timeline 3]}]
             if {$best eq "" || $dl > [lindex $best 0]} { set best [list $dl [expr {[dict get $res s_$n] * 1e9}]] }
         }
         dict set figures $key [list [lindex $best [string match *_transition $grp]] ok]
