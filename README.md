@@ -281,12 +281,25 @@ The window, and why it matters: a constraint holds when Q still has its value at
 of the Liberty's own window, 2.5 ns after the tested clock edge starts (a latch: 3 ns
 after GATE opens). The TSPC flops are dynamic, and near the boundary Q keeps moving long
 after the edge, so the figure depends on that choice: hu_dfrtp_tspc_1's hold of a falling
-D at (0.01, 0.01) reads -0.120 ns when Q is read 0.5 ns after the edge, -0.100 at 1.4 ns,
--0.092 at 2.5 ns and -0.080 at 9 ns (its min_pulse_width_low 0.159, 0.139, 0.131, 0.119
-ns). The Liberty's figures hold for that 2.5 ns window only; a longer clock period than
-the window is not covered by them.
+D at (0.01, 0.01) reads -0.124 ns when Q is read 0.5 ns after the edge starts, -0.100 at
+1.4 ns, -0.092 at 2.5 ns and -0.080 at 9 ns (its min_pulse_width_low 0.139, 0.131 and
+0.115 ns at 1.4, 2.5 and 9 ns; `::sq::window` in lib/check/seqcheck.tcl). The Liberty's
+constraints hold for that 2.5 ns window; that Q keeps its value over a longer clock period
+is not covered by them.
 
-@@MEASURED@@
+Measured (this tree, `HULVET_JOBS=2 tclsh tests/run.tcl --job NAME`, the machine at load
+3-5 on 8 cores), CPU = user + sys with ngspice: `specify` 0.1 s; `seqcheck:` hu_dfxtp_tspc_1
+17.6 s, hu_dfrtp_tspc_1 40.2 s, hu_dfxtp_mstg_1 60.0 s, hu_dlxtp_pulse_1 18.1 s, hu_pgen_1
+0.9 s (137 CPU s in all, about 70 s of make test's wall time on 2 cores). The sweep against
+the committed tables: every constraint within 8 ps (the widest gap, hu_dfxtp_mstg_1's hold
+of a rising D at (0.1225, 0.6507): 0.0187 ns in the table, 0.0107 swept), the pulse widths
+within 4 ps, delays and transitions within 2.9 ps (hu_pgen_1's transitions 2.1-2.5 ps above
+the sweep: its characterization's time step). The issue's four hu_dfxtp_tspc_1 rows
+(tests of ../shared/cases/c-views-independent) swept: setup of a falling D 0.1335 and
+0.3897 ns (table 0.1375, 0.3937), hold of a rising D 0.0437 and 0.0835 ns (table 0.0437,
+0.0875). The first run found the latch's hold tables swapped (labs/pulse_latch/liberty.tcl
+measured D's opposite edge for each; 20-32 ps off): fixed, and hu_dlxtp_pulse_1's Liberty
+regenerated.
 
 ## Datasheets
 
