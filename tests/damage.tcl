@@ -152,8 +152,9 @@ proc damage_specify {text path how {which 0} {factor 1}} {
 }
 
 # 8. a Liberty entry of the first timing group of timing_type TYPE: table TAB
-#    scaled by factor, or tables TAB and TAB2 swapped (their values), or a pin
-#    attribute (TYPE "") scaled
+#    scaled by factor, or tables TAB and TAB2 swapped (their values), or its
+#    timing_sense changed (TAB "sense S", TAB2 "sense S2"), or a pin attribute
+#    (TYPE "") scaled
 proc damage_lib {text type tab {factor 1} {tab2 ""}} {
     if {$type eq ""} {
         if {![regexp -indices "$tab : (\[0-9.\]+);" $text -> r]} { error "no $tab" }
@@ -163,6 +164,13 @@ proc damage_lib {text type tab {factor 1} {tab2 ""}} {
     if {$g < 0} { error "no timing group $type" }
     set end [string first "timing () \{" $text $g]
     if {$end < 0} { set end [string length $text] }
+    # TAB "sense S", TAB2 "sense S2": the group's timing_sense S becomes S2
+    if {[string match "sense *" $tab]} {
+        set a "timing_sense : [lindex $tab 1];"
+        set i [string first $a $text $g]
+        if {$i < 0 || $i > $end} { error "the $type group is not [lindex $tab 1]" }
+        return [string replace $text $i [expr {$i + [string length $a] - 1}] "timing_sense : [lindex $tab2 1];"]
+    }
     set span {{text g end tab} {
         set t [string first "$tab (" $text $g]
         if {$t < 0 || $t > $end} { error "no $tab table in the $tab group" }

@@ -649,7 +649,7 @@ proc run_job {job} {
             set cell $lab
             source [file join $::root lib check seqcheck.tcl]
             source [file join $::root tests damage.tcl]
-            return [test "$cell: every entry type of its tt Liberty within tolerance of an independent ngspice sweep of its extraction (lib/check/seqcheck.tcl); a halved setup, a doubled hold, swapped rise/fall constraints and delays, a halved pulse width each caught" {
+            return [test "$cell: every entry type of its tt Liberty within tolerance of an independent ngspice sweep of its extraction (lib/check/seqcheck.tcl); a halved setup, a doubled hold, swapped rise/fall constraints and delays, a halved pulse width, a changed timing_sense each caught" {
                 set lib [::hv::slurp [file join $::root cells $cell ${cell}__tt_025C_1v80.lib]]
                 lassign [::sq::measure $cell] figures wall
                 lassign [::sq::judge $lib $cell $figures] lines bad
@@ -666,18 +666,22 @@ proc run_job {job} {
                         rising_edge cell_rise 1 cell_fall "CLK->Q rise and fall swapped"
                         rising_edge fall_transition 2 "" "a transition doubled"
                         "" min_pulse_width_high 0.5 "" "min_pulse_width_high halved"
-                        "" min_pulse_width_low 2 "" "min_pulse_width_low doubled"}
+                        "" min_pulse_width_low 2 "" "min_pulse_width_low doubled"
+                        rising_edge "sense non_unate" 1 "sense positive_unate" "CLK->Q given as positive_unate"}
                     latch {setup_falling fall_constraint 0.5 "" "setup halved"
                         setup_falling rise_constraint 1 fall_constraint "setup rise and fall swapped"
                         hold_falling rise_constraint 1 fall_constraint "hold rise and fall swapped"
                         rising_edge cell_rise 1 cell_fall "GATE->Q rise and fall swapped"
                         combinational cell_fall 0.5 "" "D->Q fall halved"
-                        "" min_pulse_width_high 0.5 "" "min_pulse_width_high halved"}
+                        "" min_pulse_width_high 0.5 "" "min_pulse_width_high halved"
+                        combinational "sense positive_unate" 1 "sense negative_unate" "D->Q given as negative_unate"}
                     pgen {combinational_rise cell_rise 0.5 "" "CLK->P halved"
-                        combinational_rise rise_transition 2 "" "its transition doubled"}
+                        combinational_rise rise_transition 2 "" "its transition doubled"
+                        combinational_rise "sense positive_unate" 1 "sense negative_unate" "CLK->P given as negative_unate"}
                 } $kind]
                 if {[regexp {timing_type : clear;} $lib]} {
-                    lappend damages removal_rising rise_constraint 2 "" "removal doubled" clear cell_fall 0.5 "" "the clear's delay halved"
+                    lappend damages removal_rising rise_constraint 2 "" "removal doubled" clear cell_fall 0.5 "" "the clear's delay halved" \
+                        clear "sense positive_unate" 1 "sense negative_unate" "the clear given as negative_unate"
                 }
                 foreach {type tab factor tab2 what} $damages {
                     set damaged [damage_lib $lib $type $tab $factor $tab2]

@@ -311,24 +311,26 @@ proc ::sq::tests {info entries net cell vdd} {
         set held [expr {$rst eq "" ? {} : [list $rst "PWL(0 $V)"]}]
         set dnew [wave [expr {(1 - $up) * $V}] [list $dprep $fast [expr {$up * $V}]]]
         switch $kind:$type {
-            ff:rising_edge { set states [list [list {*}$held $clk [wave 0 [concat $store [list $dtest $x $V]]] $d $dnew]] }
+            ff:rising_edge { set inup 1; set states [list [list {*}$held $clk [wave 0 [concat $store [list $dtest $x $V]]] $d $dnew]] }
             ff:clear {
                 # Q = 1 stored; the clear falls with CLK low, and with CLK held high
+                set inup [expr {!$low}]
                 set fall [wave [expr {$low ? $V : 0}] [list $dtest $x [expr {$low ? 0 : $V}]]]
                 set states [list [list $clk [wave 0 $store] $d "PWL(0 $V)" $rst $fall] \
                                  [list $clk [wave 0 [lrange $store 0 2]] $d "PWL(0 $V)" $rst $fall]]
             }
-            latch:rising_edge { set states [list [list $clk [wave 0 [concat $store [list $dtest $x $V]]] $d $dnew]] }
+            latch:rising_edge { set inup 1; set states [list [list $clk [wave 0 [concat $store [list $dtest $x $V]]] $d $dnew]] }
             latch:combinational {
+                set inup $up
                 set states [list [list $clk [wave 0 [lrange $store 0 2]] $d [wave [expr {(1 - $up) * $V}] [list $dtest $x [expr {$up * $V}]]]]]
             }
-            pgen:combinational_rise { set states [list [list $clk [wave 0 [list $dtest $x $V]]]] }
+            pgen:combinational_rise { set inup 1; set states [list [list $clk [wave 0 [list $dtest $x $V]]]] }
             default { ::hv::fail "no bench for the $type arc of a $kind cell" }
         }
         foreach w $states { if {"" in [dict values $w]} { ::hv::fail "$type at slew $x: its edges overlap in the timeline" } }
         # cell_rise and rise_transition are read off the same copies
         set same [list $type $x $y $up]
-        if {[dict exists $made $same]} { lappend delays [dict create entry $e copies [dict get $made $same]]; continue }
+        if {[dict exists $made $same]} { lappend delays [dict create entry $e copies [dict get $made $same] inup $inup up $up]; continue }
         set names {}
         set td [expr {$dtest - $x / 1.2}]
         set edge [expr {$up ? "RISE" : "FALL"}]
@@ -341,7 +343,7 @@ proc ::sq::tests {info entries net cell vdd} {
             lappend names $n
         }
         dict set made $same $names
-        lappend delays [dict create entry $e copies $names]
+        lappend delays [dict create entry $e copies $names inup $inup up $up]
     }
     if {[llength $copies]} {
         lappend frags [dict create netlist [circuit $net $cell $V $copies] meas $meas stop [expr {$dtest + 3.0}] tmax $::sq::tmax_delay]
@@ -365,6 +367,7 @@ proc ::sq::measure {cell} {
     lassign [tests $info [entries [lindex $info end]] $net $cell $vdd] frags swept delays
     set res [::hv::run_bench $dir seqcheck $corner [list $net] $frags]
     set figures [dict create]
+    set senses [dict create]
     set both [dict create]
     foreach t $swept { dict lappend both [lrange [dict get $t entry] 0 3] [sweep_figure $res $t $vdd] }
     dict for {key runs} $both {
@@ -384,6 +387,12 @@ proc ::sq::measure {cell} {
             if {$best eq "" || $dl > [lindex $best 0]} { set best [list $dl [expr {[dict get $res s_$n] * 1e9}]] }
         }
         dict set figures $key [list [lindex $best [string match *_transition $grp]] ok]
+        # the arc's sense, as measured: Q moved with its input's edge, against it, or both ways
+        dict lappend senses [list sense [lindex [split [lindex $key 0] :] 0] [lindex $key 1]] [expr {[dict get $t inup] == [dict get $t up]}]
+    }
+    dict for {k v} $senses {
+        set v [lsort -unique $v]
+        dict set figures $k [list [expr {[llength $v] > 1 ? "non_unate" : ($v ? "positive_unate" : "negative_unate")}] ok]
     }
     list $figures [dict get $res _wall_s]
 }
@@ -420,6 +429,14 @@ proc ::sq::judge {libtext cell figures} {
                 lappend bad [format "%s %s: the Liberty's %.4f ns, the sweep %.4f ns (more than %.1f ps apart)" $name $at $value $fig [expr {$tol * 1000}]]
             }
         }
+    }
+    # the senses of the measured arcs
+    foreach t [::lc::timings [lindex $info end]] {
+        lassign $t pin rel type sense
+        if {![dict exists $figures [list sense $type $pin]]} continue
+        set m [lindex [dict get $figures [list sense $type $pin]] 0]
+        lappend lines [format "%-36s %-18s Liberty %s, sweep %s" $type:timing_sense $rel->$pin $sense $m]
+        if {$sense ne $m} { lappend bad "$type $rel->$pin: the Liberty's timing_sense $sense, the sweep $m" }
     }
     list $lines $bad
 }
