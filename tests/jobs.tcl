@@ -683,6 +683,19 @@ proc run_job {job} {
                     lappend damages removal_rising rise_constraint 2 "" "removal doubled" clear cell_fall 0.5 "" "the clear's delay halved" \
                         clear "sense positive_unate" 1 "sense negative_unate" "the clear given as negative_unate"
                 }
+                # min for max: a pulse width written as the narrower of writing 1 and
+                # writing 0, where the sweep tells them apart by more than its tolerance
+                dict for {key f} $figures {
+                    lassign $f fig why runs
+                    if {![string match min_pulse_width* [lindex $key 0]] || [llength $runs] != 2} continue
+                    set narrow [tcl::mathfunc::min {*}[lmap r $runs {lindex $r 0}]]
+                    if {$fig - $narrow <= $::sq::con_tol + $::sq::step} {
+                        puts "     [lindex $key 0]: writing 1 and 0 within [format %.0f [expr {($fig - $narrow) * 1e3}]] ps, min for max not told apart"
+                        continue
+                    }
+                    regexp "[lindex $key 0] : (\[0-9.\]+);" $lib -> now
+                    lappend damages "" [lindex $key 0] [expr {$narrow / $now}] "" "[lindex $key 0] the narrower of writing 1 and 0 (min for max)"
+                }
                 foreach {type tab factor tab2 what} $damages {
                     set damaged [damage_lib $lib $type $tab $factor $tab2]
                     lassign [::sq::judge $damaged $cell $figures] - why

@@ -374,7 +374,7 @@ proc ::sq::measure {cell} {
         # a pulse width: the wider of writing 1 and writing 0 (a test that never
         # passes decides; one that passes everywhere is at most its lowest step)
         set high [lsearch -inline -index 1 $runs high]
-        dict set figures $key [expr {$high ne "" ? $high : [lindex [lsort -real -index 0 $runs] end]}]
+        dict set figures $key [list {*}[expr {$high ne "" ? $high : [lindex [lsort -real -index 0 $runs] end]}] $runs]
     }
     foreach t $delays {
         set key [lrange [dict get $t entry] 0 3]

@@ -273,9 +273,12 @@ constraint). Two checks read the views with nothing of the generator's code:
   point and at its 6th slew and 5th load (a clear: the slower of CLK low and high): within
   3% or 3 ps. The job then judges damaged copies of the Liberty on the same sweep, each of
   which must be caught: setup halved, hold doubled, setup and hold rise/fall swapped,
-  CLK->Q rise/fall swapped, a transition doubled, a pulse width halved or doubled (a
-  latch: its setup, hold, GATE->Q and D->Q likewise; the reset flop: removal doubled and
-  the clear's delay halved).
+  CLK->Q rise/fall swapped, a transition doubled, a pulse width halved or doubled, an
+  arc given the wrong timing_sense (the sweep tells an arc's sense by which way Q moves
+  with its input's edge), and, where the sweep tells writing 1 and writing 0 apart by more
+  than 14 ps (hu_dfxtp_mstg_1 high and low, hu_dfrtp_tspc_1 low), a pulse width written
+  as the narrower of the two (min for max); a latch: its setup, hold, GATE->Q and D->Q
+  likewise; the reset flop: removal doubled, the clear's delay halved.
 
 The window, and why it matters: a constraint holds when Q still has its value at the end
 of the Liberty's own window, 2.5 ns after the tested clock edge starts (a latch: 3 ns
@@ -288,9 +291,10 @@ constraints hold for that 2.5 ns window; that Q keeps its value over a longer cl
 is not covered by them.
 
 Measured (this tree, `HULVET_JOBS=2 tclsh tests/run.tcl --job NAME`, the machine at load
-3-5 on 8 cores), CPU = user + sys with ngspice: `specify` 0.1 s; `seqcheck:` hu_dfxtp_tspc_1
-17.6 s, hu_dfrtp_tspc_1 40.2 s, hu_dfxtp_mstg_1 60.0 s, hu_dlxtp_pulse_1 18.1 s, hu_pgen_1
-0.9 s (137 CPU s in all, about 70 s of make test's wall time on 2 cores). The sweep against
+3-5 on 8 cores, two jobs at once), CPU = user + sys with ngspice: `specify` 0.1 s;
+`seqcheck:` hu_dfxtp_tspc_1 21.0-22.0 s, hu_dfrtp_tspc_1 40.2-43.4 s, hu_dfxtp_mstg_1
+60.0-65.5 s, hu_dlxtp_pulse_1 18.1-20.7 s, hu_pgen_1 0.9-1.1 s (137-153 CPU s in all, about
+75 s of make test's wall time on 2 cores). The sweep against
 the committed tables: every constraint within 8 ps (the widest gap, hu_dfxtp_mstg_1's hold
 of a rising D at (0.1225, 0.6507): 0.0187 ns in the table, 0.0107 swept), the pulse widths
 within 4 ps, delays and transitions within 2.9 ps (hu_pgen_1's transitions 2.1-2.5 ps above
