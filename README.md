@@ -292,7 +292,7 @@ is not covered by them.
 
 Measured (this tree, `HULVET_JOBS=2 tclsh tests/run.tcl --job NAME`, the machine at load
 3-5 on 8 cores, two jobs at once), CPU = user + sys with ngspice: `specify` 0.1 s;
-`seqcheck:` hu_dfxtp_tspc_1 21.0-22.0 s, hu_dfrtp_tspc_1 40.2-43.4 s, hu_dfxtp_mstg_1
+`seqcheck:` hu_dfxtp_tspc_1 17.6-22.0 s, hu_dfrtp_tspc_1 40.2-43.4 s, hu_dfxtp_mstg_1
 60.0-65.5 s, hu_dlxtp_pulse_1 18.1-20.7 s, hu_pgen_1 0.9-1.1 s (137-153 CPU s in all, about
 75 s of make test's wall time on 2 cores). The sweep against
 the committed tables: every constraint within 8 ps (the widest gap, hu_dfxtp_mstg_1's hold
