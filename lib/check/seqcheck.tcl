@@ -57,7 +57,7 @@ namespace eval ::sq {
     # where Q must still hold its value: as the Liberty's entries are defined (the
     # README), 2.5 ns after the tested clock edge starts, for a latch 3 ns after GATE
     # opens. The dynamic TSPC nodes make the figures move with it (hu_dfrtp_tspc_1's
-    # hold of a falling D at (0.01, 0.01): -0.120 ns read 0.5 ns after the edge,
+    # hold of a falling D at (0.01, 0.01): -0.124 ns read 0.5 ns after the edge,
     # -0.100 at 1.4, -0.092 at 2.5, -0.080 at 9 ns)
     variable window {ff 2.5 latch 3.0}
 }
@@ -290,7 +290,6 @@ proc ::sq::tests {info entries net cell vdd} {
                 }
             }
         }
-        set i 0
         foreach {make rule} $tests {
             lassign [sweep_test t[incr k] $net $cell $q $vdd $value $cr $make $rule $tend] f t
             lappend frags $f; dict set t entry $e
