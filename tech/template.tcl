@@ -14,6 +14,7 @@ namespace eval ::T {
     variable rail_m1_w 0.48
     variable rail_li_w 0.17
     variable cut       0.17             ;# licon / mcon size
+    variable li_w      0.17             ;# li1 minimum width (li.1): a pin's shape and LEF port at least this both ways
 
     # Pins: li1 shapes; each must contain a point of the cell-relative
     # 0.34 um grid x = 0.17 + 0.34 i, y = 0.17 + 0.34 j (j = 1..5, off the rails).

@@ -28,5 +28,5 @@ foreach x {1.17 2.03} {
 }
 hu::n_drain_up 2.03
 hu::riser 2.03 1.455
-hu::pin X output 0.105 1.71 0.185 2.125
+hu::pin X output 0.105 1.71 0.435 2.125
 hu::finish

@@ -48,8 +48,7 @@ set pR [colpad $cR]; set pD [colpad $cD]; set pC [colpad $cC]; set pX [colpad $c
 # --- pins ------------------------------------------------------------------------
 hu::pin RESET_B input [expr {$pR - 0.085}] [expr {$gy - 0.165}] [expr {$pR + 0.085}] [expr {$gy + 0.165}]
 hu::pin D input 2.885 [expr {$gy - 0.165}] [expr {$pD + 0.085}] [expr {$gy + 0.165}]
-# CLK's label below its via (at the top of the pad): Magic clips a label to one li1 tile
-hu::pin CLK input [expr {$pC - 0.085}] [expr {$gy - 0.165}] [expr {$pC + 0.085}] [expr {$gy - 0.005}]
+hu::pin CLK input [expr {$pC - 0.085}] [expr {$gy - 0.165}] [expr {$pC + 0.085}] [expr {$gy + 0.165}]
 # Q: both drains on a strap at the cell edge, 0.17 clear of the QB pad
 hu::dcon n $aQ $T::ncon_y
 hu::dcon p $aQ $T::pcon_y

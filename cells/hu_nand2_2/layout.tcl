@@ -8,8 +8,8 @@
 hu::begin hu_nand2_2
 hu::gates_baab
 hu::pin A input 1.065 0.87 1.235 1.2
-# B's label above the via on its pad
-hu::pin B input 0.36 1.12 0.53 1.2
+# B: the top 0.17 square of its pad (the stacked gate contact and via under it)
+hu::pin B input 0.36 1.03 0.53 1.2
 # rails: nfet sources at the ends, pfet sources between A and B
 foreach x {0.29 2.01} {
     hu::cut ndc $x $T::ncon_y

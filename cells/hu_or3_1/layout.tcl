@@ -25,5 +25,5 @@ hu::m1h 1.17 2.03 0.55
 hu::cut pdc 2.03 $T::pcon_y
 hu::li 1.865 1.37 2.195 2.125
 hu::riser 2.03 1.5
-hu::pin X output 0.105 1.71 0.185 2.125
+hu::pin X output 0.105 1.71 0.435 2.125
 hu::finish

@@ -2,7 +2,10 @@
 # whole number of sites by one row on SITE hu_site; every
 # signal pin of the layout is a LEF PIN; every RECT of a pin lies on li1 of the
 # layout (li1 drawn alone or inside a contact) and touches that pin's port label.
-# Alone: tclsh lib/check/lefpins.tcl CELL.lef CELL.mag
+# Given the cell's pin plan (its record's pins), each planned pin also has an li1
+# RECT that covers the plan's point and is at least li1's minimum width both ways
+# (where a router reaches it).
+# Alone: tclsh lib/check/lefpins.tcl CELL.lef CELL.mag [PINPLAN] (exit 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join [file dirname [info script]] pins.tcl]
 
@@ -62,7 +65,26 @@ proc ::hv::check_lefsize {lef} {
     return $bad
 }
 
-proc ::hv::check_lefpins {lef mag} {
+# Each pin of the plan {NAME {DIR X Y} ...} against the LEF's pins {NAME {{LAYER X1 Y1 X2 Y2} ...}}.
+proc ::hv::check_lefplan {pins plan} {
+    set bad {}
+    dict for {name spec} $plan {
+        lassign $spec dir x y
+        if {![dict exists $pins $name]} { lappend bad "pin $name of the plan is not in the LEF"; continue }
+        set ok 0
+        foreach r [dict get $pins $name] {
+            lassign $r layer x1 y1 x2 y2
+            if {$layer eq "li1" && [covers [list $x1 $y1 $x2 $y2] $x $y]
+                && min($x2 - $x1, $y2 - $y1) >= $::T::li_w - 1e-6} { set ok 1 }
+        }
+        if {!$ok} {
+            lappend bad "LEF pin $name has no li1 port rect covering its plan point ($x, $y) at least $::T::li_w um both ways: [join [lmap r [dict get $pins $name] {lrange $r 1 end}] {, }]"
+        }
+    }
+    return $bad
+}
+
+proc ::hv::check_lefpins {lef mag {plan {}}} {
     lassign [lef_pins $lef] size pins
     set bad [check_lefsize $lef]
     regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [slurp $mag] -> w h
@@ -87,11 +109,13 @@ proc ::hv::check_lefpins {lef mag} {
             if {!$touch} { lappend bad "LEF pin $name rect $x1 $y1 $x2 $y2 does not touch its port label" }
         }
     }
+    lappend bad {*}[check_lefplan $pins $plan]
     return $bad
 }
 
 if {[info script] eq $::argv0} {
-    set bad [::hv::check_lefpins {*}[lmap f $argv {file normalize $f}]]
+    lassign [lmap f $argv {file normalize $f}] lef mag plan
+    set bad [::hv::check_lefpins $lef $mag [expr {$plan eq "" ? {} : [::hv::pin_plan $plan]}]]
     puts [expr {[llength $bad] ? "FAIL [join $bad {; }]" : "PASS"}]
     exit [expr {[llength $bad] > 0}]
 }

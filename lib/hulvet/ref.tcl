@@ -130,6 +130,7 @@ proc ::hv::ref_key {cell sub_keys} {
     set files [list [file join [cells_dir] $cell layout.tcl] [file join $::hv::root tech template.tcl] \
         [file join $::hv::root lib magic draw.tcl] [file join $::hv::root lib magic gen.tcl] \
         [file join $::hv::root lib magic views.tcl] [file join $::hv::root lib hulvet ref.tcl] \
+        [file join $::hv::root lib check pins.tcl] \
         [pdk]/libs.tech/magic/sky130A.tech]
     set rec [file join [cells_dir] $cell cell.tcl]
     if {[file exists $rec]} { lappend files $rec }
