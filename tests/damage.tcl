@@ -120,6 +120,29 @@ proc damage_lefpin {text pin} {
     string replace $text $j $k [format "RECT %.3f %s %.3f %s ;" [expr {$x1 + 0.3}] $y1 [expr {$x2 + 0.3}] $y2]
 }
 
+# 5b. what Magic did to hu_dlxtp_pulse_1's Q (issue 20): a pin's port label, and
+#     apart from it the first LEF RECT of the pin, shrunk to a 0.04 um sliver at
+#     the end of its shape farther from height y (the record's point)
+proc sliver {y1 y2 y h} {
+    expr {$y - $y1 < $y2 - $y ? [list [expr {$y2 - $h}] $y2] : [list $y1 [expr {$y1 + $h}]]}
+}
+proc damage_label_sliver {text pin y} {
+    if {![regexp -line "^(\[rf\]label \\S+ (?:s )?)(-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+)( .* $pin)\$" $text line head x1 y1 x2 y2 tail]} {
+        error "no label $pin"
+    }
+    lassign [sliver $y1 $y2 [expr {$y / $::T::grid}] 8] y1 y2
+    string map [list $line "$head$x1 $y1 $x2 $y2$tail"] $text
+}
+proc damage_lefpin_sliver {text pin y} {
+    set i [string first "PIN $pin\n" $text]
+    if {$i < 0} { error "no PIN $pin" }
+    set j [string first "RECT " $text $i]
+    set k [string first ";" $text $j]
+    lassign [string range $text [expr {$j + 5}] [expr {$k - 1}]] x1 y1 x2 y2
+    lassign [sliver $y1 $y2 $y 0.04] y1 y2
+    string replace $text $j $k [format "RECT %s %.3f %s %.3f ;" $x1 $y1 $x2 $y2]
+}
+
 # 6. a Liberty delay halved: the first cell_rise table
 proc damage_libdelay {text} {
     set i [string first "cell_rise" $text]

@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -511,6 +511,48 @@ proc run_job {job} {
                 ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
                 set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]
                 expect {$::hv::rc == 1 && [string match "FAIL*" $out]} "pins.tcl alone: rc $::hv::rc: $out"
+            }]
+        }
+        pin-records {
+            source [file join $::root lib check lefpins.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "every cell with a record (lab or not): each signal pin's li1 label covers its record's point and its committed LEF has an li1 port covering it, at least 0.17 um both ways; a label or a LEF port shrunk to a 0.04 um sliver away from its point and a LEF port moved off are each caught; alone, lefpins.tcl exits 1" {
+                set d [::hv::build_dir test pinrecords]
+                file delete -force $d; file mkdir $d
+                set n 0; set fails {}
+                foreach rec [lsort [glob [file join $::root cells * cell.tcl]]] {
+                    set c [file tail [file dirname $rec]]
+                    set r [::hv::cell_record $c]
+                    if {![dict exists $r pins] || ![llength [dict get $r pins]]} continue
+                    set plan [::hv::lab_pin_plan $r]
+                    incr n
+                    set rd [::hv::ensure_ref $c]
+                    set lef [file join $::root cells $c $c.lef]
+                    set bad [::hv::check_pins $rd/$c.mag $plan]
+                    lappend bad {*}[::hv::check_lefpins $lef $rd/$c.mag $plan]
+                    if {[llength $bad]} { lappend fails "$c: [join $bad {; }]" }
+                    # every cell's first pin, damaged as Magic damaged the latch's Q
+                    set pin [lindex [dict keys $plan] 0]
+                    set y [lindex [dict get $plan $pin] 2]
+                    ::hv::spit $d/$c.mag [damage_label_sliver [::hv::slurp $rd/$c.mag] $pin $y]
+                    set bad [::hv::check_pins $d/$c.mag $plan]
+                    expect {[string match "*pin $pin is not on its plan point*" $bad]} "$c: $pin's label shrunk to a sliver passed: $bad"
+                    ::hv::spit $d/$c.lef [damage_lefpin_sliver [::hv::slurp $lef] $pin $y]
+                    set bad [::hv::check_lefplan [lindex [::hv::lef_pins $d/$c.lef] 1] $plan]
+                    expect {[string match "*LEF pin $pin has no li1 port rect covering*" $bad]} "$c: $pin's LEF port shrunk to a sliver passed: $bad"
+                }
+                expect {![llength $fails]} [join $fails \n]
+                puts "     $n cells with a record checked; each one's first pin shrunk in label and LEF: caught"
+                # the whole LEF check on a damaged copy, alone: a port moved off, and a sliver
+                set c hu_dlxtp_pulse_1
+                set plan [::hv::lab_pin_plan [::hv::cell_record $c]]
+                ::hv::spit $d/pins.txt [join [lmap {p s} $plan {join [list $p {*}$s]}] \n]
+                set t [::hv::slurp [file join $::root cells $c $c.lef]]
+                foreach {what damaged} [list moved [damage_lefpin $t Q] sliver [damage_lefpin_sliver $t Q 1.19]] {
+                    ::hv::spit $d/$c.$what.lef $damaged
+                    set out [::hv::run tclsh [file join $::root lib check lefpins.tcl] $d/$c.$what.lef [::hv::build_dir cells $c $c.mag] $d/pins.txt]
+                    expect {$::hv::rc == 1 && [string match "FAIL*LEF pin Q has no li1 port rect covering its plan point (5.27, 1.19)*" $out]} "lefpins.tcl alone on Q $what: rc $::hv::rc: $out"
+                }
             }]
         }
         outline {
