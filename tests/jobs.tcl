@@ -516,7 +516,7 @@ proc run_job {job} {
         pin-records {
             source [file join $::root lib check lefpins.tcl]
             source [file join $::root tests damage.tcl]
-            return [test "every cell with a record (lab or not): each signal pin's li1 label covers its record's point and its committed LEF has an li1 port covering it, at least 0.17 um both ways; a label or a LEF port shrunk to a 0.04 um sliver away from its point and a LEF port moved off are each caught; alone, lefpins.tcl exits 1" {
+            return [test "every cell with a record (lab or not): each signal pin's li1 label covers its record's point and its committed LEF has an li1 port covering it, at least 0.17 um both ways; a label or a LEF port shrunk to a 0.04 um sliver away from its point and a LEF port moved off are each caught (alone, lefpins.tcl exits 1); the build refuses a pin off its record point or narrower than li1" {
                 set d [::hv::build_dir test pinrecords]
                 file delete -force $d; file mkdir $d
                 set n 0; set fails {}
@@ -543,6 +543,19 @@ proc run_job {job} {
                 }
                 expect {![llength $fails]} [join $fails \n]
                 puts "     $n cells with a record checked; each one's first pin shrunk in label and LEF: caught"
+                # the build refuses a layout whose pin misses its record (hu::finish) or
+                # is narrower than li1 (hu::pin): the latch's Q drawn on its strip's foot
+                set src [::hv::slurp [file join $::root cells hu_dlxtp_pulse_1 layout.tcl]]
+                set q {hu::pin Q output [expr {$xQ - 0.085}] 0.255 [expr {$xQ + 0.085}] 2.125}
+                expect {[string first $q $src] >= 0} "the latch's Q pin line changed: update this test"
+                foreach {top why} {0.425 "pin Q is not on its plan point" 0.295 "pin Q's box * is narrower than li1's minimum"} {
+                    set m [file join $d foot$top]; file mkdir $m
+                    ::hv::spit $m/layout.tcl [string map [list $q [string map [list 2.125 $top] $q]] $src]
+                    ::hv::spit $m/gen.tcl "source [file join $::root lib magic draw.tcl]\nif {\[catch {source $m/layout.tcl} e\]} { puts \"HU_ERROR \$e\" }\nquit -noprompt\n"
+                    set log [::hv::magic $m/gen.tcl $m {}]
+                    expect {[regexp {HU_ERROR ([^\n]*)} $log -> msg] && [string match "*$why*" $msg]} "Q's box up to y $top built: [string range $log end-300 end]"
+                    puts "     Q drawn up to y $top: $msg"
+                }
                 # the whole LEF check on a damaged copy, alone: a port moved off, and a sliver
                 set c hu_dlxtp_pulse_1
                 set plan [::hv::lab_pin_plan [::hv::cell_record $c]]

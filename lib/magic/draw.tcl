@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] .. .. tech template.tcl]
 namespace eval ::hu {
     variable cur ""
     variable width 0
-    variable drawn_pins {}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
@@ -114,7 +113,6 @@ proc ::hu::begin {name {nsites ""} {kind ""}} {
     if {$kind eq ""} { set kind [expr {[dict exists $rec kind] ? [dict get $rec kind] : "logic"}] }
     variable cur $name
     variable width [expr {$nsites * $::T::site_w}]
-    variable drawn_pins {}
     set W $width; set H $::T::row_h
     load $name -silent
     select top cell
@@ -168,9 +166,8 @@ proc ::hu::begin {name {nsites ""} {kind ""}} {
 # label that no one layer covers whole, as over a contact stacked on another
 # contact, to a plain-li1 corner of its box, silently; the LEF port is written
 # from the label (hu_dlxtp_pulse_1's Q came out a 0.04 um sliver off its record
-# point). hu::finish checks what was saved.
+# point). hu::finish checks the saved labels against the record.
 proc ::hu::pin {name dir x1 y1 x2 y2} {
-    variable drawn_pins
     if {min($x2 - $x1, $y2 - $y1) < $::T::li_w - 1e-9} {
         error "pin $name's box $x1 $y1 $x2 $y2 is narrower than li1's minimum $::T::li_w: its LEF port would be a sliver"
     }
@@ -180,7 +177,6 @@ proc ::hu::pin {name dir x1 y1 x2 y2} {
     port make
     port class $dir
     port use signal
-    dict lappend drawn_pins $name [list $x1 $y1 $x2 $y2]
 }
 
 proc ::hu::finish {} {
@@ -196,39 +192,22 @@ proc ::hu::finish {} {
     foreach {layer rect} $hints { append props "string MASKHINTS_$layer $rect\n" }
     set text [string map [list "<< properties >>\n" $props] $text]
     set f [open $cur.mag w]; puts -nonewline $f $text; close $f
-    check_pins $cur.mag
+    check_plan $cur.mag
     # reread so that what follows sees exactly what was written
     flush $cur
 }
 
-# The saved cell against its pins: each label as hu::pin drew it (on the li1
-# hu::pin painted) and the record's pin plan met (the lab's own pin check, for every cell).
-proc ::hu::check_pins {mag} {
+# The saved labels against the record's pin plan (the lab's own pin check, run
+# for every cell with a record, lab or not).
+proc ::hu::check_plan {mag} {
     variable cur
-    variable drawn_pins
-    if {![namespace exists ::hv]} { source [file join $::hu::root lib check pins.tcl] }
-    set ports [::hv::mag_ports $mag]
-    set bad {}
-    dict for {name boxes} $drawn_pins {
-        set kept [lmap s [::hv::getdef $ports $name {}] {
-            lassign $s layer rect
-            if {$layer ne "locali"} continue
-            lmap v $rect {format %.3f $v}
-        }]
-        foreach b $boxes {
-            set b [lmap v $b {format %.3f $v}]
-            if {$b ni $kept} {
-                lappend bad "pin $name's label was saved as {[join $kept {, }]}, not as the box {$b} drawn"
-            }
-        }
-    }
     set rec [record $cur]
-    if {[dict exists $rec pins]} {
-        set plan {}
-        foreach {n d x y} [dict get $rec pins] { dict set plan $n [list $d $x $y] }
-        lappend bad {*}[lmap p [::hv::check_pins $mag $plan] {string cat $p " (cells/$cur/cell.tcl)"}]
-    }
-    if {[llength $bad]} { error [join $bad {; }] }
+    if {![dict exists $rec pins]} return
+    if {![namespace exists ::hv]} { source [file join $::hu::root lib check pins.tcl] }
+    set plan {}
+    foreach {n d x y} [dict get $rec pins] { dict set plan $n [list $d $x $y] }
+    set bad [::hv::check_pins $mag $plan]
+    if {[llength $bad]} { error "[join $bad {; }] (cells/$cur/cell.tcl)" }
 }
 
 # ---- shapes shared by several cells ----
