@@ -405,7 +405,7 @@ ns (its max_transition there).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
 - `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
-- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a Liberty delay halved), each of which must be caught.
+- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a pin's label or LEF port shrunk to a sliver, a Liberty delay halved), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
 ## The template (tech/template.tcl)
@@ -413,19 +413,20 @@ ns (its max_transition there).
 2.38 um rows (7 x 0.34), 0.46 um site `hu_site`, met1 rails 0.48 um centred on the row
 edges with li1 under them and an mcon at every site centre, pins on li1 covering a point of
 the cell-relative 0.34 um grid (x = 0.17 + 0.34 i; y = 0.51 ... 1.87). Widest single
-fingers: nfet 0.52 um, pfet 0.785 um (poly.2 across a flipped row seam).
+fingers: nfet 0.52 um, pfet 0.785 um (poly.2 across a flipped row seam). Taps are separate
+two-site cells (`hu_tap_1`) every 14 um (LU.2/LU.3 allow 15 um). Devices: nfet_01v8 and
+pfet_01v8_hvt; pfet_01v8 is the speed option (the hu_hs_* cells: hvtp as a seam bar and
+edge strips, pfet gates below 2.01).
+
 Every cell with a record is held to its pin plan, lab or not: `hu::pin` refuses a box
-narrower than li1's 0.17 um, labels it sticky (below) and `hu::finish` refuses a build whose
-saved label differs from the box drawn or misses a record point (the lab's pin check); make
+narrower than li1's 0.17 um and labels it sticky (below), and `hu::finish` refuses a build
+whose saved labels miss a record point (the lab's pin check, lib/check/pins.tcl); make
 test's job `pin-records` checks every cell folder with a record's pins (read at run time):
 each label on li1 over its point, and the committed LEF's port an li1 rect over the point at
 least 0.17 um both ways (`tclsh lib/check/lefpins.tcl CELL.lef CELL.mag PINPLAN`); each
 cell's first pin shrunk to a 0.04 um sliver, in label and in LEF, must be caught. The block
 cells hu_ccs4 and hu_ccs16 have no record: their pins are their labs' `pins.txt`, checked by
-`hulvet check ccs4` / `ccs16` (pins on the plan), and they have no LEF. Taps are separate
-two-site cells (`hu_tap_1`) every 14 um (LU.2/LU.3 allow 15 um). Devices: nfet_01v8 and
-pfet_01v8_hvt; pfet_01v8 is the speed option (the hu_hs_* cells: hvtp as a seam bar and
-edge strips, pfet gates below 2.01).
+`hulvet check ccs4` / `ccs16` (pins on the plan), and they have no LEF.
 
 ## The speed cells (hu_hs_*)
 
