@@ -9,8 +9,8 @@ module hu_dlxtp_pulse_1 (Q, D, GATE);
     always @(D or GATE) if (GATE) Q = D;
     specify
         // BEGIN generated delays
-        (posedge GATE => (Q +: D)) = (0.2820, 0.1762);
-        (D => Q) = (0.2529, 0.1718);
+        (posedge GATE => (Q +: D)) = (0.2819, 0.1762);
+        (D => Q) = (0.2527, 0.1718);
         $setuphold(negedge GATE, D, 0.2938, 0.0000);
         // END generated delays
     endspecify
