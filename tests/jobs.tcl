@@ -461,7 +461,7 @@ proc run_job {job} {
                 set d [::hv::build_dir test pins]; file mkdir $d
                 set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
                 # move A's label 0.1 um left, off the x = 0.51 grid line
-                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 50 143 84 333 0 A} mag2
+                regsub {rlabel locali s 70 143 104 333 0 A} $mag {rlabel locali s 50 143 84 333 0 A} mag2
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
@@ -483,11 +483,11 @@ proc run_job {job} {
                     set moved ""
                     dict for {pin spec} $plan {
                         lassign $spec dir px py
-                        if {![regexp -line "^rlabel locali (\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line x1 y1 x2 y2]} continue
+                        if {![regexp -line "^(rlabel locali (?:s )?)(\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line head x1 y1 x2 y2]} continue
                         foreach r $::T::pin_rows {
                             set ri [expr {round($r / $::T::grid)}]
                             if {abs($r - $py) < 1e-6 || $ri - 6 < $y1 || $ri + 6 > $y2} continue
-                            set moved [string map [list $line "rlabel locali $x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
+                            set moved [string map [list $line "$head$x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
                             break
                         }
                         if {$moved ne ""} break
@@ -502,7 +502,7 @@ proc run_job {job} {
                 set d [::hv::build_dir test pinplan]; file mkdir $d
                 set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
                 # A's label one pitch right: still li1, still on the grid (0.85, ...), not on its plan point
-                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 138 143 172 333 0 A} mag2
+                regsub {rlabel locali s 70 143 104 333 0 A} $mag {rlabel locali s 138 143 172 333 0 A} mag2
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
