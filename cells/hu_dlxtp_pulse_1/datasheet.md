@@ -72,10 +72,10 @@ The pulsed pair is measured as the flop it replaces (hu_pgen_1 driving the latch
 
 | corner | cell | area um2 | CLK->Q ps | E/cycle 0% all fJ | E/cycle 50% all fJ | E/cycle 0% cell fJ | E/cycle 50% cell fJ | holds for a period of (ss) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_pgen_1 + hu_dlxtp_pulse_1 | 28.46 | 403 | 116.4 | 134.0 | 63.8 | 74.1 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 330 | 80.3 | 108.9 | 34.8 | 58.9 |  |
-| ss_100C_1v60 | hu_pgen_1 + hu_dlxtp_pulse_1 | 28.46 | 672 | 94.3 | 109.3 | 51.0 | 59.5 | >= 1000 ns (the longest tried) |
-| ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 537 | 64.8 | 87.8 | 27.5 | 46.7 | >= 1000 ns (the longest tried) |
+| tt_025C_1v80 | hu_pgen_1 + hu_dlxtp_pulse_1 | 28.46 | 403 | 116.6 | 134.2 | 63.8 | 74.2 |  |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 330 | 80.3 | 108.9 | 34.8 | 58.8 |  |
+| ss_100C_1v60 | hu_pgen_1 + hu_dlxtp_pulse_1 | 28.46 | 669 | 92.6 | 106.9 | 50.9 | 59.3 | >= 1000 ns (the longest tried) |
+| ss_100C_1v60 | sky130_fd_sc_hd__dfxtp_1 | 20.02 | 536 | 63.6 | 86.4 | 27.5 | 46.7 | >= 1000 ns (the longest tried) |
 
 | corner | ratio to the kit twin | area | CLK->Q | E 0% | E 50% |
 |---|---|---|---|---|---|
