@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners}
+    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners}
     # every clocked cell's Liberty against its own sweep (the longest before the short jobs)
     foreach cell [::hv::cell_names] {
         if {[::hv::getdef [::hv::cell_record $cell] kind ""] in {seq latch pgen}} { lappend jobs seqcheck:$cell }
@@ -471,7 +471,7 @@ proc run_job {job} {
                 set d [::hv::build_dir test pins]; file mkdir $d
                 set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
                 # move A's label 0.1 um left, off the x = 0.51 grid line
-                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 50 143 84 333 0 A} mag2
+                regsub {rlabel locali s 70 143 104 333 0 A} $mag {rlabel locali s 50 143 84 333 0 A} mag2
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 lassign [hulvet check inv --file $d/hu_inv_1.mag] rc out
@@ -493,11 +493,11 @@ proc run_job {job} {
                     set moved ""
                     dict for {pin spec} $plan {
                         lassign $spec dir px py
-                        if {![regexp -line "^rlabel locali (\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line x1 y1 x2 y2]} continue
+                        if {![regexp -line "^(rlabel locali (?:s )?)(\\d+) (\\d+) (\\d+) (\\d+) 0 $pin\$" $mag line head x1 y1 x2 y2]} continue
                         foreach r $::T::pin_rows {
                             set ri [expr {round($r / $::T::grid)}]
                             if {abs($r - $py) < 1e-6 || $ri - 6 < $y1 || $ri + 6 > $y2} continue
-                            set moved [string map [list $line "rlabel locali $x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
+                            set moved [string map [list $line "$head$x1 [expr {$ri - 6}] $x2 [expr {$ri + 6}] 0 $pin"] $mag]
                             break
                         }
                         if {$moved ne ""} break
@@ -512,7 +512,7 @@ proc run_job {job} {
                 set d [::hv::build_dir test pinplan]; file mkdir $d
                 set mag [::hv::slurp [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]
                 # A's label one pitch right: still li1, still on the grid (0.85, ...), not on its plan point
-                regsub {rlabel locali 70 143 104 333 0 A} $mag {rlabel locali 138 143 172 333 0 A} mag2
+                regsub {rlabel locali s 70 143 104 333 0 A} $mag {rlabel locali s 138 143 172 333 0 A} mag2
                 expect {$mag2 ne $mag} "the reference's A label moved: update this test"
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
@@ -521,6 +521,61 @@ proc run_job {job} {
                 ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
                 set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]
                 expect {$::hv::rc == 1 && [string match "FAIL*" $out]} "pins.tcl alone: rc $::hv::rc: $out"
+            }]
+        }
+        pin-records {
+            source [file join $::root lib check lefpins.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "every cell with a record (lab or not): each signal pin's li1 label covers its record's point and its committed LEF has an li1 port covering it, at least 0.17 um both ways; a label or a LEF port shrunk to a 0.04 um sliver away from its point and a LEF port moved off are each caught (alone, lefpins.tcl exits 1); the build refuses a pin off its record point or narrower than li1" {
+                set d [::hv::build_dir test pinrecords]
+                file delete -force $d; file mkdir $d
+                set n 0; set fails {}
+                foreach rec [lsort [glob [file join $::root cells * cell.tcl]]] {
+                    set c [file tail [file dirname $rec]]
+                    set r [::hv::cell_record $c]
+                    if {![dict exists $r pins] || ![llength [dict get $r pins]]} continue
+                    set plan [::hv::lab_pin_plan $r]
+                    incr n
+                    set rd [::hv::ensure_ref $c]
+                    set lef [file join $::root cells $c $c.lef]
+                    set bad [::hv::check_pins $rd/$c.mag $plan]
+                    lappend bad {*}[::hv::check_lefpins $lef $rd/$c.mag $plan]
+                    if {[llength $bad]} { lappend fails "$c: [join $bad {; }]" }
+                    # every cell's first pin, damaged as Magic damaged the latch's Q
+                    set pin [lindex [dict keys $plan] 0]
+                    set y [lindex [dict get $plan $pin] 2]
+                    ::hv::spit $d/$c.mag [damage_label_sliver [::hv::slurp $rd/$c.mag] $pin $y]
+                    set bad [::hv::check_pins $d/$c.mag $plan]
+                    expect {[string match "*pin $pin is not on its plan point*" $bad]} "$c: $pin's label shrunk to a sliver passed: $bad"
+                    ::hv::spit $d/$c.lef [damage_lefpin_sliver [::hv::slurp $lef] $pin $y]
+                    set bad [::hv::check_lefplan [lindex [::hv::lef_pins $d/$c.lef] 1] $plan]
+                    expect {[string match "*LEF pin $pin has no li1 port rect covering*" $bad]} "$c: $pin's LEF port shrunk to a sliver passed: $bad"
+                }
+                expect {![llength $fails]} [join $fails \n]
+                puts "     $n cells with a record checked; each one's first pin shrunk in label and LEF: caught"
+                # the build refuses a layout whose pin misses its record (hu::finish) or
+                # is narrower than li1 (hu::pin): the latch's Q drawn on its strip's foot
+                set src [::hv::slurp [file join $::root cells hu_dlxtp_pulse_1 layout.tcl]]
+                set q {hu::pin Q output [expr {$xQ - 0.085}] 0.255 [expr {$xQ + 0.085}] 2.125}
+                expect {[string first $q $src] >= 0} "the latch's Q pin line changed: update this test"
+                foreach {top why} {0.425 "pin Q is not on its plan point" 0.295 "pin Q's box * is narrower than li1's minimum"} {
+                    set m [file join $d foot$top]; file mkdir $m
+                    ::hv::spit $m/layout.tcl [string map [list $q [string map [list 2.125 $top] $q]] $src]
+                    ::hv::spit $m/gen.tcl "source [file join $::root lib magic draw.tcl]\nif {\[catch {source $m/layout.tcl} e\]} { puts \"HU_ERROR \$e\" }\nquit -noprompt\n"
+                    set log [::hv::magic $m/gen.tcl $m {}]
+                    expect {[regexp {HU_ERROR ([^\n]*)} $log -> msg] && [string match "*$why*" $msg]} "Q's box up to y $top built: [string range $log end-300 end]"
+                    puts "     Q drawn up to y $top: $msg"
+                }
+                # the whole LEF check on a damaged copy, alone: a port moved off, and a sliver
+                set c hu_dlxtp_pulse_1
+                set plan [::hv::lab_pin_plan [::hv::cell_record $c]]
+                ::hv::spit $d/pins.txt [join [lmap {p s} $plan {join [list $p {*}$s]}] \n]
+                set t [::hv::slurp [file join $::root cells $c $c.lef]]
+                foreach {what damaged} [list moved [damage_lefpin $t Q] sliver [damage_lefpin_sliver $t Q 1.19]] {
+                    ::hv::spit $d/$c.$what.lef $damaged
+                    set out [::hv::run tclsh [file join $::root lib check lefpins.tcl] $d/$c.$what.lef [::hv::build_dir cells $c $c.mag] $d/pins.txt]
+                    expect {$::hv::rc == 1 && [string match "FAIL*LEF pin Q has no li1 port rect covering its plan point (5.27, 1.19)*" $out]} "lefpins.tcl alone on Q $what: rc $::hv::rc: $out"
+                }
             }]
         }
         outline {

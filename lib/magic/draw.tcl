@@ -162,10 +162,18 @@ proc ::hu::begin {name {nsites ""} {kind ""}} {
 }
 
 # A pin: li1 shape plus a port label. Direction input|output|inout.
+# The label is sticky (`-locali`): Magic (DBAdjustLabels) otherwise shrinks a
+# label that no one layer covers whole, as over a contact stacked on another
+# contact, to a plain-li1 corner of its box, silently; the LEF port is written
+# from the label (hu_dlxtp_pulse_1's Q came out a 0.04 um sliver off its record
+# point). hu::finish checks the saved labels against the record.
 proc ::hu::pin {name dir x1 y1 x2 y2} {
+    if {min($x2 - $x1, $y2 - $y1) < $::T::li_w - 1e-9} {
+        error "pin $name's box $x1 $y1 $x2 $y2 is narrower than li1's minimum $::T::li_w: its LEF port would be a sliver"
+    }
     li $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
-    label $name c locali
+    label $name c -locali
     port make
     port class $dir
     port use signal
@@ -184,8 +192,22 @@ proc ::hu::finish {} {
     foreach {layer rect} $hints { append props "string MASKHINTS_$layer $rect\n" }
     set text [string map [list "<< properties >>\n" $props] $text]
     set f [open $cur.mag w]; puts -nonewline $f $text; close $f
+    check_plan $cur.mag
     # reread so that what follows sees exactly what was written
     flush $cur
+}
+
+# The saved labels against the record's pin plan (the lab's own pin check, run
+# for every cell with a record, lab or not).
+proc ::hu::check_plan {mag} {
+    variable cur
+    set rec [record $cur]
+    if {![dict exists $rec pins]} return
+    if {![namespace exists ::hv]} { source [file join $::hu::root lib check pins.tcl] }
+    set plan {}
+    foreach {n d x y} [dict get $rec pins] { dict set plan $n [list $d $x $y] }
+    set bad [::hv::check_pins $mag $plan]
+    if {[llength $bad]} { error "[join $bad {; }] (cells/$cur/cell.tcl)" }
 }
 
 # ---- shapes shared by several cells ----
