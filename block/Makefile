@@ -9,7 +9,9 @@
 # Without RTL: block/designs/DESIGN.v when it exists, else the hand-instantiated netlist
 # block/DESIGN.v (ccs8, radd8). block/designs/DESIGN.mk or block/DESIGN.mk may set CLOCK,
 # PERIOD, and for a hand netlist HAND_EXTRA (the netlists it instantiates) and GOLD_RTL
-# (the behaviour the equivalence check proves it against; default: the netlist itself).
+# (the behaviour the equivalence check proves it against; default: the netlist itself);
+# a netlist generated at run time sets HAND (its file) and HAND_GEN (the Tcl that writes
+# it: block/allcells.mk).
 SHELL  := /bin/bash
 DESIGN ?= ccs8
 -include block/designs/$(DESIGN).mk
@@ -26,7 +28,7 @@ ifneq ($(RTL),)
 NETLIST := build/block/$(DESIGN)_synth.v
 GOLD    := $(RTL)
 else
-NETLIST := block/$(DESIGN).v $(HAND_EXTRA)
+NETLIST := $(or $(HAND),block/$(DESIGN).v) $(HAND_EXTRA)
 GOLD    := $(or $(GOLD_RTL),$(NETLIST))
 endif
 # placeable cells: those with a committed LEF (row, tap, fill; not the hu_ccs4 slice block)
@@ -62,10 +64,12 @@ lef: cells
 merge: tech lef
 	@tclsh block/merge.tcl
 
-# RTL -> our cells (Yosys); nothing to do for a hand-instantiated netlist
+# RTL -> our cells (Yosys); a generated hand netlist is written; nothing to do for another
 synth: merge
 ifneq ($(RTL),)
 	@tclsh block/synth.tcl $(DESIGN) $(RTL) $(PERIOD)
+else ifneq ($(HAND_GEN),)
+	@tclsh $(HAND_GEN) $(HAND)
 endif
 
 pnr: synth
