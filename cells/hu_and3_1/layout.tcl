@@ -12,7 +12,7 @@ hu::begin hu_and3_1
 hu::gates_icba
 hu::pin C input 0.82 0.87 0.99 1.2
 hu::pin B input 1.17 0.87 1.47 1.2
-hu::pin A input 1.78 0.87 1.95 1.2
+hu::pin A input 1.64 0.87 1.95 1.2
 # rails: the shared inverter / NAND sources, the middle NAND pfet source
 hu::cut ndc 0.72 $T::ncon_y
 hu::to_rail 0.72 $T::ncon_y
@@ -27,6 +27,6 @@ foreach x {1.17 2.03} {
     hu::li [expr {$x - 0.165}] 1.37 [expr {$x + 0.165}] 2.125
 }
 hu::n_drain_up 2.03
-hu::riser 2.03 1.455
+hu::riser 2.03 1.455 2.14
 hu::pin X output 0.105 1.71 0.185 2.125
 hu::finish

@@ -30,6 +30,6 @@ foreach x {0.29 1.15 2.01} {
 }
 hu::li 0.125 1.37 2.175 1.54
 hu::n_drain_up 1.15
-hu::riser 1.15 1.5
+hu::riser 1.15 1.5 1.50
 hu::pin Y output 0.985 1.70 1.315 1.87
 hu::finish

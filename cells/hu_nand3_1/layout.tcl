@@ -27,6 +27,6 @@ foreach x {0.705 1.565} {
 hu::cut pdc 0.705 1.58
 hu::li 0.54 1.37 1.73 1.54
 hu::n_drain_up 1.565
-hu::riser 1.565 1.5
+hu::riser 1.565 1.5 1.70
 hu::pin Y output 1.40 1.70 1.73 1.87
 hu::finish

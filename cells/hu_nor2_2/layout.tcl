@@ -25,6 +25,6 @@ hu::n_drain_up 1.58
 hu::m1h 0.72 1.58 0.55
 hu::cut pdc 1.15 $T::pcon_y
 hu::li 0.985 1.37 1.315 2.125
-hu::riser 1.15 1.5
+hu::riser 1.15 1.5 1.50
 hu::pin Y output 0.985 1.70 1.315 1.87
 hu::finish

@@ -10,7 +10,7 @@ hu::begin hu_or3_1
 hu::gates_icba
 hu::pin C input 0.82 0.87 0.99 1.2
 hu::pin B input 1.17 0.87 1.47 1.2
-hu::pin A input 1.78 0.87 1.95 1.2
+hu::pin A input 1.64 0.87 1.95 1.2
 # rails: the shared inverter / NOR sources, the middle NOR nfet source
 foreach x {0.72 1.60} {
     hu::cut ndc $x $T::ncon_y
@@ -24,6 +24,6 @@ hu::n_drain_up 2.03
 hu::m1h 1.17 2.03 0.55
 hu::cut pdc 2.03 $T::pcon_y
 hu::li 1.865 1.37 2.195 2.125
-hu::riser 2.03 1.5
+hu::riser 2.03 1.5 2.14
 hu::pin X output 0.105 1.71 0.185 2.125
 hu::finish

@@ -8,7 +8,7 @@
 # on li1 between the B and A pads; q joins its two nfet contacts over Y on met1.
 # The core is ::hu::xnor2_core (lib/magic/draw.tcl), shared with hu_ha_1.
 hu::begin hu_xnor2_1
-hu::xnor2_core 0
+hu::xnor2_core 0 1.93
 hu::pin B input 0.35 1.12 0.52 1.325
 hu::pin A input 2.11 1.12 2.28 1.325
 hu::pin Y output 0.69 0.60 0.86 0.87

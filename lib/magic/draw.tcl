@@ -351,10 +351,15 @@ proc ::hu::n_drain_up {x} {
     via1 $x 0.55
 }
 # met1 from an n_drain_up via at x up to a via at (x, ytop) over the pfet band:
-# the way across a gap that gate pads fill.
-proc ::hu::riser {x ytop} {
+# the way across a gap that gate pads fill. With xw it climbs at x = xw instead,
+# jogging from and back to the vias as tall as their pads (no notch between pad and
+# wire): a pin pad beside column x then keeps room for the router's via (met1.2 from
+# its pad: lib/check/pins.tcl pin_access).
+proc ::hu::riser {x ytop {xw ""}} {
     via1 $x $ytop
-    m1 $x 0.55 $x $ytop
+    if {$xw eq ""} { m1 $x 0.55 $x $ytop; return }
+    foreach y [list 0.55 $ytop] { rect metal1 [expr {min($x, $xw)}] [expr {$y - 0.115}] [expr {max($x, $xw)}] [expr {$y + 0.115}] }
+    m1 $xw 0.55 $xw $ytop
 }
 
 # Three gates C, B, A (x 0.415, 0.845, 1.275) of hu_nand3_1 and hu_nor3_1 on
@@ -428,12 +433,13 @@ proc ::hu::gpad {x y y1 y2} {
 # (n2) into an OAI21 (Y), one unbroken strip per row, gates B A N A B at a
 # 0.54 pitch (x of each column: dx + 0.43 ... dx + 2.59), diffusion from
 # dx + 0.165 to dx + 3.005. Draws devices, poly, contacts, rail straps, the
-# five gate pads with their vias, A on met1 at y 1.45, B at y 1.85, q on met1
+# five gate pads with their vias, A on met1 at y 1.45, B at y b_bar (1.85; hu_xnor2_1
+# 1.93, so that the router's via fits on its pin Y at the track y 1.53), q on met1
 # at y 0.60, Y on li1 (strip at dx + 0.69..0.86, channel dx + 0.69..1.40 at
 # y 1.495..1.665) and n2 (channel dx + 1.57..2.48 at the same height, met1 at
 # y 0.60 to its nfet end contact). Pins are the caller's: B on the li1 pad
 # dx + 0.35..0.52 x 0.87..1.325, A on dx + 2.11..2.28 x 0.87..1.325.
-proc ::hu::xnor2_core {dx} {
+proc ::hu::xnor2_core {dx {b_bar 1.85}} {
     set gy $::T::gcon_y
     set gates [lmap g {0.43 0.97 1.51 2.05 2.59} {expr {$g + $dx}}]
     hu::fets n [expr {$dx + 0.165}] [expr {$dx + 3.005}] 0.52 $gates
@@ -475,9 +481,9 @@ proc ::hu::xnor2_core {dx} {
     hu::via1 [expr {$dx + 2.88}] 0.60
     hu::m1 [expr {$dx + 1.655}] $gy [expr {$dx + 1.655}] 0.60
     hu::m1 [expr {$dx + 1.655}] 0.60 [expr {$dx + 2.88}] 0.60
-    # A pads joined on met1 at y 1.45, B pads at y 1.85
+    # A pads joined on met1 at y 1.45, B pads at y b_bar
     foreach {x1 y1 x2 y2} [list 1.115 $gy 1.115 1.45  2.195 $gy 2.195 1.45  1.115 1.45 2.195 1.45 \
-                                0.435 $gy 0.435 1.85  2.735 $gy 2.735 1.85  0.435 1.85 2.735 1.85] {
+                                0.435 $gy 0.435 $b_bar  2.735 $gy 2.735 $b_bar  0.435 $b_bar 2.735 $b_bar] {
         hu::m1 [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
     }
 }
