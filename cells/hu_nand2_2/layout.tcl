@@ -30,6 +30,10 @@ foreach x {0.29 1.15 2.01} {
 }
 hu::li 0.125 1.37 2.175 1.54
 hu::n_drain_up 1.15
-hu::riser 1.15 1.5 1.50
+# it climbs at x 1.50 and lands there on the li1 bar through a turned via (0.26
+# wide): A's pad keeps room for the router's via and its way out north
+hu::rect metal1 1.15 0.435 1.50 0.665
+hu::m1 1.50 0.55 1.50 1.455
+hu::vias 1.50 1.455 li metal1 v
 hu::pin Y output 0.985 1.70 1.315 1.87
 hu::finish

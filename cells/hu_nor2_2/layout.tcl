@@ -25,6 +25,11 @@ hu::n_drain_up 1.58
 hu::m1h 0.72 1.58 0.55
 hu::cut pdc 1.15 $T::pcon_y
 hu::li 0.985 1.37 1.315 2.125
-hu::riser 1.15 1.5 1.50
+# it climbs at x 1.50 and lands there, on li1 from the drain's column, through a
+# turned via (0.26 wide): A's pad keeps room for the router's via and its way out north
+hu::li 0.985 1.37 1.585 1.54
+hu::rect metal1 1.15 0.435 1.50 0.665
+hu::m1 1.50 0.55 1.50 1.455
+hu::vias 1.50 1.455 li metal1 v
 hu::pin Y output 0.985 1.70 1.315 1.87
 hu::finish

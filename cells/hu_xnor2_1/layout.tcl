@@ -12,4 +12,8 @@ hu::xnor2_core 0 1.93
 hu::pin B input 0.35 1.12 0.52 1.325
 hu::pin A input 2.11 1.12 2.28 1.325
 hu::pin Y output 0.69 0.60 0.86 0.87
+# Y's li1 is boxed in by the B and A columns and q on met1: Y gets met1 of its own
+# between them (0.14 from each), where the router lands a via from met2
+hu::vias 0.775 1.53 li metal1 v
+hu::rect metal1 0.645 1.29 0.905 1.72
 hu::finish

@@ -47,8 +47,10 @@ proc ::hv::covers {rect x y} {
 # its turned twin L1M1_PR_R): an mcon 0.17 square with li1 of its own size and a met1 pad
 # 0.29 x 0.23 either way round, centred on the pin's li1. It fits where it keeps li.3
 # (0.17) to li1 of the cell's other nets, ct.2 (0.19) to every other mcon and met1.2
-# (0.14) to met1 of other nets. A pin where it fits nowhere stops OpenROAD's detailed
-# router (DRT-0073 "No access point"); a pin with met1 of its own is reached on that.
+# (0.14) to met1 of other nets, and a met1 wire can leave it: 0.14 wide, 0.42 (three
+# widths) and its 0.07 end past the centre, east, west, north or south, as OpenROAD's
+# pin access tries it (FlexPA checkViaPlanarAccess). A pin where none fits stops the
+# detailed router (DRT-0073 "No access point"); a pin with met1 of its own is reached on that.
 # Nets are the layout's own: shapes joined on li1, met1, poly and diffusion through
 # their contacts. Units: the .mag's (::T::grid).
 namespace eval ::hv {
@@ -192,11 +194,22 @@ proc ::hv::via_fits {x y cut pad_l pad_s li_sp ct_sp m1_sp li ct m1} {
     set v [list [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]]
     foreach r $li { if {[gap2 {*}$v {*}$r] < $li_sp * $li_sp} { return 0 } }
     foreach r $ct { if {$r ne $v && [gap2 {*}$v {*}$r] < $ct_sp * $ct_sp} { return 0 } }
+    # the exit wire: half its width, and its reach with the end past the centre
+    set hw [expr {$m1_sp / 2}]; set reach [expr {3 * $m1_sp + $hw}]
+    set exits [list [list $x [expr {$y - $hw}] [expr {$x + $reach}] [expr {$y + $hw}]] \
+                    [list [expr {$x - $reach}] [expr {$y - $hw}] $x [expr {$y + $hw}]] \
+                    [list [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$y + $reach}]] \
+                    [list [expr {$x - $hw}] [expr {$y - $reach}] [expr {$x + $hw}] $y]]
     foreach {w h} [list $pad_l $pad_s $pad_s $pad_l] {
         set p [list [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]]
         set ok 1
         foreach r $m1 { if {[gap2 {*}$p {*}$r] < $m1_sp * $m1_sp} { set ok 0; break } }
-        if {$ok} { return 1 }
+        if {!$ok} continue
+        foreach e $exits {
+            set ok 1
+            foreach r $m1 { if {[gap2 {*}$e {*}$r] < $m1_sp * $m1_sp} { set ok 0; break } }
+            if {$ok} { return 1 }
+        }
     }
     return 0
 }
