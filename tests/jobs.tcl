@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners library}
+    set jobs {sweep seams lvs-size views-tolerance energy-supplies pin-off pin-plan outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8+allcells chain corners library}
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -270,13 +270,27 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_KLAYOUT_DRC 0$} $out]} "the KLayout deck on the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
-                expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                if {[file exists [file join $::root block ${design}_tb.v]]} {
+                    expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                }
                 expect {[regexp -line {^HV_STA OK} $out]} "the routed block is not timing-clean (setup at tt, hold, slew, capacitance):\n$out"
                 expect {[regexp -line {^HV_EQUIV PASS} $out]} "the routed netlist is not proven equivalent to its RTL:\n$out"
                 # the merged CDL is an LVS source for the routed block too
                 source [file join $::root lib check cdl.tcl]
                 set bad [::hv::check_cdl_block $design]
                 expect {![llength $bad]} [join $bad \n]
+                if {$design eq "allcells"} {
+                    # every row cell is placed in the routed block; one dropped is named
+                    set routed [file join $::root build block allcells_routed.v]
+                    set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $routed]
+                    expect {$::hv::rc == 0} $out
+                    set gone [lindex [lsort [regexp -all -inline -line {^\s*hu_nand3_1\s.*$} [::hv::slurp $routed]]] 0]
+                    expect {$gone ne ""} "no hu_nand3_1 in the routed allcells: update this test"
+                    set d [::hv::build_dir test allcells]; file mkdir $d
+                    ::hv::spit $d/dropped.v [string map [list $gone ""] [::hv::slurp $routed]]
+                    set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $d/dropped.v]
+                    expect {$::hv::rc == 1 && [string match "*not placed*hu_nand3_1*" $out]} "a routed block without hu_nand3_1 passed: $out"
+                }
             }]
         }
         block_signoff {
@@ -507,6 +521,12 @@ proc run_job {job} {
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
                 expect {[string match "*pin A is not on its plan point*" $bad]} "a pin off its plan point passed: $bad"
+                # met1 drawn beside A's li1: no router via fits on A
+                set boxed [string map {"<< metal1 >>\n" "<< metal1 >>\nrect 110 120 138 360\n"} $mag]
+                expect {$boxed ne $mag} "hu_inv_1.mag has no metal1 section: update this test"
+                ::hv::spit $d/boxed.mag $boxed
+                set bad [::hv::check_pins $d/boxed.mag [::hv::lab_pin_plan [::hv::lab inv]]]
+                expect {[string match "*pin A cannot be reached by a router*" $bad]} "met1 beside A passed the access check: $bad"
                 # run alone, the check says FAIL and exits 1
                 ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
                 set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]

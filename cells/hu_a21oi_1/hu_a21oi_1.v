@@ -11,8 +11,8 @@ module hu_a21oi_1 (Y, A1, A2, B1);
     specify
         // BEGIN generated delays
         (A1 => Y) = (0.1921, 0.0852);
-        (A2 => Y) = (0.2272, 0.0894);
-        (B1 => Y) = (0.1355, 0.0542);        // END generated delays
+        (A2 => Y) = (0.2274, 0.0894);
+        (B1 => Y) = (0.1360, 0.0544);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

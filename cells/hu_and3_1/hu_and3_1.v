@@ -8,9 +8,9 @@ module hu_and3_1 (X, A, B, C);
     and (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1701, 0.1279);
-        (B => X) = (0.1806, 0.1404);
-        (C => X) = (0.1855, 0.1487);
+        (A => X) = (0.1703, 0.1280);
+        (B => X) = (0.1808, 0.1405);
+        (C => X) = (0.1857, 0.1488);
         // END generated delays
     endspecify
 endmodule

@@ -8,9 +8,9 @@ module hu_nand3_1 (Y, A, B, C);
     nand (Y, A, B, C);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.1081, 0.0999);
-        (B => Y) = (0.1182, 0.1101);
-        (C => Y) = (0.1289, 0.1142);
+        (A => Y) = (0.1081, 0.1000);
+        (B => Y) = (0.1183, 0.1101);
+        (C => Y) = (0.1290, 0.1143);
         // END generated delays
     endspecify
 endmodule

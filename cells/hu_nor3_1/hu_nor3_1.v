@@ -8,9 +8,9 @@ module hu_nor3_1 (Y, A, B, C);
     nor (Y, A, B, C);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.2522, 0.0572);
-        (B => Y) = (0.2860, 0.0619);
-        (C => Y) = (0.2991, 0.0631);
+        (A => Y) = (0.2534, 0.0574);
+        (B => Y) = (0.2872, 0.0620);
+        (C => Y) = (0.3004, 0.0633);
         // END generated delays
     endspecify
 endmodule

@@ -25,6 +25,8 @@ hu::n_drain_up 1.565
 hu::m1h 0.705 1.565 0.55
 hu::cut pdc 1.565 $T::pcon_y
 hu::li 1.40 1.37 1.73 2.125
-hu::riser 1.565 1.5 1.70
+# it lands high on the pfet drain's column (y 1.80): A's via leaves north past it
+# (its way west is B's via, south the Y bar)
+hu::riser 1.565 1.80 1.70
 hu::pin Y output 1.40 1.70 1.73 1.87
 hu::finish

@@ -10,9 +10,9 @@ module hu_o21ai_1 (Y, A1, A2, B1);
     nand (Y, o, B1);
     specify
         // BEGIN generated delays
-        (A1 => Y) = (0.2059, 0.0844);
-        (A2 => Y) = (0.2221, 0.0959);
-        (B1 => Y) = (0.1029, 0.0731);        // END generated delays
+        (A1 => Y) = (0.2064, 0.0846);
+        (A2 => Y) = (0.2226, 0.0961);
+        (B1 => Y) = (0.1033, 0.0733);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -8,9 +8,9 @@ module hu_or3_1 (X, A, B, C);
     or (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1301, 0.2319);
-        (B => X) = (0.1366, 0.2666);
-        (C => X) = (0.1383, 0.2797);
+        (A => X) = (0.1302, 0.2324);
+        (B => X) = (0.1367, 0.2672);
+        (C => X) = (0.1384, 0.2802);
         // END generated delays
     endspecify
 endmodule

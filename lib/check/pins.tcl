@@ -236,7 +236,7 @@ proc ::hv::check_pins {mag plan} {
     }
     foreach name [pin_access $mag] {
         if {[dict exists $plan $name]} {
-            lappend bad "pin $name cannot be reached by a router: no mcon with its met1 pad fits on its li1 0.17 from other li1, 0.19 from other mcons and 0.14 from other met1"
+            lappend bad "pin $name cannot be reached by a router: no mcon with its met1 pad and a met1 way out fits on its li1 (0.17 from other li1, 0.19 from other mcons, 0.14 from other met1)"
         }
     }
     return $bad
