@@ -3,7 +3,9 @@
 # using every cell): one instance of each cell the block flow may place, read at run time
 # from cells/ (every cell with a committed Liberty, the flow's library), so a cell added
 # later is in it with no edit here. Every input from its own port, every output to its own
-# port, every clock pin (the Liberty's `clock : true`) from the one clock port clk.
+# port, every clock pin (the Liberty's `clock : true`) from the one clock port clk, but a
+# latch's (record kind latch) from a pulse generator's output (kind pgen) when the library
+# has one, as the pulse-latch lab pairs them (its 6 fF limit does not carry an output port).
 #   tclsh block/allcells.tcl OUT.v          writes the netlist (module allcells)
 #   tclsh block/allcells.tcl --check ROUTED.v
 #                                           names each of those cells the routed netlist
@@ -29,13 +31,22 @@ proc clock_pins {cell} {
 
 proc netlist {} {
     set ports {clk}; set decl "    input clk;\n"; set insts ""
+    set kind {}
+    foreach c [row_cells] { dict set kind $c [::hv::getdef [::hv::cell_record $c] kind logic] }
+    set pgen [lindex [dict keys [dict filter $kind value pgen]] 0]
+    set pulse ""
+    if {$pgen ne "" && [llength [dict keys [dict filter $kind value latch]]]} {
+        foreach {pin dir x y} [dict get [::hv::cell_record $pgen] pins] { if {$dir eq "output"} { set pulse ${pgen}_$pin; break } }
+        if {$pulse ne ""} { append decl "    wire $pulse;\n" }
+    }
     foreach c [row_cells] {
         set rec [::hv::cell_record $c]
         if {![dict exists $rec pins]} { ::hv::fail "cells/$c/cell.tcl states no pins" }
         set clocks [clock_pins $c]
         set conns {}
         foreach {pin dir x y} [dict get $rec pins] {
-            if {$pin in $clocks} { lappend conns ".$pin\(clk)"; continue }
+            if {$pin in $clocks} { lappend conns ".$pin\([expr {[dict get $kind $c] eq "latch" && $pulse ne "" ? $pulse : "clk"}])"; continue }
+            if {"${c}_$pin" eq $pulse} { lappend conns ".$pin\($pulse)"; continue }
             set net ${c}_$pin
             lappend ports $net
             append decl "    [expr {$dir eq "input" ? "input " : "output"}] $net;\n"

@@ -1,8 +1,9 @@
 // ccs8: the block proof. An 8-bit adder made of two hu_ccs4 slices' worth of our cells
 // (the structure of cells/hu_ccs4/hu_ccs4.spice, 23 instances a slice, written out flat
 // twice: instance prefix s0_ for bits 3..0, s1_ for bits 7..4; COUT of s0 is CIN of s1),
-// plus glue so that every row cell is instantiated at least once. Hand-instantiated, no
-// synthesis; power pins are connected by the flow (global_connect). No clock.
+// plus glue of the first release's other cells (hu_fa_tg_1, hu_tie_1, hu_nand2_1, hu_nor2_1,
+// hu_inv_1/2/4): it does not hold every row cell (block/allcells.tcl's block does).
+// Hand-instantiated, no synthesis; power pins are connected by the flow (global_connect). No clock.
 //   {cout, sum}    a + b + cin                        (the two slices)
 //   ha_s, ha_c     a[0] ^ b[0], a[0] & b[0]           (hu_fa_tg_1 with CIN from hu_tie_1 LO)
 //   g7_n, p7_n     !(a[7] & b[7]), !(a[7] | b[7])     (hu_nand2_1, hu_nor2_1)

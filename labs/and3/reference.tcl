@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:and3).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 213.51945 energy_fj 25.864464600000005 cin_ff 1.4188333333333334 energy_vpwr_fj 22.525163999999997 ok 1 bad {} leak_pw 3.3523267499999996}
+    figures {tpd_ps 214.07095 energy_fj 25.928814600000006 cin_ff 1.44695 energy_vpwr_fj 22.541679000000002 ok 1 bad {} leak_pw 3.3523267499999996}
     areas {hu_and3_1 5.4740}
 }

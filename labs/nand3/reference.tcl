@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:nand3).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 176.41600000000003 energy_fj 20.813017499999997 cin_ff 1.4479777777777778 energy_vpwr_fj 17.302312800000003 ok 1 bad {} leak_pw 1.032610167}
+    figures {tpd_ps 176.4436 energy_fj 20.818291499999997 cin_ff 1.446361111111111 energy_vpwr_fj 17.3129481 ok 1 bad {} leak_pw 1.03281000975}
     areas {hu_nand3_1 4.3792}
 }

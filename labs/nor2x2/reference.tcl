@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:nor2x2).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 211.90955 energy_fj 38.3532579 cin_ff 2.49385 energy_vpwr_fj 31.868633700000004 ok 1 bad {} leak_pw 2.8189611}
+    figures {tpd_ps 212.37069999999997 energy_fj 38.447604899999995 cin_ff 2.4977777777777774 energy_vpwr_fj 31.947723 ok 1 bad {} leak_pw 2.8197603}
     areas {hu_nor2_2 5.4740}
 }

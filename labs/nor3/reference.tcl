@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:nor3).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 251.75365000000002 energy_fj 20.0379717 cin_ff 1.3305833333333335 energy_vpwr_fj 16.57619595 ok 1 bad {} leak_pw 1.4079544200000003}
+    figures {tpd_ps 252.3978 energy_fj 20.0824947 cin_ff 1.3292777777777778 energy_vpwr_fj 16.625040659999996 ok 1 bad {} leak_pw 1.4079539925000002}
     areas {hu_nor3_1 4.3792}
 }

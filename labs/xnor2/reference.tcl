@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:xnor2).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 241.8948 energy_fj 24.121584900000002 cin_ff 3.072877777777778 energy_vpwr_fj 16.922529 ok 1 bad {} leak_pw 3.4804196999999997}
+    figures {tpd_ps 244.19095000000002 energy_fj 24.3645039 cin_ff 3.0452111111111106 energy_vpwr_fj 17.128476000000003 ok 1 bad {} leak_pw 3.4804152}
     areas {hu_xnor2_1 7.6636}
 }

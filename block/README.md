@@ -90,8 +90,9 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
 An 8-bit adder made of two hu_ccs4 slices' worth of our cells: the structure of
 cells/hu_ccs4/hu_ccs4.spice (hu_buf_2, 4 hu_and2_1, 4 hu_or2_1, 6 hu_mux2_tg_2, 4 hu_mux2_tg_1,
 4 hu_xor3_tg_1 = 23 instances) written out flat twice, prefixes s0_ (bits 3..0) and s1_
-(bits 7..4); c[3], COUT of s0, is CIN of s1. Glue with its own ports so that every row cell is
-instantiated and observable: hu_tie_1 LO into the CIN of a hu_fa_tg_1 (a half adder of bit 0:
+(bits 7..4); c[3], COUT of s0, is CIN of s1. Glue with its own ports so that the first
+release's other cells are instantiated and observable (not every row cell: see "Every row cell"
+below): hu_tie_1 LO into the CIN of a hu_fa_tg_1 (a half adder of bit 0:
 ha_s, ha_c), hu_tie_1 HI into a hu_nand2_1 with cin (cin_n), hu_nand2_1 / hu_nor2_1 of a[7],
 b[7] (g7_n, p7_n), cout through hu_inv_1, hu_inv_2, hu_inv_4 (cout_n). 54 instances, one flat
 module without assigns (block/lvs.tcl's netlist reader takes one module), hand-instantiated,
