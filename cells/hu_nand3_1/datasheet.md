@@ -108,14 +108,14 @@ Lab nand3's bench (labs/nand3/bench.tcl), each cell extracted with R and C by th
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_nand3_1 | 4.38 | 1.45 | 176.4 | 20.81 | 1.03 |
+| tt_025C_1v80 | hu_nand3_1 | 4.38 | 1.45 | 176.4 | 20.82 | 1.03 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand3_1 | 5.00 | 1.77 | 161.8 | 22.95 | 1.09 |
-| ss_100C_1v60 | hu_nand3_1 | 4.38 | 1.43 | 264.0 | 16.52 | 3.92 |
+| ss_100C_1v60 | hu_nand3_1 | 4.38 | 1.43 | 264.1 | 16.52 | 3.92 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand3_1 | 5.00 | 1.76 | 239.4 | 18.25 | 5.64 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | hu_nand3_1 / sky130_fd_sc_hd__nand3_1 | 0.87 | 1.09 | 0.91 | 0.94 |
-| ss_100C_1v60 | hu_nand3_1 / sky130_fd_sc_hd__nand3_1 | 0.87 | 1.10 | 0.90 | 0.69 |
+| ss_100C_1v60 | hu_nand3_1 / sky130_fd_sc_hd__nand3_1 | 0.87 | 1.10 | 0.91 | 0.69 |
 
 Timing and power over 7 slews x 7 loads at each corner: hu_nand3_1__ss_100C_1v60.lib, hu_nand3_1__tt_025C_1v80.lib (make views).

@@ -97,14 +97,14 @@ Lab xnor2's bench (labs/xnor2/bench.tcl), each cell extracted with R and C by th
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_xnor2_1 | 7.66 | 3.07 | 241.9 | 24.12 | 3.48 |
+| tt_025C_1v80 | hu_xnor2_1 | 7.66 | 3.05 | 244.2 | 24.36 | 3.48 |
 | tt_025C_1v80 | sky130_fd_sc_hd__xnor2_1 | 8.76 | 4.47 | 241.6 | 28.26 | 3.63 |
-| ss_100C_1v60 | hu_xnor2_1 | 7.66 | 3.04 | 355.9 | 18.63 | 8.57 |
+| ss_100C_1v60 | hu_xnor2_1 | 7.66 | 3.01 | 359.4 | 18.79 | 8.57 |
 | ss_100C_1v60 | sky130_fd_sc_hd__xnor2_1 | 8.76 | 4.37 | 354.1 | 22.11 | 11.4 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | hu_xnor2_1 / sky130_fd_sc_hd__xnor2_1 | 0.88 | 1.00 | 0.85 | 0.96 |
-| ss_100C_1v60 | hu_xnor2_1 / sky130_fd_sc_hd__xnor2_1 | 0.88 | 1.01 | 0.84 | 0.75 |
+| tt_025C_1v80 | hu_xnor2_1 / sky130_fd_sc_hd__xnor2_1 | 0.88 | 1.01 | 0.86 | 0.96 |
+| ss_100C_1v60 | hu_xnor2_1 / sky130_fd_sc_hd__xnor2_1 | 0.88 | 1.01 | 0.85 | 0.75 |
 
 Timing and power over 7 slews x 7 loads at each corner: hu_xnor2_1__ss_100C_1v60.lib, hu_xnor2_1__tt_025C_1v80.lib (make views).
