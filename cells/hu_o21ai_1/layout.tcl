@@ -4,7 +4,7 @@
 #   pfet: VPWR | A2 | m    | A1 | Y | B1 | VPWR
 # Upright gate pads (hu::gpad) contact all three gates in the one row. The
 # nfet is too short for a channel beside its VGND strap, so the two q
-# contacts join on met1 at y 0.60; Y climbs on met1 at the right edge.
+# contacts join on met1 at y 0.60; Y crosses the contact row on met2.
 hu::begin hu_o21ai_1
 set gy $T::gcon_y
 set gates {0.415 0.845 1.275}
@@ -26,18 +26,18 @@ foreach x {0.275 1.135} {
     hu::via1 $x 0.60
 }
 hu::m1 0.275 0.60 1.135 0.60
-# Y: nfet end contact up to met1, over to the pfet drain between A1 and B1
+# Y: nfet end contact over to the pfet drain between A1 and B1 on met2, so that
+# no met1 of Y hems B1's pad in (the router's via on B1 leaves east)
 hu::cut ndc 1.565 0.42
 hu::li 1.48 0.255 1.65 0.685
-hu::via1 1.565 0.60
+hu::vias 1.565 0.60 li metal2 v
 hu::dcon p 1.135 $T::pcon_y
 hu::li 1.05 1.665 1.22 2.0
-hu::via1 1.135 1.75
-hu::m1 1.565 0.60 1.70 0.60
-hu::m1 1.70 0.60 1.70 1.75
-hu::m1 1.135 1.75 1.70 1.75
+hu::vias 1.135 1.75 li metal2 v
+hu::wire metal2 0.14 1.565 0.60 1.565 1.75
+hu::wire metal2 0.14 1.135 1.75 1.565 1.75
 hu::pin A2 input 0.355 1.12 0.525 1.325
 hu::pin A1 input 0.835 1.12 1.005 1.325
-hu::pin B1 input 1.175 0.87 1.535 1.2
+hu::pin B1 input 1.365 1.12 1.535 1.325
 hu::pin Y output 1.48 0.505 1.65 0.685
 hu::finish

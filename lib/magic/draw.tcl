@@ -377,8 +377,9 @@ proc ::hu::gates_cba {} {
 # Gates B A A B (x 0.43, 0.86, 1.29, 1.72) of hu_nand2_2 and hu_nor2_2 on strips
 # 0.165 .. 2.135: the A gates are one bar as tall as its narrow pad over the
 # middle column x 1.15 (a shorter bar leaves poly notches beside the pad); the
-# B pads lean out over the end columns (x 0.445, 1.855) and join over met1 at
-# y 1.87 (0.14 above a Y via at y 1.5, 0.155 below the VPWR rail).
+# B pads lean out over the end columns (x 0.445, 1.855) and join over met2 at the
+# contact row: a met1 join would close A's pad in (the router's wire from A's via
+# shorted to it), so A's via keeps its way out north.
 proc ::hu::gates_baab {} {
     set gy $::T::gcon_y
     set gates {0.43 0.86 1.29 1.72}
@@ -389,11 +390,10 @@ proc ::hu::gates_baab {} {
     pcon_v 1.15 $gy
     pcon_v 0.445 $gy
     pcon_v 1.855 $gy
-    foreach x {0.445 1.855} {
-        via1 $x $gy
-        m1 $x $gy $x 1.87
-    }
-    m1h 0.445 1.855 1.87
+    # 0.03 below the contact row: the right pad keeps met1.2 from Y's via at (1.50, 1.455)
+    set by [expr {$gy - 0.03}]
+    foreach x {0.445 1.855} { vias $x $by li metal2 v }
+    wire metal2 0.14 0.445 $by 1.855 $by
 }
 
 # hu_and3_1 and hu_or3_1: gates I, C, B, A (x 0.41, 0.88, 1.31, 1.74) on strips
