@@ -4,7 +4,8 @@
 #   pfet: q    | A2 | VPWR | A1 | q | B1 | Y
 # All three gates are contacted in the one contact row by upright pads
 # (hu::gpad); the two q contacts join along a channel at y 1.58 under the
-# VPWR strap; Y climbs from its nfet drain to its pfet drain on met1.
+# VPWR strap; Y crosses the contact row from its nfet drain to its pfet drain on
+# met2 (on met1 it hemmed the B1 or A1 pad in: the router shorted them).
 hu::begin hu_a21oi_1
 set gy $T::gcon_y
 set gates {0.415 0.845 1.275}
@@ -23,18 +24,17 @@ hu::cut pdc 0.275 1.58
 hu::cut pdc 1.135 1.58
 hu::li 0.11 1.495 1.30 1.665
 # Y: nfet drain (cut raised so its strip keeps li.5 clear of the rail) and the
-# pfet end contact, joined on met1
+# pfet end contact, joined on met2
 hu::cut ndc 1.135 0.42
 hu::li 1.05 0.255 1.22 0.685
-hu::via1 1.135 0.60
+hu::vias 1.135 0.60 li metal2 v
 hu::dcon p 1.565 $T::pcon_y
 hu::li 1.48 1.665 1.65 2.0
-hu::via1 1.565 1.75
-hu::m1 1.135 0.60 1.70 0.60
-hu::m1 1.70 0.60 1.70 1.75
-hu::m1 1.565 1.75 1.70 1.75
+hu::vias 1.565 1.75 li metal2 v
+hu::wire metal2 0.14 1.135 0.60 1.135 1.75
+hu::wire metal2 0.14 1.135 1.75 1.565 1.75
 hu::pin A2 input 0.355 1.12 0.525 1.325
 hu::pin A1 input 0.835 1.12 1.005 1.325
-hu::pin B1 input 1.175 0.87 1.535 1.2
+hu::pin B1 input 1.365 1.12 1.535 1.325
 hu::pin Y output 1.05 0.505 1.22 0.685
 hu::finish
