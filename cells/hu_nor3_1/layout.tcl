@@ -5,7 +5,7 @@
 #   nfet strip: VGND | C | Y | B | VGND | A | Y
 #   pfet strip: VPWR | C | stack | B | stack | A | Y
 # The two nfet Y drains join over met1 at y 0.55 (each via clear of its
-# diffusion contact), which climbs the right column to the pfet Y drain (the
+# diffusion contact), which climbs the right column on met2 to the pfet Y drain (the
 # gap is full of gate pads).
 hu::begin hu_nor3_1
 hu::gates_cba
@@ -19,14 +19,13 @@ foreach x {0.275 1.135} {
 }
 hu::cut pdc 0.275 $T::pcon_y
 hu::to_rail 0.275 $T::pcon_y
-# Y: nfet drains at 0.705 and 1.565 on met1, up to the pfet drain at 1.565
+# Y: nfet drains at 0.705 and 1.565 on met1, up on met2 to the pfet drain at 1.565
 hu::n_drain_up 0.705
 hu::n_drain_up 1.565
 hu::m1h 0.705 1.565 0.55
 hu::cut pdc 1.565 $T::pcon_y
 hu::li 1.40 1.37 1.73 2.125
-# it lands high on the pfet drain's column (y 1.80): A's via leaves north past it
-# (its way west is B's via, south the Y bar)
-hu::riser 1.565 1.80 1.70
+# it crosses on met2: on met1 beside A it left no room for A's via next to B's
+hu::riser2 1.565 1.5
 hu::pin Y output 1.40 1.70 1.73 1.87
 hu::finish

@@ -361,6 +361,13 @@ proc ::hu::riser {x ytop {xw ""}} {
     foreach y [list 0.55 $ytop] { rect metal1 [expr {min($x, $xw)}] [expr {$y - 0.115}] [expr {max($x, $xw)}] [expr {$y + 0.115}] }
     m1 $xw 0.55 $xw $ytop
 }
+# The same way across on met2, from the n_drain_up via at x up to the li1 at (x, ytop):
+# beside a row of three or four input pads met1 would hem the last one in.
+proc ::hu::riser2 {x ytop} {
+    vias $x 0.55 li metal2 v
+    vias $x $ytop li metal2 v
+    wire metal2 0.14 $x 0.55 $x $ytop
+}
 
 # Three gates C, B, A (x 0.415, 0.845, 1.275) of hu_nand3_1 and hu_nor3_1 on
 # strips 0.15 .. 1.69 (Wn 0.52, Wp 0.78), their pads 0.48 apart in the gap:
