@@ -10,9 +10,9 @@ module hu_a21oi_1 (Y, A1, A2, B1);
     nor (Y, a, B1);
     specify
         // BEGIN generated delays
-        (A1 => Y) = (0.1921, 0.0852);
-        (A2 => Y) = (0.2274, 0.0894);
-        (B1 => Y) = (0.1360, 0.0544);        // END generated delays
+        (A1 => Y) = (0.1935, 0.0857);
+        (A2 => Y) = (0.2289, 0.0899);
+        (B1 => Y) = (0.1366, 0.0545);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

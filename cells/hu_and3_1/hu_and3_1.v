@@ -8,9 +8,9 @@ module hu_and3_1 (X, A, B, C);
     and (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1703, 0.1280);
-        (B => X) = (0.1808, 0.1405);
-        (C => X) = (0.1857, 0.1488);
+        (A => X) = (0.1705, 0.1282);
+        (B => X) = (0.1810, 0.1407);
+        (C => X) = (0.1859, 0.1490);
         // END generated delays
     endspecify
 endmodule

@@ -8,8 +8,8 @@ module hu_nand2_2 (Y, A, B);
     nand (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.0756, 0.0558);
-        (B => Y) = (0.0870, 0.0622);
+        (A => Y) = (0.0751, 0.0555);
+        (B => Y) = (0.0855, 0.0609);
         // END generated delays
     endspecify
 endmodule

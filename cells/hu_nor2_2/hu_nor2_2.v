@@ -8,8 +8,8 @@ module hu_nor2_2 (Y, A, B);
     nor (Y, A, B);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.1133, 0.0431);
-        (B => Y) = (0.1322, 0.0468);
+        (A => Y) = (0.1130, 0.0431);
+        (B => Y) = (0.1307, 0.0463);
         // END generated delays
     endspecify
 endmodule

@@ -8,9 +8,9 @@ module hu_nor3_1 (Y, A, B, C);
     nor (Y, A, B, C);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.2534, 0.0574);
-        (B => Y) = (0.2872, 0.0620);
-        (C => Y) = (0.3004, 0.0633);
+        (A => Y) = (0.2545, 0.0576);
+        (B => Y) = (0.2885, 0.0623);
+        (C => Y) = (0.3018, 0.0635);
         // END generated delays
     endspecify
 endmodule

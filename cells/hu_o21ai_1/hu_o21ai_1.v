@@ -10,9 +10,9 @@ module hu_o21ai_1 (Y, A1, A2, B1);
     nand (Y, o, B1);
     specify
         // BEGIN generated delays
-        (A1 => Y) = (0.2064, 0.0846);
-        (A2 => Y) = (0.2226, 0.0961);
-        (B1 => Y) = (0.1033, 0.0733);        // END generated delays
+        (A1 => Y) = (0.2081, 0.0852);
+        (A2 => Y) = (0.2243, 0.0967);
+        (B1 => Y) = (0.1038, 0.0736);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -8,9 +8,9 @@ module hu_or3_1 (X, A, B, C);
     or (X, A, B, C);
     specify
         // BEGIN generated delays
-        (A => X) = (0.1302, 0.2324);
-        (B => X) = (0.1367, 0.2672);
-        (C => X) = (0.1384, 0.2802);
+        (A => X) = (0.1303, 0.2326);
+        (B => X) = (0.1368, 0.2674);
+        (C => X) = (0.1385, 0.2805);
         // END generated delays
     endspecify
 endmodule

@@ -139,6 +139,22 @@ the repo), `make -f block/Makefile all DESIGN=acc4 RTL=/tmp/anyrtl/acc4.v CLOCK=
 23 cells from Yosys, 5 restoring buffers, 0 routing violations, Magic DRC 0, KLayout 0, LVS
 PASS, STA OK (min period 1.728 ns at tt), equivalence PASS, 1.03 pJ per cycle; 52.5 s.
 
+### Every row cell: allcells
+
+ccs8 and radd8 place 18 of the 42 row cells. `make -f block/Makefile all DESIGN=allcells`
+(block/allcells.mk) routes a netlist block/allcells.tcl writes at run time from cells/: one
+instance of every cell with a committed Liberty, each input from its own port, each output
+to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
+the pulse generator's output; `tclsh block/allcells.tcl --check ROUTED.v` names any row cell
+the routed netlist lacks (exit 1). Measured 2026-12-17 (this machine, shared): with all 42
+it fails, on the four cells of block/pin_access.tcl; the same netlist without them (38
+cells, build/scratch only) routed with 0 violations, Magic DRC 0, the kit deck 0, LVS PASS,
+STA OK at tt and ss, equivalence PASS: 197 CPU s, 205 s wall (detailed route 165 s, 45
+passes), and `--check` on it named exactly the four. The make test job
+`block:ccs8+radd8+allcells` (it adds the coverage check and a routed netlist with
+hu_nand3_1's instance removed, which `--check` must name) is not in make test's list until
+the four route.
+
 ### make test
 
 `tclsh tests/run.tcl --job block:ccs8+radd8` (one job: the two designs share build/block's
