@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:a21oi).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 223.1611 energy_fj 21.578447699999998 cin_ff 1.455372222222222 energy_vpwr_fj 18.1924479 ok 1 bad {} leak_pw 1.4197429350000002}
+    figures {tpd_ps 223.97639999999998 energy_fj 21.6693387 cin_ff 1.4477222222222221 energy_vpwr_fj 18.2939067 ok 1 bad {} leak_pw 1.4197343175000001}
     areas {hu_a21oi_1 4.3792}
 }

@@ -3,6 +3,6 @@
 # against them; make test re-measures the reference and compares (job ref:o21ai).
 set reference {
     measured figures_tt.txt
-    figures {tpd_ps 230.0267 energy_fj 21.4813179 cin_ff 1.3430055555555553 energy_vpwr_fj 18.038400300000003 ok 1 bad {} leak_pw 1.7308590525000003}
+    figures {tpd_ps 231.03095 energy_fj 21.5839899 cin_ff 1.3340444444444444 energy_vpwr_fj 18.1559898 ok 1 bad {} leak_pw 1.7308584675}
     areas {hu_o21ai_1 4.3792}
 }

@@ -105,14 +105,14 @@ Lab a21oi's bench (labs/a21oi/bench.tcl), each cell extracted with R and C by th
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_a21oi_1 | 4.38 | 1.46 | 223.2 | 21.58 | 1.42 |
+| tt_025C_1v80 | hu_a21oi_1 | 4.38 | 1.45 | 224.0 | 21.67 | 1.42 |
 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_1 | 5.00 | 1.89 | 206.3 | 24.03 | 1.51 |
-| ss_100C_1v60 | hu_a21oi_1 | 4.38 | 1.44 | 329.6 | 16.71 | 4.26 |
+| ss_100C_1v60 | hu_a21oi_1 | 4.38 | 1.43 | 330.8 | 16.77 | 4.26 |
 | ss_100C_1v60 | sky130_fd_sc_hd__a21oi_1 | 5.00 | 1.88 | 301.3 | 18.90 | 6.44 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | hu_a21oi_1 / sky130_fd_sc_hd__a21oi_1 | 0.87 | 1.08 | 0.90 | 0.94 |
-| ss_100C_1v60 | hu_a21oi_1 / sky130_fd_sc_hd__a21oi_1 | 0.87 | 1.09 | 0.88 | 0.66 |
+| tt_025C_1v80 | hu_a21oi_1 / sky130_fd_sc_hd__a21oi_1 | 0.87 | 1.09 | 0.90 | 0.94 |
+| ss_100C_1v60 | hu_a21oi_1 / sky130_fd_sc_hd__a21oi_1 | 0.87 | 1.10 | 0.89 | 0.66 |
 
 Timing and power over 7 slews x 7 loads at each corner: hu_a21oi_1__ss_100C_1v60.lib, hu_a21oi_1__tt_025C_1v80.lib (make views).

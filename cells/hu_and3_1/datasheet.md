@@ -109,9 +109,9 @@ Lab and3's bench (labs/and3/bench.tcl), each cell extracted with R and C by the 
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_and3_1 | 5.47 | 1.45 | 214.1 | 25.93 | 3.35 |
+| tt_025C_1v80 | hu_and3_1 | 5.47 | 1.42 | 213.8 | 25.89 | 3.35 |
 | tt_025C_1v80 | sky130_fd_sc_hd__and3_1 | 6.26 | 1.16 | 227.7 | 25.42 | 3.94 |
-| ss_100C_1v60 | hu_and3_1 | 5.47 | 1.43 | 320.1 | 20.67 | 7.4 |
+| ss_100C_1v60 | hu_and3_1 | 5.47 | 1.40 | 319.7 | 20.64 | 7.4 |
 | ss_100C_1v60 | sky130_fd_sc_hd__and3_1 | 6.26 | 1.15 | 356.0 | 20.20 | 6.75 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |

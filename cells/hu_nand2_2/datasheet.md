@@ -100,9 +100,9 @@ Lab nand2x2's bench (labs/nand2x2/bench.tcl), each cell extracted with R and C b
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_nand2_2 | 5.47 | 2.72 | 177.7 | 39.33 | 2.75 |
+| tt_025C_1v80 | hu_nand2_2 | 5.47 | 2.72 | 177.4 | 39.21 | 2.75 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | 6.26 | 3.39 | 169.6 | 41.36 | 2.91 |
-| ss_100C_1v60 | hu_nand2_2 | 5.47 | 2.68 | 258.7 | 31.16 | 5.95 |
+| ss_100C_1v60 | hu_nand2_2 | 5.47 | 2.69 | 258.3 | 31.06 | 5.95 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | 6.26 | 3.36 | 244.1 | 32.76 | 8.88 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |

@@ -94,9 +94,9 @@ Lab nor2x2's bench (labs/nor2x2/bench.tcl), each cell extracted with R and C by 
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_nor2_2 | 5.47 | 2.50 | 212.4 | 38.45 | 2.82 |
+| tt_025C_1v80 | hu_nor2_2 | 5.47 | 2.51 | 212.3 | 38.42 | 2.82 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nor2_2 | 6.26 | 4.14 | 212.3 | 44.77 | 2.98 |
-| ss_100C_1v60 | hu_nor2_2 | 5.47 | 2.45 | 306.6 | 29.77 | 4.8 |
+| ss_100C_1v60 | hu_nor2_2 | 5.47 | 2.46 | 306.5 | 29.76 | 4.8 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nor2_2 | 6.26 | 4.05 | 304.2 | 35.14 | 8.87 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |

@@ -101,9 +101,9 @@ Lab nor3's bench (labs/nor3/bench.tcl), each cell extracted with R and C by the 
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_nor3_1 | 4.38 | 1.33 | 252.4 | 20.08 | 1.41 |
+| tt_025C_1v80 | hu_nor3_1 | 4.38 | 1.33 | 253.0 | 20.12 | 1.41 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nor3_1 | 5.00 | 2.26 | 251.8 | 25.71 | 1.48 |
-| ss_100C_1v60 | hu_nor3_1 | 4.38 | 1.31 | 371.5 | 14.23 | 4.2 |
+| ss_100C_1v60 | hu_nor3_1 | 4.38 | 1.30 | 372.3 | 14.24 | 4.2 |
 | ss_100C_1v60 | sky130_fd_sc_hd__nor3_1 | 5.00 | 2.21 | 367.2 | 19.02 | 5.62 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |

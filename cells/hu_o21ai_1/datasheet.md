@@ -101,14 +101,14 @@ Lab o21ai's bench (labs/o21ai/bench.tcl), each cell extracted with R and C by th
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_o21ai_1 | 4.38 | 1.34 | 230.0 | 21.48 | 1.73 |
+| tt_025C_1v80 | hu_o21ai_1 | 4.38 | 1.33 | 231.0 | 21.58 | 1.73 |
 | tt_025C_1v80 | sky130_fd_sc_hd__o21ai_1 | 5.00 | 2.14 | 215.2 | 24.58 | 1.79 |
-| ss_100C_1v60 | hu_o21ai_1 | 4.38 | 1.32 | 339.9 | 16.56 | 3.77 |
+| ss_100C_1v60 | hu_o21ai_1 | 4.38 | 1.31 | 341.3 | 16.62 | 3.77 |
 | ss_100C_1v60 | sky130_fd_sc_hd__o21ai_1 | 5.00 | 2.10 | 315.9 | 19.34 | 6.07 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | hu_o21ai_1 / sky130_fd_sc_hd__o21ai_1 | 0.87 | 1.07 | 0.87 | 0.97 |
+| tt_025C_1v80 | hu_o21ai_1 / sky130_fd_sc_hd__o21ai_1 | 0.87 | 1.07 | 0.88 | 0.97 |
 | ss_100C_1v60 | hu_o21ai_1 / sky130_fd_sc_hd__o21ai_1 | 0.87 | 1.08 | 0.86 | 0.62 |
 
 Timing and power over 7 slews x 7 loads at each corner: hu_o21ai_1__ss_100C_1v60.lib, hu_o21ai_1__tt_025C_1v80.lib (make views).

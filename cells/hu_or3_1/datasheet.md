@@ -106,9 +106,9 @@ Lab or3's bench (labs/or3/bench.tcl), each cell extracted with R and C by the sa
 
 | corner | cell | area um2 | input cap fF | tpd ps | energy/transition fJ | leakage pW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | hu_or3_1 | 5.47 | 1.35 | 251.2 | 26.15 | 1.84 |
+| tt_025C_1v80 | hu_or3_1 | 5.47 | 1.31 | 250.9 | 26.11 | 1.84 |
 | tt_025C_1v80 | sky130_fd_sc_hd__or3_1 | 6.26 | 1.46 | 326.8 | 26.89 | 2.62 |
-| ss_100C_1v60 | hu_or3_1 | 5.47 | 1.32 | 378.0 | 20.83 | 7.56 |
+| ss_100C_1v60 | hu_or3_1 | 5.47 | 1.29 | 377.6 | 20.79 | 7.56 |
 | ss_100C_1v60 | sky130_fd_sc_hd__or3_1 | 6.26 | 1.42 | 533.1 | 20.75 | 9.15 |
 
 | corner | ratio to the kit twin | area | tpd | energy | leakage |
