@@ -219,8 +219,9 @@ proc ::hv::cdl_merged {cells} {
 }
 
 # A routed block's netlist in CDL, after every cell's: build/block/DESIGN_sch.spice
-# (written by block/lvs.tcl from block/DESIGN.v) converted, its pin directions from
-# block/DESIGN.v. The block is not a library cell: this is for its LVS only.
+# (written by block/lvs.tcl) converted, its pin directions from the routed netlist
+# build/block/DESIGN_routed.v (a hand netlist may be generated: block/allcells.tcl).
+# The block is not a library cell: this is for its LVS only.
 proc ::hv::cdl_block {design} {
     set sch [build_dir block ${design}_sch.spice]
     if {![file exists $sch]} { fail "no $sch: run make -f block/Makefile lvs DESIGN=$design first" }
@@ -234,17 +235,17 @@ proc ::hv::cdl_block {design} {
     set tmp [build_dir cdl ${design}_top.spice]
     spit $tmp $top
     lassign [schematic_subckt $tmp] - pins body
-    set vdirs [verilog_directions [file join $::hv::root block $design.v] $design]
+    set vdirs [verilog_directions [build_dir block ${design}_routed.v] $design]
     set dirs [dict create]
     foreach p $pins {
         if {$p in $::hv::power_pins} { dict set dirs $p P } \
         elseif {[dict exists $vdirs $p]} { dict set dirs $p [dict get $vdirs $p] } \
-        else { fail "$design: netlist pin $p is not a port of block/$design.v" }
+        else { fail "$design: netlist pin $p is not a port of build/block/${design}_routed.v" }
     }
     set order [cdl_pin_order $dirs]
     set text "[cdl_merged [cdl_cells]]\n.SUBCKT $design [join $order]\n"
     append text "*.PININFO [join [lmap p $order {string cat $p : [string map {P I} [dict get $dirs $p]]}]]\n"
-    append text [cdl_lines block/$design.v $body]
+    append text [cdl_lines build/block/${design}_routed.v $body]
     return "$text.ENDS $design\n"
 }
 

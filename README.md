@@ -315,15 +315,13 @@ routed netlist, OpenSTA at tt and ss (every port and register path; fails on neg
 hold, slew or cap), and a Yosys equivalence proof of the routed netlist against the RTL.
 `make test` runs the hand-instantiated 8-bit CCS adder ccs8 and the registered adder lab
 radd8 (two CCS slices between TSPC registers), which between them place 18 of the 42 row
-cells. `make -f block/Makefile all DESIGN=allcells` routes one instance of every row cell
-(block/allcells.tcl writes the netlist from cells/ at run time, so a cell added later is in it
-with no edit; `tclsh block/allcells.tcl --check build/block/allcells_routed.v` names any not
-placed). It fails today on the four cells of block/pin_access.tcl (Known tool facts), so make
-test does not run it yet: the job `block:ccs8+radd8+allcells` (`tclsh tests/run.tcl --job
-...`) is ready for when they route. Without those four, the other 38 route in one block with 0
-violations, Magic DRC 0, the kit deck 0, LVS PASS and STA clean (see block/README.md); `make -f block/Makefile report` runs every
-design of block/designs/ through our flow and through ORFS sky130hd and writes
-reports/block.md. `block/README.md` has the details, the figures and what is still open.
+cells, and the block of every row cell, allcells: `make -f block/Makefile all DESIGN=allcells`
+routes one instance of each (block/allcells.tcl writes the netlist from cells/ at run time, so
+a cell added later is in it with no edit; `tclsh block/allcells.tcl --check ROUTED.v` names
+any row cell a routed netlist lacks); make test's job `block:ccs8+radd8+allcells` runs all
+three and fails if a row cell is not placed or the block does not route clean
+(block/README.md). `make -f block/Makefile report` runs every design of block/designs/
+through our flow and through ORFS sky130hd and writes reports/block.md. `block/README.md` has the details, the figures and what is still open.
 
 ## Corners
 
@@ -462,23 +460,22 @@ speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redr
   (`setarch -R`), a fixed environment and the script and layout in a folder whose path has a
   fixed length: two checkouts in folders of different lengths give byte-identical netlists.
 - OpenROAD's detailed router reaches an li1 pin only through a via whose met1 pad (0.29 x 0.23,
-  in practice the horizontal one) keeps met1.2 from the cell's other met1 and from which a met1
-  wire can leave 0.42 in some direction (FlexPA); where none fits it stops (DRT-0073, "No access
-  point"). Nine issue-14 cells had such a pin, each hemmed in by the cell's own met1 (issue 19).
-  The pin check (`lib/check/pins.tcl` pin_access, part of "pins on the plan" in every `hulvet
-  check` and make test's `pin-plan` job, with met1 drawn beside hu_inv_1's A as its damage)
-  tries that via at the points the router tries (y on a met1 track or half track, a pin
-  rectangle's centre or edges; x anywhere across it), clear of the cell's other li1, mcon and
-  met1, with a way out; on the old cells it named exactly those nine pins. All nine are redrawn
-  and pass it; hu_nand3_1, hu_nand2_2, hu_nor2_2, hu_a21oi_1 and hu_xnor2_1 route in a block
-  of every row cell. What the check does not judge is neighbouring pins' vias together, nor
-  which of several access points the router picks: hu_nor3_1, hu_and3_1 and hu_or3_1 have
-  input pins 0.48 apart in one row, and the router cannot keep its horizontal pads on
-  neighbours 0.14 apart (nor3: DRT-0085, no access pattern; and3, or3: a met1.2 violation
-  left after 64 passes); hu_o21ai_1's B1 via can only leave west, towards A1's, and in one
-  placement of three the router shorted B1 to Y. **For these four the request's block check
-  does not hold**: `block/pin_access.tcl` keeps them out of the RTL flow and the resizer,
-  and no block make test routes holds them (UNMET.md).
+  either way round) keeps met1.2 from the cell's other met1 and from which a met1 wire can leave
+  0.42 in some direction (FlexPA); where none fits it stops (DRT-0073, "No access point").
+  Nine issue-14 cells had such a pin, each hemmed in by the cell's own met1 (issue 19). The pin
+  check (`lib/check/pins.tcl` pin_access, part of "pins on the plan" in every `hulvet check`
+  and make test's `pin-plan` job, with met1 drawn beside hu_inv_1's A as its damage) tries that
+  via at the points the router tries (y on a met1 track or half track, a pin rectangle's centre
+  or edges; x anywhere across it), clear of the cell's other li1, mcon and met1, with a way
+  out; on the old cells it named exactly those nine pins. What it does not judge is two
+  neighbouring pins' vias together: with the first redraw, hu_nor3_1 found no access pattern
+  (DRT-0085) and hu_and3_1, hu_or3_1, hu_a21oi_1, hu_nand2_2, hu_nor2_2 and hu_o21ai_1 were
+  left with a met1 violation or short between two of their pins' routes in some placements;
+  make test's block of every row cell (block/allcells.tcl) is what catches that. The nine
+  now keep met1 of other nets away from their input pads: the way across the contact row
+  climbs at the cell's edge (hu_nand3_1) or on met2 (hu::riser2: nor3, and3, or3; a21oi and
+  o21ai's Y; nand2_2 and nor2_2 join their B pads on met2), and hu_xnor2_1's Y has met1 of
+  its own. A probe block of 33 instances of the nine routed with 0 violations.
 - Magic's `lef write` writes no cut layers: block/lef_cuts.py adds each cell's mcon and via1
   cuts to the block flow's LEF as OBS (without the via1 cuts the router dropped a via1 half
   on the one that joins hu_dlxtp_pulse_1's Q on met2: via.1a).
