@@ -484,7 +484,7 @@ proc run_job {job} {
             }]
         }
         pin-plan {
-            return [test "every lab's reference covers its own pin-plan points; in every lab, an input label moved to another grid point of its own li1 fails; alone, the check exits 1" {
+            return [test "every lab's reference covers its own pin-plan points and admits the router's via on every pin; in every lab, an input label moved to another grid point of its own li1 fails; met1 drawn beside hu_inv_1's A leaves A no access; alone, the check exits 1" {
                 foreach n [::hv::lab_names] {
                     set l [::hv::lab $n]
                     if {[dict exists $l block]} continue

@@ -13,8 +13,6 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | characterization session against one ngspice process per point, the same trimmed models | >= 10x less CPU | 2.7x (216x against processes that load the kit's whole sky130.lib.spice, as lctime and CharLib do) | issue 15, reports/cells.md |
 | radd8 max slew at ss_n40C_1v60 (a corner it signs off) | 0 violations | 4 restoring-buffer inputs at 1.66-1.71 ns (limit 1.5): the flow repairs slew with the tt and ss_100C libraries only | issue 16, reports/corners.md |
 | hu_pgen_1 clock max_transition at the three extra corners | 0.6507 ns (as at tt and ss) | 0.3245 ns: a 0.65 ns CLK edge into 6 fF gives a runt pulse | issue 16, make corners |
-| the request's block check: OpenROAD places and routes a block that uses every row cell, its merged GDS passes DRC and LVS (make test) | every row cell, in make test | make test's blocks (ccs8, radd8) place 18 of the 42; block allcells (every row cell, block/allcells.tcl) fails on 4 cells, so make test does not run it; the other 38 route clean in one block | issue 19, README (The block) |
-| cells a synthesized block can use (the router routes them) | every row cell | 4 cells dont_use in the RTL flow: hu_nor3_1 (DRT-0085, no access pattern for A, B, C together), hu_and3_1 and hu_or3_1 (neighbouring pins' vias 0.085 apart, met1.2), hu_o21ai_1 (B1 shorted to Y in one placement of three); each pin of theirs is reachable alone (lib/check/pins.tcl) | issue 14, 19, block/pin_access.tcl |
 | hu_and2_1 area / and2_1 | <= 0.875 (5 sites) | 1.22 (7 sites: the document's NAND2 + 2-finger inverter, lab and2, slice ccs4) | issue 14, reports/cells.md |
 | hu_or2_1 area / or2_1 | <= 0.875 (5 sites) | 1.57 (9 sites: the document's NOR2 + inverter) | issue 14 |
 | hu_buf_2 area / buf_2 | <= 0.875 (4 sites) | 1.53 (7 sites: the document's square-root fan-out sizing) | issue 14 |

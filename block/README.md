@@ -145,21 +145,20 @@ ccs8 and radd8 place 18 of the 42 row cells. `make -f block/Makefile all DESIGN=
 (block/allcells.mk) routes a netlist block/allcells.tcl writes at run time from cells/: one
 instance of every cell with a committed Liberty, each input from its own port, each output
 to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
-the pulse generator's output; `tclsh block/allcells.tcl --check ROUTED.v` names any row cell
-the routed netlist lacks (exit 1). Measured 2026-12-17 (this machine, shared): with all 42
-it fails, on the four cells of block/pin_access.tcl; the same netlist without them (38
-cells, build/scratch only) routed with 0 violations, Magic DRC 0, the kit deck 0, LVS PASS,
-STA OK at tt and ss, equivalence PASS: 197 CPU s, 205 s wall (detailed route 165 s, 45
-passes), and `--check` on it named exactly the four. The make test job
-`block:ccs8+radd8+allcells` (it adds the coverage check and a routed netlist with
-hu_nand3_1's instance removed, which `--check` must name) is not in make test's list until
-the four route.
+the pulse generator's output (hu_pgen_1's P has a 6 fF limit: an output port's 5 fF plus
+wire broke it). `tclsh block/allcells.tcl --check ROUTED.v` names any row cell a routed
+netlist lacks (exit 1). Before issue 19's redraw the same flow stopped on DRT-0073 (no access
+point) at nine cells; now all 42 route: 0 violations, Magic DRC 0, the kit deck 0, LVS PASS
+(and against the merged CDL), STA OK at tt and ss, equivalence PASS, 13 rows x 80 sites.
 
 ### make test
 
-`tclsh tests/run.tcl --job block:ccs8+radd8` (one job: the two designs share build/block's
-merged views): ccs8 114 s, radd8 211 s, 325 s in all, measured while another block flow
-ran beside it (2 of 8 cores busy with this work, the machine shared).
+`tclsh tests/run.tcl --job block:ccs8+radd8+allcells` (one job: the designs share
+build/block's merged views): it fails if a row cell is missing from allcells' routed netlist
+(and must name hu_nand3_1 in a copy with its instance removed). Measured 2026-12-17 (the
+machine shared, another job beside it): ccs8 85 s, radd8 116 s, allcells 65 s; 259 CPU s,
+266 s wall in all. allcells alone (`--job block:allcells`): 77 CPU s, 80 s wall. Earlier,
+block:ccs8+radd8: ccs8 114 s, radd8 211 s, 325 s in all.
 
 ### Wall time per design (`make all`, this machine, shared)
 
