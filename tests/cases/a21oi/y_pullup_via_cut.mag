@@ -86,7 +86,6 @@ rect 71 190 105 224
 rect 167 190 201 224
 rect 273 190 307 224
 << locali >>
-rect 296 333 330 367
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -119,6 +118,7 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
+rect 296 333 330 367
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
@@ -130,7 +130,6 @@ rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 << metal1 >>
-rect 296 333 330 367
 rect 0 493 368 524
 rect 0 459 29 493
 rect 63 459 121 493
@@ -138,17 +137,10 @@ rect 155 459 213 493
 rect 247 459 305 493
 rect 339 459 368 493
 rect 0 428 368 459
-rect 284 367 342 373
-rect 284 364 296 367
-rect 213 336 296 364
-rect 213 143 241 336
-rect 284 333 296 336
-rect 330 333 342 367
-rect 284 327 342 333
-rect 198 137 256 143
-rect 198 103 210 137
-rect 244 103 256 137
-rect 198 97 256 103
+rect 287 376 339 382
+rect 287 318 339 324
+rect 201 146 253 152
+rect 201 88 253 94
 rect 0 17 368 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -156,6 +148,25 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
 rect 0 -48 368 -17
+rect 296 333 330 367
+<< via1 >>
+rect 287 367 339 376
+rect 287 333 296 367
+rect 296 333 330 367
+rect 330 333 339 367
+rect 287 324 339 333
+rect 201 137 253 146
+rect 201 103 210 137
+rect 210 103 244 137
+rect 244 103 253 137
+rect 201 94 253 103
+<< metal2 >>
+rect 287 376 339 382
+rect 213 336 287 364
+rect 213 152 241 336
+rect 287 318 339 324
+rect 201 146 253 152
+rect 201 88 253 94
 << labels >>
 rlabel metal1 0 -48 368 48 0 VGND
 port 1 nsew ground bidirectional

@@ -111,7 +111,6 @@ rect 164 190 198 224
 rect 260 190 294 224
 rect 356 190 390 224
 << locali >>
-rect 212 174 234 240
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -168,6 +167,7 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
+rect 212 174 234 240
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
@@ -198,19 +198,16 @@ rect 25 342 37 376
 rect 71 342 83 376
 rect 25 336 83 342
 rect 40 133 68 336
-rect 377 308 435 314
-rect 377 274 389 308
-rect 423 274 435 308
-rect 377 268 435 274
-rect 392 133 420 268
+rect 380 317 432 323
+rect 380 259 432 265
+rect 380 136 432 142
 rect 25 127 83 133
 rect 25 93 37 127
 rect 71 93 83 127
 rect 25 87 83 93
-rect 377 127 435 133
-rect 377 93 389 127
-rect 423 93 435 127
-rect 377 87 435 93
+rect 377 87 380 133
+rect 432 87 435 133
+rect 380 78 432 84
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -219,6 +216,23 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
+<< via1 >>
+rect 380 308 432 317
+rect 380 274 389 308
+rect 389 274 423 308
+rect 423 274 432 308
+rect 380 265 432 274
+rect 380 127 432 136
+rect 380 93 389 127
+rect 389 93 423 127
+rect 423 93 432 127
+rect 380 84 432 93
+<< metal2 >>
+rect 380 317 432 323
+rect 380 259 432 265
+rect 392 142 420 259
+rect 380 136 432 142
+rect 380 78 432 84
 << labels >>
 rlabel metal1 0 -48 460 48 0 VGND
 port 1 nsew ground bidirectional

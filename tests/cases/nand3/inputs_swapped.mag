@@ -149,12 +149,14 @@ rect 339 459 368 493
 rect 0 428 368 459
 rect 284 317 342 323
 rect 284 283 296 317
-rect 330 283 342 317
-rect 284 277 342 283
-rect 299 133 327 277
-rect 284 127 342 133
+rect 330 314 342 317
+rect 330 283 354 314
+rect 284 277 354 283
+rect 326 133 354 277
+rect 284 127 354 133
 rect 284 93 296 127
-rect 330 93 342 127
+rect 330 96 354 127
+rect 330 93 342 96
 rect 284 87 342 93
 rect 0 17 368 48
 rect 0 -17 29 17

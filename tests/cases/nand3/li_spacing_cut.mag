@@ -86,7 +86,6 @@ rect 71 190 105 224
 rect 167 190 201 224
 rect 263 190 297 224
 << locali >>
-rect 215 174 235 240
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -129,6 +128,7 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
+rect 215 174 235 240
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
@@ -150,12 +150,14 @@ rect 339 459 368 493
 rect 0 428 368 459
 rect 284 317 342 323
 rect 284 283 296 317
-rect 330 283 342 317
-rect 284 277 342 283
-rect 299 133 327 277
-rect 284 127 342 133
+rect 330 314 342 317
+rect 330 283 354 314
+rect 284 277 354 283
+rect 326 133 354 277
+rect 284 127 354 133
 rect 284 93 296 127
-rect 330 93 342 127
+rect 330 96 354 127
+rect 330 93 342 96
 rect 284 87 342 93
 rect 0 17 368 48
 rect 0 -17 29 17

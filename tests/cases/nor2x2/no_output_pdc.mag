@@ -40,7 +40,6 @@ rect 374 59 385 93
 rect 419 59 427 93
 rect 374 47 427 59
 << pdiff >>
-rect 213 383 247 417
 rect 33 417 86 429
 rect 33 383 41 417
 rect 75 383 86 417
@@ -55,6 +54,7 @@ rect 374 417 427 429
 rect 374 383 385 417
 rect 419 383 427 417
 rect 374 273 427 383
+rect 213 383 247 417
 << ndiffc >>
 rect 41 59 75 93
 rect 127 59 161 93
@@ -98,7 +98,6 @@ rect 72 190 106 224
 rect 213 190 247 224
 rect 354 190 388 224
 << locali >>
-rect 213 383 247 417
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -110,18 +109,16 @@ rect 41 367 75 383
 rect 197 417 263 425
 rect 197 383 213 417
 rect 247 383 263 417
-rect 197 317 263 383
+rect 197 308 263 383
 rect 385 417 419 459
 rect 385 367 419 383
-rect 197 283 213 317
-rect 247 283 263 317
-rect 197 274 263 283
+rect 197 274 283 308
 rect 72 224 106 240
-rect 72 174 106 190
+rect 72 174 106 184
 rect 213 224 247 240
 rect 213 174 247 190
 rect 354 224 388 240
-rect 354 174 388 190
+rect 354 174 388 184
 rect 111 127 177 128
 rect 41 93 75 109
 rect 41 17 75 59
@@ -142,15 +139,18 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
+rect 213 383 247 417
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
 rect 213 459 247 493
 rect 305 459 339 493
 rect 397 459 431 493
-rect 213 283 247 317
-rect 72 190 106 224
-rect 354 190 388 224
+rect 283 274 317 308
+rect 72 190 106 218
+rect 72 184 106 190
+rect 354 190 388 218
+rect 354 184 388 190
 rect 127 93 161 127
 rect 299 93 333 127
 rect 29 -17 63 17
@@ -167,22 +167,15 @@ rect 247 459 305 493
 rect 339 459 397 493
 rect 431 459 460 493
 rect 0 428 460 459
-rect 60 351 400 397
-rect 75 230 103 351
-rect 201 317 259 323
-rect 201 283 213 317
-rect 247 283 259 317
-rect 201 277 259 283
-rect 60 224 118 230
-rect 60 190 72 224
-rect 106 190 118 224
-rect 60 184 118 190
-rect 216 133 244 277
-rect 357 230 385 351
-rect 342 224 400 230
-rect 342 190 354 224
-rect 388 190 400 224
-rect 342 184 400 190
+rect 274 308 326 323
+rect 274 274 283 308
+rect 317 274 326 308
+rect 274 259 326 274
+rect 63 227 115 233
+rect 63 169 115 175
+rect 286 133 314 259
+rect 345 227 397 233
+rect 345 169 397 175
 rect 115 127 345 133
 rect 115 93 127 127
 rect 161 93 299 127
@@ -196,6 +189,23 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
+<< via1 >>
+rect 63 218 115 227
+rect 63 184 72 218
+rect 72 184 106 218
+rect 106 184 115 218
+rect 63 175 115 184
+rect 345 218 397 227
+rect 345 184 354 218
+rect 354 184 388 218
+rect 388 184 397 218
+rect 345 175 397 184
+<< metal2 >>
+rect 63 227 115 233
+rect 345 227 397 233
+rect 115 187 345 215
+rect 63 169 115 175
+rect 345 169 397 175
 << labels >>
 rlabel metal1 0 -48 460 48 0 VGND
 port 1 nsew ground bidirectional

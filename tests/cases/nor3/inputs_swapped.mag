@@ -140,16 +140,15 @@ rect 155 459 213 493
 rect 247 459 305 493
 rect 339 459 368 493
 rect 0 428 368 459
-rect 284 317 342 323
-rect 284 283 296 317
-rect 330 283 342 317
-rect 284 277 342 283
-rect 299 133 327 277
-rect 112 127 342 133
+rect 287 326 339 332
+rect 287 268 339 274
+rect 287 136 339 142
+rect 112 127 287 133
 rect 112 93 124 127
-rect 158 93 296 127
-rect 330 93 342 127
-rect 112 87 342 93
+rect 158 93 287 127
+rect 112 87 287 93
+rect 339 87 342 133
+rect 287 78 339 84
 rect 0 17 368 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -157,6 +156,23 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
 rect 0 -48 368 -17
+<< via1 >>
+rect 287 317 339 326
+rect 287 283 296 317
+rect 296 283 330 317
+rect 330 283 339 317
+rect 287 274 339 283
+rect 287 127 339 136
+rect 287 93 296 127
+rect 296 93 330 127
+rect 330 93 339 127
+rect 287 84 339 93
+<< metal2 >>
+rect 287 326 339 332
+rect 287 268 339 274
+rect 299 142 327 268
+rect 287 136 339 142
+rect 287 78 339 84
 << labels >>
 rlabel metal1 0 -48 368 48 0 VGND
 port 1 nsew ground bidirectional

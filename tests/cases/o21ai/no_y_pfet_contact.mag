@@ -34,7 +34,6 @@ rect 285 67 296 101
 rect 330 67 338 101
 rect 285 47 338 67
 << pdiff >>
-rect 210 383 244 417
 rect 30 417 83 429
 rect 30 383 38 417
 rect 72 383 83 417
@@ -48,6 +47,7 @@ rect 285 417 338 429
 rect 285 383 296 417
 rect 330 383 338 417
 rect 285 273 338 383
+rect 210 383 244 417
 << ndiffc >>
 rect 38 67 72 101
 rect 124 59 158 93
@@ -86,7 +86,6 @@ rect 71 190 105 224
 rect 167 190 201 224
 rect 273 190 307 224
 << locali >>
-rect 210 383 244 417
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -120,6 +119,7 @@ rect 63 -17 121 17
 rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
+rect 210 383 244 417
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
@@ -141,13 +141,9 @@ rect 155 459 213 493
 rect 247 459 305 493
 rect 339 459 368 493
 rect 0 428 368 459
-rect 198 367 256 373
-rect 198 333 210 367
-rect 244 364 256 367
-rect 244 336 327 364
-rect 244 333 256 336
-rect 198 327 256 333
-rect 299 143 327 336
+rect 201 376 253 382
+rect 201 318 253 324
+rect 287 146 339 152
 rect 26 137 84 143
 rect 26 103 38 137
 rect 72 134 84 137
@@ -159,10 +155,7 @@ rect 26 97 84 103
 rect 198 103 210 106
 rect 244 103 256 137
 rect 198 97 256 103
-rect 284 137 342 143
-rect 284 103 296 137
-rect 330 103 342 137
-rect 284 97 342 103
+rect 287 88 339 94
 rect 0 17 368 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -170,6 +163,24 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 368 17
 rect 0 -48 368 -17
+<< via1 >>
+rect 201 367 253 376
+rect 201 333 210 367
+rect 210 333 244 367
+rect 244 333 253 367
+rect 201 324 253 333
+rect 287 137 339 146
+rect 287 103 296 137
+rect 296 103 330 137
+rect 330 103 339 137
+rect 287 94 339 103
+<< metal2 >>
+rect 201 376 253 382
+rect 253 336 327 364
+rect 201 318 253 324
+rect 299 152 327 336
+rect 287 146 339 152
+rect 287 88 339 94
 << labels >>
 rlabel metal1 0 -48 368 48 0 VGND
 port 1 nsew ground bidirectional

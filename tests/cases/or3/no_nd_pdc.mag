@@ -40,7 +40,6 @@ rect 378 59 389 93
 rect 423 59 431 93
 rect 378 47 431 59
 << pdiff >>
-rect 389 383 423 417
 rect 29 417 82 429
 rect 29 383 37 417
 rect 71 383 82 417
@@ -55,6 +54,7 @@ rect 378 417 431 429
 rect 378 383 389 417
 rect 423 383 431 417
 rect 378 273 431 383
+rect 389 383 423 417
 << ndiffc >>
 rect 37 59 71 93
 rect 127 59 161 93
@@ -103,7 +103,6 @@ rect 164 190 198 224
 rect 260 190 294 224
 rect 356 190 390 224
 << locali >>
-rect 389 383 423 417
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -157,6 +156,7 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
+rect 389 383 423 417
 << viali >>
 rect 29 459 63 493
 rect 121 459 155 493
@@ -187,20 +187,19 @@ rect 25 342 37 376
 rect 71 342 83 376
 rect 25 336 83 342
 rect 40 133 68 336
-rect 377 317 435 323
-rect 377 283 389 317
-rect 423 283 435 317
-rect 377 277 435 283
-rect 392 133 420 277
+rect 380 326 432 332
+rect 380 268 432 274
+rect 380 136 432 142
 rect 25 127 83 133
 rect 25 93 37 127
 rect 71 93 83 127
 rect 25 87 83 93
-rect 205 127 435 133
+rect 205 127 380 133
 rect 205 93 217 127
-rect 251 93 389 127
-rect 423 93 435 127
-rect 205 87 435 93
+rect 251 93 380 127
+rect 205 87 380 93
+rect 432 87 435 133
+rect 380 78 432 84
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -209,6 +208,23 @@ rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
+<< via1 >>
+rect 380 317 432 326
+rect 380 283 389 317
+rect 389 283 423 317
+rect 423 283 432 317
+rect 380 274 432 283
+rect 380 127 432 136
+rect 380 93 389 127
+rect 389 93 423 127
+rect 423 93 432 127
+rect 380 84 432 93
+<< metal2 >>
+rect 380 326 432 332
+rect 380 268 432 274
+rect 392 142 420 268
+rect 380 136 432 142
+rect 380 78 432 84
 << labels >>
 rlabel metal1 0 -48 460 48 0 VGND
 port 1 nsew ground bidirectional

@@ -148,13 +148,14 @@ rect 446 375 512 383
 rect 559 417 593 459
 rect 462 333 496 375
 rect 559 367 593 383
-rect 138 299 280 333
+rect 138 323 280 333
+rect 172 299 280 323
 rect 314 299 496 333
 rect 70 224 104 265
 rect 70 174 104 190
 rect 41 101 75 103
 rect 41 51 75 67
-rect 138 101 172 299
+rect 138 101 172 289
 rect 206 224 240 240
 rect 206 174 240 190
 rect 314 224 348 299
@@ -188,6 +189,7 @@ rect 305 459 339 493
 rect 397 459 431 493
 rect 489 459 523 493
 rect 581 459 615 493
+rect 138 289 172 323
 rect 70 190 104 224
 rect 41 103 75 137
 rect 206 190 240 224
@@ -214,12 +216,16 @@ rect 431 459 489 493
 rect 523 459 581 493
 rect 615 459 644 493
 rect 0 428 644 459
-rect 73 356 561 384
-rect 73 230 101 356
+rect 73 372 561 400
+rect 73 230 101 372
+rect 129 323 181 344
+rect 129 289 138 323
+rect 172 289 181 323
+rect 129 258 181 289
 rect 209 276 453 304
 rect 209 230 237 276
 rect 425 230 453 276
-rect 533 230 561 356
+rect 533 230 561 372
 rect 58 224 116 230
 rect 58 190 70 224
 rect 104 190 116 224
