@@ -441,7 +441,7 @@ proc ::hu::gpad {x y y1 y2} {
 # 0.54 pitch (x of each column: dx + 0.43 ... dx + 2.59), diffusion from
 # dx + 0.165 to dx + 3.005. Draws devices, poly, contacts, rail straps, the
 # five gate pads with their vias, A on met1 at y 1.45, B at y b_bar (1.85; hu_xnor2_1
-# 1.93, so that the router's via fits on its pin Y at the track y 1.53), q on met1
+# 1.93, 0.14 above the met1 its pin Y gets for the router), q on met1
 # at y 0.60, Y on li1 (strip at dx + 0.69..0.86, channel dx + 0.69..1.40 at
 # y 1.495..1.665) and n2 (channel dx + 1.57..2.48 at the same height, met1 at
 # y 0.60 to its nfet end contact). Pins are the caller's: B on the li1 pad
