@@ -47,9 +47,11 @@ proc hv_set_rc {} {
 # with a committed LEF and Liberty is picked up without edits)
 set ::HV_CELLS [lmap m [[lindex [[ord::get_db] getLibs] end] getMasters] {$m getName}]
 # never inserted or swapped in by the resizer or CTS: pass-gate inputs (TG muxes, xor3),
-# multi-output adders, ties, the speed cells hu_hs_* (block/synth.tcl says why; taps and
-# fills have no Liberty)
-set ::HV_DONT_USE_REPAIR [lsearch -all -inline -regexp $::HV_CELLS {^hu_(mux2_tg|xor3_tg|fa|ha|tie|hs)_}]
+# multi-output adders, ties, the speed cells hu_hs_*, the cells of block/pin_access.tcl
+# (block/synth.tcl says why; taps and fills have no Liberty)
+source $::HV_ROOT/block/pin_access.tcl
+set ::HV_DONT_USE_REPAIR [concat [lsearch -all -inline -regexp $::HV_CELLS {^hu_(mux2_tg|xor3_tg|fa|ha|tie|hs)_}] \
+    [lmap c $::HV_NO_PIN_ACCESS {expr {$c in $::HV_CELLS ? $c : [continue]}}]]
 # clock tree: the clock buffers when the library has them, else our general buffers
 set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_clkbuf_*]]
 if {![llength $::HV_CTS_BUFS]} { set ::HV_CTS_BUFS [lsort [lsearch -all -inline -glob $::HV_CELLS hu_buf_*]] }

@@ -22,6 +22,7 @@
 #     non-restoring. ABC would chain them TG into TG, an RC ladder neither ABC, the resizer
 #     nor STA sees. They stay for hand-instantiated slices (ccs8).
 #   hu_fa_tg_*, hu_ha_*         multi-output: placed only by the adder techmap
+#   block/pin_access.tcl's cells: a synthesized design using them does not route clean yet
 #   hu_tie_*                    placed only by hilomap
 # The TG inputs of the adders the techmap places are then driven by restoring cells only
 # (block/restore.tcl, in the OpenROAD flow).
@@ -47,8 +48,9 @@ proc cell_pins {c} {
     set body [string range $::libtext $i [expr {$j < 0 ? "end" : $j}]]
     lmap {- p} [regexp -all -inline {\spin \("?(\w+)"?\)} $body] {set p}
 }
+source $root/block/pin_access.tcl
 set dont_use [expr {[info exists ::env(HV_DONT_USE)] ? $::env(HV_DONT_USE) :
-    "hu_mux2_tg_* hu_xor3_tg_* hu_fa_tg_* hu_ha_* hu_tie_* hu_hs_*"}]
+    "hu_mux2_tg_* hu_xor3_tg_* hu_fa_tg_* hu_ha_* hu_tie_* hu_hs_* $::HV_NO_PIN_ACCESS"}]
 set fa [lsearch -inline -glob $cells hu_fa_*]
 set ha [lsearch -inline -glob $cells hu_ha_*]
 set tie [lsearch -inline -glob $cells hu_tie_*]

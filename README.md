@@ -475,7 +475,12 @@ speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redr
   now keep met1 of other nets away from their input pads: the way across the contact row
   climbs at the cell's edge (hu_nand3_1) or on met2 (hu::riser2: nor3, and3, or3; a21oi and
   o21ai's Y; nand2_2 and nor2_2 join their B pads on met2), and hu_xnor2_1's Y has met1 of
-  its own. A probe block of 33 instances of the nine routed with 0 violations.
+  its own. A probe block of 33 instances of the nine routed with 0 violations, and so does
+  make test's allcells block. **Not met: synthesized blocks.** The lab design
+  block/designs/counter.v, synthesized with the nine allowed, kept 27 routing violations
+  after 64 passes, most over nor3, o21ai and nand3 (met2 inside a cell is where the router
+  lifts its wires off the pins beside it). `block/pin_access.tcl` keeps the nine out of
+  synthesis and the resizer until a synthesized design routes clean with them (UNMET.md).
 - Magic's `lef write` writes no cut layers: block/lef_cuts.py adds each cell's mcon and via1
   cuts to the block flow's LEF as OBS (without the via1 cuts the router dropped a via1 half
   on the one that joins hu_dlxtp_pulse_1's Q on met2: via.1a).

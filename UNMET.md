@@ -13,6 +13,7 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | characterization session against one ngspice process per point, the same trimmed models | >= 10x less CPU | 2.7x (216x against processes that load the kit's whole sky130.lib.spice, as lctime and CharLib do) | issue 15, reports/cells.md |
 | radd8 max slew at ss_n40C_1v60 (a corner it signs off) | 0 violations | 4 restoring-buffer inputs at 1.66-1.71 ns (limit 1.5): the flow repairs slew with the tt and ss_100C libraries only | issue 16, reports/corners.md |
 | hu_pgen_1 clock max_transition at the three extra corners | 0.6507 ns (as at tt and ss) | 0.3245 ns: a 0.65 ns CLK edge into 6 fF gives a runt pulse | issue 16, make corners |
+| cells a synthesized block can use | every row cell | 9 cells dont_use in the RTL flow (block/pin_access.tcl): redrawn for pin access, they route in make test's allcells block, but block/designs/counter.v synthesized with them kept 27 violations after 64 routing passes (most over nor3, o21ai, nand3, whose contact row is now crossed on met2) | issue 14, 19, block/pin_access.tcl |
 | hu_and2_1 area / and2_1 | <= 0.875 (5 sites) | 1.22 (7 sites: the document's NAND2 + 2-finger inverter, lab and2, slice ccs4) | issue 14, reports/cells.md |
 | hu_or2_1 area / or2_1 | <= 0.875 (5 sites) | 1.57 (9 sites: the document's NOR2 + inverter) | issue 14 |
 | hu_buf_2 area / buf_2 | <= 0.875 (4 sites) | 1.53 (7 sites: the document's square-root fan-out sizing) | issue 14 |
