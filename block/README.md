@@ -46,8 +46,10 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
   capacitance, and their outputs are non-restoring: ABC would chain TG into TG, an RC ladder
   that neither ABC, the resizer nor STA sees); hu_fa_*, hu_ha_* (placed by the techmap only);
   hu_tie_* (hilomap only); hu_hs_* (the speed cells: up to 74x the leakage of their hvt twins
-  at tt for 7-9% of delay, reports/speed.md; the resizer does not use them either). The TG cells stay for hand netlists (ccs8) whose TG chains their
-  labs simulate in SPICE.
+  at tt for 7-9% of delay, reports/speed.md; the resizer does not use them either); the
+  nine cells of block/pin_access.tcl (a synthesized design using them does not route clean
+  yet; neither does the resizer use them). The TG cells stay for hand netlists (ccs8) whose
+  TG chains their labs simulate in SPICE.
 - `pnr` (block/flow.tcl, block/platform.tcl): the **restoring rule** for synthesized
   netlists (block/restore.tcl: from the cells' own schematics, a pass input is an input pin on
   a transistor channel, a non-restoring output one that a chain of channels links to another
