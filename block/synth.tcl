@@ -22,7 +22,7 @@
 #     non-restoring. ABC would chain them TG into TG, an RC ladder neither ABC, the resizer
 #     nor STA sees. They stay for hand-instantiated slices (ccs8).
 #   hu_fa_tg_*, hu_ha_*         multi-output: placed only by the adder techmap
-#   block/pin_access.tcl's cells: the router found no access point to one of their pins
+#   block/pin_access.tcl's cells: a synthesized design using them does not route clean yet
 #   hu_tie_*                    placed only by hilomap
 # The TG inputs of the adders the techmap places are then driven by restoring cells only
 # (block/restore.tcl, in the OpenROAD flow).

@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8 chain corners}
+    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8+allcells chain corners}
     # every clocked cell's Liberty against its own sweep (the longest before the short jobs)
     foreach cell [::hv::cell_names] {
         if {[::hv::getdef [::hv::cell_record $cell] kind ""] in {seq latch pgen}} { lappend jobs seqcheck:$cell }
@@ -280,13 +280,27 @@ proc run_job {job} {
                 expect {[regexp -line {^HV_KLAYOUT_DRC 0$} $out]} "the KLayout deck on the merged GDS is not 0:\n$out"
                 expect {[regexp -line {^HV_LVS PASS} $out]} "LVS of the block did not pass:\n$out"
                 expect {[regexp -line {^HV_STA tt critical path} $out] && [regexp -line {^HV_STA ss critical path} $out]} "OpenSTA of the routed block (tt, ss) failed:\n$out"
-                expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                if {[file exists [file join $::root block ${design}_tb.v]]} {
+                    expect {[regexp -line {^HV_SIM OK} $out]} "gate-level simulation of the routed block failed:\n$out"
+                }
                 expect {[regexp -line {^HV_STA OK} $out]} "the routed block is not timing-clean (setup at tt, hold, slew, capacitance):\n$out"
                 expect {[regexp -line {^HV_EQUIV PASS} $out]} "the routed netlist is not proven equivalent to its RTL:\n$out"
                 # the merged CDL is an LVS source for the routed block too
                 source [file join $::root lib check cdl.tcl]
                 set bad [::hv::check_cdl_block $design]
                 expect {![llength $bad]} [join $bad \n]
+                if {$design eq "allcells"} {
+                    # every row cell is placed in the routed block; one dropped is named
+                    set routed [file join $::root build block allcells_routed.v]
+                    set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $routed]
+                    expect {$::hv::rc == 0} $out
+                    set gone [lindex [lsort [regexp -all -inline -line {^\s*hu_nand3_1\s.*$} [::hv::slurp $routed]]] 0]
+                    expect {$gone ne ""} "no hu_nand3_1 in the routed allcells: update this test"
+                    set d [::hv::build_dir test allcells]; file mkdir $d
+                    ::hv::spit $d/dropped.v [string map [list $gone ""] [::hv::slurp $routed]]
+                    set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $d/dropped.v]
+                    expect {$::hv::rc == 1 && [string match "*not placed*hu_nand3_1*" $out]} "a routed block without hu_nand3_1 passed: $out"
+                }
             }]
         }
         block_signoff {
@@ -480,7 +494,7 @@ proc run_job {job} {
             }]
         }
         pin-plan {
-            return [test "every lab's reference covers its own pin-plan points; in every lab, an input label moved to another grid point of its own li1 fails; alone, the check exits 1" {
+            return [test "every lab's reference covers its own pin-plan points and admits the router's via on every pin; in every lab, an input label moved to another grid point of its own li1 fails; met1 drawn beside hu_inv_1's A leaves A no access; alone, the check exits 1" {
                 foreach n [::hv::lab_names] {
                     set l [::hv::lab $n]
                     if {[dict exists $l block]} continue
@@ -517,6 +531,12 @@ proc run_job {job} {
                 ::hv::spit $d/hu_inv_1.mag $mag2
                 set bad [::hv::check_pins $d/hu_inv_1.mag [::hv::lab_pin_plan [::hv::lab inv]]]
                 expect {[string match "*pin A is not on its plan point*" $bad]} "a pin off its plan point passed: $bad"
+                # met1 drawn beside A's li1: no router via fits on A
+                set boxed [string map {"<< metal1 >>\n" "<< metal1 >>\nrect 110 120 138 360\n"} $mag]
+                expect {$boxed ne $mag} "hu_inv_1.mag has no metal1 section: update this test"
+                ::hv::spit $d/boxed.mag $boxed
+                set bad [::hv::check_pins $d/boxed.mag [::hv::lab_pin_plan [::hv::lab inv]]]
+                expect {[string match "*pin A cannot be reached by a router*" $bad]} "met1 beside A passed the access check: $bad"
                 # run alone, the check says FAIL and exits 1
                 ::hv::write_pin_plan [::hv::lab inv] $d/pins.txt
                 set out [::hv::run tclsh [file join $::root lib check pins.tcl] $d/hu_inv_1.mag $d/pins.txt]

@@ -8,9 +8,9 @@ module hu_nor3_1 (Y, A, B, C);
     nor (Y, A, B, C);
     specify
         // BEGIN generated delays
-        (A => Y) = (0.2522, 0.0572);
-        (B => Y) = (0.2860, 0.0619);
-        (C => Y) = (0.2991, 0.0631);
+        (A => Y) = (0.2545, 0.0576);
+        (B => Y) = (0.2885, 0.0623);
+        (C => Y) = (0.3018, 0.0635);
         // END generated delays
     endspecify
 endmodule

@@ -373,10 +373,22 @@ proc ::hu::n_drain_up {x} {
     via1 $x 0.55
 }
 # met1 from an n_drain_up via at x up to a via at (x, ytop) over the pfet band:
-# the way across a gap that gate pads fill.
-proc ::hu::riser {x ytop} {
+# the way across a gap that gate pads fill. With xw it climbs at x = xw instead,
+# jogging from and back to the vias as tall as their pads (no notch between pad and
+# wire): a pin pad beside column x then keeps room for the router's via (met1.2 from
+# its pad: lib/check/pins.tcl pin_access).
+proc ::hu::riser {x ytop {xw ""}} {
     via1 $x $ytop
-    m1 $x 0.55 $x $ytop
+    if {$xw eq ""} { m1 $x 0.55 $x $ytop; return }
+    foreach y [list 0.55 $ytop] { rect metal1 [expr {min($x, $xw)}] [expr {$y - 0.115}] [expr {max($x, $xw)}] [expr {$y + 0.115}] }
+    m1 $xw 0.55 $xw $ytop
+}
+# The same way across on met2, from the n_drain_up via at x up to the li1 at (x, ytop):
+# beside a row of three or four input pads met1 would hem the last one in.
+proc ::hu::riser2 {x ytop} {
+    vias $x 0.55 li metal2 v
+    vias $x $ytop li metal2 v
+    wire metal2 0.14 $x 0.55 $x $ytop
 }
 
 # Three gates C, B, A (x 0.415, 0.845, 1.275) of hu_nand3_1 and hu_nor3_1 on
@@ -394,8 +406,9 @@ proc ::hu::gates_cba {} {
 # Gates B A A B (x 0.43, 0.86, 1.29, 1.72) of hu_nand2_2 and hu_nor2_2 on strips
 # 0.165 .. 2.135: the A gates are one bar as tall as its narrow pad over the
 # middle column x 1.15 (a shorter bar leaves poly notches beside the pad); the
-# B pads lean out over the end columns (x 0.445, 1.855) and join over met1 at
-# y 1.87 (0.14 above a Y via at y 1.5, 0.155 below the VPWR rail).
+# B pads lean out over the end columns (x 0.445, 1.855) and join over met2 at the
+# contact row: a met1 join would close A's pad in (the router's wire from A's via
+# shorted to it), so A's via keeps its way out north.
 proc ::hu::gates_baab {} {
     set gy $::T::gcon_y
     set gates {0.43 0.86 1.29 1.72}
@@ -406,11 +419,10 @@ proc ::hu::gates_baab {} {
     pcon_v 1.15 $gy
     pcon_v 0.445 $gy
     pcon_v 1.855 $gy
-    foreach x {0.445 1.855} {
-        via1 $x $gy
-        m1 $x $gy $x 1.87
-    }
-    m1h 0.445 1.855 1.87
+    # 0.03 below the contact row: the right pad keeps met1.2 from Y's via at (1.50, 1.455)
+    set by [expr {$gy - 0.03}]
+    foreach x {0.445 1.855} { vias $x $by li metal2 v }
+    wire metal2 0.14 0.445 $by 1.855 $by
 }
 
 # hu_and3_1 and hu_or3_1: gates I, C, B, A (x 0.41, 0.88, 1.31, 1.74) on strips
@@ -450,12 +462,13 @@ proc ::hu::gpad {x y y1 y2} {
 # (n2) into an OAI21 (Y), one unbroken strip per row, gates B A N A B at a
 # 0.54 pitch (x of each column: dx + 0.43 ... dx + 2.59), diffusion from
 # dx + 0.165 to dx + 3.005. Draws devices, poly, contacts, rail straps, the
-# five gate pads with their vias, A on met1 at y 1.45, B at y 1.85, q on met1
+# five gate pads with their vias, A on met1 at y 1.45, B at y b_bar (1.85; hu_xnor2_1
+# 1.93, 0.14 above the met1 its pin Y gets for the router), q on met1
 # at y 0.60, Y on li1 (strip at dx + 0.69..0.86, channel dx + 0.69..1.40 at
 # y 1.495..1.665) and n2 (channel dx + 1.57..2.48 at the same height, met1 at
 # y 0.60 to its nfet end contact). Pins are the caller's: B on the li1 pad
 # dx + 0.35..0.52 x 0.87..1.325, A on dx + 2.11..2.28 x 0.87..1.325.
-proc ::hu::xnor2_core {dx} {
+proc ::hu::xnor2_core {dx {b_bar 1.85}} {
     set gy $::T::gcon_y
     set gates [lmap g {0.43 0.97 1.51 2.05 2.59} {expr {$g + $dx}}]
     hu::fets n [expr {$dx + 0.165}] [expr {$dx + 3.005}] 0.52 $gates
@@ -497,9 +510,9 @@ proc ::hu::xnor2_core {dx} {
     hu::via1 [expr {$dx + 2.88}] 0.60
     hu::m1 [expr {$dx + 1.655}] $gy [expr {$dx + 1.655}] 0.60
     hu::m1 [expr {$dx + 1.655}] 0.60 [expr {$dx + 2.88}] 0.60
-    # A pads joined on met1 at y 1.45, B pads at y 1.85
+    # A pads joined on met1 at y 1.45, B pads at y b_bar
     foreach {x1 y1 x2 y2} [list 1.115 $gy 1.115 1.45  2.195 $gy 2.195 1.45  1.115 1.45 2.195 1.45 \
-                                0.435 $gy 0.435 1.85  2.735 $gy 2.735 1.85  0.435 1.85 2.735 1.85] {
+                                0.435 $gy 0.435 $b_bar  2.735 $gy 2.735 $b_bar  0.435 $b_bar 2.735 $b_bar] {
         hu::m1 [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
     }
 }

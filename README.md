@@ -466,9 +466,14 @@ on our own platform, merged GDS, Magic DRC, the kit's KLayout deck, netgen LVS a
 routed netlist, OpenSTA at tt and ss (every port and register path; fails on negative slack,
 hold, slew or cap), and a Yosys equivalence proof of the routed netlist against the RTL.
 `make test` runs the hand-instantiated 8-bit CCS adder ccs8 and the registered adder lab
-radd8 (two CCS slices between TSPC registers); `make -f block/Makefile report` runs every
-design of block/designs/ through our flow and through ORFS sky130hd and writes
-reports/block.md. `block/README.md` has the details, the figures and what is still open.
+radd8 (two CCS slices between TSPC registers), which between them place 18 of the 42 row
+cells, and the block of every row cell, allcells: `make -f block/Makefile all DESIGN=allcells`
+routes one instance of each (block/allcells.tcl writes the netlist from cells/ at run time, so
+a cell added later is in it with no edit; `tclsh block/allcells.tcl --check ROUTED.v` names
+any row cell a routed netlist lacks); make test's job `block:ccs8+radd8+allcells` runs all
+three and fails if a row cell is not placed or the block does not route clean
+(block/README.md). `make -f block/Makefile report` runs every design of block/designs/
+through our flow and through ORFS sky130hd and writes reports/block.md. `block/README.md` has the details, the figures and what is still open.
 
 ## Corners
 
@@ -556,7 +561,7 @@ ns (its max_transition there).
 - `cells/CELL/`: everything about one cell: `cell.tcl` (its facts, written once: function, sites, pin plan, top of the Liberty load index, kit twin; `hu::begin`, the lab, the skeleton, the student's `pins.txt` and the characterization read it), `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid, and the router's via on every pin), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
 - `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a pin's label or LEF port shrunk to a sliver, a Liberty delay halved, a specify line swapped or scaled, a Liberty table scaled or two of them swapped), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
@@ -622,5 +627,28 @@ speed pfet's rail strap (from 1.70) leaves no li.3 space, so its plan needs redr
   `lib/check/ext.tcl` sorts the capacitors and runs Magic with address randomization off
   (`setarch -R`), a fixed environment and the script and layout in a folder whose path has a
   fixed length: two checkouts in folders of different lengths give byte-identical netlists.
-- The detailed router finds no access point on one pin each of nine issue-14 cells (DRT-0073);
-  `block/pin_access.tcl` lists them, and the RTL flow does not use them until they are redrawn.
+- OpenROAD's detailed router reaches an li1 pin only through a via whose met1 pad (0.29 x 0.23,
+  either way round) keeps met1.2 from the cell's other met1 and from which a met1 wire can leave
+  0.42 in some direction (FlexPA); where none fits it stops (DRT-0073, "No access point").
+  Nine issue-14 cells had such a pin, each hemmed in by the cell's own met1 (issue 19). The pin
+  check (`lib/check/pins.tcl` pin_access, part of "pins on the plan" in every `hulvet check`
+  and make test's `pin-plan` job, with met1 drawn beside hu_inv_1's A as its damage) tries that
+  via at the points the router tries (y on a met1 track or half track, a pin rectangle's centre
+  or edges; x anywhere across it), clear of the cell's other li1, mcon and met1, with a way
+  out; on the old cells it named exactly those nine pins. What it does not judge is two
+  neighbouring pins' vias together: with the first redraw, hu_nor3_1 found no access pattern
+  (DRT-0085) and hu_and3_1, hu_or3_1, hu_a21oi_1, hu_nand2_2, hu_nor2_2 and hu_o21ai_1 were
+  left with a met1 violation or short between two of their pins' routes in some placements;
+  make test's block of every row cell (block/allcells.tcl) is what catches that. The nine
+  now keep met1 of other nets away from their input pads: the way across the contact row
+  climbs at the cell's edge (hu_nand3_1) or on met2 (hu::riser2: nor3, and3, or3; a21oi and
+  o21ai's Y; nand2_2 and nor2_2 join their B pads on met2), and hu_xnor2_1's Y has met1 of
+  its own. A probe block of 33 instances of the nine routed with 0 violations, and so does
+  make test's allcells block. **Not met: synthesized blocks.** The lab design
+  block/designs/counter.v, synthesized with the nine allowed, kept 27 routing violations
+  after 64 passes, most over nor3, o21ai and nand3 (met2 inside a cell is where the router
+  lifts its wires off the pins beside it). `block/pin_access.tcl` keeps the nine out of
+  synthesis and the resizer until a synthesized design routes clean with them (UNMET.md).
+- Magic's `lef write` writes no cut layers: block/lef_cuts.py adds each cell's mcon and via1
+  cuts to the block flow's LEF as OBS (without the via1 cuts the router dropped a via1 half
+  on the one that joins hu_dlxtp_pulse_1's Q on met2: via.1a).

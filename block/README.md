@@ -46,8 +46,10 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
   capacitance, and their outputs are non-restoring: ABC would chain TG into TG, an RC ladder
   that neither ABC, the resizer nor STA sees); hu_fa_*, hu_ha_* (placed by the techmap only);
   hu_tie_* (hilomap only); hu_hs_* (the speed cells: up to 74x the leakage of their hvt twins
-  at tt for 7-9% of delay, reports/speed.md; the resizer does not use them either). The TG cells stay for hand netlists (ccs8) whose TG chains their
-  labs simulate in SPICE.
+  at tt for 7-9% of delay, reports/speed.md; the resizer does not use them either); the
+  nine cells of block/pin_access.tcl (a synthesized design using them does not route clean
+  yet; neither does the resizer use them). The TG cells stay for hand netlists (ccs8) whose
+  TG chains their labs simulate in SPICE.
 - `pnr` (block/flow.tcl, block/platform.tcl): the **restoring rule** for synthesized
   netlists (block/restore.tcl: from the cells' own schematics, a pass input is an input pin on
   a transistor channel, a non-restoring output one that a chain of channels links to another
@@ -90,8 +92,9 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
 An 8-bit adder made of two hu_ccs4 slices' worth of our cells: the structure of
 cells/hu_ccs4/hu_ccs4.spice (hu_buf_2, 4 hu_and2_1, 4 hu_or2_1, 6 hu_mux2_tg_2, 4 hu_mux2_tg_1,
 4 hu_xor3_tg_1 = 23 instances) written out flat twice, prefixes s0_ (bits 3..0) and s1_
-(bits 7..4); c[3], COUT of s0, is CIN of s1. Glue with its own ports so that every row cell is
-instantiated and observable: hu_tie_1 LO into the CIN of a hu_fa_tg_1 (a half adder of bit 0:
+(bits 7..4); c[3], COUT of s0, is CIN of s1. Glue with its own ports so that the first
+release's other cells are instantiated and observable (not every row cell: see "Every row cell"
+below): hu_tie_1 LO into the CIN of a hu_fa_tg_1 (a half adder of bit 0:
 ha_s, ha_c), hu_tie_1 HI into a hu_nand2_1 with cin (cin_n), hu_nand2_1 / hu_nor2_1 of a[7],
 b[7] (g7_n, p7_n), cout through hu_inv_1, hu_inv_2, hu_inv_4 (cout_n). 54 instances, one flat
 module without assigns (block/lvs.tcl's netlist reader takes one module), hand-instantiated,
@@ -153,11 +156,26 @@ the repo), `make -f block/Makefile all DESIGN=acc4 RTL=/tmp/anyrtl/acc4.v CLOCK=
 23 cells from Yosys, 5 restoring buffers, 0 routing violations, Magic DRC 0, KLayout 0, LVS
 PASS, STA OK (min period 1.728 ns at tt), equivalence PASS, 1.03 pJ per cycle; 52.5 s.
 
+### Every row cell: allcells
+
+ccs8 and radd8 place 18 of the 42 row cells. `make -f block/Makefile all DESIGN=allcells`
+(block/allcells.mk) routes a netlist block/allcells.tcl writes at run time from cells/: one
+instance of every cell with a committed Liberty, each input from its own port, each output
+to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
+the pulse generator's output (hu_pgen_1's P has a 6 fF limit: an output port's 5 fF plus
+wire broke it). `tclsh block/allcells.tcl --check ROUTED.v` names any row cell a routed
+netlist lacks (exit 1). Before issue 19's redraw the same flow stopped on DRT-0073 (no access
+point) at nine cells; now all 42 route: 0 violations, Magic DRC 0, the kit deck 0, LVS PASS
+(and against the merged CDL), STA OK at tt and ss, equivalence PASS, 13 rows x 80 sites.
+
 ### make test
 
-`tclsh tests/run.tcl --job block:ccs8+radd8` (one job: the two designs share build/block's
-merged views): ccs8 114 s, radd8 211 s, 325 s in all, measured while another block flow
-ran beside it (2 of 8 cores busy with this work, the machine shared).
+`tclsh tests/run.tcl --job block:ccs8+radd8+allcells` (one job: the designs share
+build/block's merged views): it fails if a row cell is missing from allcells' routed netlist
+(and must name hu_nand3_1 in a copy with its instance removed). Measured 2026-12-17 (the
+machine shared, another job beside it): ccs8 85 s, radd8 116 s, allcells 65 s; 259 CPU s,
+266 s wall in all. allcells alone (`--job block:allcells`): 77 CPU s, 80 s wall. Earlier,
+block:ccs8+radd8: ccs8 114 s, radd8 211 s, 325 s in all.
 
 ### Wall time per design (`make all`, this machine, shared)
 
