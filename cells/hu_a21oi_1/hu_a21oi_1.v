@@ -12,7 +12,7 @@ module hu_a21oi_1 (Y, A1, A2, B1);
         // BEGIN generated delays
         (A1 => Y) = (0.1935, 0.0857);
         (A2 => Y) = (0.2289, 0.0899);
-        (B1 => Y) = (0.1366, 0.0545);        // END generated delays
+        (B1 => Y) = (0.2063, 0.0551);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ module hu_o21ai_1 (Y, A1, A2, B1);
         // BEGIN generated delays
         (A1 => Y) = (0.2081, 0.0852);
         (A2 => Y) = (0.2243, 0.0967);
-        (B1 => Y) = (0.1038, 0.0736);        // END generated delays
+        (B1 => Y) = (0.1045, 0.0874);        // END generated delays
     endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module hu_xnor2_1 (Y, A, B);
     xnor (Y, A, B);
     specify
         // BEGIN generated delays
-        (A *> Y) = (0.1836, 0.0783);
-        (B *> Y) = (0.2032, 0.0918);        // END generated delays
+        (A *> Y) = (0.1836, 0.1667);
+        (B *> Y) = (0.2032, 0.1540);        // END generated delays
     endspecify
 endmodule
 `endcelldefine
