@@ -45,7 +45,7 @@ proc broken_cases {lab} {
 
 proc phase2_jobs {} {
     # the longest first, so the short ones fill in around them
-    set jobs {sweep seams lvs-size views-tolerance lib-states energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8+allcells chain corners}
+    set jobs {sweep seams lvs-size views-tolerance lib-states views-case energy-supplies pin-off pin-plan pin-records outline alone sweep-rules bad-mag errors compare:inv compare:ccs4 compare:tspc_dff compare:tspc_dffr kitxor datasheets block:ccs8+radd8+allcells chain corners}
     # every clocked cell's Liberty against its own sweep (the longest before the short jobs)
     foreach cell [::hv::cell_names] {
         if {[::hv::getdef [::hv::cell_record $cell] kind ""] in {seq latch pgen}} { lappend jobs seqcheck:$cell }
@@ -93,6 +93,32 @@ proc phase2_jobs {} {
         foreach {file must} [broken_cases $lab] { lappend jobs case:$lab:$file }
     }
     return $jobs
+}
+
+# The issue's case c-views-independent (../shared/cases): each specify line and flop
+# constraint its README's tables name, against the expected value from its independent
+# source, in the tree ROOT (a damaged copy in make test). Specify: to the 4 decimals'
+# rounding (lib/check/specify.tcl); constraints: within 10 ps. {rows problems}
+proc views_case {root readme} {
+    set text [::hv::slurp $readme]
+    set n 0; set bad {}
+    foreach {- file path want} [regexp -all -inline -line {^\| (cells/\S+\.v) \| (\(.+?\)) \| (.+?) \|$} $text] {
+        incr n
+        set got [::hv::getdef [::lc::written [file join $root $file]] [::lc::norm $path] {}]
+        if {[regexp {^\(([-0-9.]+), ([-0-9.]+)\)$} $want -> r f]} { set exp [list $r $f] } elseif {[regexp {^rise ([-0-9.]+)} $want -> r]} { set exp [list $r] } else { error "$readme: no expected value in '$want'" }
+        foreach e $exp g [lrange $got 0 [llength $exp]-1] {
+            if {$g eq "" || abs($g - $e) > $::lc::rounding} { lappend bad "$file $path: ([join $got {, }]), the case expects $want" }
+        }
+    }
+    foreach {- cell type tab cs ds want} [regexp -all -inline -line {^\| (hu_\w+) \| (\w+) \| (\w+_constraint) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $text] {
+        incr n
+        set lib [file join $root cells $cell ${cell}__tt_025C_1v80.lib]
+        set groups [lmap t [::lc::timings [::lc::cell [::lc::parse [::hv::slurp $lib]] $cell]] { expr {[lindex $t 2] eq $type ? $t : [continue]} }]
+        if {[llength $groups] != 1} { lappend bad "$cell: [llength $groups] $type groups"; continue }
+        set v [::lc::at [::lc::table [lindex $groups 0 4] $tab] $cs $ds]
+        if {abs($v - $want) > 0.010} { lappend bad "$cell $type $tab at ($cs, $ds) ns: [format %.4f $v] ns in the Liberty, the case's sweep $want" }
+    }
+    list $n $bad
 }
 
 proc run_job {job} {
@@ -800,6 +826,35 @@ proc run_job {job} {
                 expect {$damaged ne $lib} "the damage changed nothing"
                 set why [::hv::lib_difference $damaged $lib]
                 expect {[string match "cell_fall *" $why]} "a cell_fall entry 1% off passed: '$why'"
+            }]
+        }
+        views-case {
+            source [file join $::root lib check specify.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "the issue's case c-views-independent (../shared/cases): every specify line and flop constraint it names equals its independent expected value (specify to 5e-5 ns, constraints within 10 ps); a swapped edge, a halved setup and a doubled one are caught" {
+                set readme [file join $::root .. shared cases c-views-independent README.md]
+                expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                lassign [views_case $::root $readme] n bad
+                expect {![llength $bad]} [join $bad \n]
+                expect {$n >= 7} "the case's tables gave $n rows"
+                puts "     $n rows of the case hold"
+                # damaged copies of the files the case names
+                set d [::hv::build_dir test views-case]
+                foreach {what file damage} {
+                    "hu_inv_1 (A => Y) as (fall, rise)" cells/hu_inv_1/hu_inv_1.v {damage_specify $t "(A => Y)" swap}
+                    "hu_dfxtp_tspc_1 setup halved" cells/hu_dfxtp_tspc_1/hu_dfxtp_tspc_1__tt_025C_1v80.lib {damage_lib $t setup_rising fall_constraint 0.5}
+                    "hu_dfxtp_tspc_1 setup doubled" cells/hu_dfxtp_tspc_1/hu_dfxtp_tspc_1__tt_025C_1v80.lib {damage_lib $t setup_rising fall_constraint 2}
+                } {
+                    file delete -force $d
+                    file mkdir $d
+                    file copy [file join $::root cells] [file join $d cells]
+                    set t [::hv::slurp [file join $d $file]]
+                    ::hv::spit [file join $d $file] [eval $damage]
+                    lassign [views_case $d $readme] - bad
+                    expect {[llength $bad]} "$what: not caught"
+                    puts "     $what: caught ([lindex $bad 0])"
+                }
+                file delete -force $d
             }]
         }
         lib-states {

@@ -367,7 +367,11 @@ the sweep: its characterization's time step). The issue's four hu_dfxtp_tspc_1 r
 0.3897 ns (table 0.1375, 0.3937), hold of a rising D 0.0437 and 0.0835 ns (table 0.0437,
 0.0875). The first run found the latch's hold tables swapped (labs/pulse_latch/liberty.tcl
 measured D's opposite edge for each; 20-32 ps off): fixed, and hu_dlxtp_pulse_1's Liberty
-regenerated.
+regenerated. make test's `views-case` job reads the case's own tables
+(../shared/cases/c-views-independent/README.md; it fails if the file is missing): each
+specify line it names must equal its expected value to the 4 decimals' rounding, each flop
+constraint it names must lie within 10 ps of its sweep in the committed tt Liberty; a
+damaged copy of each kind (an edge swap, a setup halved, a setup doubled) must be caught.
 
 ## Datasheets
 
