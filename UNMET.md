@@ -29,5 +29,5 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 | hu_dfxtp_tspc_1 energy per cycle at 0% activity, every supply / dfxtp_1 | <= 0.5 | 0.71 (57.1 / 80.3 fJ; the cell's own supply alone 0.18) | issue 11, reports/sequentials.md |
 | hu_dfrtp_tspc_1 energy per cycle at 0% activity, every supply / dfrtp_1 | <= 0.5 | 0.72 (58.8 / 81.5 fJ; the cell's own supply alone 0.25) | issue 11, reports/sequentials.md |
 | block core area / the same RTL on sky130hd | <= 0.875 | ccs8 2.11, mult8 1.37, ctrl 1.31, radd8 1.28, counter 1.03, fsm 1.01 (adder16 0.82 met) | issue 12/14, reports/block.md |
-| block worst path at tt / sky130hd | <= 1.0 | ctrl 1.50, adder16 1.35 (its 15 restoring buffers are now the narrowest, hu_buf_1), counter 1.004 | issue 12/14, reports/block.md |
+| block worst path at tt / sky130hd | <= 1.0 | ctrl 1.56, adder16 1.44 (its 15 restoring buffers are now the narrowest, hu_buf_1), counter 1.05 (before issue 21 timed every input state of an arc: 1.50, 1.35, 1.004) | issue 12/14, reports/block.md |
 | registered 8-bit adder (radd8) core area | about 2000 um2 (the kit's) | 2255 um2 (1.28x hd's 1764) | issue 12, reports/block.md |

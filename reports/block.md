@@ -19,27 +19,27 @@ alone).
 
 | design | flow | cells | core um2 | logic um2 | wirelength um | worst path tt ns | ss ns | slew/cap after repair | route violations | DRC Magic / KLayout / LVS / equiv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| adder16 | ours | 31 | 1313.76 | 503.61 | 1929.0 | 4.25 | 6.89 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| adder16 | ours | 31 | 1313.76 | 503.61 | 1931.0 | 4.521 | 7.518 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 89 | 1594.03 | 812.03 | 1032.0 | 3.139 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **0.824** | 0.620 | | **1.354** | | | | |
-| ccs8 | ours | 54 | 1401.34 | 614.18 | 1736.0 | 1.684 | 2.813 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **0.824** | 0.620 | | **1.440** | | | | |
+| ccs8 | ours | 54 | 1401.34 | 614.18 | 1736.0 | 1.498 | 2.552 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 39 | 664.39 | 345.33 | 416.0 | 2.378 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **2.109** | 1.779 | | **0.708** | | | | |
-| counter | ours | 97 | 1401.34 | 605.42 | 1615.0 | 2.67 | 4.189 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **2.109** | 1.779 | | **0.630** | | | | |
+| counter | ours | 97 | 1401.34 | 605.42 | 1547.0 | 2.781 | 4.21 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 73 | 1366.31 | 689.41 | 1447.0 | 2.659 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **1.026** | 0.878 | | **1.004** | | | | |
-| ctrl | ours | 113 | 1226.18 | 445.58 | 1908.0 | 1.15 | 1.777 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **1.026** | 0.878 | | **1.046** | | | | |
+| ctrl | ours | 112 | 1226.18 | 446.68 | 1873.0 | 1.195 | 1.85 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 64 | 935.9 | 427.91 | 896.0 | 0.765 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **1.310** | 1.041 | | **1.503** | | | | |
-| fsm | ours | 94 | 1313.76 | 559.44 | 1389.0 | 1.586 | 2.513 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **1.310** | 1.044 | | **1.562** | | | | |
+| fsm | ours | 94 | 1313.76 | 557.25 | 1351.0 | 1.591 | 2.525 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 66 | 1301.25 | 644.37 | 966.0 | 1.799 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **1.010** | 0.868 | | **0.882** | | | | |
-| mult8 | ours | 269 | 5192.64 | 2333.02 | 5356.0 | 4.938 | 7.845 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **1.010** | 0.865 | | **0.884** | | | | |
+| mult8 | ours | 269 | 5192.64 | 2333.02 | 5302.0 | 5.318 | 8.639 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 180 | 3798.64 | 1824.25 | 3294.0 | 5.356 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **1.367** | 1.279 | | **0.922** | | | | |
-| radd8 | ours | 156 | 2255.29 | 1256.83 | 2714.0 | 2.577 | 4.163 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
+| | ours / hd | | **1.367** | 1.279 | | **0.993** | | | | |
+| radd8 | ours | 153 | 2255.29 | 1243.69 | 2694.0 | 2.245 | 3.636 | 0 max-slew, 0 max-cap | 0 | 0 / 0 / PASS / PASS |
 | | hd | 69 | 1764.19 | 912.12 | 887.0 | 3.089 | | 0 max-slew, 0 max-cap | 0 | |
-| | ours / hd | | **1.278** | 1.378 | | **0.834** | | | | |
+| | ours / hd | | **1.278** | 1.364 | | **0.727** | | | | |
 
 Cells: logic instances without taps and fill (ours: with the restoring, repair, hold and
 clock-tree buffers). Core: the row area (ours: cell area / 0.45 and at least 10 rows x 80
@@ -49,12 +49,12 @@ design, the longest data arrival, clock latency included). ss: 100 C 1.6 V (the 
 ss Liberty for hd here).
 
 - **adder16**: ours 15 buf_1, 16 fa_tg_1 (15 restoring buffers); worst tt path b[0] -> sum[15]. hd: 1 a21o_2, 3 a21oi_1, 1 a311oi_2, 1 a311oi_4, 1 and4_1, 9 fa_1, 26 ha_1, 29 inv_1, 2 nand2_1, 1 nand2b_1, 3 nor2_1, 1 nor2b_1, 1 nor2b_4, 2 nor3_1, 1 o211ai_1, 1 o21ai_2, 3 xnor2_1, 3 xor2_1; worst tt path a[0] -> sum[12].
-- **ccs8**: ours 8 and2_1, 2 buf_2, 1 fa_tg_1, 1 inv_1, 1 inv_2, 1 inv_4, 8 mux2_tg_1, 12 mux2_tg_2, 2 nand2_1, 1 nor2_1, 8 or2_1, 1 tie_1, 8 xor3_tg_1 (0 restoring buffers); worst tt path b[0] -> cout_n. hd: 1 a21oi_1, 4 fa_1, 13 ha_1, 10 inv_1, 1 nand2_1, 1 nand2b_1, 3 nor2_1, 3 nor3_1, 1 o211ai_1, 1 or2_2, 1 or4b_1; worst tt path a[0] -> cout.
+- **ccs8**: ours 8 and2_1, 2 buf_2, 1 fa_tg_1, 1 inv_1, 1 inv_2, 1 inv_4, 8 mux2_tg_1, 12 mux2_tg_2, 2 nand2_1, 1 nor2_1, 8 or2_1, 1 tie_1, 8 xor3_tg_1 (0 restoring buffers); worst tt path a[0] -> cout_n. hd: 1 a21oi_1, 4 fa_1, 13 ha_1, 10 inv_1, 1 nand2_1, 1 nand2b_1, 3 nor2_1, 3 nor3_1, 1 o211ai_1, 1 or2_2, 1 or4b_1; worst tt path a[0] -> cout.
 - **counter**: ours 8 a22oi_1, 2 buf_1, 1 buf_2, 3 clkbuf_4, 8 dfxtp_tspc_1, 4 fa_tg_1, 5 ha_1, 17 inv_1, 1 inv_2, 2 inv_8, 1 mux2i_1, 38 nand2_1, 5 nor2_1, 2 xor2_1 (2 restoring buffers); worst tt path up -> wrap. hd: 1 a2111oi_1, 2 a211o_1, 3 a21oi_1, 1 a22o_2, 1 a311o_1, 1 a31o_2, 1 a31oi_1, 1 a41oi_1, 1 and3_1, 1 and3b_1, 3 clkbuf_4, 8 edfxtp_1, 1 fa_1, 6 ha_1, 7 inv_1, 1 mux2_2, 4 nand2_1, 1 nand3_1, 1 nand3b_1, 2 nand4_1, 7 nor2_1, 2 nor2b_1, 2 nor3_1, 1 nor3b_1, 1 nor4_1, 1 nor4b_1, 4 o21ai_0, 1 o31ai_1, 2 or2_2, 1 or3_1, 1 or4_1, 1 or4b_2, 1 xnor2_1, 1 xor2_1; worst tt path up -> q[6]$_DFFE_PP_/D.
-- **ctrl**: ours 3 a22oi_1, 2 and2_1, 1 buf_2, 43 inv_1, 1 inv_4, 47 nand2_1, 13 nor2_1, 2 o22ai_1, 1 tie_1 (0 restoring buffers); worst tt path mask[0] -> grant_id[1]. hd: 1 a211oi_2, 1 a21boi_0, 5 a21oi_1, 2 a31oi_1, 1 and2b_4, 1 and3_1, 1 conb_1, 2 inv_1, 5 nand2_1, 3 nand2b_1, 6 nand2b_4, 2 nand3_1, 1 nand4_4, 10 nor2_1, 4 nor2b_1, 5 nor3_1, 1 nor3_2, 2 nor3b_1, 1 nor4_1, 1 nor4b_1, 1 nor4bb_1, 2 o21a_1, 3 o21ai_0, 2 o22ai_1, 1 or3_4; worst tt path mask[2] -> grant_valid.
-- **fsm**: ours 12 and2_1, 1 buf_4, 1 buf_8, 3 clkbuf_4, 15 dfxtp_tspc_1, 1 ha_1, 5 inv_1, 3 inv_2, 2 inv_8, 39 nand2_1, 11 nor2_1, 1 o22ai_1 (0 restoring buffers); worst tt path rx -> _156_/D. hd: 3 a21oi_1, 1 a31oi_1, 1 and2_4, 1 and2b_2, 3 clkbuf_4, 1 clkinvlp_4, 17 dfxtp_1, 9 mux2i_1, 2 nand2_1, 2 nand2b_1, 2 nand3_1, 14 nor2_1, 1 nor2b_1, 1 nor3_1, 5 o21ai_0, 1 o31ai_1, 1 or3b_2, 1 or4b_1; worst tt path rx -> cnt[2]$_SDFFE_PP0P_/D.
+- **ctrl**: ours 2 a22oi_1, 3 and2_1, 1 buf_2, 42 inv_1, 1 inv_4, 46 nand2_1, 14 nor2_1, 2 o22ai_1, 1 tie_1 (0 restoring buffers); worst tt path mask[1] -> grant_id[1]. hd: 1 a211oi_2, 1 a21boi_0, 5 a21oi_1, 2 a31oi_1, 1 and2b_4, 1 and3_1, 1 conb_1, 2 inv_1, 5 nand2_1, 3 nand2b_1, 6 nand2b_4, 2 nand3_1, 1 nand4_4, 10 nor2_1, 4 nor2b_1, 5 nor3_1, 1 nor3_2, 2 nor3b_1, 1 nor4_1, 1 nor4b_1, 1 nor4bb_1, 2 o21a_1, 3 o21ai_0, 2 o22ai_1, 1 or3_4; worst tt path mask[2] -> grant_valid.
+- **fsm**: ours 12 and2_1, 1 buf_4, 1 buf_8, 3 clkbuf_4, 15 dfxtp_tspc_1, 1 ha_1, 5 inv_1, 2 inv_2, 2 inv_4, 1 inv_8, 39 nand2_1, 11 nor2_1, 1 o22ai_1 (0 restoring buffers); worst tt path clk -> _156_/D. hd: 3 a21oi_1, 1 a31oi_1, 1 and2_4, 1 and2b_2, 3 clkbuf_4, 1 clkinvlp_4, 17 dfxtp_1, 9 mux2i_1, 2 nand2_1, 2 nand2b_1, 2 nand3_1, 14 nor2_1, 1 nor2b_1, 1 nor3_1, 5 o21ai_0, 1 o31ai_1, 1 or3b_2, 1 or4b_1; worst tt path rx -> cnt[2]$_SDFFE_PP0P_/D.
 - **mult8**: ours 1 and2_1, 55 buf_1, 42 fa_tg_1, 23 ha_1, 33 inv_1, 10 inv_2, 53 nand2_1, 51 nor2_1, 1 xor2_1 (55 restoring buffers); worst tt path a[2] -> p[15]. hd: 1 a221o_1, 3 a41o_1, 45 and2_1, 5 and4_1, 39 fa_1, 32 ha_1, 13 inv_1, 20 nand2_1, 2 nand3_1, 1 nand4_1, 3 nor2_1, 1 nor3_1, 1 o211ai_1, 2 o21ai_0, 1 or2_2, 1 or4b_1, 10 xor2_1; worst tt path a[1] -> p[14].
-- **radd8**: ours 8 and2_1, 67 buf_1, 4 buf_2, 2 buf_4, 4 clkbuf_4, 26 dfxtp_tspc_1, 1 fa_tg_1, 1 inv_1, 1 inv_2, 1 inv_4, 1 inv_8, 8 mux2_tg_1, 12 mux2_tg_2, 2 nand2_1, 1 nor2_1, 8 or2_1, 1 tie_1, 8 xor3_tg_1 (21 restoring buffers); worst tt path clk -> sum_reg_5/D. hd: 1 a21oi_1, 3 clkbuf_4, 1 clkbuf_8, 26 dfxtp_1, 4 fa_1, 13 ha_1, 10 inv_1, 1 nand2_1, 1 nand2b_1, 3 nor2_1, 1 nor3_1, 2 nor3_2, 1 o211ai_1, 1 or2_2, 1 or4b_1; worst tt path clk -> cout$_DFF_P_/D.
+- **radd8**: ours 8 and2_1, 64 buf_1, 4 buf_2, 3 buf_4, 3 clkbuf_4, 26 dfxtp_tspc_1, 1 fa_tg_1, 1 inv_1, 1 inv_2, 1 inv_4, 1 inv_8, 8 mux2_tg_1, 12 mux2_tg_2, 2 nand2_1, 1 nor2_1, 8 or2_1, 1 tie_1, 8 xor3_tg_1 (21 restoring buffers); worst tt path clk -> cout_n. hd: 1 a21oi_1, 3 clkbuf_4, 1 clkbuf_8, 26 dfxtp_1, 4 fa_1, 13 ha_1, 10 inv_1, 1 nand2_1, 1 nand2b_1, 3 nor2_1, 1 nor3_1, 2 nor3_2, 1 o211ai_1, 1 or2_2, 1 or4b_1; worst tt path clk -> cout$_DFF_P_/D.
 
 ## The registered 8-bit adder (radd8)
 
@@ -66,10 +66,10 @@ PASS 407 vectors (seed 20261216), clock 5.00 ns (block/radd8_tb.v: the worst cas
 | | ours (radd8) | hd (radd8_hd) | ours / hd |
 |---|---|---|---|
 | core area um2 | 2255.29 | 1764.19 | 1.278 |
-| min clock period tt (max frequency) | 2.401 ns (416 MHz) | 2.86 ns (350 MHz) | 0.84 |
-| min clock period ss | 3.967 ns (252 MHz) | (no ss Liberty) | |
-| reg -> reg path tt | 2.577 ns | 3.089 ns | |
-| energy per addition, 50 % input activity | 2.8674 pJ | 2.7131 pJ | 1.057 |
+| min clock period tt (max frequency) | 2.245 ns (445 MHz) | 2.86 ns (350 MHz) | 0.785 |
+| min clock period ss | 3.636 ns (275 MHz) | (no ss Liberty) | |
+| reg -> reg path tt | 2.308 ns | 3.089 ns | |
+| energy per addition, 50 % input activity | 2.7974 pJ | 2.7131 pJ | 1.031 |
 
 Energy: OpenSTA report_power on the routed netlist and SPEF with the tt Liberty, every data input toggling with probability 0.5 per cycle, energy per addition = total power x clock period (3.0 ns): the cells' internal power from their Liberty tables, 1/2 C V^2 on every net (Liberty pin capacitance + routed wire capacitance, input ports' nets included), leakage. Not a SPICE run: the Liberty's input capacitance of a transmission-gate input is its gate share only, so the charge our TG cells draw through their inputs is undercounted (FIELD_NOTES: 18 fJ more from the data source on a TG mux at 4 fF).
 
@@ -77,12 +77,12 @@ Energy: OpenSTA report_power on the routed netlist and SPEF with the tt Liberty,
 
 | figure | target | measured | where |
 |---|---|---|---|
-| adder16 worst path at tt vs sky130hd | <= 1.0x | 1.354x (4.25 / 3.139 ns) | reports/block.md |
+| adder16 worst path at tt vs sky130hd | <= 1.0x | 1.440x (4.521 / 3.139 ns) | reports/block.md |
 | ccs8 core area vs sky130hd | <= 0.875x | 2.109x (1401.34 / 664.39 um2) | reports/block.md |
 | counter core area vs sky130hd | <= 0.875x | 1.026x (1401.34 / 1366.31 um2) | reports/block.md |
-| counter worst path at tt vs sky130hd | <= 1.0x | 1.004x (2.67 / 2.659 ns) | reports/block.md |
+| counter worst path at tt vs sky130hd | <= 1.0x | 1.046x (2.781 / 2.659 ns) | reports/block.md |
 | ctrl core area vs sky130hd | <= 0.875x | 1.310x (1226.18 / 935.9 um2) | reports/block.md |
-| ctrl worst path at tt vs sky130hd | <= 1.0x | 1.503x (1.15 / 0.765 ns) | reports/block.md |
+| ctrl worst path at tt vs sky130hd | <= 1.0x | 1.562x (1.195 / 0.765 ns) | reports/block.md |
 | fsm core area vs sky130hd | <= 0.875x | 1.010x (1313.76 / 1301.25 um2) | reports/block.md |
 | mult8 core area vs sky130hd | <= 0.875x | 1.367x (5192.64 / 3798.64 um2) | reports/block.md |
 | radd8 core area vs sky130hd | <= 0.875x | 1.278x (2255.29 / 1764.19 um2) | reports/block.md |
