@@ -545,18 +545,16 @@ fails setup at tt and is only reported at ss_100C_1v60; a corner Liberty with ev
 max_capacitance cut to 0.1 fF fails its limits; a corner with no sign-off line is refused):
 4 s.
 
-Found at the extra corners (reports/corners.md; not yet met, see the lead's UNMET.md):
-hu_dfxtp_mstg_1 has no Liberty at ss_n40C_1v60: with 7.1 fF on Q (and 12 fF) the
-characterization's 0.3 ns initial clock pulse does not store D = 0 (measured: Q falls only
-to 0.80 V and is back at 1.55 V by 4 ns), so the table's measured edge finds no Q to switch
-and `make corners` fails at that corner, naming it (the fix: an initial pulse that scales
-with the corner's window, as the constraint search does, and one more 290 s session); radd8 fails its
-ss_n40C_1v60 sign-off on max slew (four restoring-buffer inputs, TG outputs of the slice,
-reach 1.66-1.71 ns against 1.5 ns: the flow repairs slew with the tt and ss_100C_1v60
-Liberty only). ccs8 is clean at all five corners; radd8's hold holds at every corner (0.281
-and 0.289 ns at the fast corners, 0.020 ns at ss_n40C_1v60). hu_pgen_1 at the three extra
-corners turns a 0.65 ns CLK edge into a runt at 6 fF, so there its CLK slews stop at 0.3245
-ns (its max_transition there).
+Found at the extra corners (reports/corners.md, regenerated on the per-state Liberty of
+issue 21; not yet met, see UNMET.md): radd8 fails its ss_n40C_1v60 sign-off on max slew
+(four restoring-buffer inputs, TG outputs of the slice, reach 1.64-1.70 ns against 1.5 ns:
+the flow repairs slew with the tt and ss_100C_1v60 Liberty only). ccs8 is clean at all five
+corners; radd8's hold holds at every corner (0.300 and 0.299 ns at the fast corners, 0.013
+ns at ss_n40C_1v60). hu_dfxtp_mstg_1's ss_n40C_1v60 Liberty, missing before its first
+clock pulse widened with the corner's window, is made: `make corners` completes (42 cells
+at each extra corner: 1024, 1149 and 832 CPU s, 8.4 min wall with -j6 on six otherwise idle
+cores). hu_pgen_1 at the three extra corners turns a 0.65 ns CLK edge into a runt at 6 fF,
+so there its CLK slews stop at 0.3245 ns (its max_transition there).
 
 ## Where things are
 

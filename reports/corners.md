@@ -30,11 +30,11 @@ Constraints: virtual clock 10 ns; input delay 0.0 ns, transition 0.05 ns on 17 i
 
 | corner | critical path (ns) | from -> to | setup slack (ns) | min period (ns) | worst hold slack (ns) | limits | verdict |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.656 | b[0] -> cout_n | 8.344 | 1.656 | - | 0 | ok |
-| ss_100C_1v60 | 2.763 | b[0] -> cout_n | 7.237 | 2.763 | - | 0 | ok |
-| ff_n40C_1v95 | 1.152 | b[0] -> cout_n | 8.848 | 1.152 | - | 0 | ok |
-| ss_n40C_1v60 | 3.605 | b[0] -> cout_n | 6.395 | 3.605 | - | 0 | ok |
-| ff_100C_1v95 | 1.078 | b[0] -> cout_n | 8.922 | 1.078 | - | 0 | ok |
+| tt_025C_1v80 | 1.498 | a[0] -> cout_n | 8.502 | 1.498 | - | 0 | ok |
+| ss_100C_1v60 | 2.552 | a[0] -> cout_n | 7.448 | 2.552 | - | 0 | ok |
+| ff_n40C_1v95 | 1.036 | b[0] -> cout_n | 8.964 | 1.036 | - | 0 | ok |
+| ss_n40C_1v60 | 3.220 | a[0] -> cout_n | 6.780 | 3.22 | - | 0 | ok |
+| ff_100C_1v95 | 1.016 | b[0] -> cout_n | 8.984 | 1.016 | - | 0 | ok |
 
 ## radd8: FAILS a corner it signs off
 
@@ -42,18 +42,15 @@ Constraints: clock clk 3.0 ns; input delay 0.6 ns, transition 0.05 ns on 17 inpu
 
 | corner | critical path (ns) | from -> to | setup slack (ns) | min period (ns) | worst hold slack (ns) | limits | verdict |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 2.525 | clk -> sum_reg_5/D | 0.652 | 2.348 | 0.299 | 0 | ok |
-| ss_100C_1v60 | 4.091 | clk -> sum_reg_5/D | -0.894 | 3.894 | 0.111 | 0 | ok (setup reported) |
-| ff_n40C_1v95 | 1.664 | clk -> cout_n | 1.336 | 1.664 | 0.281 | 0 | ok |
-| ss_n40C_1v60 | 5.281 | clk -> sum_reg_5/D | -2.127 | 5.127 | 0.02 | 4 | setup reported, limits FAIL |
-| ff_100C_1v95 | 1.610 | clk -> cout_n | 1.390 | 1.61 | 0.289 | 0 | ok |
+| tt_025C_1v80 | 2.245 | clk -> cout_n | 0.755 | 2.245 | 0.296 | 0 | ok |
+| ss_100C_1v60 | 3.636 | clk -> cout_n | -0.636 | 3.636 | 0.106 | 0 | ok (setup reported) |
+| ff_n40C_1v95 | 1.598 | clk -> cout_n | 1.402 | 1.598 | 0.3 | 0 | ok |
+| ss_n40C_1v60 | 4.452 | clk -> cout_n | -1.452 | 4.452 | 0.013 | 4 | setup reported, limits FAIL |
+| ff_100C_1v95 | 1.587 | clk -> cout_n | 1.413 | 1.587 | 0.299 | 0 | ok |
 
 ## The corner libraries
 
-`make corners` did NOT complete; the designs above were timed on the cells each corner has (OpenSTA refuses a design cell a corner's library lacks, so none of these is used by them):
-
-    corners hu_dfxtp_mstg_1: key "sr_0_5" not known in dictionary (the last run on these inputs, hu_dfxtp_mstg_1__ss_n40C_1v60.lib.failed)
-    FAIL ss_n40C_1v60: no Liberty of hu_dfxtp_mstg_1 (make corners characterizes them; build/corners/hulvet__ss_n40C_1v60.lib holds the others)
+`make corners` completed: every cell with a Liberty view at every extra corner, each merged library read by OpenSTA with no warning.
 
 ## make corners
 
@@ -64,6 +61,6 @@ extraction when they were not current):
 
 | corner | cells | CPU s | wall s, summed |
 |---|---|---|---|
-| ff_n40C_1v95 | 36 of 36 | 888 | 9729 |
-| ss_n40C_1v60 | 35 of 36 | 699 | 7276 |
-| ff_100C_1v95 | 36 of 36 | 797 | 8624 |
+| ff_n40C_1v95 | 42 of 42 | 1024 | 1026 |
+| ss_n40C_1v60 | 42 of 42 | 1149 | 1151 |
+| ff_100C_1v95 | 42 of 42 | 832 | 834 |
