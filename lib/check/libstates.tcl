@@ -1,6 +1,6 @@
 # Check: every input state that lets an input switch an output is covered by the
-# committed Liberty, read here with a parser of its own (not lib/check/lib.tcl's
-# writer):
+# committed Liberty, read with lib/check/specify.tcl's reader (nothing of
+# lib/check/lib.tcl's writer):
 #   (a) the points of ../shared/cases/c-lib-states/points.txt: delays of one input
 #       state measured by an independent ngspice run; a row passes when the table
 #       that times that state (the timing groups of the arc whose `when` holds for
@@ -18,86 +18,29 @@
 # Alone: tclsh lib/check/libstates.tcl [POINTS.txt]   (exits 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [info script]] .. hulvet base.tcl] }
 source [file join [file dirname [info script]] truth.tcl]
+source [file join [file dirname [info script]] specify.tcl]
 
 namespace eval ::ls {
     variable points_default [file join $::hv::root .. shared cases c-lib-states points.txt]
     variable parsed [dict create]
 }
 
-# ---- a Liberty reader -----------------------------------------------------
-# Items of a group body: {attr NAME VALUE} | {complex NAME ARGS} | {group NAME ARGS ITEMS}
-proc ::ls::parse_file {file} {
-    variable parsed
-    if {[dict exists $parsed $file]} { return [dict get $parsed $file] }
-    set text [::hv::slurp $file]
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all {\\\n} $text { } text
-    set toks [regexp -all -inline {"[^"]*"|[^\s(){}:;,"]+|[(){}:;,]} $text]
-    set i 0
-    set items [parse_body $toks i $file]
-    dict set parsed $file $items
-    return $items
-}
-proc ::ls::parse_body {toks iVar file} {
-    upvar $iVar i
-    set items {}
-    set n [llength $toks]
-    while {$i < $n} {
-        set name [lindex $toks $i]; incr i
-        if {$name eq "\}"} { return $items }
-        set t [lindex $toks $i]; incr i
-        if {$t eq ":"} {
-            set v {}
-            while {$i < $n && [set t [lindex $toks $i]] ne ";"} { lappend v [string trim $t \"]; incr i }
-            incr i
-            lappend items [list attr $name [join $v " "]]
-        } elseif {$t eq "("} {
-            set args {}
-            while {$i < $n && [set t [lindex $toks $i]] ne ")"} { if {$t ne ","} { lappend args [string trim $t \"] }; incr i }
-            incr i
-            if {[lindex $toks $i] eq "\{"} {
-                incr i
-                lappend items [list group $name $args [parse_body $toks i $file]]
-            } else {
-                if {[lindex $toks $i] eq ";"} { incr i }
-                lappend items [list complex $name $args]
-            }
-        } else {
-            ::hv::fail "[file tail $file]: cannot read the Liberty near '$name $t'"
-        }
-    }
-    return $items
-}
-proc ::ls::groups {items kind} { lmap it $items { expr {[lindex $it 0] eq "group" && [lindex $it 1] eq $kind ? $it : [continue]} } }
-proc ::ls::attr {items name {default ""}} {
-    foreach it $items { if {[lindex $it 0] eq "attr" && [lindex $it 1] eq $name} { return [lindex $it 2] } }
-    return $default
-}
-proc ::ls::complex {items name} {
-    foreach it $items { if {[lindex $it 0] eq "complex" && [lindex $it 1] eq $name} { return [lindex $it 2] } }
-    return {}
-}
-proc ::ls::numbers {args} { lmap x [split [join $args ,] ,] { string trim $x } }
+# ---- the Liberty, read by lib/check/specify.tcl's reader (::lc): the views checks'
+# one parser and interpolation, which shares nothing with the writer
 
-# The timing groups of one Liberty: a list of {cell out related sense when tables},
-# tables a dict NAME {index_1 index_2 rows}.
+# The timing groups of one Liberty: a list of {cell out related sense when tables type},
+# tables a dict NAME {the table group, as ::lc::at reads it}.
 proc ::ls::timing_groups {file} {
+    variable parsed
+    if {![dict exists $parsed $file]} { dict set parsed $file [::lc::parse [::hv::slurp $file]] }
     set out {}
-    foreach lib [groups [parse_file $file] library] {
-        foreach cell [groups [lindex $lib 3] cell] {
-            foreach pin [groups [lindex $cell 3] pin] {
-                foreach tg [groups [lindex $pin 3] timing] {
-                    set body [lindex $tg 3]
-                    set tables [dict create]
-                    foreach it $body {
-                        if {[lindex $it 0] ne "group"} continue
-                        set b [lindex $it 3]
-                        dict set tables [lindex $it 1] [list [numbers {*}[complex $b index_1]] [numbers {*}[complex $b index_2]] \
-                            [lmap r [complex $b values] { numbers $r }]]
-                    }
-                    lappend out [list [lindex $cell 2 0] [lindex $pin 2 0] [attr $body related_pin] \
-                        [attr $body timing_sense] [attr $body when] $tables [attr $body timing_type combinational]]
-                }
+    foreach lib [::lc::groups [dict get $parsed $file] library] {
+        foreach cell [::lc::groups [lindex $lib 3] cell] {
+            foreach tg [::lc::timings [lindex $cell 3]] {
+                lassign $tg pin related type sense body
+                set tables [dict create]
+                foreach st $body { if {[lindex $st 0] eq "g"} { dict set tables [lindex $st 1] $st } }
+                lappend out [list [lindex $cell 2 0] $pin $related $sense [::lc::attr $body when] $tables $type]
             }
         }
     }
@@ -127,24 +70,6 @@ proc ::ls::holds {when values} {
         }
     }
     expr $e
-}
-
-# Bilinear interpolation of a table {index_1 index_2 rows} at (x along index_1,
-# y along index_2), extrapolated from the end segments outside the index.
-proc ::ls::segment {idx v} {
-    set i 0
-    while {$i < [llength $idx] - 2 && $v > [lindex $idx [expr {$i + 1}]]} { incr i }
-    set a [lindex $idx $i]; set b [lindex $idx [expr {$i + 1}]]
-    list $i [expr {($v - $a) / ($b - $a)}]
-}
-proc ::ls::lookup {table x y} {
-    lassign $table i1 i2 rows
-    lassign [segment $i1 $x] i u
-    lassign [segment $i2 $y] j w
-    set at {{r c} { upvar rows rows; lindex $rows $r $c }}
-    set v00 [apply $at $i $j];             set v01 [apply $at $i [expr {$j + 1}]]
-    set v10 [apply $at [expr {$i + 1}] $j]; set v11 [apply $at [expr {$i + 1}] [expr {$j + 1}]]
-    expr {(1 - $u) * ((1 - $w) * $v00 + $w * $v01) + $u * ((1 - $w) * $v10 + $w * $v11)}
 }
 
 # ---- (a) the measured points ----------------------------------------------
@@ -178,7 +103,7 @@ proc ::ls::check_point {root row} {
         if {$pin ne $out || $related ne $rel || ![dict exists $tables $table]} continue
         if {$sense eq (($same) ? "negative_unate" : "positive_unate")} continue
         if {![holds $when $values]} continue
-        set v [expr {1e3 * [lookup [dict get $tables $table] $slew $load]}]
+        set v [expr {1e3 * [::lc::at [dict get $tables $table] $slew $load]}]
         if {$best eq "" || $v > $best} { set best $v; set which [list $when $sense] }
     }
     set what "$lib $rel->$out $others $edge, $table at $slew ns / $load pF"
