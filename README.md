@@ -19,14 +19,14 @@ one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wa
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
 `.spiceinit` the benches write): ngspice otherwise starts two OpenMP threads that spin against
 the other jobs, which made parallel characterization up to 17 times slower.
-Measured, `bash .ci/run` on a clean clone: on 2 cores (`taskset -c 0,1`, the other six cores
-busy with other work) at 6a58571 (the first release, the new gates and the clocked cells; 36
-labs): 51.0 minutes, 468 passed, 0 failed (phase 1 14.3 min, phase 2 36.2 min, about 5100 CPU s).
-The final tree (the speed cells, ccs16, tspc_dffr, the hand-out and corners jobs added; 43 labs)
-was verified on 6 cores (`taskset -c 2-7`, at c10ea0e): 29.4 minutes, 573 passed, 0 failed, 8473
-CPU s measured while the two other cores and a block flow ran beside it: at that CPU time a
-2-core run needs at least 70 minutes, past the 60 allowed (UNMET.md). Earlier: 39.4 minutes at
-926852e (154 checks); issue 15 measured 64.7 minutes at 3f05ae5, before the changes below.
+Measured, `bash .ci/run` on a clean clone at efd2fd2 (43 labs, the issue 19-23 checks
+included): on 2 cores (`taskset -c 0,1`; for part of the run the other six cores
+characterized the extra corners): 52.1 minutes (3128 s), 590 passed, 0 failed (phase 0 21 s,
+phase 1 16.3 min, phase 2 35.5 min; 6201 CPU s); on 8 cores: 16.0 minutes (959 s), 590
+passed, 6950 CPU s (CPU seconds grow with the load beside them: the 8473 CPU s measured at
+c10ea0e on a loaded machine had put the 2-core run at 70 minutes or more). Earlier: 51.0
+minutes on 2 cores at 6a58571 (468 checks); 39.4 minutes at 926852e (154 checks); issue 15
+measured 64.7 minutes at 3f05ae5, before the changes below.
 `make test` and `hulvet check` end with a table of time
 per step (wall and CPU seconds, the tools included; make test per kind of job, with its longest).
 
