@@ -62,7 +62,7 @@ proc ::hv::cell_lab_of {cell} {
     return {}
 }
 
-# A cell lab's pin plan {NAME {DIR X Y} ...} from its cell's record.
+# A pin plan {NAME {DIR X Y} ...} from a cell's record, or a cell lab's (its record's pins).
 proc ::hv::lab_pin_plan {lab} {
     set plan {}
     foreach {n d x y} [dict get $lab pins] { dict set plan $n [list $d $x $y] }

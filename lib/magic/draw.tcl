@@ -204,9 +204,7 @@ proc ::hu::check_plan {mag} {
     set rec [record $cur]
     if {![dict exists $rec pins]} return
     if {![namespace exists ::hv]} { source [file join $::hu::root lib check pins.tcl] }
-    set plan {}
-    foreach {n d x y} [dict get $rec pins] { dict set plan $n [list $d $x $y] }
-    set bad [::hv::check_pins $mag $plan]
+    set bad [::hv::check_pins $mag [::hv::lab_pin_plan $rec]]
     if {[llength $bad]} { error "[join $bad {; }] (cells/$cur/cell.tcl)" }
 }
 
