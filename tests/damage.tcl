@@ -153,7 +153,7 @@ proc damage_libscale {text from table factor} {
     set j [string first "values(" $text $i]
     set k [string first ");" $text $j]
     set vals [string range $text $j $k]
-    regsub -all {[0-9]*\.[0-9]+(?:e-?[0-9]+)?} $vals "\[format %.6g \[expr {&*$factor}\]\]" scaled
+    regsub -all {[-]?[0-9]*\.?[0-9]+(?:e-?[0-9]+)?} $vals "\[format %.6g \[expr {&*$factor}\]\]" scaled
     string replace $text $j $k [subst -nobackslashes -novariables $scaled]
 }
 
@@ -188,7 +188,7 @@ proc damage_libarc {text factor} {
     string replace $text {*}$at "\"[join $vals {, }]\""
 }
 
-# 7. a specify line's numbers: both swapped ((fall, rise) for (rise, fall)), or
+# 8. a specify line's numbers: both swapped ((fall, rise) for (rise, fall)), or
 #    the which-th (0 or 1) scaled by factor; the line is named by its path text
 #    as written, e.g. "(A => Y)" or "$setuphold(posedge CLK, D"
 proc damage_specify {text path how {which 0} {factor 1}} {
@@ -208,7 +208,7 @@ proc damage_specify {text path how {which 0} {factor 1}} {
     string replace $text $i $j $new
 }
 
-# 8. a Liberty entry of the first timing group of timing_type TYPE: table TAB
+# 9. a Liberty entry of the first timing group of timing_type TYPE: table TAB
 #    scaled by factor, or tables TAB and TAB2 swapped (their values), or its
 #    timing_sense changed (TAB "sense S", TAB2 "sense S2"), or a pin attribute
 #    (TYPE "") scaled
@@ -245,7 +245,5 @@ proc damage_lib {text type tab {factor 1} {tab2 ""}} {
         }
         return [string replace [string replace $text $v0 $v1 $b] $w0 $w1 $a]
     }
-    set vals [string range $text $v0 $v1]
-    regsub -all {[-]?[0-9]*\.?[0-9]+(?:e-?[0-9]+)?} $vals {[format %.6g [expr {&*$factor}]]} scaled
-    string replace $text $v0 $v1 [subst -nobackslashes -novariables $scaled]
+    damage_libscale $text $g $tab $factor
 }
