@@ -151,6 +151,12 @@ proc ::hv::pin_access {mag} {
     }
     return $blocked
 }
+# Whether every grid cell (p, q), i <= p < j, k <= q < l, is inside (the caller's array in).
+proc ::hv::full {i j k l} {
+    upvar in in
+    for {set p $i} {$p < $j} {incr p} { for {set q $k} {$q < $l} {incr q} { if {!$in($p,$q)} { return 0 } } }
+    return 1
+}
 # The maximal rectangles of a union of rectangles (as the router cuts a pin's shape).
 proc ::hv::max_rects {rects} {
     set xs [lsort -integer -unique [concat {*}[lmap r $rects {list [lindex $r 0] [lindex $r 2]}]]]
@@ -163,7 +169,6 @@ proc ::hv::max_rects {rects} {
             foreach r $rects { lassign $r a b c d; if {$cx > $a && $cx < $c && $cy > $b && $cy < $d} { set in($i,$k) 1; break } }
         }
     }
-    proc full {i j k l} { upvar in in; for {set p $i} {$p < $j} {incr p} { for {set q $k} {$q < $l} {incr q} { if {!$in($p,$q)} { return 0 } } }; return 1 }
     set out {}
     for {set i 0} {$i < $nx - 1} {incr i} { for {set j [expr {$i + 1}]} {$j < $nx} {incr j} {
         for {set k 0} {$k < $ny - 1} {incr k} { for {set l [expr {$k + 1}]} {$l < $ny} {incr l} {
