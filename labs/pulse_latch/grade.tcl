@@ -76,9 +76,7 @@ proc ::hv::check_pulse {lab mag} {
     set tt tt_025C_1v80
     set f [dict get $fig $tt]
     if {[dict get $f ok] && [dict exists $f e50_fj]} {
-        lassign [within_budgets $lab $f [dict get $ref $tt]] ok lim
-        step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
-            {*}[dict get $lim e0_fj] {*}[dict get $lim e50_fj] [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
+        energy_cycle_step $lab $f [dict get $ref $tt]
     } else {
         step "energy per cycle (tt)" 10 0 "not measured: the pair does not work at tt"
     }

@@ -41,10 +41,7 @@ proc ::hv::check_seq {lab mag} {
     # energy per clock cycle (tt), each activity within its budget
     set tt tt_025C_1v80
     if {[dict exists $fig $tt e50_fj] && [dict get $fig $tt ok]} {
-        set f [dict get $fig $tt]
-        lassign [within_budgets $lab $f [dict get $ref $tt]] ok lim
-        step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
-            {*}[dict get $lim e0_fj] {*}[dict get $lim e50_fj] [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]
+        energy_cycle_step $lab [dict get $fig $tt] [dict get $ref $tt]
     } else {
         step "energy per cycle (tt)" 10 0 "not measured: the cell does not work at tt"
     }
@@ -63,6 +60,15 @@ proc ::hv::check_seq {lab mag} {
 }
 
 
+
+# The step of energy per clock cycle at tt (a clocked cell, the pulse pair): 0% and
+# 50% data activity, each within the lab's budget of the reference's (fig, ref: tt).
+proc ::hv::energy_cycle_step {lab f ref} {
+    lassign [within_budgets $lab $f $ref] ok lim
+    # the caller's step (it counts the caller's points)
+    uplevel 1 [list step "energy per cycle (tt)" 10 $ok [format "0%%: %.2f fJ (budget %.2f), 50%%: %.2f fJ (budget %.2f); CLK->Q %s ps; 500 MHz, every supply" \
+        {*}[dict get $lim e0_fj] {*}[dict get $lim e50_fj] [expr {[dict exists $f clkq_ps] ? [format %.1f [dict get $f clkq_ps]] : "-"}]]]
+}
 
 # The hold margin at ss: the longest period of the sweep that held both values
 # against the period the lab's bench bounds it by (hold_fmin_mhz). {ok bound_ns}
