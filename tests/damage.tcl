@@ -247,3 +247,15 @@ proc damage_lib {text type tab {factor 1} {tab2 ""}} {
     }
     damage_libscale $text $g $tab $factor
 }
+
+# 10. the first MODEL device (nfet_01v8, pfet_01v8_hvt) of a CDL: its size KEY (w or l)
+#     scaled by factor, or (KEY gate) its gate put on net FACTOR
+proc damage_cdl_device {text model key factor} {
+    if {![regexp -line -indices "^M\\S+ \\S+ (\\S+) \\S+ \\S+ $model m=\\S+ w=(\\S+) l=(\\S+)" $text -> g w l]} { error "no $model device on one line" }
+    if {$key eq "gate"} {
+        if {[string range $text {*}$g] eq $factor} { error "the $model's gate is on $factor already" }
+        return [string replace $text {*}$g $factor]
+    }
+    set at [set $key]
+    string replace $text {*}$at [format %.6g [expr {[string range $text {*}$at] * $factor}]]
+}

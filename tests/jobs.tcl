@@ -57,7 +57,10 @@ proc phase2_jobs {} {
     foreach cell [::hv::cell_names] { lappend jobs views:$cell }
     source [file join $::root lib hulvet cdl.tcl]
     foreach cell [::hv::cdl_cells] { lappend jobs cdl:$cell }
-    lappend jobs cdl:hu_mux2_tg_1:damage
+    # CDL damage: a TG mux, and every decap (devices on the rails alone)
+    foreach cell [::hv::cdl_cells] {
+        if {$cell eq "hu_mux2_tg_1" || [::hv::getdef [::hv::cell_record $cell] kind ""] eq "decap"} { lappend jobs cdl:$cell:damage }
+    }
     # damaged copies: kind, cell, arguments
     foreach {kind cell args} {
         spacing hu_inv_1 {}   spacing hu_nand2_1 {}   spacing hu_mux2_tg_1 {}   spacing hu_or2_1 {}
@@ -1044,18 +1047,30 @@ proc run_job {job} {
             set cell $lab
             source [file join $::root lib check cdl.tcl]
             if {$file eq "damage"} {
-                return [test "damage: $cell's CDL with one W changed is caught (regeneration differs, LVS: device sizes differ)" {
+                return [test "damage: $cell's CDL with the nfet's L or the pfet's W 1.5% off (just past netgen's 1%) or the nfet's gate on VGND is caught (regeneration differs, LVS fails); the cell checked as one without a schematic has its devices named" {
+                    source [file join $::root tests damage.tcl]
                     set cdl [::hv::slurp [file join $::root cells $cell $cell.cdl]]
-                    regsub -line {^(M\S+ .* nfet_01v8 m=1 w=)\S+} $cdl {\10.99} damaged
-                    expect {$damaged ne $cdl} "the damage changed nothing"
-                    set copy [::hv::build_dir test damage cdl ${cell}_w.cdl]
-                    ::hv::spit $copy $damaged
-                    set bad [join [::hv::check_cdl $cell $copy] \n]
-                    expect {[string match "*differs from a regeneration*" $bad]} "the regeneration check passed it:\n$bad"
-                    expect {[string match "*device sizes differ*" $bad]} "LVS passed it:\n$bad"
+                    foreach {tag model key arg want} {
+                        l    nfet_01v8     l    1.015 "*device sizes differ*"
+                        w    pfet_01v8_hvt w    1.015 "*device sizes differ*"
+                        gate nfet_01v8     gate VGND  "*LVS of the extraction*"
+                    } {
+                        set damaged [damage_cdl_device $cdl $model $key $arg]
+                        set copy [::hv::build_dir test damage cdl ${cell}_$tag.cdl]
+                        file mkdir [file dirname $copy]
+                        ::hv::spit $copy $damaged
+                        set bad [join [::hv::check_cdl $cell $copy] \n]
+                        expect {[string match "*differs from a regeneration*" $bad]} "$tag: the regeneration check passed it:\n$bad"
+                        expect {[string match $want $bad]} "$tag: LVS passed it:\n$bad"
+                        puts "     $model $key [expr {$key eq "gate" ? "on $arg" : "x $arg"}]: caught"
+                    }
+                    set dir [::hv::build_dir test damage cdl ${cell}_free]
+                    file mkdir $dir
+                    set bad [::hv::cdl_device_free $cell $dir]
+                    expect {[string match "*holds * devices but it has no schematic*" $bad]} "$cell checked as a cell without a schematic passed: $bad"
                 }]
             }
-            set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins"}]
+            set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins, and no device in the extraction"}]
             return [test "$cell: committed CDL equals a regeneration; $lvs" {
                 set bad [::hv::check_cdl $cell]
                 expect {![llength $bad]} [join $bad \n]

@@ -4,8 +4,9 @@
 #      with the CDL as read, pass = "Circuits match uniquely", no property errors
 #      (W, L), no failed pin matching, no "Netlists do not match". A block's CDL is
 #      read with the committed CDL of every cell it places.
-#   A cell without devices (tap, fill) has nothing for netgen to compare ("no
-#   elements ... Not checked"): its CDL must hold no device and its LEF's pins.
+#   A cell without a schematic (tap, fill) has nothing for netgen to compare ("no
+#   elements ... Not checked"): its CDL must hold no device and its LEF's pins, and
+#   its extraction no device.
 # Alone: tclsh lib/check/cdl.tcl [CELL ...] [--file CELL.cdl]   (no CELL: every cell
 # with a CDL; --file: check that file in place of the committed one). Exit 1 on FAIL.
 #   tclsh lib/check/cdl.tcl --block DESIGN   the routed block (after make -f block/Makefile
@@ -104,6 +105,15 @@ proc ::hv::check_cdl_block {design} {
     list "block $design LVS of the routed extraction against build/cdl/$design.cdl: [join $why {, }] ($report)"
 }
 
+# A cell without a schematic gets a CDL without devices: its layout must hold none
+# (a cell with devices needs its hand-written cells/CELL/CELL.spice, or LVS never
+# compares them). Problems; empty = PASS.
+proc ::hv::cdl_device_free {cell dir} {
+    set n [regexp -all -line {^X} [slurp [cdl_extract $cell $dir/ext]]]
+    if {!$n} { return {} }
+    list "$cell: its layout holds $n devices but it has no schematic cells/$cell/$cell.spice, so its CDL lists none and LVS compares nothing"
+}
+
 # Problems of CELL's CDL (default the committed one); empty = PASS.
 proc ::hv::check_cdl {cell {cdl ""}} {
     if {$cdl eq ""} { set cdl [file join [cells_dir] $cell $cell.cdl] }
@@ -123,7 +133,7 @@ proc ::hv::check_cdl {cell {cdl ""}} {
     file mkdir $dir
     if {![file exists [file join [cells_dir] $cell $cell.spice]]} {
         if {[regexp -line {^[MX]} $have]} { lappend bad "$cell has no devices but its CDL lists some" }
-        return $bad
+        return [concat $bad [cdl_device_free $cell $dir]]
     }
     lassign [cdl_lvs $cell $cdl $dir] ok why report
     if {!$ok} { lappend bad "$cell LVS of the extraction against [file tail $cdl]: [join $why {, }] ($report)" }
