@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # The block of every row cell (make test's proof that OpenROAD places and routes a block
-# using every cell): one instance of each cell the block flow may place, read at run time
-# from cells/ (every cell with a committed Liberty, the flow's library), so a cell added
-# later is in it with no edit here. Every input from its own port, every output to its own
+# using every cell): one instance of each cell a netlist may place, read at run time from
+# cells/ (every cell with a committed LEF and a Verilog model: the cells with a Liberty, the
+# flow's library, and the decaps, which have none), so a cell added later is in it with no
+# edit here. Tap and fill have no model: the flow places them itself (tapcell,
+# filler_placement) and leaves them out of the routed netlist. Every input from its own
+# port, every output to its own
 # port, every clock pin (the Liberty's `clock : true`) from the one clock port clk, but a
 # latch's (record kind latch) from a pulse generator's output (kind pgen) when the library
 # has one, as the pulse-latch lab pairs them (its 6 fF limit does not carry an output port).
@@ -15,12 +18,15 @@ source $root/lib/hulvet/base.tcl
 
 proc row_cells {} {
     lmap c [::hv::cell_names] {
-        expr {[file exists [file join [::hv::cells_dir] $c ${c}__tt_025C_1v80.lib]] ? $c : [continue]}
+        set d [file join [::hv::cells_dir] $c]
+        expr {[file exists $d/$c.lef] && [file exists $d/$c.v] ? $c : [continue]}
     }
 }
-# the pins of CELL its Liberty marks as clocks
+# the pins of CELL its Liberty marks as clocks (a cell without a Liberty has no pin)
 proc clock_pins {cell} {
-    set lib [::hv::slurp [file join [::hv::cells_dir] $cell ${cell}__tt_025C_1v80.lib]]
+    set f [file join [::hv::cells_dir] $cell ${cell}__tt_025C_1v80.lib]
+    if {![file exists $f]} { return {} }
+    set lib [::hv::slurp $f]
     set pins {}
     # each pin group's text runs to the next pin group (clock is an attribute of the pin)
     foreach part [lrange [split [regsub -all {\mpin\s*\(} $lib \x01] \x01] 1 end] {

@@ -25,11 +25,13 @@ set gate $b/${design}_routed.v
 if {![file exists $gate]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
 if {![llength $gold]} { fail "usage: tclsh block/equiv.tcl DESIGN GOLD.v ..." }
 foreach f $gold { if {![file exists $f]} { fail "no $f" } }
-set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] { regsub {__tt_025C_1v80\.lib$} $f .v }]
-set models [lmap f $models {expr {[file exists $f] ? $f : [continue]}}]
+# every placeable cell's model (a committed LEF: the row cells, the decaps' port-less ones
+# included; tap and fill have none and never reach the routed netlist)
+set models [lmap f [lsort [glob $root/cells/hu_*/hu_*.lef]] { expr {[file exists [file rootname $f].v] ? "[file rootname $f].v" : [continue]} }]
 # the self-test's damage k (0, 1, ...): in a copy of the routed netlist, the first TG mux
 # gets its A0 and S nets swapped (k = 0), or the k-th nand2/nor2/and2/or2 gets its B net on
-# A too, or (k = 0, no such gate) the first full adder's SUM and COUT nets are swapped
+# A too, or (k = 0, no such gate) the first full adder's SUM and COUT nets are swapped, or
+# (k = 0, none of these) the first cell's input A is tied to 0
 proc damage {gate out k} {
     set v [slurp $gate]
     set gates [regexp -all -indices -inline {hu_(nand2|nor2|and2|or2)_\d\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v]
@@ -48,6 +50,10 @@ proc damage {gate out k} {
         set vc [string range $v {*}$c]; set vs [string range $v {*}$ss]
         set v [string replace $v {*}$ss $vc]; set v [string replace $v {*}$c $vs]
         set what "the first full adder's SUM and COUT nets swapped"
+    } elseif {$k == 0 && [regexp -indices {hu_\w+\s+\S+\s*\([^;]*?\.A\(([^)]*)\)} $v -> a]} {
+        # none of those (a design of inverters and buffers): the first input A tied to 0
+        set v [string replace $v {*}$a "1'b0"]
+        set what "the first cell's input A tied to 0"
     } else { return "" }
     spit $out $v
     return $what

@@ -58,6 +58,8 @@ foreach {l r} $alias { dict set alias $r $l }
 set x ""
 set nx 0
 foreach {- cell inst conns} [regexp -all -inline {(hu_\w+)\s+(\S+)\s*\(([^;]*)\)\s*;} $body] {
+    # (tap and fill, the cells without one, never reach the routed netlist: block/netlist.tcl)
+    if {![info exists order($cell)]} { puts "HV_LVS FAIL $cell (instance $inst) has no schematic cells/$cell/$cell.spice to compare its layout with"; exit 1 }
     set pins [dict create VPWR VPWR VGND VGND VPB VPWR VNB VGND]
     foreach {- p n} [regexp -all -inline {\.(\w+)\s*\(\s*([^)\s]+)\s*\)} $conns] {
         dict set pins $p [net $n]

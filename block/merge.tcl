@@ -32,14 +32,15 @@ foreach c $cells {
 spit $out/cells.lef "${lef}END LIBRARY\n"
 
 # Liberty: every cell's file at the corner as one library group (lib/hulvet/libmerge.tcl)
+source $root/lib/hulvet/base.tcl
 source $root/lib/hulvet/libmerge.tcl
 foreach corner {tt_025C_1v80 ss_100C_1v60} tag {tt ss} {
     set files {}; set missing {}
     foreach c $cells {
         set f $root/cells/$c/${c}__$corner.lib
         if {![file exists $f]} {
-            # tap and fill cells (no schematic, no logic) have no Liberty by design
-            if {[file exists $root/cells/$c/$c.spice]} { lappend missing $c }
+            # tap, fill and decap cells (no logic) have no Liberty by design
+            if {[::hv::has_logic $c]} { lappend missing $c }
             continue
         }
         lappend files $f

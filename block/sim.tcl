@@ -17,10 +17,9 @@ set net $b/${design}_routed.v
 set tb  $root/block/${design}_tb.v
 if {![file exists $net]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
 if {![file exists $tb]}  { fail "no testbench block/${design}_tb.v" }
-# the cells' models: every cells/*/CELL.v of a cell with a Liberty (row cells; not the slice)
-set models [lmap f [lsort [glob $root/cells/*/*__tt_025C_1v80.lib]] {
-    regsub {__tt_025C_1v80\.lib$} $f .v
-}]
+# the cells' models: every cells/*/CELL.v of a cell with a committed LEF (row cells, the
+# decaps included; not the slice)
+set models [lmap f [lsort [glob $root/cells/hu_*/hu_*.lef]] { expr {[file exists [file rootname $f].v] ? "[file rootname $f].v" : [continue]} }]
 set t0 [clock milliseconds]
 if {[catch {exec iverilog -gspecify -o $b/${design}_sim.vvp -s ${design}_tb $tb $net {*}$models 2>@1} e]} {
     fail "iverilog:\n$e"

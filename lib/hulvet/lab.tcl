@@ -10,6 +10,13 @@ proc ::hv::cell_record {cell} {
     return $cell
 }
 
+# A cell with logic: its Verilog model has an output. Only such a cell is characterized
+# into a Liberty view (tap, fill and the port-less decaps have none).
+proc ::hv::has_logic {cell} {
+    set vfile [file join [cells_dir] $cell $cell.v]
+    expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}
+}
+
 # The facts a lab takes from its cell's record, never states itself.
 namespace eval ::hv { variable record_keys {function sites pins top_load_pf kit kit_pins} }
 

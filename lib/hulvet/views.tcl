@@ -117,9 +117,8 @@ proc ::hv::char_inputs {cell} {
     # top of the load index: the cell's record states it for its drive
     set rec [cell_record $cell]
     set maxcap [expr {[dict exists $rec top_load_pf] ? [dict get $rec top_load_pf] : 0.1}]
+    if {![has_logic $cell]} { return {} }
     set vfile [file join [cells_dir] $cell $cell.v]
-    set has_logic [expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}]
-    if {!$has_logic} { return {} }
     check_ext $rd $cell
     list $rd $vfile $maxcap
 }
