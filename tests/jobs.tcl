@@ -329,6 +329,20 @@ proc run_job {job} {
                     ::hv::spit $d/dropped.v [string map [list $gone ""] [::hv::slurp $routed]]
                     set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $d/dropped.v]
                     expect {$::hv::rc == 1 && [string match "*not placed*hu_nand3_1*" $out]} "a routed block without hu_nand3_1 passed: $out"
+                    # the block's LVS compares each placed decap's devices: its nfet's L 1.5%
+                    # longer (just past netgen's 1%) in the block's CDL fails it
+                    source [file join $::root tests damage.tcl]
+                    set text [::hv::cdl_block allcells]
+                    foreach c [::hv::cell_names] {
+                        if {[::hv::getdef [::hv::cell_record $c] kind ""] ne "decap"} continue
+                        set sub [::hv::cdl_subckt $c]
+                        expect {[string first $sub $text] >= 0} "$c is not in the block's CDL"
+                        set d [::hv::build_dir test cdl block_allcells_$c]; file mkdir $d
+                        lassign [::hv::cdl_netgen allcells [::hv::build_dir block allcells_ext.spice] \
+                            [string map [list $sub [damage_cdl_device $sub nfet_01v8 l 1.015]] $text] $d] ok why
+                        expect {!$ok && "device sizes differ" in $why} "$c's nfet L x 1.015 in the block's CDL: the block's LVS gave [expr {$ok ? "PASS" : [join $why {, }]}]"
+                        puts "     $c's nfet L x 1.015 in the block's CDL: the block's LVS fails ([join $why {, }])"
+                    }
                 }
             }]
         }

@@ -277,7 +277,7 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md`, `reports/speed.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first); and, last, `make datasheets` |
 | `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
 | `make handout` | a student's tree without the answers (see "The hand-out" above); `make references` its committed reference figures |
-| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job) |
+| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um; the decaps' two MOS capacitors as the kit's decap_4 lists its own), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL: "Circuits match uniquely" with no property error, W and L within the kit setup's 1%); a cell without a schematic must extract to no device (one with devices is named: its empty CDL would compare nothing); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job). make test: `cdl:CELL` for every cell, and `cdl:CELL:damage` for hu_mux2_tg_1 and each decap: the first nfet's L and the first pfet's W 1.5% off (just past the 1%) and the nfet's gate on VGND each fail the regeneration and the LVS, and the cell checked as if it had no schematic has its devices named (1.5-1.8 CPU s a job) |
 | `make speed` | `reports/speed.md`: every speed cell (a record with `hvt_twin`) beside its hvt twin on the speed cell's lab bench at tt and ss (area, Cin, tpd, energy per transition from every supply with driven inputs, leakage), and the on/off currents of the devices behind the choice; `make report` runs it too |
 | `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
 | `make datasheets` | regenerates the generated part of every `cells/CELL/datasheet.md` (see Datasheets); `make report` runs it too; `make check-datasheets` checks the committed static parts alone |
@@ -456,7 +456,12 @@ picture). After a change to a cell, its record or its bench, run `make datasheet
 | inv_hs, buf_hs, tg_mux_hs, tg_mux2_hs, xor3_hs | hu_hs_inv_1, hu_hs_buf_2, hu_hs_mux2_tg_1, hu_hs_mux2_tg_2, hu_hs_xor3_tg_1 | the speed variants (pfet_01v8) of the adder's critical-path cells: same function, pins and outline as their hvt twins; see "The speed cells" |
 
 Cells with no lab: `hu_tap_1` (two-site well tap), `hu_fill_1/2/4/8` and the MOS decaps `hu_decap_4/8`; `make test` gives them a DC
-test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows. Each lab's
+test (no device, or for a decap only MOS capacitors between the rails; no current between the rails) and abuts them in flipped rows.
+A decap has what a placed cell with devices needs and no more: a hand-written schematic of its two devices (a pfet gated by
+VGND, an nfet gated by VPWR, sized as `hu::decap` draws them), its CDL, LVS-checked in make test's `cdl:` jobs, and the kit's
+port-less Verilog model (`module hu_decap_4 (); endmodule`, as sky130_fd_sc_hd__decap_4's), so that a netlist placing it is
+read by the block flow's equivalence proof and simulation; no Liberty (OpenSTA takes it for a black box, as it has no pin).
+Tap and fill have no schematic and no model: their CDL is empty, and their extraction must hold no device. Each lab's
 `tests/cases/LAB/README.md` lists its broken answers and the checks each must fail.
 
 ## The block (OpenROAD): any RTL onto hulvet
@@ -470,13 +475,17 @@ on our own platform, merged GDS, Magic DRC, the kit's KLayout deck, netgen LVS a
 routed netlist, OpenSTA at tt and ss (every port and register path; fails on negative slack,
 hold, slew or cap), and a Yosys equivalence proof of the routed netlist against the RTL.
 `make test` runs the hand-instantiated 8-bit CCS adder ccs8 and the registered adder lab
-radd8 (two CCS slices between TSPC registers), which between them place 18 of the 42 row
+radd8 (two CCS slices between TSPC registers), which between them place 18 of the 44 row
 cells, and the block of every row cell, allcells: `make -f block/Makefile all DESIGN=allcells`
-routes one instance of each (block/allcells.tcl writes the netlist from cells/ at run time, so
-a cell added later is in it with no edit; `tclsh block/allcells.tcl --check ROUTED.v` names
-any row cell a routed netlist lacks); make test's job `block:ccs8+radd8+allcells` runs all
-three and fails if a row cell is not placed or the block does not route clean
-(block/README.md). `make -f block/Makefile report` runs every design of block/designs/
+routes one instance of each cell with a committed LEF and a Verilog model (the 42 with a
+Liberty and the two decaps; tap and fill, which have no model, the flow places itself and
+leaves out of the routed netlist: block/allcells.tcl writes the netlist from cells/ at run
+time, so a cell added later is in it with no edit; `tclsh block/allcells.tcl --check
+ROUTED.v` names any row cell a routed netlist lacks); make test's job
+`block:ccs8+radd8+allcells` runs all three and fails if a row cell is not placed or the
+block does not route clean (block/README.md). The block's LVS expands each placed cell
+with its schematic (block/lvs.tcl; a placed cell without one fails in one line), so a
+decap's two devices are compared like any cell's. `make -f block/Makefile report` runs every design of block/designs/
 through our flow and through ORFS sky130hd and writes reports/block.md. `block/README.md` has the details, the figures and what is still open.
 
 ## Corners
