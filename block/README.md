@@ -64,7 +64,9 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
   detailed routing on met1-met5 (li1 only for pin access; HV_ROUTE_LI1=1 routes on li1 too).
 - `gds`, `drc`, `kdrc`, `lvs` (block/lvs.tcl: Magic extraction against the **routed** gate
   netlist build/block/DESIGN_routed.v, every buffer the flow added included, with
-  cells/*/CELL.spice).
+  cells/*/CELL.spice; a placed decap's two devices are compared like any cell's; a placed
+  cell without a schematic fails in one line, `HV_LVS FAIL CELL (instance I) has no
+  schematic`: tap and fill never reach the routed netlist, block/netlist.tcl).
 - `sta` (block/sta.tcl) with block/constraints.tcl, the one constraint file (OpenROAD, OpenSTA
   and ORFS's SDC all source it): HV_CLOCK / HV_PERIOD; no clock = a virtual 10 ns one;
   inputs at 0 ns (combinational) or 20 % of the period (clocked: as from a register on the
@@ -80,10 +82,12 @@ instantiates) and GOLD_RTL (the behaviour it is proven against).
   rest; one `HV_STA_CORNER` line per corner. `corners-sta` runs it for ccs8 and radd8
   (CORNER_DESIGNS) and writes reports/corners.md; `corners-report` routes them first.
 - `equiv` (block/equiv.tcl): Yosys, both sides flattened with the cells' own models
-  (cells/*/CELL.v), `equiv_make` (ports and same-named registers), `equiv_simple -seq 5`,
+  (cells/*/CELL.v of every cell with a committed LEF; the decaps' are port-less and empty, as
+  the kit's), `equiv_make` (ports and same-named registers), `equiv_simple -seq 5`,
   `equiv_induct -seq 5`, `equiv_status -assert`. Every run also checks a damaged copy of the
   routed netlist (a TG mux's A0/S swapped, or a two-input gate's A on its B net, or a full
-  adder's SUM/COUT swapped), which must not prove.
+  adder's SUM/COUT swapped, or in a design with none of these, inverters alone, the first
+  cell's input A tied to 0), which must not prove.
 - `sim` (block/sim.tcl + block/DESIGN_tb.v), `power` (block/power.tcl: OpenSTA report_power,
   every data input toggling with probability 0.5 per cycle; energy per cycle = power x period).
 
@@ -158,21 +162,28 @@ PASS, STA OK (min period 1.728 ns at tt), equivalence PASS, 1.03 pJ per cycle; 5
 
 ### Every row cell: allcells
 
-ccs8 and radd8 place 18 of the 42 row cells. `make -f block/Makefile all DESIGN=allcells`
+ccs8 and radd8 place 18 of the 44 row cells. `make -f block/Makefile all DESIGN=allcells`
 (block/allcells.mk) routes a netlist block/allcells.tcl writes at run time from cells/: one
-instance of every cell with a committed Liberty, each input from its own port, each output
-to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
+instance of every cell with a committed LEF and a Verilog model (the 42 with a Liberty and
+the decaps hu_decap_4, hu_decap_8, which have none: OpenSTA takes them for black boxes; tap
+and fill have no model, the flow places them itself and leaves them out of the routed
+netlist), each input from its own port, each output to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
 the pulse generator's output (hu_pgen_1's P has a 6 fF limit: an output port's 5 fF plus
 wire broke it). `tclsh block/allcells.tcl --check ROUTED.v` names any row cell a routed
 netlist lacks (exit 1). Before issue 19's redraw the same flow stopped on DRT-0073 (no access
 point) at nine cells; now all 42 route: 0 violations, Magic DRC 0, the kit deck 0, LVS PASS
-(and against the merged CDL), STA OK at tt and ss, equivalence PASS, 13 rows x 80 sites.
+(and against the merged CDL), STA OK at tt and ss, equivalence PASS, 13 rows x 80 sites. With
+the decaps (issue 26: before, allcells took only cells with a Liberty, and block/lvs.tcl
+stopped with a Tcl error on a placed decap), all 44: the same verdicts, 13 rows x 80 sites,
+51 instances in the LVS schematic.
 
 ### make test
 
 `tclsh tests/run.tcl --job block:ccs8+radd8+allcells` (one job: the designs share
 build/block's merged views): it fails if a row cell is missing from allcells' routed netlist
-(and must name hu_nand3_1 in a copy with its instance removed). Measured 2026-12-17 (the
+(and must name hu_nand3_1 in a copy with its instance removed), and each decap's nfet L
+1.5% longer in the block's CDL must fail the block's LVS (its devices are compared; 0.4 s a
+netgen run). Measured 2026-12-17 (the
 machine shared, another job beside it): ccs8 85 s, radd8 116 s, allcells 65 s; 259 CPU s,
 266 s wall in all. allcells alone (`--job block:allcells`): 77 CPU s, 80 s wall. Earlier,
 block:ccs8+radd8: ccs8 114 s, radd8 211 s, 325 s in all.
