@@ -277,7 +277,7 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md`, `reports/speed.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first); and, last, `make datasheets` |
 | `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
 | `make handout` | a student's tree without the answers (see "The hand-out" above); `make references` its committed reference figures |
-| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um; the decaps' two MOS capacitors as the kit's decap_4 lists its own), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL: "Circuits match uniquely" with no property error, W and L within the kit setup's 1%); a cell without a schematic must extract to no device (one with devices is named: its empty CDL would compare nothing); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job). make test: `cdl:CELL` for every cell, and `cdl:CELL:damage` for hu_mux2_tg_1 and each decap: the first nfet's L and the first pfet's W 1.5% off (just past the 1%) and the nfet's gate on VGND each fail the regeneration and the LVS, and the cell checked as if it had no schematic has its devices named (1.5-1.8 CPU s a job) |
+| `make cdl` | `cells/CELL/CELL.cdl` of every cell with a schematic, in the kit's CDL dialect (`.SUBCKT`, `*.PININFO` directions from `CELL.v` checked against `cell.tcl`, `M` cards with the kit's device names, W/L in um; the decaps' two MOS capacitors as the kit's decap_4 lists its own), an empty `.SUBCKT` with the LEF pins for tap and fill (as the kit ships them), and the merged `build/cdl/hulvet.cdl` (generated, not committed); `tclsh lib/check/cdl.tcl [CELL]` checks each committed CDL equals a regeneration and is an LVS source (netgen, extraction against the CDL: "Circuits match uniquely" with no property error, W and L within the kit setup's 1%); a cell without a schematic must extract to no device (one with devices is named: its empty CDL would compare nothing); `--block ccs8` runs netgen on the routed block against the merged CDL (part of make test's block job). make test: `cdl:CELL` for every cell, and `cdl:CELL:damage` for hu_mux2_tg_1 and each decap: the first nfet's L and the first pfet's W 1.5% off (just past the 1%) and the nfet's gate on VGND each fail the regeneration and the LVS, and the cell checked as if it had no schematic has its devices named (1.5-1.7 CPU s a job) |
 | `make speed` | `reports/speed.md`: every speed cell (a record with `hvt_twin`) beside its hvt twin on the speed cell's lab bench at tt and ss (area, Cin, tpd, energy per transition from every supply with driven inputs, leakage), and the on/off currents of the devices behind the choice; `make report` runs it too |
 | `make pictures` | a PNG of every cell with a datasheet under `build/pictures/` (KLayout, the kit's layer colours, the record's pins; see Datasheets) |
 | `make datasheets` | regenerates the generated part of every `cells/CELL/datasheet.md` (see Datasheets); `make report` runs it too; `make check-datasheets` checks the committed static parts alone |
