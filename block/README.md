@@ -167,9 +167,9 @@ ccs8 and radd8 place 18 of the 44 row cells. `make -f block/Makefile all DESIGN=
 instance of every cell with a committed LEF and a Verilog model (the 42 with a Liberty and
 the decaps hu_decap_4, hu_decap_8, which have none: OpenSTA takes them for black boxes; tap
 and fill have no model, the flow places them itself and leaves them out of the routed
-netlist), each input from its own port, each output to its own port, every clock pin (the Liberty's `clock : true`) from `clk`, a latch's from
-the pulse generator's output (hu_pgen_1's P has a 6 fF limit: an output port's 5 fF plus
-wire broke it). `tclsh block/allcells.tcl --check ROUTED.v` names any row cell a routed
+netlist), each input from its own port, each output to its own port, every clock pin (the
+Liberty's `clock : true`) from `clk`, a latch's from the pulse generator's output
+(hu_pgen_1's P has a 6 fF limit: an output port's 5 fF plus wire broke it). `tclsh block/allcells.tcl --check ROUTED.v` names any row cell a routed
 netlist lacks (exit 1). Before issue 19's redraw the same flow stopped on DRT-0073 (no access
 point) at nine cells; now all 42 route: 0 violations, Magic DRC 0, the kit deck 0, LVS PASS
 (and against the merged CDL), STA OK at tt and ss, equivalence PASS, 13 rows x 80 sites. With

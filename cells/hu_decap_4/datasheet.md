@@ -1,8 +1,8 @@
 # hu_decap_4
 
 Decoupling capacitor: MOS capacitance between VPWR and VGND, no logic, no pins but the
-rails and bodies. The block flow places it in gaps of a row (where a fill cell would
-otherwise go) to hold the supply up under switching current. Kit twin:
+rails and bodies, to hold the supply up under switching current. A block places it
+where its netlist names it (the block flow fills the gaps of a row with hu_fill_* only). Kit twin:
 sky130_fd_sc_hd__decap_4 (4 sites of 2.72 um rows, 5.00 um2; nfet 0.55 and pfet 0.87 um
 wide, both L 1.05 um).
 
@@ -45,7 +45,10 @@ than 1 pA (measured: about 1.4 fA for decap_4, 4.5 fA for decap_8); every extrac
 device must be a MOS capacitor (drain and source on one rail, gate on the other:
 lib/check/tapdc.tcl, cell record kind decap); Magic DRC is clean when it abuts itself in
 flipped rows. A gate moved to the wrong rail is caught (the device is no longer a
-capacitor between the rails).
+capacitor between the rails). Schematic (hu_decap_4.spice, written by hand from hu::decap)
+and CDL: the two devices above; make test's cdl jobs run netgen LVS of the extraction against
+the CDL, and a copy with the nfet's L or the pfet's W 1.5% off, or the nfet's gate on VGND,
+must fail it. Verilog model: port-less and empty, as the kit's; no Liberty.
 
 <!-- figures -->
 
