@@ -183,7 +183,9 @@ stopped with a Tcl error on a placed decap), all 44: the same verdicts, 13 rows 
 build/block's merged views): it fails if a row cell is missing from allcells' routed netlist
 (and must name hu_nand3_1 in a copy with its instance removed), and each decap's nfet L
 1.5% longer in the block's CDL must fail the block's LVS (its devices are compared; 0.4 s a
-netgen run). Measured 2026-12-17 (the
+netgen run). Measured with the decaps (issue 26, load 10-11 on 8 cores): ccs8 87 s, radd8
+126 s, allcells 68 s; 282 CPU s, 284 s wall in all; allcells alone (`--job
+block_one:allcells`) 70 CPU s, 75 s wall. Measured 2026-12-17 (the
 machine shared, another job beside it): ccs8 85 s, radd8 116 s, allcells 65 s; 259 CPU s,
 266 s wall in all. allcells alone (`--job block:allcells`): 77 CPU s, 80 s wall. Earlier,
 block:ccs8+radd8: ccs8 114 s, radd8 211 s, 325 s in all.
