@@ -271,7 +271,8 @@ proc run_job {job} {
         }
         nologic {
             set cell $lab
-            return [test "$cell: no device, no leakage path (DC test at 1.8 V), abuts itself in flipped rows (Magic DRC 0)" {
+            set devs [expr {[::hv::getdef [::hv::cell_record $cell] kind ""] eq "decap" ? "only MOS capacitors between the rails" : "no device"}]
+            return [test "$cell: $devs, no leakage path (DC test at 1.8 V), abuts itself in flipped rows (Magic DRC 0)" {
                 set d [::hv::build_dir test $cell]
                 file delete -force $d; file mkdir $d
                 file copy -force [::hv::ensure_ref $cell]/$cell.mag $d/$cell.mag
