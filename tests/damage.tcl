@@ -247,3 +247,55 @@ proc damage_lib {text type tab {factor 1} {tab2 ""}} {
     }
     damage_libscale $text $g $tab $factor
 }
+
+# 10. every table named TABLE (rise_power, fall_power, ...) scaled by FACTOR
+proc damage_libtables {text table factor} {
+    set from 0; set n 0
+    while {[set i [string first "$table (" $text $from]] >= 0} {
+        set text [damage_libscale $text $i $table $factor]
+        set from [expr {[string first ");" $text [string first "values(" $text $i]] + 2}]
+        incr n
+    }
+    if {!$n} { error "no $table table" }
+    return $text
+}
+
+# 11. every value of the simple attributes RE names (a regexp of attribute names,
+#     e.g. {(?:rise_|fall_)?capacitance}: max_capacitance is another word) scaled by FACTOR
+proc damage_libattrs {text re factor} {
+    set n [regsub -all "(\\m(?:$re) : )(\[-+0-9.eE\]+);" $text "\\1\[format %.6g \[expr {\\2*$factor}\]\];" scaled]
+    if {!$n} { error "no attribute $re" }
+    subst -nobackslashes -novariables $scaled
+}
+
+# 12. max_capacitance taken from the FASTEST edge: each output's the largest load at
+#     which any of its rise_transition and fall_transition tables, at the first slew,
+#     reaches 1.5 ns (linear between the table's loads), where the characterization
+#     takes the smallest (the slowest edge). An output none of whose edges reaches
+#     1.5 ns in its table is left as it is. Read with lib/check/specify.tcl's reader.
+proc damage_libmaxcap_fastest {text {limit 1.5}} {
+    set cb [::lc::cell [::lc::parse $text] [lindex [regexp -inline {cell \("(\w+)"\)} $text] 1]]
+    foreach p [::lc::groups $cb pin] {
+        set out [lindex $p 2 0]
+        set fastest ""
+        foreach t [::lc::groups [lindex $p 3] timing] {
+            foreach name {rise_transition fall_transition} {
+                set tb [lindex [::lc::table [lindex $t 3] $name] 3]
+                set loads [lindex [::lc::numbers $tb index_2] 0]
+                set row [lindex [::lc::numbers $tb values] 0]
+                foreach c0 [lrange $loads 0 end-1] c1 [lrange $loads 1 end] t0 [lrange $row 0 end-1] t1 [lrange $row 1 end] {
+                    if {$t0 < $limit && $t1 >= $limit} {
+                        set c [expr {$c0 + ($limit - $t0) / ($t1 - $t0) * ($c1 - $c0)}]
+                        if {$fastest eq "" || $c > $fastest} { set fastest $c }
+                        break
+                    }
+                }
+            }
+        }
+        if {$fastest eq ""} continue
+        set i [string first "pin (\"$out\")" $text]
+        if {![regexp -indices -start $i {max_capacitance : ([-+0-9.eE]+);} $text -> span]} { error "$out has no max_capacitance" }
+        set text [string replace $text {*}$span [format %.5g $fastest]]
+    }
+    return $text
+}

@@ -50,7 +50,13 @@ proc phase2_jobs {} {
     foreach cell [::hv::cell_names] {
         if {[::hv::getdef [::hv::cell_record $cell] kind ""] in {seq latch pgen}} { lappend jobs seqcheck:$cell }
     }
-    lappend jobs specify library
+    # every logic cell's Liberty (tt, ss): internal power, pin capacitance,
+    # max_capacitance and leakage against its own simulation
+    foreach cell [::hv::cell_names] {
+        if {[::hv::getdef [::hv::cell_record $cell] kind ""] ni {seq latch pgen}
+            && [llength [glob -nocomplain [file join $::root cells $cell ${cell}__*.lib]]]} { lappend jobs libentries:$cell }
+    }
+    lappend jobs lib-entries-case specify library
     foreach cell [::hv::cell_names] {
         if {[string match hu_tap_* $cell] || [string match hu_fill_* $cell] || [string match hu_decap_* $cell]} { lappend jobs nologic:$cell }
     }
@@ -119,6 +125,68 @@ proc views_case {root readme} {
         if {abs($v - $want) > 0.010} { lappend bad "$cell $type $tab at ($cs, $ds) ns: [format %.4f $v] ns in the Liberty, the case's sweep $want" }
     }
     list $n $bad
+}
+
+# The issue's case c-lib-entries (../shared/cases): each row of its README against
+# the tt Liberty under ROOT (a damaged copy in make test) and against
+# lib/check/libentries.tcl's own runs at the row's point: internal power per cycle
+# (rise_power + fall_power + C VDD^2) within 5% and pin capacitance within 10% of the
+# case's figure; each named output's slowest edge at the Liberty's max_capacitance
+# 1.5 ns within 3% (and within 3% of the case's own run). CACHE names the variable
+# that keeps the runs. {rows problems lines}
+proc lib_entries_case {root readme cachevar} {
+    upvar $cachevar cache
+    set text [::hv::slurp $readme]
+    set n 0; set bad {}; set lines {}
+    set lib {apply {{root cell} { file join $root cells $cell ${cell}__tt_025C_1v80.lib }}}
+    set others {apply {{text} { set d {}; foreach {- p v} [regexp -all -inline {(\w+)=([01])} $text] { dict set d $p $v }; return $d }}}
+    foreach {- cell in out oth slew load want} [regexp -all -inline -line {^\| (hu_\w+) \| (\w+) -> (\w+) \| ([^|]+?) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $text] {
+        incr n
+        set f [{*}$lib $root $cell]
+        set info [::le::read $f]
+        set vals [{*}$others $oth]
+        set key [::le::point_key $info [::le::arcs $cell [::hv::build_dir libentries $cell]] $in $out $vals $slew $load]
+        lassign [::le::measure $f cache [list $key] extra] info - - runs
+        set vdd [dict get $info vdd]
+        set g [lmap x [dict get $info power] { expr {[lindex $x 0] eq $out && [lindex $x 1] eq $in && [::ls::holds [lindex $x 2] $vals] ? $x : [continue]} }]
+        if {[llength $g] != 1} { lappend bad "$cell $in -> $out $oth: [llength $g] internal_power groups hold"; continue }
+        lassign [lindex $g 0] - - - rt ft
+        set got [expr {1e3 * ([::lc::at $rt $slew $load] + [::lc::at $ft $slew $load] + $load * $vdd * $vdd)}]
+        set sim [expr {-$vdd * [::le::got $runs $key e] * 1e15}]
+        lappend lines [format "%s %s -> %s %s at (%s ns, %s pF): the case %s fJ per cycle, the Liberty %.2f, the check's run %.2f" $cell $in $out $oth $slew $load $want $got $sim]
+        foreach what {Liberty "check's run"} v [list $got $sim] {
+            if {abs($v - $want) > 0.05 * $want} { lappend bad [format "%s %s -> %s %s at (%s ns, %s pF): the %s gives %.2f fJ per cycle, the case %s (more than 5%% apart)" $cell $in $out $oth $slew $load $what $v $want] }
+        }
+    }
+    regexp {over its edge at ([0-9.]+) ns} $text -> pslew
+    foreach {- cell pin oth r f} [regexp -all -inline -line {^\| (hu_\w+) \| (\w+) \| ([^|]+?) \| ([0-9.]+), ([0-9.]+) \|$} $text] {
+        incr n
+        set f2 [{*}$lib $root $cell]
+        set info [::le::read $f2]
+        set arcs [::le::arcs $cell [::hv::build_dir libentries $cell]]
+        set vals [{*}$others $oth]
+        set out [lindex $arcs 1 0]
+        set key [::le::point_key $info $arcs $pin $out $vals $pslew [lindex [dict get $info idx2] 0]]
+        lassign [::le::measure $f2 cache [list $key] extra] info - - runs
+        set vdd [dict get $info vdd]
+        lassign [dict get $info ins $pin] - lr lf
+        set sr [expr {abs([::le::got $runs $key qr]) / $vdd * 1e15}]; set sf [expr {abs([::le::got $runs $key qf]) / $vdd * 1e15}]
+        lappend lines [format "%s pin %s %s: the case %s, %s fF; the Liberty %.3f, %.3f; the check's run %.3f, %.3f" $cell $pin $oth $r $f [expr {$lr * 1e3}] [expr {$lf * 1e3}] $sr $sf]
+        foreach what {Liberty Liberty "check's run" "check's run"} edge {rise fall rise fall} v [list [expr {$lr * 1e3}] [expr {$lf * 1e3}] $sr $sf] want [list $r $f $r $f] {
+            if {abs($v - $want) > 0.10 * $want} { lappend bad [format "%s pin %s (%s) %s: the %s gives %.3f fF, the case %s (more than 10%% apart)" $cell $pin $oth $edge $what $v $want] }
+        }
+    }
+    foreach {- cell out want} [regexp -all -inline -line {^\| (hu_\w+) \| (\w+) \| ([0-9.]+)(?: \([^)]*\))? \|$} $text] {
+        incr n
+        lassign [::le::measure [{*}$lib $root $cell] cache {} maxcap] info arcs plan runs
+        lassign [::le::slowest [lindex $arcs 0] $plan $runs $out] t which
+        set mc [dict get $info outs $out]
+        lappend lines [format "%s %s at max_capacitance %s pF: the slowest edge %.4f ns (%s), the case %s" $cell $out $mc $t $which $want]
+        if {abs($t - $::le::max_transition) > 0.03 * $::le::max_transition || abs($t - $want) > 0.03 * $want} {
+            lappend bad [format "%s %s: at max_capacitance %s pF the slowest edge is %.4f ns (%s), not 1.5 ns (the case's %s) within 3%%" $cell $out $mc $t $which $want]
+        }
+    }
+    list $n $bad $lines
 }
 
 proc run_job {job} {
@@ -854,6 +922,95 @@ proc run_job {job} {
                     expect {[llength $bad]} "$what: not caught"
                     puts "     $what: caught ([lindex $bad 0])"
                 }
+                file delete -force $d
+            }]
+        }
+        libentries {
+            set cell $lab
+            source [file join $::root lib check libentries.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "$cell: internal power, pin capacitance, max_capacitance and leakage of its committed Liberty (tt, ss) within tolerance of an ngspice run of its own (lib/check/libentries.tcl); every internal_power table doubled, every pin capacitance doubled, every leakage doubled and max_capacitance taken from the fastest edge (where that moves it 6% or more) each caught" {
+                set cache {}
+                set d [::hv::build_dir test damage libentries $cell]
+                file delete -force $d; file mkdir $d
+                foreach f [lsort [glob [file join $::root cells $cell ${cell}__*.lib]]] {
+                    set name [file tail $f]
+                    lassign [::le::check_file $f cache] lines bad
+                    foreach l $lines { puts "     $name: $l" }
+                    expect {![llength $bad]} [join $bad \n]
+                    # damaged copies (the committed files are never touched), judged on
+                    # the same runs; the max_capacitance copy has runs of its own
+                    set t [::hv::slurp $f]
+                    foreach {what damage found} {
+                        "every internal_power table doubled" {damage_libtables [damage_libtables $t rise_power 2] fall_power 2} "internal power per cycle"
+                        "every pin capacitance doubled" {damage_libattrs $t {(?:rise_|fall_)?capacitance} 2} "the charge over its edge"
+                        "every leakage doubled" {damage_libattrs $t {value|cell_leakage_power} 2} "leakage"
+                        "max_capacitance from the fastest edge" {damage_libmaxcap_fastest $t} "at max_capacitance"
+                    } {
+                        if {[catch {eval $damage} damaged]} { puts "     $name, $what: nothing to damage ($damaged)"; continue }
+                        if {$found eq "at max_capacitance"} {
+                            # where the fastest edge's load is within 6% of the slowest's, the
+                            # slowest edge there stays within what a 3% tolerance can tell
+                            set moved [tcl::mathfunc::max 1.0 {*}[lmap {- a} [regexp -all -inline {max_capacitance : ([0-9.eE+-]+);} $t] {- b} [regexp -all -inline {max_capacitance : ([0-9.eE+-]+);} $damaged] {expr {$b / $a}}]]
+                            if {$moved < 1.06} { puts [format "     %s, %s: moves it %.1f%% (not required to be caught)" $name $what [expr {100 * ($moved - 1)}]]; continue }
+                        }
+                        expect {$damaged ne $t} "$name, $what: the damage changed nothing"
+                        ::hv::spit $d/$name $damaged
+                        lassign [::le::check_file $d/$name cache] - why
+                        set hit [lsearch -inline -glob $why "*$found*"]
+                        expect {$hit ne ""} "$name, $what: not caught[expr {[llength $why] ? " as such ([lindex $why 0])" : ""}]"
+                        puts "     $name, $what: caught ($hit)"
+                    }
+                }
+            }]
+        }
+        lib-entries-case {
+            source [file join $::root lib check libentries.tcl]
+            source [file join $::root tests damage.tcl]
+            return [test "the issue's case c-lib-entries (../shared/cases): internal power per cycle, pin capacitance and the slowest edge at max_capacitance of every row hold in the committed tt Liberty and in lib/check/libentries.tcl's own runs; copies with every internal_power table doubled, every max_capacitance from the fastest edge and every pin capacitance doubled are each caught; the case's fastest-edge loads and their slowest edges are reproduced; the check alone exits 1 on a damaged file" {
+                set readme [file join $::root .. shared cases c-lib-entries README.md]
+                expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                set cache {}
+                lassign [lib_entries_case $::root $readme cache] n bad lines
+                foreach l $lines { puts "     $l" }
+                expect {![llength $bad]} [join $bad \n]
+                expect {$n >= 12} "the case's tables gave $n rows"
+                set cells [lsort -unique [regexp -all -inline {hu_\w+_\d+} [::hv::slurp $readme]]]
+                set d [::hv::build_dir test lib-entries-case]
+                foreach {what damage} {
+                    "every internal_power table doubled" {damage_libtables [damage_libtables $t rise_power 2] fall_power 2}
+                    "every max_capacitance from the fastest edge" {damage_libmaxcap_fastest $t}
+                    "every pin capacitance doubled" {damage_libattrs $t {(?:rise_|fall_)?capacitance} 2}
+                } {
+                    file delete -force $d
+                    foreach c $cells {
+                        set f [file join cells $c ${c}__tt_025C_1v80.lib]
+                        set t [::hv::slurp [file join $::root $f]]
+                        ::hv::spit [file join $d $f] [eval $damage]
+                    }
+                    lassign [lib_entries_case $d $readme cache] - bad
+                    expect {[llength $bad]} "$what: not caught"
+                    puts "     $what: caught ([lindex $bad 0])"
+                }
+                # the loads the case gives for a max_capacitance from the fastest edge, and
+                # the slowest edge there
+                set text [::hv::slurp $readme]
+                set stated [regexp -all -inline {(hu_\w+)'s\s+(?:would\s+be\s+)?([0-9.]+)\s+pF,\s+(?:where\s+its\s+slowest\s+edge\s+is\s+)?([0-9.]+)\s+ns} $text]
+                expect {[llength $stated] >= 8} "the case states no fastest-edge load"
+                foreach {- cell mc edge} $stated {
+                    set f [file join cells $cell ${cell}__tt_025C_1v80.lib]
+                    set damaged [damage_libmaxcap_fastest [::hv::slurp [file join $::root $f]]]
+                    regexp {max_capacitance : ([0-9.eE+-]+);} $damaged -> got
+                    expect {abs($got - $mc) <= 1e-4 * $mc} "$cell: the damage gives max_capacitance $got pF, the case $mc"
+                    ::hv::spit [file join $d $f] $damaged
+                    lassign [::le::measure [file join $d $f] cache {} maxcap] info arcs plan runs
+                    lassign [::le::slowest [lindex $arcs 0] $plan $runs [lindex [dict keys [dict get $info outs]] 0]] t which
+                    puts [format "     %s at the fastest edge's %s pF: the slowest edge %.3f ns (%s), the case %s" $cell $mc $t $which $edge]
+                    expect {abs($t - $edge) <= 0.03 * $edge} "$cell at $mc pF: the check's slowest edge $t ns, the case's $edge"
+                }
+                # the check alone, on the last of them
+                set out [::hv::run tclsh [file join $::root lib check libentries.tcl] [file join $d $f]]
+                expect {$::hv::rc == 1 && [regexp -line {^FAIL .*max_capacitance} $out]} "tclsh lib/check/libentries.tcl on $f with the fastest edge's max_capacitance: exit $::hv::rc\n$out"
                 file delete -force $d
             }]
         }
