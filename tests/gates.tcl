@@ -272,6 +272,8 @@ proc gate_handout {} {
 # measured_max_cap): the load where that edge is 1.5% past 1.5 ns lies above the
 # limit (refused), the load where it is 1.5% inside lies at or below it (admitted).
 # An output whose edges stay inside at the table's top load keeps that load.
+# The search is the one that wrote the limit: a search wrong in both places passes
+# here (issue 28); lib/check/libentries.tcl simulates the limit (libentries:CELL).
 proc gate_maxcap {} {
     source [file join $::root lib check lib.tcl]
     test "every output's max_capacitance in every committed Liberty: a load whose slowest edge is 1.5% past 1.5 ns is above it, one 1.5% inside is not" {

@@ -145,7 +145,7 @@ proc lib_entries_case {root readme cachevar} {
         set f [{*}$lib $root $cell]
         set info [::le::read $f]
         set vals [{*}$others $oth]
-        set key [::le::point_key $info [::le::arcs $cell [::hv::build_dir libentries $cell]] $in $out $vals $slew $load]
+        set key [::le::point_key $info [::le::arcs $cell [file join $::le::work $cell]] $in $out $vals $slew $load]
         lassign [::le::measure $f cache [list $key] extra] info - - runs
         set vdd [dict get $info vdd]
         set g [lmap x [dict get $info power] { expr {[lindex $x 0] eq $out && [lindex $x 1] eq $in && [::ls::holds [lindex $x 2] $vals] ? $x : [continue]} }]
@@ -163,7 +163,7 @@ proc lib_entries_case {root readme cachevar} {
         incr n
         set f2 [{*}$lib $root $cell]
         set info [::le::read $f2]
-        set arcs [::le::arcs $cell [::hv::build_dir libentries $cell]]
+        set arcs [::le::arcs $cell [file join $::le::work $cell]]
         set vals [{*}$others $oth]
         set out [lindex $arcs 1 0]
         set key [::le::point_key $info $arcs $pin $out $vals $pslew [lindex [dict get $info idx2] 0]]
@@ -929,8 +929,11 @@ proc run_job {job} {
             set cell $lab
             source [file join $::root lib check libentries.tcl]
             source [file join $::root tests damage.tcl]
-            return [test "$cell: internal power, pin capacitance, max_capacitance and leakage of its committed Liberty (tt, ss) within tolerance of an ngspice run of its own (lib/check/libentries.tcl); every internal_power table doubled, every pin capacitance doubled, every leakage doubled and max_capacitance taken from the fastest edge (where that moves it 6% or more) each caught" {
+            return [test "$cell: internal power, pin capacitance, max_capacitance and leakage of its committed Liberty (tt, ss) within tolerance of an ngspice run of its own (lib/check/libentries.tcl); every internal_power table doubled, every pin capacitance doubled, every leakage doubled (each file) and max_capacitance taken from the fastest edge (one file, where that moves it 6% or more) each caught" {
+                # its own decks: lib-entries-case runs on some of the same cells at the same time
+                set ::le::work [::hv::build_dir test libentries-runs]
                 set cache {}
+                unset -nocomplain shown
                 set d [::hv::build_dir test damage libentries $cell]
                 file delete -force $d; file mkdir $d
                 foreach f [lsort [glob [file join $::root cells $cell ${cell}__*.lib]]] {
@@ -949,6 +952,8 @@ proc run_job {job} {
                     } {
                         if {[catch {eval $damage} damaged]} { puts "     $name, $what: nothing to damage ($damaged)"; continue }
                         if {$found eq "at max_capacitance"} {
+                            # its own runs: shown on one file of the cell
+                            if {[info exists shown]} { puts "     $name, $what: shown on $shown"; continue }
                             # where the fastest edge's load is within 6% of the slowest's, the
                             # slowest edge there stays within what a 3% tolerance can tell
                             set moved [tcl::mathfunc::max 1.0 {*}[lmap {- a} [regexp -all -inline {max_capacitance : ([0-9.eE+-]+);} $t] {- b} [regexp -all -inline {max_capacitance : ([0-9.eE+-]+);} $damaged] {expr {$b / $a}}]]
@@ -960,6 +965,7 @@ proc run_job {job} {
                         set hit [lsearch -inline -glob $why "*$found*"]
                         expect {$hit ne ""} "$name, $what: not caught[expr {[llength $why] ? " as such ([lindex $why 0])" : ""}]"
                         puts "     $name, $what: caught ($hit)"
+                        if {$found eq "at max_capacitance"} { set shown $name }
                     }
                 }
             }]
@@ -970,6 +976,8 @@ proc run_job {job} {
             return [test "the issue's case c-lib-entries (../shared/cases): internal power per cycle, pin capacitance and the slowest edge at max_capacitance of every row hold in the committed tt Liberty and in lib/check/libentries.tcl's own runs; copies with every internal_power table doubled, every max_capacitance from the fastest edge and every pin capacitance doubled are each caught; the case's fastest-edge loads and their slowest edges are reproduced; the check alone exits 1 on a damaged file" {
                 set readme [file join $::root .. shared cases c-lib-entries README.md]
                 expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                # its own decks: libentries:CELL runs on the same cells at the same time
+                set ::le::work [::hv::build_dir test lib-entries-case-runs]
                 set cache {}
                 lassign [lib_entries_case $::root $readme cache] n bad lines
                 foreach l $lines { puts "     $l" }

@@ -3,36 +3,43 @@
 # (build/cells/CELL/CELL_pex.spice). Nothing of the characterization
 # (lib/check/lib.tcl: its decks, windows, measures, max_capacitance search) is
 # used: the Liberty is read with lib/check/specify.tcl's reader, the input states
-# come from the cell's Verilog (lib/check/libstates.tcl), and bench.tcl only
-# includes the kit's models (the trimmed file of the corner's section), writes
-# the instance line and runs the one ngspice session. The corner is the file's
-# own name (tt_025C_1v80: section tt, 25 C, 1.80 V), which must agree with the
-# Liberty's nom_voltage and nom_temperature and with tech/corners.tcl.
+# come from the cell's Verilog in Icarus (lib/check/libstates.tcl), and bench.tcl
+# only includes the models, writes the instance line and runs the one ngspice
+# session. The models are the kit's own text (bench.tcl copies the corner's
+# section of combined/sky130.lib.spice and the fets' subcircuits verbatim); make
+# test's lib-entries-case job holds this deck to the case's figures, simulated by
+# the filer with the kit's library. The corner is the file's own name
+# (tt_025C_1v80: section tt, 25 C, 1.80 V), which must agree with the Liberty's
+# nom_voltage and nom_temperature and with tech/corners.tcl.
 #
 # One circuit per Liberty file: one instance, its inputs and loads set by
-# alterparam; a run is one input's rise and fall (20-80% = the slew, 10 ns apart
-# to settle) with the other inputs held, for every input state in which the input
-# switches an output (the Verilog truth table). Judged per entry type:
-#   internal_power  at the table points (3rd slew, 1st load) and (5th slew, 6th
-#                   load) of every arc and input state: rise_power + fall_power +
-#                   C x VDD^2 against the energy VPWR delivers over the run (one
-#                   rise and one fall of the output, other outputs at the table's
-#                   first load): within 5%, or 0.2 fJ where VPWR delivers almost
-#                   nothing (a TG's data path: its input drives the output)
+# alterparam; a run is one input's rise, then its fall (ramps whose 20-80% is the
+# slew), the other inputs held, in every input state in which the input switches
+# an output (the Verilog truth table). Judged per entry type:
+#   internal_power  at the table points (3rd slew, 1st load) of every arc and input
+#                   state and (5th slew, 6th load) of every arc's first state:
+#                   rise_power + fall_power + C x VDD^2 against the energy VPWR
+#                   delivers over the run (one rise and one fall of the output; other
+#                   outputs at the table's first load): within 5% (the case's), or
+#                   0.2 fJ where VPWR delivers almost nothing (a TG's data path, its
+#                   input drives the output: hu_mux2_tg_1 A0->X -0.005 fJ per cycle;
+#                   committed against simulated there: within 0.015 fJ)
 #   pin capacitance the charge into the pin over its rising (falling) edge at
-#                   0.053 ns, the output at the table's first load, / VDD: each of
-#                   rise_capacitance and fall_capacitance within 10% of the state
-#                   the pin is measured in nearest to it, and every sensitizing
-#                   state within 10% of the pin's capacitance (a pin that loads its
-#                   driver by state more than that is reported)
+#                   0.053 ns, the outputs at the table's first load, / VDD:
+#                   rise_capacitance and fall_capacitance each within 10% (the case's)
+#                   of one of the states in which the pin switches an output (a TG
+#                   pin's charge depends on the state: hu_xor3_tg_1 B 4.0-15.6 fF)
 #   max_capacitance every arc and input state of the output at the table's smallest
 #                   slew with max_capacitance as load: the slowest 20-80% output
-#                   edge is 1.5 ns within 3% (an output whose edges stay faster at
-#                   the table's top load has that load: its slowest edge there must
-#                   not pass 1.5 ns)
+#                   edge is 1.5 ns within 3% (the case's); an output whose edges stay
+#                   faster at the table's top load may have that load, where its
+#                   slowest edge must not pass 1.545 ns
 #   leakage         an operating point per input state: each leakage_power value
-#                   (its when's states) and cell_leakage_power (the mean over the
-#                   states) against VDD x the VPWR current, within 2% or 1e-6 nW
+#                   (the mean over the states its when holds in) and
+#                   cell_leakage_power (the mean over all states) against VDD x the
+#                   VPWR current, within 10%: committed against simulated, every
+#                   state of the 74 files within 3.4% (hu_o22ai_1 tt, 1.9e-4 nW:
+#                   0.1 pA, under ngspice's abstol of 1 pA), and a factor of 2 is 100%
 # Alone: tclsh lib/check/libentries.tcl LIBERTY ...   (exit 1 on FAIL)
 if {![namespace exists ::hv]} { source [file join [file dirname [file normalize [info script]]] .. hulvet base.tcl] }
 source [file join $::hv::root lib check bench.tcl]
@@ -43,19 +50,26 @@ namespace eval ::le {
     # the request's limit on every edge (README: max_transition), not read from the file
     variable max_transition 1.5
     variable tol {power 0.05 power_fj 0.2 pin 0.10 maxcap 0.03 leak 0.10}
-    # internal power: {slew index, load index, largest time step ns} of the tables
-    # (the time step: see below)
+    # internal power: {slew index, load index, largest time step ns, which states}
+    # of the tables: every arc's every state at the first point, its first state at
+    # the second. The time step: the energy of hu_nand2_1 B->Y at (0.053 ns, 0.5 fF)
+    # is 9.415 fJ at 0.02 ns, 9.698 at 0.005, 9.723 at 0.001; at (0.2823 ns, 58 fF)
+    # 196.567 at 0.02, 196.596 at 0.001 (hu_fa_tg_1 CIN->SUM: 9.286 and 9.373 fJ
+    # against 9.299 and 9.336 at 0.001)
     variable power_points {{2 0 0.005 every} {4 5 0.02 first}}
     variable pin_slew 0.053
     # each edge's window after its ramp, ns: 2 + 9 x the output's load / its
     # max_capacitance (there the edge is 1.5 ns 20-80%, tau about 1.1 ns: 11 ns is
-    # 10 tau); every run checks that its outputs settled (within 2% of the rail)
+    # 10 tau); every energy and charge run checks that its outputs settled (within
+    # 0.5% of the rail)
     variable settle {2.0 9.0}
-    # the largest time step, ns: energy and charge runs (the energy of hu_nand2_1
-    # B->Y at 0.053 ns, 0.5 fF: 9.474 fJ at 0.02 ns, 9.757 at 0.005, 9.781 at 0.002,
-    # 9.783 at 0.001) and the max_capacitance runs (edges of 1.5 ns)
+    # the largest time step of the max_capacitance runs, ns (hu_fa_tg_1's slowest
+    # edges at 0.02 and 0.05 ns steps: 0.0005 ns apart)
     variable step_edge 0.05
     variable t0 0.1
+    # where the decks and the Verilog test benches are written: a job that runs at
+    # the same time as another on the same cell (make test) names its own
+    variable work [::hv::build_dir libentries]
 }
 
 # ---- the Liberty, read with ::lc ---------------------------------------------------
@@ -227,7 +241,7 @@ proc ::le::simulate {info arcs keys leak} {
     set rd [::hv::ensure_ref $cell]
     ::hv::check_ext $rd $cell
     set net $rd/${cell}_pex.spice
-    set dir [::hv::build_dir libentries $cell]
+    set dir [file join $::le::work $cell]
     file mkdir $dir
     set ctl "set noaskquit\n"
     set n 0
@@ -411,7 +425,7 @@ proc ::le::measure {file cachevar {extra {}} {what all}} {
     upvar $cachevar cache
     set info [read $file]
     set cell [dict get $info cell]
-    set dir [::hv::build_dir libentries $cell]
+    set dir [file join $::le::work $cell]
     file mkdir $dir
     set arcs [arcs $cell $dir]
     set plan [plan $info $arcs]

@@ -177,9 +177,14 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
   pdp_j 3.2e-13, passes any change under 1e-9; it follows from the lab's delay and energy,
   which are held to 1e-6.)
 - `gates:maxcap`: every output's max_capacitance in every committed Liberty: through the
-  characterization's own interpolation on its tables, the load at which the slowest edge is 1.5%
-  past 1.5 ns lies above it, the load 1.5% inside lies within it (an output whose edges stay
-  under 1.5 ns at the table's top load keeps that load, and is checked to).
+  characterization's own search (lib/check/lib.tcl's `measured_max_cap`) on the committed
+  tables, the load at which the slowest edge is 1.5% past 1.5 ns lies above it, the load 1.5%
+  inside lies within it (an output whose edges stay under 1.5 ns at the table's top load keeps
+  that load, and is checked to). It calls the search that wrote the limit, so it shows only
+  that the gate sits where that search puts it: a search wrong the same way in both places
+  passes it (issue 28: max_capacitance taken from the fastest edge passed it on 83 of 84
+  files). That the limit is where the slowest edge reaches 1.5 ns is simulated by
+  `libentries:CELL` ("Checking the views against something else").
 - `gates:signoff` (run by the block job once ccs8 and radd8 are routed): block/sta.tcl on the routed
   ccs8 at a period 1.5% under its critical path fails setup at tt, 1.5% over signs off; every
   max_capacitance of a corner's Liberty set 1.5% under the largest load on a pin fails the
@@ -270,9 +275,10 @@ extra_fingers.mag (a clocked cell's answer over its energy budget: about 100 CPU
 | command | what it does |
 |---|---|
 | `make views` (`-j`) | regenerates each cell's committed LEF, `CELL__tt_025C_1v80.lib`, `CELL__ss_100C_1v60.lib` (7 slews x 7 loads up to the lab's `top_load_pf`, chosen for the drive; `max_capacitance` measured: the load at which the slowest edge of any arc and input state reaches 1.5 ns) and the specify block of `CELL.v` (see "The specify block" below: an arc's largest over its timing groups). Each input state in which an input switches an output (from the Verilog truth table) is measured and written as its own `timing` and `internal_power` group, with `when` naming the other inputs' values and that state's own `timing_sense`, as the kit splits sky130_fd_sc_hd__mux2_1's S arc: hu_mux2_tg_1 S -> X is `when : "A0&!A1"` negative_unate and `"!A0&A1"` positive_unate (its falling X 143 ps at 0.053 ns / 6.3 fF, which the one table of the first state gave as 65.8 ps); hu_a21oi_1 B1 -> Y three negative_unate groups; an arc of one state (inverters, buffers, nand, nor, and, or) one group without `when`. OpenSTA and ABC time an arc by the largest of its groups that gives the edge (no group is faster than a state it times); OpenSTA's report_power gives each internal_power group of an output its related pin's weight (it does not use an output group's `when`), as for the kit's split arcs. `tclsh lib/check/libstates.tcl` (make test's lib-states job) reads every committed Liberty with a parser of its own: each state of each arc is held by exactly one group, with its sense, and the measured points of `../shared/cases/c-lib-states/points.txt` are not more than 10% faster in the table |
-| `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table (in each of its input states' groups) |
+| `make check-views` | the committed views equal a fresh regeneration, every Liberty number to its quantity's tolerance (delays, transitions, capacitances, leakage: 1e-5 relative or 1e-6 absolute, the printed 6 digits; internal power: 1e-3 relative or 1e-5 pJ; run to run the numbers are identical with one-thread ngspice, committed against fresh internal power moved up to 2.3e-4: `lib/check/views.tcl` says where this was measured), and the first arc re-simulates within 10% of its table (in each of its input states' groups). It compares the generator with itself: a generator wrong the same way twice (issue 28: every internal_power written twice as large, max_capacitance taken from the fastest edge) passes it; see "Checking the views against something else" |
 | `tclsh lib/check/specify.tcl [CELL ...]` | every line of each committed specify block against the committed tt Liberty, read by a parser and an interpolation of its own (not the writer's); exits 1 on FAIL (make test's job `specify`) |
 | `tclsh lib/check/seqcheck.tcl CELL` | a clocked cell's committed tt Liberty against an independent ngspice sweep of its extraction; exits 1 on FAIL (make test's jobs `seqcheck:CELL`); see "Checking the views against something else" below |
+| `tclsh lib/check/libentries.tcl LIBERTY ...` | a logic cell's committed Liberty (tt or ss), every entry but delay and transition (internal power, pin capacitance, max_capacitance, leakage), against an ngspice run of its own on its extraction; exits 1 on FAIL (make test's jobs `libentries:CELL` and `lib-entries-case`); see "Checking the views against something else" below |
 | `make sequentials` | regenerates `reports/sequentials.md`: every clocked cell (record `kind seq`) next to its kit twin on the same benches (area, CLK->Q, setup, hold, recovery and removal where there is a reset, energy per cycle at 0% and 50%, lowest hold frequency at ss); `make report` runs it too |
 | `make report` | regenerates `reports/template.md` (widest fingers and their drive), `reports/ccs4.md`, `reports/ccs16.md`, `reports/ccs_sweep.md`, `reports/speed.md` and `reports/cells.md` (every lab's reference next to its kit twin, extracted by the same flow, and each cell's characterization wall time), then the five-corner OpenSTA of the routed ccs8 and radd8, `reports/corners.md` (it runs `make corners` first); and, last, `make datasheets` |
 | `make corners` (`-j6`) | Liberty of every cell with a Liberty view (the clocked ones through their own characterization) at the extra corners of `tech/corners.tcl` (ff_n40C_1v95, ss_n40C_1v60, ff_100C_1v95) into `build/corners/`, one merged library per corner that OpenSTA reads with no warning; see Corners below. A corner is one line there |
@@ -310,7 +316,8 @@ same table reader `::hv::table_at`):
 
 `make check-views` compares the committed views with the same generator's output: it
 cannot see a generator that is wrong the same way twice (a swapped edge, a halved
-constraint). Two checks read the views with nothing of the generator's code:
+constraint, every internal_power doubled). Three checks read the views with nothing of the
+generator's code (and `lib-states`, in the `make views` row above, the input states):
 
 - `specify` (lib/check/specify.tcl): every specify line of every cell against the tt
   Liberty, by a Liberty parser and a bilinear interpolation of its own, by the rules above
@@ -343,6 +350,9 @@ constraint). Two checks read the views with nothing of the generator's code:
   than 14 ps (hu_dfxtp_mstg_1 high and low, hu_dfrtp_tspc_1 low), a pulse width written
   as the narrower of the two (min for max); a latch: its setup, hold, GATE->Q and D->Q
   likewise; the reset flop: removal doubled, the clear's delay halved.
+- `libentries:CELL` (lib/check/libentries.tcl), one job per logic cell: the tt and ss
+  Liberty's internal power, pin capacitance, max_capacitance and leakage against an ngspice
+  run of its own (below, after the clocked cells' figures).
 
 The window, and why it matters: a constraint holds when Q still has its value at the end
 of the Liberty's own window, 2.5 ns after the tested clock edge starts (a latch: 3 ns
@@ -372,6 +382,76 @@ regenerated. make test's `views-case` job reads the case's own tables
 specify line it names must equal its expected value to the 4 decimals' rounding, each flop
 constraint it names must lie within 10 ps of its sweep in the committed tt Liberty; a
 damaged copy of each kind (an edge swap, a setup halved, a setup doubled) must be caught.
+
+The logic cells' other entries (issue 28: every internal_power written twice as large passed
+make test, and max_capacitance taken from the fastest edge passed all but one file):
+`libentries:CELL` (lib/check/libentries.tcl), one job per cell that lib/check/lib.tcl
+characterizes (record kind logic, with a committed Liberty: 37 cells, 74 files), both its
+files. tt and ss are both checked: make test and the block flow trust both (the ss file
+signs off hold, slew and capacitance limits), the two come from separate runs, and
+gates:maxcap caught issue 28's damage on one ss file and no tt file. The Liberty is read with lib/check/specify.tcl's parser,
+the input states come from the cell's Verilog in Icarus, and the deck is its own: one
+ngspice session and one circuit per file on the cell's R+C extraction, the instance's inputs
+and loads set by `alterparam`, at the corner the file's name states (it must agree with the
+Liberty's nom_voltage and nom_temperature and with tech/corners.tcl). bench.tcl only includes
+the models (the kit's text of the corner's section, the fets' subcircuits copied verbatim),
+writes the instance line and runs the session. A run is one input's rise and then its fall
+(ramps whose 20-80% is the slew) with the other inputs held, in each state in which that
+input switches an output, each edge followed by 2 + 9 x load / max_capacitance ns
+(outputs checked settled within 0.5% of the rail). Per entry type:
+
+- internal power: rise_power + fall_power + C x VDD^2 (independent of how the two tables
+  split it) against the energy VPWR delivers over the run, at (0.053 ns, the first load) in
+  every arc and input state and at (0.2823 ns, the 6th load) in each arc's first state:
+  within 5%, or 0.2 fJ where VPWR delivers almost nothing (a TG's data path, driven by its
+  input: hu_mux2_tg_1 A0->X, -0.005 fJ per cycle). Other outputs carry the first load.
+- pin capacitance: the charge into the pin over its rising (falling) edge at 0.053 ns, the
+  outputs at the first load, / VDD: rise_capacitance and fall_capacitance each within 10% of
+  one of the states in which the pin switches an output.
+- max_capacitance: every arc and input state of the output at the table's smallest slew
+  with max_capacitance as the load: the slowest 20-80% edge 1.5 ns within 3% (an output
+  whose edges stay faster at the table's top load may have that load; its slowest edge there
+  must not pass 1.545 ns). hu_tie_1's outputs have no arc and are not measured.
+- leakage: an operating point per input state, VDD x the VPWR current: each leakage_power
+  (its `when`'s state) and cell_leakage_power (the mean of the states) within 10%.
+
+Each job then judges damaged copies of both files (tests/damage.tcl, on the same runs), each
+of which must be caught: every internal_power table doubled, every pin capacitance doubled,
+every leakage value doubled; and, with runs of its own on one file of the cell, every
+max_capacitance taken from the fastest edge (the damage reads the tables itself, not through
+lib.tcl), where that moves the limit 6% or more: 19 of the 37 cells (on the others an
+output's fastest edge to reach 1.5 ns in the table is its slowest, or within 4% of it:
+hu_xor3_tg_1 tt 4.0%; its ss file moves 105% and is caught). make test's `lib-entries-case`
+job reads ../shared/cases/c-lib-entries/README.md (it fails if the file is missing): each
+row against the committed tt Liberty and against the check's own runs at the row's point
+(hu_inv_1 and hu_nand2_1 internal power per cycle within 0.7% of the case's figures, pin
+capacitance 2.7-4.8% above them, whose extraction drops coupling caps; the five outputs'
+slowest edges 1.4983-1.5004 ns against the case's 1.4987-1.5002); copies of the five files
+with every internal_power doubled, every max_capacitance from the fastest edge, every pin
+capacitance doubled, each caught; the case's fastest-edge loads reproduced by the damage
+(hu_a21oi_1 0.14538 pF, hu_nand2_1 0.14647 pF) and their slowest edges by the check's runs
+(4.588 and 2.158 ns against the case's 4.59 and 2.16); `tclsh lib/check/libentries.tcl` on
+one of them exits 1.
+
+The committed files against these runs (this tree): internal power within 1.3% at tt and
+3.4% at ss where VPWR delivers more than 5 fJ, within 0.015 fJ on the TG data paths. The
+largest gaps are at ss at 0.2823 ns and 58 fF, 1.8 x max_capacitance there: the tables run
+low because lib/check/lib.tcl's energy window (5.9 ns for hu_a21oi_1) ends before such an
+edge settles; this deck with that window gives the table's value within 0.01%;
+pin capacitance within 3.2% of a state; max_capacitance's slowest edge 1.4946-1.5030 ns,
+but hu_fa_tg_1 COUT 1.4595 ns at tt and 1.5141 ns at ss (its limit is interpolated between
+the table's two largest loads, 0.051 and 0.13 pF); leakage within 3.4% (hu_o22ai_1 tt at
+1.9e-4 nW: 0.1 pA, a tenth of ngspice's default abstol). Two things the runs show and the Liberty does not carry:
+a TG input's charge depends on the state (hu_xor3_tg_1 B: 4.0 to 15.6 fF; hu_fa_tg_1 A
+falling: 5.3 fF in the state the Liberty gives, 9.5 fF with B=1, CIN=1), and the Liberty
+gives one number per edge, the first switching state's; and in a TG cell an input held high
+supplies leakage through the gates' channels that VPWR does not (hu_mux2_tg_1 ss with A0 =
+A1 = 1, S = 0: 0.0063 nW from the inputs, 0.0017 nW from VPWR), which no Liberty entry holds.
+
+Measured (`tclsh tests/run.tcl --job NAME`, three jobs at once, the machine at load 5-10 on
+8 cores; CPU = user + sys with ngspice): the 37 `libentries:` jobs @TOTAL@ CPU s in all
+(hu_fa_tg_1 @FA@ s, hu_xor3_tg_1 and hu_hs_xor3_tg_1 @XOR3@ s, the inverters and
+buffers under 1 s each), `lib-entries-case` @CASE@ s.
 
 ## Datasheets
 
@@ -563,7 +643,7 @@ so there its CLK slews stop at 0.3245 ns (its max_transition there).
 - `cells/CELL/`: everything about one cell: `cell.tcl` (its facts, written once: function, sites, pin plan, top of the Liberty load index, kit twin; `hu::begin`, the lab, the skeleton, the student's `pins.txt` and the characterization read it), `layout.tcl` (hand-placed Magic Tcl), `CELL.spice` (hand-written schematic), `CELL.v` (Verilog with specify).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
-- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid, and the router's via on every pin), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
+- `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid, and the router's via on every pin), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `libentries` (a logic cell's internal power, pin capacitance, max_capacitance and leakage against a simulation of its own), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
 - `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a pin's label or LEF port shrunk to a sliver, a Liberty delay halved, a specify line swapped or scaled, a Liberty table scaled or two of them swapped), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
