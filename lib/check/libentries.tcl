@@ -59,10 +59,12 @@ namespace eval ::le {
     variable power_points {{2 0 0.005 every} {4 5 0.02 first}}
     variable pin_slew 0.053
     # each edge's window after its ramp, ns: 2 + 9 x the output's load / its
-    # max_capacitance (there the edge is 1.5 ns 20-80%, tau about 1.1 ns: 11 ns is
-    # 10 tau); every energy and charge run checks that its outputs settled (within
-    # 0.5% of the rail)
-    variable settle {2.0 9.0}
+    # max_capacitance in an energy and charge run (at max_capacitance the edge is
+    # 1.5 ns 20-80%, tau about 1.1 ns: 11 ns is 10 tau; each such run checks that
+    # its outputs settled within 0.5% of the rail), 2 + 5 x in a max_capacitance
+    # run, which needs only the edges (hu_fa_tg_1's slowest edges the same to 1e-5
+    # ns with 7 and 11 ns, in about 3/4 of the time)
+    variable settle {base 2.0 energy 9.0 edge 5.0}
     # the largest time step of the max_capacitance runs, ns (hu_fa_tg_1's slowest
     # edges at 0.02 and 0.05 ns steps: 0.0005 ns apart)
     variable step_edge 0.05
@@ -137,9 +139,9 @@ proc ::le::arcs {cell dir} {
     set known($cell) [list $ins $outs $rows $groups]
 }
 
-# A run: {in k slew loads step}, loads one per output (in the outputs' order), pF;
-# step the largest time step, ns.
-proc ::le::run_key {in k slew loads step} { list $in $k [format %.6g $slew] [lmap l $loads {format %.6g $l}] $step }
+# A run: {in k slew loads step kind}, loads one per output (in the outputs' order),
+# pF; step the largest time step, ns; kind energy or edge (its window).
+proc ::le::run_key {in k slew loads step kind} { list $in $k [format %.6g $slew] [lmap l $loads {format %.6g $l}] $step $kind }
 
 # The runs a Liberty asks for: {power {group point key ...} maxcap {out {key ...}} runs}
 proc ::le::plan {info arcs} {
@@ -156,15 +158,15 @@ proc ::le::plan {info arcs} {
             lassign $pt i j step which
             if {$which eq "first" && [lindex [lsearch -all -inline -index 0 [lsearch -all -inline -index 1 $groups $out] $in] 0] ne $g} continue
             if {$i >= [llength $idx1] || $j >= [llength $idx2]} { ::hv::fail "the tables have no point $pt (index_1 $idx1, index_2 $idx2)" }
-            set key [run_key $in $k [lindex $idx1 $i] [lreplace $loads $oi $oi [lindex $idx2 $j]] $step]
+            set key [run_key $in $k [lindex $idx1 $i] [lreplace $loads $oi $oi [lindex $idx2 $j]] $step energy]
             lappend power [list $g [list [lindex $idx1 $i] [lindex $idx2 $j]] $key]
             lappend runs $key
         }
-        lappend pin [list $in $k [run_key $in $k $pin_slew $loads [lindex $power_points 0 2]]]
+        lappend pin [list $in $k [run_key $in $k $pin_slew $loads [lindex $power_points 0 2] energy]]
         lappend runs [lindex $pin end end]
         set mc [dict get [dict get $info outs] $out]
         if {![string is double -strict $mc]} { ::hv::fail "output $out has no max_capacitance" }
-        set key [run_key $in $k [dict get $info slew0 $out] [lreplace $loads $oi $oi $mc] $step_edge]
+        set key [run_key $in $k [dict get $info slew0 $out] [lreplace $loads $oi $oi $mc] $step_edge edge]
         dict lappend maxcap $out $key
         lappend runs $key
     }
@@ -194,10 +196,10 @@ proc ::le::circuit {net cell ins outs vdd} {
 # value at the end of each half.
 proc ::le::run_control {n key ins outs vdd caps} {
     variable settle; variable t0
-    lassign $key in k slew loads tmax
+    lassign $key in k slew loads tmax kind
     set r [expr {$slew / 0.6}]
     set share [tcl::mathfunc::max {*}[lmap l $loads c $caps {expr {$l / $c}}]]
-    set h [expr {$r + [lindex $settle 0] + [lindex $settle 1] * $share}]
+    set h [expr {$r + [dict get $settle base] + [dict get $settle $kind] * $share}]
     set mid [expr {$t0 + $h}]; set stop [expr {$t0 + 2 * $h}]
     set ctl "alterparam le_r=${r}e-9\nalterparam le_h=${h}e-9\n"
     foreach p $ins {
@@ -413,7 +415,7 @@ proc ::le::point_key {info arcs in out others slew load} {
     set k 0
     dict for {p v} $others { if {$v} { set k [expr {$k | (1 << [lsearch $ins $p])}] } }
     set loads [lmap o $outs {expr {$o eq $out ? $load : [lindex [dict get $info idx2] 0]}}]
-    run_key $in $k $slew $loads [lindex $power_points 0 2]
+    run_key $in $k $slew $loads [lindex $power_points 0 2] energy
 }
 
 # A Liberty file's runs, simulated where CACHE (a variable: a dict {cell corner} ->

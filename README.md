@@ -389,16 +389,18 @@ make test, and max_capacitance taken from the fastest edge passed all but one fi
 characterizes (record kind logic, with a committed Liberty: 37 cells, 74 files), both its
 files. tt and ss are both checked: make test and the block flow trust both (the ss file
 signs off hold, slew and capacitance limits), the two come from separate runs, and
-gates:maxcap caught issue 28's damage on one ss file and no tt file. The Liberty is read with lib/check/specify.tcl's parser,
-the input states come from the cell's Verilog in Icarus, and the deck is its own: one
+gates:maxcap caught issue 28's damage on one ss file and no tt file. The Liberty is read
+with lib/check/specify.tcl's parser, the input states come from the cell's Verilog in
+Icarus, and the deck is its own: one
 ngspice session and one circuit per file on the cell's R+C extraction, the instance's inputs
 and loads set by `alterparam`, at the corner the file's name states (it must agree with the
 Liberty's nom_voltage and nom_temperature and with tech/corners.tcl). bench.tcl only includes
 the models (the kit's text of the corner's section, the fets' subcircuits copied verbatim),
 writes the instance line and runs the session. A run is one input's rise and then its fall
 (ramps whose 20-80% is the slew) with the other inputs held, in each state in which that
-input switches an output, each edge followed by 2 + 9 x load / max_capacitance ns
-(outputs checked settled within 0.5% of the rail). Per entry type:
+input switches an output, each edge followed by 2 + 9 x load / max_capacitance ns (the
+outputs checked settled within 0.5% of the rail; 2 + 5 x in the max_capacitance runs, which
+need only the edges). Per entry type:
 
 - internal power: rise_power + fall_power + C x VDD^2 (independent of how the two tables
   split it) against the energy VPWR delivers over the run, at (0.053 ns, the first load) in
@@ -419,7 +421,7 @@ Each job then judges damaged copies of both files (tests/damage.tcl, on the same
 of which must be caught: every internal_power table doubled, every pin capacitance doubled,
 every leakage value doubled; and, with runs of its own on one file of the cell, every
 max_capacitance taken from the fastest edge (the damage reads the tables itself, not through
-lib.tcl), where that moves the limit 6% or more: 19 of the 37 cells (on the others an
+lib.tcl), where that moves the limit 6% or more: 18 of the 37 cells (on the others an
 output's fastest edge to reach 1.5 ns in the table is its slowest, or within 4% of it:
 hu_xor3_tg_1 tt 4.0%; its ss file moves 105% and is caught). make test's `lib-entries-case`
 job reads ../shared/cases/c-lib-entries/README.md (it fails if the file is missing): each
@@ -435,23 +437,25 @@ one of them exits 1.
 
 The committed files against these runs (this tree): internal power within 1.3% at tt and
 3.4% at ss where VPWR delivers more than 5 fJ, within 0.015 fJ on the TG data paths. The
-largest gaps are at ss at 0.2823 ns and 58 fF, 1.8 x max_capacitance there: the tables run
-low because lib/check/lib.tcl's energy window (5.9 ns for hu_a21oi_1) ends before such an
+largest gaps are at ss at 0.2823 ns and 58 fF (hu_a21oi_1: 1.8 x its max_capacitance there):
+the tables run low because lib/check/lib.tcl's energy window (5.9 ns for hu_a21oi_1) ends before such an
 edge settles; this deck with that window gives the table's value within 0.01%;
-pin capacitance within 3.2% of a state; max_capacitance's slowest edge 1.4946-1.5030 ns,
+pin capacitance within 3.2% of a state; max_capacitance's slowest edge 1.4946-1.5022 ns,
 but hu_fa_tg_1 COUT 1.4595 ns at tt and 1.5141 ns at ss (its limit is interpolated between
 the table's two largest loads, 0.051 and 0.13 pF); leakage within 3.4% (hu_o22ai_1 tt at
-1.9e-4 nW: 0.1 pA, a tenth of ngspice's default abstol). Two things the runs show and the Liberty does not carry:
-a TG input's charge depends on the state (hu_xor3_tg_1 B: 4.0 to 15.6 fF; hu_fa_tg_1 A
-falling: 5.3 fF in the state the Liberty gives, 9.5 fF with B=1, CIN=1), and the Liberty
-gives one number per edge, the first switching state's; and in a TG cell an input held high
-supplies leakage through the gates' channels that VPWR does not (hu_mux2_tg_1 ss with A0 =
-A1 = 1, S = 0: 0.0063 nW from the inputs, 0.0017 nW from VPWR), which no Liberty entry holds.
+1.9e-4 nW: 0.1 pA, a tenth of ngspice's default abstol). Two things the runs show and the
+Liberty does not carry, left as they are: a TG input's charge depends on the state
+(hu_xor3_tg_1 B: 4.0 to 15.6 fF; hu_fa_tg_1 A falling: 5.3 fF in the state the Liberty
+gives, 9.5 fF with B=1, CIN=1), where the Liberty gives one number per edge, the first
+switching state's; and in a TG cell an input held high supplies leakage through the TGs
+that VPWR does not (hu_mux2_tg_1 ss with A0 = A1 = 1, S = 0: 0.0063 nW from the inputs,
+0.0017 nW from VPWR), which no Liberty entry holds.
 
-Measured (`tclsh tests/run.tcl --job NAME`, three jobs at once, the machine at load 5-10 on
-8 cores; CPU = user + sys with ngspice): the 37 `libentries:` jobs @TOTAL@ CPU s in all
-(hu_fa_tg_1 @FA@ s, hu_xor3_tg_1 and hu_hs_xor3_tg_1 @XOR3@ s, the inverters and
-buffers under 1 s each), `lib-entries-case` @CASE@ s.
+Measured (`tclsh tests/run.tcl --job NAME`, three jobs at once, the machine at load 2-10 on
+8 cores, three runs; CPU = user + sys with ngspice): the 37 `libentries:` jobs 120-131 CPU s
+in all, 49-55 s of wall time (hu_fa_tg_1 22-25 s, hu_xor3_tg_1 and hu_hs_xor3_tg_1 9-14 s
+each, the inverters, buffers and tie under 1 s each), `lib-entries-case` 5.4-7.4 s: about
+2% of the 6201 CPU s make test took at efd2fd2, some 65 s of wall time on 2 cores.
 
 ## Datasheets
 
