@@ -104,7 +104,7 @@ proc ::le::read {file} {
                 foreach g [::lc::groups $pb timing] {
                     set t [::lc::table [lindex $g 3] rise_transition]
                     if {$t eq ""} continue
-                    if {![dict exists $d idx1] || [dict get $d idx1] eq ""} {
+                    if {[dict get $d idx1] eq ""} {
                         dict set d idx1 [lindex [::lc::numbers [lindex $t 3] index_1] 0]
                         dict set d idx2 [lindex [::lc::numbers [lindex $t 3] index_2] 0]
                     }
@@ -126,8 +126,9 @@ proc ::le::read {file} {
 }
 
 # ---- what to simulate --------------------------------------------------------------
-# The cell's arcs from its Verilog: {ins outs groups}, groups a list of {in out k}
-# (k the input vector with in's bit 0, in which in switches out).
+# The cell's arcs from its Verilog: {ins outs rows groups}, rows its truth table,
+# groups a list of {in out k} (k the input vector with in's bit 0, in which in
+# switches out).
 proc ::le::arcs {cell dir} {
     variable known
     if {[info exists known($cell)]} { return $known($cell) }
@@ -166,6 +167,7 @@ proc ::le::plan {info arcs} {
         lappend runs [lindex $pin end end]
         set mc [dict get [dict get $info outs] $out]
         if {![string is double -strict $mc]} { ::hv::fail "output $out has no max_capacitance" }
+        if {![dict exists $info slew0 $out]} { ::hv::fail "output $out has no timing group with a rise_transition table, yet $in switches it" }
         set key [run_key $in $k [dict get $info slew0 $out] [lreplace $loads $oi $oi $mc] $step_edge edge]
         dict lappend maxcap $out $key
         lappend runs $key
@@ -222,12 +224,12 @@ proc ::le::run_control {n key ins outs vdd caps} {
 }
 
 # Leakage: an operating point per input state, the inputs held.
-proc ::le::leak_control {ins} {
+proc ::le::leak_control {ins vdd} {
     set ctl ""
     for {set k 0} {$k < (1 << [llength $ins])} {incr k} {
         foreach p $ins {
-            set v [expr {(($k >> [lsearch $ins $p]) & 1) ? "vdd_le" : 0}]
-            append ctl "alterparam le_lo_$p=@V$v@\nalterparam le_hi_$p=@V$v@\n"
+            set v [expr {(($k >> [lsearch $ins $p]) & 1) * $vdd}]
+            append ctl "alterparam le_lo_$p=$v\nalterparam le_hi_$p=$v\n"
         }
         append ctl "reset\nop\necho HU lk_$k \$&i(vle_vdd)\ndestroy all\n"
     }
@@ -249,7 +251,7 @@ proc ::le::simulate {info arcs keys leak} {
     set n 0
     set caps [lmap o $outs {expr {[string is double -strict [dict get $info outs $o]] ? [dict get $info outs $o] : [lindex [dict get $info idx2] end]}}]
     foreach key $keys { append ctl [run_control [incr n] $key $ins $outs $vdd $caps] }
-    if {$leak} { append ctl [string map [list @Vvdd_le@ $vdd @V0@ 0] [leak_control $ins]] }
+    if {$leak} { append ctl [leak_control $ins $vdd] }
     set res [::hv::run_control $dir le_$cell $corner [list $net] [circuit $net $cell $ins $outs $vdd] $ctl]
     set byrun [dict create]
     dict for {name v} $res {
@@ -455,6 +457,7 @@ proc ::le::check_file {file {cachevar ""}} {
 }
 
 if {[info script] eq $::argv0} {
+    if {![llength $argv]} { puts "usage: tclsh lib/check/libentries.tcl LIBERTY ...   (a logic cell's committed CELL__CORNER.lib)"; exit 2 }
     set failed 0
     foreach f $argv {
         if {[catch {::le::check_file [file normalize $f]} res]} { puts "FAIL [file tail $f]: $res"; set failed 1; continue }
