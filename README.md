@@ -391,16 +391,17 @@ files. tt and ss are both checked: make test and the block flow trust both (the 
 signs off hold, slew and capacitance limits), the two come from separate runs, and
 gates:maxcap caught issue 28's damage on one ss file and no tt file. The Liberty is read
 with lib/check/specify.tcl's parser, the input states come from the cell's Verilog in
-Icarus, and the deck is its own: one
-ngspice session and one circuit per file on the cell's R+C extraction, the instance's inputs
-and loads set by `alterparam`, at the corner the file's name states (it must agree with the
-Liberty's nom_voltage and nom_temperature and with tech/corners.tcl). bench.tcl only includes
-the models (the kit's text of the corner's section, the fets' subcircuits copied verbatim),
-writes the instance line and runs the session. A run is one input's rise and then its fall
-(ramps whose 20-80% is the slew) with the other inputs held, in each state in which that
-input switches an output, each edge followed by 2 + 9 x load / max_capacitance ns (the
-outputs checked settled within 0.5% of the rail; 2 + 5 x in the max_capacitance runs, which
-need only the edges). Per entry type:
+Icarus, and the deck is its own: one ngspice session and one circuit per file on the cell's
+R+C extraction, the instance's inputs and loads set by `alterparam`, at the corner the
+file's name states (it must agree with the Liberty's nom_voltage and nom_temperature and
+with tech/corners.tcl). bench.tcl only includes the models (the kit's text of the corner's
+section, the fets' subcircuits copied verbatim), writes the instance line and runs the
+session. A run is one input's rise and then its fall (ramps whose 20-80% is the slew) with
+the other inputs held, in each state in which that input switches an output, each edge
+followed by 2 + 9 x load / max_capacitance ns (2 + 5 x in the max_capacitance runs, which
+need only the edges); the energy and charge runs' outputs must have settled within 0.5% of
+the rail, so a max_capacitance far too large shows as a FAIL, never as a shorter integral.
+Per entry type:
 
 - internal power: rise_power + fall_power + C x VDD^2 (independent of how the two tables
   split it) against the energy VPWR delivers over the run, at (0.053 ns, the first load) in
