@@ -148,14 +148,13 @@ proc lib_entries_case {root readme cachevar} {
         set key [::le::point_key $info [::le::arcs $cell [file join $::le::work $cell]] $in $out $vals $slew $load]
         lassign [::le::measure $f cache [list $key] extra] info - - runs
         set vdd [dict get $info vdd]
-        set g [lmap x [dict get $info power] { expr {[lindex $x 0] eq $out && [lindex $x 1] eq $in && [::ls::holds [lindex $x 2] $vals] ? $x : [continue]} }]
+        set g [::le::power_groups $info $in $out $vals]
         if {[llength $g] != 1} { lappend bad "$cell $in -> $out $oth: [llength $g] internal_power groups hold"; continue }
-        lassign [lindex $g 0] - - - rt ft
-        set got [expr {1e3 * ([::lc::at $rt $slew $load] + [::lc::at $ft $slew $load] + $load * $vdd * $vdd)}]
-        set sim [expr {-$vdd * [::le::got $runs $key e] * 1e15}]
+        set got [::le::lib_energy [lindex $g 0] $slew $load $vdd]
+        set sim [::le::sim_energy $runs $key $vdd]
         lappend lines [format "%s %s -> %s %s at (%s ns, %s pF): the case %s fJ per cycle, the Liberty %.2f, the check's run %.2f" $cell $in $out $oth $slew $load $want $got $sim]
         foreach what {Liberty "check's run"} v [list $got $sim] {
-            if {abs($v - $want) > 0.05 * $want} { lappend bad [format "%s %s -> %s %s at (%s ns, %s pF): the %s gives %.2f fJ per cycle, the case %s (more than 5%% apart)" $cell $in $out $oth $slew $load $what $v $want] }
+            if {abs($v - $want) > [dict get $::le::tol power] * $want} { lappend bad [format "%s %s -> %s %s at (%s ns, %s pF): the %s gives %.2f fJ per cycle, the case %s (more than 5%% apart)" $cell $in $out $oth $slew $load $what $v $want] }
         }
     }
     regexp {over its edge at ([0-9.]+) ns} $text -> pslew
@@ -170,10 +169,10 @@ proc lib_entries_case {root readme cachevar} {
         lassign [::le::measure $f2 cache [list $key] extra] info - - runs
         set vdd [dict get $info vdd]
         lassign [dict get $info ins $pin] - lr lf
-        set sr [expr {abs([::le::got $runs $key qr]) / $vdd * 1e15}]; set sf [expr {abs([::le::got $runs $key qf]) / $vdd * 1e15}]
+        lassign [::le::sim_pin $runs $key $vdd] sr sf
         lappend lines [format "%s pin %s %s: the case %s, %s fF; the Liberty %.3f, %.3f; the check's run %.3f, %.3f" $cell $pin $oth $r $f [expr {$lr * 1e3}] [expr {$lf * 1e3}] $sr $sf]
         foreach what {Liberty Liberty "check's run" "check's run"} edge {rise fall rise fall} v [list [expr {$lr * 1e3}] [expr {$lf * 1e3}] $sr $sf] want [list $r $f $r $f] {
-            if {abs($v - $want) > 0.10 * $want} { lappend bad [format "%s pin %s (%s) %s: the %s gives %.3f fF, the case %s (more than 10%% apart)" $cell $pin $oth $edge $what $v $want] }
+            if {abs($v - $want) > [dict get $::le::tol pin] * $want} { lappend bad [format "%s pin %s (%s) %s: the %s gives %.3f fF, the case %s (more than 10%% apart)" $cell $pin $oth $edge $what $v $want] }
         }
     }
     foreach {- cell out want} [regexp -all -inline -line {^\| (hu_\w+) \| (\w+) \| ([0-9.]+)(?: \([^)]*\))? \|$} $text] {
@@ -182,7 +181,8 @@ proc lib_entries_case {root readme cachevar} {
         lassign [::le::slowest [lindex $arcs 0] $plan $runs $out] t which
         set mc [dict get $info outs $out]
         lappend lines [format "%s %s at max_capacitance %s pF: the slowest edge %.4f ns (%s), the case %s" $cell $out $mc $t $which $want]
-        if {abs($t - $::le::max_transition) > 0.03 * $::le::max_transition || abs($t - $want) > 0.03 * $want} {
+        set tol [dict get $::le::tol maxcap]
+        if {abs($t - $::le::max_transition) > $tol * $::le::max_transition || abs($t - $want) > $tol * $want} {
             lappend bad [format "%s %s: at max_capacitance %s pF the slowest edge is %.4f ns (%s), not 1.5 ns (the case's %s) within 3%%" $cell $out $mc $t $which $want]
         }
     }
@@ -1014,7 +1014,7 @@ proc run_job {job} {
                     lassign [::le::measure [file join $d $f] cache {} maxcap] info arcs plan runs
                     lassign [::le::slowest [lindex $arcs 0] $plan $runs [lindex [dict keys [dict get $info outs]] 0]] t which
                     puts [format "     %s at the fastest edge's %s pF: the slowest edge %.3f ns (%s), the case %s" $cell $mc $t $which $edge]
-                    expect {abs($t - $edge) <= 0.03 * $edge} "$cell at $mc pF: the check's slowest edge $t ns, the case's $edge"
+                    expect {abs($t - $edge) <= [dict get $::le::tol maxcap] * $edge} "$cell at $mc pF: the check's slowest edge $t ns, the case's $edge"
                 }
                 # the check alone, on the last of them
                 set out [::hv::run tclsh [file join $::root lib check libentries.tcl] [file join $d $f]]

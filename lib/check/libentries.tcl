@@ -289,6 +289,19 @@ proc ::le::got {res key what} {
     dict get $m $what
 }
 
+# The internal_power groups of out related to in whose when holds for the other
+# inputs' values; a group's energy per cycle (fJ): rise_power + fall_power + C VDD^2.
+proc ::le::power_groups {info in out values} {
+    lmap x [dict get $info power] { expr {[lindex $x 0] eq $out && [lindex $x 1] eq $in && [::ls::holds [lindex $x 2] $values] ? $x : [continue]} }
+}
+proc ::le::lib_energy {group slew load vdd} {
+    lassign $group - - - rt ft
+    expr {1e3 * ([::lc::at $rt $slew $load] + [::lc::at $ft $slew $load] + $load * $vdd * $vdd)}
+}
+# A run's energy from VPWR (fJ) and the charge into its input over each edge / VDD (fF)
+proc ::le::sim_energy {res key vdd} { expr {-$vdd * [got $res $key e] * 1e15} }
+proc ::le::sim_pin {res key vdd} { lmap q {qr qf} { expr {abs([got $res $key $q]) / $vdd * 1e15} } }
+
 # Problems of a Liberty file's entries against the runs: {lines problems}
 proc ::le::judge {info arcs plan res leak} {
     variable tol; variable max_transition
@@ -323,12 +336,11 @@ proc ::le::judge {info arcs plan res leak} {
         lassign $g in out k
         lassign $pt slew load
         set at "$in->$out [state_text $ins $k $in] at ($slew ns, $load pF)"
-        set ipg [lmap x [dict get $info power] { expr {[lindex $x 0] eq $out && [lindex $x 1] eq $in && [::ls::holds [lindex $x 2] [values $ins $k $in]] ? $x : [continue]} }]
+        set ipg [power_groups $info $in $out [values $ins $k $in]]
         if {[llength $ipg] != 1} { lappend bad "$name $at: [llength $ipg] internal_power groups hold (one is needed)"; continue }
-        lassign [lindex $ipg 0] - - when rt ft
-        if {$rt eq "" || $ft eq ""} { lappend bad "$name $at: the internal_power group has no rise_power or fall_power"; continue }
-        set lib_fj [expr {1e3 * ([::lc::at $rt $slew $load] + [::lc::at $ft $slew $load] + $load * $vdd * $vdd)}]
-        set sim_fj [expr {-$vdd * [got $res $key e] * 1e15}]
+        if {"" in [lrange [lindex $ipg 0] 3 4]} { lappend bad "$name $at: the internal_power group has no rise_power or fall_power"; continue }
+        set lib_fj [lib_energy [lindex $ipg 0] $slew $load $vdd]
+        set sim_fj [sim_energy $res $key $vdd]
         set off [expr {abs($lib_fj - $sim_fj)}]
         set allowed [expr {max([dict get $tol power] * abs($sim_fj), [dict get $tol power_fj])}]
         if {$off / $allowed > [lindex $worst 0]} { set worst [list [expr {$off / $allowed}] [format "%s: Liberty %.3f fJ per cycle, simulated %.3f" $at $lib_fj $sim_fj]] }
@@ -339,7 +351,7 @@ proc ::le::judge {info arcs plan res leak} {
     set per [dict create]
     foreach p [dict get $plan pin] {
         lassign $p in k key
-        dict lappend per $in [list $k [expr {abs([got $res $key qr]) / $vdd * 1e15}] [expr {abs([got $res $key qf]) / $vdd * 1e15}]]
+        dict lappend per $in [list $k {*}[sim_pin $res $key $vdd]]
     }
     foreach in $ins {
         if {![dict exists [dict get $info ins] $in]} { lappend bad "$name: no pin $in"; continue }
