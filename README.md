@@ -453,7 +453,7 @@ that VPWR does not (hu_mux2_tg_1 ss with A0 = A1 = 1, S = 0: 0.0063 nW from the 
 0.0017 nW from VPWR), which no Liberty entry holds.
 
 Measured (`tclsh tests/run.tcl --job NAME`, three jobs at once, the machine at load 2-10 on
-8 cores, four runs; CPU = user + sys with ngspice): the 37 `libentries:` jobs 102-131 CPU s
+8 cores, three runs; CPU = user + sys with ngspice): the 37 `libentries:` jobs 102-131 CPU s
 in all, 41-55 s of wall time (hu_fa_tg_1 17-25 s, hu_xor3_tg_1 and hu_hs_xor3_tg_1 7-14 s
 each, the inverters, buffers and tie 0.3-1.4 s each), `lib-entries-case` 5.4-7.4 s: about
 2% of the 6201 CPU s make test took at efd2fd2, some 55-70 s of wall time on 2 cores.
