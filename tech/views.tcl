@@ -4,7 +4,9 @@
 #                  by ours and each routing layer's PITCH/OFFSET from the template
 #   tracks.tcl     OpenROAD make_tracks for every routing layer
 source [file join [file dirname [file normalize [info script]]] .. lib hulvet base.tcl]
-set kit [::hv::pdk]/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+# make ref, test and handout start here: a missing kit is one line, not a traceback
+if {[catch {::hv::pdk} kit]} { puts stderr "tech: $kit"; exit 1 }
+set kit $kit/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 set lef [::hv::slurp $kit]
 set site "SITE $::T::site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE $::T::site_w BY $::T::row_h ;\nEND $::T::site"
 # the kit's sites are the hd rows (2.72 um): ours replaces them

@@ -2,9 +2,11 @@
 
 proc hulvet {args} { hulvet_in $::root {*}$args }
 # hulvet of another tree (a hand-out): {exit code, output}
-proc hulvet_in {root args} {
+proc hulvet_in {root args} { command tclsh [file join $root bin hulvet] {*}$args }
+# a command's {exit code, output}
+proc command {args} {
     set rc 0
-    if {[catch {exec tclsh [file join $root bin hulvet] {*}$args </dev/null 2>@1} out opts]} {
+    if {[catch {exec {*}$args </dev/null 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 1 }
         regsub {\n?child process exited abnormally$} $out {} out
@@ -932,7 +934,7 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat: one line each, no traceback" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat, a wrong kit root (PDK_ROOT=nokit: make setup, make ref, hulvet check): one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
@@ -963,7 +965,7 @@ proc run_job {job} {
                 }
                 # through a symlink, as on PATH
                 set link [::hv::build_dir test hulvet-link]
-                file delete $link; file link -symbolic $link [file join $::root bin hulvet]
+                file mkdir [file dirname $link]; file delete $link; file link -symbolic $link [file join $::root bin hulvet]
                 set out [::hv::run tclsh $link list]
                 expect {!$::hv::rc && [regexp -line {^inv } $out]} "hulvet through a symlink: $out"
                 # --force keeps the old work as a dated copy
@@ -979,6 +981,16 @@ proc run_job {job} {
                 ::hv::spit $f "source [list [file join $::root lib hulvet base.tcl]]\nset ::hv::heartbeat 1\nputs \"out=\[::hv::run sh -c {sleep 11; echo done; exit 3}\] rc=\$::hv::rc\""
                 set out [::hv::run tclsh $f]
                 expect {[string match "*sh still running (10 s)*out=done rc=3*" $out]} "no heartbeat: $out"
+                # a wrong kit root: one line naming PDK_ROOT, exit 2 (make's for a failed recipe)
+                set kit $::env(PDK_ROOT)
+                set ::env(PDK_ROOT) nokit
+                foreach cmd [list [list make -s -C $::root setup] [list make -s -C $::root ref LAB=inv] \
+                        [list tclsh [file join $::root bin hulvet] check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]] {
+                    lassign [command {*}$cmd] rc out
+                    set named [lsearch -all -inline [split $out \n] *PDK_ROOT*]
+                    expect {$rc == 2 && [llength $named] == 1 && ![regexp {while executing|invoked from within} $out]} "PDK_ROOT=nokit $cmd: exit $rc:\n$out"
+                }
+                set ::env(PDK_ROOT) $kit
             }]
         }
         views {
