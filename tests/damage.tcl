@@ -1,6 +1,7 @@
 # Damage done by script to COPIES of cells (sources are never touched), each of
-# which a named check must catch. Every proc takes .mag (or LEF, Liberty) text
-# and returns the damaged text, or fails if the cell offers no place for it.
+# which a named check must catch. Every proc takes .mag (or LEF, Liberty,
+# netlist) text and returns the damaged text, or fails if the cell offers no
+# place for it.
 
 # rects of one layer section of a .mag, internal units
 proc mag_rects {text layer} {
@@ -246,4 +247,75 @@ proc damage_lib {text type tab {factor 1} {tab2 ""}} {
         return [string replace [string replace $text $v0 $v1 $b] $w0 $w1 $a]
     }
     damage_libscale $text $g $tab $factor
+}
+
+# Netlists (a SPICE schematic's X lines, a CDL's M lines: NAME D G S B MODEL params).
+# Per line of TEXT, its device {subckt name d g s b model}, or {} (any other line).
+proc netlist_devices {text} {
+    set sub ""; set devs {}
+    foreach line [split $text \n] {
+        regexp -nocase {^\.subckt\s+(\S+)} $line -> sub
+        if {[regexp {^([XM]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([^=\s]+)(\s|$)} $line -> n d g s b m]} { lappend devs [list $sub $n $d $g $s $b $m] } else { lappend devs {} }
+    }
+    return $devs
+}
+
+# 10. a device's parameters set: VALUES {w 0.5278 l 0.15} on the line of DEVICE
+proc damage_device {text device values} {
+    set lines [split $text \n]
+    set at [lsearch -all -exact [lmap dev [netlist_devices $text] {lindex $dev 1}] $device]
+    if {[llength $at] != 1} { error "[llength $at] lines of device $device" }
+    set line [lindex $lines $at]
+    dict for {q v} $values {
+        if {![regsub "(\\s)$q=\[0-9.eE+-\]+" $line "\\1$q=$v" line]} { error "$device has no $q=" }
+    }
+    join [lreplace $lines $at $at $line] \n
+}
+
+# 11. a device's size Q (w or l) times FACTOR, and that of every device netgen
+#     merges with it in parallel (the kit setup adds their W; same subcircuit, model,
+#     gate, bulk and drain/source pair): the merged device moves by FACTOR
+proc damage_size {text device q factor} {
+    set devs [netlist_devices $text]
+    set parallel {{dev} { lassign $dev sub - d g s b m; list $sub $m $g $b [lsort [list $d $s]] }}
+    set i [lsearch -exact [lmap dev $devs {lindex $dev 1}] $device]
+    if {$i < 0 || [lindex $devs $i] eq ""} { error "no device $device" }
+    set group [apply $parallel [lindex $devs $i]]
+    set lines [split $text \n]
+    foreach dev $devs line $lines {
+        if {$dev eq "" || [apply $parallel $dev] ne $group} continue
+        if {![regexp "\\s$q=(\[0-9.eE+-\]+)" $line -> v]} { error "[lindex $dev 1] has no $q=" }
+        set text [damage_device $text [lindex $dev 1] [list $q [format %.7g [expr {$v * $factor}]]]]
+    }
+    return $text
+}
+
+# 12. two nets exchanged on every device and instance line (the subcircuit's
+#     port line unchanged): the devices wired to A are wired to B, and back
+proc damage_swap_nets {text a b} {
+    set out {}; set n 0
+    foreach line [split $text \n] {
+        if {[regexp {^[XM]} $line]} {
+            set words {}
+            foreach w [regexp -all -inline {\S+|\s+} $line] {
+                if {$w eq $a} { set w $b; incr n } elseif {$w eq $b} { set w $a; incr n }
+                lappend words $w
+            }
+            set line [join $words ""]
+        }
+        lappend out $line
+    }
+    if {!$n} { error "no device on net $a or $b" }
+    join $out \n
+}
+
+# 13. two ports exchanged in CELL's .SUBCKT line (the body unchanged): an instance,
+#     which connects by position, wires each one's net to the other's devices
+proc damage_subckt_ports {text cell a b} {
+    if {![regexp -nocase -line -indices "^\\.subckt\\s+$cell\\s.*\$" $text at]} { error "no .SUBCKT $cell" }
+    set line [string range $text {*}$at]
+    set ports [lrange $line 2 end]
+    set i [lsearch -exact $ports $a]; set j [lsearch -exact $ports $b]
+    if {$i < 0 || $j < 0} { error "$cell has no ports $a and $b" }
+    string replace $text {*}$at [join [concat [lrange $line 0 1] [lreplace [lreplace $ports $i $i $b] $j $j $a]]]
 }

@@ -25,6 +25,13 @@ namespace eval ::gate {
     variable views {cell_rise {1e-5 1e-6} cell_fall {1e-5 1e-6} rise_transition {1e-5 1e-6}
         fall_transition {1e-5 1e-6} rise_power {1e-3 1e-5} fall_power {1e-3 1e-5} other {1e-5 1e-6}}
     variable figures {1e-6 1e-9}
+    # LVS: the kit's netgen setup (sky130A_setup.tcl) holds W and L of every MOS
+    # device to 1% (the CDL check's LVS too: the extraction's kit devices set it)
+    variable lvs_size 0.01
+    # the function band: a clocked bench's Q within 10% of VDD of its rail (the
+    # README); a block lab's outputs within 5% (labs/ccs4/README.md, labs/ccs16/README.md)
+    variable band_seq 0.10
+    variable band_slice 0.05
     # how far past (and inside) a limit each case sits
     variable step 0.015
 }

@@ -499,13 +499,39 @@ proc run_job {job} {
             }]
         }
         lvs-size {
-            return [test "LVS fails when a device size differs from the schematic" {
-                set d [::hv::build_dir test lvs]; file mkdir $d
-                set ref [::hv::build_dir cells hu_inv_1]
-                file copy -force $ref/hu_inv_1.spice $d/hu_inv_1.spice
-                ::hv::spit $d/schem.spice [string map {w=0.52 w=0.42} [::hv::slurp [file join $::root cells hu_inv_1 hu_inv_1.spice]]]
-                lassign [::hv::check_lvs $d hu_inv_1 $d/schem.spice] ok why
-                expect {!$ok && "device sizes differ" in $why} "LVS passed a wrong W: $why"
+            source [file join $::root tests damage.tcl]
+            return [test "LVS at the kit setup's size tolerance (1%): the issue's case c-lvs-tolerance (../shared/cases), row by row (W and L just past and inside, gates swapped); W and L of the first device of each model of its cell moved 1.5% past 1%, up and down, fail on sizes alone, 1.5% inside pass" {
+                set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
+                expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                set text [::hv::slurp $readme]
+                expect {[regexp {(hu_\w+) as built} $text -> cell] && [regexp {changed on one line, `(\S+) } $text -> device]} "$readme names no cell built and no device line"
+                set d [::hv::build_dir test lvs]
+                file delete -force $d; file mkdir $d
+                # the cell as built, extracted here as a check extracts it
+                file copy [::hv::ensure_ref $cell]/$cell.mag $d/$cell.mag
+                ::hv::check_ext $d $cell
+                set sch [::hv::slurp [file join $::root cells $cell $cell.spice]]
+                set lvs [list apply {{d cell text} {
+                    ::hv::spit $d/schem.spice $text
+                    lrange [::hv::check_lvs $d $cell $d/schem.spice] 0 1
+                }} $d $cell]
+                set n 0
+                # the case's rows: | copy | w, l (...) | verdict | or the nets of two pins exchanged
+                foreach {- row w l verdict reason} [regexp -all -inline -line {^\| (\w+) \| ([0-9.]+), ([0-9.]+) [^|]*\| (PASS|FAIL)(?:: ([^|]*?))? \|$} $text] {
+                    lassign [{*}$lvs [damage_device $sch $device [list w $w l $l]]] ok why
+                    ::gate::expect_verdict "case row $row: $device w=$w l=$l ([join $why {, }])" [expr {$verdict eq "PASS"}] $ok
+                    if {$reason eq "device sizes differ"} { expect {$why eq [list $reason]} "case row $row: '[join $why {, }]', the case says $reason" }
+                    incr n
+                }
+                foreach {- row a b verdict} [regexp -all -inline -line {^\| (\w+) \| [^|]*the nets of (\S+) and (\S+) exchanged in the body[^|]*\| (PASS|FAIL)[^|]*\|$} $text] {
+                    lassign [{*}$lvs [damage_swap_nets $sch $a $b]] ok why
+                    ::gate::expect_verdict "case row $row: nets $a and $b exchanged ([join $why {, }])" [expr {$verdict eq "PASS"}] $ok
+                    incr n
+                }
+                expect {$n >= 6} "the case's table gave $n rows"
+                puts "     $n rows of the case hold ($cell $device)"
+                set firsts [lvs_size_edges $sch $lvs]
+                puts "     $cell [join [lmap {dev m} $firsts {string cat $dev " ($m)"}] {, }]: W and L 1.5% past and inside 1%, up and down: [expr {[llength $firsts] * 4}] cases"
             }]
         }
         pin-off {
@@ -1056,7 +1082,8 @@ proc run_job {job} {
             set cell $lab
             source [file join $::root lib check cdl.tcl]
             if {$file eq "damage"} {
-                return [test "damage: $cell's CDL with one W changed is caught (regeneration differs, LVS: device sizes differ)" {
+                source [file join $::root tests damage.tcl]
+                return [test "damage: $cell's CDL with one W changed is caught (regeneration differs, LVS: device sizes differ); LVS against its CDL holds W and L to 1% (the first device of each model 1.5% past, up and down, fails on sizes alone, 1.5% inside passes)" {
                     set cdl [::hv::slurp [file join $::root cells $cell $cell.cdl]]
                     regsub -line {^(M\S+ .* nfet_01v8 m=1 w=)\S+} $cdl {\10.99} damaged
                     expect {$damaged ne $cdl} "the damage changed nothing"
@@ -1065,6 +1092,13 @@ proc run_job {job} {
                     set bad [join [::hv::check_cdl $cell $copy] \n]
                     expect {[string match "*differs from a regeneration*" $bad]} "the regeneration check passed it:\n$bad"
                     expect {[string match "*device sizes differ*" $bad]} "LVS passed it:\n$bad"
+                    # the CDL check's own setup (cdl_lvs_setup) at its size tolerance
+                    set d [::hv::build_dir test damage cdl $cell.edges]
+                    file mkdir $d
+                    set layout [::hv::cdl_extract $cell $d/ext]
+                    set lvs [list apply {{cell layout d text} { lrange [::hv::cdl_netgen $cell $layout $text $d] 0 1 }} $cell $layout $d]
+                    set firsts [lvs_size_edges $cdl $lvs]
+                    puts "     [join [lmap {dev m} $firsts {string cat $dev " ($m)"}] {, }]: W and L 1.5% past and inside 1%, up and down: [expr {[llength $firsts] * 4}] cases"
                 }]
             }
             set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins"}]
@@ -1084,6 +1118,30 @@ proc run_job {job} {
     }
     puts "FAIL unknown job $job"
     return 1
+}
+
+# LVS at its size tolerance: W, then L, of the first device of each model in the
+# netlist TEXT (and of the fingers netgen merges with it) moved 1.5% past the
+# stated 1%, up and down, must fail on sizes alone, 1.5% inside must pass. lvs: a
+# command taking a netlist text, giving {ok why}. Returns {device model ...}.
+proc lvs_size_edges {text lvs} {
+    set firsts {}
+    foreach dev [netlist_devices $text] {
+        if {$dev ne "" && [lindex $dev 6] ni $firsts} { lappend firsts [lindex $dev 1] [lindex $dev 6] }
+    }
+    foreach {device model} $firsts {
+        foreach q {w l} {
+            foreach sign {1 -1} {
+                foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                    set f [expr {1 + $sign * $::gate::lvs_size * $x}]
+                    lassign [{*}$lvs [damage_size $text $device $q $f]] ok why
+                    ::gate::expect_verdict "$device's $q x [format %.6f $f] against $::gate::lvs_size ([join $why {, }])" $want $ok
+                    if {!$want} { expect {$why eq [list "device sizes differ"]} "$device's $q x $f: '[join $why {, }]', not the sizes alone" }
+                }
+            }
+        }
+    }
+    return $firsts
 }
 
 # The grade lines of `hulvet check` (verdict, step, points; the grade), without
