@@ -421,21 +421,36 @@ proc ::gate::raise_hold {text delta} {
 # settled values at tt (one ngspice run each: nand2, a full-swing output, band 10%;
 # tg_mux, a TG output, 5%), one output wanting 1 and one wanting 0 moved 1.5% past
 # the band's edge FAIL, 1.5% inside it PASS.
+# The clocked benches' band (lib/check/seqsim.tcl seq_q_verdict: Q within 10% of
+# VDD of its rail at every sample) and the block labs' (lib/check/slice.tcl
+# slice_fn_verdict, 5%), on the settled values the reference's one run of make
+# test's phase 1 keeps with its figures (lab_measurement: every clocked lab at tt
+# and ss, every block's worst case): on each side, the value nearest the band's
+# edge moved 1.5% past it FAILs, 1.5% inside it PASSes.
+namespace eval ::gate { variable band_cell {nand2 0.10 tg_mux 0.05} }
+# the value of an output wanting w (1 or 0) x times the band's width from its rail
+proc ::gate::band_value {w vdd band x} {
+    expr {$w ? $vdd * (1 - $band * $x) : $vdd * $band * $x}
+}
+# how far v lies from the rail an output wanting w must reach, toward the band's edge
+proc ::gate::off_rail {w vdd v} { expr {$w ? $vdd - $v : $v} }
 proc gate_function {} {
-    test "the function check's band: a settled 1 and a settled 0 of nand2 and tg_mux's references moved 1.5% past their swing band fail, 1.5% inside pass" {
+    source [file join $::root lib hulvet reference.tcl]
+    test "the function check's band: a settled 1 and a settled 0 of nand2 and tg_mux's references moved 1.5% past their swing band fail, 1.5% inside pass; the clocked labs' Q band (10%, tt and ss) and the block labs' (5%, the worst case's settled outputs), on the values of phase 1's runs: the 1 and the 0 nearest the band's edge moved 1.5% past it fail, 1.5% inside pass" {
         set corner tt_025C_1v80
         set vdd [dict get $::T::corners $corner vdd]
-        foreach name {nand2 tg_mux} {
+        foreach {name sw} $::gate::band_cell {
             set lab [::hv::lab $name]
             set cell [dict get $lab cell]
             set b [dict get $lab bench]
-            set sw [dict get $b swing]
             set d [::hv::build_dir test gates function $name]
             file delete -force $d; file mkdir $d
             file copy [::hv::build_dir cells $cell ${cell}_pex.spice] $d/${cell}_pex.spice
             set truth [::hv::truth_table [file join [::hv::cells_dir] $cell $cell.v] $cell $d]
             set res [::hv::run_bench $d $cell $corner [list $d/${cell}_pex.spice] [list [::hv::sim_fragment $d/${cell}_pex.spice $cell $truth $vdd $b]]]
-            lassign [::hv::sim_verdict $res $truth $vdd $sw] ok bad
+            # the grader's call: the bench's swing
+            set grader_sw [dict get $b swing]
+            lassign [::hv::sim_verdict $res $truth $vdd $grader_sw] ok bad
             expect {$ok} "$name: the reference fails its function: $bad"
             lassign $truth ins outs rows
             foreach w {1 0} {
@@ -443,12 +458,71 @@ proc gate_function {} {
                 foreach {k want} $rows { foreach o $outs { if {$key eq "" && [dict get $want $o] eq $w} { set key [string tolower f_${o}_$k] } } }
                 expect {$key ne ""} "$name: no vector wants $w"
                 foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
-                    set v [expr {$w ? $vdd * (1 - $sw * $x) : $vdd * $sw * $x}]
-                    lassign [::hv::sim_verdict [dict replace $res $key $v] $truth $vdd $sw] ok bad
+                    set v [::gate::band_value $w $vdd $sw $x]
+                    lassign [::hv::sim_verdict [dict replace $res $key $v] $truth $vdd $grader_sw] ok bad
                     ::gate::expect_verdict "$name $key (wants $w, measured [format %.4f [dict get $res $key]] V) at $v V, band $sw of $vdd V ($bad)" $want $ok
                 }
             }
-            puts "     $name: band [expr {$sw * 100}]% of $vdd V; a 1 at [format %.4f [expr {$vdd * (1 - $sw * (1 + $::gate::step))}]] V and a 0 at [format %.4f [expr {$vdd * $sw * (1 + $::gate::step)}]] V fail, at [format %.4f [expr {$vdd * (1 - $sw * (1 - $::gate::step))}]] and [format %.4f [expr {$vdd * $sw * (1 - $::gate::step)}]] V pass"
+            puts "     $name: band [expr {$sw * 100}]% of $vdd V; a 1 at [format %.4f [::gate::band_value 1 $vdd $sw [expr {1 + $::gate::step}]]] V and a 0 at [format %.4f [::gate::band_value 0 $vdd $sw [expr {1 + $::gate::step}]]] V fail, at [format %.4f [::gate::band_value 1 $vdd $sw [expr {1 - $::gate::step}]]] and [format %.4f [::gate::band_value 0 $vdd $sw [expr {1 - $::gate::step}]]] V pass"
+        }
+        foreach name [::hv::lab_names] {
+            set lab [::hv::lab $name]
+            set cases {}
+            if {[::hv::lab_is_seq $lab] || [::hv::lab_is_pulse $lab]} {
+                set all [lindex [::hv::lab_measurement $lab] 1]
+                foreach corner [dict keys $::T::corners] {
+                    set vdd [dict get [::hv::corner $corner] vdd]
+                    set q [dict get $all $corner q_samples]
+                    set bad [::hv::seq_q_verdict $q $vdd]
+                    expect {![llength $bad]} "$name at $corner: the reference's Q is off its rail: $bad"
+                    foreach w {1 0} {
+                        # the sample wanting w nearest the band's edge (q_samples: time, volts, want)
+                        set at ""; set i 1
+                        foreach {t v want} $q {
+                            if {$want eq $w && $v ne "" && ($at eq "" || [::gate::off_rail $w $vdd $v] > [::gate::off_rail $w $vdd [lindex $q $at]])} { set at $i }
+                            incr i 3
+                        }
+                        expect {$at ne ""} "$name at $corner: no sample wants $w"
+                        foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                            set v [::gate::band_value $w $vdd $::gate::band_seq $x]
+                            set bad [::hv::seq_q_verdict [lreplace $q $at $at $v] $vdd]
+                            ::gate::expect_verdict "$name at $corner: Q wanting $w at [lindex $q [expr {$at - 1}]] ns ([lindex $q $at] V, the nearest the edge) at $v V, band $::gate::band_seq of $vdd V ([join $bad {; }])" $want [expr {![llength $bad]}]
+                        }
+                        lappend cases "$corner $w [format %.4f [lindex $q $at]] V"
+                    }
+                }
+            } elseif {[dict exists $lab block]} {
+                set fig [lindex [::hv::lab_measurement $lab] 1]
+                lassign [dict get $fig ends] seq ends
+                set vdd [dict get $fig vdd]
+                set cell [dict get $lab cell]
+                set d [::hv::build_dir test gates function $name]
+                file delete -force $d; file mkdir $d
+                set truth [::hv::slice_truth [file join [::hv::cells_dir] $cell $cell.v] $cell $d $seq]
+                lassign $truth ins outs rows
+                # the grader's call: the bench's swing
+                set grader_sw [dict get $lab bench swing]
+                lassign [::hv::slice_fn_verdict $ends $truth $seq $vdd $grader_sw] ok bad
+                expect {$ok} "$name: the reference's worst case is off its rails: $bad"
+                foreach w {1 0} {
+                    set key ""; set j 0
+                    foreach k $seq {
+                        foreach o $outs {
+                            set kj [string tolower f_${o}_$j]
+                            if {[dict get $rows $k $o] eq $w && ($key eq "" || [::gate::off_rail $w $vdd [dict get $ends $kj]] > [::gate::off_rail $w $vdd [dict get $ends $key]])} { set key $kj }
+                        }
+                        incr j
+                    }
+                    expect {$key ne ""} "$name: no output wants $w"
+                    foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                        set v [::gate::band_value $w $vdd $::gate::band_slice $x]
+                        lassign [::hv::slice_fn_verdict [dict replace $ends $key $v] $truth $seq $vdd $grader_sw] ok bad
+                        ::gate::expect_verdict "$name: $key wanting $w ([dict get $ends $key] V, the nearest the edge) at $v V, band $::gate::band_slice of $vdd V ([join $bad {; }])" $want $ok
+                    }
+                    lappend cases "$key $w [format %.4f [dict get $ends $key]] V"
+                }
+            } else continue
+            puts "     $name: nearest the edge [join $cases {, }]; each moved 1.5% past the band fails, 1.5% inside passes"
         }
     }
 }

@@ -298,6 +298,7 @@ proc run_job {job} {
         }
         block_one {
             set design $lab
+            source [file join $::root tests damage.tcl]
             return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics and with our merged CDL; OpenSTA tt/ss with routed parasitics, timing-clean; Yosys equivalence with the RTL; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
                 puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
@@ -328,6 +329,16 @@ proc run_job {job} {
                     ::hv::spit $d/dropped.v [string map [list $gone ""] [::hv::slurp $routed]]
                     set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $d/dropped.v]
                     expect {$::hv::rc == 1 && [string match "*not placed*hu_nand3_1*" $out]} "a routed block without hu_nand3_1 passed: $out"
+                    # the issue's case c-lvs-tolerance (../shared/cases): the merged CDL with
+                    # two ports of a cell's .SUBCKT line exchanged, its body unchanged
+                    set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
+                    expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                    expect {[regexp {(hu_\w+)'s\s+`\.SUBCKT`\s+line\s+names\s+`\S+ \S+`\s+where\s+it\s+named\s+`(\S+) (\S+)`} [::hv::slurp $readme] -> cell a b]} "$readme names no .SUBCKT line with two ports exchanged"
+                    set cdl [::hv::slurp [::hv::build_dir cdl $design.cdl]]
+                    set d [::hv::build_dir test cdl block_${design}_ports]; file mkdir $d
+                    lassign [::hv::cdl_netgen $design [::hv::build_dir block ${design}_ext.spice] [damage_subckt_ports $cdl $cell $a $b] $d] ok why report
+                    expect {!$ok && "pins do not match" in $why} "the routed $design against its CDL with $cell's ports $a and $b exchanged: [expr {$ok ? "PASS" : [join $why {, }]}] ($report)"
+                    puts "     $cell's .SUBCKT line with $a and $b exchanged: [join $why {, }]"
                 }
             }]
         }
@@ -504,7 +515,7 @@ proc run_job {job} {
                 set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
                 expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
                 set text [::hv::slurp $readme]
-                expect {[regexp {(hu_\w+) as built} $text -> cell] && [regexp {changed on one line, `(\S+) } $text -> device]} "$readme names no cell built and no device line"
+                expect {[regexp {(hu_\w+)\s+as\s+built} $text -> cell] && [regexp {changed\s+on\s+one\s+line,\s+`(\S+) } $text -> device]} "$readme names no cell built and no device line"
                 set d [::hv::build_dir test lvs]
                 file delete -force $d; file mkdir $d
                 # the cell as built, extracted here as a check extracts it

@@ -266,18 +266,13 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
     # --- verdicts
     if {$vfile eq ""} { set vfile [file join [cells_dir] $cell $cell.v] }
     set want [seq_model $vfile [lindex [file split $vfile] end-1] [seq_pins [lindex [file split $vfile] end-1]] $ev $samples $dir]
-    set bad {}
+    # Q at each sample, kept with the figures (make test's gates:function judges
+    # the reference's again at the band's edge)
+    set q_samples {}
     set k 0
-    foreach s $samples w $want {
-        set v [getdef $res fs_$k ""]
-        if {$v eq ""} { lappend bad "sample $k not measured" } elseif {$w in {0 1}} {
-            if {($w && $v < 0.9 * $vdd) || (!$w && $v > 0.1 * $vdd)} {
-                lappend bad [format "at %.2f ns Q = %.3f V, the model says %s" $s $v $w]
-            }
-        }
-        incr k
-    }
-    set fig [dict create ok [expr {![llength $bad]}] bad $bad wall_s [dict get $res _wall_s]]
+    foreach s $samples w $want { lappend q_samples $s [getdef $res fs_$k ""] $w; incr k }
+    set bad [seq_q_verdict $q_samples $vdd]
+    set fig [dict create ok [expr {![llength $bad]}] bad $bad q_samples $q_samples wall_s [dict get $res _wall_s]]
     if {$energy_here} {
         # h0, h1: D held 0, held 1 (0% activity is their mean); e50: 50%
         foreach n {h0 h1 e50} {
@@ -306,6 +301,23 @@ proc ::hv::seq_measure {dir cell corner opts {vfile ""} {pinmap ""} {pins ""}} {
         dict set fig fmin_mhz [expr {$held eq "" ? "" : 1e3 / $held}]
     }
     return $fig
+}
+
+# The function band: Q at each sample (q_samples: time ns, volts, the model's
+# 0/1/x) within 10% of VDD of the rail the model gives (x is not judged). The
+# lines of the samples off their rail.
+proc ::hv::seq_q_verdict {q_samples vdd} {
+    set bad {}
+    set k 0
+    foreach {s v w} $q_samples {
+        if {$v eq ""} { lappend bad "sample $k not measured" } elseif {$w in {0 1}} {
+            if {($w && $v < 0.9 * $vdd) || (!$w && $v > 0.1 * $vdd)} {
+                lappend bad [format "at %.2f ns Q = %.3f V, the model says %s" $s $v $w]
+            }
+        }
+        incr k
+    }
+    return $bad
 }
 
 # the first measured cycle (0-based) whose edge changes the stored value to v (the

@@ -404,8 +404,8 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
     foreach o $wouts {
         lappend meas ".meas tran w_${o}_r WHEN v(s_$o)=$m CROSS=LAST FROM=${t1}n TO=${t2}n" \
                      ".meas tran w_${o}_f WHEN v(s_$o)=$m CROSS=LAST FROM=${t2}n TO=${t3}n" \
-                     ".meas tran w_${o}_v1 FIND v(s_$o) AT=[expr {$t2 - 0.01}]n" \
-                     ".meas tran w_${o}_v2 FIND v(s_$o) AT=[expr {$t3 - 0.01}]n"
+                     ".meas tran f_${o}_0 FIND v(s_$o) AT=[expr {$t2 - 0.01}]n" \
+                     ".meas tran f_${o}_1 FIND v(s_$o) AT=[expr {$t3 - 0.01}]n"
     }
     lappend meas ".meas tran w_in_r WHEN v(s_B0)=$m RISE=1" ".meas tran w_in_f WHEN v(s_B0)=$m FALL=1"
     set frag [dict create netlist [slice_dut $netlist $cell $truth $seq $vdd $b $h] meas $meas stop $t3 tmax [dict get $b worst_tmax_ns]]
@@ -416,17 +416,12 @@ proc ::hv::slice_worst {netlist cell vfile corner} {
     set tin_r [dict get $res w_in_r]; set tin_f [dict get $res w_in_f]
     set fig [dict create corner $corner vdd $vdd T_ns $T wall_s [dict get $res _wall_s] \
         load_ff [dict get $b load_ff] slew_ns [dict get $b slew_ns]]
-    # settled values: the worst case's and the reverse's outputs (swing band)
-    set sw [dict get $b swing]; set ok 1
-    foreach o $wouts {
-        foreach {key kk} [list w_${o}_v1 $k1 w_${o}_v2 $k0] {
-            set want [dict get $rows $kk $o]; set key [string tolower $key]
-            if {![dict exists $res $key]} { set ok 0; continue }
-            set v [dict get $res $key]
-            if {!($want ? $v >= (1 - $sw) * $vdd : $v <= $sw * $vdd)} { set ok 0 }
-        }
-    }
-    dict set fig settled $ok
+    # settled values: the worst case's and the reverse's outputs at the end of
+    # each half, judged by the function check's band (kept with the figures: make
+    # test's gates:function judges the reference's again at the band's edge)
+    set ends [dict filter $res key f_*]
+    dict set fig settled [lindex [slice_fn_verdict $ends $truth [list $k1 $k0] $vdd [dict get $b swing]] 0]
+    dict set fig ends [list [list $k1 $k0] $ends]
     # per output: tPLH, tPHL in ps
     set best_sum ""; set best_tp -1
     foreach o $wouts {

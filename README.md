@@ -13,7 +13,9 @@ A student's round: `bin/hulvet start inv` (prints the pin plan and the devices L
 
 `make setup` downloads nothing: it checks that the tools (Magic, netgen, ngspice, KLayout, Icarus
 iverilog and vvp, Tcl, OpenROAD, OpenSTA `sta`, Yosys) and the kit are where the machine keeps them
-(`PDK_ROOT` must point at the folder holding `sky130A`) and prints each one's version. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
+(`PDK_ROOT` must point at the folder holding `sky130A`) and prints each one's version; with a
+wrong kit root, `make setup`, `make ref`, `make test`, `make handout` and `hulvet` say so in one
+line naming `PDK_ROOT` (make test's `errors` job runs them with `PDK_ROOT=nokit`). Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
 Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
 one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
@@ -149,8 +151,10 @@ does not show the limit is where it is stated. Each gate is one proc where the m
 meets its limit, the one the grader calls: `::hv::within_budgets` (with `lab_budgets`: a cell
 lab's tpd and energy per transition, a clocked cell's and the pulse pair's energy per cycle at
 0% and 50%, a block's worst-case delay and energy), `::hv::hold_verdict`, `::hv::margin_verdict`,
-`sim_verdict` (lib/check/sim.tcl), `compare_views` and `lib_difference` (lib/check/views.tcl), `figures_difference`
-(lib/hulvet/reference.tcl), `measured_max_cap` (lib/check/lib.tcl). The jobs take the
+`sim_verdict` (lib/check/sim.tcl), `seq_q_verdict` (lib/check/seqsim.tcl), `slice_fn_verdict`
+(lib/check/slice.tcl), `compare_views` and `lib_difference` (lib/check/views.tcl), `figures_difference`
+(lib/hulvet/reference.tcl), `measured_max_cap` (lib/check/lib.tcl), and for LVS's size tolerance
+`check_lvs` (lib/check/lvs.tcl) and `cdl_netgen` (lib/check/cdl.tcl). The jobs take the
 reference's own measured figures (the keyed runs of make test's phase 1, or the committed
 tables) and move the limit so that the figure sits 1.5% past it, which must FAIL, and 1.5%
 inside it, which must PASS, on every side of every gate; the limits are the stated ones, written
@@ -165,7 +169,27 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
 - `gates:function`: the function check's band (`sim_verdict`: every output within the bench's
   `swing` of its rail at the end of every vector), on the settled values of one ngspice run of
   nand2's reference (band 10%) and tg_mux's (a TG output, 5%): a 1 and a 0 moved 1.5% past the
-  band's edge fail, 1.5% inside pass. The band is each lab's own number (bench.tcl), read from it.
+  band's edge fail, 1.5% inside pass. The clocked labs' band (`seq_q_verdict`: Q within 10% of
+  VDD of its rail at every sample; tspc_dff, tspc_dffr, mstg_dff and the pulse pair, at tt and
+  ss) and the block labs' (`slice_fn_verdict`, 5%; ccs4 and ccs16: every output at the end of
+  both halves of the worst case, which the worst case is judged by) likewise, on the settled
+  values the reference's one run of phase 1 keeps with its figures (`q_samples` and `ends` in
+  `seq_figures.txt`, `pulse_figures.txt`, `worst_tt.txt` and the committed reference.tcl): on
+  each side, the 1 and the 0 nearest the band's edge. The bands are the stated ones (10%, 5%,
+  nand2 10%, tg_mux 5%); the grader's own call is made, with the bench's swing where it takes one.
+- `lvs-size` (LVS at the kit setup's size tolerance, 1% on W and L, sky130A_setup.tcl): the
+  rows of the issue's case `../shared/cases/c-lvs-tolerance` read at run time (hu_nand2_1's XNA
+  at W +1.5% and -1.5%, L +1.67%: fail on sizes alone; W +0.5%, L +0.47%: pass; the nets of A and
+  B exchanged in the body: fail), then W and L of the first device of each model of the case's
+  cell 1.5% past 1%, up and down (fail on sizes alone), and 1.5% inside (pass), each with the
+  devices netgen merges with it in parallel (the setup adds their W: one finger of four moved
+  alone would move the merged device a quarter as far); `tests/damage.tcl` `damage_size`,
+  through `check_lvs`. The CDL damage job (`cdl:hu_mux2_tg_1:damage`) does the same through the
+  CDL check's LVS (`cdl_netgen`; its setup's own `tolerance` line does not set it: netgen takes
+  the extraction's kit devices' 1%, and raising that line to 20% changes no verdict). The block
+  job's allcells LVS against the merged CDL with hu_nand2_1's `.SUBCKT` line naming `B A` for
+  `A B` (the body unchanged; the case's README names cell and ports) fails with pins that do
+  not match, the unchanged CDL passes.
 - `gates:handout`, the whole path once: a hand-out of nand2 whose `reference.tcl` is moved, and
   `hulvet check nand2` of the reference answer there: energy 1.5% past its budget, then tpd, fails
   the energy and delay step alone (80/100); both 1.5% inside, 100/100.
@@ -195,11 +219,10 @@ load 4-8 on 8 cores): gates:budgets 1.7, gates:function 0.9, gates:views 2.6, ga
 gates:reference 0.1, gates:handout 23.7 (three checks of nand2), gates:signoff 1.4 (inside the
 block job).
 
-Not shown at their edge: the function band of the clocked benches (Q within 10% of a rail,
-inside lib/check/seqsim.tcl's `seq_measure`) and of the block labs (`slice_fn_verdict`, 5%):
-their settled values come only from a whole run of the bench (a flop's about 30 CPU s, ccs4's
-130 per corner), which make test cannot afford once more per case; the chain job's 10% between
-OpenSTA and ngspice (a library check, not a grade) has no case at its edge either.
+Not shown at its edge: the chain job's 10% between OpenSTA and ngspice (a library check, not a
+grade). The block labs' function runs themselves (all 512 vectors of ccs4 at tt, the carry
+ripples at ss) are not re-judged: phase 1 runs only the reference's worst case, whose settled
+outputs `slice_fn_verdict` judges by the same band.
 
 A student's own answer is measured by a full run (ccs4: about 300 CPU s); moving the answer
 instead of the limit would cost one such run per case, so the cases meet the limit at the
@@ -564,7 +587,7 @@ so there its CLK slews stop at 0.3245 ns (its max_transition there).
 - `labs/LAB/`: `lab.tcl` (what the lab is: title, graded arc, neighbours; never a fact of the cell), `bench.tcl` (load, slew, budgets); a block lab also `pins.txt` (pin plan).
 - Clocked cells: a record with `kind seq` and `clock CLK` (and `reset RESET_B` for a clear) is characterized by `lib/check/seqlib.tcl` (`ff` group, CLK->Q tables, setup/hold by bisection inside one ngspice session, min_pulse_width, CLK internal power) and benched by `lib/check/seqsim.tcl`; `lib/hulvet/views.tcl`, `hulvet check/compare/ref` dispatch on the kind (`lib/hulvet/grade_seq.tcl`).
 - `lib/check/`: one check per file, each runnable alone with `tclsh lib/check/X.tcl ...`: `drc` (Magic), `kdrc` (kit KLayout deck, then `lib/klayout/hvtp.drc`), `ext` (extraction), `lvs` (netgen), `truth` (Verilog in Icarus), `sim` (function), `energy` (delay, energy, input cap), `pins` (pin grid, and the router's via on every pin), `tapdc` (DC test of cells without logic), `lib` (Liberty characterization), `views` (committed vs regenerated), `specify` (the specify blocks against the Liberty, independently), `seqcheck` (a clocked cell's Liberty against an independent sweep), `lefpins` (LEF against layout and, given one, the pin plan), `sta` (OpenSTA reads the Liberty).
-- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a pin's label or LEF port shrunk to a sliver, a Liberty delay halved, a specify line swapped or scaled, a Liberty table scaled or two of them swapped), each of which must be caught.
+- `tests/cases/LAB/`: broken answers and, in its README table, the checks each must fail; `tests/run.tcl` is `make test`, `tests/jobs.tcl` its jobs, `tests/damage.tcl` the scripted damage of copies (spacing cut, a contact removed, inputs swapped, an inner via cut, a LEF pin moved, a pin's label or LEF port shrunk to a sliver, a Liberty delay halved, a specify line swapped or scaled, a Liberty table scaled or two of them swapped, a netlist device's W or L set or scaled with its parallel fingers, two nets exchanged in a netlist's body, two ports exchanged in a `.SUBCKT` line), each of which must be caught.
 - Everything built goes to `build/` (git-ignored); student work to `work/`.
 
 ## The template (tech/template.tcl)
