@@ -1103,7 +1103,8 @@ proc run_job {job} {
                     set bad [join [::hv::check_cdl $cell $copy] \n]
                     expect {[string match "*differs from a regeneration*" $bad]} "the regeneration check passed it:\n$bad"
                     expect {[string match "*device sizes differ*" $bad]} "LVS passed it:\n$bad"
-                    # the CDL check's own setup (cdl_lvs_setup) at its size tolerance
+                    # the CDL check's LVS at the size tolerance (1%: the extraction's kit
+                    # devices set it, the CDL setup's own tolerance line does not)
                     set d [::hv::build_dir test damage cdl $cell.edges]
                     file mkdir $d
                     set layout [::hv::cdl_extract $cell $d/ext]

@@ -186,7 +186,7 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
   alone would move the merged device a quarter as far); `tests/damage.tcl` `damage_size`,
   through `check_lvs`. The CDL damage job (`cdl:hu_mux2_tg_1:damage`) does the same through the
   CDL check's LVS (`cdl_netgen`; its setup's own `tolerance` line does not set it: netgen takes
-  the extraction's kit devices' 1%, and raising that line to 20% changes no verdict). The block
+  the extraction's kit devices' 1%: that line at 20% or at 0.5% changes no verdict). The block
   job's allcells LVS against the merged CDL with hu_nand2_1's `.SUBCKT` line naming `B A` for
   `A B` (the body unchanged; the case's README names cell and ports) fails with pins that do
   not match, the unchanged CDL passes.
