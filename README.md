@@ -217,7 +217,11 @@ margin ratio of 1.0 or a compare that reads another figure fails make test:
 What they cost (CPU s, user + sys with the tools, `tclsh tests/run.tcl --job NAME` after phase 1,
 load 4-8 on 8 cores): gates:budgets 1.7, gates:function 0.9, gates:views 2.6, gates:maxcap 0.1,
 gates:reference 0.1, gates:handout 23.7 (three checks of nand2), gates:signoff 1.4 (inside the
-block job).
+block job). Measured at a575d57, load 1-5: gates:function 1.6-2.0 (1.1-1.2 before the clocked
+and block bands), lvs-size 1.4 (0.04 before; one extraction of hu_nand2_1, 38 netgen runs of
+about 20 ms), cdl:hu_mux2_tg_1:damage 1.6-1.7 (0.6 before), errors 1.9 (1.3-1.5 before; 12-13 s
+wall, the heartbeat's 11 s sleep), the allcells LVS with two ports swapped 0.3 (inside the block
+job); the clocked and block references' runs of phase 1 keep their settled values at no cost.
 
 Not shown at its edge: the chain job's 10% between OpenSTA and ngspice (a library check, not a
 grade). The block labs' function runs themselves (all 512 vectors of ccs4 at tt, the carry
