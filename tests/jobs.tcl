@@ -2,9 +2,11 @@
 
 proc hulvet {args} { hulvet_in $::root {*}$args }
 # hulvet of another tree (a hand-out): {exit code, output}
-proc hulvet_in {root args} {
+proc hulvet_in {root args} { command tclsh [file join $root bin hulvet] {*}$args }
+# a command's {exit code, output}
+proc command {args} {
     set rc 0
-    if {[catch {exec tclsh [file join $root bin hulvet] {*}$args </dev/null 2>@1} out opts]} {
+    if {[catch {exec {*}$args </dev/null 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $rc]} { set rc 1 }
         regsub {\n?child process exited abnormally$} $out {} out
@@ -368,6 +370,7 @@ proc run_job {job} {
         }
         block_one {
             set design $lab
+            source [file join $::root tests damage.tcl]
             return [test "block $design: placed and routed by OpenROAD on our platform, 0 routing violations; merged GDS: Magic DRC 0, kit KLayout deck 0, LVS against the gate netlist with our schematics and with our merged CDL; OpenSTA tt/ss with routed parasitics, timing-clean; Yosys equivalence with the RTL; Icarus on the routed netlist" {
                 set out [::hv::run make -s -f [file join $::root block Makefile] -C $::root all DESIGN=$design]
                 puts [join [lmap l [split $out \n] {expr {[string match HV_* $l] ? "     $l" : [continue]}}] \n]
@@ -412,6 +415,16 @@ proc run_job {job} {
                         expect {!$ok && "device sizes differ" in $why} "$c's nfet L x 1.015 in the block's CDL: the block's LVS gave [expr {$ok ? "PASS" : [join $why {, }]}]"
                         puts "     $c's nfet L x 1.015 in the block's CDL: the block's LVS fails ([join $why {, }])"
                     }
+                    # the issue's case c-lvs-tolerance (../shared/cases): the merged CDL with
+                    # two ports of a cell's .SUBCKT line exchanged, its body unchanged
+                    set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
+                    expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                    expect {[regexp {(hu_\w+)'s\s+`\.SUBCKT`\s+line\s+names\s+`\S+ \S+`\s+where\s+it\s+named\s+`(\S+) (\S+)`} [::hv::slurp $readme] -> cell a b]} "$readme names no .SUBCKT line with two ports exchanged"
+                    set cdl [::hv::slurp [::hv::build_dir cdl $design.cdl]]
+                    set d [::hv::build_dir test cdl block_${design}_ports]; file mkdir $d
+                    lassign [::hv::cdl_netgen $design [::hv::build_dir block ${design}_ext.spice] [damage_subckt_ports $cdl $cell $a $b] $d] ok why report
+                    expect {!$ok && "pins do not match" in $why} "the routed $design against its CDL with $cell's ports $a and $b exchanged: [expr {$ok ? "PASS" : [join $why {, }]}] ($report)"
+                    puts "     $cell's .SUBCKT line with $a and $b exchanged: [join $why {, }]"
                 }
             }]
         }
@@ -583,13 +596,39 @@ proc run_job {job} {
             }]
         }
         lvs-size {
-            return [test "LVS fails when a device size differs from the schematic" {
-                set d [::hv::build_dir test lvs]; file mkdir $d
-                set ref [::hv::build_dir cells hu_inv_1]
-                file copy -force $ref/hu_inv_1.spice $d/hu_inv_1.spice
-                ::hv::spit $d/schem.spice [string map {w=0.52 w=0.42} [::hv::slurp [file join $::root cells hu_inv_1 hu_inv_1.spice]]]
-                lassign [::hv::check_lvs $d hu_inv_1 $d/schem.spice] ok why
-                expect {!$ok && "device sizes differ" in $why} "LVS passed a wrong W: $why"
+            source [file join $::root tests damage.tcl]
+            return [test "LVS at the kit setup's size tolerance (1%): the issue's case c-lvs-tolerance (../shared/cases), row by row (W and L just past and inside, gates swapped); W and L of the first device of each model of its cell moved 1.5% past 1%, up and down, fail on sizes alone, 1.5% inside pass" {
+                set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
+                expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
+                set text [::hv::slurp $readme]
+                expect {[regexp {(hu_\w+)\s+as\s+built} $text -> cell] && [regexp {changed\s+on\s+one\s+line,\s+`(\S+) } $text -> device]} "$readme names no cell built and no device line"
+                set d [::hv::build_dir test lvs]
+                file delete -force $d; file mkdir $d
+                # the cell as built, extracted here as a check extracts it
+                file copy [::hv::ensure_ref $cell]/$cell.mag $d/$cell.mag
+                ::hv::check_ext $d $cell
+                set sch [::hv::slurp [file join $::root cells $cell $cell.spice]]
+                set lvs [list apply {{d cell text} {
+                    ::hv::spit $d/schem.spice $text
+                    lrange [::hv::check_lvs $d $cell $d/schem.spice] 0 1
+                }} $d $cell]
+                set n 0
+                # the case's rows: | copy | w, l (...) | verdict | or the nets of two pins exchanged
+                foreach {- row w l verdict reason} [regexp -all -inline -line {^\| (\w+) \| ([0-9.]+), ([0-9.]+) [^|]*\| (PASS|FAIL)(?:: ([^|]*?))? \|$} $text] {
+                    lassign [{*}$lvs [damage_device $sch $device [list w $w l $l]]] ok why
+                    ::gate::expect_verdict "case row $row: $device w=$w l=$l ([join $why {, }])" [expr {$verdict eq "PASS"}] $ok
+                    if {$reason eq "device sizes differ"} { expect {$why eq [list $reason]} "case row $row: '[join $why {, }]', the case says $reason" }
+                    incr n
+                }
+                foreach {- row a b verdict} [regexp -all -inline -line {^\| (\w+) \| [^|]*the nets of (\S+) and (\S+) exchanged in the body[^|]*\| (PASS|FAIL)[^|]*\|$} $text] {
+                    lassign [{*}$lvs [damage_swap_nets $sch $a $b]] ok why
+                    ::gate::expect_verdict "case row $row: nets $a and $b exchanged ([join $why {, }])" [expr {$verdict eq "PASS"}] $ok
+                    incr n
+                }
+                expect {$n >= 6} "the case's table gave $n rows"
+                puts "     $n rows of the case hold ($cell $device)"
+                set firsts [lvs_size_edges $sch $lvs]
+                puts "     $cell [join [lmap {dev m} $firsts {string cat $dev " ($m)"}] {, }]: W and L 1.5% past and inside 1%, up and down: [expr {[llength $firsts] * 4}] cases"
             }]
         }
         pin-off {
@@ -1115,7 +1154,7 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat: one line each, no traceback" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat, a wrong kit root (PDK_ROOT=nokit: make setup, make ref, hulvet check): one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
@@ -1146,7 +1185,7 @@ proc run_job {job} {
                 }
                 # through a symlink, as on PATH
                 set link [::hv::build_dir test hulvet-link]
-                file delete $link; file link -symbolic $link [file join $::root bin hulvet]
+                file mkdir [file dirname $link]; file delete $link; file link -symbolic $link [file join $::root bin hulvet]
                 set out [::hv::run tclsh $link list]
                 expect {!$::hv::rc && [regexp -line {^inv } $out]} "hulvet through a symlink: $out"
                 # --force keeps the old work as a dated copy
@@ -1162,6 +1201,16 @@ proc run_job {job} {
                 ::hv::spit $f "source [list [file join $::root lib hulvet base.tcl]]\nset ::hv::heartbeat 1\nputs \"out=\[::hv::run sh -c {sleep 11; echo done; exit 3}\] rc=\$::hv::rc\""
                 set out [::hv::run tclsh $f]
                 expect {[string match "*sh still running (10 s)*out=done rc=3*" $out]} "no heartbeat: $out"
+                # a wrong kit root: one line naming PDK_ROOT, exit 2 (make's for a failed recipe)
+                set kit $::env(PDK_ROOT)
+                set ::env(PDK_ROOT) nokit
+                foreach cmd [list [list make -s -C $::root setup] [list make -s -C $::root ref LAB=inv] \
+                        [list tclsh [file join $::root bin hulvet] check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]] {
+                    lassign [command {*}$cmd] rc out
+                    set named [lsearch -all -inline [split $out \n] *PDK_ROOT*]
+                    expect {$rc == 2 && [llength $named] == 1 && ![regexp {while executing|invoked from within} $out]} "PDK_ROOT=nokit $cmd: exit $rc:\n$out"
+                }
+                set ::env(PDK_ROOT) $kit
             }]
         }
         views {
@@ -1227,7 +1276,7 @@ proc run_job {job} {
             set cell $lab
             source [file join $::root lib check cdl.tcl]
             if {$file eq "damage"} {
-                return [test "damage: $cell's CDL with the nfet's L or the pfet's W 1.5% off (just past netgen's 1%) or the nfet's gate on VGND is caught (regeneration differs, LVS fails); the cell checked as one without a schematic has its devices named" {
+                return [test "damage: $cell's CDL with the nfet's L or the pfet's W 1.5% off (just past netgen's 1%) or the nfet's gate on VGND is caught (regeneration differs, LVS fails); the cell checked as one without a schematic has its devices named; LVS against its CDL holds W and L to 1% (the first device of each model 1.5% past, up and down, fails on sizes alone, 1.5% inside passes)" {
                     source [file join $::root tests damage.tcl]
                     set cdl [::hv::slurp [file join $::root cells $cell $cell.cdl]]
                     foreach {tag model key arg want} {
@@ -1248,6 +1297,14 @@ proc run_job {job} {
                     file mkdir $dir
                     set bad [::hv::cdl_device_free $cell $dir]
                     expect {[string match "*holds * devices but it has no schematic*" $bad]} "$cell checked as a cell without a schematic passed: $bad"
+                    # the CDL check's LVS at the size tolerance (1%: the extraction's kit
+                    # devices set it, the CDL setup's own tolerance line does not)
+                    set d [::hv::build_dir test damage cdl $cell.edges]
+                    file mkdir $d
+                    set layout [::hv::cdl_extract $cell $d/ext]
+                    set lvs [list apply {{cell layout d text} { lrange [::hv::cdl_netgen $cell $layout $text $d] 0 1 }} $cell $layout $d]
+                    set firsts [lvs_size_edges $cdl $lvs]
+                    puts "     [join [lmap {dev m} $firsts {string cat $dev " ($m)"}] {, }]: W and L 1.5% past and inside 1%, up and down: [expr {[llength $firsts] * 4}] cases"
                 }]
             }
             set lvs [expr {[file exists [file join $::root cells $cell $cell.spice]] ? "netgen LVS of the extraction against it" : "no device, the LEF's pins, and no device in the extraction"}]
@@ -1267,6 +1324,30 @@ proc run_job {job} {
     }
     puts "FAIL unknown job $job"
     return 1
+}
+
+# LVS at its size tolerance: W, then L, of the first device of each model in the
+# netlist TEXT (and of the fingers netgen merges with it) moved 1.5% past the
+# stated 1%, up and down, must fail on sizes alone, 1.5% inside must pass. lvs: a
+# command taking a netlist text, giving {ok why}. Returns {device model ...}.
+proc lvs_size_edges {text lvs} {
+    set firsts {}
+    foreach dev [netlist_devices $text] {
+        if {$dev ne "" && [lindex $dev 6] ni $firsts} { lappend firsts [lindex $dev 1] [lindex $dev 6] }
+    }
+    foreach {device model} $firsts {
+        foreach q {w l} {
+            foreach sign {1 -1} {
+                foreach {x want} [list [expr {1 + $::gate::step}] 0 [expr {1 - $::gate::step}] 1] {
+                    set f [expr {1 + $sign * $::gate::lvs_size * $x}]
+                    lassign [{*}$lvs [damage_size $text $device $q $f]] ok why
+                    ::gate::expect_verdict "$device's $q x [format %.6f $f] against $::gate::lvs_size ([join $why {, }])" $want $ok
+                    if {!$want} { expect {$why eq [list "device sizes differ"]} "$device's $q x $f: '[join $why {, }]', not the sizes alone" }
+                }
+            }
+        }
+    }
+    return $firsts
 }
 
 # The grade lines of `hulvet check` (verdict, step, points; the grade), without
