@@ -22,14 +22,30 @@ one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wa
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
 `.spiceinit` the benches write): ngspice otherwise starts two OpenMP threads that spin against
 the other jobs, which made parallel characterization up to 17 times slower.
-Measured, `bash .ci/run` on a clean clone at efd2fd2 (43 labs, the issue 19-23 checks
-included): on 2 cores (`taskset -c 0,1`; for part of the run the other six cores
-characterized the extra corners): 52.1 minutes (3128 s), 590 passed, 0 failed (phase 0 21 s,
-phase 1 16.3 min, phase 2 35.5 min; 6201 CPU s); on 8 cores: 16.0 minutes (959 s), 590
-passed, 6950 CPU s (CPU seconds grow with the load beside them: the 8473 CPU s measured at
-c10ea0e on a loaded machine had put the 2-core run at 70 minutes or more). Earlier: 51.0
-minutes on 2 cores at 6a58571 (468 checks); 39.4 minutes at 926852e (154 checks); issue 15
-measured 64.7 minutes at 3f05ae5, before the changes below.
+**Not met: make test does not end within 60 minutes on 2 cores** (the request; UNMET.md,
+issues 15 and 27). Measured at 89c59fa (630 checks, issues 26-29 included), each on a clean
+clone with `../shared` beside it: `CI=true taskset -c 0,1 bash .ci/run` took **87.5 minutes**
+(5251 s; phase 0 27 s, phase 1 20.7 min, phase 2 66.4 min), 630 passed, 0 failed, 10340 CPU s;
+for its first 26 minutes a second clone ran `taskset -c 2-7 bash .ci/run` beside it: 25.2
+minutes (1511 s), 630 passed, 8870 CPU s. The CPU a run needs is not a constant of the tree:
+it moves with the machine, hour to hour. On this 8-core machine `taskset -c 7 bin/hulvet check
+nand2 --file build/cells/hu_nand2_1/hu_nand2_1.mag` took 6.3 CPU s at 08:52 and 9.4 to 10.0
+CPU s at 09:30 the same morning (its KLayout step 3.5 and 5.0-5.9 s), and 13.3 CPU s on the
+machine issue 27 ran on; the same phase 1 took 16.3 minutes on 2 cores at efd2fd2, 20.7 here
+and 40.2 there. The 52.1 minutes (6201 CPU s) measured at efd2fd2 came from a quick hour and
+left 13% of room; it does not reproduce. Two cores give at most 7200 CPU s in 60 minutes, and
+make test has needed 6200 to 10300 of this machine (twice that on issue 27's), so 60 minutes
+on 2 cores holds only on a machine and an hour at least as quick as the quickest measured
+here. 6 or more cores end within 60 minutes on every run measured (25.2 minutes above, 16.0
+at efd2fd2 on 8; issue 27's machine: 47.6 minutes on 6 cores beside other work). Where the
+CPU goes (the 2-core run's table): broken answers graded in full (`case`, 121 jobs) 3357 s,
+the references and their Liberty at tt and ss (`ref`) 2469, each lab's skeleton and reference
+graded (`flow`) 1681, scripted damages 817; the ccs4 lab's four full checks (512 vectors at tt,
+356 at ss on the R+C slice) 1323 of them, and each of make test's some 280 KLayout runs (their reports in
+build/) spends 2.3-3.5 s starting before the deck runs. No cut of that size was made: it would need fewer or cheaper
+simulations per check, which changes what is graded or characterized.
+Earlier: 51.0 minutes on 2 cores at 6a58571 (468 checks); 39.4 minutes at 926852e (154
+checks); issue 15 measured 64.7 minutes at 3f05ae5, before the changes below.
 `make test` and `hulvet check` end with a table of time
 per step (wall and CPU seconds, the tools included; make test per kind of job, with its longest).
 
@@ -91,7 +107,7 @@ wall times are higher than CPU times):
 
 | one core, CPU s (wall s) | before (3f05ae5) | now |
 |---|---|---|
-| `hulvet check nand2` (the reference) | 44.9 (45.5) | 7.7 (8.1) |
+| `hulvet check nand2` (the reference) | 44.9 (45.5) | 7.7 (8.1); 6.3 to 10.0 on 2026-12-17 (the machine's own speed, above), 13.3 on issue 27's machine |
 | `hulvet check fa_tg` (the reference) | 419.6 (471) | 22.6 (23.2), the reference's figures (5.1) included |
 | `make ref LAB=inv` from nothing | 63-75 s (issue 15) | 4.9 (6.2); 0.4 s when current |
 | `make ref LAB=fa_tg` from nothing | 12.5 min (issue 15) | 134.7 (223, loaded) |
@@ -484,7 +500,7 @@ Measured (`tclsh tests/run.tcl --job NAME`, three jobs at once, the machine at l
 8 cores, three runs; CPU = user + sys with ngspice): the 37 `libentries:` jobs 102-131 CPU s
 in all, 41-55 s of wall time (hu_fa_tg_1 17-25 s, hu_xor3_tg_1 and hu_hs_xor3_tg_1 7-14 s
 each, the inverters, buffers and tie 0.3-1.4 s each), `lib-entries-case` 5.4-7.4 s: about
-2% of the 6201 CPU s make test took at efd2fd2, some 55-70 s of wall time on 2 cores.
+1% of the 8870-10340 CPU s make test took at 89c59fa; in that 2-core run the 37 jobs took 80 CPU s.
 
 ## Datasheets
 
@@ -652,7 +668,7 @@ library current, each design's `sta-corners` re-checking the 129 cached cell-cor
 7.5 s wall, 11.4 CPU s; `make corners` with only hu_pgen_1 to redo, 37.5 s wall, 50 CPU s. Routing the two designs first (`all`): ccs8 201 CPU s
 (1667 s wall, shared), radd8 192 CPU s (1987 s wall).
 
-make test's share (its budget is 2 cores for 60 minutes, and it is close to it): the whole
+make test's share (its budget is 2 cores for 60 minutes, and it is over it: above): the whole
 `make corners` (about 45 CPU minutes) and the five-corner STA of ccs8 (which needs its 13
 cells at three corners, 496 CPU s) stay out of it, in `make corners` and `make report`.
 make test runs two cheap jobs that can fail:
