@@ -44,7 +44,7 @@ views-%:
 	@tclsh lib/hulvet/views.tcl $*
 
 check-views: $(CELLS:%=check-views-%)
-check-views-%:
+check-views-%: tech
 	@tclsh lib/check/views.tcl $*
 
 # Liberty of every cell that has one at the extra corners of tech/corners.tcl, the clocked
@@ -71,7 +71,7 @@ corner-prep-%:
 cdl:
 	@tclsh lib/hulvet/cdl.tcl
 
-report:
+report: tech
 	@tclsh lib/hulvet/template_report.tcl
 	@tclsh lib/hulvet/speed_report.tcl
 	@tclsh lib/hulvet/report.tcl
@@ -87,12 +87,12 @@ report:
 
 # reports/speed.md: every speed cell (hu_hs_*) beside its hvt twin at tt and ss
 .PHONY: speed
-speed:
+speed: tech
 	@tclsh lib/hulvet/speed_report.tcl
 
 # reports/sequentials.md: every clocked cell beside its kit twin on the same benches
 .PHONY: sequentials
-sequentials:
+sequentials: tech
 	@tclsh lib/hulvet/seq_report.tcl
 
 clean:

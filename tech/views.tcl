@@ -4,7 +4,7 @@
 #                  by ours and each routing layer's PITCH/OFFSET from the template
 #   tracks.tcl     OpenROAD make_tracks for every routing layer
 source [file join [file dirname [file normalize [info script]]] .. lib hulvet base.tcl]
-# make ref, test and handout start here: a missing kit is one line, not a traceback
+# make ref, test, handout and the report targets start here: a missing kit is one line, not a traceback
 if {[catch {::hv::pdk} kit]} { puts stderr "tech: $kit"; exit 1 }
 set kit $kit/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 set lef [::hv::slurp $kit]

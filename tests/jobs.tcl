@@ -1154,7 +1154,7 @@ proc run_job {job} {
             }]
         }
         errors {
-            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat, a wrong kit root (PDK_ROOT=nokit: make setup, make ref, hulvet check): one line each, no traceback" {
+            return [test "the command line: a missing lab, a missing tool, --file without a value or with a folder, an unknown option, --help, a symlinked hulvet, a failed start, --force keeping a dated copy, hulvet magic, the 10 s heartbeat, a wrong kit root (PDK_ROOT=nokit: make setup, make ref, make report, make sequentials, make check-views, hulvet check): one line each, no traceback" {
                 lassign [hulvet check nosuchlab] rc out
                 expect {$rc == 2 && [string match "hulvet: no lab*" $out]} $out
                 set path $::env(PATH)
@@ -1204,7 +1204,9 @@ proc run_job {job} {
                 # a wrong kit root: one line naming PDK_ROOT, exit 2 (make's for a failed recipe)
                 set kit $::env(PDK_ROOT)
                 set ::env(PDK_ROOT) nokit
+                # (the report targets too: with no kit they once wrote reports/ with rows missing and exited 0)
                 foreach cmd [list [list make -s -C $::root setup] [list make -s -C $::root ref LAB=inv] \
+                        [list make -s -C $::root report] [list make -s -C $::root sequentials] [list make -s -C $::root check-views] \
                         [list tclsh [file join $::root bin hulvet] check inv --file [::hv::build_dir cells hu_inv_1 hu_inv_1.mag]]] {
                     lassign [command {*}$cmd] rc out
                     set named [lsearch -all -inline [split $out \n] *PDK_ROOT*]

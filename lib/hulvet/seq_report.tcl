@@ -76,7 +76,9 @@ foreach c [seq_cells] {
 # --table: the table again from the rows already measured (build/report/seq/)
 if {[lindex $argv 0] ne "--table"} {
     file delete -force [::hv::build_dir report seq]
-    ::hv::pool [lmap w $whos {list tclsh [info script] --row $w}] {apply {{cmd text clean} { puts -nonewline $text }}}
+    set failed 0
+    ::hv::pool [lmap w $whos {list tclsh [info script] --row $w}] {apply {{cmd text clean} { puts -nonewline $text; if {!$clean} { incr ::failed } }}}
+    if {$failed} { puts stderr "sequentials: $failed row(s) measured nothing: reports/sequentials.md left as it was"; exit 1 }
 }
 
 proc f {v fmt} { expr {$v eq "" ? "-" : [format $fmt $v]} }
@@ -95,7 +97,7 @@ append md "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 set rows {}
 foreach w $whos {
     set file [::hv::build_dir report seq [string map {: _} $w].txt]
-    if {![file exists $file]} { puts stderr "sequentials: $w measured nothing"; continue }
+    if {![file exists $file]} { puts stderr "sequentials: $w measured nothing (make sequentials measures every row)"; exit 1 }
     dict set rows $w [::hv::slurp $file]
 }
 # in table order: each cell, then its twin

@@ -14,9 +14,13 @@ A student's round: `bin/hulvet start inv` (prints the pin plan and the devices L
 `make setup` downloads nothing: it checks that the tools (Magic, netgen, ngspice, KLayout, Icarus
 iverilog and vvp, Tcl, OpenROAD, OpenSTA `sta`, Yosys) and the kit are where the machine keeps them
 (`PDK_ROOT` must point at the folder holding `sky130A`) and prints each one's version; with a
-wrong kit root, `make setup`, `make ref`, `make test`, `make handout` and `hulvet start`, `check`,
-`compare`, `ref` say so in one line naming `PDK_ROOT`, exit 2 (make test's `errors` job runs
-`make setup`, `make ref` and `hulvet check` with `PDK_ROOT=nokit`). Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
+wrong kit root, `make setup`, `make ref`, `make test`, `make handout`, the report targets (`make
+report`, `sequentials`, `speed`, `views`, `check-views`, `corners`, `datasheets`) and `hulvet start`,
+`check`, `compare`, `ref` say so in one line naming `PDK_ROOT`, exit 2 (make test's `errors` job
+runs `make setup`, `make ref`, `make report`, `make sequentials`, `make check-views` and `hulvet
+check` with `PDK_ROOT=nokit`); `make report` and `make sequentials` once went on without the kit,
+exited 0 and wrote `reports/cells.md` and `reports/sequentials.md` with rows missing: a row that
+measures nothing now stops them with the report left as it was. Run here with Magic 8.3.629, netgen 1.5.321, ngspice 45, KLayout 0.30.8,
 Icarus Verilog 13.0, Tcl 8.6, OpenROAD 26Q2, OpenSTA. `make test` runs its jobs in parallel,
 one per core (`HULVET_JOBS` to change it), prints each job's and each phase's wall time, and ends
 with `N passed, N failed`. Every ngspice run uses one thread (`set num_threads=1` in the
