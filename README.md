@@ -36,9 +36,10 @@ it moves with the machine, hour to hour. On this 8-core machine `taskset -c 7 bi
 nand2 --file build/cells/hu_nand2_1/hu_nand2_1.mag` took 6.3 CPU s at 08:52 and 9.4 to 10.0
 CPU s at 09:30 the same morning (its KLayout step 3.5 and 5.0-5.9 s), and 13.3 CPU s on the
 machine issue 27 ran on; the same phase 1 took 16.3 minutes on 2 cores at efd2fd2, 20.7 here
-and 40.2 there. The 52.1 minutes (6201 CPU s) measured at efd2fd2 came from a quick hour and
+and 40.2 there. Later that morning the whole run at 8e405de (the same checks) took 32.8 minutes
+on 8 cores and 13124 CPU s (`ref:mstg_dff` 673 CPU s, against 312 at 08:30). The 52.1 minutes (6201 CPU s) measured at efd2fd2 came from a quick hour and
 left 13% of room; it does not reproduce. Two cores give at most 7200 CPU s in 60 minutes, and
-make test has needed 6200 to 10300 of this machine (twice that on issue 27's), so 60 minutes
+make test has needed 6200 to 13100 of this machine (twice the least on issue 27's), so 60 minutes
 on 2 cores holds only on a machine and an hour at least as quick as the quickest measured
 here. 6 or more cores end within 60 minutes on every run measured (25.2 minutes above, 16.0
 at efd2fd2 on 8; issue 27's machine: 47.6 minutes on 6 cores beside other work). Where the

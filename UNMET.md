@@ -8,7 +8,7 @@ compared in sites: the same number of 0.46 um sites as the kit twin is 0.875x it
 
 | figure | target | measured | where |
 |---|---|---|---|
-| make test, clean clone, 2 cores (`CI=true taskset -c 0,1 bash .ci/run`) | the request: <= 60 min, with room for the spread between machines of the kind (issue 27) | 87.5 min at 89c59fa (5251 s, 630 checks, 10340 CPU s); 52.1 min at efd2fd2 (6201 CPU s) on a quicker hour; issue 27's machine, about twice the CPU of this one: phase 1 alone 40.2 min. Same tree on 6 cores: 25.2 min | README (A fresh machine), issue 27 |
+| make test, clean clone, 2 cores (`CI=true taskset -c 0,1 bash .ci/run`) | the request: <= 60 min, with room for the spread between machines of the kind (issue 27) | 87.5 min at 89c59fa (5251 s, 630 checks, 10340 CPU s); 52.1 min at efd2fd2 (6201 CPU s) on a quicker hour; the same checks need 6200 to 13100 CPU s of this machine as its speed moves (13124 at 8e405de on 8 cores, 32.8 min); issue 27's machine, about twice the CPU of this one: phase 1 alone 40.2 min. Same tree on 6 cores: 25.2 min | README (A fresh machine), issue 27 |
 | make test at the first release's content, 2 cores | issue 15: <= 30 min | not measured since 6a58571 (51.0 min with 468 checks); the whole tree is over the request's 60 min (row above) | README, issue 15 |
 | hulvet check ccs4, 2 cores | < 120 s | about 130 s at best: 260-320 CPU s (function tt, ss and the worst case side by side, each one ngspice session of 512 / 356 steps on the R+C slice) | issue 15, labs/ccs4 |
 | characterization session against one ngspice process per point, the same trimmed models | >= 10x less CPU | 2.7x (216x against processes that load the kit's whole sky130.lib.spice, as lctime and CharLib do) | issue 15, reports/cells.md |
