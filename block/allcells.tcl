@@ -16,12 +16,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/lib/hulvet/base.tcl
 
-proc row_cells {} {
-    lmap c [::hv::cell_names] {
-        set d [file join [::hv::cells_dir] $c]
-        expr {[file exists $d/$c.lef] && [file exists $d/$c.v] ? $c : [continue]}
-    }
-}
 # the pins of CELL its Liberty marks as clocks (a cell without a Liberty has no pin)
 proc clock_pins {cell} {
     set f [file join [::hv::cells_dir] $cell ${cell}__tt_025C_1v80.lib]
@@ -38,14 +32,14 @@ proc clock_pins {cell} {
 proc netlist {} {
     set ports {clk}; set decl "    input clk;\n"; set insts ""
     set kind {}
-    foreach c [row_cells] { dict set kind $c [::hv::getdef [::hv::cell_record $c] kind logic] }
+    foreach c [::hv::placeable_cells] { dict set kind $c [::hv::getdef [::hv::cell_record $c] kind logic] }
     set pgen [lindex [dict keys [dict filter $kind value pgen]] 0]
     set pulse ""
     if {$pgen ne "" && [llength [dict keys [dict filter $kind value latch]]]} {
         foreach {pin dir x y} [dict get [::hv::cell_record $pgen] pins] { if {$dir eq "output"} { set pulse ${pgen}_$pin; break } }
         if {$pulse ne ""} { append decl "    wire $pulse;\n" }
     }
-    foreach c [row_cells] {
+    foreach c [::hv::placeable_cells] {
         set rec [::hv::cell_record $c]
         if {![dict exists $rec pins]} { ::hv::fail "cells/$c/cell.tcl states no pins" }
         set clocks [clock_pins $c]
@@ -66,18 +60,18 @@ proc netlist {} {
 # the row cells a routed netlist does not place
 proc missing {routed} {
     set text [::hv::slurp $routed]
-    lmap c [row_cells] { expr {[regexp "(?n)^\\s*$c\\s" $text] ? [continue] : $c} }
+    lmap c [::hv::placeable_cells] { expr {[regexp "(?n)^\\s*$c\\s" $text] ? [continue] : $c} }
 }
 
 if {[info script] eq $::argv0} {
     if {[lindex $argv 0] eq "--check"} {
         set gone [missing [lindex $argv 1]]
         if {[llength $gone]} { puts "HV_ALLCELLS FAIL not placed in [lindex $argv 1]: $gone"; exit 1 }
-        puts "HV_ALLCELLS OK [llength [row_cells]] row cells placed"
+        puts "HV_ALLCELLS OK [llength [::hv::placeable_cells]] row cells placed"
         exit 0
     }
     set out [lindex $argv 0]
     file mkdir [file dirname $out]
     ::hv::spit $out [netlist]
-    puts "HV_ALLCELLS [llength [row_cells]] row cells into $out"
+    puts "HV_ALLCELLS [llength [::hv::placeable_cells]] row cells into $out"
 }

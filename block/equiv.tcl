@@ -25,9 +25,9 @@ set gate $b/${design}_routed.v
 if {![file exists $gate]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
 if {![llength $gold]} { fail "usage: tclsh block/equiv.tcl DESIGN GOLD.v ..." }
 foreach f $gold { if {![file exists $f]} { fail "no $f" } }
-# every placeable cell's model (a committed LEF: the row cells, the decaps' port-less ones
-# included; tap and fill have none and never reach the routed netlist)
-set models [lmap f [lsort [glob $root/cells/hu_*/hu_*.lef]] { expr {[file exists [file rootname $f].v] ? "[file rootname $f].v" : [continue]} }]
+# every placeable cell's model (the decaps' port-less ones included)
+source $root/lib/hulvet/base.tcl
+set models [lmap c [::hv::placeable_cells] { file join $root cells $c $c.v }]
 # the self-test's damage k (0, 1, ...): in a copy of the routed netlist, the first TG mux
 # gets its A0 and S nets swapped (k = 0), or the k-th nand2/nor2/and2/or2 gets its B net on
 # A too, or (k = 0, no such gate) the first full adder's SUM and COUT nets are swapped, or

@@ -17,9 +17,9 @@ set net $b/${design}_routed.v
 set tb  $root/block/${design}_tb.v
 if {![file exists $net]} { fail "no build/block/${design}_routed.v: run make -f block/Makefile pnr DESIGN=$design" }
 if {![file exists $tb]}  { fail "no testbench block/${design}_tb.v" }
-# the cells' models: every cells/*/CELL.v of a cell with a committed LEF (row cells, the
-# decaps included; not the slice)
-set models [lmap f [lsort [glob $root/cells/hu_*/hu_*.lef]] { expr {[file exists [file rootname $f].v] ? "[file rootname $f].v" : [continue]} }]
+# the cells' models: every placeable cell's (row cells, the decaps included; not the slice)
+source $root/lib/hulvet/base.tcl
+set models [lmap c [::hv::placeable_cells] { file join $root cells $c $c.v }]
 set t0 [clock milliseconds]
 if {[catch {exec iverilog -gspecify -o $b/${design}_sim.vvp -s ${design}_tb $tb $net {*}$models 2>@1} e]} {
     fail "iverilog:\n$e"

@@ -401,17 +401,17 @@ proc run_job {job} {
                     ::hv::spit $d/dropped.v [string map [list $gone ""] [::hv::slurp $routed]]
                     set out [::hv::run tclsh [file join $::root block allcells.tcl] --check $d/dropped.v]
                     expect {$::hv::rc == 1 && [string match "*not placed*hu_nand3_1*" $out]} "a routed block without hu_nand3_1 passed: $out"
+                    # damaged copies of the block's CDL (check_cdl_block wrote it above)
+                    set cdl [::hv::slurp [::hv::build_dir cdl $design.cdl]]
                     # the block's LVS compares each placed decap's devices: its nfet's L 1.5%
                     # longer (just past netgen's 1%) in the block's CDL fails it
-                    source [file join $::root tests damage.tcl]
-                    set text [::hv::cdl_block allcells]
                     foreach c [::hv::cell_names] {
                         if {[::hv::getdef [::hv::cell_record $c] kind ""] ne "decap"} continue
                         set sub [::hv::cdl_subckt $c]
-                        expect {[string first $sub $text] >= 0} "$c is not in the block's CDL"
+                        expect {[string first $sub $cdl] >= 0} "$c is not in the block's CDL"
                         set d [::hv::build_dir test cdl block_allcells_$c]; file mkdir $d
                         lassign [::hv::cdl_netgen allcells [::hv::build_dir block allcells_ext.spice] \
-                            [string map [list $sub [damage_cdl_device $sub nfet_01v8 l 1.015]] $text] $d] ok why
+                            [string map [list $sub [damage_cdl_device $sub nfet_01v8 l 1.015]] $cdl] $d] ok why
                         expect {!$ok && "device sizes differ" in $why} "$c's nfet L x 1.015 in the block's CDL: the block's LVS gave [expr {$ok ? "PASS" : [join $why {, }]}]"
                         puts "     $c's nfet L x 1.015 in the block's CDL: the block's LVS fails ([join $why {, }])"
                     }
@@ -420,7 +420,6 @@ proc run_job {job} {
                     set readme [file join $::root .. shared cases c-lvs-tolerance README.md]
                     expect {[file exists $readme]} "[file normalize $readme] is missing: the issue's case (CI lays ../shared beside the clone)"
                     expect {[regexp {(hu_\w+)'s\s+`\.SUBCKT`\s+line\s+names\s+`\S+ \S+`\s+where\s+it\s+named\s+`(\S+) (\S+)`} [::hv::slurp $readme] -> cell a b]} "$readme names no .SUBCKT line with two ports exchanged"
-                    set cdl [::hv::slurp [::hv::build_dir cdl $design.cdl]]
                     set d [::hv::build_dir test cdl block_${design}_ports]; file mkdir $d
                     lassign [::hv::cdl_netgen $design [::hv::build_dir block ${design}_ext.spice] [damage_subckt_ports $cdl $cell $a $b] $d] ok why report
                     expect {!$ok && "pins do not match" in $why} "the routed $design against its CDL with $cell's ports $a and $b exchanged: [expr {$ok ? "PASS" : [join $why {, }]}] ($report)"

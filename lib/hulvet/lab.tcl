@@ -17,6 +17,17 @@ proc ::hv::has_logic {cell} {
     expr {[file exists $vfile] && [regexp -line {^\s*output\s} [slurp $vfile]]}
 }
 
+# The cells a netlist may place: every cell with a committed LEF and a Verilog model (the
+# row cells with a Liberty and the port-less decaps; tap and fill, which the block flow
+# places itself, have no model). The block of every cell places them; the block flow's
+# equivalence proof and simulation read their models.
+proc ::hv::placeable_cells {} {
+    lmap c [cell_names] {
+        set d [file join [cells_dir] $c]
+        expr {[file exists $d/$c.lef] && [file exists $d/$c.v] ? $c : [continue]}
+    }
+}
+
 # The facts a lab takes from its cell's record, never states itself.
 namespace eval ::hv { variable record_keys {function sites pins top_load_pf kit kit_pins} }
 
